@@ -1,0 +1,323 @@
+# ucp_fill10: written by ucp/fill.py; do not edit
+
+load ucp_fill10 -silent
+snap internal
+drc off
+box values 0 0 0 0
+
+# rails
+box 0um 66um 10um 91.5um
+paint metal3
+box 0um 66um 10um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 93.5um 10um 119um
+paint metal3
+box 0um 93.5um 10um 119um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 66um 10um 91.5um
+paint metal4
+box 0um 66um 10um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 93.5um 10um 119um
+paint metal4
+box 0um 93.5um 10um 119um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 66um 10um 91.5um
+paint metal5
+box 0um 66um 10um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 93.5um 10um 119um
+paint metal5
+box 0um 93.5um 10um 119um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 66um 10um 91.5um
+paint metal6
+box 0um 66um 10um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 93.5um 10um 119um
+paint metal6
+box 0um 93.5um 10um 119um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 67.5um 10um 90um
+paint metal7
+box 0um 67.5um 10um 90um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 95um 10um 117.5um
+paint metal7
+box 0um 95um 10um 117.5um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 7um 10um 32.5um
+paint metal3
+box 0um 7um 10um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 10um 60um
+paint metal3
+box 0um 34.5um 10um 60um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 126um 10um 134um
+paint metal3
+box 0um 126um 10um 134um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 7um 10um 32.5um
+paint metal4
+box 0um 7um 10um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 10um 60um
+paint metal4
+box 0um 34.5um 10um 60um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 126um 10um 134um
+paint metal4
+box 0um 126um 10um 134um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 7um 10um 32.5um
+paint metal5
+box 0um 7um 10um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 10um 60um
+paint metal5
+box 0um 34.5um 10um 60um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 126um 10um 134um
+paint metal5
+box 0um 126um 10um 134um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 7um 10um 32.5um
+paint metal6
+box 0um 7um 10um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 10um 60um
+paint metal6
+box 0um 34.5um 10um 60um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 126um 10um 134um
+paint metal6
+box 0um 126um 10um 134um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 8.5um 10um 31um
+paint metal7
+box 0um 8.5um 10um 31um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 36um 10um 58.5um
+paint metal7
+box 0um 36um 10um 58.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 127.5um 10um 132.5um
+paint metal7
+box 0um 127.5um 10um 132.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 160um 10um 178um
+paint metal3
+box 0um 160um 10um 178um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 0um 140um 10um 155.8um
+paint metal4
+box 0um 140um 10um 155.8um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 0um 140um 10um 158um
+paint metal5
+box 0um 140um 10um 158um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 0um 140um 10um 158um
+paint metal6
+box 0um 140um 10um 158um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 0um 140um 10um 158um
+paint metal3
+box 0um 140um 10um 158um
+label vss FreeSans 1um 0 0 0 c metal3
+port make 4
+port class inout
+port use ground
+box 0um 162.2um 10um 178um
+paint metal4
+box 0um 162.2um 10um 178um
+label vss FreeSans 1um 0 0 0 c metal4
+port make 4
+port class inout
+port use ground
+box 0um 160um 10um 178um
+paint metal5
+box 0um 160um 10um 178um
+label vss FreeSans 1um 0 0 0 c metal5
+port make 4
+port class inout
+port use ground
+box 0um 160um 10um 178um
+paint metal6
+box 0um 160um 10um 178um
+label vss FreeSans 1um 0 0 0 c metal6
+port make 4
+port class inout
+port use ground
+
+# rail vias
+box 2.5um 66.5um 7.5um 91um
+paint via3
+box 2.5um 94um 7.5um 118.5um
+paint via3
+box 2.5um 66.5um 7.5um 91um
+paint via4
+box 2.5um 94um 7.5um 118.5um
+paint via4
+box 2.5um 66.5um 7.5um 91um
+paint via5
+box 2.5um 94um 7.5um 118.5um
+paint via5
+box 2.5um 68um 7.5um 89.5um
+paint via6
+box 2.5um 95.5um 7.5um 117um
+paint via6
+box 2.5um 7.5um 7.5um 32um
+paint via3
+box 2.5um 35um 7.5um 59.5um
+paint via3
+box 2.5um 126.5um 7.5um 133.5um
+paint via3
+box 2.5um 7.5um 7.5um 32um
+paint via4
+box 2.5um 35um 7.5um 59.5um
+paint via4
+box 2.5um 126.5um 7.5um 133.5um
+paint via4
+box 2.5um 7.5um 7.5um 32um
+paint via5
+box 2.5um 35um 7.5um 59.5um
+paint via5
+box 2.5um 126.5um 7.5um 133.5um
+paint via5
+box 2.5um 9um 7.5um 30.5um
+paint via6
+box 2.5um 36.5um 7.5um 58um
+paint via6
+box 2.5um 128um 7.5um 132um
+paint via6
+box 2.5um 140.5um 7.5um 155.3um
+paint via4
+box 2.5um 140.5um 7.5um 157.5um
+paint via5
+box 2.5um 162.7um 7.5um 177.5um
+paint via4
+box 2.5um 160.5um 7.5um 177.5um
+paint via5
+
+# iovss rails joined on Metal2
+box 2.5um 7um 4.5um 134um
+paint metal2
+box 2.7um 7.3um 4.3um 32.2um
+paint via2
+box 2.7um 34.8um 4.3um 59.7um
+paint via2
+box 2.7um 126.3um 4.3um 133.7um
+paint via2
+
+# iovdd rails joined on Metal2
+box 5.5um 66um 7.5um 119um
+paint metal2
+box 5.7um 66.3um 7.3um 91.2um
+paint via2
+box 5.7um 93.8um 7.3um 118.7um
+paint via2
+
+# joins of the split core supplies
+box 2.5um 155.3um 4.5um 161.6um
+paint metal4
+box 2.7um 160.2um 4.3um 161.4um
+paint via3
+box 5.5um 156.4um 7.5um 162.7um
+paint metal4
+box 5.7um 156.6um 7.3um 157.8um
+paint via3
+
+# Write the layout
+select top cell
+save ucp_fill10
+gds write ucp_fill10.gds
+quit -noprompt

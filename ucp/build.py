@@ -1,0 +1,60 @@
+"""Build cells from source: Magic Tcl, GDS and LEF."""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import fill, finish, inputs, lef, magic
+from .template import TemplateError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = ["iovdd", "iovss", "vdd", "vss"]
+CELLS = {
+    "ucp_fill10": lambda template: fill.filler(template, 10),
+    "ucp_in_gg": inputs.grounded_gate,
+}
+
+
+def build(name, template, root=ROOT):
+    drawing, extra = CELLS[name](template)
+    work = root / "build" / "magic" / name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    for folder in ("magic", "build/gds", "build/lef"):
+        (root / folder).mkdir(parents=True, exist_ok=True)
+
+    # Write the Tcl
+    width = extra.get("width") or (template.pitch if name.startswith("ucp_in") else float(name.removeprefix("ucp_fill")))
+    script = root / "magic" / f"{name}.tcl"
+    script.write_text(drawing.script(f"{name}.gds"))
+
+    # Run Magic, then finish the GDS and write the LEF
+    print(f"build: {name}: magic", flush=True)
+    magic.run(script, work)
+    gds = root / "build" / "gds" / f"{name}.gds"
+    finish.finish(work / f"{name}.gds", gds, name, dfpad=extra.get("dfpad"), rhigh=extra.get("rhigh", ()))
+    lef.write(root / "build" / "lef" / f"{name}.lef", name, extra["class"], template.site, width, template.height,
+              drawing.pins, extra.get("ports", PORTS), gds, "ucp/lef.py")
+    print(f"build: {name}: {gds.relative_to(root)}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    try:
+        template = read()
+        for name in args.cells or CELLS:
+            if name not in CELLS:
+                raise SystemExit(f"build: no generator for {name}")
+            build(name, template)
+    except (TemplateError, magic.MagicError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
