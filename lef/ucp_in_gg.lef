@@ -118,36 +118,44 @@ MACRO ucp_in_gg
         RECT 0.000 127.500 80.000 132.500 ;
     END
   END iovss
+  PIN p2c
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 65.040 179.400 65.640 180.000 ;
+    END
+  END p2c
   PIN pad
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
     PORT
       LAYER Metal2 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
     PORT
       LAYER Metal3 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
     PORT
       LAYER Metal4 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
     PORT
       LAYER Metal5 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
     PORT
       LAYER TopMetal2 ;
-        RECT 15.000 -60.000 65.000 -17.000 ;
+        RECT 5.000 -70.000 75.000 0.000 ;
     END
   END pad
   PIN vdd
@@ -195,15 +203,7 @@ MACRO ucp_in_gg
       RECT 0.000 0.000 80.000 180.000 ;
     LAYER Metal2 ;
       RECT 0.000 0.000 80.000 180.000 ;
-    LAYER Metal3 ;
-      RECT 0.000 0.000 80.000 180.000 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 80.000 180.000 ;
-    LAYER Metal5 ;
-      RECT 0.000 0.000 80.000 180.000 ;
-    LAYER TopMetal1 ;
-      RECT 0.000 0.000 80.000 180.000 ;
-    LAYER TopMetal2 ;
       RECT 0.000 0.000 80.000 180.000 ;
   END
 END ucp_in_gg

@@ -319,49 +319,49 @@ paint via3
 # bond pad plates
 box 5um -70um 75um 0um
 paint metal1
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal1
 port make 5
 port class input
 port use signal
 box 5um -70um 75um 0um
 paint metal2
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal2
 port make 5
 port class input
 port use signal
 box 5um -70um 75um 0um
 paint metal3
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal3
 port make 5
 port class input
 port use signal
 box 5um -70um 75um 0um
 paint metal4
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal4
 port make 5
 port class input
 port use signal
 box 5um -70um 75um 0um
 paint metal5
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal5
 port make 5
 port class input
 port use signal
 box 5um -70um 75um 0um
 paint metal6
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal6
 port make 5
 port class input
 port use signal
 box 5um -70um 75um 0um
 paint metal7
-box 15um -60um 65um -17um
+box 5um -70um 75um 0um
 label pad FreeSans 1um 0 0 0 c metal7
 port make 5
 port class input
@@ -384,6 +384,937 @@ paint via6
 # passivation opening
 box 7.8um -67.2um 72.2um -9.8um
 paint glass
+
+# primary NMOS clamp
+box 10um 14um 36.6um 24um
+paint hvndiff
+box 10.07um 14.07um 10.89um 23.93um
+paint hvndc
+box 10.07um 14.02um 10.89um 23.98um
+paint metal1
+box 11.71um 14.07um 12.49um 23.93um
+paint hvndc
+box 11.71um 14.02um 12.49um 23.98um
+paint metal1
+box 13.31um 14.07um 14.09um 23.93um
+paint hvndc
+box 13.31um 14.02um 14.09um 23.98um
+paint metal1
+box 14.91um 14.07um 15.69um 23.93um
+paint hvndc
+box 14.91um 14.02um 15.69um 23.98um
+paint metal1
+box 16.51um 14.07um 17.29um 23.93um
+paint hvndc
+box 16.51um 14.02um 17.29um 23.98um
+paint metal1
+box 18.11um 14.07um 18.89um 23.93um
+paint hvndc
+box 18.11um 14.02um 18.89um 23.98um
+paint metal1
+box 19.71um 14.07um 20.49um 23.93um
+paint hvndc
+box 19.71um 14.02um 20.49um 23.98um
+paint metal1
+box 21.31um 14.07um 22.09um 23.93um
+paint hvndc
+box 21.31um 14.02um 22.09um 23.98um
+paint metal1
+box 22.91um 14.07um 23.69um 23.93um
+paint hvndc
+box 22.91um 14.02um 23.69um 23.98um
+paint metal1
+box 24.51um 14.07um 25.29um 23.93um
+paint hvndc
+box 24.51um 14.02um 25.29um 23.98um
+paint metal1
+box 26.11um 14.07um 26.89um 23.93um
+paint hvndc
+box 26.11um 14.02um 26.89um 23.98um
+paint metal1
+box 27.71um 14.07um 28.49um 23.93um
+paint hvndc
+box 27.71um 14.02um 28.49um 23.98um
+paint metal1
+box 29.31um 14.07um 30.09um 23.93um
+paint hvndc
+box 29.31um 14.02um 30.09um 23.98um
+paint metal1
+box 30.91um 14.07um 31.69um 23.93um
+paint hvndc
+box 30.91um 14.02um 31.69um 23.98um
+paint metal1
+box 32.51um 14.07um 33.29um 23.93um
+paint hvndc
+box 32.51um 14.02um 33.29um 23.98um
+paint metal1
+box 34.11um 14.07um 34.89um 23.93um
+paint hvndc
+box 34.11um 14.02um 34.89um 23.98um
+paint metal1
+box 35.71um 14.07um 36.53um 23.93um
+paint hvndc
+box 35.71um 14.02um 36.53um 23.98um
+paint metal1
+box 11um 13.82um 11.6um 24.9um
+paint poly
+box 12.6um 13.82um 13.2um 24.9um
+paint poly
+box 14.2um 13.82um 14.8um 24.9um
+paint poly
+box 15.8um 13.82um 16.4um 24.9um
+paint poly
+box 17.4um 13.82um 18um 24.9um
+paint poly
+box 19um 13.82um 19.6um 24.9um
+paint poly
+box 20.6um 13.82um 21.2um 24.9um
+paint poly
+box 22.2um 13.82um 22.8um 24.9um
+paint poly
+box 23.8um 13.82um 24.4um 24.9um
+paint poly
+box 25.4um 13.82um 26um 24.9um
+paint poly
+box 27um 13.82um 27.6um 24.9um
+paint poly
+box 28.6um 13.82um 29.2um 24.9um
+paint poly
+box 30.2um 13.82um 30.8um 24.9um
+paint poly
+box 31.8um 13.82um 32.4um 24.9um
+paint poly
+box 33.4um 13.82um 34um 24.9um
+paint poly
+box 35um 13.82um 35.6um 24.9um
+paint poly
+box 11um 24.4um 35.6um 24.9um
+paint poly
+box 11.17um 24.57um 35.43um 24.73um
+paint pc
+box 11.12um 24.52um 35.48um 24.78um
+paint metal1
+box 8um 12um 38.6um 12.6um
+paint hvptap
+box 8.07um 12.07um 38.53um 12.53um
+paint hvptapc
+box 8.02um 12.02um 38.58um 12.58um
+paint metal1
+box 8um 25.9um 38.6um 26.5um
+paint hvptap
+box 8.07um 25.97um 38.53um 26.43um
+paint hvptapc
+box 8.02um 25.92um 38.58um 26.48um
+paint metal1
+box 8um 12.6um 8.6um 25.9um
+paint hvptap
+box 8.07um 12.67um 8.53um 25.83um
+paint hvptapc
+box 8.02um 12.62um 8.58um 25.88um
+paint metal1
+box 38um 12.6um 38.6um 25.9um
+paint hvptap
+box 38.07um 12.67um 38.53um 25.83um
+paint hvptapc
+box 38.02um 12.62um 38.58um 25.88um
+paint metal1
+box 8.02um 12.02um 8.58um 26.48um
+paint metal1
+box 38.02um 12.02um 38.58um 26.48um
+paint metal1
+box 10.07um 14.52um 10.89um 23.48um
+paint metal2
+box 10.13um 14.58um 10.83um 18.9um
+paint via1
+box 10.13um 19.1um 10.83um 23.42um
+paint via2
+box 11.71um 14.52um 12.49um 23.48um
+paint metal2
+box 11.77um 14.58um 12.43um 23.42um
+paint via1
+box 11.71um -0.5um 12.49um 23.48um
+paint metal2
+box 13.31um 14.52um 14.09um 23.48um
+paint metal2
+box 13.37um 14.58um 14.03um 18.9um
+paint via1
+box 13.37um 19.1um 14.03um 23.42um
+paint via2
+box 14.91um 14.52um 15.69um 23.48um
+paint metal2
+box 14.97um 14.58um 15.63um 23.42um
+paint via1
+box 14.91um -0.5um 15.69um 23.48um
+paint metal2
+box 16.51um 14.52um 17.29um 23.48um
+paint metal2
+box 16.57um 14.58um 17.23um 18.9um
+paint via1
+box 16.57um 19.1um 17.23um 23.42um
+paint via2
+box 18.11um 14.52um 18.89um 23.48um
+paint metal2
+box 18.17um 14.58um 18.83um 23.42um
+paint via1
+box 18.11um -0.5um 18.89um 23.48um
+paint metal2
+box 19.71um 14.52um 20.49um 23.48um
+paint metal2
+box 19.77um 14.58um 20.43um 18.9um
+paint via1
+box 19.77um 19.1um 20.43um 23.42um
+paint via2
+box 21.31um 14.52um 22.09um 23.48um
+paint metal2
+box 21.37um 14.58um 22.03um 23.42um
+paint via1
+box 21.31um -0.5um 22.09um 23.48um
+paint metal2
+box 22.91um 14.52um 23.69um 23.48um
+paint metal2
+box 22.97um 14.58um 23.63um 18.9um
+paint via1
+box 22.97um 19.1um 23.63um 23.42um
+paint via2
+box 24.51um 14.52um 25.29um 23.48um
+paint metal2
+box 24.57um 14.58um 25.23um 23.42um
+paint via1
+box 24.51um -0.5um 25.29um 23.48um
+paint metal2
+box 26.11um 14.52um 26.89um 23.48um
+paint metal2
+box 26.17um 14.58um 26.83um 18.9um
+paint via1
+box 26.17um 19.1um 26.83um 23.42um
+paint via2
+box 27.71um 14.52um 28.49um 23.48um
+paint metal2
+box 27.77um 14.58um 28.43um 23.42um
+paint via1
+box 27.71um -0.5um 28.49um 23.48um
+paint metal2
+box 29.31um 14.52um 30.09um 23.48um
+paint metal2
+box 29.37um 14.58um 30.03um 18.9um
+paint via1
+box 29.37um 19.1um 30.03um 23.42um
+paint via2
+box 30.91um 14.52um 31.69um 23.48um
+paint metal2
+box 30.97um 14.58um 31.63um 23.42um
+paint via1
+box 30.91um -0.5um 31.69um 23.48um
+paint metal2
+box 32.51um 14.52um 33.29um 23.48um
+paint metal2
+box 32.57um 14.58um 33.23um 18.9um
+paint via1
+box 32.57um 19.1um 33.23um 23.42um
+paint via2
+box 34.11um 14.52um 34.89um 23.48um
+paint metal2
+box 34.17um 14.58um 34.83um 23.42um
+paint via1
+box 34.11um -0.5um 34.89um 23.48um
+paint metal2
+box 35.71um 14.52um 36.53um 23.48um
+paint metal2
+box 35.77um 14.58um 36.47um 18.9um
+paint via1
+box 35.77um 19.1um 36.47um 23.42um
+paint via2
+box 9um 25.95um 37.6um 26.45um
+paint metal2
+box 9.06um 26.01um 23.2um 26.39um
+paint via1
+box 23.4um 26.01um 37.54um 26.39um
+paint via2
+box 11.12um 24.52um 35.48um 26.2um
+paint metal1
+
+# primary PMOS clamp
+box 44um 74um 69um 84um
+paint hvpdiff
+box 44.07um 74.07um 44.89um 83.93um
+paint hvpdc
+box 44.07um 74.02um 44.89um 83.98um
+paint metal1
+box 45.61um 74.07um 46.39um 83.93um
+paint hvpdc
+box 45.61um 74.02um 46.39um 83.98um
+paint metal1
+box 47.11um 74.07um 47.89um 83.93um
+paint hvpdc
+box 47.11um 74.02um 47.89um 83.98um
+paint metal1
+box 48.61um 74.07um 49.39um 83.93um
+paint hvpdc
+box 48.61um 74.02um 49.39um 83.98um
+paint metal1
+box 50.11um 74.07um 50.89um 83.93um
+paint hvpdc
+box 50.11um 74.02um 50.89um 83.98um
+paint metal1
+box 51.61um 74.07um 52.39um 83.93um
+paint hvpdc
+box 51.61um 74.02um 52.39um 83.98um
+paint metal1
+box 53.11um 74.07um 53.89um 83.93um
+paint hvpdc
+box 53.11um 74.02um 53.89um 83.98um
+paint metal1
+box 54.61um 74.07um 55.39um 83.93um
+paint hvpdc
+box 54.61um 74.02um 55.39um 83.98um
+paint metal1
+box 56.11um 74.07um 56.89um 83.93um
+paint hvpdc
+box 56.11um 74.02um 56.89um 83.98um
+paint metal1
+box 57.61um 74.07um 58.39um 83.93um
+paint hvpdc
+box 57.61um 74.02um 58.39um 83.98um
+paint metal1
+box 59.11um 74.07um 59.89um 83.93um
+paint hvpdc
+box 59.11um 74.02um 59.89um 83.98um
+paint metal1
+box 60.61um 74.07um 61.39um 83.93um
+paint hvpdc
+box 60.61um 74.02um 61.39um 83.98um
+paint metal1
+box 62.11um 74.07um 62.89um 83.93um
+paint hvpdc
+box 62.11um 74.02um 62.89um 83.98um
+paint metal1
+box 63.61um 74.07um 64.39um 83.93um
+paint hvpdc
+box 63.61um 74.02um 64.39um 83.98um
+paint metal1
+box 65.11um 74.07um 65.89um 83.93um
+paint hvpdc
+box 65.11um 74.02um 65.89um 83.98um
+paint metal1
+box 66.61um 74.07um 67.39um 83.93um
+paint hvpdc
+box 66.61um 74.02um 67.39um 83.98um
+paint metal1
+box 68.11um 74.07um 68.93um 83.93um
+paint hvpdc
+box 68.11um 74.02um 68.93um 83.98um
+paint metal1
+box 45um 73.82um 45.5um 84.9um
+paint poly
+box 46.5um 73.82um 47um 84.9um
+paint poly
+box 48um 73.82um 48.5um 84.9um
+paint poly
+box 49.5um 73.82um 50um 84.9um
+paint poly
+box 51um 73.82um 51.5um 84.9um
+paint poly
+box 52.5um 73.82um 53um 84.9um
+paint poly
+box 54um 73.82um 54.5um 84.9um
+paint poly
+box 55.5um 73.82um 56um 84.9um
+paint poly
+box 57um 73.82um 57.5um 84.9um
+paint poly
+box 58.5um 73.82um 59um 84.9um
+paint poly
+box 60um 73.82um 60.5um 84.9um
+paint poly
+box 61.5um 73.82um 62um 84.9um
+paint poly
+box 63um 73.82um 63.5um 84.9um
+paint poly
+box 64.5um 73.82um 65um 84.9um
+paint poly
+box 66um 73.82um 66.5um 84.9um
+paint poly
+box 67.5um 73.82um 68um 84.9um
+paint poly
+box 44.9um 84.4um 68um 84.9um
+paint poly
+box 45.07um 84.57um 67.83um 84.73um
+paint pc
+box 45.02um 84.52um 67.88um 84.78um
+paint metal1
+box 42um 72um 71um 72.6um
+paint hvntap
+box 42.07um 72.07um 70.93um 72.53um
+paint hvntapc
+box 42.02um 72.02um 70.98um 72.58um
+paint metal1
+box 42um 85.9um 71um 86.5um
+paint hvntap
+box 42.07um 85.97um 70.93um 86.43um
+paint hvntapc
+box 42.02um 85.92um 70.98um 86.48um
+paint metal1
+box 42um 72.6um 42.6um 85.9um
+paint hvntap
+box 42.07um 72.67um 42.53um 85.83um
+paint hvntapc
+box 42.02um 72.62um 42.58um 85.88um
+paint metal1
+box 70.4um 72.6um 71um 85.9um
+paint hvntap
+box 70.47um 72.67um 70.93um 85.83um
+paint hvntapc
+box 70.42um 72.62um 70.98um 85.88um
+paint metal1
+box 42.02um 72.02um 42.58um 86.48um
+paint metal1
+box 70.42um 72.02um 70.98um 86.48um
+paint metal1
+box 44.07um 74.52um 44.89um 83.48um
+paint metal2
+box 44.13um 74.58um 44.83um 78.9um
+paint via1
+box 44.13um 79.1um 44.83um 83.42um
+paint via2
+box 45.61um 74.52um 46.39um 83.48um
+paint metal2
+box 45.67um 74.58um 46.33um 83.42um
+paint via1
+box 45.61um -0.5um 46.39um 83.48um
+paint metal2
+box 47.11um 74.52um 47.89um 83.48um
+paint metal2
+box 47.17um 74.58um 47.83um 78.9um
+paint via1
+box 47.17um 79.1um 47.83um 83.42um
+paint via2
+box 48.61um 74.52um 49.39um 83.48um
+paint metal2
+box 48.67um 74.58um 49.33um 83.42um
+paint via1
+box 48.61um -0.5um 49.39um 83.48um
+paint metal2
+box 50.11um 74.52um 50.89um 83.48um
+paint metal2
+box 50.17um 74.58um 50.83um 78.9um
+paint via1
+box 50.17um 79.1um 50.83um 83.42um
+paint via2
+box 51.61um 74.52um 52.39um 83.48um
+paint metal2
+box 51.67um 74.58um 52.33um 83.42um
+paint via1
+box 51.61um -0.5um 52.39um 83.48um
+paint metal2
+box 53.11um 74.52um 53.89um 83.48um
+paint metal2
+box 53.17um 74.58um 53.83um 78.9um
+paint via1
+box 53.17um 79.1um 53.83um 83.42um
+paint via2
+box 54.61um 74.52um 55.39um 83.48um
+paint metal2
+box 54.67um 74.58um 55.33um 83.42um
+paint via1
+box 54.61um -0.5um 55.39um 83.48um
+paint metal2
+box 56.11um 74.52um 56.89um 83.48um
+paint metal2
+box 56.17um 74.58um 56.83um 78.9um
+paint via1
+box 56.17um 79.1um 56.83um 83.42um
+paint via2
+box 57.61um 74.52um 58.39um 83.48um
+paint metal2
+box 57.67um 74.58um 58.33um 83.42um
+paint via1
+box 57.61um -0.5um 58.39um 83.48um
+paint metal2
+box 59.11um 74.52um 59.89um 83.48um
+paint metal2
+box 59.17um 74.58um 59.83um 78.9um
+paint via1
+box 59.17um 79.1um 59.83um 83.42um
+paint via2
+box 60.61um 74.52um 61.39um 83.48um
+paint metal2
+box 60.67um 74.58um 61.33um 83.42um
+paint via1
+box 60.61um -0.5um 61.39um 83.48um
+paint metal2
+box 62.11um 74.52um 62.89um 83.48um
+paint metal2
+box 62.17um 74.58um 62.83um 78.9um
+paint via1
+box 62.17um 79.1um 62.83um 83.42um
+paint via2
+box 63.61um 74.52um 64.39um 83.48um
+paint metal2
+box 63.67um 74.58um 64.33um 83.42um
+paint via1
+box 63.61um -0.5um 64.39um 83.48um
+paint metal2
+box 65.11um 74.52um 65.89um 83.48um
+paint metal2
+box 65.17um 74.58um 65.83um 78.9um
+paint via1
+box 65.17um 79.1um 65.83um 83.42um
+paint via2
+box 66.61um 74.52um 67.39um 83.48um
+paint metal2
+box 66.67um 74.58um 67.33um 83.42um
+paint via1
+box 66.61um -0.5um 67.39um 83.48um
+paint metal2
+box 68.11um 74.52um 68.93um 83.48um
+paint metal2
+box 68.17um 74.58um 68.87um 78.9um
+paint via1
+box 68.17um 79.1um 68.87um 83.42um
+paint via2
+box 43um 85.95um 70um 86.45um
+paint metal2
+box 43.06um 86.01um 56.4um 86.39um
+paint via1
+box 56.6um 86.01um 69.94um 86.39um
+paint via2
+box 45.02um 84.52um 67.88um 86.2um
+paint metal1
+box 41um 71um 72um 87.5um
+paint nwell
+
+# pad line to the receiver
+box 40um -0.5um 41.5um 111.5um
+paint metal2
+
+# secondary resistor
+box 40um 110.5um 41um 111.5um
+paint poly
+box 43um 110.5um 44um 111.5um
+paint poly
+box 41um 110.5um 43um 111.5um
+paint rppd
+box 40.2um 110.7um 40.8um 111.3um
+paint pc
+box 40.15um 110.65um 40.85um 111.35um
+paint metal1
+box 43.2um 110.7um 43.8um 111.3um
+paint pc
+box 43.15um 110.65um 43.85um 111.35um
+paint metal1
+box 40.15um 110.65um 40.85um 111.35um
+paint metal2
+box 40.21um 110.71um 40.79um 111.29um
+paint via1
+box 43.15um 110.65um 48.1um 111.35um
+paint metal2
+box 43.15um 110.65um 43.85um 111.35um
+paint metal2
+box 43.21um 110.71um 43.79um 111.29um
+paint via1
+
+# row 1 taps and well
+box 44.5um 115.5um 58um 116.1um
+paint hvntap
+box 44.57um 115.57um 57.93um 116.03um
+paint hvntapc
+box 44.52um 115.52um 57.98um 116.08um
+paint metal1
+box 44.5um 126.3um 58um 126.9um
+paint hvptap
+box 44.57um 126.37um 57.93um 126.83um
+paint hvptapc
+box 44.52um 126.32um 57.98um 126.88um
+paint metal1
+box 43.5um 114.5um 59um 121.7um
+paint nwell
+box 44.55um 115.52um 45.8um 116.08um
+paint metal2
+box 44.61um 115.58um 45.075um 116.02um
+paint via1
+box 45.275um 115.58um 45.74um 116.02um
+paint via2
+box 44.55um 126.32um 45.8um 126.88um
+paint metal2
+box 44.61um 126.38um 45.075um 126.82um
+paint via1
+box 45.275um 126.38um 45.74um 126.82um
+paint via2
+
+# secondary clamps
+box 46um 122.9um 49.6um 124.9um
+paint hvndiff
+box 46.07um 122.97um 46.69um 124.83um
+paint hvndc
+box 46.07um 122.92um 46.69um 124.88um
+paint metal1
+box 47.51um 122.97um 48.09um 124.83um
+paint hvndc
+box 47.51um 122.92um 48.09um 124.88um
+paint metal1
+box 48.91um 122.97um 49.53um 124.83um
+paint hvndc
+box 48.91um 122.92um 49.53um 124.88um
+paint metal1
+box 46.8um 122.72um 47.4um 125.8um
+paint poly
+box 48.2um 122.72um 48.8um 125.8um
+paint poly
+box 46.8um 125.3um 48.8um 125.8um
+paint poly
+box 46.97um 125.47um 48.63um 125.63um
+paint pc
+box 46.92um 125.42um 48.68um 125.68um
+paint metal1
+box 46um 117.5um 49.4um 119.5um
+paint hvpdiff
+box 46.07um 117.57um 46.69um 119.43um
+paint hvpdc
+box 46.07um 117.52um 46.69um 119.48um
+paint metal1
+box 47.41um 117.57um 47.99um 119.43um
+paint hvpdc
+box 47.41um 117.52um 47.99um 119.48um
+paint metal1
+box 48.71um 117.57um 49.33um 119.43um
+paint hvpdc
+box 48.71um 117.52um 49.33um 119.48um
+paint metal1
+box 46.8um 116.6um 47.3um 119.68um
+paint poly
+box 48.1um 116.6um 48.6um 119.68um
+paint poly
+box 46.7um 116.6um 48.6um 117.1um
+paint poly
+box 46.87um 116.77um 48.43um 116.93um
+paint pc
+box 46.82um 116.72um 48.48um 116.98um
+paint metal1
+box 46.07um 124.78um 46.69um 126.4um
+paint metal1
+box 48.91um 124.78um 49.53um 126.4um
+paint metal1
+box 46.07um 116um 46.69um 117.62um
+paint metal1
+box 48.71um 116um 49.33um 117.62um
+paint metal1
+box 46.07um 125.42um 49.53um 126.6um
+paint metal1
+box 46.07um 115.8um 49.33um 116.98um
+paint metal1
+box 47.4um 110.65um 48.1um 124.9um
+paint metal2
+box 47.51um 123.02um 48.09um 124.78um
+paint metal2
+box 47.57um 123.08um 48.03um 124.72um
+paint via1
+box 47.41um 117.62um 47.99um 119.38um
+paint metal2
+box 47.47um 117.68um 47.93um 119.32um
+paint via1
+
+# input inverter on iovdd
+box 52um 122.9um 54.2um 124.9um
+paint hvndiff
+box 52.07um 122.97um 52.69um 124.83um
+paint hvndc
+box 52.07um 122.92um 52.69um 124.88um
+paint metal1
+box 53.51um 122.97um 54.13um 124.83um
+paint hvndc
+box 53.51um 122.92um 54.13um 124.88um
+paint metal1
+box 52.8um 122um 53.4um 125.08um
+paint poly
+box 52.8um 122um 53.4um 122.5um
+paint poly
+box 52.97um 122.17um 53.23um 122.33um
+paint pc
+box 52.92um 122.12um 53.28um 122.38um
+paint metal1
+box 52um 117.5um 55.4um 120.5um
+paint hvpdiff
+box 52.07um 117.57um 52.69um 120.43um
+paint hvpdc
+box 52.07um 117.52um 52.69um 120.48um
+paint metal1
+box 53.41um 117.57um 53.99um 120.43um
+paint hvpdc
+box 53.41um 117.52um 53.99um 120.48um
+paint metal1
+box 54.71um 117.57um 55.33um 120.43um
+paint hvpdc
+box 54.71um 117.52um 55.33um 120.48um
+paint metal1
+box 52.8um 117.32um 53.3um 121.4um
+paint poly
+box 54.1um 117.32um 54.6um 121.4um
+paint poly
+box 52.7um 120.9um 54.6um 121.4um
+paint poly
+box 52.87um 121.07um 54.43um 121.23um
+paint pc
+box 52.82um 121.02um 54.48um 121.28um
+paint metal1
+box 52.07um 124.78um 52.69um 126.4um
+paint metal1
+box 52.07um 116um 52.69um 117.62um
+paint metal1
+box 54.71um 116um 55.33um 117.62um
+paint metal1
+box 52.92um 121.02um 53.28um 122.38um
+paint metal1
+box 47.4um 121.4um 53.28um 122um
+paint metal2
+box 52.92um 121.4um 53.28um 122um
+paint metal2
+box 52.98um 121.46um 53.22um 121.94um
+paint via1
+box 53.55um 117.5um 54.1um 150.6um
+paint metal2
+box 53.55um 123.02um 54.1um 124.78um
+paint metal2
+box 53.61um 123.08um 54.04um 124.72um
+paint via1
+box 53.55um 117.62um 53.99um 120.38um
+paint metal2
+box 53.61um 117.68um 53.93um 120.32um
+paint via1
+
+# row 2 taps and well
+box 44.5um 137um 69.5um 137.6um
+paint ptap
+box 44.57um 137.07um 69.43um 137.53um
+paint ptapc
+box 44.52um 137.02um 69.48um 137.58um
+paint metal1
+box 44.55um 132.5um 45.8um 137.58um
+paint metal2
+box 44.55um 137.02um 45.8um 137.58um
+paint metal2
+box 44.61um 137.08um 45.74um 137.52um
+paint via1
+box 44.61um 132.56um 45.74um 133.44um
+paint via2
+box 44.5um 167um 69.5um 167.6um
+paint ntap
+box 44.57um 167.07um 69.43um 167.53um
+paint ntapc
+box 44.52um 167.02um 69.48um 167.58um
+paint metal1
+box 43.5um 160um 70.5um 168.2um
+paint nwell
+box 44.55um 167.02um 46.6um 167.58um
+paint metal2
+box 44.61um 167.08um 45.475um 167.52um
+paint via1
+box 45.675um 167.08um 46.54um 167.52um
+paint via2
+
+# stage 4
+box 55um 141um 57.2um 143um
+paint hvndiff
+box 55.07um 141.07um 55.69um 142.93um
+paint hvndc
+box 55.07um 141.02um 55.69um 142.98um
+paint metal1
+box 56.51um 141.07um 57.13um 142.93um
+paint hvndc
+box 56.51um 141.02um 57.13um 142.98um
+paint metal1
+box 55.8um 140.82um 56.4um 143.9um
+paint poly
+box 55.8um 143.4um 56.4um 143.9um
+paint poly
+box 55.97um 143.57um 56.23um 143.73um
+paint pc
+box 55.92um 143.52um 56.28um 143.78um
+paint metal1
+box 55um 161.5um 57.1um 163.5um
+paint hvpdiff
+box 55.07um 161.57um 55.69um 163.43um
+paint hvpdc
+box 55.07um 161.52um 55.69um 163.48um
+paint metal1
+box 56.41um 161.57um 57.03um 163.43um
+paint hvpdc
+box 56.41um 161.52um 57.03um 163.48um
+paint metal1
+box 55.8um 160.6um 56.3um 163.68um
+paint poly
+box 55.7um 160.6um 56.3um 161.1um
+paint poly
+box 55.87um 160.77um 56.13um 160.93um
+paint pc
+box 55.82um 160.72um 56.18um 160.98um
+paint metal1
+box 55.07um 141.07um 55.69um 142.93um
+paint metal2
+box 55.13um 141.13um 55.63um 141.9um
+paint via1
+box 55.13um 142.1um 55.63um 142.87um
+paint via2
+box 55.07um 163.38um 55.69um 167.1um
+paint metal1
+box 55.92um 143.52um 56.28um 160.98um
+paint metal1
+box 53.55um 150um 56.28um 150.6um
+paint metal2
+box 55.92um 150um 56.28um 150.6um
+paint metal2
+box 55.98um 150.06um 56.22um 150.54um
+paint via1
+box 56.51um 141um 57.11um 163.5um
+paint metal2
+box 56.51um 141.12um 57.11um 142.88um
+paint metal2
+box 56.57um 141.18um 57.05um 142.82um
+paint via1
+box 56.51um 161.62um 57.03um 163.38um
+paint metal2
+box 56.57um 161.68um 56.97um 163.32um
+paint via1
+
+# stage 5
+box 60um 141um 61.73um 142um
+paint ndiff
+box 60.07um 141.07um 60.69um 141.93um
+paint ndc
+box 60.07um 141.02um 60.69um 141.98um
+paint metal1
+box 61.04um 141.07um 61.66um 141.93um
+paint ndc
+box 61.04um 141.02um 61.66um 141.98um
+paint metal1
+box 60.8um 140.82um 60.93um 142.9um
+paint poly
+box 60.33um 142.4um 60.93um 142.9um
+paint poly
+box 60.5um 142.57um 60.76um 142.73um
+paint pc
+box 60.45um 142.52um 60.81um 142.78um
+paint metal1
+box 60um 161.5um 61.73um 163.5um
+paint pdiff
+box 60.07um 161.57um 60.69um 163.43um
+paint pdc
+box 60.07um 161.52um 60.69um 163.48um
+paint metal1
+box 61.04um 161.57um 61.66um 163.43um
+paint pdc
+box 61.04um 161.52um 61.66um 163.48um
+paint metal1
+box 60.8um 160.6um 60.93um 163.68um
+paint poly
+box 60.33um 160.6um 60.93um 161.1um
+paint poly
+box 60.5um 160.77um 60.76um 160.93um
+paint pc
+box 60.45um 160.72um 60.81um 160.98um
+paint metal1
+box 60.07um 141.07um 60.69um 141.93um
+paint metal2
+box 60.13um 141.13um 60.63um 141.4um
+paint via1
+box 60.13um 141.6um 60.63um 141.87um
+paint via2
+box 60.07um 163.38um 60.69um 167.1um
+paint metal1
+box 60.45um 142.52um 60.81um 160.98um
+paint metal1
+box 56.51um 152um 60.81um 152.6um
+paint metal2
+box 60.45um 152um 60.81um 152.6um
+paint metal2
+box 60.51um 152.06um 60.75um 152.54um
+paint via1
+box 61.04um 141um 61.64um 163.5um
+paint metal2
+box 61.04um 141.12um 61.64um 141.88um
+paint metal2
+box 61.1um 141.18um 61.58um 141.82um
+paint via1
+box 61.04um 161.62um 61.64um 163.38um
+paint metal2
+box 61.1um 161.68um 61.58um 163.32um
+paint via1
+
+# stage 6
+box 64um 141um 65.73um 143um
+paint ndiff
+box 64.07um 141.07um 64.69um 142.93um
+paint ndc
+box 64.07um 141.02um 64.69um 142.98um
+paint metal1
+box 65.04um 141.07um 65.66um 142.93um
+paint ndc
+box 65.04um 141.02um 65.66um 142.98um
+paint metal1
+box 64.8um 140.82um 64.93um 143.9um
+paint poly
+box 64.33um 143.4um 64.93um 143.9um
+paint poly
+box 64.5um 143.57um 64.76um 143.73um
+paint pc
+box 64.45um 143.52um 64.81um 143.78um
+paint metal1
+box 64um 161.5um 66.66um 163.5um
+paint pdiff
+box 64.07um 161.57um 64.69um 163.43um
+paint pdc
+box 64.07um 161.52um 64.69um 163.48um
+paint metal1
+box 65.04um 161.57um 65.62um 163.43um
+paint pdc
+box 65.04um 161.52um 65.62um 163.48um
+paint metal1
+box 65.97um 161.57um 66.59um 163.43um
+paint pdc
+box 65.97um 161.52um 66.59um 163.48um
+paint metal1
+box 64.8um 160.6um 64.93um 163.68um
+paint poly
+box 65.73um 160.6um 65.86um 163.68um
+paint poly
+box 64.33um 160.6um 65.86um 161.1um
+paint poly
+box 64.5um 160.77um 65.69um 160.93um
+paint pc
+box 64.45um 160.72um 65.74um 160.98um
+paint metal1
+box 64.07um 141.07um 64.69um 142.93um
+paint metal2
+box 64.13um 141.13um 64.63um 141.9um
+paint via1
+box 64.13um 142.1um 64.63um 142.87um
+paint via2
+box 64.07um 163.38um 64.69um 167.1um
+paint metal1
+box 65.97um 163.38um 66.59um 167.1um
+paint metal1
+box 64.45um 143.52um 64.81um 160.98um
+paint metal1
+box 61.04um 154um 64.81um 154.6um
+paint metal2
+box 64.45um 154um 64.81um 154.6um
+paint metal2
+box 64.51um 154.06um 64.75um 154.54um
+paint via1
+box 65.04um 141um 65.64um 180um
+paint metal2
+box 65.04um 141.12um 65.64um 142.88um
+paint metal2
+box 65.1um 141.18um 65.58um 142.82um
+paint via1
+box 65.04um 161.62um 65.62um 163.38um
+paint metal2
+box 65.1um 161.68um 65.56um 163.32um
+paint via1
+box 65.04um 179.4um 65.64um 180um
+label p2c FreeSans 1um 0 0 0 c metal2
+port make 6
+port class output
+port use signal
 
 # Write the layout
 select top cell

@@ -1,7 +1,160 @@
 """Input pad cells."""
 
 from . import ring
+from .devices import column_metal, mos, ring as guard_ring, rppd, stack, tap, via1
 from .magic import Drawing
+
+PORTS = ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"]
+
+# Primary clamps: fingers of 10 um, L at the 3.3 V rating
+CLAMP_W, CLAMP_FINGERS, CLAMP_SD = 10.0, 16, 1.0
+CLAMP_L = {"hvn": 0.6, "hvp": 0.5}
+NMOS_CLAMP = (10.0, 14.0)
+PMOS_CLAMP = (44.0, 74.0)
+PAD_LINE = (40.0, 41.5)
+
+# Secondary protection and receiver rows
+ROW1, ROW2_N, ROW2_P = 115.5, 141.0, 161.5
+LEFT = 46.0
+
+
+def clamp(drawing, kind, x, y, gate_to_ring):
+    """A primary clamp in its guard ring: sources to the rail above, drains down to the pad."""
+    l = CLAMP_L[kind]
+    device = mos(drawing, kind, x, y, CLAMP_W, l, CLAMP_FINGERS, sd=CLAMP_SD, bar="top")
+    length = device.columns[-1][1] - x
+    outer = (x - 2.0, y - 2.0, x + length + 2.0, y + CLAMP_W + 2.5)
+    guard_ring(drawing, kind, *outer)
+
+    # Sources up to the rail, drains down to the pad
+    for index in range(len(device.columns)):
+        x0, y0, x1, y1 = column_metal(device, index)
+        if index % 2 == 0:
+            stack(drawing, x0, y0 + 0.5, x1, y1 - 0.5)
+        else:
+            via1(drawing, x0, y0 + 0.5, x1, y1 - 0.5)
+            drawing.paint("metal2", x0, -0.5, x1, y1 - 0.5)
+
+    # Ring to the rail along its top side
+    stack(drawing, outer[0] + 1.0, outer[3] - 0.55, outer[2] - 1.0, outer[3] - 0.05)
+
+    # Gate bar to the ring, for a grounded gate
+    bar = device.bar
+    if gate_to_ring:
+        drawing.paint("metal1", bar[0], bar[1], bar[2], outer[3] - 0.3)
+    if kind == "hvp":
+        drawing.paint("nwell", outer[0] - 1.0, outer[1] - 1.0, outer[2] + 1.0, outer[3] + 1.0)
+    return device, outer
+
+
+def inverter_pair(drawing, nkind, pkind, x, ny, py, nw, pw, nl, pl, nfingers=1, pfingers=1, nbar="bottom", pbar="top"):
+    nmos = mos(drawing, nkind, x, ny, nw, nl, nfingers, bar=nbar)
+    pmos = mos(drawing, pkind, x, py, pw, pl, pfingers, bar=pbar)
+    return nmos, pmos
+
+
+def to_tap(drawing, device, columns, tap_y, above):
+    """Join source columns to a tap strip with Metal1."""
+    for index in columns:
+        x0, y0, x1, y1 = column_metal(device, index)
+        if above:
+            drawing.paint("metal1", x0, y1 - 0.1, x1, tap_y + 0.1)
+        else:
+            drawing.paint("metal1", x0, tap_y - 0.1, x1, y0 + 0.1)
+
+
+def drains_joined(drawing, devices_and_columns, x0, x1, y0, y1):
+    """A Metal2 strip over the given drains, with a Via1 on each."""
+    drawing.paint("metal2", x0, y0, x1, y1)
+    for device, index in devices_and_columns:
+        cx0, cy0, cx1, cy1 = column_metal(device, index)
+        via1(drawing, max(cx0, x0), cy0 + 0.1, min(cx1, x1), cy1 - 0.1)
+
+
+def input_strip(drawing, lower, upper):
+    """Metal1 from the lower device's gate bar to the upper one's."""
+    x0 = max(lower.bar[0], upper.bar[0])
+    drawing.paint("metal1", x0, lower.bar[1], x0 + 0.36, upper.bar[3])
+    return x0
+
+
+def receiver(drawing, template, pad_top):
+    """Secondary protection and the receiver chain, from the pad line to p2c."""
+    drawing.comment("secondary resistor")
+    y_res = pad_top - 1.0
+    left, right = rppd(drawing, PAD_LINE[0], y_res, 1.0, 2.0, head=1.0)
+    via1(drawing, *left)
+    core_x = (LEFT + 1.4, LEFT + 2.1)
+    drawing.paint("metal2", right[0], y_res + 0.15, core_x[1], y_res + 0.85)
+    via1(drawing, right[0], y_res + 0.15, right[2], y_res + 0.85)
+
+    # Row 1 on iovdd and iovss: secondary clamps and the input inverter
+    ntap1, p1, n1, ptap1 = ROW1, ROW1 + 2.0, ROW1 + 7.4, ROW1 + 10.8
+    drawing.comment("row 1 taps and well")
+    tap(drawing, "hvp", LEFT - 1.5, ntap1, LEFT + 12.0, ntap1 + 0.6)
+    tap(drawing, "hvn", LEFT - 1.5, ptap1, LEFT + 12.0, ptap1 + 0.6)
+    drawing.paint("nwell", LEFT - 2.5, ntap1 - 1.0, LEFT + 13.0, p1 + 3.0 + 1.2)
+    stack(drawing, LEFT - 1.45, ntap1 + 0.02, LEFT - 0.2, ntap1 + 0.58)
+    stack(drawing, LEFT - 1.45, ptap1 + 0.02, LEFT - 0.2, ptap1 + 0.58)
+
+    drawing.comment("secondary clamps")
+    mn2 = mos(drawing, "hvn", LEFT, n1, 2.0, 0.6, 2, bar="top")
+    mp2 = mos(drawing, "hvp", LEFT, p1, 2.0, 0.5, 2, bar="bottom")
+    to_tap(drawing, mn2, (0, 2), ptap1, above=True)
+    to_tap(drawing, mp2, (0, 2), ntap1 + 0.6, above=False)
+    drawing.paint("metal1", column_metal(mn2, 0)[0], mn2.bar[1], column_metal(mn2, 2)[2], ptap1 + 0.3)
+    drawing.paint("metal1", column_metal(mp2, 0)[0], ntap1 + 0.3, column_metal(mp2, 2)[2], mp2.bar[3])
+    drains_joined(drawing, [(mn2, 1), (mp2, 1)], *core_x, y_res + 0.15, n1 + 2.0)
+
+    drawing.comment("input inverter on iovdd")
+    x3 = LEFT + 6.0
+    mn3 = mos(drawing, "hvn", x3, n1, 2.0, 0.6, 1, bar="bottom")
+    mp3 = mos(drawing, "hvp", x3, p1, 3.0, 0.5, 2, bar="top")
+    to_tap(drawing, mn3, (0,), ptap1, above=True)
+    to_tap(drawing, mp3, (0, 2), ntap1 + 0.6, above=False)
+    strip = input_strip(drawing, mp3, mn3)
+    drawing.paint("metal2", core_x[0], p1 + 3.9, strip + 0.36, p1 + 4.5)
+    via1(drawing, strip, p1 + 3.9, strip + 0.36, p1 + 4.5)
+    inb = (x3 + 1.55, x3 + 2.1)
+    drains_joined(drawing, [(mn3, 1), (mp3, 1)], *inb, p1, ROW2_N + 9.6)
+
+    # Row 2 on vdd and vss, bodies in the iovss substrate
+    drawing.comment("row 2 taps and well")
+    ptap2, ntap2 = ROW2_N - 4.0, ROW2_P + 5.5
+    tap(drawing, "n", LEFT - 1.5, ptap2, LEFT + 23.5, ptap2 + 0.6)
+    drawing.paint("metal2", LEFT - 1.45, template_rail(template, "iovss", 126.0) + 6.5, LEFT - 0.2, ptap2 + 0.58)
+    via1(drawing, LEFT - 1.45, ptap2 + 0.02, LEFT - 0.2, ptap2 + 0.58)
+    drawing.paint("via2", LEFT - 1.39, 132.56, LEFT - 0.26, 133.44)
+    tap(drawing, "p", LEFT - 1.5, ntap2, LEFT + 23.5, ntap2 + 0.6)
+    drawing.paint("nwell", LEFT - 2.5, ROW2_P - 1.5, LEFT + 24.5, ntap2 + 1.2)
+    stack(drawing, LEFT - 1.45, ntap2 + 0.02, LEFT + 0.6, ntap2 + 0.58)
+
+    stages = [("hvn", "hvp", LEFT + 9.0, 2.0, 2.0, 0.6, 0.5, 1),
+              ("n", "p", LEFT + 14.0, 1.0, 2.0, 0.13, 0.13, 1),
+              ("n", "p", LEFT + 18.0, 2.0, 2.0, 0.13, 0.13, 2)]
+    feed, jog = inb, ROW2_N + 9.0
+    for number, (nkind, pkind, x, nw, pw, nl, pl, pfingers) in enumerate(stages, 4):
+        drawing.comment(f"stage {number}")
+        nmos = mos(drawing, nkind, x, ROW2_N, nw, nl, 1, bar="top")
+        pmos = mos(drawing, pkind, x, ROW2_P, pw, pl, pfingers, bar="bottom")
+        sx0, sy0, sx1, sy1 = column_metal(nmos, 0)
+        stack(drawing, sx0, sy0 + 0.05, sx1, sy1 - 0.05)
+        to_tap(drawing, pmos, range(0, pfingers + 1, 2), ntap2, above=True)
+        strip = input_strip(drawing, nmos, pmos)
+
+        # Bring the previous output over to this input
+        drawing.paint("metal2", min(feed[0], strip), jog, max(feed[1], strip + 0.36), jog + 0.6)
+        via1(drawing, strip, jog, strip + 0.36, jog + 0.6)
+        out = column_metal(nmos, 1)
+        top = 180.0 if number == 6 else ROW2_P + pw
+        drains_joined(drawing, [(nmos, 1), (pmos, 1)], out[0], out[0] + 0.6, ROW2_N, top)
+        feed, jog = (out[0], out[0] + 0.6), jog + 2.0
+    drawing.label("p2c", "Metal2", feed[0], 179.4, feed[1], 180.0, direction="output")
+
+
+def template_rail(template, pin, near):
+    """The Metal3 piece of a pin that starts nearest the given y: its bottom edge."""
+    return min((y0 for layer, y0, _ in template.rails[pin] if layer == "Metal3"), key=lambda y0: abs(y0 - near))
 
 
 def grounded_gate(template):
@@ -11,4 +164,14 @@ def grounded_gate(template):
     ring.join_pieces(drawing, template, "iovdd", 74.0, 77.0)
     ring.join_split_supplies(drawing, template, {"vdd": (3.0, 6.0), "vss": (74.0, 77.0)})
     dfpad = ring.bond_pad(drawing, template, "pad", "input")
-    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"]}
+
+    drawing.comment("primary NMOS clamp")
+    clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=True)
+    drawing.comment("primary PMOS clamp")
+    clamp(drawing, "hvp", *PMOS_CLAMP, gate_to_ring=True)
+
+    drawing.comment("pad line to the receiver")
+    pad_top = ROW1 - 4.0
+    drawing.paint("metal2", PAD_LINE[0], -0.5, PAD_LINE[1], pad_top)
+    receiver(drawing, template, pad_top)
+    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS}

@@ -104,7 +104,7 @@ def bond_pad(drawing, template, net, direction, use="signal"):
     drawing.comment("bond pad plates")
     for layer in ["Metal1"] + template.pad_layers:
         drawing.paint(layer, x0, y0, x1, y1)
-        drawing.label(net, layer, x0 + 10, y0 + 10, x1 - 10, y1 - PAD_EXIT - 10, direction=direction, use=use)
+        drawing.label(net, layer, x0, y0, x1, y1, direction=direction, use=use)
 
     drawing.comment("vias in the exit strip")
     strip = (x0 + EXIT_VIA_INSET, y1 - PAD_EXIT + EXIT_VIA_INSET, x1 - EXIT_VIA_INSET, y1 - EXIT_VIA_INSET)

@@ -100,11 +100,12 @@ def read_lef(path):
             pin = None
         elif macro is not None and key == "LAYER":
             layer = words[1]
-        elif macro is not None and pin and key == "RECT":
+        elif macro is not None and key == "RECT":
             if len(words) != 5:
                 raise TemplateError(f"{path}:{number}: RECT needs four numbers: {raw.strip()}")
             corners = [_number(word, path, number) for word in words[1:]]
-            macro.pins[pin].append((layer, *corners))
+            if pin:
+                macro.pins[pin].append((layer, *corners))
     return sites, macros
 
 

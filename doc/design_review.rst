@@ -1,0 +1,196 @@
+Design review findings
+======================
+
+Ucoupe protects the pad of its input cell with capacitor-coupled clamps, and
+the design review of the pad library plan examined that scheme and its limits
+as they were planned. The tables below record each finding of that review, how
+the Ucoupe pad library architecture was changed, and which test or run of this
+project must show that the fix works. Every figure quoted here is the review's.
+
+Serious findings
+----------------
+
+Findings 1 to 4 are graded high because each one makes a specification limit
+fail directly. Findings 5 and 6 are graded medium because they make a
+sign-off check or a fault entry fail without moving any limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the planned clamp (NMOS, W 160 um, L 1.5 um) no value of Cn met
+       both limits. The signalling margin capped Cn at about 50 fF, while the
+       overdrive at 5.625 V needed 65 to 70 fF. The MOS gate capacitance about
+       doubles across threshold, so a 3.3 V step couples a larger fraction of
+       its swing than the ESD pulse does.
+     - high
+     - A cap_cmim load of about twice the MOS gate is placed from each clamp
+       gate to its source rail. The clamps take the shortest length rated for
+       3.3 V (0.6 um NMOS, 0.5 um PMOS), thresholds are taken from the clamp's
+       own device, and both overdrive and margin are set at 0.1 V. The review's
+       sweeps then give Cn from 70 to 100 fF and Cp from 130 to 170 fF.
+     - ``couple`` and ``signal`` benches at both corners, and a schematic
+       sweep of Cn recorded in the datasheet (not yet built)
+   * - 2
+     - The planned hand calculation, based on W L Cox and the specification's
+       overlap, put the NMOS peak 36 % low (0.55 V against 0.86 V simulated)
+       and found no hold at all. The extracted ``pre_layout=0`` models have a
+       much smaller overlap (0.23 fF/um NMOS, 0.05 fF/um PMOS), and near the
+       minimum overdrive a peak error grows about fivefold in the hold.
+     - high
+     - The peak is found by charge balance with a two-region gate charge model
+       and the ``pre_layout=0`` overlap. The hold uses the incremental
+       capacitance between threshold and peak, and rhigh takes TC1 and TC2 at
+       the corner's temperature. The linear load of finding 1 keeps the MOS a
+       minor part of the gate node.
+     - ``couple_hand_*`` and ``clamp_hand_*`` rows, and unit tests of
+       ``ucp/handcalc.py`` against a second simulation below and above
+       threshold (not yet built)
+   * - 3
+     - In ND mode ``iovss`` floats and follows the pad down to about -5.1 V.
+       A Cp plate over that substrate then couples the pad onto the PMOS gate a
+       second time, which gave 1.17 to 1.28 V instead of 0.71 to 0.80 V. The
+       PMOS hand rows failed and the PMOS window was misjudged.
+     - high
+     - The Cp plate lies over an NWell tied to ``iovdd`` and the Cn plate over
+       the ``iovss`` substrate. Each plate's lower capacitance then goes to the
+       source rail that is grounded in the mode where its clamp works.
+     - ``couple_hand_peak_p`` and ``couple_hand_hold_p`` (not yet built)
+   * - 4
+     - An Rn sized from the planned tau of 0.5 to 0.7 us held the gate for only
+       56 to 80 ns, because the gate node holds about 850 fF near threshold
+       rather than 1400 fF. The locked corners also never simulate the
+       low-resistance hot rhigh (193 kohm against 326 kohm typ and 322 kohm
+       slow), which shortens the hold by about 40 %. Magic extracts the plates
+       only at nominal, although they spread by 9 %.
+     - high
+     - Rn is sized from the capacitance near threshold. The hold limit is
+       raised to 200 ns, so the unsimulated extreme keeps 100 ns. The hand
+       calculation reports the hold at that extreme and the margins at both
+       ends of the plate spread.
+     - ``couple_hold_*``, ``clamp_hold``, and the datasheet's extremes table
+       from ``ucp/handcalc.py`` (not yet built)
+   * - 5
+     - An abutment array that contains the kit's ``sg13g2_IOPadIn`` or
+       ``sg13g2_Filler200`` can never pass lvs, because Magic finds ``iovss``
+       and ``vss`` shorted through the substrate of those kit cells. An array
+       listed as a cell also fails logic without a Verilog model, and arrays of
+       every pair would cost 50 to 65 core-minutes of DRC.
+     - medium
+     - Every Ucoupe cell draws one common edge band, which the project's own
+       test compares. Two arrays of Ucoupe cells only are listed, each with a
+       schematic and a Verilog model made from its members'. Abutment with the
+       kit's cells is proven in the segment. Ucoupe cells never continue the
+       kit's ``vss`` substrate strips.
+     - The edge-band test, signoff drc, lvs and logic of the two arrays, and
+       ``signoff run signoff/segment.toml`` (not yet built). ``ucp_fill10``
+       and ``ucp_in_gg`` already draw the common edge band. Only the rails lie
+       within 2 um of the left and right edges, and every via, well and
+       diffusion is kept further in. The test that compares the bands is not
+       yet built.
+   * - 6
+     - A planted fault that ties a clamp gate to its source removes the gate
+       net, and the hand calculation then rejects the netlist. A bench that
+       exits non-zero at that point reports an error, and signoff counts an
+       error as no catch.
+     - medium
+     - The bench still prints its simulated figures and leaves out the hand
+       lines, so the rows that lack a value fail.
+     - the ``gate_tied_n`` fault entries (not yet built)
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - #
+     - failing case
+     - fix
+   * - 7
+     - A 1 um filler whose rails are as wide as the cell has TopMetal1 and
+       TopMetal2 rails 1.0 um wide, below the deck's minimum widths of 1.64
+       and 2.0 um.
+     - The rail writer widens TopMetal1 and TopMetal2 past the edges of any
+       cell narrower than those widths, as the kit's 1 um filler does.
+       ``ucp_fill1`` is not built yet.
+   * - 8
+     - An ideal source with a 0.1 ns edge spikes the gate net by 0.1 V (NMOS)
+       and 0.18 V (PMOS) through the models' gate resistance.
+     - The ``signal`` bench drives the pad through 50 ohm.
+   * - 9
+     - After each rising edge the clamp carries about 23 uA for a few hundred
+       ns (about 1 pC), which a DC leakage row cannot see.
+     - The datasheet defines leakage as DC and reports ``edge_charge_n_pc``
+       as a stretch row against 1 pC.
+   * - 10
+     - The plan gave Cp as both 1.5 and 2 times Cn, while simulation with the
+       extracted PMOS overlap needs about 2.5 to 3 times.
+     - The sizes are settled by the hand calculation and a sweep. Cn and Cp
+       still differ clearly, as the exchange fault needs.
+   * - 11
+     - The planned clamps load the pad with 0.76 to 0.96 pF, against 0.22 pF
+       for the kit's cell plus about 0.1 pF for its separate bond pad.
+     - No limit is set. The datasheet gives the figure beside the kit's, and
+       a lower pad capacitance remains a goal.
+   * - 12
+     - The area limit equals the kit's box of 81.24 by 250 um exactly and
+       leaves no slack.
+     - Kept, because the specification asks that the cell grow no larger.
+       Every shape stays inside the box.
+   * - 13
+     - The CI budget had no line for the arrays, and a run on 2 cores came
+       close to the 120 minute limit.
+     - The arrays are limited to two, and the budget table has a column for
+       2 cores.
+   * - 14
+     - The window table used thresholds at L = 0.45 um (0.694 V slow), but at
+       the clamp's own length the slow threshold is lower (0.629 V at
+       L = 1.5 um, 0.689 V at L = 0.6 um).
+     - The benches measure the clamp's own device, and the window table uses
+       the values at L = 0.6 um.
+
+Cases found sound
+-----------------
+
+The review also checked the cases below and found them sound. The results
+come from the review and have not been re-run in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - the review's result
+   * - clamp DC leakage
+     - 2.7 nA at the slow corner and 8.1 nA at ff and 125 C, against a limit
+       of 20 nA
+   * - the "Rn opened" fault
+     - 0.59 V remains on the gate 20 us after the edge and the simulation
+       converges, so ``signal_residual_n`` catches it
+   * - cells that are listed but not drawn
+     - pending rows of the sign-off configuration cover them
+   * - the rail clamp's 1 us ramp margin and the 20 us residual
+     - both hold for any tau up to 8 us
+   * - a CLASS PAD macro whose pad pin hangs 70 um below its origin
+     - OpenROAD's ``place_pads`` accepts it and ``place_io_terminals`` builds
+       the chip terminal from it
+
+Status
+------
+
+"Not yet built" means that the test or run is named here but does not exist in
+the project yet. At present the project holds the ring template reader
+``ucp/template.py`` with its tests, and the cells ``ucp_fill10`` and
+``ucp_in_gg``. Both cells are drawn by Python that writes Magic Tcl, and both
+are signed off by ``signoff/ucp_io.toml`` with signoff's drc, lvs, pex, lef and
+logic. The following are not built yet: ``ucp_in_cc``, ``ucp/handcalc.py``, the
+``couple``, ``signal``, ``monitor`` and ``clamp`` benches, the faults, the
+edge-band test, the arrays, the segment and the datasheets.

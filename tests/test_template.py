@@ -1,0 +1,145 @@
+"""Ring template reader tests."""
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ucp import template
+from ucp.template import TemplateError
+
+IO_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+BOND_LEF = "platforms/ihp-sg13g2/lef/bondpad_70x70.lef"
+PAD_SCRIPT = "platforms/ihp-sg13g2/pad.tcl"
+
+BAND = ["Metal3", "Metal4", "Metal5", "TopMetal1"]
+RAILS = {
+    "iovss": {layer: [(7.0, 32.5), (34.5, 60.0), (126.0, 134.0)] for layer in BAND},
+    "iovdd": {layer: [(66.0, 91.5), (93.5, 119.0)] for layer in BAND},
+    "vdd": {"Metal3": [(160.0, 178.0)], "Metal4": [(140.0, 155.8)],
+            "Metal5": [(140.0, 158.0)], "TopMetal1": [(140.0, 158.0)]},
+    "vss": {"Metal3": [(140.0, 158.0)], "Metal4": [(162.2, 178.0)],
+            "Metal5": [(160.0, 178.0)], "TopMetal1": [(160.0, 178.0)]},
+}
+
+
+@pytest.fixture(scope="module")
+def installed():
+    return template.read()
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    """The kit's three template files copied under tmp_path: (pdk_root, flow_home)."""
+    pdk_root, flow_home = tmp_path / "pdk", tmp_path / "flow"
+    for source, target in ((Path(os.environ["PDK_ROOT"]) / IO_LEF, pdk_root / IO_LEF),
+                           (Path(os.environ["FLOW_HOME"]) / BOND_LEF, flow_home / BOND_LEF),
+                           (Path(os.environ["FLOW_HOME"]) / PAD_SCRIPT, flow_home / PAD_SCRIPT)):
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+    return pdk_root, flow_home
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} not in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def fails(pdk_root, flow_home, *words):
+    with pytest.raises(TemplateError) as caught:
+        template.read(str(pdk_root), str(flow_home))
+    message = str(caught.value)
+    print(f"template: {message}")
+    for word in words:
+        assert str(word) in message
+    return message
+
+
+# Installed kit
+
+def test_cell_and_site(installed):
+    assert installed.height == 180.0
+    assert installed.pitch == 80.0
+    assert installed.site == "sg13g2_ioSite"
+    assert installed.site_size == (1.0, 180.0)
+    assert installed.corner == (180.0, 180.0)
+    assert installed.fillers == [1.0, 2.0, 5.0, 10.0, 20.0, 50.0]
+
+
+def test_pad_and_bond_pad(installed):
+    assert installed.opening == (5.0, 75.0)
+    assert installed.pad_layers == ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    assert installed.bondpad == (70.0, 70.0)
+    assert installed.bondpad_offset == (5.0, -70.0)
+
+
+@pytest.mark.parametrize("pin", sorted(RAILS))
+def test_rails(installed, pin):
+    for layer, ranges in RAILS[pin].items():
+        found = sorted((y0, y1) for name, y0, y1 in installed.rails[pin] if name == layer)
+        assert found == ranges, f"{pin} on {layer}"
+
+
+def test_top_metal2_rails(installed):
+    assert ("TopMetal2", 8.5, 31.0) in installed.rails["iovss"]
+    assert installed.rail_layers()[-1] == "TopMetal2"
+
+
+def test_copy_reads_as_installed(installed, kit_copy):
+    assert template.read(*map(str, kit_copy)) == installed
+
+
+# Broken inputs
+
+@pytest.mark.parametrize("name", [IO_LEF, BOND_LEF])
+def test_missing_lef(kit_copy, name):
+    pdk_root, flow_home = kit_copy
+    path = (pdk_root if name == IO_LEF else flow_home) / name
+    path.unlink()
+    fails(pdk_root, flow_home, path)
+
+
+GARBLED = [
+    ("RECT 0.000 93.500 80.000 119.000 ;", "RECT 0.000 abc 80.000 119.000 ;"),
+    ("RECT 0.000 93.500 80.000 119.000 ;", "RECT 0.000 93.500 80.000 ;"),
+]
+
+
+@pytest.mark.parametrize("old, new", GARBLED, ids=["word", "three"])
+def test_garbled_pin_rect(kit_copy, old, new):
+    pdk_root, flow_home = kit_copy
+    edit(pdk_root / IO_LEF, old, new)
+    fails(pdk_root, flow_home, pdk_root / IO_LEF)
+
+
+@pytest.mark.parametrize("new", ["RECT 0.000 abc 180.000 180.000 ;", "RECT 0.000 0.000 180.000 ;"], ids=["word", "three"])
+def test_garbled_obstruction_rect(kit_copy, new):
+    pdk_root, flow_home = kit_copy
+    edit(pdk_root / IO_LEF, "RECT 0.000 0.000 180.000 180.000 ;", new)
+    fails(pdk_root, flow_home, pdk_root / IO_LEF)
+
+
+def test_garbled_bond_pad_rect(kit_copy):
+    pdk_root, flow_home = kit_copy
+    edit(flow_home / BOND_LEF, "RECT 0 0 70.0 70.0 ;", "RECT 0 0 70.0 ;")
+    fails(pdk_root, flow_home, flow_home / BOND_LEF)
+
+
+def test_unknown_kit(kit_copy):
+    with pytest.raises(TemplateError, match="nokit"):
+        template.read(*map(str, kit_copy), kit="nokit")
+
+
+def test_missing_pad_script(kit_copy):
+    pdk_root, flow_home = kit_copy
+    (flow_home / PAD_SCRIPT).unlink()
+    fails(pdk_root, flow_home, flow_home / PAD_SCRIPT)
+
+
+def test_pad_script_without_place_bondpad(kit_copy):
+    pdk_root, flow_home = kit_copy
+    script = flow_home / PAD_SCRIPT
+    script.write_text("".join(line for line in script.read_text().splitlines(True) if "place_bondpad" not in line))
+    fails(pdk_root, flow_home, script, "place_bondpad")

@@ -1,0 +1,133 @@
+"""Transistors, taps, rings and resistors painted in Magic types."""
+
+import dataclasses
+
+# Magic types per device flavour
+DIFF = {"hvn": "hvndiff", "hvp": "hvpdiff", "n": "ndiff", "p": "pdiff"}
+DIFF_CONTACT = {"hvn": "hvndc", "hvp": "hvpdc", "n": "ndc", "p": "pdc"}
+TAP = {"hvn": "hvptap", "hvp": "hvntap", "n": "ptap", "p": "ntap"}
+TAP_CONTACT = {"hvn": "hvptapc", "hvp": "hvntapc", "n": "ptapc", "p": "ntapc"}
+
+# Kit rules used here (Cnt.a, Cnt.c, Cnt.f, Gat.c, M1.c1, V1.c1)
+CONTACT = 0.16
+CONTACT_IN_DIFF = 0.07
+CONTACT_TO_GATE = 0.11
+ENDCAP = 0.18
+M1_END = 0.05
+VIA_END = 0.06
+
+
+@dataclasses.dataclass
+class Mos:
+    columns: list  # (x0, x1) of each source or drain, left to right
+    gates: list  # (x0, x1) of each finger
+    y0: float
+    y1: float
+    bar: tuple  # Metal1 over the contacted gate bar (x0, y0, x1, y1)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def mos(drawing, kind, x, y, w, l, fingers, sd=0.8, bar="top", bar_gap=0.4):
+    """A multi-finger transistor with vertical gates joined by a contacted poly bar above or below.
+
+    Each source and drain column carries contacts over the width and a Metal1 strip.
+    """
+    length = fingers * l + (fingers + 1) * sd
+    drawing.paint(DIFF[kind], x, y, x + length, y + w)
+    columns, gates = [], []
+    for i in range(fingers + 1):
+        left = snap(x + i * (sd + l))
+        columns.append((left, left + sd))
+        inner = (left + (CONTACT_TO_GATE if i > 0 else CONTACT_IN_DIFF), left + sd - (CONTACT_TO_GATE if i < fingers else CONTACT_IN_DIFF))
+        drawing.paint(DIFF_CONTACT[kind], inner[0], y + CONTACT_IN_DIFF, inner[1], y + w - CONTACT_IN_DIFF)
+        drawing.paint("metal1", inner[0], y + CONTACT_IN_DIFF - M1_END, inner[1], y + w - CONTACT_IN_DIFF + M1_END)
+
+    # Gates and their bar
+    bar_height = 0.5
+    if bar == "top":
+        by0, by1 = y + w + bar_gap, y + w + bar_gap + bar_height
+        gy0, gy1 = y - ENDCAP, by1
+    else:
+        by0, by1 = y - bar_gap - bar_height, y - bar_gap
+        gy0, gy1 = by0, y + w + ENDCAP
+    for i in range(fingers):
+        left = snap(x + sd + i * (sd + l))
+        gates.append((left, left + l))
+        drawing.paint("poly", left, gy0, left + l, gy1)
+    bx0, bx1 = min(gates[0][0], gates[0][1] - 0.6), gates[-1][1]
+    drawing.paint("poly", bx0, by0, bx1, by1)
+    drawing.paint("pc", bx0 + 0.17, by0 + 0.17, bx1 - 0.17, by1 - 0.17)
+    drawing.paint("metal1", bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12)
+    return Mos(columns, gates, y, y + w, (bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12))
+
+
+def column_metal(device, index):
+    """Metal1 strip of one source or drain column: (x0, y0, x1, y1)."""
+    x0, x1 = device.columns[index]
+    last = len(device.columns) - 1
+    left = x0 + (CONTACT_TO_GATE if index > 0 else CONTACT_IN_DIFF)
+    right = x1 - (CONTACT_TO_GATE if index < last else CONTACT_IN_DIFF)
+    return (left, device.y0 + CONTACT_IN_DIFF - M1_END, right, device.y1 - CONTACT_IN_DIFF + M1_END)
+
+
+def via1(drawing, x0, y0, x1, y1):
+    """Via1 inside a Metal1 and Metal2 overlap, with Metal2 drawn over it."""
+    drawing.paint("metal2", x0, y0, x1, y1)
+    drawing.paint("via1", x0 + VIA_END, y0 + VIA_END, x1 - VIA_END, y1 - VIA_END)
+
+
+def via2(drawing, x0, y0, x1, y1):
+    drawing.paint("metal2", x0, y0, x1, y1)
+    drawing.paint("via2", x0 + VIA_END, y0 + VIA_END, x1 - VIA_END, y1 - VIA_END)
+
+
+def tap(drawing, kind, x0, y0, x1, y1):
+    """A contacted tap strip with Metal1 over it."""
+    drawing.paint(TAP[kind], x0, y0, x1, y1)
+    drawing.paint(TAP_CONTACT[kind], x0 + CONTACT_IN_DIFF, y0 + CONTACT_IN_DIFF, x1 - CONTACT_IN_DIFF, y1 - CONTACT_IN_DIFF)
+    drawing.paint("metal1", x0 + CONTACT_IN_DIFF - M1_END, y0 + CONTACT_IN_DIFF - M1_END,
+                  x1 - CONTACT_IN_DIFF + M1_END, y1 - CONTACT_IN_DIFF + M1_END)
+
+
+def ring(drawing, kind, x0, y0, x1, y1, width=0.6):
+    """A guard ring of contacted taps whose outer edge is the given box."""
+    tap(drawing, kind, x0, y0, x1, y0 + width)
+    tap(drawing, kind, x0, y1 - width, x1, y1)
+    tap(drawing, kind, x0, y0 + width, x0 + width, y1 - width)
+    tap(drawing, kind, x1 - width, y0 + width, x1, y1 - width)
+
+    # Close the Metal1 frame at the corners
+    edge = CONTACT_IN_DIFF - M1_END
+    drawing.paint("metal1", x0 + edge, y0 + edge, x0 + width - edge, y1 - edge)
+    drawing.paint("metal1", x1 - width + edge, y0 + edge, x1 - edge, y1 - edge)
+
+
+def rppd(drawing, x, y, w, l, head=0.8):
+    """A p+ poly resistor along x: (left terminal box, right terminal box) on Metal1."""
+    drawing.paint("poly", x, y, x + head, y + w)
+    drawing.paint("poly", x + head + l, y, x + 2 * head + l, y + w)
+    drawing.paint("rppd", x + head, y, x + head + l, y + w)
+    terminals = []
+    for left in (x, x + head + l):
+        contact = (left + 0.2, y + 0.2, left + head - 0.2, y + w - 0.2)
+        drawing.paint("pc", *contact)
+        box = (contact[0] - 0.05, contact[1] - 0.05, contact[2] + 0.05, contact[3] + 0.05)
+        drawing.paint("metal1", *box)
+        terminals.append(box)
+    return terminals
+
+
+def stack(drawing, x0, y0, x1, y1):
+    """Metal1 to Metal3 over a box: Metal2 on it, Via1 in one half and Via2 in the other."""
+    drawing.paint("metal2", x0, y0, x1, y1)
+    if x1 - x0 >= y1 - y0:
+        middle = snap((x0 + x1) / 2)
+        drawing.paint("via1", x0 + VIA_END, y0 + VIA_END, middle - 0.1, y1 - VIA_END)
+        drawing.paint("via2", middle + 0.1, y0 + VIA_END, x1 - VIA_END, y1 - VIA_END)
+    else:
+        middle = snap((y0 + y1) / 2)
+        drawing.paint("via1", x0 + VIA_END, y0 + VIA_END, x1 - VIA_END, middle - 0.1)
+        drawing.paint("via2", x0 + VIA_END, middle + 0.1, x1 - VIA_END, y1 - VIA_END)
