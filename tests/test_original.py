@@ -126,8 +126,7 @@ def test_own_device_cell_passes(tmp_path, kit):
 
 def test_built_cells_pass(kit):
     built = sorted((ROOT / "build/gds").glob("ucp_*.gds"))
-    if not built:
-        pytest.skip("no Ucoupe cell built under build/gds")
+    assert built, "no Ucoupe cell is built under build/gds; run make cells first"
     status, lines = report(built, kit)
     assert status == 0, "\n".join(lines)
 

@@ -22,12 +22,12 @@ def build(name, template, root=ROOT):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    for folder in ("magic", "build/gds", "build/lef"):
+    for folder in ("build/gds", "build/lef"):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
     # Write the Tcl
     width = extra.get("width") or (template.pitch if name.startswith("ucp_in") else float(name.removeprefix("ucp_fill")))
-    script = root / "magic" / f"{name}.tcl"
+    script = root / "build" / "magic" / f"{name}.tcl"
     script.write_text(drawing.script(f"{name}.gds"))
 
     # Run Magic, then finish the GDS and write the LEF

@@ -1,0 +1,39 @@
+# Ucoupe pad library
+
+PYTHON ?= python3
+CELLS := ucp_fill10 ucp_in_gg
+export PDK := ihp-sg13g2
+
+.PHONY: all cells views test unit original signoff pending clean
+
+all: views
+
+# Build every cell into build/ from source
+cells:
+	$(PYTHON) -m ucp.build $(CELLS)
+
+# Copy the generated views that are committed
+views: cells
+	for cell in $(CELLS); do \
+	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ || exit 1; \
+	done
+
+unit: cells
+	$(PYTHON) -m pytest -v tests
+
+original: cells
+	$(PYTHON) -m ucp.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
+signoff: cells
+	status=0; signoff run signoff/ucp_io.toml || status=$$?; $(MAKE) -s pending; exit $$status
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+
+# What CI runs
+test: unit original signoff
+
+clean:
+	rm -rf build

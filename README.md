@@ -1,0 +1,60 @@
+# Ucoupe
+
+Ucoupe is a library of pad cells for the IHP SG13G2 process. Its input cells protect a
+thick-oxide receiver with the capacitor-coupled clamps of Ker et al. ("On-Chip ESD
+Protection Using Capacitor-Couple Technique in 0.5-um 3-V CMOS Technology", section II).
+A GatPoly plate under the bond pad couples a pad transient onto the gates of the NMOS and
+PMOS clamps, and a poly resistor holds that voltage while the clamp fingers turn on. The
+cells fit the ring of the kit's own `sg13g2_io` cells: 80 by 180 um on `sg13g2_ioSite`, with
+the kit's rails, and a 70 by 70 um bond pad of their own hanging below the cell.
+
+Every cell is drawn by Python that writes Magic Tcl and runs Magic in batch. Every figure
+comes from ngspice on the netlist that `signoff extract` writes.
+
+## Cells
+
+| cell | LEF class | state |
+|---|---|---|
+| `ucp_in_gg` | PAD INPUT | built: grounded-gate clamps, secondary protection, receiver to `p2c` |
+| `ucp_fill10` | PAD SPACER | built: 10 um filler |
+| `ucp_in_cc` | PAD INPUT | not built yet |
+| `ucp_clamp_iovdd`, `ucp_clamp_vdd` | PAD POWER | not built yet |
+| `ucp_bidir_cc` | PAD INOUT | not built yet |
+| `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet |
+
+The open items are listed, each with its reason, in `signoff/pending`.
+
+## Use
+
+On a fresh machine, these two commands do all the set-up and work:
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell (Magic Tcl, GDS, LEF) and copies the committed views into `magic/` and `lef/` |
+| `make test` | what CI runs: the unit tests, the likeness check against the kit's I/O cells, a rebuild of every cell and `signoff run signoff/ucp_io.toml` |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic and the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| Magic | drawing every cell from the Tcl in `magic/` |
+| KLayout (Python module `klayout`) | finishing the GDS, writing LEF, the likeness check |
+| ngspice | benches and characterisation |
+| the IHP SG13G2 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME` | the ring template and the bond pad, read at build time |
+| Python 3.10 or newer with pytest | the generators and tests |
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check |
+| `cells/` | schematics, written apart from the layout |
+| `magic/`, `lef/`, `verilog/` | committed views; `magic/` and `lef/` are generated |
+| `signoff/` | `ucp_io.toml`, the locked `ucp_io.limits.toml` and `pending` |
+| `tests/` | pytest tests, with inputs under `tests/cases/` |
+| `doc/` | the project's table of the design review |
+
+Build output goes to `build/` and is never committed.
