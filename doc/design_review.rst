@@ -183,14 +183,76 @@ come from the review and have not been re-run in this project.
      - OpenROAD's ``place_pads`` accepts it and ``place_io_terminals`` builds
        the chip terminal from it
 
+Cases from a second reading of the plan
+---------------------------------------
+
+The cases below came from a second reading of the Ucoupe pad library
+architecture and of the specification. No simulation was run for them, because
+the parts they concern (``ucp_bidir_cc``, ``ucp_clamp_vdd``, the pad-frame
+segment and the ground pad cells) are not built yet. Each rule applies to its
+part when that part is built, and until then a row of the sign-off pending list
+holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 38 20
+
+   * - #
+     - case
+     - rule for the part
+     - pending row
+   * - 1
+     - If the output driver fingers of ``ucp_bidir_cc`` are themselves
+       capacitor coupled, a pre-driver that feeds their gates through Rn and
+       Rp makes both drivers conduct for about 2 us on every edge, because a
+       200 ns hold needs a tau of about 1.5 us. A pre-driver wired straight to
+       the gates instead overrides the coupled voltage during an ESD event.
+     - The output fingers are driven directly by their pre-drivers. The
+       coupled plates, the loads, Rn and Rp sit on separate clamp fingers in
+       parallel with them, and no pre-driver reaches the gates of those clamp
+       fingers.
+     - ``brief:bidir_coupled_fingers_apart``
+   * - 2
+     - The coupling plates of ``ucp_clamp_vdd`` and ``ucp_bidir_cc`` are not
+       devices in the schematic, so lvs cannot see a missing plate contact,
+       and no limit reads a figure from either cell. A barely coupled clamp,
+       or one that turns on during the ``vdd`` ramp or leaks at 1.2 V, would
+       still sign off.
+     - Rows owned by the project gate CI on both cells with the existing
+       limits. The ``clamp`` bench runs on ``ucp_clamp_vdd`` with its pulse,
+       its ramp from 0 to ``vdd`` and its leakage, and the ``couple`` and
+       ``signal`` benches run on ``ucp_bidir_cc``.
+     - ``brief:clamp_vdd_bench`` and ``brief:bidir_benches``
+   * - 3
+     - No check covers a junction between a Ucoupe cell and one of the kit's
+       I/O cells (supply pads, corner and fillers). The arrays hold Ucoupe
+       cells only, and the segment places kit cells only where Ucoupe lacks
+       one, although kit cells push NWell, pSD and TopMetal up to 0.62 um past
+       their edge.
+     - The segment carries a fixed row in which every kit I/O cell, filler
+       and corner abuts a Ucoupe cell directly on both sides, upright and
+       mirrored. The segment's DRC includes the full geometry of those kit
+       cells.
+     - ``brief:segment_kit_junctions``
+   * - 4
+     - A ring built from Ucoupe cells alone has no ground pad, because no
+       Ucoupe cell has its bond pad on ``iovss`` or ``vss``.
+     - Ground pad cells for ``iovss`` and ``vss``, drawn on the same template
+       and bond pad as the other cells, join the release list and are used in
+       the segment.
+     - ``brief:ground_pads``
+
 Status
 ------
 
 "Not yet built" means that the test or run is named here but does not exist in
 the project yet. At present the project holds the ring template reader
-``ucp/template.py`` with its tests, and the cells ``ucp_fill10`` and
-``ucp_in_gg``. Both cells are drawn by Python that writes Magic Tcl, and both
-are signed off by ``signoff/ucp_io.toml`` with signoff's drc, lvs, pex, lef and
-logic. The following are not built yet: ``ucp_in_cc``, ``ucp/handcalc.py``, the
-``couple``, ``signal``, ``monitor`` and ``clamp`` benches, the faults, the
-edge-band test, the arrays, the segment and the datasheets.
+``ucp/template.py`` and the likeness check ``ucp/original.py``, each with its
+tests, and the cells ``ucp_fill10`` and ``ucp_in_gg``. Both cells are drawn by
+Python that writes Magic Tcl, and both are signed off by
+``signoff/ucp_io.toml`` with signoff's drc, lvs, pex, lef and logic at both
+corners. The other cells are not drawn yet, among them ``ucp_in_cc``,
+``ucp_clamp_vdd``, ``ucp_bidir_cc`` and the ground pad cells. Also not built
+yet are ``ucp/handcalc.py``, the ``couple``, ``signal``, ``monitor`` and
+``clamp`` benches, the faults, the edge-band test, the arrays, the segment and
+the datasheets.
