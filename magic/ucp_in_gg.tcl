@@ -385,504 +385,6 @@ paint via6
 box 7.8um -67.2um 72.2um -9.8um
 paint glass
 
-# primary NMOS clamp
-box 10um 14um 36.6um 24um
-paint hvndiff
-box 10.07um 14.07um 10.89um 23.93um
-paint hvndc
-box 10.07um 14.02um 10.89um 23.98um
-paint metal1
-box 11.71um 14.07um 12.49um 23.93um
-paint hvndc
-box 11.71um 14.02um 12.49um 23.98um
-paint metal1
-box 13.31um 14.07um 14.09um 23.93um
-paint hvndc
-box 13.31um 14.02um 14.09um 23.98um
-paint metal1
-box 14.91um 14.07um 15.69um 23.93um
-paint hvndc
-box 14.91um 14.02um 15.69um 23.98um
-paint metal1
-box 16.51um 14.07um 17.29um 23.93um
-paint hvndc
-box 16.51um 14.02um 17.29um 23.98um
-paint metal1
-box 18.11um 14.07um 18.89um 23.93um
-paint hvndc
-box 18.11um 14.02um 18.89um 23.98um
-paint metal1
-box 19.71um 14.07um 20.49um 23.93um
-paint hvndc
-box 19.71um 14.02um 20.49um 23.98um
-paint metal1
-box 21.31um 14.07um 22.09um 23.93um
-paint hvndc
-box 21.31um 14.02um 22.09um 23.98um
-paint metal1
-box 22.91um 14.07um 23.69um 23.93um
-paint hvndc
-box 22.91um 14.02um 23.69um 23.98um
-paint metal1
-box 24.51um 14.07um 25.29um 23.93um
-paint hvndc
-box 24.51um 14.02um 25.29um 23.98um
-paint metal1
-box 26.11um 14.07um 26.89um 23.93um
-paint hvndc
-box 26.11um 14.02um 26.89um 23.98um
-paint metal1
-box 27.71um 14.07um 28.49um 23.93um
-paint hvndc
-box 27.71um 14.02um 28.49um 23.98um
-paint metal1
-box 29.31um 14.07um 30.09um 23.93um
-paint hvndc
-box 29.31um 14.02um 30.09um 23.98um
-paint metal1
-box 30.91um 14.07um 31.69um 23.93um
-paint hvndc
-box 30.91um 14.02um 31.69um 23.98um
-paint metal1
-box 32.51um 14.07um 33.29um 23.93um
-paint hvndc
-box 32.51um 14.02um 33.29um 23.98um
-paint metal1
-box 34.11um 14.07um 34.89um 23.93um
-paint hvndc
-box 34.11um 14.02um 34.89um 23.98um
-paint metal1
-box 35.71um 14.07um 36.53um 23.93um
-paint hvndc
-box 35.71um 14.02um 36.53um 23.98um
-paint metal1
-box 11um 13.82um 11.6um 24.9um
-paint poly
-box 12.6um 13.82um 13.2um 24.9um
-paint poly
-box 14.2um 13.82um 14.8um 24.9um
-paint poly
-box 15.8um 13.82um 16.4um 24.9um
-paint poly
-box 17.4um 13.82um 18um 24.9um
-paint poly
-box 19um 13.82um 19.6um 24.9um
-paint poly
-box 20.6um 13.82um 21.2um 24.9um
-paint poly
-box 22.2um 13.82um 22.8um 24.9um
-paint poly
-box 23.8um 13.82um 24.4um 24.9um
-paint poly
-box 25.4um 13.82um 26um 24.9um
-paint poly
-box 27um 13.82um 27.6um 24.9um
-paint poly
-box 28.6um 13.82um 29.2um 24.9um
-paint poly
-box 30.2um 13.82um 30.8um 24.9um
-paint poly
-box 31.8um 13.82um 32.4um 24.9um
-paint poly
-box 33.4um 13.82um 34um 24.9um
-paint poly
-box 35um 13.82um 35.6um 24.9um
-paint poly
-box 11um 24.4um 35.6um 24.9um
-paint poly
-box 11.17um 24.57um 35.43um 24.73um
-paint pc
-box 11.12um 24.52um 35.48um 24.78um
-paint metal1
-box 8um 12um 38.6um 12.6um
-paint hvptap
-box 8.07um 12.07um 38.53um 12.53um
-paint hvptapc
-box 8.02um 12.02um 38.58um 12.58um
-paint metal1
-box 8um 25.9um 38.6um 26.5um
-paint hvptap
-box 8.07um 25.97um 38.53um 26.43um
-paint hvptapc
-box 8.02um 25.92um 38.58um 26.48um
-paint metal1
-box 8um 12.6um 8.6um 25.9um
-paint hvptap
-box 8.07um 12.67um 8.53um 25.83um
-paint hvptapc
-box 8.02um 12.62um 8.58um 25.88um
-paint metal1
-box 38um 12.6um 38.6um 25.9um
-paint hvptap
-box 38.07um 12.67um 38.53um 25.83um
-paint hvptapc
-box 38.02um 12.62um 38.58um 25.88um
-paint metal1
-box 8.02um 12.02um 8.58um 26.48um
-paint metal1
-box 38.02um 12.02um 38.58um 26.48um
-paint metal1
-box 10.07um 14.52um 10.89um 23.48um
-paint metal2
-box 10.13um 14.58um 10.83um 18.9um
-paint via1
-box 10.13um 19.1um 10.83um 23.42um
-paint via2
-box 11.71um 14.52um 12.49um 23.48um
-paint metal2
-box 11.77um 14.58um 12.43um 23.42um
-paint via1
-box 11.71um -0.5um 12.49um 23.48um
-paint metal2
-box 13.31um 14.52um 14.09um 23.48um
-paint metal2
-box 13.37um 14.58um 14.03um 18.9um
-paint via1
-box 13.37um 19.1um 14.03um 23.42um
-paint via2
-box 14.91um 14.52um 15.69um 23.48um
-paint metal2
-box 14.97um 14.58um 15.63um 23.42um
-paint via1
-box 14.91um -0.5um 15.69um 23.48um
-paint metal2
-box 16.51um 14.52um 17.29um 23.48um
-paint metal2
-box 16.57um 14.58um 17.23um 18.9um
-paint via1
-box 16.57um 19.1um 17.23um 23.42um
-paint via2
-box 18.11um 14.52um 18.89um 23.48um
-paint metal2
-box 18.17um 14.58um 18.83um 23.42um
-paint via1
-box 18.11um -0.5um 18.89um 23.48um
-paint metal2
-box 19.71um 14.52um 20.49um 23.48um
-paint metal2
-box 19.77um 14.58um 20.43um 18.9um
-paint via1
-box 19.77um 19.1um 20.43um 23.42um
-paint via2
-box 21.31um 14.52um 22.09um 23.48um
-paint metal2
-box 21.37um 14.58um 22.03um 23.42um
-paint via1
-box 21.31um -0.5um 22.09um 23.48um
-paint metal2
-box 22.91um 14.52um 23.69um 23.48um
-paint metal2
-box 22.97um 14.58um 23.63um 18.9um
-paint via1
-box 22.97um 19.1um 23.63um 23.42um
-paint via2
-box 24.51um 14.52um 25.29um 23.48um
-paint metal2
-box 24.57um 14.58um 25.23um 23.42um
-paint via1
-box 24.51um -0.5um 25.29um 23.48um
-paint metal2
-box 26.11um 14.52um 26.89um 23.48um
-paint metal2
-box 26.17um 14.58um 26.83um 18.9um
-paint via1
-box 26.17um 19.1um 26.83um 23.42um
-paint via2
-box 27.71um 14.52um 28.49um 23.48um
-paint metal2
-box 27.77um 14.58um 28.43um 23.42um
-paint via1
-box 27.71um -0.5um 28.49um 23.48um
-paint metal2
-box 29.31um 14.52um 30.09um 23.48um
-paint metal2
-box 29.37um 14.58um 30.03um 18.9um
-paint via1
-box 29.37um 19.1um 30.03um 23.42um
-paint via2
-box 30.91um 14.52um 31.69um 23.48um
-paint metal2
-box 30.97um 14.58um 31.63um 23.42um
-paint via1
-box 30.91um -0.5um 31.69um 23.48um
-paint metal2
-box 32.51um 14.52um 33.29um 23.48um
-paint metal2
-box 32.57um 14.58um 33.23um 18.9um
-paint via1
-box 32.57um 19.1um 33.23um 23.42um
-paint via2
-box 34.11um 14.52um 34.89um 23.48um
-paint metal2
-box 34.17um 14.58um 34.83um 23.42um
-paint via1
-box 34.11um -0.5um 34.89um 23.48um
-paint metal2
-box 35.71um 14.52um 36.53um 23.48um
-paint metal2
-box 35.77um 14.58um 36.47um 18.9um
-paint via1
-box 35.77um 19.1um 36.47um 23.42um
-paint via2
-box 9um 25.95um 37.6um 26.45um
-paint metal2
-box 9.06um 26.01um 23.2um 26.39um
-paint via1
-box 23.4um 26.01um 37.54um 26.39um
-paint via2
-box 11.12um 24.52um 35.48um 26.2um
-paint metal1
-
-# primary PMOS clamp
-box 44um 74um 69um 84um
-paint hvpdiff
-box 44.07um 74.07um 44.89um 83.93um
-paint hvpdc
-box 44.07um 74.02um 44.89um 83.98um
-paint metal1
-box 45.61um 74.07um 46.39um 83.93um
-paint hvpdc
-box 45.61um 74.02um 46.39um 83.98um
-paint metal1
-box 47.11um 74.07um 47.89um 83.93um
-paint hvpdc
-box 47.11um 74.02um 47.89um 83.98um
-paint metal1
-box 48.61um 74.07um 49.39um 83.93um
-paint hvpdc
-box 48.61um 74.02um 49.39um 83.98um
-paint metal1
-box 50.11um 74.07um 50.89um 83.93um
-paint hvpdc
-box 50.11um 74.02um 50.89um 83.98um
-paint metal1
-box 51.61um 74.07um 52.39um 83.93um
-paint hvpdc
-box 51.61um 74.02um 52.39um 83.98um
-paint metal1
-box 53.11um 74.07um 53.89um 83.93um
-paint hvpdc
-box 53.11um 74.02um 53.89um 83.98um
-paint metal1
-box 54.61um 74.07um 55.39um 83.93um
-paint hvpdc
-box 54.61um 74.02um 55.39um 83.98um
-paint metal1
-box 56.11um 74.07um 56.89um 83.93um
-paint hvpdc
-box 56.11um 74.02um 56.89um 83.98um
-paint metal1
-box 57.61um 74.07um 58.39um 83.93um
-paint hvpdc
-box 57.61um 74.02um 58.39um 83.98um
-paint metal1
-box 59.11um 74.07um 59.89um 83.93um
-paint hvpdc
-box 59.11um 74.02um 59.89um 83.98um
-paint metal1
-box 60.61um 74.07um 61.39um 83.93um
-paint hvpdc
-box 60.61um 74.02um 61.39um 83.98um
-paint metal1
-box 62.11um 74.07um 62.89um 83.93um
-paint hvpdc
-box 62.11um 74.02um 62.89um 83.98um
-paint metal1
-box 63.61um 74.07um 64.39um 83.93um
-paint hvpdc
-box 63.61um 74.02um 64.39um 83.98um
-paint metal1
-box 65.11um 74.07um 65.89um 83.93um
-paint hvpdc
-box 65.11um 74.02um 65.89um 83.98um
-paint metal1
-box 66.61um 74.07um 67.39um 83.93um
-paint hvpdc
-box 66.61um 74.02um 67.39um 83.98um
-paint metal1
-box 68.11um 74.07um 68.93um 83.93um
-paint hvpdc
-box 68.11um 74.02um 68.93um 83.98um
-paint metal1
-box 45um 73.82um 45.5um 84.9um
-paint poly
-box 46.5um 73.82um 47um 84.9um
-paint poly
-box 48um 73.82um 48.5um 84.9um
-paint poly
-box 49.5um 73.82um 50um 84.9um
-paint poly
-box 51um 73.82um 51.5um 84.9um
-paint poly
-box 52.5um 73.82um 53um 84.9um
-paint poly
-box 54um 73.82um 54.5um 84.9um
-paint poly
-box 55.5um 73.82um 56um 84.9um
-paint poly
-box 57um 73.82um 57.5um 84.9um
-paint poly
-box 58.5um 73.82um 59um 84.9um
-paint poly
-box 60um 73.82um 60.5um 84.9um
-paint poly
-box 61.5um 73.82um 62um 84.9um
-paint poly
-box 63um 73.82um 63.5um 84.9um
-paint poly
-box 64.5um 73.82um 65um 84.9um
-paint poly
-box 66um 73.82um 66.5um 84.9um
-paint poly
-box 67.5um 73.82um 68um 84.9um
-paint poly
-box 44.9um 84.4um 68um 84.9um
-paint poly
-box 45.07um 84.57um 67.83um 84.73um
-paint pc
-box 45.02um 84.52um 67.88um 84.78um
-paint metal1
-box 42um 72um 71um 72.6um
-paint hvntap
-box 42.07um 72.07um 70.93um 72.53um
-paint hvntapc
-box 42.02um 72.02um 70.98um 72.58um
-paint metal1
-box 42um 85.9um 71um 86.5um
-paint hvntap
-box 42.07um 85.97um 70.93um 86.43um
-paint hvntapc
-box 42.02um 85.92um 70.98um 86.48um
-paint metal1
-box 42um 72.6um 42.6um 85.9um
-paint hvntap
-box 42.07um 72.67um 42.53um 85.83um
-paint hvntapc
-box 42.02um 72.62um 42.58um 85.88um
-paint metal1
-box 70.4um 72.6um 71um 85.9um
-paint hvntap
-box 70.47um 72.67um 70.93um 85.83um
-paint hvntapc
-box 70.42um 72.62um 70.98um 85.88um
-paint metal1
-box 42.02um 72.02um 42.58um 86.48um
-paint metal1
-box 70.42um 72.02um 70.98um 86.48um
-paint metal1
-box 44.07um 74.52um 44.89um 83.48um
-paint metal2
-box 44.13um 74.58um 44.83um 78.9um
-paint via1
-box 44.13um 79.1um 44.83um 83.42um
-paint via2
-box 45.61um 74.52um 46.39um 83.48um
-paint metal2
-box 45.67um 74.58um 46.33um 83.42um
-paint via1
-box 45.61um -0.5um 46.39um 83.48um
-paint metal2
-box 47.11um 74.52um 47.89um 83.48um
-paint metal2
-box 47.17um 74.58um 47.83um 78.9um
-paint via1
-box 47.17um 79.1um 47.83um 83.42um
-paint via2
-box 48.61um 74.52um 49.39um 83.48um
-paint metal2
-box 48.67um 74.58um 49.33um 83.42um
-paint via1
-box 48.61um -0.5um 49.39um 83.48um
-paint metal2
-box 50.11um 74.52um 50.89um 83.48um
-paint metal2
-box 50.17um 74.58um 50.83um 78.9um
-paint via1
-box 50.17um 79.1um 50.83um 83.42um
-paint via2
-box 51.61um 74.52um 52.39um 83.48um
-paint metal2
-box 51.67um 74.58um 52.33um 83.42um
-paint via1
-box 51.61um -0.5um 52.39um 83.48um
-paint metal2
-box 53.11um 74.52um 53.89um 83.48um
-paint metal2
-box 53.17um 74.58um 53.83um 78.9um
-paint via1
-box 53.17um 79.1um 53.83um 83.42um
-paint via2
-box 54.61um 74.52um 55.39um 83.48um
-paint metal2
-box 54.67um 74.58um 55.33um 83.42um
-paint via1
-box 54.61um -0.5um 55.39um 83.48um
-paint metal2
-box 56.11um 74.52um 56.89um 83.48um
-paint metal2
-box 56.17um 74.58um 56.83um 78.9um
-paint via1
-box 56.17um 79.1um 56.83um 83.42um
-paint via2
-box 57.61um 74.52um 58.39um 83.48um
-paint metal2
-box 57.67um 74.58um 58.33um 83.42um
-paint via1
-box 57.61um -0.5um 58.39um 83.48um
-paint metal2
-box 59.11um 74.52um 59.89um 83.48um
-paint metal2
-box 59.17um 74.58um 59.83um 78.9um
-paint via1
-box 59.17um 79.1um 59.83um 83.42um
-paint via2
-box 60.61um 74.52um 61.39um 83.48um
-paint metal2
-box 60.67um 74.58um 61.33um 83.42um
-paint via1
-box 60.61um -0.5um 61.39um 83.48um
-paint metal2
-box 62.11um 74.52um 62.89um 83.48um
-paint metal2
-box 62.17um 74.58um 62.83um 78.9um
-paint via1
-box 62.17um 79.1um 62.83um 83.42um
-paint via2
-box 63.61um 74.52um 64.39um 83.48um
-paint metal2
-box 63.67um 74.58um 64.33um 83.42um
-paint via1
-box 63.61um -0.5um 64.39um 83.48um
-paint metal2
-box 65.11um 74.52um 65.89um 83.48um
-paint metal2
-box 65.17um 74.58um 65.83um 78.9um
-paint via1
-box 65.17um 79.1um 65.83um 83.42um
-paint via2
-box 66.61um 74.52um 67.39um 83.48um
-paint metal2
-box 66.67um 74.58um 67.33um 83.42um
-paint via1
-box 66.61um -0.5um 67.39um 83.48um
-paint metal2
-box 68.11um 74.52um 68.93um 83.48um
-paint metal2
-box 68.17um 74.58um 68.87um 78.9um
-paint via1
-box 68.17um 79.1um 68.87um 83.42um
-paint via2
-box 43um 85.95um 70um 86.45um
-paint metal2
-box 43.06um 86.01um 56.4um 86.39um
-paint via1
-box 56.6um 86.01um 69.94um 86.39um
-paint via2
-box 45.02um 84.52um 67.88um 86.2um
-paint metal1
-box 41um 71um 72um 87.5um
-paint nwell
-
 # pad line to the receiver
 box 40um -0.5um 41.5um 111.5um
 paint metal2
@@ -894,23 +396,23 @@ box 43um 110.5um 44um 111.5um
 paint poly
 box 41um 110.5um 43um 111.5um
 paint rppd
-box 40.2um 110.7um 40.8um 111.3um
+box 40.64um 110.7um 40.8um 111.3um
 paint pc
-box 40.15um 110.65um 40.85um 111.35um
-paint metal1
-box 43.2um 110.7um 43.8um 111.3um
+box 43.2um 110.7um 43.36um 111.3um
 paint pc
-box 43.15um 110.65um 43.85um 111.35um
+box 40.34um 110.65um 40.85um 111.35um
 paint metal1
-box 40.15um 110.65um 40.85um 111.35um
+box 43.15um 110.65um 43.66um 111.35um
+paint metal1
+box 40.34um 110.65um 40.85um 111.35um
 paint metal2
-box 40.21um 110.71um 40.79um 111.29um
+box 40.4um 110.71um 40.79um 111.29um
 paint via1
 box 43.15um 110.65um 48.1um 111.35um
 paint metal2
-box 43.15um 110.65um 43.85um 111.35um
+box 43.15um 110.65um 43.66um 111.35um
 paint metal2
-box 43.21um 110.71um 43.79um 111.29um
+box 43.21um 110.71um 43.6um 111.29um
 paint via1
 
 # row 1 taps and well
@@ -1315,6 +817,504 @@ label p2c FreeSans 1um 0 0 0 c metal2
 port make 6
 port class output
 port use signal
+
+# primary NMOS clamp
+box 10um 14um 36.6um 24um
+paint hvndiff
+box 10.07um 14.07um 10.89um 23.93um
+paint hvndc
+box 10.07um 14.02um 10.89um 23.98um
+paint metal1
+box 11.71um 14.07um 12.49um 23.93um
+paint hvndc
+box 11.71um 14.02um 12.49um 23.98um
+paint metal1
+box 13.31um 14.07um 14.09um 23.93um
+paint hvndc
+box 13.31um 14.02um 14.09um 23.98um
+paint metal1
+box 14.91um 14.07um 15.69um 23.93um
+paint hvndc
+box 14.91um 14.02um 15.69um 23.98um
+paint metal1
+box 16.51um 14.07um 17.29um 23.93um
+paint hvndc
+box 16.51um 14.02um 17.29um 23.98um
+paint metal1
+box 18.11um 14.07um 18.89um 23.93um
+paint hvndc
+box 18.11um 14.02um 18.89um 23.98um
+paint metal1
+box 19.71um 14.07um 20.49um 23.93um
+paint hvndc
+box 19.71um 14.02um 20.49um 23.98um
+paint metal1
+box 21.31um 14.07um 22.09um 23.93um
+paint hvndc
+box 21.31um 14.02um 22.09um 23.98um
+paint metal1
+box 22.91um 14.07um 23.69um 23.93um
+paint hvndc
+box 22.91um 14.02um 23.69um 23.98um
+paint metal1
+box 24.51um 14.07um 25.29um 23.93um
+paint hvndc
+box 24.51um 14.02um 25.29um 23.98um
+paint metal1
+box 26.11um 14.07um 26.89um 23.93um
+paint hvndc
+box 26.11um 14.02um 26.89um 23.98um
+paint metal1
+box 27.71um 14.07um 28.49um 23.93um
+paint hvndc
+box 27.71um 14.02um 28.49um 23.98um
+paint metal1
+box 29.31um 14.07um 30.09um 23.93um
+paint hvndc
+box 29.31um 14.02um 30.09um 23.98um
+paint metal1
+box 30.91um 14.07um 31.69um 23.93um
+paint hvndc
+box 30.91um 14.02um 31.69um 23.98um
+paint metal1
+box 32.51um 14.07um 33.29um 23.93um
+paint hvndc
+box 32.51um 14.02um 33.29um 23.98um
+paint metal1
+box 34.11um 14.07um 34.89um 23.93um
+paint hvndc
+box 34.11um 14.02um 34.89um 23.98um
+paint metal1
+box 35.71um 14.07um 36.53um 23.93um
+paint hvndc
+box 35.71um 14.02um 36.53um 23.98um
+paint metal1
+box 11um 13.82um 11.6um 25.2um
+paint poly
+box 12.6um 13.82um 13.2um 25.2um
+paint poly
+box 14.2um 13.82um 14.8um 25.2um
+paint poly
+box 15.8um 13.82um 16.4um 25.2um
+paint poly
+box 17.4um 13.82um 18um 25.2um
+paint poly
+box 19um 13.82um 19.6um 25.2um
+paint poly
+box 20.6um 13.82um 21.2um 25.2um
+paint poly
+box 22.2um 13.82um 22.8um 25.2um
+paint poly
+box 23.8um 13.82um 24.4um 25.2um
+paint poly
+box 25.4um 13.82um 26um 25.2um
+paint poly
+box 27um 13.82um 27.6um 25.2um
+paint poly
+box 28.6um 13.82um 29.2um 25.2um
+paint poly
+box 30.2um 13.82um 30.8um 25.2um
+paint poly
+box 31.8um 13.82um 32.4um 25.2um
+paint poly
+box 33.4um 13.82um 34um 25.2um
+paint poly
+box 35um 13.82um 35.6um 25.2um
+paint poly
+box 11um 24.4um 35.6um 25.2um
+paint poly
+box 11.17um 24.57um 35.43um 25.03um
+paint pc
+box 11.12um 24.52um 35.48um 25.08um
+paint metal1
+box 8um 12um 38.6um 12.6um
+paint hvptap
+box 8.07um 12.07um 38.53um 12.53um
+paint hvptapc
+box 8.02um 12.02um 38.58um 12.58um
+paint metal1
+box 8um 25.9um 38.6um 26.5um
+paint hvptap
+box 8.07um 25.97um 38.53um 26.43um
+paint hvptapc
+box 8.02um 25.92um 38.58um 26.48um
+paint metal1
+box 8um 12.6um 8.6um 25.9um
+paint hvptap
+box 8.07um 12.67um 8.53um 25.83um
+paint hvptapc
+box 8.02um 12.62um 8.58um 25.88um
+paint metal1
+box 38um 12.6um 38.6um 25.9um
+paint hvptap
+box 38.07um 12.67um 38.53um 25.83um
+paint hvptapc
+box 38.02um 12.62um 38.58um 25.88um
+paint metal1
+box 8.02um 12.02um 8.58um 26.48um
+paint metal1
+box 38.02um 12.02um 38.58um 26.48um
+paint metal1
+box 10.07um 14.52um 10.89um 23.48um
+paint metal2
+box 10.13um 14.58um 10.83um 18.9um
+paint via1
+box 10.13um 19.1um 10.83um 23.42um
+paint via2
+box 11.71um 14.52um 12.49um 23.48um
+paint metal2
+box 11.77um 14.58um 12.43um 23.42um
+paint via1
+box 11.71um -0.5um 12.49um 23.48um
+paint metal2
+box 13.31um 14.52um 14.09um 23.48um
+paint metal2
+box 13.37um 14.58um 14.03um 18.9um
+paint via1
+box 13.37um 19.1um 14.03um 23.42um
+paint via2
+box 14.91um 14.52um 15.69um 23.48um
+paint metal2
+box 14.97um 14.58um 15.63um 23.42um
+paint via1
+box 14.91um -0.5um 15.69um 23.48um
+paint metal2
+box 16.51um 14.52um 17.29um 23.48um
+paint metal2
+box 16.57um 14.58um 17.23um 18.9um
+paint via1
+box 16.57um 19.1um 17.23um 23.42um
+paint via2
+box 18.11um 14.52um 18.89um 23.48um
+paint metal2
+box 18.17um 14.58um 18.83um 23.42um
+paint via1
+box 18.11um -0.5um 18.89um 23.48um
+paint metal2
+box 19.71um 14.52um 20.49um 23.48um
+paint metal2
+box 19.77um 14.58um 20.43um 18.9um
+paint via1
+box 19.77um 19.1um 20.43um 23.42um
+paint via2
+box 21.31um 14.52um 22.09um 23.48um
+paint metal2
+box 21.37um 14.58um 22.03um 23.42um
+paint via1
+box 21.31um -0.5um 22.09um 23.48um
+paint metal2
+box 22.91um 14.52um 23.69um 23.48um
+paint metal2
+box 22.97um 14.58um 23.63um 18.9um
+paint via1
+box 22.97um 19.1um 23.63um 23.42um
+paint via2
+box 24.51um 14.52um 25.29um 23.48um
+paint metal2
+box 24.57um 14.58um 25.23um 23.42um
+paint via1
+box 24.51um -0.5um 25.29um 23.48um
+paint metal2
+box 26.11um 14.52um 26.89um 23.48um
+paint metal2
+box 26.17um 14.58um 26.83um 18.9um
+paint via1
+box 26.17um 19.1um 26.83um 23.42um
+paint via2
+box 27.71um 14.52um 28.49um 23.48um
+paint metal2
+box 27.77um 14.58um 28.43um 23.42um
+paint via1
+box 27.71um -0.5um 28.49um 23.48um
+paint metal2
+box 29.31um 14.52um 30.09um 23.48um
+paint metal2
+box 29.37um 14.58um 30.03um 18.9um
+paint via1
+box 29.37um 19.1um 30.03um 23.42um
+paint via2
+box 30.91um 14.52um 31.69um 23.48um
+paint metal2
+box 30.97um 14.58um 31.63um 23.42um
+paint via1
+box 30.91um -0.5um 31.69um 23.48um
+paint metal2
+box 32.51um 14.52um 33.29um 23.48um
+paint metal2
+box 32.57um 14.58um 33.23um 18.9um
+paint via1
+box 32.57um 19.1um 33.23um 23.42um
+paint via2
+box 34.11um 14.52um 34.89um 23.48um
+paint metal2
+box 34.17um 14.58um 34.83um 23.42um
+paint via1
+box 34.11um -0.5um 34.89um 23.48um
+paint metal2
+box 35.71um 14.52um 36.53um 23.48um
+paint metal2
+box 35.77um 14.58um 36.47um 18.9um
+paint via1
+box 35.77um 19.1um 36.47um 23.42um
+paint via2
+box 9um 25.95um 37.6um 26.45um
+paint metal2
+box 9.06um 26.01um 23.2um 26.39um
+paint via1
+box 23.4um 26.01um 37.54um 26.39um
+paint via2
+box 11.12um 24.52um 35.48um 26.2um
+paint metal1
+
+# primary PMOS clamp
+box 44um 74um 69um 84um
+paint hvpdiff
+box 44.07um 74.07um 44.89um 83.93um
+paint hvpdc
+box 44.07um 74.02um 44.89um 83.98um
+paint metal1
+box 45.61um 74.07um 46.39um 83.93um
+paint hvpdc
+box 45.61um 74.02um 46.39um 83.98um
+paint metal1
+box 47.11um 74.07um 47.89um 83.93um
+paint hvpdc
+box 47.11um 74.02um 47.89um 83.98um
+paint metal1
+box 48.61um 74.07um 49.39um 83.93um
+paint hvpdc
+box 48.61um 74.02um 49.39um 83.98um
+paint metal1
+box 50.11um 74.07um 50.89um 83.93um
+paint hvpdc
+box 50.11um 74.02um 50.89um 83.98um
+paint metal1
+box 51.61um 74.07um 52.39um 83.93um
+paint hvpdc
+box 51.61um 74.02um 52.39um 83.98um
+paint metal1
+box 53.11um 74.07um 53.89um 83.93um
+paint hvpdc
+box 53.11um 74.02um 53.89um 83.98um
+paint metal1
+box 54.61um 74.07um 55.39um 83.93um
+paint hvpdc
+box 54.61um 74.02um 55.39um 83.98um
+paint metal1
+box 56.11um 74.07um 56.89um 83.93um
+paint hvpdc
+box 56.11um 74.02um 56.89um 83.98um
+paint metal1
+box 57.61um 74.07um 58.39um 83.93um
+paint hvpdc
+box 57.61um 74.02um 58.39um 83.98um
+paint metal1
+box 59.11um 74.07um 59.89um 83.93um
+paint hvpdc
+box 59.11um 74.02um 59.89um 83.98um
+paint metal1
+box 60.61um 74.07um 61.39um 83.93um
+paint hvpdc
+box 60.61um 74.02um 61.39um 83.98um
+paint metal1
+box 62.11um 74.07um 62.89um 83.93um
+paint hvpdc
+box 62.11um 74.02um 62.89um 83.98um
+paint metal1
+box 63.61um 74.07um 64.39um 83.93um
+paint hvpdc
+box 63.61um 74.02um 64.39um 83.98um
+paint metal1
+box 65.11um 74.07um 65.89um 83.93um
+paint hvpdc
+box 65.11um 74.02um 65.89um 83.98um
+paint metal1
+box 66.61um 74.07um 67.39um 83.93um
+paint hvpdc
+box 66.61um 74.02um 67.39um 83.98um
+paint metal1
+box 68.11um 74.07um 68.93um 83.93um
+paint hvpdc
+box 68.11um 74.02um 68.93um 83.98um
+paint metal1
+box 45um 73.82um 45.5um 85.2um
+paint poly
+box 46.5um 73.82um 47um 85.2um
+paint poly
+box 48um 73.82um 48.5um 85.2um
+paint poly
+box 49.5um 73.82um 50um 85.2um
+paint poly
+box 51um 73.82um 51.5um 85.2um
+paint poly
+box 52.5um 73.82um 53um 85.2um
+paint poly
+box 54um 73.82um 54.5um 85.2um
+paint poly
+box 55.5um 73.82um 56um 85.2um
+paint poly
+box 57um 73.82um 57.5um 85.2um
+paint poly
+box 58.5um 73.82um 59um 85.2um
+paint poly
+box 60um 73.82um 60.5um 85.2um
+paint poly
+box 61.5um 73.82um 62um 85.2um
+paint poly
+box 63um 73.82um 63.5um 85.2um
+paint poly
+box 64.5um 73.82um 65um 85.2um
+paint poly
+box 66um 73.82um 66.5um 85.2um
+paint poly
+box 67.5um 73.82um 68um 85.2um
+paint poly
+box 44.9um 84.4um 68um 85.2um
+paint poly
+box 45.07um 84.57um 67.83um 85.03um
+paint pc
+box 45.02um 84.52um 67.88um 85.08um
+paint metal1
+box 42um 72um 71um 72.6um
+paint hvntap
+box 42.07um 72.07um 70.93um 72.53um
+paint hvntapc
+box 42.02um 72.02um 70.98um 72.58um
+paint metal1
+box 42um 85.9um 71um 86.5um
+paint hvntap
+box 42.07um 85.97um 70.93um 86.43um
+paint hvntapc
+box 42.02um 85.92um 70.98um 86.48um
+paint metal1
+box 42um 72.6um 42.6um 85.9um
+paint hvntap
+box 42.07um 72.67um 42.53um 85.83um
+paint hvntapc
+box 42.02um 72.62um 42.58um 85.88um
+paint metal1
+box 70.4um 72.6um 71um 85.9um
+paint hvntap
+box 70.47um 72.67um 70.93um 85.83um
+paint hvntapc
+box 70.42um 72.62um 70.98um 85.88um
+paint metal1
+box 42.02um 72.02um 42.58um 86.48um
+paint metal1
+box 70.42um 72.02um 70.98um 86.48um
+paint metal1
+box 44.07um 74.52um 44.89um 83.48um
+paint metal2
+box 44.13um 74.58um 44.83um 78.9um
+paint via1
+box 44.13um 79.1um 44.83um 83.42um
+paint via2
+box 45.61um 74.52um 46.39um 83.48um
+paint metal2
+box 45.67um 74.58um 46.33um 83.42um
+paint via1
+box 45.61um -0.5um 46.39um 83.48um
+paint metal2
+box 47.11um 74.52um 47.89um 83.48um
+paint metal2
+box 47.17um 74.58um 47.83um 78.9um
+paint via1
+box 47.17um 79.1um 47.83um 83.42um
+paint via2
+box 48.61um 74.52um 49.39um 83.48um
+paint metal2
+box 48.67um 74.58um 49.33um 83.42um
+paint via1
+box 48.61um -0.5um 49.39um 83.48um
+paint metal2
+box 50.11um 74.52um 50.89um 83.48um
+paint metal2
+box 50.17um 74.58um 50.83um 78.9um
+paint via1
+box 50.17um 79.1um 50.83um 83.42um
+paint via2
+box 51.61um 74.52um 52.39um 83.48um
+paint metal2
+box 51.67um 74.58um 52.33um 83.42um
+paint via1
+box 51.61um -0.5um 52.39um 83.48um
+paint metal2
+box 53.11um 74.52um 53.89um 83.48um
+paint metal2
+box 53.17um 74.58um 53.83um 78.9um
+paint via1
+box 53.17um 79.1um 53.83um 83.42um
+paint via2
+box 54.61um 74.52um 55.39um 83.48um
+paint metal2
+box 54.67um 74.58um 55.33um 83.42um
+paint via1
+box 54.61um -0.5um 55.39um 83.48um
+paint metal2
+box 56.11um 74.52um 56.89um 83.48um
+paint metal2
+box 56.17um 74.58um 56.83um 78.9um
+paint via1
+box 56.17um 79.1um 56.83um 83.42um
+paint via2
+box 57.61um 74.52um 58.39um 83.48um
+paint metal2
+box 57.67um 74.58um 58.33um 83.42um
+paint via1
+box 57.61um -0.5um 58.39um 83.48um
+paint metal2
+box 59.11um 74.52um 59.89um 83.48um
+paint metal2
+box 59.17um 74.58um 59.83um 78.9um
+paint via1
+box 59.17um 79.1um 59.83um 83.42um
+paint via2
+box 60.61um 74.52um 61.39um 83.48um
+paint metal2
+box 60.67um 74.58um 61.33um 83.42um
+paint via1
+box 60.61um -0.5um 61.39um 83.48um
+paint metal2
+box 62.11um 74.52um 62.89um 83.48um
+paint metal2
+box 62.17um 74.58um 62.83um 78.9um
+paint via1
+box 62.17um 79.1um 62.83um 83.42um
+paint via2
+box 63.61um 74.52um 64.39um 83.48um
+paint metal2
+box 63.67um 74.58um 64.33um 83.42um
+paint via1
+box 63.61um -0.5um 64.39um 83.48um
+paint metal2
+box 65.11um 74.52um 65.89um 83.48um
+paint metal2
+box 65.17um 74.58um 65.83um 78.9um
+paint via1
+box 65.17um 79.1um 65.83um 83.42um
+paint via2
+box 66.61um 74.52um 67.39um 83.48um
+paint metal2
+box 66.67um 74.58um 67.33um 83.42um
+paint via1
+box 66.61um -0.5um 67.39um 83.48um
+paint metal2
+box 68.11um 74.52um 68.93um 83.48um
+paint metal2
+box 68.17um 74.58um 68.87um 78.9um
+paint via1
+box 68.17um 79.1um 68.87um 83.42um
+paint via2
+box 43um 85.95um 70um 86.45um
+paint metal2
+box 43.06um 86.01um 56.4um 86.39um
+paint via1
+box 56.6um 86.01um 69.94um 86.39um
+paint via2
+box 45.02um 84.52um 67.88um 86.2um
+paint metal1
+box 41um 71um 72um 87.5um
+paint nwell
 
 # Write the layout
 select top cell

@@ -13,6 +13,7 @@ PORTS = ["iovdd", "iovss", "vdd", "vss"]
 CELLS = {
     "ucp_fill10": lambda template: fill.filler(template, 10),
     "ucp_in_gg": inputs.grounded_gate,
+    "ucp_in_cc": inputs.coupled,
 }
 
 
@@ -34,7 +35,7 @@ def build(name, template, root=ROOT):
     print(f"build: {name}: magic", flush=True)
     magic.run(script, work)
     gds = root / "build" / "gds" / f"{name}.gds"
-    finish.finish(work / f"{name}.gds", gds, name, dfpad=extra.get("dfpad"), rhigh=extra.get("rhigh", ()))
+    finish.finish(work / f"{name}.gds", gds, name, dfpad=extra.get("dfpad"), rhigh=drawing.rhigh)
     lef.write(root / "build" / "lef" / f"{name}.lef", name, extra["class"], template.site, width, template.height,
               drawing.pins, extra.get("ports", PORTS), gds, "ucp/lef.py")
     print(f"build: {name}: {gds.relative_to(root)}", flush=True)

@@ -30,7 +30,7 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def mos(drawing, kind, x, y, w, l, fingers, sd=0.8, bar="top", bar_gap=0.4):
+def mos(drawing, kind, x, y, w, l, fingers, sd=0.8, bar="top", bar_gap=0.4, bar_height=0.5):
     """A multi-finger transistor with vertical gates joined by a contacted poly bar above or below.
 
     Each source and drain column carries contacts over the width and a Metal1 strip.
@@ -46,7 +46,6 @@ def mos(drawing, kind, x, y, w, l, fingers, sd=0.8, bar="top", bar_gap=0.4):
         drawing.paint("metal1", inner[0], y + CONTACT_IN_DIFF - M1_END, inner[1], y + w - CONTACT_IN_DIFF + M1_END)
 
     # Gates and their bar
-    bar_height = 0.5
     if bar == "top":
         by0, by1 = y + w + bar_gap, y + w + bar_gap + bar_height
         gy0, gy1 = y - ENDCAP, by1
@@ -105,18 +104,22 @@ def ring(drawing, kind, x0, y0, x1, y1, width=0.6):
     drawing.paint("metal1", x1 - width + edge, y0 + edge, x1 - edge, y1 - edge)
 
 
-def rppd(drawing, x, y, w, l, head=0.8):
-    """A p+ poly resistor along x: (left terminal box, right terminal box) on Metal1."""
+def rppd(drawing, x, y, w, l, head=1.0):
+    """A p+ poly resistor along x: (left terminal box, right terminal box) on Metal1.
+
+    Each head holds one column of contacts exactly 0.2 um from the body (Rppd.c).
+    """
     drawing.paint("poly", x, y, x + head, y + w)
     drawing.paint("poly", x + head + l, y, x + 2 * head + l, y + w)
     drawing.paint("rppd", x + head, y, x + head + l, y + w)
-    terminals = []
-    for left in (x, x + head + l):
-        contact = (left + 0.2, y + 0.2, left + head - 0.2, y + w - 0.2)
-        drawing.paint("pc", *contact)
-        box = (contact[0] - 0.05, contact[1] - 0.05, contact[2] + 0.05, contact[3] + 0.05)
+    left = x + head - 0.2 - CONTACT
+    right = x + head + l + 0.2
+    drawing.paint("pc", left, y + 0.2, left + CONTACT, y + w - 0.2)
+    drawing.paint("pc", right, y + 0.2, right + CONTACT, y + w - 0.2)
+    terminals = [(left - 0.3, y + 0.15, left + CONTACT + 0.05, y + w - 0.15),
+                 (right - 0.05, y + 0.15, right + CONTACT + 0.3, y + w - 0.15)]
+    for box in terminals:
         drawing.paint("metal1", *box)
-        terminals.append(box)
     return terminals
 
 
@@ -131,3 +134,45 @@ def stack(drawing, x0, y0, x1, y1):
         middle = snap((y0 + y1) / 2)
         drawing.paint("via1", x0 + VIA_END, y0 + VIA_END, x1 - VIA_END, middle - 0.1)
         drawing.paint("via2", x0 + VIA_END, middle + 0.1, x1 - VIA_END, y1 - VIA_END)
+
+
+def rhigh_serpentine(drawing, x, y0, y1, segments, pitch=0.9, width=0.5, head=0.5, rightward=True):
+    """Straight rhigh segments joined head to head by Metal1: (first head, last head) Metal1 boxes.
+
+    Segment k runs from y0 to y1 between poly heads; the first starts at y0, and each next
+    one is stepped by pitch to the right (or left) and entered at the end where the last left.
+    Each head holds one contact exactly 0.2 um from the body, as Rhi.d asks.
+    """
+    step = pitch if rightward else -pitch
+    heads = []
+    for k in range(segments):
+        left = snap(x + k * step)
+        drawing.paint("poly", left, y0, left + width, y0 + head)
+        drawing.paint("poly", left, y1 - head, left + width, y1)
+        drawing.paint("rhigh", left, y0 + head, left + width, y1 - head)
+        drawing.rhigh.append((left, y0 + head, left + width, y1 - head))
+        low = y0 + head - 0.2 - CONTACT
+        high = y1 - head + 0.2
+        drawing.paint("pc", left + 0.17, low, left + 0.33, low + CONTACT)
+        drawing.paint("pc", left + 0.17, high, left + 0.33, high + CONTACT)
+        heads.append(((left + 0.1, low - 0.24, left + 0.4, low + CONTACT + 0.05),
+                      (left + 0.1, high - 0.05, left + 0.4, high + CONTACT + 0.24)))
+
+    # Join the segments alternately at the far and near ends
+    for k in range(segments - 1):
+        end = 1 if k % 2 == 0 else 0
+        a, b = heads[k][end], heads[k + 1][end]
+        drawing.paint("metal1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+    first = heads[0][0]
+    last = heads[-1][1 if (segments - 1) % 2 == 0 else 0]
+    for box in (first, last):
+        drawing.paint("metal1", *box)
+    return first, last
+
+
+def mim(drawing, x0, y0, x1, y1):
+    """A cap_cmim: Metal5 plate around the MIM, Vmim contacts, and TopMetal1 over it."""
+    drawing.paint("metal5", x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
+    drawing.paint("mimcap", x0, y0, x1, y1)
+    drawing.paint("mimcc", x0 + 0.6, y0 + 0.6, x1 - 0.6, y1 - 0.6)
+    drawing.paint("metal6", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)

@@ -8,14 +8,16 @@ EXTBLOCK = (111, 0)
 NSD = (7, 0)
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
-RHIGH_MARK = (28, 0)  # SalBlock over a poly resistor body
+PSD = (14, 0)
+RESISTOR_MARGIN = 0.18  # Rhi.e
+BLOCK_SPACE = 0.31  # EXTB.b
 
 
 def finish(source, target, cell, dfpad=None, rhigh=()):
     """Copy source to target, redrawing dfpad and marking poly resistors.
 
     dfpad: (x0, y0, x1, y1) in um, which replaces the dfpad that Magic writes over the
-    opening. rhigh: boxes in um of rhigh bodies, which also need nSD.
+    opening. rhigh: bodies in um of rhigh resistors, whose pSD gets an equal nSD.
     """
     layout = db.Layout()
     layout.read(str(source))
@@ -31,10 +33,24 @@ def finish(source, target, cell, dfpad=None, rhigh=()):
         top.shapes(pad_layer).clear()
         top.shapes(pad_layer).insert(db.DBox(*dfpad).to_itype(unit))
 
-    # Block extraction over every poly resistor
-    resistors = db.Region(top.shapes(layout.layer(*POLYRES)))
-    if not resistors.is_empty():
-        top.shapes(layout.layer(*EXTBLOCK)).insert(resistors)
-    for box in rhigh:
-        top.shapes(layout.layer(*NSD)).insert(db.DBox(*box).to_itype(unit))
+    # Block extraction over every poly resistor and its heads, where Magic has not
+    bodies = db.Region(top.shapes(layout.layer(*POLYRES)))
+    block_layer = layout.layer(*EXTBLOCK)
+    if not bodies.is_empty() and top.shapes(block_layer).is_empty():
+        poly = db.Region(top.shapes(layout.layer(*GATPOLY))).interacting(bodies)
+        margin = round(RESISTOR_MARGIN / unit)
+        top.shapes(block_layer).insert((bodies + poly).merged().sized(margin))
+
+    # Close the gaps that Magic leaves between the blocks of neighbouring resistors (EXTB.b)
+    block = db.Region(top.shapes(block_layer))
+    if not block.is_empty():
+        half = round(BLOCK_SPACE / 2 / unit) + 1
+        top.shapes(block_layer).clear()
+        top.shapes(block_layer).insert(block.sized(half).sized(-half))
+
+    # Give rhigh an nSD equal to its pSD
+    marked = db.Region([db.DBox(*box).to_itype(unit) for box in rhigh])
+    if not marked.is_empty():
+        implant = db.Region(top.shapes(layout.layer(*PSD))).interacting(marked)
+        top.shapes(layout.layer(*NSD)).insert(implant)
     layout.write(str(target))

@@ -1,7 +1,7 @@
 """Input pad cells."""
 
 from . import ring
-from .devices import column_metal, mos, ring as guard_ring, rppd, stack, tap, via1
+from .devices import column_metal, mim, mos, rhigh_serpentine, ring as guard_ring, rppd, stack, tap, via1
 from .magic import Drawing
 
 PORTS = ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"]
@@ -18,10 +18,10 @@ ROW1, ROW2_N, ROW2_P = 115.5, 141.0, 161.5
 LEFT = 46.0
 
 
-def clamp(drawing, kind, x, y, gate_to_ring):
+def clamp(drawing, kind, x, y, gate_to_ring, fingers=CLAMP_FINGERS):
     """A primary clamp in its guard ring: sources to the rail above, drains down to the pad."""
     l = CLAMP_L[kind]
-    device = mos(drawing, kind, x, y, CLAMP_W, l, CLAMP_FINGERS, sd=CLAMP_SD, bar="top")
+    device = mos(drawing, kind, x, y, CLAMP_W, l, fingers, sd=CLAMP_SD, bar="top", bar_height=0.8)
     length = device.columns[-1][1] - x
     outer = (x - 2.0, y - 2.0, x + length + 2.0, y + CLAMP_W + 2.5)
     guard_ring(drawing, kind, *outer)
@@ -157,21 +157,123 @@ def template_rail(template, pin, near):
     return min((y0 for layer, y0, _ in template.rails[pin] if layer == "Metal3"), key=lambda y0: abs(y0 - near))
 
 
-def grounded_gate(template):
-    drawing = Drawing("ucp_in_gg", "ucp/inputs.py")
+def frame(drawing, template):
+    """Rails, their joins and the bond pad, common to both input cells."""
     ring.rails(drawing, template, template.pitch)
     ring.join_pieces(drawing, template, "iovss", 3.0, 6.0)
     ring.join_pieces(drawing, template, "iovdd", 74.0, 77.0)
     ring.join_split_supplies(drawing, template, {"vdd": (3.0, 6.0), "vss": (74.0, 77.0)})
     dfpad = ring.bond_pad(drawing, template, "pad", "input")
 
-    drawing.comment("primary NMOS clamp")
-    clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=True)
-    drawing.comment("primary PMOS clamp")
-    clamp(drawing, "hvp", *PMOS_CLAMP, gate_to_ring=True)
-
     drawing.comment("pad line to the receiver")
     pad_top = ROW1 - 4.0
     drawing.paint("metal2", PAD_LINE[0], -0.5, PAD_LINE[1], pad_top)
     receiver(drawing, template, pad_top)
+    return dfpad
+
+
+def grounded_gate(template):
+    drawing = Drawing("ucp_in_gg", "ucp/inputs.py")
+    dfpad = frame(drawing, template)
+    drawing.comment("primary NMOS clamp")
+    clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=True)
+    drawing.comment("primary PMOS clamp")
+    clamp(drawing, "hvp", *PMOS_CLAMP, gate_to_ring=True)
+    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS}
+
+
+# Coupled cell: plates under the pad, loads in the free rail bands, rhigh holds
+CN_PLATE = (8.0, -40.0, 28.0, -20.0)
+CP_PLATE = (44.0, -45.0, 73.0, -16.0)
+CP_WELL = (42.5, -47.0, 74.5, 4.0)
+CP_TAP = (43.5, 2.0, 71.0, 2.6)
+GN_SPINE = (7.0, 7.6)
+GP_LINE = (72.3, 72.9)
+PMOS_CC = (56.0, 74.0)
+CC_FINGERS_P = 8
+RN = dict(x=9.0, y0=28.0, y1=62.0, segments=26)
+RP = dict(x=71.0, y0=89.5, y1=113.5, segments=29)
+LOAD_N = (11.0, 135.44, 51.0, 138.56)
+LOAD_P = (25.0, 120.44, 70.5, 124.56)
+
+
+def plate(drawing, box, lead_x, name):
+    """A GatPoly plate under the pad's Metal1 with a lead up to a contacted head above y = 0."""
+    drawing.comment(f"{name} plate")
+    drawing.paint("poly", *box)
+    drawing.paint("poly", lead_x, box[3] - 0.5, lead_x + 0.5, 1.6)
+    drawing.paint("poly", lead_x - 0.25, 1.0, lead_x + 0.75, 2.0)
+    drawing.paint("pc", lead_x - 0.05, 1.2, lead_x + 0.55, 1.8)
+    drawing.paint("metal1", lead_x - 0.1, 1.15, lead_x + 0.6, 1.85)
+    return (lead_x - 0.1, 1.15, lead_x + 0.6, 1.85)
+
+
+def band_stack(drawing, x0, x1, y0, y1):
+    """Metal2 up to TopMetal1 in a band between rails, for a load's top plate."""
+    drawing.paint("metal3", x0, y0, x1, y1)
+    drawing.paint("metal4", x0, y0, x1, y1)
+    drawing.paint("metal5", x0, y0, x1, y1)
+    drawing.paint("via2", x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+    drawing.paint("via3", x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+    drawing.paint("via4", x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+    drawing.paint("via5", x0 + 0.5, y0 + 0.5, x1 - 0.5, y1 - 0.5)
+
+
+def coupled(template):
+    drawing = Drawing("ucp_in_cc", "ucp/inputs.py")
+    dfpad = frame(drawing, template)
+
+    # Plates and their leads
+    head_n = plate(drawing, CN_PLATE, GN_SPINE[0] + 0.5, "Cn")
+    head_p = plate(drawing, CP_PLATE, GP_LINE[0] + 0.2, "Cp")
+    drawing.comment("NWell under the Cp plate, tied to iovdd")
+    drawing.paint("nwell", *CP_WELL)
+    tap(drawing, "hvp", *CP_TAP)
+    drawing.paint("metal2", CP_TAP[0], CP_TAP[1], CP_TAP[0] + 1.0, 67.0)
+    via1(drawing, CP_TAP[0] + 0.05, CP_TAP[1] + 0.02, CP_TAP[0] + 0.95, CP_TAP[3] - 0.02)
+    drawing.paint("via2", CP_TAP[0] + 0.06, 66.1, CP_TAP[0] + 0.94, 66.94)
+
+    # Gate lines
+    drawing.comment("gate lines")
+    via1(drawing, GN_SPINE[0], head_n[1], GN_SPINE[1], head_n[3])
+    drawing.paint("metal2", GN_SPINE[0], head_n[1], GN_SPINE[1], LOAD_N[3] - 0.6)
+    via1(drawing, GP_LINE[0], head_p[1], GP_LINE[1], head_p[3])
+    drawing.paint("metal2", GP_LINE[0], head_p[1], GP_LINE[1], LOAD_P[3] - 0.6)
+
+    drawing.comment("primary NMOS clamp")
+    nmos, _ = clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=False)
+    bar = nmos.bar
+    drawing.paint("metal2", GN_SPINE[0], bar[1], bar[0] + 1.0, bar[3])
+    via1(drawing, bar[0] + 0.1, bar[1], bar[0] + 1.0, bar[3])
+    drawing.comment("primary PMOS clamp")
+    pmos, _ = clamp(drawing, "hvp", *PMOS_CC, gate_to_ring=False, fingers=CC_FINGERS_P)
+    bar = pmos.bar
+    drawing.paint("metal2", bar[2] - 1.0, bar[1], GP_LINE[1], bar[3])
+    via1(drawing, bar[2] - 1.0, bar[1], bar[2] - 0.1, bar[3])
+
+    # Hold resistors
+    drawing.comment("Rn")
+    first, last = rhigh_serpentine(drawing, **RN)
+    drawing.paint("metal1", GN_SPINE[0], first[1], first[2], first[3])
+    via1(drawing, GN_SPINE[0], first[1], GN_SPINE[1], first[3])
+    drawing.paint("metal1", last[0], last[1], last[2] + 1.6, last[3])
+    stack(drawing, last[2] + 0.3, last[1] - 0.4, last[2] + 1.6, last[3])
+    drawing.comment("Rp")
+    first, last = rhigh_serpentine(drawing, **RP, rightward=False)
+    drawing.paint("metal1", first[0], first[1], GP_LINE[1], first[3])
+    via1(drawing, GP_LINE[0], first[1], GP_LINE[1], first[3])
+    drawing.paint("metal1", last[0] - 1.6, last[1], last[2], last[3])
+    stack(drawing, last[0] - 1.6, last[1], last[0] - 0.3, last[3] + 0.4)
+
+    # Loads in the free rail bands
+    drawing.comment("Cload on the NMOS gate, to iovss")
+    mim(drawing, *LOAD_N)
+    drawing.paint("metal5", LOAD_N[0] - 0.6, 133.5, LOAD_N[2] + 0.6, LOAD_N[1])
+    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, LOAD_N[1] + 0.2, LOAD_N[3] - 0.2)
+    drawing.paint("metal6", GN_SPINE[0] - 0.5, LOAD_N[1] + 0.2, LOAD_N[0] + 1.0, LOAD_N[3] - 0.2)
+    drawing.comment("Cload on the PMOS gate, to iovdd")
+    mim(drawing, *LOAD_P)
+    drawing.paint("metal5", LOAD_P[0] - 0.6, 118.5, LOAD_P[2] + 0.6, LOAD_P[1])
+    band_stack(drawing, GP_LINE[0] - 0.2, GP_LINE[1] + 1.6, LOAD_P[1] + 0.2, LOAD_P[3] - 0.2)
+    drawing.paint("metal6", LOAD_P[2] - 1.0, LOAD_P[1] + 0.2, GP_LINE[1] + 1.6, LOAD_P[3] - 0.2)
     return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS}

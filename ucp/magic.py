@@ -36,6 +36,7 @@ class Drawing:
         self.lines = []
         self.ports = []
         self.pins = []  # (net, LEF layer, x0, y0, x1, y1, direction, use)
+        self.rhigh = []  # rhigh bodies, which need nSD in the GDS
 
     def comment(self, text):
         self.lines += ["", f"# {text}"]

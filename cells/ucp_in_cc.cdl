@@ -1,0 +1,26 @@
+* ucp_in_cc: capacitor-coupled input pad cell
+.SUBCKT ucp_in_cc iovdd iovss p2c pad vdd vss
+* primary clamps
+MN1 pad gn iovss iovss sg13_hv_nmos w=10u l=0.6u m=16
+MP1 pad gp iovdd iovdd sg13_hv_pmos w=10u l=0.5u m=8
+* coupled gates: loads and hold resistors; the plates Cn and Cp are wiring
+RN gn iovss rhigh w=0.5u l=858u
+RP gp iovdd rhigh w=0.5u l=667u
+CN gn iovss cap_cmim w=40u l=3.12u
+CP gp iovdd cap_cmim w=45.5u l=4.12u
+* secondary protection
+R1 pad core rppd w=1u l=2u
+MN2 core iovss iovss iovss sg13_hv_nmos w=2u l=0.6u m=2
+MP2 core iovdd iovdd iovdd sg13_hv_pmos w=2u l=0.5u m=2
+* input inverter on iovdd
+MN3 inb core iovss iovss sg13_hv_nmos w=2u l=0.6u
+MP3 inb core iovdd iovdd sg13_hv_pmos w=3u l=0.5u m=2
+* level-down inverter on vdd
+MN4 lvl inb vss iovss sg13_hv_nmos w=2u l=0.6u
+MP4 lvl inb vdd vdd sg13_hv_pmos w=2u l=0.5u
+* core buffer
+MN5 buf lvl vss iovss sg13_lv_nmos w=1u l=0.13u
+MP5 buf lvl vdd vdd sg13_lv_pmos w=2u l=0.13u
+MN6 p2c buf vss iovss sg13_lv_nmos w=2u l=0.13u
+MP6 p2c buf vdd vdd sg13_lv_pmos w=2u l=0.13u m=2
+.ENDS

@@ -1,0 +1,2043 @@
+# ucp_in_cc: written by ucp/inputs.py; do not edit
+
+load ucp_in_cc -silent
+snap internal
+drc off
+box values 0 0 0 0
+
+# rails
+box 0um 66um 80um 91.5um
+paint metal3
+box 0um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal3
+box 0um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 66um 80um 91.5um
+paint metal4
+box 0um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal4
+box 0um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 66um 80um 91.5um
+paint metal5
+box 0um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal5
+box 0um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 66um 80um 91.5um
+paint metal6
+box 0um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal6
+box 0um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 67.5um 80um 90um
+paint metal7
+box 0um 67.5um 80um 90um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 95um 80um 117.5um
+paint metal7
+box 0um 95um 80um 117.5um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 7um 80um 32.5um
+paint metal3
+box 0um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal3
+box 0um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal3
+box 0um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 7um 80um 32.5um
+paint metal4
+box 0um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal4
+box 0um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal4
+box 0um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 7um 80um 32.5um
+paint metal5
+box 0um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal5
+box 0um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal5
+box 0um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 7um 80um 32.5um
+paint metal6
+box 0um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal6
+box 0um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal6
+box 0um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 8.5um 80um 31um
+paint metal7
+box 0um 8.5um 80um 31um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 36um 80um 58.5um
+paint metal7
+box 0um 36um 80um 58.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 127.5um 80um 132.5um
+paint metal7
+box 0um 127.5um 80um 132.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 160um 80um 178um
+paint metal3
+box 0um 160um 80um 178um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 155.8um
+paint metal4
+box 0um 140um 80um 155.8um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 158um
+paint metal5
+box 0um 140um 80um 158um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 158um
+paint metal6
+box 0um 140um 80um 158um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 158um
+paint metal3
+box 0um 140um 80um 158um
+label vss FreeSans 1um 0 0 0 c metal3
+port make 4
+port class inout
+port use ground
+box 0um 162.2um 80um 178um
+paint metal4
+box 0um 162.2um 80um 178um
+label vss FreeSans 1um 0 0 0 c metal4
+port make 4
+port class inout
+port use ground
+box 0um 160um 80um 178um
+paint metal5
+box 0um 160um 80um 178um
+label vss FreeSans 1um 0 0 0 c metal5
+port make 4
+port class inout
+port use ground
+box 0um 160um 80um 178um
+paint metal6
+box 0um 160um 80um 178um
+label vss FreeSans 1um 0 0 0 c metal6
+port make 4
+port class inout
+port use ground
+
+# rail vias
+box 2.5um 66.5um 77.5um 91um
+paint via3
+box 2.5um 94um 77.5um 118.5um
+paint via3
+box 2.5um 66.5um 77.5um 91um
+paint via4
+box 2.5um 94um 77.5um 118.5um
+paint via4
+box 2.5um 66.5um 77.5um 91um
+paint via5
+box 2.5um 94um 77.5um 118.5um
+paint via5
+box 2.5um 68um 77.5um 89.5um
+paint via6
+box 2.5um 95.5um 77.5um 117um
+paint via6
+box 2.5um 7.5um 77.5um 32um
+paint via3
+box 2.5um 35um 77.5um 59.5um
+paint via3
+box 2.5um 126.5um 77.5um 133.5um
+paint via3
+box 2.5um 7.5um 77.5um 32um
+paint via4
+box 2.5um 35um 77.5um 59.5um
+paint via4
+box 2.5um 126.5um 77.5um 133.5um
+paint via4
+box 2.5um 7.5um 77.5um 32um
+paint via5
+box 2.5um 35um 77.5um 59.5um
+paint via5
+box 2.5um 126.5um 77.5um 133.5um
+paint via5
+box 2.5um 9um 77.5um 30.5um
+paint via6
+box 2.5um 36.5um 77.5um 58um
+paint via6
+box 2.5um 128um 77.5um 132um
+paint via6
+box 2.5um 140.5um 77.5um 155.3um
+paint via4
+box 2.5um 140.5um 77.5um 157.5um
+paint via5
+box 2.5um 162.7um 77.5um 177.5um
+paint via4
+box 2.5um 160.5um 77.5um 177.5um
+paint via5
+
+# iovss rails joined on Metal2
+box 3um 7um 6um 134um
+paint metal2
+box 3.2um 7.3um 5.8um 32.2um
+paint via2
+box 3.2um 34.8um 5.8um 59.7um
+paint via2
+box 3.2um 126.3um 5.8um 133.7um
+paint via2
+
+# iovdd rails joined on Metal2
+box 74um 66um 77um 119um
+paint metal2
+box 74.2um 66.3um 76.8um 91.2um
+paint via2
+box 74.2um 93.8um 76.8um 118.7um
+paint via2
+
+# joins of the split core supplies
+box 3um 155.3um 6um 161.6um
+paint metal4
+box 3.2um 160.2um 5.8um 161.4um
+paint via3
+box 74um 156.4um 77um 162.7um
+paint metal4
+box 74.2um 156.6um 76.8um 157.8um
+paint via3
+
+# bond pad plates
+box 5um -70um 75um 0um
+paint metal1
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal1
+port make 5
+port class input
+port use signal
+box 5um -70um 75um 0um
+paint metal2
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal2
+port make 5
+port class input
+port use signal
+box 5um -70um 75um 0um
+paint metal3
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal3
+port make 5
+port class input
+port use signal
+box 5um -70um 75um 0um
+paint metal4
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal4
+port make 5
+port class input
+port use signal
+box 5um -70um 75um 0um
+paint metal5
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal5
+port make 5
+port class input
+port use signal
+box 5um -70um 75um 0um
+paint metal6
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal6
+port make 5
+port class input
+port use signal
+box 5um -70um 75um 0um
+paint metal7
+box 5um -70um 75um 0um
+label pad FreeSans 1um 0 0 0 c metal7
+port make 5
+port class input
+port use signal
+
+# vias in the exit strip
+box 6.5um -5.5um 73.5um -1.5um
+paint via1
+box 6.5um -5.5um 73.5um -1.5um
+paint via2
+box 6.5um -5.5um 73.5um -1.5um
+paint via3
+box 6.5um -5.5um 73.5um -1.5um
+paint via4
+box 6.5um -5.5um 73.5um -1.5um
+paint via5
+box 6.5um -5.5um 73.5um -1.5um
+paint via6
+
+# passivation opening
+box 7.8um -67.2um 72.2um -9.8um
+paint glass
+
+# pad line to the receiver
+box 40um -0.5um 41.5um 111.5um
+paint metal2
+
+# secondary resistor
+box 40um 110.5um 41um 111.5um
+paint poly
+box 43um 110.5um 44um 111.5um
+paint poly
+box 41um 110.5um 43um 111.5um
+paint rppd
+box 40.64um 110.7um 40.8um 111.3um
+paint pc
+box 43.2um 110.7um 43.36um 111.3um
+paint pc
+box 40.34um 110.65um 40.85um 111.35um
+paint metal1
+box 43.15um 110.65um 43.66um 111.35um
+paint metal1
+box 40.34um 110.65um 40.85um 111.35um
+paint metal2
+box 40.4um 110.71um 40.79um 111.29um
+paint via1
+box 43.15um 110.65um 48.1um 111.35um
+paint metal2
+box 43.15um 110.65um 43.66um 111.35um
+paint metal2
+box 43.21um 110.71um 43.6um 111.29um
+paint via1
+
+# row 1 taps and well
+box 44.5um 115.5um 58um 116.1um
+paint hvntap
+box 44.57um 115.57um 57.93um 116.03um
+paint hvntapc
+box 44.52um 115.52um 57.98um 116.08um
+paint metal1
+box 44.5um 126.3um 58um 126.9um
+paint hvptap
+box 44.57um 126.37um 57.93um 126.83um
+paint hvptapc
+box 44.52um 126.32um 57.98um 126.88um
+paint metal1
+box 43.5um 114.5um 59um 121.7um
+paint nwell
+box 44.55um 115.52um 45.8um 116.08um
+paint metal2
+box 44.61um 115.58um 45.075um 116.02um
+paint via1
+box 45.275um 115.58um 45.74um 116.02um
+paint via2
+box 44.55um 126.32um 45.8um 126.88um
+paint metal2
+box 44.61um 126.38um 45.075um 126.82um
+paint via1
+box 45.275um 126.38um 45.74um 126.82um
+paint via2
+
+# secondary clamps
+box 46um 122.9um 49.6um 124.9um
+paint hvndiff
+box 46.07um 122.97um 46.69um 124.83um
+paint hvndc
+box 46.07um 122.92um 46.69um 124.88um
+paint metal1
+box 47.51um 122.97um 48.09um 124.83um
+paint hvndc
+box 47.51um 122.92um 48.09um 124.88um
+paint metal1
+box 48.91um 122.97um 49.53um 124.83um
+paint hvndc
+box 48.91um 122.92um 49.53um 124.88um
+paint metal1
+box 46.8um 122.72um 47.4um 125.8um
+paint poly
+box 48.2um 122.72um 48.8um 125.8um
+paint poly
+box 46.8um 125.3um 48.8um 125.8um
+paint poly
+box 46.97um 125.47um 48.63um 125.63um
+paint pc
+box 46.92um 125.42um 48.68um 125.68um
+paint metal1
+box 46um 117.5um 49.4um 119.5um
+paint hvpdiff
+box 46.07um 117.57um 46.69um 119.43um
+paint hvpdc
+box 46.07um 117.52um 46.69um 119.48um
+paint metal1
+box 47.41um 117.57um 47.99um 119.43um
+paint hvpdc
+box 47.41um 117.52um 47.99um 119.48um
+paint metal1
+box 48.71um 117.57um 49.33um 119.43um
+paint hvpdc
+box 48.71um 117.52um 49.33um 119.48um
+paint metal1
+box 46.8um 116.6um 47.3um 119.68um
+paint poly
+box 48.1um 116.6um 48.6um 119.68um
+paint poly
+box 46.7um 116.6um 48.6um 117.1um
+paint poly
+box 46.87um 116.77um 48.43um 116.93um
+paint pc
+box 46.82um 116.72um 48.48um 116.98um
+paint metal1
+box 46.07um 124.78um 46.69um 126.4um
+paint metal1
+box 48.91um 124.78um 49.53um 126.4um
+paint metal1
+box 46.07um 116um 46.69um 117.62um
+paint metal1
+box 48.71um 116um 49.33um 117.62um
+paint metal1
+box 46.07um 125.42um 49.53um 126.6um
+paint metal1
+box 46.07um 115.8um 49.33um 116.98um
+paint metal1
+box 47.4um 110.65um 48.1um 124.9um
+paint metal2
+box 47.51um 123.02um 48.09um 124.78um
+paint metal2
+box 47.57um 123.08um 48.03um 124.72um
+paint via1
+box 47.41um 117.62um 47.99um 119.38um
+paint metal2
+box 47.47um 117.68um 47.93um 119.32um
+paint via1
+
+# input inverter on iovdd
+box 52um 122.9um 54.2um 124.9um
+paint hvndiff
+box 52.07um 122.97um 52.69um 124.83um
+paint hvndc
+box 52.07um 122.92um 52.69um 124.88um
+paint metal1
+box 53.51um 122.97um 54.13um 124.83um
+paint hvndc
+box 53.51um 122.92um 54.13um 124.88um
+paint metal1
+box 52.8um 122um 53.4um 125.08um
+paint poly
+box 52.8um 122um 53.4um 122.5um
+paint poly
+box 52.97um 122.17um 53.23um 122.33um
+paint pc
+box 52.92um 122.12um 53.28um 122.38um
+paint metal1
+box 52um 117.5um 55.4um 120.5um
+paint hvpdiff
+box 52.07um 117.57um 52.69um 120.43um
+paint hvpdc
+box 52.07um 117.52um 52.69um 120.48um
+paint metal1
+box 53.41um 117.57um 53.99um 120.43um
+paint hvpdc
+box 53.41um 117.52um 53.99um 120.48um
+paint metal1
+box 54.71um 117.57um 55.33um 120.43um
+paint hvpdc
+box 54.71um 117.52um 55.33um 120.48um
+paint metal1
+box 52.8um 117.32um 53.3um 121.4um
+paint poly
+box 54.1um 117.32um 54.6um 121.4um
+paint poly
+box 52.7um 120.9um 54.6um 121.4um
+paint poly
+box 52.87um 121.07um 54.43um 121.23um
+paint pc
+box 52.82um 121.02um 54.48um 121.28um
+paint metal1
+box 52.07um 124.78um 52.69um 126.4um
+paint metal1
+box 52.07um 116um 52.69um 117.62um
+paint metal1
+box 54.71um 116um 55.33um 117.62um
+paint metal1
+box 52.92um 121.02um 53.28um 122.38um
+paint metal1
+box 47.4um 121.4um 53.28um 122um
+paint metal2
+box 52.92um 121.4um 53.28um 122um
+paint metal2
+box 52.98um 121.46um 53.22um 121.94um
+paint via1
+box 53.55um 117.5um 54.1um 150.6um
+paint metal2
+box 53.55um 123.02um 54.1um 124.78um
+paint metal2
+box 53.61um 123.08um 54.04um 124.72um
+paint via1
+box 53.55um 117.62um 53.99um 120.38um
+paint metal2
+box 53.61um 117.68um 53.93um 120.32um
+paint via1
+
+# row 2 taps and well
+box 44.5um 137um 69.5um 137.6um
+paint ptap
+box 44.57um 137.07um 69.43um 137.53um
+paint ptapc
+box 44.52um 137.02um 69.48um 137.58um
+paint metal1
+box 44.55um 132.5um 45.8um 137.58um
+paint metal2
+box 44.55um 137.02um 45.8um 137.58um
+paint metal2
+box 44.61um 137.08um 45.74um 137.52um
+paint via1
+box 44.61um 132.56um 45.74um 133.44um
+paint via2
+box 44.5um 167um 69.5um 167.6um
+paint ntap
+box 44.57um 167.07um 69.43um 167.53um
+paint ntapc
+box 44.52um 167.02um 69.48um 167.58um
+paint metal1
+box 43.5um 160um 70.5um 168.2um
+paint nwell
+box 44.55um 167.02um 46.6um 167.58um
+paint metal2
+box 44.61um 167.08um 45.475um 167.52um
+paint via1
+box 45.675um 167.08um 46.54um 167.52um
+paint via2
+
+# stage 4
+box 55um 141um 57.2um 143um
+paint hvndiff
+box 55.07um 141.07um 55.69um 142.93um
+paint hvndc
+box 55.07um 141.02um 55.69um 142.98um
+paint metal1
+box 56.51um 141.07um 57.13um 142.93um
+paint hvndc
+box 56.51um 141.02um 57.13um 142.98um
+paint metal1
+box 55.8um 140.82um 56.4um 143.9um
+paint poly
+box 55.8um 143.4um 56.4um 143.9um
+paint poly
+box 55.97um 143.57um 56.23um 143.73um
+paint pc
+box 55.92um 143.52um 56.28um 143.78um
+paint metal1
+box 55um 161.5um 57.1um 163.5um
+paint hvpdiff
+box 55.07um 161.57um 55.69um 163.43um
+paint hvpdc
+box 55.07um 161.52um 55.69um 163.48um
+paint metal1
+box 56.41um 161.57um 57.03um 163.43um
+paint hvpdc
+box 56.41um 161.52um 57.03um 163.48um
+paint metal1
+box 55.8um 160.6um 56.3um 163.68um
+paint poly
+box 55.7um 160.6um 56.3um 161.1um
+paint poly
+box 55.87um 160.77um 56.13um 160.93um
+paint pc
+box 55.82um 160.72um 56.18um 160.98um
+paint metal1
+box 55.07um 141.07um 55.69um 142.93um
+paint metal2
+box 55.13um 141.13um 55.63um 141.9um
+paint via1
+box 55.13um 142.1um 55.63um 142.87um
+paint via2
+box 55.07um 163.38um 55.69um 167.1um
+paint metal1
+box 55.92um 143.52um 56.28um 160.98um
+paint metal1
+box 53.55um 150um 56.28um 150.6um
+paint metal2
+box 55.92um 150um 56.28um 150.6um
+paint metal2
+box 55.98um 150.06um 56.22um 150.54um
+paint via1
+box 56.51um 141um 57.11um 163.5um
+paint metal2
+box 56.51um 141.12um 57.11um 142.88um
+paint metal2
+box 56.57um 141.18um 57.05um 142.82um
+paint via1
+box 56.51um 161.62um 57.03um 163.38um
+paint metal2
+box 56.57um 161.68um 56.97um 163.32um
+paint via1
+
+# stage 5
+box 60um 141um 61.73um 142um
+paint ndiff
+box 60.07um 141.07um 60.69um 141.93um
+paint ndc
+box 60.07um 141.02um 60.69um 141.98um
+paint metal1
+box 61.04um 141.07um 61.66um 141.93um
+paint ndc
+box 61.04um 141.02um 61.66um 141.98um
+paint metal1
+box 60.8um 140.82um 60.93um 142.9um
+paint poly
+box 60.33um 142.4um 60.93um 142.9um
+paint poly
+box 60.5um 142.57um 60.76um 142.73um
+paint pc
+box 60.45um 142.52um 60.81um 142.78um
+paint metal1
+box 60um 161.5um 61.73um 163.5um
+paint pdiff
+box 60.07um 161.57um 60.69um 163.43um
+paint pdc
+box 60.07um 161.52um 60.69um 163.48um
+paint metal1
+box 61.04um 161.57um 61.66um 163.43um
+paint pdc
+box 61.04um 161.52um 61.66um 163.48um
+paint metal1
+box 60.8um 160.6um 60.93um 163.68um
+paint poly
+box 60.33um 160.6um 60.93um 161.1um
+paint poly
+box 60.5um 160.77um 60.76um 160.93um
+paint pc
+box 60.45um 160.72um 60.81um 160.98um
+paint metal1
+box 60.07um 141.07um 60.69um 141.93um
+paint metal2
+box 60.13um 141.13um 60.63um 141.4um
+paint via1
+box 60.13um 141.6um 60.63um 141.87um
+paint via2
+box 60.07um 163.38um 60.69um 167.1um
+paint metal1
+box 60.45um 142.52um 60.81um 160.98um
+paint metal1
+box 56.51um 152um 60.81um 152.6um
+paint metal2
+box 60.45um 152um 60.81um 152.6um
+paint metal2
+box 60.51um 152.06um 60.75um 152.54um
+paint via1
+box 61.04um 141um 61.64um 163.5um
+paint metal2
+box 61.04um 141.12um 61.64um 141.88um
+paint metal2
+box 61.1um 141.18um 61.58um 141.82um
+paint via1
+box 61.04um 161.62um 61.64um 163.38um
+paint metal2
+box 61.1um 161.68um 61.58um 163.32um
+paint via1
+
+# stage 6
+box 64um 141um 65.73um 143um
+paint ndiff
+box 64.07um 141.07um 64.69um 142.93um
+paint ndc
+box 64.07um 141.02um 64.69um 142.98um
+paint metal1
+box 65.04um 141.07um 65.66um 142.93um
+paint ndc
+box 65.04um 141.02um 65.66um 142.98um
+paint metal1
+box 64.8um 140.82um 64.93um 143.9um
+paint poly
+box 64.33um 143.4um 64.93um 143.9um
+paint poly
+box 64.5um 143.57um 64.76um 143.73um
+paint pc
+box 64.45um 143.52um 64.81um 143.78um
+paint metal1
+box 64um 161.5um 66.66um 163.5um
+paint pdiff
+box 64.07um 161.57um 64.69um 163.43um
+paint pdc
+box 64.07um 161.52um 64.69um 163.48um
+paint metal1
+box 65.04um 161.57um 65.62um 163.43um
+paint pdc
+box 65.04um 161.52um 65.62um 163.48um
+paint metal1
+box 65.97um 161.57um 66.59um 163.43um
+paint pdc
+box 65.97um 161.52um 66.59um 163.48um
+paint metal1
+box 64.8um 160.6um 64.93um 163.68um
+paint poly
+box 65.73um 160.6um 65.86um 163.68um
+paint poly
+box 64.33um 160.6um 65.86um 161.1um
+paint poly
+box 64.5um 160.77um 65.69um 160.93um
+paint pc
+box 64.45um 160.72um 65.74um 160.98um
+paint metal1
+box 64.07um 141.07um 64.69um 142.93um
+paint metal2
+box 64.13um 141.13um 64.63um 141.9um
+paint via1
+box 64.13um 142.1um 64.63um 142.87um
+paint via2
+box 64.07um 163.38um 64.69um 167.1um
+paint metal1
+box 65.97um 163.38um 66.59um 167.1um
+paint metal1
+box 64.45um 143.52um 64.81um 160.98um
+paint metal1
+box 61.04um 154um 64.81um 154.6um
+paint metal2
+box 64.45um 154um 64.81um 154.6um
+paint metal2
+box 64.51um 154.06um 64.75um 154.54um
+paint via1
+box 65.04um 141um 65.64um 180um
+paint metal2
+box 65.04um 141.12um 65.64um 142.88um
+paint metal2
+box 65.1um 141.18um 65.58um 142.82um
+paint via1
+box 65.04um 161.62um 65.62um 163.38um
+paint metal2
+box 65.1um 161.68um 65.56um 163.32um
+paint via1
+box 65.04um 179.4um 65.64um 180um
+label p2c FreeSans 1um 0 0 0 c metal2
+port make 6
+port class output
+port use signal
+
+# Cn plate
+box 8um -40um 28um -20um
+paint poly
+box 7.5um -20.5um 8um 1.6um
+paint poly
+box 7.25um 1um 8.25um 2um
+paint poly
+box 7.45um 1.2um 8.05um 1.8um
+paint pc
+box 7.4um 1.15um 8.1um 1.85um
+paint metal1
+
+# Cp plate
+box 44um -45um 73um -16um
+paint poly
+box 72.5um -16.5um 73um 1.6um
+paint poly
+box 72.25um 1um 73.25um 2um
+paint poly
+box 72.45um 1.2um 73.05um 1.8um
+paint pc
+box 72.4um 1.15um 73.1um 1.85um
+paint metal1
+
+# NWell under the Cp plate, tied to iovdd
+box 42.5um -47um 74.5um 4um
+paint nwell
+box 43.5um 2um 71um 2.6um
+paint hvntap
+box 43.57um 2.07um 70.93um 2.53um
+paint hvntapc
+box 43.52um 2.02um 70.98um 2.58um
+paint metal1
+box 43.5um 2um 44.5um 67um
+paint metal2
+box 43.55um 2.02um 44.45um 2.58um
+paint metal2
+box 43.61um 2.08um 44.39um 2.52um
+paint via1
+box 43.56um 66.1um 44.44um 66.94um
+paint via2
+
+# gate lines
+box 7um 1.15um 7.6um 1.85um
+paint metal2
+box 7.06um 1.21um 7.54um 1.79um
+paint via1
+box 7um 1.15um 7.6um 137.96um
+paint metal2
+box 72.3um 1.15um 72.9um 1.85um
+paint metal2
+box 72.36um 1.21um 72.84um 1.79um
+paint via1
+box 72.3um 1.15um 72.9um 123.96um
+paint metal2
+
+# primary NMOS clamp
+box 10um 14um 36.6um 24um
+paint hvndiff
+box 10.07um 14.07um 10.89um 23.93um
+paint hvndc
+box 10.07um 14.02um 10.89um 23.98um
+paint metal1
+box 11.71um 14.07um 12.49um 23.93um
+paint hvndc
+box 11.71um 14.02um 12.49um 23.98um
+paint metal1
+box 13.31um 14.07um 14.09um 23.93um
+paint hvndc
+box 13.31um 14.02um 14.09um 23.98um
+paint metal1
+box 14.91um 14.07um 15.69um 23.93um
+paint hvndc
+box 14.91um 14.02um 15.69um 23.98um
+paint metal1
+box 16.51um 14.07um 17.29um 23.93um
+paint hvndc
+box 16.51um 14.02um 17.29um 23.98um
+paint metal1
+box 18.11um 14.07um 18.89um 23.93um
+paint hvndc
+box 18.11um 14.02um 18.89um 23.98um
+paint metal1
+box 19.71um 14.07um 20.49um 23.93um
+paint hvndc
+box 19.71um 14.02um 20.49um 23.98um
+paint metal1
+box 21.31um 14.07um 22.09um 23.93um
+paint hvndc
+box 21.31um 14.02um 22.09um 23.98um
+paint metal1
+box 22.91um 14.07um 23.69um 23.93um
+paint hvndc
+box 22.91um 14.02um 23.69um 23.98um
+paint metal1
+box 24.51um 14.07um 25.29um 23.93um
+paint hvndc
+box 24.51um 14.02um 25.29um 23.98um
+paint metal1
+box 26.11um 14.07um 26.89um 23.93um
+paint hvndc
+box 26.11um 14.02um 26.89um 23.98um
+paint metal1
+box 27.71um 14.07um 28.49um 23.93um
+paint hvndc
+box 27.71um 14.02um 28.49um 23.98um
+paint metal1
+box 29.31um 14.07um 30.09um 23.93um
+paint hvndc
+box 29.31um 14.02um 30.09um 23.98um
+paint metal1
+box 30.91um 14.07um 31.69um 23.93um
+paint hvndc
+box 30.91um 14.02um 31.69um 23.98um
+paint metal1
+box 32.51um 14.07um 33.29um 23.93um
+paint hvndc
+box 32.51um 14.02um 33.29um 23.98um
+paint metal1
+box 34.11um 14.07um 34.89um 23.93um
+paint hvndc
+box 34.11um 14.02um 34.89um 23.98um
+paint metal1
+box 35.71um 14.07um 36.53um 23.93um
+paint hvndc
+box 35.71um 14.02um 36.53um 23.98um
+paint metal1
+box 11um 13.82um 11.6um 25.2um
+paint poly
+box 12.6um 13.82um 13.2um 25.2um
+paint poly
+box 14.2um 13.82um 14.8um 25.2um
+paint poly
+box 15.8um 13.82um 16.4um 25.2um
+paint poly
+box 17.4um 13.82um 18um 25.2um
+paint poly
+box 19um 13.82um 19.6um 25.2um
+paint poly
+box 20.6um 13.82um 21.2um 25.2um
+paint poly
+box 22.2um 13.82um 22.8um 25.2um
+paint poly
+box 23.8um 13.82um 24.4um 25.2um
+paint poly
+box 25.4um 13.82um 26um 25.2um
+paint poly
+box 27um 13.82um 27.6um 25.2um
+paint poly
+box 28.6um 13.82um 29.2um 25.2um
+paint poly
+box 30.2um 13.82um 30.8um 25.2um
+paint poly
+box 31.8um 13.82um 32.4um 25.2um
+paint poly
+box 33.4um 13.82um 34um 25.2um
+paint poly
+box 35um 13.82um 35.6um 25.2um
+paint poly
+box 11um 24.4um 35.6um 25.2um
+paint poly
+box 11.17um 24.57um 35.43um 25.03um
+paint pc
+box 11.12um 24.52um 35.48um 25.08um
+paint metal1
+box 8um 12um 38.6um 12.6um
+paint hvptap
+box 8.07um 12.07um 38.53um 12.53um
+paint hvptapc
+box 8.02um 12.02um 38.58um 12.58um
+paint metal1
+box 8um 25.9um 38.6um 26.5um
+paint hvptap
+box 8.07um 25.97um 38.53um 26.43um
+paint hvptapc
+box 8.02um 25.92um 38.58um 26.48um
+paint metal1
+box 8um 12.6um 8.6um 25.9um
+paint hvptap
+box 8.07um 12.67um 8.53um 25.83um
+paint hvptapc
+box 8.02um 12.62um 8.58um 25.88um
+paint metal1
+box 38um 12.6um 38.6um 25.9um
+paint hvptap
+box 38.07um 12.67um 38.53um 25.83um
+paint hvptapc
+box 38.02um 12.62um 38.58um 25.88um
+paint metal1
+box 8.02um 12.02um 8.58um 26.48um
+paint metal1
+box 38.02um 12.02um 38.58um 26.48um
+paint metal1
+box 10.07um 14.52um 10.89um 23.48um
+paint metal2
+box 10.13um 14.58um 10.83um 18.9um
+paint via1
+box 10.13um 19.1um 10.83um 23.42um
+paint via2
+box 11.71um 14.52um 12.49um 23.48um
+paint metal2
+box 11.77um 14.58um 12.43um 23.42um
+paint via1
+box 11.71um -0.5um 12.49um 23.48um
+paint metal2
+box 13.31um 14.52um 14.09um 23.48um
+paint metal2
+box 13.37um 14.58um 14.03um 18.9um
+paint via1
+box 13.37um 19.1um 14.03um 23.42um
+paint via2
+box 14.91um 14.52um 15.69um 23.48um
+paint metal2
+box 14.97um 14.58um 15.63um 23.42um
+paint via1
+box 14.91um -0.5um 15.69um 23.48um
+paint metal2
+box 16.51um 14.52um 17.29um 23.48um
+paint metal2
+box 16.57um 14.58um 17.23um 18.9um
+paint via1
+box 16.57um 19.1um 17.23um 23.42um
+paint via2
+box 18.11um 14.52um 18.89um 23.48um
+paint metal2
+box 18.17um 14.58um 18.83um 23.42um
+paint via1
+box 18.11um -0.5um 18.89um 23.48um
+paint metal2
+box 19.71um 14.52um 20.49um 23.48um
+paint metal2
+box 19.77um 14.58um 20.43um 18.9um
+paint via1
+box 19.77um 19.1um 20.43um 23.42um
+paint via2
+box 21.31um 14.52um 22.09um 23.48um
+paint metal2
+box 21.37um 14.58um 22.03um 23.42um
+paint via1
+box 21.31um -0.5um 22.09um 23.48um
+paint metal2
+box 22.91um 14.52um 23.69um 23.48um
+paint metal2
+box 22.97um 14.58um 23.63um 18.9um
+paint via1
+box 22.97um 19.1um 23.63um 23.42um
+paint via2
+box 24.51um 14.52um 25.29um 23.48um
+paint metal2
+box 24.57um 14.58um 25.23um 23.42um
+paint via1
+box 24.51um -0.5um 25.29um 23.48um
+paint metal2
+box 26.11um 14.52um 26.89um 23.48um
+paint metal2
+box 26.17um 14.58um 26.83um 18.9um
+paint via1
+box 26.17um 19.1um 26.83um 23.42um
+paint via2
+box 27.71um 14.52um 28.49um 23.48um
+paint metal2
+box 27.77um 14.58um 28.43um 23.42um
+paint via1
+box 27.71um -0.5um 28.49um 23.48um
+paint metal2
+box 29.31um 14.52um 30.09um 23.48um
+paint metal2
+box 29.37um 14.58um 30.03um 18.9um
+paint via1
+box 29.37um 19.1um 30.03um 23.42um
+paint via2
+box 30.91um 14.52um 31.69um 23.48um
+paint metal2
+box 30.97um 14.58um 31.63um 23.42um
+paint via1
+box 30.91um -0.5um 31.69um 23.48um
+paint metal2
+box 32.51um 14.52um 33.29um 23.48um
+paint metal2
+box 32.57um 14.58um 33.23um 18.9um
+paint via1
+box 32.57um 19.1um 33.23um 23.42um
+paint via2
+box 34.11um 14.52um 34.89um 23.48um
+paint metal2
+box 34.17um 14.58um 34.83um 23.42um
+paint via1
+box 34.11um -0.5um 34.89um 23.48um
+paint metal2
+box 35.71um 14.52um 36.53um 23.48um
+paint metal2
+box 35.77um 14.58um 36.47um 18.9um
+paint via1
+box 35.77um 19.1um 36.47um 23.42um
+paint via2
+box 9um 25.95um 37.6um 26.45um
+paint metal2
+box 9.06um 26.01um 23.2um 26.39um
+paint via1
+box 23.4um 26.01um 37.54um 26.39um
+paint via2
+box 7um 24.52um 12.12um 25.08um
+paint metal2
+box 11.22um 24.52um 12.12um 25.08um
+paint metal2
+box 11.28um 24.58um 12.06um 25.02um
+paint via1
+
+# primary PMOS clamp
+box 56um 74um 69um 84um
+paint hvpdiff
+box 56.07um 74.07um 56.89um 83.93um
+paint hvpdc
+box 56.07um 74.02um 56.89um 83.98um
+paint metal1
+box 57.61um 74.07um 58.39um 83.93um
+paint hvpdc
+box 57.61um 74.02um 58.39um 83.98um
+paint metal1
+box 59.11um 74.07um 59.89um 83.93um
+paint hvpdc
+box 59.11um 74.02um 59.89um 83.98um
+paint metal1
+box 60.61um 74.07um 61.39um 83.93um
+paint hvpdc
+box 60.61um 74.02um 61.39um 83.98um
+paint metal1
+box 62.11um 74.07um 62.89um 83.93um
+paint hvpdc
+box 62.11um 74.02um 62.89um 83.98um
+paint metal1
+box 63.61um 74.07um 64.39um 83.93um
+paint hvpdc
+box 63.61um 74.02um 64.39um 83.98um
+paint metal1
+box 65.11um 74.07um 65.89um 83.93um
+paint hvpdc
+box 65.11um 74.02um 65.89um 83.98um
+paint metal1
+box 66.61um 74.07um 67.39um 83.93um
+paint hvpdc
+box 66.61um 74.02um 67.39um 83.98um
+paint metal1
+box 68.11um 74.07um 68.93um 83.93um
+paint hvpdc
+box 68.11um 74.02um 68.93um 83.98um
+paint metal1
+box 57um 73.82um 57.5um 85.2um
+paint poly
+box 58.5um 73.82um 59um 85.2um
+paint poly
+box 60um 73.82um 60.5um 85.2um
+paint poly
+box 61.5um 73.82um 62um 85.2um
+paint poly
+box 63um 73.82um 63.5um 85.2um
+paint poly
+box 64.5um 73.82um 65um 85.2um
+paint poly
+box 66um 73.82um 66.5um 85.2um
+paint poly
+box 67.5um 73.82um 68um 85.2um
+paint poly
+box 56.9um 84.4um 68um 85.2um
+paint poly
+box 57.07um 84.57um 67.83um 85.03um
+paint pc
+box 57.02um 84.52um 67.88um 85.08um
+paint metal1
+box 54um 72um 71um 72.6um
+paint hvntap
+box 54.07um 72.07um 70.93um 72.53um
+paint hvntapc
+box 54.02um 72.02um 70.98um 72.58um
+paint metal1
+box 54um 85.9um 71um 86.5um
+paint hvntap
+box 54.07um 85.97um 70.93um 86.43um
+paint hvntapc
+box 54.02um 85.92um 70.98um 86.48um
+paint metal1
+box 54um 72.6um 54.6um 85.9um
+paint hvntap
+box 54.07um 72.67um 54.53um 85.83um
+paint hvntapc
+box 54.02um 72.62um 54.58um 85.88um
+paint metal1
+box 70.4um 72.6um 71um 85.9um
+paint hvntap
+box 70.47um 72.67um 70.93um 85.83um
+paint hvntapc
+box 70.42um 72.62um 70.98um 85.88um
+paint metal1
+box 54.02um 72.02um 54.58um 86.48um
+paint metal1
+box 70.42um 72.02um 70.98um 86.48um
+paint metal1
+box 56.07um 74.52um 56.89um 83.48um
+paint metal2
+box 56.13um 74.58um 56.83um 78.9um
+paint via1
+box 56.13um 79.1um 56.83um 83.42um
+paint via2
+box 57.61um 74.52um 58.39um 83.48um
+paint metal2
+box 57.67um 74.58um 58.33um 83.42um
+paint via1
+box 57.61um -0.5um 58.39um 83.48um
+paint metal2
+box 59.11um 74.52um 59.89um 83.48um
+paint metal2
+box 59.17um 74.58um 59.83um 78.9um
+paint via1
+box 59.17um 79.1um 59.83um 83.42um
+paint via2
+box 60.61um 74.52um 61.39um 83.48um
+paint metal2
+box 60.67um 74.58um 61.33um 83.42um
+paint via1
+box 60.61um -0.5um 61.39um 83.48um
+paint metal2
+box 62.11um 74.52um 62.89um 83.48um
+paint metal2
+box 62.17um 74.58um 62.83um 78.9um
+paint via1
+box 62.17um 79.1um 62.83um 83.42um
+paint via2
+box 63.61um 74.52um 64.39um 83.48um
+paint metal2
+box 63.67um 74.58um 64.33um 83.42um
+paint via1
+box 63.61um -0.5um 64.39um 83.48um
+paint metal2
+box 65.11um 74.52um 65.89um 83.48um
+paint metal2
+box 65.17um 74.58um 65.83um 78.9um
+paint via1
+box 65.17um 79.1um 65.83um 83.42um
+paint via2
+box 66.61um 74.52um 67.39um 83.48um
+paint metal2
+box 66.67um 74.58um 67.33um 83.42um
+paint via1
+box 66.61um -0.5um 67.39um 83.48um
+paint metal2
+box 68.11um 74.52um 68.93um 83.48um
+paint metal2
+box 68.17um 74.58um 68.87um 78.9um
+paint via1
+box 68.17um 79.1um 68.87um 83.42um
+paint via2
+box 55um 85.95um 70um 86.45um
+paint metal2
+box 55.06um 86.01um 62.4um 86.39um
+paint via1
+box 62.6um 86.01um 69.94um 86.39um
+paint via2
+box 53um 71um 72um 87.5um
+paint nwell
+box 66.88um 84.52um 72.9um 85.08um
+paint metal2
+box 66.88um 84.52um 67.78um 85.08um
+paint metal2
+box 66.94um 84.58um 67.72um 85.02um
+paint via1
+
+# Rn
+box 9um 28um 9.5um 28.5um
+paint poly
+box 9um 61.5um 9.5um 62um
+paint poly
+box 9um 28.5um 9.5um 61.5um
+paint rhigh
+box 9.17um 28.14um 9.33um 28.3um
+paint pc
+box 9.17um 61.7um 9.33um 61.86um
+paint pc
+box 9.9um 28um 10.4um 28.5um
+paint poly
+box 9.9um 61.5um 10.4um 62um
+paint poly
+box 9.9um 28.5um 10.4um 61.5um
+paint rhigh
+box 10.07um 28.14um 10.23um 28.3um
+paint pc
+box 10.07um 61.7um 10.23um 61.86um
+paint pc
+box 10.8um 28um 11.3um 28.5um
+paint poly
+box 10.8um 61.5um 11.3um 62um
+paint poly
+box 10.8um 28.5um 11.3um 61.5um
+paint rhigh
+box 10.97um 28.14um 11.13um 28.3um
+paint pc
+box 10.97um 61.7um 11.13um 61.86um
+paint pc
+box 11.7um 28um 12.2um 28.5um
+paint poly
+box 11.7um 61.5um 12.2um 62um
+paint poly
+box 11.7um 28.5um 12.2um 61.5um
+paint rhigh
+box 11.87um 28.14um 12.03um 28.3um
+paint pc
+box 11.87um 61.7um 12.03um 61.86um
+paint pc
+box 12.6um 28um 13.1um 28.5um
+paint poly
+box 12.6um 61.5um 13.1um 62um
+paint poly
+box 12.6um 28.5um 13.1um 61.5um
+paint rhigh
+box 12.77um 28.14um 12.93um 28.3um
+paint pc
+box 12.77um 61.7um 12.93um 61.86um
+paint pc
+box 13.5um 28um 14um 28.5um
+paint poly
+box 13.5um 61.5um 14um 62um
+paint poly
+box 13.5um 28.5um 14um 61.5um
+paint rhigh
+box 13.67um 28.14um 13.83um 28.3um
+paint pc
+box 13.67um 61.7um 13.83um 61.86um
+paint pc
+box 14.4um 28um 14.9um 28.5um
+paint poly
+box 14.4um 61.5um 14.9um 62um
+paint poly
+box 14.4um 28.5um 14.9um 61.5um
+paint rhigh
+box 14.57um 28.14um 14.73um 28.3um
+paint pc
+box 14.57um 61.7um 14.73um 61.86um
+paint pc
+box 15.3um 28um 15.8um 28.5um
+paint poly
+box 15.3um 61.5um 15.8um 62um
+paint poly
+box 15.3um 28.5um 15.8um 61.5um
+paint rhigh
+box 15.47um 28.14um 15.63um 28.3um
+paint pc
+box 15.47um 61.7um 15.63um 61.86um
+paint pc
+box 16.2um 28um 16.7um 28.5um
+paint poly
+box 16.2um 61.5um 16.7um 62um
+paint poly
+box 16.2um 28.5um 16.7um 61.5um
+paint rhigh
+box 16.37um 28.14um 16.53um 28.3um
+paint pc
+box 16.37um 61.7um 16.53um 61.86um
+paint pc
+box 17.1um 28um 17.6um 28.5um
+paint poly
+box 17.1um 61.5um 17.6um 62um
+paint poly
+box 17.1um 28.5um 17.6um 61.5um
+paint rhigh
+box 17.27um 28.14um 17.43um 28.3um
+paint pc
+box 17.27um 61.7um 17.43um 61.86um
+paint pc
+box 18um 28um 18.5um 28.5um
+paint poly
+box 18um 61.5um 18.5um 62um
+paint poly
+box 18um 28.5um 18.5um 61.5um
+paint rhigh
+box 18.17um 28.14um 18.33um 28.3um
+paint pc
+box 18.17um 61.7um 18.33um 61.86um
+paint pc
+box 18.9um 28um 19.4um 28.5um
+paint poly
+box 18.9um 61.5um 19.4um 62um
+paint poly
+box 18.9um 28.5um 19.4um 61.5um
+paint rhigh
+box 19.07um 28.14um 19.23um 28.3um
+paint pc
+box 19.07um 61.7um 19.23um 61.86um
+paint pc
+box 19.8um 28um 20.3um 28.5um
+paint poly
+box 19.8um 61.5um 20.3um 62um
+paint poly
+box 19.8um 28.5um 20.3um 61.5um
+paint rhigh
+box 19.97um 28.14um 20.13um 28.3um
+paint pc
+box 19.97um 61.7um 20.13um 61.86um
+paint pc
+box 20.7um 28um 21.2um 28.5um
+paint poly
+box 20.7um 61.5um 21.2um 62um
+paint poly
+box 20.7um 28.5um 21.2um 61.5um
+paint rhigh
+box 20.87um 28.14um 21.03um 28.3um
+paint pc
+box 20.87um 61.7um 21.03um 61.86um
+paint pc
+box 21.6um 28um 22.1um 28.5um
+paint poly
+box 21.6um 61.5um 22.1um 62um
+paint poly
+box 21.6um 28.5um 22.1um 61.5um
+paint rhigh
+box 21.77um 28.14um 21.93um 28.3um
+paint pc
+box 21.77um 61.7um 21.93um 61.86um
+paint pc
+box 22.5um 28um 23um 28.5um
+paint poly
+box 22.5um 61.5um 23um 62um
+paint poly
+box 22.5um 28.5um 23um 61.5um
+paint rhigh
+box 22.67um 28.14um 22.83um 28.3um
+paint pc
+box 22.67um 61.7um 22.83um 61.86um
+paint pc
+box 23.4um 28um 23.9um 28.5um
+paint poly
+box 23.4um 61.5um 23.9um 62um
+paint poly
+box 23.4um 28.5um 23.9um 61.5um
+paint rhigh
+box 23.57um 28.14um 23.73um 28.3um
+paint pc
+box 23.57um 61.7um 23.73um 61.86um
+paint pc
+box 24.3um 28um 24.8um 28.5um
+paint poly
+box 24.3um 61.5um 24.8um 62um
+paint poly
+box 24.3um 28.5um 24.8um 61.5um
+paint rhigh
+box 24.47um 28.14um 24.63um 28.3um
+paint pc
+box 24.47um 61.7um 24.63um 61.86um
+paint pc
+box 25.2um 28um 25.7um 28.5um
+paint poly
+box 25.2um 61.5um 25.7um 62um
+paint poly
+box 25.2um 28.5um 25.7um 61.5um
+paint rhigh
+box 25.37um 28.14um 25.53um 28.3um
+paint pc
+box 25.37um 61.7um 25.53um 61.86um
+paint pc
+box 26.1um 28um 26.6um 28.5um
+paint poly
+box 26.1um 61.5um 26.6um 62um
+paint poly
+box 26.1um 28.5um 26.6um 61.5um
+paint rhigh
+box 26.27um 28.14um 26.43um 28.3um
+paint pc
+box 26.27um 61.7um 26.43um 61.86um
+paint pc
+box 27um 28um 27.5um 28.5um
+paint poly
+box 27um 61.5um 27.5um 62um
+paint poly
+box 27um 28.5um 27.5um 61.5um
+paint rhigh
+box 27.17um 28.14um 27.33um 28.3um
+paint pc
+box 27.17um 61.7um 27.33um 61.86um
+paint pc
+box 27.9um 28um 28.4um 28.5um
+paint poly
+box 27.9um 61.5um 28.4um 62um
+paint poly
+box 27.9um 28.5um 28.4um 61.5um
+paint rhigh
+box 28.07um 28.14um 28.23um 28.3um
+paint pc
+box 28.07um 61.7um 28.23um 61.86um
+paint pc
+box 28.8um 28um 29.3um 28.5um
+paint poly
+box 28.8um 61.5um 29.3um 62um
+paint poly
+box 28.8um 28.5um 29.3um 61.5um
+paint rhigh
+box 28.97um 28.14um 29.13um 28.3um
+paint pc
+box 28.97um 61.7um 29.13um 61.86um
+paint pc
+box 29.7um 28um 30.2um 28.5um
+paint poly
+box 29.7um 61.5um 30.2um 62um
+paint poly
+box 29.7um 28.5um 30.2um 61.5um
+paint rhigh
+box 29.87um 28.14um 30.03um 28.3um
+paint pc
+box 29.87um 61.7um 30.03um 61.86um
+paint pc
+box 30.6um 28um 31.1um 28.5um
+paint poly
+box 30.6um 61.5um 31.1um 62um
+paint poly
+box 30.6um 28.5um 31.1um 61.5um
+paint rhigh
+box 30.77um 28.14um 30.93um 28.3um
+paint pc
+box 30.77um 61.7um 30.93um 61.86um
+paint pc
+box 31.5um 28um 32um 28.5um
+paint poly
+box 31.5um 61.5um 32um 62um
+paint poly
+box 31.5um 28.5um 32um 61.5um
+paint rhigh
+box 31.67um 28.14um 31.83um 28.3um
+paint pc
+box 31.67um 61.7um 31.83um 61.86um
+paint pc
+box 9.1um 61.65um 10.3um 62.1um
+paint metal1
+box 10um 27.9um 11.2um 28.35um
+paint metal1
+box 10.9um 61.65um 12.1um 62.1um
+paint metal1
+box 11.8um 27.9um 13um 28.35um
+paint metal1
+box 12.7um 61.65um 13.9um 62.1um
+paint metal1
+box 13.6um 27.9um 14.8um 28.35um
+paint metal1
+box 14.5um 61.65um 15.7um 62.1um
+paint metal1
+box 15.4um 27.9um 16.6um 28.35um
+paint metal1
+box 16.3um 61.65um 17.5um 62.1um
+paint metal1
+box 17.2um 27.9um 18.4um 28.35um
+paint metal1
+box 18.1um 61.65um 19.3um 62.1um
+paint metal1
+box 19um 27.9um 20.2um 28.35um
+paint metal1
+box 19.9um 61.65um 21.1um 62.1um
+paint metal1
+box 20.8um 27.9um 22um 28.35um
+paint metal1
+box 21.7um 61.65um 22.9um 62.1um
+paint metal1
+box 22.6um 27.9um 23.8um 28.35um
+paint metal1
+box 23.5um 61.65um 24.7um 62.1um
+paint metal1
+box 24.4um 27.9um 25.6um 28.35um
+paint metal1
+box 25.3um 61.65um 26.5um 62.1um
+paint metal1
+box 26.2um 27.9um 27.4um 28.35um
+paint metal1
+box 27.1um 61.65um 28.3um 62.1um
+paint metal1
+box 28um 27.9um 29.2um 28.35um
+paint metal1
+box 28.9um 61.65um 30.1um 62.1um
+paint metal1
+box 29.8um 27.9um 31um 28.35um
+paint metal1
+box 30.7um 61.65um 31.9um 62.1um
+paint metal1
+box 9.1um 27.9um 9.4um 28.35um
+paint metal1
+box 31.6um 27.9um 31.9um 28.35um
+paint metal1
+box 7um 27.9um 9.4um 28.35um
+paint metal1
+box 7um 27.9um 7.6um 28.35um
+paint metal2
+box 7.06um 27.96um 7.54um 28.29um
+paint via1
+box 31.6um 27.9um 33.5um 28.35um
+paint metal1
+box 32.2um 27.5um 33.5um 28.35um
+paint metal2
+box 32.26um 27.56um 32.75um 28.29um
+paint via1
+box 32.95um 27.56um 33.44um 28.29um
+paint via2
+
+# Rp
+box 71um 89.5um 71.5um 90um
+paint poly
+box 71um 113um 71.5um 113.5um
+paint poly
+box 71um 90um 71.5um 113um
+paint rhigh
+box 71.17um 89.64um 71.33um 89.8um
+paint pc
+box 71.17um 113.2um 71.33um 113.36um
+paint pc
+box 70.1um 89.5um 70.6um 90um
+paint poly
+box 70.1um 113um 70.6um 113.5um
+paint poly
+box 70.1um 90um 70.6um 113um
+paint rhigh
+box 70.27um 89.64um 70.43um 89.8um
+paint pc
+box 70.27um 113.2um 70.43um 113.36um
+paint pc
+box 69.2um 89.5um 69.7um 90um
+paint poly
+box 69.2um 113um 69.7um 113.5um
+paint poly
+box 69.2um 90um 69.7um 113um
+paint rhigh
+box 69.37um 89.64um 69.53um 89.8um
+paint pc
+box 69.37um 113.2um 69.53um 113.36um
+paint pc
+box 68.3um 89.5um 68.8um 90um
+paint poly
+box 68.3um 113um 68.8um 113.5um
+paint poly
+box 68.3um 90um 68.8um 113um
+paint rhigh
+box 68.47um 89.64um 68.63um 89.8um
+paint pc
+box 68.47um 113.2um 68.63um 113.36um
+paint pc
+box 67.4um 89.5um 67.9um 90um
+paint poly
+box 67.4um 113um 67.9um 113.5um
+paint poly
+box 67.4um 90um 67.9um 113um
+paint rhigh
+box 67.57um 89.64um 67.73um 89.8um
+paint pc
+box 67.57um 113.2um 67.73um 113.36um
+paint pc
+box 66.5um 89.5um 67um 90um
+paint poly
+box 66.5um 113um 67um 113.5um
+paint poly
+box 66.5um 90um 67um 113um
+paint rhigh
+box 66.67um 89.64um 66.83um 89.8um
+paint pc
+box 66.67um 113.2um 66.83um 113.36um
+paint pc
+box 65.6um 89.5um 66.1um 90um
+paint poly
+box 65.6um 113um 66.1um 113.5um
+paint poly
+box 65.6um 90um 66.1um 113um
+paint rhigh
+box 65.77um 89.64um 65.93um 89.8um
+paint pc
+box 65.77um 113.2um 65.93um 113.36um
+paint pc
+box 64.7um 89.5um 65.2um 90um
+paint poly
+box 64.7um 113um 65.2um 113.5um
+paint poly
+box 64.7um 90um 65.2um 113um
+paint rhigh
+box 64.87um 89.64um 65.03um 89.8um
+paint pc
+box 64.87um 113.2um 65.03um 113.36um
+paint pc
+box 63.8um 89.5um 64.3um 90um
+paint poly
+box 63.8um 113um 64.3um 113.5um
+paint poly
+box 63.8um 90um 64.3um 113um
+paint rhigh
+box 63.97um 89.64um 64.13um 89.8um
+paint pc
+box 63.97um 113.2um 64.13um 113.36um
+paint pc
+box 62.9um 89.5um 63.4um 90um
+paint poly
+box 62.9um 113um 63.4um 113.5um
+paint poly
+box 62.9um 90um 63.4um 113um
+paint rhigh
+box 63.07um 89.64um 63.23um 89.8um
+paint pc
+box 63.07um 113.2um 63.23um 113.36um
+paint pc
+box 62um 89.5um 62.5um 90um
+paint poly
+box 62um 113um 62.5um 113.5um
+paint poly
+box 62um 90um 62.5um 113um
+paint rhigh
+box 62.17um 89.64um 62.33um 89.8um
+paint pc
+box 62.17um 113.2um 62.33um 113.36um
+paint pc
+box 61.1um 89.5um 61.6um 90um
+paint poly
+box 61.1um 113um 61.6um 113.5um
+paint poly
+box 61.1um 90um 61.6um 113um
+paint rhigh
+box 61.27um 89.64um 61.43um 89.8um
+paint pc
+box 61.27um 113.2um 61.43um 113.36um
+paint pc
+box 60.2um 89.5um 60.7um 90um
+paint poly
+box 60.2um 113um 60.7um 113.5um
+paint poly
+box 60.2um 90um 60.7um 113um
+paint rhigh
+box 60.37um 89.64um 60.53um 89.8um
+paint pc
+box 60.37um 113.2um 60.53um 113.36um
+paint pc
+box 59.3um 89.5um 59.8um 90um
+paint poly
+box 59.3um 113um 59.8um 113.5um
+paint poly
+box 59.3um 90um 59.8um 113um
+paint rhigh
+box 59.47um 89.64um 59.63um 89.8um
+paint pc
+box 59.47um 113.2um 59.63um 113.36um
+paint pc
+box 58.4um 89.5um 58.9um 90um
+paint poly
+box 58.4um 113um 58.9um 113.5um
+paint poly
+box 58.4um 90um 58.9um 113um
+paint rhigh
+box 58.57um 89.64um 58.73um 89.8um
+paint pc
+box 58.57um 113.2um 58.73um 113.36um
+paint pc
+box 57.5um 89.5um 58um 90um
+paint poly
+box 57.5um 113um 58um 113.5um
+paint poly
+box 57.5um 90um 58um 113um
+paint rhigh
+box 57.67um 89.64um 57.83um 89.8um
+paint pc
+box 57.67um 113.2um 57.83um 113.36um
+paint pc
+box 56.6um 89.5um 57.1um 90um
+paint poly
+box 56.6um 113um 57.1um 113.5um
+paint poly
+box 56.6um 90um 57.1um 113um
+paint rhigh
+box 56.77um 89.64um 56.93um 89.8um
+paint pc
+box 56.77um 113.2um 56.93um 113.36um
+paint pc
+box 55.7um 89.5um 56.2um 90um
+paint poly
+box 55.7um 113um 56.2um 113.5um
+paint poly
+box 55.7um 90um 56.2um 113um
+paint rhigh
+box 55.87um 89.64um 56.03um 89.8um
+paint pc
+box 55.87um 113.2um 56.03um 113.36um
+paint pc
+box 54.8um 89.5um 55.3um 90um
+paint poly
+box 54.8um 113um 55.3um 113.5um
+paint poly
+box 54.8um 90um 55.3um 113um
+paint rhigh
+box 54.97um 89.64um 55.13um 89.8um
+paint pc
+box 54.97um 113.2um 55.13um 113.36um
+paint pc
+box 53.9um 89.5um 54.4um 90um
+paint poly
+box 53.9um 113um 54.4um 113.5um
+paint poly
+box 53.9um 90um 54.4um 113um
+paint rhigh
+box 54.07um 89.64um 54.23um 89.8um
+paint pc
+box 54.07um 113.2um 54.23um 113.36um
+paint pc
+box 53um 89.5um 53.5um 90um
+paint poly
+box 53um 113um 53.5um 113.5um
+paint poly
+box 53um 90um 53.5um 113um
+paint rhigh
+box 53.17um 89.64um 53.33um 89.8um
+paint pc
+box 53.17um 113.2um 53.33um 113.36um
+paint pc
+box 52.1um 89.5um 52.6um 90um
+paint poly
+box 52.1um 113um 52.6um 113.5um
+paint poly
+box 52.1um 90um 52.6um 113um
+paint rhigh
+box 52.27um 89.64um 52.43um 89.8um
+paint pc
+box 52.27um 113.2um 52.43um 113.36um
+paint pc
+box 51.2um 89.5um 51.7um 90um
+paint poly
+box 51.2um 113um 51.7um 113.5um
+paint poly
+box 51.2um 90um 51.7um 113um
+paint rhigh
+box 51.37um 89.64um 51.53um 89.8um
+paint pc
+box 51.37um 113.2um 51.53um 113.36um
+paint pc
+box 50.3um 89.5um 50.8um 90um
+paint poly
+box 50.3um 113um 50.8um 113.5um
+paint poly
+box 50.3um 90um 50.8um 113um
+paint rhigh
+box 50.47um 89.64um 50.63um 89.8um
+paint pc
+box 50.47um 113.2um 50.63um 113.36um
+paint pc
+box 49.4um 89.5um 49.9um 90um
+paint poly
+box 49.4um 113um 49.9um 113.5um
+paint poly
+box 49.4um 90um 49.9um 113um
+paint rhigh
+box 49.57um 89.64um 49.73um 89.8um
+paint pc
+box 49.57um 113.2um 49.73um 113.36um
+paint pc
+box 48.5um 89.5um 49um 90um
+paint poly
+box 48.5um 113um 49um 113.5um
+paint poly
+box 48.5um 90um 49um 113um
+paint rhigh
+box 48.67um 89.64um 48.83um 89.8um
+paint pc
+box 48.67um 113.2um 48.83um 113.36um
+paint pc
+box 47.6um 89.5um 48.1um 90um
+paint poly
+box 47.6um 113um 48.1um 113.5um
+paint poly
+box 47.6um 90um 48.1um 113um
+paint rhigh
+box 47.77um 89.64um 47.93um 89.8um
+paint pc
+box 47.77um 113.2um 47.93um 113.36um
+paint pc
+box 46.7um 89.5um 47.2um 90um
+paint poly
+box 46.7um 113um 47.2um 113.5um
+paint poly
+box 46.7um 90um 47.2um 113um
+paint rhigh
+box 46.87um 89.64um 47.03um 89.8um
+paint pc
+box 46.87um 113.2um 47.03um 113.36um
+paint pc
+box 45.8um 89.5um 46.3um 90um
+paint poly
+box 45.8um 113um 46.3um 113.5um
+paint poly
+box 45.8um 90um 46.3um 113um
+paint rhigh
+box 45.97um 89.64um 46.13um 89.8um
+paint pc
+box 45.97um 113.2um 46.13um 113.36um
+paint pc
+box 70.2um 113.15um 71.4um 113.6um
+paint metal1
+box 69.3um 89.4um 70.5um 89.85um
+paint metal1
+box 68.4um 113.15um 69.6um 113.6um
+paint metal1
+box 67.5um 89.4um 68.7um 89.85um
+paint metal1
+box 66.6um 113.15um 67.8um 113.6um
+paint metal1
+box 65.7um 89.4um 66.9um 89.85um
+paint metal1
+box 64.8um 113.15um 66um 113.6um
+paint metal1
+box 63.9um 89.4um 65.1um 89.85um
+paint metal1
+box 63um 113.15um 64.2um 113.6um
+paint metal1
+box 62.1um 89.4um 63.3um 89.85um
+paint metal1
+box 61.2um 113.15um 62.4um 113.6um
+paint metal1
+box 60.3um 89.4um 61.5um 89.85um
+paint metal1
+box 59.4um 113.15um 60.6um 113.6um
+paint metal1
+box 58.5um 89.4um 59.7um 89.85um
+paint metal1
+box 57.6um 113.15um 58.8um 113.6um
+paint metal1
+box 56.7um 89.4um 57.9um 89.85um
+paint metal1
+box 55.8um 113.15um 57um 113.6um
+paint metal1
+box 54.9um 89.4um 56.1um 89.85um
+paint metal1
+box 54um 113.15um 55.2um 113.6um
+paint metal1
+box 53.1um 89.4um 54.3um 89.85um
+paint metal1
+box 52.2um 113.15um 53.4um 113.6um
+paint metal1
+box 51.3um 89.4um 52.5um 89.85um
+paint metal1
+box 50.4um 113.15um 51.6um 113.6um
+paint metal1
+box 49.5um 89.4um 50.7um 89.85um
+paint metal1
+box 48.6um 113.15um 49.8um 113.6um
+paint metal1
+box 47.7um 89.4um 48.9um 89.85um
+paint metal1
+box 46.8um 113.15um 48um 113.6um
+paint metal1
+box 45.9um 89.4um 47.1um 89.85um
+paint metal1
+box 71.1um 89.4um 71.4um 89.85um
+paint metal1
+box 45.9um 113.15um 46.2um 113.6um
+paint metal1
+box 71.1um 89.4um 72.9um 89.85um
+paint metal1
+box 72.3um 89.4um 72.9um 89.85um
+paint metal2
+box 72.36um 89.46um 72.84um 89.79um
+paint via1
+box 44.3um 113.15um 46.2um 113.6um
+paint metal1
+box 44.3um 113.15um 45.6um 114um
+paint metal2
+box 44.36um 113.21um 44.85um 113.94um
+paint via1
+box 45.05um 113.21um 45.54um 113.94um
+paint via2
+
+# Cload on the NMOS gate, to iovss
+box 10.4um 134.84um 51.6um 139.16um
+paint metal5
+box 11um 135.44um 51um 138.56um
+paint mimcap
+box 11.6um 136.04um 50.4um 137.96um
+paint mimcc
+box 11.2um 135.64um 50.8um 138.36um
+paint metal6
+box 10.4um 133.5um 51.6um 135.44um
+paint metal5
+box 6.5um 135.64um 9.4um 138.36um
+paint metal3
+box 6.5um 135.64um 9.4um 138.36um
+paint metal4
+box 6.5um 135.64um 9.4um 138.36um
+paint metal5
+box 6.8um 135.94um 9.1um 138.06um
+paint via2
+box 6.8um 135.94um 9.1um 138.06um
+paint via3
+box 6.8um 135.94um 9.1um 138.06um
+paint via4
+box 7um 136.14um 8.9um 137.86um
+paint via5
+box 6.5um 135.64um 12um 138.36um
+paint metal6
+
+# Cload on the PMOS gate, to iovdd
+box 24.4um 119.84um 71.1um 125.16um
+paint metal5
+box 25um 120.44um 70.5um 124.56um
+paint mimcap
+box 25.6um 121.04um 69.9um 123.96um
+paint mimcc
+box 25.2um 120.64um 70.3um 124.36um
+paint metal6
+box 24.4um 118.5um 71.1um 120.44um
+paint metal5
+box 72.1um 120.64um 74.5um 124.36um
+paint metal3
+box 72.1um 120.64um 74.5um 124.36um
+paint metal4
+box 72.1um 120.64um 74.5um 124.36um
+paint metal5
+box 72.4um 120.94um 74.2um 124.06um
+paint via2
+box 72.4um 120.94um 74.2um 124.06um
+paint via3
+box 72.4um 120.94um 74.2um 124.06um
+paint via4
+box 72.6um 121.14um 74um 123.86um
+paint via5
+box 69.5um 120.64um 74.5um 124.36um
+paint metal6
+
+# Write the layout
+select top cell
+save ucp_in_cc
+gds write ucp_in_cc.gds
+quit -noprompt

@@ -1,0 +1,181 @@
+"""Clamp gate hand calculation tests."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ucp import handcalc
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CELL = CASES / "handcalc_cc.spice"
+VTH_TYP = 0.729
+NGSPICE = shutil.which("ngspice")
+SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+DECK = """* ps pulse on ucp_in_cc
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {netlist}
+.temp 25
+X1 iovdd iovss p2c pad vdd vss ucp_in_cc
+Vsource source 0 PWL(0 0 10n {volts} 2u {volts})
+Rsource source pad 50
+Viovss iovss 0 0
+Vvss vss 0 0
+Ciovdd iovdd 0 100p
+Cvdd vdd 0 100p
+.control
+set num_threads=1
+tran 0.2n 2u
+wrdata {output} v(x1.gn)
+.endc
+.end
+"""
+
+
+def simulate(folder, volts):
+    """Peak and hold of gn from ngspice, in V and s."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "ps.cir").write_text(DECK.format(netlist=CELL, volts=volts, output="gate.txt"))
+    done = subprocess.run(["ngspice", "-b", "ps.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    data = np.loadtxt(folder / "gate.txt")
+    time, gate = data[:, 0], data[:, 1]
+    above = np.nonzero(gate >= VTH_TYP)[0]
+    hold = time[above[-1]] - time[above[0]] if len(above) else 0.0
+    return gate.max(), hold
+
+
+def percent(hand, simulated):
+    return 100 * (hand - simulated) / simulated
+
+
+# Netlists that cannot be read
+
+def test_missing_netlist_fails():
+    with pytest.raises(handcalc.NetlistError, match="nothere.spice"):
+        handcalc.read_netlist(CASES / "nothere.spice")
+    print("missing netlist rejected")
+
+
+def test_garbled_device_line_fails():
+    with pytest.raises(handcalc.NetlistError, match="handcalc_garbled.spice:6"):
+        handcalc.read_netlist(CASES / "handcalc_garbled.spice")
+    print("garbled line rejected")
+
+
+def test_missing_subckt_fails(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text("Cw0 gn pad 8.5e-14\n")
+    with pytest.raises(handcalc.NetlistError, match="no .subckt"):
+        handcalc.read_netlist(path)
+    print("netlist without .subckt rejected")
+
+
+def test_missing_gate_net_fails():
+    netlist = handcalc.read_netlist(CASES / "handcalc_no_gn.spice")
+    with pytest.raises(handcalc.NetlistError, match="no gate net gn"):
+        handcalc.peak(netlist, "ps", 5.625, 10e-9, "typ", VTH_TYP)
+    print("netlist without gn rejected")
+
+
+def test_command_line_exit_codes():
+    command = [sys.executable, "-m", "ucp.handcalc"]
+    done = subprocess.run(command + [str(CASES / "handcalc_no_gn.spice"), "--mode", "ps"],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr, end="")
+    assert done.returncode == 2 and "hand_peak_v" not in done.stdout
+    done = subprocess.run(command + [str(CELL), "--mode", "nd", "--corner", "slow", "--vth", "0.599"],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, end="")
+    assert done.returncode == 0
+    assert "hand_peak_v = " in done.stdout and "hand_hold_ns = " in done.stdout
+
+
+# Netlist and kit reading
+
+def test_extracted_values():
+    netlist = handcalc.read_netlist(CELL)
+    typ = handcalc.gate(netlist, "ps", "typ", VTH_TYP)
+    print(f"Rn {typ.ohms / 1e3:.1f} kohm, load {typ.load * 1e15:.1f} fF, plate {typ.coupling['pad'] * 1e15:.1f} fF")
+    assert typ.ohms == pytest.approx(1.1066e6, rel=2e-3)
+    assert typ.load == pytest.approx(296.2e-15, rel=2e-3)
+    assert typ.coupling["pad"] == pytest.approx(85e-15)
+    nd = handcalc.gate(netlist, "nd", "typ", 0.664)
+    assert nd.coupling["pad"] == pytest.approx(130e-15)
+    assert nd.ohms == pytest.approx(1.1063e6, rel=2e-3)
+
+    # Check the rhigh corners against the kit's sheet and temperature terms
+    rlow = handcalc.gate(netlist, "ps", "rlow", 0.689)
+    slow = handcalc.gate(netlist, "ps", "slow", 0.689)
+    print(f"Rn slow {slow.ohms / 1e3:.1f} kohm, low-resistance hot {rlow.ohms / 1e3:.1f} kohm")
+    assert rlow.ohms / typ.ohms == pytest.approx(0.593, rel=0.01)
+    assert slow.ohms / typ.ohms == pytest.approx(0.988, rel=0.01)
+
+
+def test_plate_swap_moves_peak():
+    netlist = handcalc.read_netlist(CELL)
+    base = handcalc.peak(netlist, "ps", 5.625, 10e-9, "typ", VTH_TYP)
+    swapped = handcalc.read_netlist(CELL)
+    swapped.wiring[("gn", "pad")], swapped.wiring[("gp", "pad")] = 130e-15, 85e-15
+    moved = handcalc.peak(swapped, "ps", 5.625, 10e-9, "typ", VTH_TYP)
+    print(f"gn peak {base:.3f} V, with the plates swapped {moved:.3f} V")
+    assert moved > base * 1.15
+
+
+# Worst picks
+
+@pytest.mark.parametrize("values, expected", [
+    ({"low": 0.08, "high": 0.12}, ("low", 0.08)),
+    ({"low": 0.12, "high": 0.08}, ("high", 0.08)),
+])
+def test_worst_end_of_spread(values, expected):
+    assert handcalc.worst(values) == expected
+    print(f"worst of {values}: {expected}")
+
+
+def test_report_takes_worse_plate_end():
+    netlist = handcalc.read_netlist(CELL)
+    lines = handcalc.report(netlist, "ps")
+    for name, value in lines.items():
+        print(f"{name} = {value:.4f}")
+    low = handcalc.peak(netlist, "ps", 5.625, 10e-9, "typ", VTH_TYP, 1 - handcalc.PLATE_SPREAD)
+    high = handcalc.peak(netlist, "ps", 3.3, 0.1e-9, "typ", VTH_TYP, 1 + handcalc.PLATE_SPREAD)
+    assert lines["overdrive_typ_v"] == pytest.approx(low - VTH_TYP)
+    assert lines["margin_typ_v"] == pytest.approx(VTH_TYP - high)
+    assert 0 < lines["hold_rlow_ns"] < handcalc.hold(netlist, "ps", 5.625, 10e-9, "slow", 0.689) * 1e9
+
+
+# Against a second simulation
+
+@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
+def test_below_threshold_against_ngspice(tmp_path):
+    simulated, _ = simulate(tmp_path / "below", 2.0)
+    hand = handcalc.peak(CELL, "ps", 2.0, 10e-9, "typ", VTH_TYP)
+    print(f"2 V: peak hand {hand:.4f} V, ngspice {simulated:.4f} V, {percent(hand, simulated):+.2f} %")
+    assert hand < VTH_TYP and simulated < VTH_TYP
+    assert abs(percent(hand, simulated)) <= 10
+    assert handcalc.hold(CELL, "ps", 2.0, 10e-9, "typ", VTH_TYP) == 0
+
+
+@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
+def test_above_threshold_against_ngspice(tmp_path):
+    simulated_peak, simulated_hold = simulate(tmp_path / "above", 5.625)
+    netlist = handcalc.read_netlist(CELL)
+    result = handcalc.response(handcalc.gate(netlist, "ps", "typ", VTH_TYP), 5.625, 10e-9, VTH_TYP)
+    print(f"5.625 V: peak hand {result.peak:.4f} V, ngspice {simulated_peak:.4f} V, "
+          f"{percent(result.peak, simulated_peak):+.2f} %")
+    print(f"5.625 V: hold hand {result.hold * 1e9:.1f} ns, ngspice {simulated_hold * 1e9:.1f} ns, "
+          f"{percent(result.hold, simulated_hold):+.2f} %")
+    assert abs(percent(result.peak, simulated_peak)) <= 10
+    assert abs(percent(result.hold, simulated_hold)) <= 10

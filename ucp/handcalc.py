@@ -1,0 +1,594 @@
+"""Clamp gate hand calculation."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+EPS0 = 8.8541878e-12
+EPS_SI = 11.7 * EPS0
+CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+CORNERS = {
+    "typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 25.0, "vddio": 3.3},
+    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125.0, "vddio": 3.0},
+    "rlow": {"mos": "mos_tt", "res": "res_bcs", "cap": "cap_typ", "temp": 125.0, "vddio": 3.3},
+}
+THRESHOLDS = {
+    ("ps", "typ"): 0.729, ("ps", "slow"): 0.689,
+    ("nd", "typ"): 0.664, ("nd", "slow"): 0.599,
+}
+MODES = {
+    "ps": {"gate": "gn", "rail": "iovss", "floating": "iovdd", "clamp": "sg13_hv_nmos",
+           "card": "sg13g2_hv_nmos_psp", "diode": "sg13_hv_pmos"},
+    "nd": {"gate": "gp", "rail": "iovdd", "floating": "iovss", "clamp": "sg13_hv_pmos",
+           "card": "sg13g2_hv_pmos_psp", "diode": "sg13_hv_nmos"},
+}
+PLATE_SPREAD = 0.09
+VDS_SWEEP = 0.1
+DIODE_DROP = 0.7
+SOURCE_OHM = 50.0
+RAIL_FARAD = 100e-12
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+# Netlist
+
+@dataclass
+class Device:
+    name: str
+    nets: list
+    model: str
+    params: dict
+
+
+@dataclass
+class Netlist:
+    path: Path
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    wiring: dict = field(default_factory=dict)
+    resistors: list = field(default_factory=list)
+
+    def nets(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found.update(device.nets)
+        for pair in self.wiring:
+            found.update(pair)
+        return found
+
+    def coupling(self, net):
+        """Wiring capacitance from net to each other net."""
+        result = {}
+        for (a, b), value in self.wiring.items():
+            if net in (a, b) and a != b:
+                other = b if a == net else a
+                result[other] = result.get(other, 0.0) + value
+        return result
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: netlist not found")
+    text = path.read_text(errors="replace")
+    netlist = None
+    for number_, line in enumerate_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if netlist is not None:
+                raise NetlistError(f"{path}:{number_}: nested .subckt")
+            if len(words) < 2:
+                raise NetlistError(f"{path}:{number_}: .subckt without a name")
+            netlist = Netlist(path, words[1], [w for w in words[2:] if "=" not in w])
+            continue
+        if keyword == ".ends":
+            break
+        if netlist is None or keyword.startswith("."):
+            continue
+        try:
+            parse_device(netlist, words)
+        except (ValueError, IndexError) as error:
+            raise NetlistError(f"{path}:{number_}: cannot read '{line}' ({error})") from None
+    if netlist is None:
+        raise NetlistError(f"{path}: no .subckt found")
+    return netlist
+
+
+def enumerate_lines(text):
+    number_ = 0
+    pending = None
+    for raw in text.splitlines():
+        number_ += 1
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if pending is None:
+                raise NetlistError(f"line {number_}: continuation without a line")
+            pending = (pending[0], pending[1] + " " + line[1:].strip())
+            continue
+        if pending is not None:
+            yield pending
+        pending = (number_, line)
+    if pending is not None:
+        yield pending
+
+
+def parse_device(netlist, words):
+    kind = words[0][0].lower()
+    if kind == "c":
+        if len(words) < 4 or "=" in words[3]:
+            raise ValueError("capacitor needs two nets and a value")
+        a, b = sorted(words[1:3])
+        value = number(words[3])
+        netlist.wiring[(a, b)] = netlist.wiring.get((a, b), 0.0) + value
+    elif kind == "r":
+        if len(words) < 4 or "=" in words[3]:
+            raise ValueError("resistor needs two nets and a value")
+        netlist.resistors.append((words[1], words[2], number(words[3])))
+    elif kind == "x":
+        positional = [w for w in words[1:] if "=" not in w]
+        if len(positional) < 3:
+            raise ValueError("subcircuit call needs nets and a model")
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = number(value)
+        device = Device(words[0], positional[:-1], positional[-1].lower(), params)
+        check_device(device)
+        netlist.devices.append(device)
+    else:
+        raise ValueError(f"unknown element {words[0]}")
+
+
+def check_device(device):
+    needs = {"sg13_hv_nmos": (4, "wl"), "sg13_hv_pmos": (4, "wl"), "sg13_lv_nmos": (4, "wl"),
+             "sg13_lv_pmos": (4, "wl"), "cap_cmim": (2, "wl"), "rhigh": (2, "wl"),
+             "rppd": (2, "wl"), "rsil": (2, "wl")}
+    if device.model not in needs:
+        return
+    count, keys = needs[device.model]
+    if len(device.nets) < count:
+        raise ValueError(f"{device.model} needs {count} nets")
+    for key in keys:
+        if key not in device.params:
+            raise ValueError(f"{device.model} without {key}")
+
+
+# Kit files
+
+def models_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise NetlistError(f"{folder}: kit models not found")
+    return folder
+
+
+def evaluate(expression, names):
+    text = expression.strip().strip("'\"{}")
+    text = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpfa])(?![\w])",
+                  lambda m: repr(number(m[0])), text, flags=re.IGNORECASE)
+    if "?" in text:
+        raise ValueError(f"cannot evaluate {expression}")
+    return float(eval(text, {"__builtins__": {}}, {**names, "log": math.log, "sqrt": math.sqrt,
+                                                    "max": max, "min": min}))
+
+
+def assignments(text):
+    """Name and expression pairs of .param and .model lines."""
+    pairs = re.findall(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=()]+)", text)
+    return [(name.lower(), value) for name, value in pairs]
+
+
+def library_section(path, section):
+    text = Path(path).read_text()
+    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NetlistError(f"{path}: no section {section}")
+    names = {}
+    for line in match[1].splitlines():
+        if line.strip().lower().startswith(".param"):
+            for name, value in assignments(line[6:]):
+                names[name] = evaluate(value, names)
+    return names
+
+
+def model_block(path, start, names):
+    """Parameters of the .model or .subckt .param block that begins with start."""
+    lines = Path(path).read_text().splitlines()
+    index = next((i for i, line in enumerate(lines) if line.lower().startswith(start.lower())), None)
+    if index is None:
+        raise NetlistError(f"{path}: {start} not found")
+    block = [lines[index]]
+    for line in lines[index + 1:]:
+        if not line.startswith("+") and not line.lower().startswith(".param"):
+            if line.strip() and not line.startswith("*"):
+                break
+            continue
+        block.append(line.lstrip("+").replace(".param", ""))
+    values = dict(names)
+    for name, value in assignments(" ".join(block)):
+        try:
+            values[name] = evaluate(value, values)
+        except (ValueError, NameError, SyntaxError, ZeroDivisionError, TypeError):
+            pass
+    return values
+
+
+@dataclass
+class Kit:
+    corner: str
+    temp: float
+    cards: dict
+    rhigh: dict
+    cmim: dict
+
+
+def kit(corner):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner}")
+    settings = CORNERS[corner]
+    folder = models_folder()
+    mos = library_section(folder / "cornerMOShv.lib", settings["mos"])
+    cards = {}
+    for name in ("sg13g2_hv_nmos_psp", "sg13g2_hv_pmos_psp"):
+        names = dict(mos, pre_layout=0.0, ng=1.0, rfmode=0.0, l=1.0, w=1.0, swsoa=0.0)
+        cards[name] = model_block(folder / "sg13g2_moshv_parm.lib", f".model {name} ", names)
+
+    # Read rhigh geometry from the subcircuit and its temperature terms from the model card.
+    # The card's xw is in um, unlike every other length in these files.
+    res = library_section(folder / "cornerRES.lib", settings["res"])
+    geometry = model_block(folder / "resistors_mod.lib", ".subckt rhigh ", {"w": 0.5e-6, "l": 1e-6, "b": 0.0})
+    card = model_block(folder / "resistors_mod.lib", ".model rmod_rhigh ", {"rz": 0.0, "cax": 0.0, "cpx": 0.0})
+    rhigh = {"rsh": res["rsh_rhigh"], "trim": geometry["w"] - geometry["weff"], "rzspec": geometry["rzspec"], "kappa": geometry["kappa"],
+             "ps": geometry["ps"], "xw": card["xw"] * 1e-6, "tc1": card["tc1"], "tc2": card["tc2"],
+             "tnom": card.get("tnom", 27.0)}
+
+    cap = library_section(folder / "cornerCAP.lib", settings["cap"])
+    core = model_block(folder / "capacitors_mod.lib", ".model cmim_core ", {"cap_carea": cap["cap_carea"]})
+    cmim = {"area": core["cj"], "perimeter": core["cjsw"], "tc1": core["tc1"],
+            "tc2": core["tc2"], "tnom": core["tnom"]}
+    return Kit(corner, settings["temp"], cards, rhigh, cmim)
+
+
+def rhigh_ohms(kit_, device):
+    """Resistance of one rhigh call at the corner's temperature."""
+    rhigh = kit_.rhigh
+    w, l = device.params["w"], device.params["l"]
+    bends = device.params.get("b", 0.0)
+    weff = w - rhigh["trim"]
+    leff = (bends + 1) * l + (2 / rhigh["kappa"] * weff + rhigh["ps"]) * bends
+    ends = 2 * rhigh["rzspec"] / w
+    dt = kit_.temp - rhigh["tnom"]
+    scale = 1 + rhigh["tc1"] * dt + rhigh["tc2"] * dt * dt
+    return (rhigh["rsh"] * leff / (weff + rhigh["xw"]) + ends) * scale / device.params.get("m", 1.0)
+
+
+def cmim_farads(kit_, device):
+    cmim = kit_.cmim
+    w, l = device.params["w"] * 1e6, device.params["l"] * 1e6
+    dt = kit_.temp - cmim["tnom"]
+    value = cmim["area"] * w * l + cmim["perimeter"] * 2 * (w + l)
+    return value * (1 + cmim["tc1"] * dt + cmim["tc2"] * dt * dt) * device.params.get("m", 1.0)
+
+
+# Clamp gate charge
+
+@dataclass
+class Clamp:
+    """The clamp fingers on one gate net, in the frame where the clamp turns on for positive gate volts."""
+    cox_area: float
+    gamma: float
+    flatband: float
+    overlap_pad: float
+    overlap_rail: float
+    gamma_overlap: float
+    gate_bulk: float
+    dibl: float
+
+
+def clamp_model(kit_, card, fingers, pad, vth):
+    toxo = card["toxo"]
+    cox = EPS0 * card["epsroxo"] / toxo
+    cox_overlap = EPS0 * card["epsroxo"] / card["toxovo"]
+    area, overlap_pad, overlap_rail, gate_bulk, lengths = 0.0, 0.0, 0.0, 0.0, []
+    for device in fingers:
+        w, l = device.params["w"], device.params["l"]
+        count = device.params.get("m", 1.0) * device.params.get("ng", 1.0)
+        le = l + card["lvaro"] - 2 * card["lap"]
+        we = w - 2 * card["wot"]
+        area += count * (le + card["dlq"]) * (we - card["dwq"])
+        lengths.append(le)
+        drain, source = device.nets[0], device.nets[2]
+        for side in (drain, source):
+            if side == pad:
+                overlap_pad += count * cox_overlap * card["lov"] * we
+            else:
+                overlap_rail += count * cox_overlap * card["lov"] * we
+        gate_bulk += count * card["cgbovl"]
+    length = sum(lengths) / len(lengths)
+    nsub = card["nsubo"] + card["npck"] * min(1.0, 2 * card["lpck"] / length)
+    gamma = math.sqrt(2 * CHARGE * EPS_SI * nsub) / cox
+    flatband = (card["vfbo"] + card["vfbl"] * 1e-6 / length
+                + card["stvfbo"] * (kit_.temp - card["tr"]))
+    gamma_overlap = math.sqrt(2 * CHARGE * EPS_SI * card["novo"]) / cox_overlap
+    dibl = card["cfl"] * (1e-6 / length) ** card["cflexp"]
+    return Clamp(cox * area, gamma, flatband, overlap_pad, overlap_rail, gamma_overlap, gate_bulk, dibl)
+
+
+def depletion_charge(volts, gamma):
+    """Gate charge per unit oxide capacitance of a region biased volts above its flat band."""
+    if volts <= 0:
+        return volts
+    surface = (math.sqrt(gamma * gamma / 4 + volts) - gamma / 2) ** 2
+    return volts - surface
+
+
+def overlap_charge(volts, gamma):
+    """Overlap charge per unit capacitance; the overlap depletes rather than inverts when negative."""
+    if volts >= 0:
+        return volts
+    root = (-gamma + math.sqrt(gamma * gamma - 4 * volts)) / 2
+    return -gamma * root
+
+
+def clamp_charge(clamp, gate, pad, vth):
+    """Gate charge of the clamp fingers with the rail at zero and the drains at pad."""
+    onset = vth - VDS_SWEEP / 2 - clamp.dibl * max(pad - VDS_SWEEP, 0.0)
+    body = clamp.cox_area * depletion_charge(min(gate, onset) - clamp.flatband, clamp.gamma)
+    inversion = clamp.cox_area * 2 / 3 * max(gate - onset, 0.0)
+    overlaps = (clamp.overlap_pad * overlap_charge(gate - pad, clamp.gamma_overlap)
+                + clamp.overlap_rail * overlap_charge(gate, clamp.gamma_overlap)
+                + clamp.gate_bulk * gate)
+    return body + inversion + overlaps
+
+
+# Gate node
+
+@dataclass
+class Gate:
+    mode: str
+    net: str
+    coupling: dict
+    load: float
+    ohms: float
+    clamp: Clamp
+    junction_ohms: float
+
+
+def gate(netlist, mode, corner, vth, plate_scale=1.0):
+    """The gate net of mode's clamp, with its loads and resistor at corner."""
+    if mode not in MODES:
+        raise ValueError(f"unknown mode {mode}")
+    settings = MODES[mode]
+    net, rail = settings["gate"], settings["rail"]
+    if net not in netlist.nets():
+        raise NetlistError(f"{netlist.path}: no gate net {net}")
+    kit_ = kit(corner)
+
+    # Collect the fingers of both clamps
+    fingers = [d for d in netlist.devices if d.model == settings["clamp"] and d.nets[1] == net]
+    if not fingers:
+        raise NetlistError(f"{netlist.path}: no {settings['clamp']} finger on {net}")
+    diodes = [d for d in netlist.devices if d.model == settings["diode"] and "pad" in (d.nets[0], d.nets[2])]
+
+    # Sum the linear loads
+    coupling = netlist.coupling(net)
+    if "pad" in coupling:
+        coupling["pad"] *= plate_scale
+    load = 0.0
+    for device in netlist.devices:
+        if device.model == "cap_cmim" and net in device.nets[:2]:
+            other = device.nets[1] if device.nets[0] == net else device.nets[0]
+            coupling[other] = coupling.get(other, 0.0) + cmim_farads(kit_, device)
+            load += cmim_farads(kit_, device)
+
+    ohms = resistance(netlist, kit_, net, rail)
+    clamp = clamp_model(kit_, kit_.cards[settings["card"]], fingers, "pad", vth)
+    junction = junction_ohms(kit_.cards[MODES["nd" if mode == "ps" else "ps"]["card"]], diodes)
+    return Gate(mode, net, coupling, load, ohms, clamp, junction)
+
+
+def resistance(netlist, kit_, start, end):
+    """Resistance between two nets through the resistor network, the rest left floating."""
+    import numpy as np
+    branches = [(d.nets[0], d.nets[1], rhigh_ohms(kit_, d)) for d in netlist.devices if d.model == "rhigh"]
+    branches += [(a, b, r) for a, b, r in netlist.resistors if r < 1e12]
+    nodes = sorted({n for a, b, _ in branches for n in (a, b)} | {start, end})
+    index = {n: i for i, n in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in branches:
+        i, j = index[a], index[b]
+        matrix[i, i] += 1 / r
+        matrix[j, j] += 1 / r
+        matrix[i, j] -= 1 / r
+        matrix[j, i] -= 1 / r
+    keep = [i for i in range(len(nodes)) if i != index[end]]
+    reduced = matrix[np.ix_(keep, keep)] + np.eye(len(keep)) * 1e-18
+    current = np.zeros(len(keep))
+    current[keep.index(index[start])] = 1.0
+    volts = np.linalg.solve(reduced, current)[keep.index(index[start])]
+    if volts > 1e14:
+        raise NetlistError(f"{netlist.path}: no resistor from {start} to {end}")
+    return volts
+
+
+def junction_ohms(card, diodes):
+    """Series resistance of the drain junctions that feed the floating rail."""
+    # The card's rjundo and rbulko were read with l = w = 1, leaving their coefficients.
+    conductance = 0.0
+    for device in diodes:
+        w, l = device.params["w"], device.params["l"]
+        conductance += 1 / (card["rjundo"] * l / w + card["rbulko"] / w)
+    return 1 / conductance if conductance else float("inf")
+
+
+# Pulse response
+
+def node_charge(gate_, volts, pad, floating, vth):
+    rails = {"pad": pad, MODES[gate_.mode]["floating"]: floating}
+    linear = sum(c * (volts - rails.get(net, 0.0)) for net, c in gate_.coupling.items())
+    return linear + clamp_charge(gate_.clamp, volts, pad, vth)
+
+
+def solve(gate_, charge, pad, floating, vth, high):
+    low, top = -high, high
+    for _ in range(60):
+        middle = (low + top) / 2
+        if node_charge(gate_, middle, pad, floating, vth) < charge:
+            low = middle
+        else:
+            top = middle
+    return (low + top) / 2
+
+
+@dataclass
+class Response:
+    peak: float
+    peak_time: float
+    rise_time: float
+    settled: float
+    hold: float
+
+
+def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=RAIL_FARAD):
+    """Gate voltage through the pulse's edge, then its hold above vth."""
+    tau = (source_ohm + gate_.junction_ohms) * rail_farad
+    share = source_ohm / (source_ohm + gate_.junction_ohms)
+    slope = pulse_volts / rise_s
+    dt = rise_s / 200
+    start = node_charge(gate_, 0.0, 0.0, 0.0, vth)
+
+    # Step the edge: the floating rail charges through the far clamp's drain junctions
+    # and holds the pad back, so the gate peaks after the source has stopped.
+    lag, loss, time, volts = 0.0, 0.0, 0.0, 0.0
+    peak, peak_time, rise_time, peak_loss = 0.0, 0.0, None, 0.0
+    while time < rise_s + 12 * tau:
+        time += dt
+        source = min(slope * time, pulse_volts)
+        if source > DIODE_DROP:
+            lag += ((slope if time <= rise_s else 0.0) - lag / tau) * dt
+        pad = source - share * lag
+        floating = max(source - DIODE_DROP - lag, 0.0)
+        previous = volts
+        volts = solve(gate_, start - loss, pad, floating, vth, 2 * pulse_volts)
+        loss += volts / gate_.ohms * dt
+        if rise_time is None and volts >= vth:
+            rise_time = time - dt * (volts - vth) / max(volts - previous, 1e-12)
+        if volts > peak:
+            peak, peak_time, peak_loss = volts, time, loss
+        elif time > rise_s and volts < peak * 0.98:
+            break
+
+    # Decay from the peak, with the pad's last creep counted as already in
+    settled = solve(gate_, start - peak_loss, pulse_volts, pulse_volts - DIODE_DROP, vth, 2 * pulse_volts)
+    hold = 0.0
+    if peak >= vth:
+        hold = peak_time - rise_time + decay(gate_, settled, pulse_volts, vth)
+    return Response(peak, peak_time, rise_time or 0.0, settled, hold)
+
+
+def decay(gate_, top, pulse_volts, vth):
+    """Time for the gate to fall from top to vth through its resistor."""
+    import numpy as np
+    if top <= vth:
+        return 0.0
+    grid = np.linspace(vth, top, 201)
+    step = 1e-4
+    capacitance = [
+        (node_charge(gate_, v + step, pulse_volts, pulse_volts - DIODE_DROP, vth)
+         - node_charge(gate_, v - step, pulse_volts, pulse_volts - DIODE_DROP, vth)) / (2 * step)
+        for v in grid]
+    integrand = np.array(capacitance) / grid
+    return gate_.ohms * float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(grid)))
+
+
+def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):
+    """Peak gate volts (relative to the clamp's source rail, positive towards turn-on)."""
+    netlist = netlist if isinstance(netlist, Netlist) else read_netlist(netlist)
+    return response(gate(netlist, mode, corner, vth, plate_scale), pulse_volts, rise_s, vth).peak
+
+
+def hold(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):
+    """Seconds the gate stays beyond vth."""
+    netlist = netlist if isinstance(netlist, Netlist) else read_netlist(netlist)
+    return response(gate(netlist, mode, corner, vth, plate_scale), pulse_volts, rise_s, vth).hold
+
+
+# Datasheet extremes
+
+def worst(values):
+    """The entry with the smallest figure, as (key, figure)."""
+    return min(values.items(), key=lambda item: item[1])
+
+
+def report(netlist, mode, pulse_volts=5.625, rise_s=10e-9, vth=None):
+    """Hold at the rhigh low-resistance corner at 125 C and the margins over the plate spread."""
+    netlist = netlist if isinstance(netlist, Netlist) else read_netlist(netlist)
+    lines = {}
+    limit = vth if vth is not None else THRESHOLDS[(mode, "slow")]
+    lines["hold_rlow_ns"] = hold(netlist, mode, pulse_volts, rise_s, "rlow", limit) * 1e9
+    for corner in ("typ", "slow"):
+        threshold = vth if vth is not None else THRESHOLDS[(mode, corner)]
+        vddio = CORNERS[corner]["vddio"]
+        overdrive, margin = {}, {}
+        for end, scale in (("low", 1 - PLATE_SPREAD), ("high", 1 + PLATE_SPREAD)):
+            overdrive[end] = peak(netlist, mode, pulse_volts, rise_s, corner, threshold, scale) - threshold
+            margin[end] = threshold - peak(netlist, mode, vddio, 0.1e-9, corner, threshold, scale)
+        lines[f"overdrive_{corner}_v"] = worst(overdrive)[1]
+        lines[f"margin_{corner}_v"] = worst(margin)[1]
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.handcalc")
+    parser.add_argument("netlist")
+    parser.add_argument("--mode", choices=sorted(MODES), default="ps")
+    parser.add_argument("--corner", choices=["typ", "slow"], default="typ")
+    parser.add_argument("--vth", type=float)
+    parser.add_argument("--pulse", type=float, default=5.625)
+    parser.add_argument("--rise", type=float, default=10e-9)
+    parser.add_argument("--report", action="store_true")
+    options = parser.parse_args(arguments)
+    vth = options.vth if options.vth is not None else THRESHOLDS[(options.mode, options.corner)]
+    try:
+        netlist = read_netlist(options.netlist)
+        result = response(gate(netlist, options.mode, options.corner, vth), options.pulse, options.rise, vth)
+        extremes = report(netlist, options.mode, options.pulse, options.rise) if options.report else {}
+    except NetlistError as error:
+        print(f"handcalc: {error}", file=sys.stderr)
+        return 2
+    print(f"hand_peak_v = {result.peak:.4f}")
+    print(f"hand_hold_ns = {result.hold * 1e9:.2f}")
+    for name, value in extremes.items():
+        print(f"hand_{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
