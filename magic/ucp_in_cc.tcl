@@ -819,9 +819,11 @@ port class output
 port use signal
 
 # Cn plate
-box 8um -40um 28um -20um
+box 8um -40um 35.2um -12.8um
 paint poly
-box 7.5um -20.5um 8um 1.6um
+box 7.5um -13.3um 35.2um -12.8um
+paint poly
+box 7.5um -13.3um 8um 1.6um
 paint poly
 box 7.25um 1um 8.25um 2um
 paint poly
@@ -831,9 +833,11 @@ box 7.4um 1.15um 8.1um 1.85um
 paint metal1
 
 # Cp plate
-box 44um -45um 73um -16um
+box 51.5um -40um 72um -19.5um
 paint poly
-box 72.5um -16.5um 73um 1.6um
+box 51.5um -20um 73um -19.5um
+paint poly
+box 72.5um -20um 73um 1.6um
 paint poly
 box 72.25um 1um 73.25um 2um
 paint poly
@@ -843,21 +847,21 @@ box 72.4um 1.15um 73.1um 1.85um
 paint metal1
 
 # NWell under the Cp plate, tied to iovdd
-box 42.5um -47um 74.5um 4um
+box 49.5um -42um 74.5um 4um
 paint nwell
-box 43.5um 2um 71um 2.6um
+box 50.5um 2um 71um 2.6um
 paint hvntap
-box 43.57um 2.07um 70.93um 2.53um
+box 50.57um 2.07um 70.93um 2.53um
 paint hvntapc
-box 43.52um 2.02um 70.98um 2.58um
+box 50.52um 2.02um 70.98um 2.58um
 paint metal1
-box 43.5um 2um 44.5um 67um
+box 50.5um 2um 51.5um 67um
 paint metal2
-box 43.55um 2.02um 44.45um 2.58um
+box 50.55um 2.02um 51.45um 2.58um
 paint metal2
-box 43.61um 2.08um 44.39um 2.52um
+box 50.61um 2.08um 51.39um 2.52um
 paint via1
-box 43.56um 66.1um 44.44um 66.94um
+box 50.56um 66.1um 51.44um 66.94um
 paint via2
 
 # gate lines

@@ -69,7 +69,7 @@ def test_missing_netlist_fails():
 
 
 def test_garbled_device_line_fails():
-    with pytest.raises(handcalc.NetlistError, match="handcalc_garbled.spice:6"):
+    with pytest.raises(handcalc.NetlistError, match="handcalc_garbled.spice:7"):
         handcalc.read_netlist(CASES / "handcalc_garbled.spice")
     print("garbled line rejected")
 
@@ -150,7 +150,8 @@ def test_report_takes_worse_plate_end():
     for name, value in lines.items():
         print(f"{name} = {value:.4f}")
     low = handcalc.peak(netlist, "ps", 5.625, 10e-9, "typ", VTH_TYP, 1 - handcalc.PLATE_SPREAD)
-    high = handcalc.peak(netlist, "ps", 3.3, 0.1e-9, "typ", VTH_TYP, 1 + handcalc.PLATE_SPREAD)
+    stepped = handcalc.gate(netlist, "ps", "typ", VTH_TYP, 1 + handcalc.PLATE_SPREAD)
+    high = handcalc.response(stepped, 3.3, 0.1e-9, VTH_TYP, rail_farad=0.0).peak
     assert lines["overdrive_typ_v"] == pytest.approx(low - VTH_TYP)
     assert lines["margin_typ_v"] == pytest.approx(VTH_TYP - high)
     assert 0 < lines["hold_rlow_ns"] < handcalc.hold(netlist, "ps", 5.625, 10e-9, "slow", 0.689) * 1e9

@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 EPS0 = 8.8541878e-12
 EPS_SI = 11.7 * EPS0
 CHARGE = 1.602176634e-19
@@ -416,7 +418,7 @@ def gate(netlist, mode, corner, vth, plate_scale=1.0):
 
 def resistance(netlist, kit_, start, end):
     """Resistance between two nets through the resistor network, the rest left floating."""
-    import numpy as np
+
     branches = [(d.nets[0], d.nets[1], rhigh_ohms(kit_, d)) for d in netlist.devices if d.model == "rhigh"]
     branches += [(a, b, r) for a, b, r in netlist.resistors if r < 1e12]
     nodes = sorted({n for a, b, _ in branches for n in (a, b)} | {start, end})
@@ -481,20 +483,21 @@ def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=
     tau = (source_ohm + gate_.junction_ohms) * rail_farad
     share = source_ohm / (source_ohm + gate_.junction_ohms)
     slope = pulse_volts / rise_s
-    dt = rise_s / 200
+    fine = rise_s / 200
     start = node_charge(gate_, 0.0, 0.0, 0.0, vth)
 
     # Step the edge: the floating rail charges through the far clamp's drain junctions
     # and holds the pad back, so the gate peaks after the source has stopped.
     lag, loss, time, volts = 0.0, 0.0, 0.0, 0.0
     peak, peak_time, rise_time, peak_loss = 0.0, 0.0, None, 0.0
-    while time < rise_s + 12 * tau:
+    while time < rise_s + 12 * tau or time < 2 * rise_s:
+        dt = fine if time < rise_s else max(fine, min(tau, rise_s) / 50)
         time += dt
         source = min(slope * time, pulse_volts)
-        if source > DIODE_DROP:
+        if tau > 0 and source > DIODE_DROP:
             lag += ((slope if time <= rise_s else 0.0) - lag / tau) * dt
         pad = source - share * lag
-        floating = max(source - DIODE_DROP - lag, 0.0)
+        floating = max(source - DIODE_DROP - lag, 0.0) if tau > 0 else 0.0
         previous = volts
         volts = solve(gate_, start - loss, pad, floating, vth, 2 * pulse_volts)
         loss += volts / gate_.ohms * dt
@@ -506,7 +509,8 @@ def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=
             break
 
     # Decay from the peak, with the pad's last creep counted as already in
-    settled = solve(gate_, start - peak_loss, pulse_volts, pulse_volts - DIODE_DROP, vth, 2 * pulse_volts)
+    floating = pulse_volts - DIODE_DROP if tau > 0 else 0.0
+    settled = solve(gate_, start - peak_loss, pulse_volts, floating, vth, 2 * pulse_volts)
     hold = 0.0
     if peak >= vth:
         hold = peak_time - rise_time + decay(gate_, settled, pulse_volts, vth)
@@ -515,7 +519,7 @@ def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=
 
 def decay(gate_, top, pulse_volts, vth):
     """Time for the gate to fall from top to vth through its resistor."""
-    import numpy as np
+
     if top <= vth:
         return 0.0
     grid = np.linspace(vth, top, 201)
@@ -559,7 +563,9 @@ def report(netlist, mode, pulse_volts=5.625, rise_s=10e-9, vth=None):
         overdrive, margin = {}, {}
         for end, scale in (("low", 1 - PLATE_SPREAD), ("high", 1 + PLATE_SPREAD)):
             overdrive[end] = peak(netlist, mode, pulse_volts, rise_s, corner, threshold, scale) - threshold
-            margin[end] = threshold - peak(netlist, mode, vddio, 0.1e-9, corner, threshold, scale)
+            # Step the pad with every supply on, so no rail floats behind it
+            signal = response(gate(netlist, mode, corner, threshold, scale), vddio, 0.1e-9, threshold, rail_farad=0.0)
+            margin[end] = threshold - signal.peak
         lines[f"overdrive_{corner}_v"] = worst(overdrive)[1]
         lines[f"margin_{corner}_v"] = worst(margin)[1]
     return lines

@@ -183,10 +183,10 @@ def grounded_gate(template):
 
 
 # Coupled cell: plates under the pad, loads in the free rail bands, rhigh holds
-CN_PLATE = (8.0, -40.0, 28.0, -20.0)
-CP_PLATE = (44.0, -45.0, 73.0, -16.0)
-CP_WELL = (42.5, -47.0, 74.5, 4.0)
-CP_TAP = (43.5, 2.0, 71.0, 2.6)
+CN_PLATE = (8.0, -40.0, 35.2, -12.8)
+CP_PLATE = (51.5, -40.0, 72.0, -19.5)
+CP_WELL = (49.5, -42.0, 74.5, 4.0)
+CP_TAP = (50.5, 2.0, 71.0, 2.6)
 GN_SPINE = (7.0, 7.6)
 GP_LINE = (72.3, 72.9)
 PMOS_CC = (56.0, 74.0)
@@ -201,6 +201,7 @@ def plate(drawing, box, lead_x, name):
     """A GatPoly plate under the pad's Metal1 with a lead up to a contacted head above y = 0."""
     drawing.comment(f"{name} plate")
     drawing.paint("poly", *box)
+    drawing.paint("poly", min(box[0], lead_x), box[3] - 0.5, max(box[2], lead_x + 0.5), box[3])
     drawing.paint("poly", lead_x, box[3] - 0.5, lead_x + 0.5, 1.6)
     drawing.paint("poly", lead_x - 0.25, 1.0, lead_x + 0.75, 2.0)
     drawing.paint("pc", lead_x - 0.05, 1.2, lead_x + 0.55, 1.8)

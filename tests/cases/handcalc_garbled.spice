@@ -4,7 +4,7 @@ X1 pad gn iovss iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_la
 X2 iovss gn pad iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0
 X3 pad gn iovss iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0
 X4 pad gn iovss iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0
-X5 iovss gn pad iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0
+X5 iovss gn pad iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=ten l=0.6u pre_layout=0
 X6 pad gn iovss iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0
 X7 pad gn iovss iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0
 X8 iovss gn pad iovss sg13_hv_nmos ad=5p pd=11u as=5p ps=11u w=10u l=0.6u pre_layout=0

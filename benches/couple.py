@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Coupling of the 5.625 V pad pulse onto the clamp gates of ucp_in_cc."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ucp.sim import SimulationError, clamp_device, environment, run, threshold, time_beyond  # noqa: E402
+
+CELL = "ucp_in_cc"
+PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
+FLOATING = "100p"
+
+
+def pulse_deck(mode):
+    """PS: positive pulse, iovss grounded. ND: negative pulse, iovdd grounded."""
+    sign = 1 if mode == "ps" else -1
+    grounded, floating = (("iovss", "vss"), ("iovdd", "vdd")) if mode == "ps" else (("iovdd", "vdd"), ("iovss", "vss"))
+    lines = [f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+             f"vpulse src 0 pwl(0 0 {RISE} {sign * PULSE} {HELD} {sign * PULSE})",
+             "rsource src pad 50"]
+    lines += [f"v{net} {net} 0 0" for net in grounded]
+    lines += [f"c{net} {net} 0 {FLOATING}" for net in floating]
+    lines += ["cload p2c 0 10f", f".tran 1n {HELD + 0.2e-6} uic"]
+    return "\n".join(lines)
+
+
+def hand(netlist, mode, corner, vth):
+    """The hand calculation's (peak V, hold ns), or None where it cannot read the netlist."""
+    command = [sys.executable, "-m", "ucp.handcalc", netlist, "--mode", mode, "--corner", corner, "--vth", f"{vth:.4f}",
+               "--pulse", f"{PULSE}", "--rise", f"{RISE}"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
+    if done.returncode != 0:
+        print(f"# hand calculation left out: {(done.stderr or done.stdout).strip()[:200]}")
+        return None
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return float(figures["hand_peak_v"]), float(figures["hand_hold_ns"])
+
+
+def main():
+    settings = environment()
+    folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
+
+    # Thresholds of the clamps' own devices
+    vth = {}
+    for polarity, gate, model in (("n", "gn", "sg13_hv_nmos"), ("p", "gp", "sg13_hv_pmos")):
+        w, l, fingers = clamp_device(netlist, gate, model)
+        vth[polarity] = threshold(folder, f"vth_{polarity}", header, model, w, l, fingers, polarity)
+        print(f"vth_{polarity}_v = {vth[polarity]:.4f}")
+
+    # Both pulse modes
+    sim = {}
+    for mode, polarity, probe in (("ps", "n", "v(xdut.gn)"), ("nd", "p", "v(iovdd) v(xdut.gp)")):
+        table = run(folder, f"couple_{mode}", pulse_deck(mode), header, netlist, probe.split())
+        time = table["time"]
+        if mode == "ps":
+            gate = table["v(xdut.gn)"]
+        else:
+            gate = table["v(iovdd)"] - table["v(xdut.gp)"]
+        peak, hold = float(gate.max()), time_beyond(time, gate, vth[polarity]) * 1e9
+        sim[polarity] = (peak, hold)
+        print(f"peak_{polarity}_v = {peak:.4f}")
+        print(f"overdrive_{polarity}_v = {peak - vth[polarity]:.4f}")
+        print(f"hold_{polarity}_ns = {hold:.2f}")
+
+    # Hand calculation beside the simulation
+    for mode, polarity in (("ps", "n"), ("nd", "p")):
+        result = hand(netlist, mode, settings["corner"], vth[polarity])
+        if result is None:
+            continue
+        peak, hold = sim[polarity]
+        print(f"hand_peak_{polarity}_v = {result[0]:.4f}")
+        print(f"hand_hold_{polarity}_ns_calc = {result[1]:.2f}")
+        print(f"hand_peak_{polarity}_pct = {abs(result[0] - peak) / peak * 100:.2f}")
+        print(f"hand_hold_{polarity}_pct = {abs(result[1] - hold) / max(hold, 1e-9) * 100:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"couple: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class SimulationError(Exception):
+    pass
+
+
+def value(text):
+    """A SPICE number with its scale suffix."""
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not found:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(found.group(1)) * SUFFIX.get(found.group(2) or "", 1.0)
+
+
+def environment():
+    """The bench's settings from signoff's environment."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDDIO"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"the bench needs {', '.join(missing)} from signoff")
+    return {name.removeprefix("SIGNOFF_").lower(): os.environ[name] for name in needed}
+
+
+def run(folder, name, body, header, netlist=None, signals=()):
+    """Run one deck in its own folder; return {signal: column} with 'time' or the sweep first."""
+    folder = (Path(folder) / name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "data.txt"
+    lines = [f"{name}", f'.include "{header}"']
+    if netlist:
+        lines.append(f'.include "{netlist}"')
+    lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {data} {' '.join(signals)}", ".endc", ".end", ""]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice did not finish") from None
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode != 0 or bad or not data.is_file():
+        raise SimulationError(f"{deck}: ngspice failed: {'; '.join(bad[:3]) or 'no data written'}")
+    with data.open() as handle:
+        names = handle.readline().split()
+    table = np.loadtxt(data, skiprows=1, ndmin=2)
+    if table.shape[1] != len(names) or table.shape[0] < 2:
+        raise SimulationError(f"{data}: unexpected table of {table.shape}")
+    return {key: table[:, i] for i, key in enumerate(names)}
+
+
+def clamp_device(netlist, gate, model):
+    """(W, L, fingers) of the transistors whose gate is this net, from an extracted netlist."""
+    found = []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and words[5] == model and words[2] == gate:
+            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            found.append((value(sizes["w"]), value(sizes["l"]), int(value(sizes.get("m", "1")))))
+    if not found:
+        raise SimulationError(f"{netlist}: no {model} has its gate on {gate}")
+    if len({(w, l) for w, l, _ in found}) != 1:
+        raise SimulationError(f"{netlist}: the {model} on {gate} have unequal sizes")
+    return found[0][0], found[0][1], sum(m for _, _, m in found)
+
+
+def threshold(folder, name, header, model, w, l, fingers, polarity):
+    """Threshold by the max-gm method at |VDS| = 0.1 V: extrapolated VGS at peak gm, less VDS/2."""
+    sign = 1 if polarity == "n" else -1
+    body = "\n".join([f"vd d 0 {sign * 0.1}", "vg g 0 0",
+                      f"x1 d g 0 0 {model} w={w * 1e6:g}u l={l * 1e6:g}u m={fingers}",
+                      f".dc vg 0 {sign * 2.0} {sign * 0.002}"])
+    table = run(folder, name, body, header, signals=["i(vd)"])
+    gate = np.abs(table[next(iter(table))])
+    current = np.abs(table["i(vd)"])
+    slope = np.gradient(current, gate)
+    peak = int(np.argmax(slope))
+    return gate[peak] - current[peak] / slope[peak] - 0.05
+
+
+def time_beyond(time, volts, level):
+    """Time from the first crossing above level to the last sample above it."""
+    above = np.flatnonzero(volts > level)
+    if above.size == 0:
+        return 0.0
+    return float(time[above[-1]] - time[above[0]])
