@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_device, environment, run, threshold, time_beyond  # noqa: E402
+from ucp.sim import SimulationError, clamp_device, environment, has_net, run, threshold, time_beyond  # noqa: E402
 
 CELL = "ucp_in_cc"
 PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
@@ -46,6 +46,10 @@ def main():
     # Thresholds of the clamps' own devices
     vth = {}
     for polarity, gate, model in (("n", "gn", "sg13_hv_nmos"), ("p", "gp", "sg13_hv_pmos")):
+        # Leave a clamp out when its gate net is gone, as under a planted fault, so its rows fail unmeasured
+        if not has_net(netlist, gate):
+            print(f"# {gate} is not in the netlist; the {polarity} clamp figures are left out")
+            continue
         w, l, fingers = clamp_device(netlist, gate, model)
         vth[polarity] = threshold(folder, f"vth_{polarity}", header, model, w, l, fingers, polarity)
         print(f"vth_{polarity}_v = {vth[polarity]:.4f}")
@@ -53,6 +57,8 @@ def main():
     # Both pulse modes
     sim = {}
     for mode, polarity, probe in (("ps", "n", "v(xdut.gn)"), ("nd", "p", "v(iovdd) v(xdut.gp)")):
+        if polarity not in vth:
+            continue
         table = run(folder, f"couple_{mode}", pulse_deck(mode), header, netlist, probe.split())
         time = table["time"]
         if mode == "ps":
@@ -67,6 +73,8 @@ def main():
 
     # Hand calculation beside the simulation
     for mode, polarity in (("ps", "n"), ("nd", "p")):
+        if polarity not in vth:
+            continue
         result = hand(netlist, mode, settings["corner"], vth[polarity])
         if result is None:
             continue

@@ -269,7 +269,7 @@ def kit(corner):
     card = model_block(folder / "resistors_mod.lib", ".model rmod_rhigh ", {"rz": 0.0, "cax": 0.0, "cpx": 0.0})
     rhigh = {"rsh": res["rsh_rhigh"], "trim": geometry["w"] - geometry["weff"], "rzspec": geometry["rzspec"], "kappa": geometry["kappa"],
              "ps": geometry["ps"], "xw": card["xw"] * 1e-6, "tc1": card["tc1"], "tc2": card["tc2"],
-             "tnom": card.get("tnom", 27.0)}
+             "tnom": card.get("tnom", 27.0), "lhead": geometry["lhead"], "ca": geometry["cax"], "cp": geometry["cpx"]}
 
     cap = library_section(folder / "cornerCAP.lib", settings["cap"])
     core = model_block(folder / "capacitors_mod.lib", ".model cmim_core ", {"cap_carea": cap["cap_carea"]})
@@ -289,6 +289,19 @@ def rhigh_ohms(kit_, device):
     dt = kit_.temp - rhigh["tnom"]
     scale = 1 + rhigh["tc1"] * dt + rhigh["tc2"] * dt * dt
     return (rhigh["rsh"] * leff / (weff + rhigh["xw"]) + ends) * scale / device.params.get("m", 1.0)
+
+
+def rhigh_end_farads(kit_, device):
+    """Capacitance from each end of one rhigh call to its bulk net."""
+    # The card's ca is per um2 and cp per um, and each end carries half the body.
+    rhigh = kit_.rhigh
+    w, l = device.params["w"], device.params["l"]
+    bends = device.params.get("b", 0.0)
+    weff = w - rhigh["trim"]
+    leff = (bends + 1) * l + (2 / rhigh["kappa"] * weff + rhigh["ps"]) * bends
+    area = 0.5 * (leff + rhigh["lhead"]) * w * 1e12
+    perimeter = (leff + rhigh["lhead"] + w) * 1e6
+    return (rhigh["ca"] * area + rhigh["cp"] * perimeter) * device.params.get("m", 1.0)
 
 
 def cmim_farads(kit_, device):

@@ -61,6 +61,15 @@ def run(folder, name, body, header, netlist=None, signals=()):
     return {key: table[:, i] for i, key in enumerate(names)}
 
 
+def has_net(netlist, net):
+    """Whether a net appears on any element line of a netlist."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xXmMcCrR" and net in words[1:5]:
+            return True
+    return False
+
+
 def clamp_device(netlist, gate, model):
     """(W, L, fingers) of the transistors whose gate is this net, from an extracted netlist."""
     found = []

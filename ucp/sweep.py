@@ -1,0 +1,612 @@
+"""Schematic sweep of the coupling plates."""
+
+import argparse
+import os
+import shutil
+import sys
+import textwrap
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from .sim import SimulationError, clamp_device, run, threshold, time_beyond, value
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "ucp_in_cc.cdl"
+COUPLE_VALUES = ROOT / "build" / "signoff" / "ucp_io.sim.couple" / "spec" / "values.csv"
+CELL = "ucp_in_cc"
+COMMAND = "python3 -m ucp.sweep --out doc/sizing.rst"
+
+CORNERS = {
+    "typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt", "temp": 25, "vdd": 1.2,
+            "vddio": 3.3},
+    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ss", "temp": 125, "vdd": 1.08,
+             "vddio": 3.0},
+}
+MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTOR_MODELS = {"rhigh", "rppd", "rsil"}
+CAPACITOR_MODELS = {"cap_cmim"}
+RESISTOR_BULK = "iovss"
+
+# Plate's lower capacitance over its coupling, from the kit's GatPoly-to-substrate
+# and Metal1-over-GatPoly area coefficients in aF/um2
+GATPOLY_SUBSTRATE = 87.4
+METAL1_GATPOLY = 78.7
+LOWER = GATPOLY_SUBSTRATE / METAL1_GATPOLY
+
+# Chosen plates in fF: the layout's extracted coupling of gn and gp to pad
+CHOSEN = {"n": 67.0, "p": 39.5}
+
+PULSE, PULSE_RISE, PULSE_HELD = 5.625, 10e-9, 2e-6
+EDGE, IDLE, AFTER = 0.1e-9, 1e-6, 1e-6
+FLOATING = "100p"
+LIMIT = 0.1
+TOLERANCE = 1e-9
+PLATE_SPREAD = 0.09
+
+# Each plate: its gate, clamp, the pulse and edge that test it, and the figure names
+PLATES = {
+    "n": {"gate": "gn", "model": "sg13_hv_nmos", "pulse": "ps", "edge": "rise", "name": "Cn", "clamp": "NMOS"},
+    "p": {"gate": "gp", "model": "sg13_hv_pmos", "pulse": "nd", "edge": "fall", "name": "Cp", "clamp": "PMOS"},
+}
+
+
+class SchematicError(Exception):
+    pass
+
+
+# Schematic to ngspice
+
+def parameters(words, where):
+    """Check key=value words and return them in order."""
+    found = {}
+    for word in words:
+        key, equals, text = word.partition("=")
+        if not equals or not key or not text:
+            raise SchematicError(f"{where}: '{word}' is not a key=value parameter")
+        try:
+            value(text)
+        except ValueError:
+            raise SchematicError(f"{where}: '{word}' has no SPICE number") from None
+        found[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in found:
+            raise SchematicError(f"{where}: no {key}=")
+    return found
+
+
+def joined_lines(text):
+    """CDL lines with their + continuations joined, each with its line number."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def convert_line(line, where="line"):
+    """One CDL line in the form ngspice needs with the kit's models."""
+    words = line.split()
+    if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
+        return line
+    kind = words[0][0].upper()
+
+    if kind == "M":
+        if len(words) < 6 or words[5] not in MOS_MODELS:
+            raise SchematicError(f"{where}: '{line.strip()}' is not a MOS of the kit")
+        parameters(words[6:], where)
+        return " ".join(["X" + words[0]] + words[1:])
+
+    if kind == "R":
+        if len(words) < 4 or words[3] not in RESISTOR_MODELS:
+            raise SchematicError(f"{where}: '{line.strip()}' is not a resistor of the kit")
+        parameters(words[4:], where)
+        return " ".join(["X" + words[0], words[1], words[2], RESISTOR_BULK] + words[3:])
+
+    if kind == "C":
+        if len(words) < 4 or words[3] not in CAPACITOR_MODELS:
+            raise SchematicError(f"{where}: '{line.strip()}' is not a capacitor of the kit")
+        parameters(words[4:], where)
+        return " ".join(["X" + words[0]] + words[1:])
+
+    raise SchematicError(f"{where}: cannot convert '{line.strip()}'")
+
+
+def read_schematic(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"{path}: no such schematic")
+    return path.read_text()
+
+
+def convert(text, source="schematic"):
+    """The CDL subcircuits as ngspice text."""
+    lines = [convert_line(line, f"{source}:{number}") for number, line in joined_lines(text)]
+    if not any(line.lower().startswith(f".subckt {CELL}") for line in lines):
+        raise SchematicError(f"{source}: no .SUBCKT {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def with_plates(converted, cn, cp):
+    """Insert the plates (in fF) and their lower capacitance before the cell's .ENDS."""
+    plates = ["* coupling plates and their lower capacitance",
+              f"Cplate_n pad gn {cn:g}f",
+              f"Cplate_p pad gp {cp:g}f",
+              f"Clower_n gn iovss {cn * LOWER:.4f}f",
+              f"Clower_p gp iovdd {cp * LOWER:.4f}f"]
+    lines = converted.splitlines()
+    inside = False
+    for i, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", CELL]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return "\n".join(lines[:i] + plates + lines[i:]) + "\n"
+    raise SchematicError(f"no .ENDS closes {CELL}")
+
+
+# Header and decks
+
+def header(corner, pdk_root):
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    settings = CORNERS[corner]
+    return "\n".join([f"* {corner}",
+                      f".lib {models}/cornerMOSlv.lib {settings['mos']}",
+                      f".lib {models}/cornerMOShv.lib {settings['mos']}",
+                      f".lib {models}/cornerRES.lib {settings['res']}",
+                      f".lib {models}/cornerCAP.lib {settings['cap']}",
+                      f".lib {models}/cornerHBT.lib hbt_typ",
+                      f".lib {models}/cornerDIO.lib {settings['dio']}",
+                      f".include {models}/sg13g2_bondpad.lib",
+                      ".option seed=1",
+                      f".temp {settings['temp']}",
+                      f".param vdd={settings['vdd']}",
+                      f".param vddio={settings['vddio']}", ""])
+
+
+def pulse_deck(mode):
+    sign = 1 if mode == "ps" else -1
+    grounded, floating = (("iovss", "vss"), ("iovdd", "vdd")) if mode == "ps" else (("iovdd", "vdd"), ("iovss", "vss"))
+    lines = [f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+             f"vpulse source 0 pwl(0 0 {PULSE_RISE} {sign * PULSE} {PULSE_HELD} {sign * PULSE})",
+             "rsource source pad 50"]
+    lines += [f"v{net} {net} 0 0" for net in grounded]
+    lines += [f"c{net} {net} 0 {FLOATING}" for net in floating]
+    lines += ["cload p2c 0 10f", f".tran 1n {PULSE_HELD + 0.2e-6} uic"]
+    return "\n".join(lines)
+
+
+def edge_deck(direction, corner):
+    settings = CORNERS[corner]
+    start, end = (0, settings["vddio"]) if direction == "rise" else (settings["vddio"], 0)
+    lines = [f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+             f"viovdd iovdd 0 {settings['vddio']}", f"vvdd vdd 0 {settings['vdd']}",
+             "viovss iovss 0 0", "vvss vss 0 0",
+             f"vpad source 0 pwl(0 {start} {IDLE} {start} {IDLE + EDGE} {end})",
+             "rsource source pad 50", "cload p2c 0 10f",
+             f".tran 0.1n {IDLE + AFTER}"]
+    return "\n".join(lines)
+
+
+def overlap_deck(polarity, w, l, fingers, pre_layout):
+    """Clamp with its gate and source held at 0 while the drain ramps through the pulse."""
+    model = PLATES[polarity]["model"]
+    sign = 1 if polarity == "n" else -1
+    return "\n".join([f"xclamp d g 0 0 {model} w={w * 1e6:g}u l={l * 1e6:g}u m={fingers} pre_layout={pre_layout}",
+                      "vg g 0 0", f"vd d 0 pwl(0 0 1u {sign * PULSE})", ".tran 1n 1u"])
+
+
+# Figures from one run
+
+def reduce(kind, table, vth):
+    """(peak, time beyond vth in ns) of the clamp's gate drive."""
+    if kind in ("ps", "rise"):
+        drive = table["v(xdut.gn)"]
+    else:
+        drive = table["v(iovdd)"] - table["v(xdut.gp)"]
+    return float(drive.max()), time_beyond(table["time"], drive, vth) * 1e9
+
+
+def figures(plate, kind, peak, hold, vth):
+    if kind == PLATES[plate]["pulse"]:
+        return {"overdrive": peak - vth, "hold": hold}
+    return {"margin": vth - peak}
+
+
+# Window
+
+def passes(values, limit=LIMIT):
+    return all(v >= limit - TOLERANCE for v in values)
+
+
+def window(rows, limit=LIMIT):
+    """(lowest, highest) C of the longest unbroken run of grid points that meet every limit, or None."""
+    best, run = [], []
+    for capacitance, values in sorted(rows, key=lambda row: row[0]):
+        if passes(values, limit):
+            run.append(capacitance)
+            if len(run) > len(best):
+                best = list(run)
+        else:
+            run = []
+    return (best[0], best[-1]) if best else None
+
+
+def edges(rows, found, limit=LIMIT):
+    """Window edges interpolated on the worst figure; None where the window reaches the grid's end."""
+    ordered = sorted(rows, key=lambda row: row[0])
+    capacitances = [row[0] for row in ordered]
+    worst = [min(row[1]) - limit for row in ordered]
+    low, high = capacitances.index(found[0]), capacitances.index(found[1])
+
+    def crossing(a, b):
+        return capacitances[a] + (capacitances[b] - capacitances[a]) * worst[a] / (worst[a] - worst[b])
+
+    lower = crossing(low - 1, low) if low > 0 else None
+    upper = crossing(high, high + 1) if high + 1 < len(ordered) else None
+    return lower, upper
+
+
+# Runs
+
+def grid(text):
+    """Capacitances in fF from 'start:stop:step' or a comma list."""
+    try:
+        if ":" in text:
+            start, stop, step = (float(part) for part in text.split(":"))
+            points = np.arange(start, stop + step / 2, step)
+        else:
+            points = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not start:stop:step or a comma list in fF") from None
+    if len(points) == 0 or min(points) <= 0:
+        raise argparse.ArgumentTypeError(f"'{text}' gives no positive capacitance")
+    return [round(float(point), 3) for point in points]
+
+
+def prepare(work, pdk_root):
+    """Copy the kit's .spiceinit and write both headers."""
+    init = work / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", init / ".spiceinit")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    os.environ["PDK"] = "ihp-sg13g2"
+    headers = {}
+    for corner in CORNERS:
+        headers[corner] = work / f"header_{corner}.spice"
+        headers[corner].write_text(header(corner, pdk_root))
+    return headers
+
+
+def femto(capacitance):
+    return f"{capacitance:g}"
+
+
+def sweep(schematic, grids, work, jobs, pdk_root, progress=print):
+    """Run every deck; return thresholds, overlaps and {plate: {C: {corner: figures}}}."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    converted = convert(read_schematic(schematic), str(schematic))
+    headers = prepare(work, pdk_root)
+
+    # Write one netlist per pair of plates
+    netlists = {}
+    for plate, points in grids.items():
+        for capacitance in points:
+            cn = capacitance if plate == "n" else CHOSEN["n"]
+            cp = capacitance if plate == "p" else CHOSEN["p"]
+            path = work / "netlists" / f"cn{femto(cn)}_cp{femto(cp)}.spice"
+            path.parent.mkdir(exist_ok=True)
+            path.write_text(with_plates(converted, cn, cp))
+            netlists[plate, capacitance] = path
+    clamps = {polarity: clamp_device(next(iter(netlists.values())), PLATES[polarity]["gate"],
+                                     PLATES[polarity]["model"]) for polarity in PLATES}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        # Measure thresholds on the clamps' own devices
+        progress(f"thresholds: {len(PLATES) * len(CORNERS)} decks, {jobs} at a time")
+        pending = {pool.submit(threshold, work, f"vth_{polarity}_{corner}", headers[corner],
+                               PLATES[polarity]["model"], *clamps[polarity], polarity): (polarity, corner)
+                   for polarity in PLATES for corner in CORNERS}
+        vth = {}
+        for future in as_completed(pending):
+            vth[pending[future]] = future.result()
+            progress(f"vth_{pending[future][0]} {pending[future][1]} = {vth[pending[future]]:.4f} V")
+
+        # Measure the gate-drain overlap of each clamp
+        progress(f"overlaps: {2 * len(PLATES)} decks")
+        pending = {}
+        for polarity in PLATES:
+            for pre_layout in (1, 0):
+                name = f"overlap_{polarity}_pre{pre_layout}"
+                body = overlap_deck(polarity, *clamps[polarity], pre_layout)
+                pending[pool.submit(run, work, name, body, headers["typ"], None, ["i(vg)"])] = (polarity, pre_layout)
+        overlaps = {}
+        for future in as_completed(pending):
+            table = future.result()
+            charge = abs(np.trapezoid(table["i(vg)"], table["time"]))
+            overlaps[pending[future]] = charge / PULSE * 1e15
+            polarity, pre_layout = pending[future]
+            progress(f"overlap {polarity} pre_layout={pre_layout}: {overlaps[polarity, pre_layout]:.1f} fF")
+
+        # Run the pulses and edges
+        pending = {}
+        for plate, points in grids.items():
+            for capacitance in points:
+                for corner in CORNERS:
+                    for kind in (PLATES[plate]["pulse"], PLATES[plate]["edge"]):
+                        body = pulse_deck(kind) if kind in ("ps", "nd") else edge_deck(kind, corner)
+                        probes = ["v(xdut.gn)"] if plate == "n" else ["v(iovdd)", "v(xdut.gp)"]
+                        name = f"c{plate}{femto(capacitance)}_{corner}_{kind}"
+                        future = pool.submit(run, work, name, body, headers[corner], netlists[plate, capacitance],
+                                             probes)
+                        pending[future] = (plate, capacitance, corner, kind)
+        progress(f"pulses and edges: {len(pending)} decks")
+        results = {plate: {capacitance: {corner: {} for corner in CORNERS} for capacitance in points}
+                   for plate, points in grids.items()}
+        for done, future in enumerate(as_completed(pending), 1):
+            plate, capacitance, corner, kind = pending[future]
+            peak, hold = reduce(kind, future.result(), vth[plate, corner])
+            found = figures(plate, kind, peak, hold, vth[plate, corner])
+            results[plate][capacitance][corner].update(found)
+            shown = ", ".join(f"{key} {number:.4g}" for key, number in found.items())
+            progress(f"[{done}/{len(pending)}] {PLATES[plate]['name']} {femto(capacitance)} fF {corner} {kind}: "
+                     f"peak {peak:.4f} V, {shown}")
+    return vth, overlaps, results
+
+
+# Report
+
+def list_table(heads, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [heads] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def plate_rows(plate, results):
+    rows = []
+    for capacitance in sorted(results[plate]):
+        corners = results[plate][capacitance]
+        row = [femto(capacitance) + (" (chosen)" if capacitance == CHOSEN[plate] else "")]
+        row += [f"{corners[corner]['overdrive']:.3f}" for corner in CORNERS]
+        row += [f"{corners[corner]['hold']:.0f}" for corner in CORNERS]
+        row += [f"{corners[corner]['margin']:.3f}" for corner in CORNERS]
+        rows.append(row)
+    return rows
+
+
+def limit_rows(plate, results):
+    return [(capacitance, [corners[corner][key] for corner in CORNERS for key in ("overdrive", "margin")])
+            for capacitance, corners in results[plate].items()]
+
+
+def couple_values(path=COUPLE_VALUES):
+    """Signoff's couple figures on the extracted netlist, or None."""
+    if not Path(path).is_file():
+        return None
+    found = {}
+    for line in Path(path).read_text().splitlines()[1:]:
+        row, where, number, unit, *_ = line.split(",")
+        found[row, where] = (float(number), unit)
+    return found
+
+
+def paragraph(text):
+    return textwrap.wrap(" ".join(text.split()), 100) + [""]
+
+
+def heading(title, underline="-"):
+    return [title, underline * len(title), ""]
+
+
+def placement(plate, found, lower, upper):
+    """A sentence on where the chosen plate sits in its schematic window."""
+    name, chosen = PLATES[plate]["name"], CHOSEN[plate]
+    if found is None:
+        return f"No {name} on this grid meets all four limits, so the chosen {femto(chosen)} fF has no window."
+    if lower is not None and chosen < lower:
+        return (f"The chosen {name} of {femto(chosen)} fF lies {(lower - chosen) / chosen * 100:.0f} % below its "
+                f"schematic window.")
+    if upper is not None and chosen > upper:
+        return (f"The chosen {name} of {femto(chosen)} fF lies {(chosen - upper) / chosen * 100:.0f} % above its "
+                f"schematic window.")
+    below = "past the grid's end" if lower is None else f"{(chosen - lower) / chosen * 100:.0f} %"
+    above = "past the grid's end" if upper is None else f"{(upper - chosen) / chosen * 100:.0f} %"
+    return (f"The chosen {name} of {femto(chosen)} fF lies inside its schematic window, with {below} of room "
+            f"below and {above} above.")
+
+
+def report(command, grids, vth, overlaps, results, seconds, jobs):
+    lines = [f".. ucp/sweep.py generated this file with the command {command}", ""]
+    lines += heading("Coupling plate sizing", "=")
+    lines += paragraph(
+        "This sweep sizes the plates Cn and Cp of ``ucp_in_cc`` on its schematic, ``cells/ucp_in_cc.cdl``. "
+        "The plates are wiring in the layout and not devices in the schematic, so the sweep adds each one as an "
+        "ideal capacitor from ``pad`` to its gate. It also adds each plate's lower capacitance, "
+        f"{LOWER:.2f} times the plate, from ``gn`` to ``iovss`` and from ``gp`` to ``iovdd``. That ratio is the "
+        f"kit's GatPoly-to-substrate area coefficient ({GATPOLY_SUBSTRATE} aF/um2) over its Metal1-over-GatPoly "
+        f"coefficient ({METAL1_GATPOLY} aF/um2). The chosen plates are Cn {femto(CHOSEN['n'])} fF and Cp "
+        f"{femto(CHOSEN['p'])} fF, the layout's extracted coupling of ``gn`` and ``gp`` to ``pad``. While one "
+        "plate is swept, the other stays at its chosen value.")
+
+    # Conditions
+    lines += heading("Conditions")
+    lines += paragraph(
+        "Each point of a plate runs the pulse and the edge of its own clamp at both corners, four decks in all. "
+        "The typ corner is mos_tt, res_typ and cap_typ at 25 C with vdd 1.2 V and vddio 3.3 V. The slow corner "
+        "is mos_ss, res_wcs and cap_wcs at 125 C with vdd 1.08 V and vddio 3.0 V.")
+    lines += list_table(["run", "drive", "supplies", "figure"], [
+        ["PS pulse", f"pad 0 to {PULSE} V in 10 ns through 50 ohm, held 2 us",
+         "``iovss`` and ``vss`` at 0, ``iovdd`` and ``vdd`` floating with 100 pF",
+         "overdrive_n = peak v(gn) - vth_n, and the hold above vth_n"],
+        ["ND pulse", f"pad 0 to -{PULSE} V in 10 ns through 50 ohm, held 2 us",
+         "``iovdd`` and ``vdd`` at 0, ``iovss`` and ``vss`` floating with 100 pF",
+         "overdrive_p = peak of v(iovdd) - v(gp), less \\|vth_p\\|, and the hold beyond \\|vth_p\\|"],
+        ["rising edge", "pad 0 to vddio in 0.1 ns through 50 ohm after 1 us idle",
+         "``iovdd`` at vddio, ``vdd`` at the corner's vdd, ``iovss`` and ``vss`` at 0",
+         "margin_n = vth_n - peak v(gn)"],
+        ["falling edge", "pad vddio to 0 in 0.1 ns through 50 ohm after 1 us idle",
+         "``iovdd`` at vddio, ``vdd`` at the corner's vdd, ``iovss`` and ``vss`` at 0",
+         "margin_p = \\|vth_p\\| - peak of v(iovdd) - v(gp)"],
+    ], [14, 30, 28, 28])
+    lines += paragraph(
+        "The thresholds come from ``ucp.sim.threshold`` on each clamp's own device, NMOS 16 x 10 um at L 0.6 um "
+        "and PMOS 8 x 10 um at L 0.5 um, by the max-gm method at \\|VDS\\| = 0.1 V.")
+    lines += list_table(["threshold"] + list(CORNERS),
+                        [[f"vth_{polarity} (V)"] + [f"{vth[polarity, corner]:.4f}" for corner in CORNERS]
+                         for polarity in PLATES])
+
+    # Per-plate tables
+    for plate in PLATES:
+        name, clamp = PLATES[plate]["name"], PLATES[plate]["clamp"]
+        lines += heading(f"{name} and the {clamp} clamp")
+        lines += paragraph(
+            f"Overdrive and hold come from the {PLATES[plate]['pulse'].upper()} pulse, and the margin from the "
+            f"{'rising' if plate == 'n' else 'falling'} edge. Overdrive and margin are in V and hold in ns.")
+        heads = [f"{name} (fF)"] + [f"overdrive {corner}" for corner in CORNERS] + \
+                [f"hold {corner}" for corner in CORNERS] + [f"margin {corner}" for corner in CORNERS]
+        lines += list_table(heads, plate_rows(plate, results))
+
+    # Windows
+    lines += heading("Windows")
+    lines += paragraph(
+        "A plate's window is the range of grid points where the overdrive and the margin are both at least "
+        f"{LIMIT} V at both corners. Its edges are also interpolated linearly between grid points on the worst "
+        "of those four figures. The room is the chosen plate's distance to each interpolated edge as a share of "
+        f"the plate, to set against the plate's own spread of {PLATE_SPREAD * 100:.0f} %. A negative room means "
+        "that the chosen plate lies outside the window on that side.")
+    rows, sentences = [], []
+    for plate in PLATES:
+        name, chosen = PLATES[plate]["name"], CHOSEN[plate]
+        found = window(limit_rows(plate, results))
+        lower, upper = edges(limit_rows(plate, results), found) if found else (None, None)
+        sentences.append(placement(plate, found, lower, upper))
+        if found is None:
+            rows.append([name, "none on this grid", "", "", femto(chosen), "", ""])
+            continue
+        holds = [results[plate][c][corner]["hold"] for c in results[plate] if found[0] <= c <= found[1]
+                 for corner in CORNERS]
+        sentences.append(f"The shortest hold inside the {name} window is {min(holds):.0f} ns.")
+        rows.append([name, f"{femto(found[0])} to {femto(found[1])}",
+                     "below the grid" if lower is None else f"{lower:.1f}",
+                     "above the grid" if upper is None else f"{upper:.1f}",
+                     femto(chosen),
+                     "" if lower is None else f"{(chosen - lower) / chosen * 100:.0f} %",
+                     "" if upper is None else f"{(upper - chosen) / chosen * 100:.0f} %"])
+    lines += list_table(["plate", "grid window (fF)", "lower edge (fF)", "upper edge (fF)", "chosen (fF)",
+                         "room below", "room above"], rows)
+    lines += paragraph(" ".join(sentences))
+
+    # Coupling shares
+    lines += heading("Share of the coupling charge")
+    lines += paragraph(
+        "Each plate should carry at least a third of its gate's coupling charge, so that drawn geometry and not "
+        "the overlap's process spread sets the coupling. The share is the plate over the plate plus the clamp's "
+        "gate-drain overlap. The overlap comes from a short ngspice measurement at typ. The drain of the whole "
+        f"clamp ramps from 0 to {PULSE} V (NMOS) or -{PULSE} V (PMOS) in 1 us with gate, source and bulk held "
+        "at 0, and the gate charge that flows is divided by that swing. The schematic's devices take the kit's "
+        "default ``pre_layout=1`` and the extracted devices carry ``pre_layout=0``, so both are given.")
+    rows = []
+    for plate in PLATES:
+        chosen = CHOSEN[plate]
+        for pre_layout, netlist in ((1, "schematic"), (0, "extracted")):
+            overlap = overlaps[plate, pre_layout]
+            rows.append([PLATES[plate]["clamp"], f"{pre_layout} ({netlist})", f"{overlap:.1f}",
+                         f"{PLATES[plate]['name']} {femto(chosen)}", f"{chosen / (chosen + overlap) * 100:.0f} %"])
+    lines += list_table(["clamp", "pre_layout", "overlap (fF)", "plate (fF)", "plate's share"], rows)
+
+    # Extracted netlist
+    lines += heading("The extracted netlist")
+    lines += paragraph(
+        "The window on the extracted netlist differs from the schematic's, because the layout adds wiring "
+        "capacitance on the gates, the pad and the rails that the schematic lacks, and because its devices carry "
+        "``pre_layout=0``. The figures on the extracted netlist come from signoff's couple bench, run by "
+        "``signoff sim signoff/ucp_io.toml couple``, and not from this sweep.")
+    extracted = couple_values()
+    if extracted:
+        rows = []
+        for row in ("couple_overdrive_n", "couple_overdrive_p", "couple_hold_n", "couple_hold_p"):
+            if all((row, corner) in extracted for corner in CORNERS):
+                unit = extracted[row, "typ"][1]
+                rows.append([f"``{row}`` ({unit})"] + [f"{extracted[row, corner][0]:g}" for corner in CORNERS])
+        if rows:
+            lines += paragraph(f"The last such run before this sweep left these figures in "
+                               f"``{COUPLE_VALUES.relative_to(ROOT)}``.")
+            lines += list_table(["row"] + list(CORNERS), rows)
+
+    # Commands
+    decks = sum(len(points) for points in grids.values()) * 2 * len(CORNERS) + 2 * len(PLATES) * len(CORNERS)
+    lines += heading("How to repeat it")
+    lines += paragraph(
+        f"Every figure above except the extracted ones comes from ``{command}``. It ran {decks} ngspice decks "
+        f"in {seconds / 60:.1f} minutes, {jobs} at a time. You need ``PDK_ROOT`` set to the kit's install. "
+        "Use ``--cn`` and ``--cp`` to change the grid in fF, as start:stop:step or as a comma list. The chosen "
+        "plates are always added to their grids. ``--work`` moves the decks, which go to ``build/sweep`` by "
+        "default, and ``--jobs`` sets how many run at once. Neither changes a figure, so neither is named in "
+        "the command above.")
+    return "\n".join(lines)
+
+
+def recorded(arguments):
+    """The command line without the options that change no figure."""
+    kept, skip = [], False
+    for argument in arguments:
+        if skip:
+            skip = False
+        elif argument in ("--work", "--jobs"):
+            skip = True
+        elif not argument.startswith(("--work=", "--jobs=")):
+            kept.append(argument)
+    return " ".join(["python3 -m ucp.sweep"] + kept)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.sweep", description="Schematic sweep of Cn and Cp")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sizing.rst")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    parser.add_argument("--cn", type=grid, default=grid("30:110:10"), help="Cn grid in fF")
+    parser.add_argument("--cp", type=grid, default=grid("10:130:10"), help="Cp grid in fF")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "sweep")
+    parser.add_argument("--jobs", type=int, default=3)
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    options = parser.parse_args(arguments)
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("sweep: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+
+    # Add each chosen plate to its grid
+    grids = {"n": sorted(set(options.cn) | {CHOSEN["n"]}), "p": sorted(set(options.cp) | {CHOSEN["p"]})}
+    print(f"Cn grid {', '.join(map(femto, grids['n']))} fF")
+    print(f"Cp grid {', '.join(map(femto, grids['p']))} fF")
+
+    started = time.monotonic()
+    try:
+        vth, overlaps, results = sweep(options.schematic, grids, options.work, options.jobs, pdk_root)
+    except (SchematicError, SimulationError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    seconds = time.monotonic() - started
+    print(f"sweep done in {seconds / 60:.1f} min")
+
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(report(recorded(arguments), grids, vth, overlaps, results, seconds, options.jobs))
+    for plate in PLATES:
+        found = window(limit_rows(plate, results))
+        shown = "none" if found is None else f"{femto(found[0])} to {femto(found[1])} fF"
+        print(f"{PLATES[plate]['name']} window: {shown}")
+    print(f"wrote {options.out}")
+    return 0
+
+if __name__ == "__main__":
+    sys.exit(main())
