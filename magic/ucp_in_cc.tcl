@@ -819,11 +819,11 @@ port class output
 port use signal
 
 # Cn plate
-box 8um -40um 35.2um -12.8um
+box 8um -40um 36.1um -11.9um
 paint poly
-box 7.5um -13.3um 35.2um -12.8um
+box 7.5um -12.4um 36.1um -11.9um
 paint poly
-box 7.5um -13.3um 8um 1.6um
+box 7.5um -12.4um 8um 1.6um
 paint poly
 box 7.25um 1um 8.25um 2um
 paint poly

@@ -183,7 +183,7 @@ def grounded_gate(template):
 
 
 # Coupled cell: plates under the pad, loads in the free rail bands, rhigh holds
-CN_PLATE = (8.0, -40.0, 35.2, -12.8)
+CN_PLATE = (8.0, -40.0, 36.1, -11.9)
 CP_PLATE = (51.5, -40.0, 72.0, -19.5)
 CP_WELL = (49.5, -42.0, 74.5, 4.0)
 CP_TAP = (50.5, 2.0, 71.0, 2.6)

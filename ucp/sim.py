@@ -31,7 +31,7 @@ def environment():
     return {name.removeprefix("SIGNOFF_").lower(): os.environ[name] for name in needed}
 
 
-def run(folder, name, body, header, netlist=None, signals=()):
+def run(folder, name, body, header, netlist=None, signals=(), rows=2):
     """Run one deck in its own folder; return {signal: column} with 'time' or the sweep first."""
     folder = (Path(folder) / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -56,7 +56,7 @@ def run(folder, name, body, header, netlist=None, signals=()):
     with data.open() as handle:
         names = handle.readline().split()
     table = np.loadtxt(data, skiprows=1, ndmin=2)
-    if table.shape[1] != len(names) or table.shape[0] < 2:
+    if table.shape[1] != len(names) or table.shape[0] < rows:
         raise SimulationError(f"{data}: unexpected table of {table.shape}")
     return {key: table[:, i] for i, key in enumerate(names)}
 
@@ -105,3 +105,37 @@ def time_beyond(time, volts, level):
     if above.size == 0:
         return 0.0
     return float(time[above[-1]] - time[above[0]])
+
+
+def clamp_thresholds(folder, header, netlist):
+    """{polarity: threshold} of each clamp whose gate net is in the netlist."""
+    found = {}
+    for polarity, gate, model in (("n", "gn", "sg13_hv_nmos"), ("p", "gp", "sg13_hv_pmos")):
+        if has_net(netlist, gate):
+            w, l, fingers = clamp_device(netlist, gate, model)
+            found[polarity] = threshold(folder, f"vth_{polarity}", header, model, w, l, fingers, polarity)
+    return found
+
+
+def with_sense(netlist, cell, target, gate, model, rail):
+    """A copy of the netlist whose clamp on this gate returns its current to the rail through a 0 V source."""
+    lines, inside, moved = [], False, 0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        if inside and words and words[0].lower() == ".ends":
+            lines.append(f"vclampsense clampsense {rail} 0")
+            inside = False
+        if inside and len(words) > 5 and words[0][0] in "xX" and words[5] == model and words[2] == gate:
+            for position in (1, 3):
+                if words[position] == rail:
+                    words[position] = "clampsense"
+                    moved += 1
+                    break
+            line = " ".join(words)
+        lines.append(line)
+    if not moved:
+        raise SimulationError(f"{netlist}: no {model} on {gate} has a terminal on {rail}")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return target

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Normal 3.3 V signalling on ucp_in_cc: coupled gate margins, residuals and leakage."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ucp.sim import SimulationError, clamp_thresholds, environment, has_net, run, with_sense  # noqa: E402
+
+CELL = "ucp_in_cc"
+IDLE, HELD, EDGE = 1e-6, 20e-6, 0.1e-9
+
+
+def edges_deck():
+    """Pad through 50 ohm: idle at 0, up to vddio, held, back to 0, held."""
+    rise, fall = IDLE, IDLE + HELD
+    return "\n".join([
+        f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+        "vio iovdd 0 {vddio}", "vcore vdd 0 {vdd}", "vgnd iovss 0 0", "vcoregnd vss 0 0",
+        f"vpulse src 0 pwl(0 0 {rise} 0 {rise + EDGE} {{vddio}} {fall} {{vddio}} {fall + EDGE} 0 {fall + HELD} 0)",
+        "rsource src pad 50", "cload p2c 0 10f",
+        f".tran 0.5n {fall + HELD} 0 20n"])
+
+
+def leakage_deck(level):
+    return "\n".join([
+        f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+        "vio iovdd 0 {vddio}", "vcore vdd 0 {vdd}", "vgnd iovss 0 0", "vcoregnd vss 0 0",
+        f"vpad pad 0 {level}", ".op"])
+
+
+def at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def main():
+    settings = environment()
+    folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
+    vddio = float(settings["vddio"])
+    vth = clamp_thresholds(folder, header, netlist)
+    for polarity, volts in vth.items():
+        print(f"vth_{polarity}_v = {volts:.4f}")
+
+    # Edges, with the NMOS clamp's current brought out where its gate net exists
+    sensed = has_net(netlist, "gn")
+    deck_netlist = with_sense(netlist, CELL, folder / "sensed.spice", "gn", "sg13_hv_nmos", "iovss") if sensed else netlist
+    probes = [probe for probe, net in (("v(xdut.gn)", "gn"), ("v(xdut.gp)", "gp")) if has_net(netlist, net)]
+    probes += ["i(v.xdut.vclampsense)"] if sensed else []
+    table = run(folder, "edges", edges_deck(), header, deck_netlist, probes or ["v(pad)"])
+    time = table["time"]
+    rise, fall = IDLE, IDLE + HELD
+    after_rise = (time >= rise) & (time <= fall)
+    after_fall = time >= fall
+    if "n" in vth:
+        gate = table["v(xdut.gn)"]
+        print(f"peak_n_v = {gate[after_rise].max():.4f}")
+        print(f"margin_n_v = {vth['n'] - gate[after_rise].max():.4f}")
+        print(f"residual_n_v = {abs(at(time, gate, rise + HELD)):.5f}")
+        current = table["i(v.xdut.vclampsense)"]
+        settled = float(np.mean(current[(time >= fall - 1e-6) & (time <= fall)]))
+        window = after_rise
+        charge = np.trapezoid(current[window] - settled, time[window])
+        print(f"edge_charge_n_pc = {charge * 1e12:.4f}")
+    if "p" in vth:
+        gate = vddio - table["v(xdut.gp)"]
+        print(f"peak_p_v = {gate[after_fall].max():.4f}")
+        print(f"margin_p_v = {vth['p'] - gate[after_fall].max():.4f}")
+        print(f"residual_p_v = {abs(at(time, gate, fall + HELD - 1e-9)):.5f}")
+
+    # DC pad current at both levels
+    leaks = []
+    for name, level in (("low", "0"), ("high", "{vddio}")):
+        result = run(folder, f"leak_{name}", leakage_deck(level), header, netlist, ["i(vpad)"], rows=1)
+        leaks.append(abs(float(result["i(vpad)"][-1])))
+        print(f"leak_{name}_na = {leaks[-1] * 1e9:.4f}")
+    print(f"leak_na = {max(leaks) * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"signal: {error}", file=sys.stderr)
+        sys.exit(1)
