@@ -18,7 +18,14 @@ VTH_TYP = 0.729
 NGSPICE = shutil.which("ngspice")
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
-DECK = """* ps pulse on ucp_in_cc
+NARROW = CASES / "handcalc_nd.spice"
+VTH_P_TYP = 0.6645
+PULSE_MODES = {
+    "ps": {"sign": 1, "grounded": ("iovss", "vss"), "floating": ("iovdd", "vdd"), "probe": "v(x1.gn)"},
+    "nd": {"sign": -1, "grounded": ("iovdd", "vdd"), "floating": ("iovss", "vss"), "probe": "v(iovdd)-v(x1.gp)"},
+}
+
+DECK = """* {mode} pulse on ucp_in_cc
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -28,30 +35,33 @@ DECK = """* ps pulse on ucp_in_cc
 X1 iovdd iovss p2c pad vdd vss ucp_in_cc
 Vsource source 0 PWL(0 0 10n {volts} 2u {volts})
 Rsource source pad 50
-Viovss iovss 0 0
-Vvss vss 0 0
-Ciovdd iovdd 0 100p
-Cvdd vdd 0 100p
+{rails}
+Cp2c p2c 0 10f
 .control
 set num_threads=1
-tran 0.2n 2u
-wrdata {output} v(x1.gn)
+tran 1n 2.2u uic
+wrdata {output} {probe}
 .endc
 .end
 """
 
 
-def simulate(folder, volts):
-    """Peak and hold of gn from ngspice, in V and s."""
+def simulate(folder, volts, mode="ps", netlist=CELL, vth=VTH_TYP):
+    """Peak and hold of the mode's gate from ngspice, in V and s, both in the clamp's turn-on sense."""
+    settings = PULSE_MODES[mode]
+    rails = [f"V{net} {net} 0 0" for net in settings["grounded"]]
+    rails += [f"C{net} {net} 0 100p" for net in settings["floating"]]
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "ps.cir").write_text(DECK.format(netlist=CELL, volts=volts, output="gate.txt"))
-    done = subprocess.run(["ngspice", "-b", "ps.cir"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
+    deck = DECK.format(mode=mode, netlist=netlist, volts=settings["sign"] * volts, rails="\n".join(rails),
+                       output="gate.txt", probe=settings["probe"])
+    (folder / "pulse.cir").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "pulse.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     data = np.loadtxt(folder / "gate.txt")
     time, gate = data[:, 0], data[:, 1]
-    above = np.nonzero(gate >= VTH_TYP)[0]
+    above = np.nonzero(gate > vth)[0]
     hold = time[above[-1]] - time[above[0]] if len(above) else 0.0
     return gate.max(), hold
 
@@ -123,6 +133,35 @@ def test_extracted_values():
     assert slow.ohms / typ.ohms == pytest.approx(0.988, rel=0.01)
 
 
+def test_rhigh_body_capacitance():
+    netlist = handcalc.read_netlist(NARROW)
+    typ = handcalc.kit("typ")
+    segment = next(d for d in netlist.devices if d.model == "rhigh" and d.nets[0] == "gp")
+    ends = handcalc.rhigh_end_farads(typ, segment)
+    print(f"rhigh 0.5 x 104 um: {ends * 1e15:.3f} fF at each end to its bulk")
+
+    # Check against the card's ca and cp over half the body and head
+    area = 0.5 * (104 - 0.04 + 0.86) * 0.5
+    perimeter = 104 - 0.04 + 0.86 + 0.5
+    assert ends == pytest.approx(90e-18 * area + 25e-18 * perimeter, rel=1e-3)
+
+
+def test_line_shares_body_with_gate():
+    netlist = handcalc.read_netlist(NARROW)
+    nd = handcalc.gate(netlist, "nd", "typ", VTH_P_TYP)
+    typ = handcalc.kit("typ")
+    chain = [d for d in netlist.devices
+             if d.model == "rhigh" and any(n == "gp" or n.startswith("rp") for n in d.nets[:2])]
+    body = sum(2 * handcalc.rhigh_end_farads(typ, d) for d in chain)
+    print(f"gp line: {body * 1e15:.1f} fF of body to iovss, {nd.line.coupling['iovss'] * 1e15:.1f} fF of it "
+          f"couples, tau {nd.line.tau['iovss'] * 1e9:.1f} ns")
+
+    # Expect about half a uniform line's body to reach the gate, and less than its RC
+    assert 0.4 * body < nd.line.coupling["iovss"] < 0.6 * body
+    assert 0 < nd.line.tau["iovss"] < nd.ohms * body / 8
+    assert nd.coupling["iovss"] == pytest.approx(nd.line.coupling["iovss"] + 19.9e-15, rel=0.02)
+
+
 def test_plate_swap_moves_peak():
     netlist = handcalc.read_netlist(CELL)
     base = handcalc.peak(netlist, "ps", 5.625, 10e-9, "typ", VTH_TYP)
@@ -144,6 +183,36 @@ def test_worst_end_of_spread(values, expected):
     print(f"worst of {values}: {expected}")
 
 
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_report_takes_either_plate_end(monkeypatch, worse):
+    # Give one end of the spread the smaller overdrive and the other the smaller margin
+    scales = {"low": 1 - handcalc.PLATE_SPREAD, "high": 1 + handcalc.PLATE_SPREAD}
+    better = "high" if worse == "low" else "low"
+    figures = {scales[worse]: 0.05, scales[better]: 0.15}
+
+    def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):
+        return vth + figures[plate_scale]
+
+    def response(gate_, pulse_volts, rise_s, vth, **options):
+        return handcalc.Response(vth - figures[gate_.scale], 0.0, 0.0, 0.0, 0.0)
+
+    real_gate = handcalc.gate
+
+    def gate(netlist, mode, corner, vth, plate_scale=1.0):
+        node = real_gate(netlist, mode, corner, vth, plate_scale)
+        node.scale = plate_scale
+        return node
+
+    monkeypatch.setattr(handcalc, "peak", peak)
+    monkeypatch.setattr(handcalc, "response", response)
+    monkeypatch.setattr(handcalc, "gate", gate)
+    monkeypatch.setattr(handcalc, "hold", lambda *arguments, **options: 1e-7)
+    lines = handcalc.report(handcalc.read_netlist(CELL), "ps")
+    print(f"{worse} end worse: {lines}")
+    assert lines["overdrive_typ_v"] == pytest.approx(0.05)
+    assert lines["margin_typ_v"] == pytest.approx(0.05)
+
+
 def test_report_takes_worse_plate_end():
     netlist = handcalc.read_netlist(CELL)
     lines = handcalc.report(netlist, "ps")
@@ -155,6 +224,30 @@ def test_report_takes_worse_plate_end():
     assert lines["overdrive_typ_v"] == pytest.approx(low - VTH_TYP)
     assert lines["margin_typ_v"] == pytest.approx(VTH_TYP - high)
     assert 0 < lines["hold_rlow_ns"] < handcalc.hold(netlist, "ps", 5.625, 10e-9, "slow", 0.689) * 1e9
+
+
+# Limits
+
+@pytest.mark.parametrize("mode, netlist, vth", [("ps", CELL, VTH_TYP), ("nd", NARROW, VTH_P_TYP)])
+def test_hold_just_past_threshold(mode, netlist, vth):
+    node = handcalc.gate(handcalc.read_netlist(netlist), mode, "typ", vth)
+
+    # Find the pulse whose peak sits on the threshold from the near-linear peak
+    low, high = 4.0, 5.0
+    peaks = [handcalc.response(node, volts, 10e-9, vth).peak for volts in (low, high)]
+    crossing = low + (vth - peaks[0]) * (high - low) / (peaks[1] - peaks[0])
+    for _ in range(3):
+        result = handcalc.response(node, crossing, 10e-9, vth)
+        crossing -= (result.peak - vth) * (high - low) / (peaks[1] - peaks[0])
+
+    # Step a few millivolts of peak either side
+    step = 0.003 * (high - low) / (peaks[1] - peaks[0])
+    below = handcalc.response(node, crossing - step, 10e-9, vth)
+    above = handcalc.response(node, crossing + step, 10e-9, vth)
+    print(f"{mode}: peak {below.peak:.4f} V holds {below.hold * 1e9:.1f} ns, "
+          f"peak {above.peak:.4f} V holds {above.hold * 1e9:.1f} ns, threshold {vth} V")
+    assert below.peak < vth and below.hold == 0
+    assert above.peak > vth and 0 < above.hold < 150e-9
 
 
 # Against a second simulation
@@ -177,6 +270,19 @@ def test_above_threshold_against_ngspice(tmp_path):
     print(f"5.625 V: peak hand {result.peak:.4f} V, ngspice {simulated_peak:.4f} V, "
           f"{percent(result.peak, simulated_peak):+.2f} %")
     print(f"5.625 V: hold hand {result.hold * 1e9:.1f} ns, ngspice {simulated_hold * 1e9:.1f} ns, "
+          f"{percent(result.hold, simulated_hold):+.2f} %")
+    assert abs(percent(result.peak, simulated_peak)) <= 10
+    assert abs(percent(result.hold, simulated_hold)) <= 10
+
+
+@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
+def test_nd_against_ngspice(tmp_path):
+    simulated_peak, simulated_hold = simulate(tmp_path / "nd", 5.625, "nd", NARROW, VTH_P_TYP)
+    node = handcalc.gate(handcalc.read_netlist(NARROW), "nd", "typ", VTH_P_TYP)
+    result = handcalc.response(node, 5.625, 10e-9, VTH_P_TYP)
+    print(f"nd 5.625 V: peak hand {result.peak:.4f} V, ngspice {simulated_peak:.4f} V, "
+          f"{percent(result.peak, simulated_peak):+.2f} %")
+    print(f"nd 5.625 V: hold hand {result.hold * 1e9:.1f} ns, ngspice {simulated_hold * 1e9:.1f} ns, "
           f"{percent(result.hold, simulated_hold):+.2f} %")
     assert abs(percent(result.peak, simulated_peak)) <= 10
     assert abs(percent(result.hold, simulated_hold)) <= 10

@@ -26,15 +26,17 @@ THRESHOLDS = {
 }
 MODES = {
     "ps": {"gate": "gn", "rail": "iovss", "floating": "iovdd", "clamp": "sg13_hv_nmos",
-           "card": "sg13g2_hv_nmos_psp", "diode": "sg13_hv_pmos"},
+           "card": "sg13g2_hv_nmos_psp", "far": "sg13_hv_pmos", "other": "nd"},
     "nd": {"gate": "gp", "rail": "iovdd", "floating": "iovss", "clamp": "sg13_hv_pmos",
-           "card": "sg13g2_hv_pmos_psp", "diode": "sg13_hv_nmos"},
+           "card": "sg13g2_hv_pmos_psp", "far": "sg13_hv_nmos", "other": "ps"},
 }
 PLATE_SPREAD = 0.09
 VDS_SWEEP = 0.1
-DIODE_DROP = 0.7
+SILICON_GAP = 1.12
 SOURCE_OHM = 50.0
 RAIL_FARAD = 100e-12
+LONGEST = 20e-6
+STEP_LIMIT = 1e-9
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -386,14 +388,26 @@ def clamp_charge(clamp, gate, pad, vth):
 # Gate node
 
 @dataclass
+class Line:
+    """Charge of the hold resistor's body, weighted by each node's share of the divider."""
+    self_farad: float
+    self_tau: float
+    coupling: dict
+    tau: dict
+
+
+@dataclass
 class Gate:
+    """Charge seen through the hold resistor: self_farad * v less coupling[net] * v(net), line included."""
     mode: str
     net: str
     coupling: dict
+    self_farad: float
     load: float
     ohms: float
     clamp: Clamp
-    junction_ohms: float
+    line: Line
+    rail: object
 
 
 def gate(netlist, mode, corner, vth, plate_scale=1.0):
@@ -410,28 +424,74 @@ def gate(netlist, mode, corner, vth, plate_scale=1.0):
     fingers = [d for d in netlist.devices if d.model == settings["clamp"] and d.nets[1] == net]
     if not fingers:
         raise NetlistError(f"{netlist.path}: no {settings['clamp']} finger on {net}")
-    diodes = [d for d in netlist.devices if d.model == settings["diode"] and "pad" in (d.nets[0], d.nets[2])]
+    far = [d for d in netlist.devices if d.model == settings["far"] and "pad" in (d.nets[0], d.nets[2])]
 
-    # Sum the linear loads
-    coupling = netlist.coupling(net)
-    if "pad" in coupling:
-        coupling["pad"] *= plate_scale
+    # List every capacitance, the plate scaled
+    # The rhigh body lies over the substrate, so in nd the floating iovss drags the gate through
+    # about half of it; its end capacitances go in with the wiring.
+    capacitors = []
+    for (a, b), value in netlist.wiring.items():
+        if a != b:
+            scale = plate_scale if {a, b} == {net, "pad"} else 1.0
+            capacitors.append((a, b, value * scale))
     load = 0.0
     for device in netlist.devices:
-        if device.model == "cap_cmim" and net in device.nets[:2]:
-            other = device.nets[1] if device.nets[0] == net else device.nets[0]
-            coupling[other] = coupling.get(other, 0.0) + cmim_farads(kit_, device)
-            load += cmim_farads(kit_, device)
+        if device.model == "cap_cmim":
+            capacitors.append((device.nets[0], device.nets[1], cmim_farads(kit_, device)))
+            if net in device.nets[:2]:
+                load += cmim_farads(kit_, device)
+        elif device.model == "rhigh" and len(device.nets) > 2:
+            ends = rhigh_end_farads(kit_, device)
+            capacitors += [(device.nets[0], device.nets[2], ends), (device.nets[1], device.nets[2], ends)]
 
-    ohms = resistance(netlist, kit_, net, rail)
+    # Weight each charge by its node's share of the divider
+    ohms, share, conductance = divider(netlist, kit_, net, rail)
+    inner = [n for n in share if n not in (net, rail)]
+    position = {n: i for i, n in enumerate(inner)}
+    self_farad, coupling = 0.0, {}
+    line_self, line_coupling = 0.0, {}
+    node_farad = np.zeros(len(inner))
+    to_net = {}
+    for a, b, value in capacitors:
+        for near, far_net in ((a, b), (b, a)):
+            if near not in share or share[near] == 0.0:
+                continue
+            on_line = near in position or far_net in position
+            if far_net in share:
+                part = value * share[near] * (share[near] - share[far_net])
+                self_farad += part
+                line_self += part if on_line else 0.0
+            else:
+                self_farad += value * share[near] ** 2
+                coupling[far_net] = coupling.get(far_net, 0.0) + value * share[near]
+                if on_line:
+                    line_self += value * share[near] ** 2
+                    line_coupling[far_net] = line_coupling.get(far_net, 0.0) + value * share[near]
+                    to_net.setdefault(far_net, np.zeros(len(inner)))[position[near]] += value
+            if near in position and far_net not in position:
+                node_farad[position[near]] += value
+
+    # Take the line's delays from the first moment of its weighted charge
+    weights = np.array([share[n] for n in inner])
+    self_tau, tau = 0.0, {}
+    if inner:
+        spread = np.linalg.solve(conductance, np.diag(node_farad))
+        weighted = weights * node_farad
+        if weighted @ weights > 0:
+            self_tau = float(weighted @ spread @ weights / (weighted @ weights))
+        for other, farads in to_net.items():
+            if weights @ farads > 0:
+                tau[other] = float(weighted @ np.linalg.solve(conductance, farads) / (weights @ farads))
+
     clamp = clamp_model(kit_, kit_.cards[settings["card"]], fingers, "pad", vth)
-    junction = junction_ohms(kit_.cards[MODES["nd" if mode == "ps" else "ps"]["card"]], diodes)
-    return Gate(mode, net, coupling, load, ohms, clamp, junction)
+    far_rail = rail_model(kit_, kit_.cards[MODES[settings["other"]]["card"]], far) if far else None
+    line = Line(line_self, self_tau, line_coupling, tau)
+    return Gate(mode, net, coupling, self_farad, load, ohms, clamp, line, far_rail)
 
 
-def resistance(netlist, kit_, start, end):
-    """Resistance between two nets through the resistor network, the rest left floating."""
-
+def divider(netlist, kit_, start, end):
+    """Resistance from start to end, each node's voltage with start at 1 and end at 0, and the
+    conductance matrix of the nodes between them."""
     branches = [(d.nets[0], d.nets[1], rhigh_ohms(kit_, d)) for d in netlist.devices if d.model == "rhigh"]
     branches += [(a, b, r) for a, b, r in netlist.resistors if r < 1e12]
     nodes = sorted({n for a, b, _ in branches for n in (a, b)} | {start, end})
@@ -443,39 +503,137 @@ def resistance(netlist, kit_, start, end):
         matrix[j, j] += 1 / r
         matrix[i, j] -= 1 / r
         matrix[j, i] -= 1 / r
-    keep = [i for i in range(len(nodes)) if i != index[end]]
-    reduced = matrix[np.ix_(keep, keep)] + np.eye(len(keep)) * 1e-18
-    current = np.zeros(len(keep))
-    current[keep.index(index[start])] = 1.0
-    volts = np.linalg.solve(reduced, current)[keep.index(index[start])]
-    if volts > 1e14:
+
+    # Hold both ends and leak every other node faintly to the end
+    free = [i for i in range(len(nodes)) if i not in (index[start], index[end])]
+    volts = np.zeros(len(nodes))
+    volts[index[start]] = 1.0
+    if free:
+        reduced = matrix[np.ix_(free, free)] + np.eye(len(free)) * 1e-18
+        volts[free] = np.linalg.solve(reduced, -matrix[np.ix_(free, [index[start]])][:, 0])
+    current = float(matrix[index[start]] @ volts)
+    if current < 1e-14:
         raise NetlistError(f"{netlist.path}: no resistor from {start} to {end}")
-    return volts
+
+    # Keep the nodes that reach the gate without passing the rail
+    reached, front = {start}, [start]
+    while front:
+        node = front.pop()
+        for a, b, _ in branches:
+            for near, far in ((a, b), (b, a)):
+                if near == node and far not in reached and far != end:
+                    reached.add(far)
+                    front.append(far)
+    share = {n: float(volts[index[n]]) for n in sorted(reached)}
+    share[end] = 0.0
+    inner = [index[n] for n in share if n not in (start, end)]
+    return 1 / current, share, matrix[np.ix_(inner, inner)] + np.eye(len(inner)) * 1e-18
 
 
-def junction_ohms(card, diodes):
-    """Series resistance of the drain junctions that feed the floating rail."""
+# Floating rail
+
+@dataclass
+class Rail:
+    """The far clamp, which drags the floating rail after the pad, in the frame of the pulse."""
+    specific_amps: float
+    pinch_volts: float
+    thermal_volts: float
+    junction_amps: float
+    series_ohms: float
+
+
+def intrinsic_density(kelvin):
+    """Intrinsic carrier density of silicon in m^-3."""
+    return 1.0e16 * (kelvin / 300.0) ** 1.5 * math.exp(SILICON_GAP / 2 * CHARGE / BOLTZMANN * (1 / 300.0 - 1 / kelvin))
+
+
+def rail_model(kit_, card, devices):
+    """The far clamp as a channel with its gate at its bulk, beside its pad-side drain junctions."""
+    kelvin = kit_.temp + 273.15
+    vt = BOLTZMANN * kelvin / CHARGE
+    cox = EPS0 * card["epsroxo"] / card["toxo"]
+    ratio, saturation, lengths = 0.0, 0.0, []
+    for device in devices:
+        w, l = device.params["w"], device.params["l"]
+        count = device.params.get("m", 1.0) * device.params.get("ng", 1.0)
+        length = l + card["lvaro"] - 2 * card["lap"]
+        ratio += count * (w - 2 * card["wot"]) / length
+        lengths.append(length)
+        side = "d" if device.nets[0] == "pad" else "s"
+        area = device.params.get(f"a{side}", 0.0)
+        perimeter = device.params.get(f"p{side}", 0.0)
+        saturation += count * (card["idsatrbot"] * area + card["idsatrsti"] * perimeter)
+
+    # Scale the junction with the square of the intrinsic density from the card's reference
+    reference = card.get("trj", card["tr"]) + 273.15
+    scale = (intrinsic_density(kelvin) / intrinsic_density(reference)) ** 2
+
+    # Threshold at zero bulk bias from the card's doping and flat band
+    length = sum(lengths) / len(lengths)
+    nsub = card["nsubo"] + card["npck"] * min(1.0, 2 * card["lpck"] / length)
+    gamma = math.sqrt(2 * CHARGE * EPS_SI * nsub) / cox
+    surface = 2 * vt * math.log(nsub / intrinsic_density(kelvin)) + card["dphibo"]
+    flatband = (card["vfbo"] + card["vfbl"] * 1e-6 / length + card["stvfbo"] * (kit_.temp - card["tr"]))
+    threshold = flatband + surface + gamma * math.sqrt(surface)
+    slope = 1 + gamma / (2 * math.sqrt(surface))
+    mobility = card["uo"] * (kelvin / (card["tr"] + 273.15)) ** -card["stbeto"]
+    specific = 2 * slope * mobility * cox * ratio * vt * vt
+    return Rail(specific, threshold / slope, vt, saturation * scale, junction_ohms(card, devices))
+
+
+def junction_ohms(card, devices):
+    """Series resistance of the far clamp's drain junctions and bulk."""
     # The card's rjundo and rbulko were read with l = w = 1, leaving their coefficients.
     conductance = 0.0
-    for device in diodes:
+    for device in devices:
         w, l = device.params["w"], device.params["l"]
         conductance += 1 / (card["rjundo"] * l / w + card["rbulko"] / w)
     return 1 / conductance if conductance else float("inf")
 
 
+def rail_amps(rail, volts):
+    """Current of the far clamp with volts across its channel and junctions."""
+    ratio = min((volts - rail.pinch_volts) / (2 * rail.thermal_volts), 300.0)
+    channel = rail.specific_amps * math.log1p(math.exp(ratio)) ** 2
+    junction = rail.junction_amps * math.expm1(min(volts / rail.thermal_volts, 300.0))
+    return channel + junction
+
+
+def rail_step(rail, source, floating, dt, source_ohm, rail_farad):
+    """Pad and floating rail one step on, with the rail's charge drawn through the far clamp."""
+    if rail is None or rail_farad <= 0 or source <= floating:
+        return source, floating
+    path = source_ohm + rail.series_ohms + dt / rail_farad
+    low, high = 0.0, source - floating
+    for _ in range(50):
+        middle = (low + high) / 2
+        if source - floating - rail_amps(rail, middle) * path > middle:
+            low = middle
+        else:
+            high = middle
+    amps = rail_amps(rail, low)
+    return source - source_ohm * amps, floating + amps * dt / rail_farad
+
+
 # Pulse response
 
-def node_charge(gate_, volts, pad, floating, vth):
+def node_charge(gate_, volts, pad, floating, vth, line=True):
+    """Gate charge, with the line settled or, with line False, without it."""
     rails = {"pad": pad, MODES[gate_.mode]["floating"]: floating}
-    linear = sum(c * (volts - rails.get(net, 0.0)) for net, c in gate_.coupling.items())
+    self_farad = gate_.self_farad - (0.0 if line else gate_.line.self_farad)
+    linear = self_farad * volts
+    for net, farads in gate_.coupling.items():
+        if not line:
+            farads -= gate_.line.coupling.get(net, 0.0)
+        linear -= farads * rails.get(net, 0.0)
     return linear + clamp_charge(gate_.clamp, volts, pad, vth)
 
 
-def solve(gate_, charge, pad, floating, vth, high):
+def solve(gate_, charge, pad, floating, vth, high, line=True):
     low, top = -high, high
     for _ in range(60):
         middle = (low + top) / 2
-        if node_charge(gate_, middle, pad, floating, vth) < charge:
+        if node_charge(gate_, middle, pad, floating, vth, line) < charge:
             low = middle
         else:
             top = middle
@@ -487,62 +645,57 @@ class Response:
     peak: float
     peak_time: float
     rise_time: float
-    settled: float
+    fall_time: float
     hold: float
 
 
-def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=RAIL_FARAD):
-    """Gate voltage through the pulse's edge, then its hold above vth."""
-    tau = (source_ohm + gate_.junction_ohms) * rail_farad
-    share = source_ohm / (source_ohm + gate_.junction_ohms)
+def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=RAIL_FARAD, until=LONGEST):
+    """Gate voltage through the pulse's edge and after it, with its time beyond vth."""
     slope = pulse_volts / rise_s
-    fine = rise_s / 200
-    start = node_charge(gate_, 0.0, 0.0, 0.0, vth)
+    line = gate_.line
+    charge = node_charge(gate_, 0.0, 0.0, 0.0, vth)
+    line_self, line_rails = 0.0, {net: 0.0 for net in line.coupling}
+    slowest = max([line.self_tau, *line.tau.values(), rise_s])
 
-    # Step the edge: the floating rail charges through the far clamp's drain junctions
-    # and holds the pad back, so the gate peaks after the source has stopped.
-    lag, loss, time, volts = 0.0, 0.0, 0.0, 0.0
-    peak, peak_time, rise_time, peak_loss = 0.0, 0.0, None, 0.0
-    while time < rise_s + 12 * tau or time < 2 * rise_s:
-        dt = fine if time < rise_s else max(fine, min(tau, rise_s) / 50)
+    # Step the source, the floating rail, the line and the gate together
+    time, volts, pad, floating = 0.0, 0.0, 0.0, 0.0
+    peak, peak_time, rise_time, fall_time = 0.0, 0.0, None, None
+    while time < until:
+        dt = rise_s / 100 if time < 3 * rise_s else min(max(time / 100, rise_s / 100), STEP_LIMIT)
         time += dt
         source = min(slope * time, pulse_volts)
-        if tau > 0 and source > DIODE_DROP:
-            lag += ((slope if time <= rise_s else 0.0) - lag / tau) * dt
-        pad = source - share * lag
-        floating = max(source - DIODE_DROP - lag, 0.0) if tau > 0 else 0.0
+        pad, floating = rail_step(gate_.rail, source, floating, dt, source_ohm, rail_farad)
+        rails = {"pad": pad, MODES[gate_.mode]["floating"]: floating}
+
+        # Let the line's charge follow the gate and the rails with its own delays
+        if line.self_tau > 0:
+            line_self += (line.self_farad * volts - line_self) * -math.expm1(-dt / line.self_tau)
+        else:
+            line_self = line.self_farad * volts
+        for net, farads in line.coupling.items():
+            target = -farads * rails.get(net, 0.0)
+            tau = line.tau.get(net, 0.0)
+            line_rails[net] += (target - line_rails[net]) * (-math.expm1(-dt / tau) if tau > 0 else 1.0)
+
         previous = volts
-        volts = solve(gate_, start - loss, pad, floating, vth, 2 * pulse_volts)
-        loss += volts / gate_.ohms * dt
-        if rise_time is None and volts >= vth:
+        volts = solve(gate_, charge - line_self - sum(line_rails.values()), pad, floating, vth,
+                      2 * pulse_volts + 1, line=False)
+        charge -= (volts + previous) / 2 / gate_.ohms * dt
+
+        # Note the crossings and the peak
+        if rise_time is None and volts > vth:
             rise_time = time - dt * (volts - vth) / max(volts - previous, 1e-12)
         if volts > peak:
-            peak, peak_time, peak_loss = volts, time, loss
-        elif time > rise_s and volts < peak * 0.98:
+            peak, peak_time = volts, time
+        if rise_time is not None and volts <= vth:
+            fall_time = time - dt * (vth - volts) / max(previous - volts, 1e-12)
             break
-
-    # Decay from the peak, with the pad's last creep counted as already in
-    floating = pulse_volts - DIODE_DROP if tau > 0 else 0.0
-    settled = solve(gate_, start - peak_loss, pulse_volts, floating, vth, 2 * pulse_volts)
+        if rise_time is None and time > 3 * rise_s + 5 * slowest and volts < 0.9 * peak:
+            break
     hold = 0.0
-    if peak >= vth:
-        hold = peak_time - rise_time + decay(gate_, settled, pulse_volts, vth)
-    return Response(peak, peak_time, rise_time or 0.0, settled, hold)
-
-
-def decay(gate_, top, pulse_volts, vth):
-    """Time for the gate to fall from top to vth through its resistor."""
-
-    if top <= vth:
-        return 0.0
-    grid = np.linspace(vth, top, 201)
-    step = 1e-4
-    capacitance = [
-        (node_charge(gate_, v + step, pulse_volts, pulse_volts - DIODE_DROP, vth)
-         - node_charge(gate_, v - step, pulse_volts, pulse_volts - DIODE_DROP, vth)) / (2 * step)
-        for v in grid]
-    integrand = np.array(capacitance) / grid
-    return gate_.ohms * float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(grid)))
+    if rise_time is not None:
+        hold = (fall_time if fall_time is not None else time) - rise_time
+    return Response(peak, peak_time, rise_time or 0.0, fall_time or 0.0, hold)
 
 
 def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):

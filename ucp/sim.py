@@ -117,8 +117,12 @@ def clamp_thresholds(folder, header, netlist):
     return found
 
 
-def with_sense(netlist, cell, target, gate, model, rail):
-    """A copy of the netlist whose clamp on this gate returns its current to the rail through a 0 V source."""
+def with_sense(netlist, cell, target, gate, model, rail, drain=None):
+    """A copy of the netlist whose clamp returns its current to the rail through a 0 V source.
+
+    The clamp's transistors are those of this model on the given gate net, or, with no gate,
+    those with a terminal on the given drain net.
+    """
     lines, inside, moved = [], False, 0
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -127,7 +131,9 @@ def with_sense(netlist, cell, target, gate, model, rail):
         if inside and words and words[0].lower() == ".ends":
             lines.append(f"vclampsense clampsense {rail} 0")
             inside = False
-        if inside and len(words) > 5 and words[0][0] in "xX" and words[5] == model and words[2] == gate:
+        chosen = inside and len(words) > 5 and words[0][0] in "xX" and words[5] == model
+        chosen = chosen and (gate is None or words[2] == gate) and (drain is None or drain in (words[1], words[3]))
+        if chosen:
             for position in (1, 3):
                 if words[position] == rail:
                     words[position] = "clampsense"

@@ -16,8 +16,8 @@ from .sim import SimulationError, clamp_device, run, threshold, time_beyond, val
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ucp_in_cc.cdl"
 COUPLE_VALUES = ROOT / "build" / "signoff" / "ucp_io.sim.couple" / "spec" / "values.csv"
+EXTRACTED = ROOT / "build" / "signoff" / "ucp_io.sim.couple" / "netlists" / "ucp_in_cc.spice"
 CELL = "ucp_in_cc"
-COMMAND = "python3 -m ucp.sweep --out doc/sizing.rst"
 
 CORNERS = {
     "typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt", "temp": 25, "vdd": 1.2,
@@ -28,6 +28,8 @@ CORNERS = {
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTOR_MODELS = {"rhigh", "rppd", "rsil"}
 CAPACITOR_MODELS = {"cap_cmim"}
+
+# The CDL draws rhigh and rppd with two pins, and the kit's subcircuits take a third for the substrate
 RESISTOR_BULK = "iovss"
 
 # Plate's lower capacitance over its coupling, from the kit's GatPoly-to-substrate
@@ -36,8 +38,9 @@ GATPOLY_SUBSTRATE = 87.4
 METAL1_GATPOLY = 78.7
 LOWER = GATPOLY_SUBSTRATE / METAL1_GATPOLY
 
-# Chosen plates in fF: the layout's extracted coupling of gn and gp to pad
-CHOSEN = {"n": 67.0, "p": 39.5}
+# Chosen plates in fF, the layout's extracted coupling of gn and gp to pad. The sweep takes
+# them from the couple bench's extracted netlist when there is one, and else from here.
+CHOSEN = {"n": 70.9, "p": 39.5}
 
 PULSE, PULSE_RISE, PULSE_HELD = 5.625, 10e-9, 2e-6
 EDGE, IDLE, AFTER = 0.1e-9, 1e-6, 1e-6
@@ -46,7 +49,7 @@ LIMIT = 0.1
 TOLERANCE = 1e-9
 PLATE_SPREAD = 0.09
 
-# Each plate: its gate, clamp, the pulse and edge that test it, and the figure names
+# Plates and their clamps
 PLATES = {
     "n": {"gate": "gn", "model": "sg13_hv_nmos", "pulse": "ps", "edge": "rise", "name": "Cn", "clamp": "NMOS"},
     "p": {"gate": "gp", "model": "sg13_hv_pmos", "pulse": "nd", "edge": "fall", "name": "Cp", "clamp": "PMOS"},
@@ -60,7 +63,7 @@ class SchematicError(Exception):
 # Schematic to ngspice
 
 def parameters(words, where):
-    """Check key=value words and return them in order."""
+    """Check the key=value words and return them by key."""
     found = {}
     for word in words:
         key, equals, text = word.partition("=")
@@ -149,6 +152,20 @@ def with_plates(converted, cn, cp):
     raise SchematicError(f"no .ENDS closes {CELL}")
 
 
+def extracted_coupling(path):
+    """Capacitance from gn and from gp to pad in an extracted netlist, in fF."""
+    found = {plate: 0.0 for plate in PLATES}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC" and "pad" in words[1:3]:
+            for plate, settings in PLATES.items():
+                if settings["gate"] in words[1:3]:
+                    found[plate] += value(words[3]) * 1e15
+    if not all(found.values()):
+        raise SchematicError(f"{path}: no capacitance from gn or gp to pad")
+    return {plate: round(capacitance, 1) for plate, capacitance in found.items()}
+
+
 # Header and decks
 
 def header(corner, pdk_root):
@@ -202,7 +219,7 @@ def overlap_deck(polarity, w, l, fingers, pre_layout):
 
 # Figures from one run
 
-def reduce(kind, table, vth):
+def gate_drive(kind, table, vth):
     """(peak, time beyond vth in ns) of the clamp's gate drive."""
     if kind in ("ps", "rise"):
         drive = table["v(xdut.gn)"]
@@ -225,14 +242,14 @@ def passes(values, limit=LIMIT):
 
 def window(rows, limit=LIMIT):
     """(lowest, highest) C of the longest unbroken run of grid points that meet every limit, or None."""
-    best, run = [], []
+    best, stretch = [], []
     for capacitance, values in sorted(rows, key=lambda row: row[0]):
         if passes(values, limit):
-            run.append(capacitance)
-            if len(run) > len(best):
-                best = list(run)
+            stretch.append(capacitance)
+            if len(stretch) > len(best):
+                best = list(stretch)
         else:
-            run = []
+            stretch = []
     return (best[0], best[-1]) if best else None
 
 
@@ -270,9 +287,12 @@ def grid(text):
 
 def prepare(work, pdk_root):
     """Copy the kit's .spiceinit and write both headers."""
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise SimulationError(f"{kit}: no such file, so PDK_ROOT does not hold the kit")
     init = work / "spiceinit"
     init.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", init / ".spiceinit")
+    shutil.copy(kit, init / ".spiceinit")
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     os.environ["PDK"] = "ihp-sg13g2"
     headers = {}
@@ -350,7 +370,7 @@ def sweep(schematic, grids, work, jobs, pdk_root, progress=print):
                    for plate, points in grids.items()}
         for done, future in enumerate(as_completed(pending), 1):
             plate, capacitance, corner, kind = pending[future]
-            peak, hold = reduce(kind, future.result(), vth[plate, corner])
+            peak, hold = gate_drive(kind, future.result(), vth[plate, corner])
             found = figures(plate, kind, peak, hold, vth[plate, corner])
             results[plate][capacitance][corner].update(found)
             shown = ", ".join(f"{key} {number:.4g}" for key, number in found.items())
@@ -372,14 +392,42 @@ def list_table(heads, rows, widths=None):
     return lines + [""]
 
 
+def volts(number):
+    return f"{round(number, 3) + 0.0:.3f}"
+
+
+def microns(text):
+    return f"{value(text) * 1e6:g}"
+
+
+def schematic_sizes(converted):
+    """Clamp, load and hold resistor on each coupled gate, as the report shows them."""
+    sizes = {plate: {} for plate in PLATES}
+    for line in converted.splitlines():
+        words = line.split()
+        if not words or words[0][0] != "X":
+            continue
+        known = dict(word.split("=", 1) for word in words if "=" in word)
+        for plate, settings in PLATES.items():
+            gate = settings["gate"]
+            if len(words) > 5 and words[5] == settings["model"] and words[2] == gate:
+                sizes[plate]["clamp"] = (f"{known.get('m', '1')} x {microns(known['w'])} um at "
+                                         f"L {microns(known['l'])} um")
+            elif gate in words[1:3] and "cap_cmim" in words:
+                sizes[plate]["load"] = f"cap_cmim {microns(known['w'])} x {microns(known['l'])} um"
+            elif gate in words[1:3] and "rhigh" in words:
+                sizes[plate]["hold"] = f"rhigh {microns(known['w'])} x {microns(known['l'])} um"
+    return sizes
+
+
 def plate_rows(plate, results):
     rows = []
     for capacitance in sorted(results[plate]):
         corners = results[plate][capacitance]
         row = [femto(capacitance) + (" (chosen)" if capacitance == CHOSEN[plate] else "")]
-        row += [f"{corners[corner]['overdrive']:.3f}" for corner in CORNERS]
+        row += [volts(corners[corner]['overdrive']) for corner in CORNERS]
         row += [f"{corners[corner]['hold']:.0f}" for corner in CORNERS]
-        row += [f"{corners[corner]['margin']:.3f}" for corner in CORNERS]
+        row += [volts(corners[corner]['margin']) for corner in CORNERS]
         rows.append(row)
     return rows
 
@@ -401,7 +449,7 @@ def couple_values(path=COUPLE_VALUES):
 
 
 def paragraph(text):
-    return textwrap.wrap(" ".join(text.split()), 100) + [""]
+    return textwrap.wrap(" ".join(text.split()), 100, break_on_hyphens=False) + [""]
 
 
 def heading(title, underline="-"):
@@ -425,7 +473,7 @@ def placement(plate, found, lower, upper):
             f"below and {above} above.")
 
 
-def report(command, grids, vth, overlaps, results, seconds, jobs):
+def report(command, grids, vth, overlaps, results, seconds, jobs, sizes, origin):
     lines = [f".. ucp/sweep.py generated this file with the command {command}", ""]
     lines += heading("Coupling plate sizing", "=")
     lines += paragraph(
@@ -435,8 +483,15 @@ def report(command, grids, vth, overlaps, results, seconds, jobs):
         f"{LOWER:.2f} times the plate, from ``gn`` to ``iovss`` and from ``gp`` to ``iovdd``. That ratio is the "
         f"kit's GatPoly-to-substrate area coefficient ({GATPOLY_SUBSTRATE} aF/um2) over its Metal1-over-GatPoly "
         f"coefficient ({METAL1_GATPOLY} aF/um2). The chosen plates are Cn {femto(CHOSEN['n'])} fF and Cp "
-        f"{femto(CHOSEN['p'])} fF, the layout's extracted coupling of ``gn`` and ``gp`` to ``pad``. While one "
-        "plate is swept, the other stays at its chosen value.")
+        f"{femto(CHOSEN['p'])} fF, the layout's extracted coupling of ``gn`` and ``gp`` to ``pad`` {origin}. "
+        "While one plate is swept, the other stays at its chosen value.")
+
+    # Chosen design
+    lines += paragraph("The schematic holds these sizes on the two coupled gates.")
+    rows = [["plate (fF)"] + [f"{PLATES[plate]['name']} {femto(CHOSEN[plate])}" for plate in PLATES]]
+    for key, label in (("clamp", "clamp"), ("load", "load to the source rail"), ("hold", "hold resistor")):
+        rows.append([label] + [sizes[plate].get(key, "not found") for plate in PLATES])
+    lines += list_table(["item", "NMOS gate ``gn``", "PMOS gate ``gp``"], rows)
 
     # Conditions
     lines += heading("Conditions")
@@ -539,18 +594,31 @@ def report(command, grids, vth, overlaps, results, seconds, jobs):
                 unit = extracted[row, "typ"][1]
                 rows.append([f"``{row}`` ({unit})"] + [f"{extracted[row, corner][0]:g}" for corner in CORNERS])
         if rows:
-            lines += paragraph(f"The last such run before this sweep left these figures in "
-                               f"``{COUPLE_VALUES.relative_to(ROOT)}``.")
+            lines += paragraph(f"When this file was written, ``{COUPLE_VALUES.relative_to(ROOT)}`` held these "
+                               "figures from the last such run.")
             lines += list_table(["row"] + list(CORNERS), rows)
+            sentences = []
+            for plate in PLATES:
+                row = f"couple_overdrive_{plate}"
+                if (row, "typ") in extracted and CHOSEN[plate] in results[plate]:
+                    schematic = results[plate][CHOSEN[plate]]["typ"]["overdrive"]
+                    sentences.append(f"At the chosen {PLATES[plate]['name']} of {femto(CHOSEN[plate])} fF the "
+                                     f"schematic gives {volts(schematic)} V of {PLATES[plate]['clamp']} overdrive "
+                                     f"at typ, where the couple bench gives {extracted[row, 'typ'][0]:g} V on the "
+                                     "extracted netlist.")
+            if sentences:
+                lines += paragraph(" ".join(sentences))
 
     # Commands
-    decks = sum(len(points) for points in grids.values()) * 2 * len(CORNERS) + 2 * len(PLATES) * len(CORNERS)
+    points = sum(len(points) for points in grids.values())
+    decks = points * 2 * len(CORNERS) + len(PLATES) * len(CORNERS) + 2 * len(PLATES)
     lines += heading("How to repeat it")
     lines += paragraph(
         f"Every figure above except the extracted ones comes from ``{command}``. It ran {decks} ngspice decks "
         f"in {seconds / 60:.1f} minutes, {jobs} at a time. You need ``PDK_ROOT`` set to the kit's install. "
         "Use ``--cn`` and ``--cp`` to change the grid in fF, as start:stop:step or as a comma list. The chosen "
-        "plates are always added to their grids. ``--work`` moves the decks, which go to ``build/sweep`` by "
+        "plates are always added to their grids, and ``--extracted`` names the netlist they are read from. "
+        "``--work`` moves the decks, which go to ``build/sweep`` by "
         "default, and ``--jobs`` sets how many run at once. Neither changes a figure, so neither is named in "
         "the command above.")
     return "\n".join(lines)
@@ -575,6 +643,7 @@ def main(arguments=None):
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     parser.add_argument("--cn", type=grid, default=grid("30:110:10"), help="Cn grid in fF")
     parser.add_argument("--cp", type=grid, default=grid("10:130:10"), help="Cp grid in fF")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="netlist that gives the chosen plates")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "sweep")
     parser.add_argument("--jobs", type=int, default=3)
     arguments = sys.argv[1:] if arguments is None else list(arguments)
@@ -584,6 +653,19 @@ def main(arguments=None):
     if not pdk_root:
         print("sweep: PDK_ROOT is not set", file=sys.stderr)
         return 2
+
+    # Take the chosen plates from the extracted netlist
+    if options.extracted.is_file():
+        try:
+            CHOSEN.update(extracted_coupling(options.extracted))
+        except SchematicError as error:
+            print(f"sweep: {error}", file=sys.stderr)
+            return 1
+        origin = f"in ``{options.extracted.resolve().relative_to(ROOT)}``" \
+            if options.extracted.resolve().is_relative_to(ROOT) else f"in ``{options.extracted}``"
+    else:
+        origin = "as last extracted, since no extracted netlist was at hand"
+    print(f"chosen plates Cn {femto(CHOSEN['n'])} fF, Cp {femto(CHOSEN['p'])} fF {origin.replace('``', '')}")
 
     # Add each chosen plate to its grid
     grids = {"n": sorted(set(options.cn) | {CHOSEN["n"]}), "p": sorted(set(options.cp) | {CHOSEN["p"]})}
@@ -600,7 +682,9 @@ def main(arguments=None):
     print(f"sweep done in {seconds / 60:.1f} min")
 
     options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(report(recorded(arguments), grids, vth, overlaps, results, seconds, options.jobs))
+    sizes = schematic_sizes(convert(read_schematic(options.schematic), str(options.schematic)))
+    options.out.write_text(report(recorded(arguments), grids, vth, overlaps, results, seconds, options.jobs, sizes,
+                                  origin))
     for plate in PLATES:
         found = window(limit_rows(plate, results))
         shown = "none" if found is None else f"{femto(found[0])} to {femto(found[1])} fF"

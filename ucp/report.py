@@ -1,0 +1,140 @@
+"""Reports drawn from the benches' runs."""
+
+import argparse
+import csv
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typ", "slow")
+
+
+def simulate(bench, config="signoff/ucp_io.toml"):
+    """Run one bench at every corner with signoff sim; return its run folder."""
+    print(f"report: signoff sim {config} {bench}", flush=True)
+    done = subprocess.run(["signoff", "sim", config, bench], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout.strip(), flush=True)
+    folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    if done.returncode != 0 or not folder.is_dir():
+        raise SystemExit(f"report: signoff sim {bench} failed:\n{done.stdout}\n{done.stderr}")
+    return folder
+
+
+def monitor_csv(folder, target):
+    """Join the monitor sweeps of both corners into one committed CSV."""
+    rows = []
+    for corner in CORNERS:
+        source = folder / corner / "monitor.csv"
+        if not source.is_file():
+            raise SystemExit(f"report: {source} is missing")
+        with source.open() as handle:
+            for row in csv.DictReader(handle):
+                rows.append({"corner": corner, **row})
+    if not rows:
+        raise SystemExit("report: the monitor sweeps are empty")
+    with target.open("w", newline="") as handle:
+        handle.write("# written by ucp/report.py from: signoff sim signoff/ucp_io.toml monitor\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"report: {target.relative_to(ROOT)}", flush=True)
+    return rows
+
+
+def coupling_svg(rows, target, width=480, height=320):
+    """Coupled gate voltage against pulse peak, one line a corner."""
+    left, bottom, right, top = 60, 40, 20, 20
+    xmax = max(float(row["pulse_v"]) for row in rows)
+    ymax = max(float(row["gate_peak_v"]) for row in rows) * 1.1
+
+    def point(x, y):
+        return (left + x / xmax * (width - left - right), height - bottom - y / ymax * (height - top - bottom))
+
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
+             f'<rect width="{width}" height="{height}" fill="white"/>']
+    x0, y0 = point(0, 0)
+    x1, y1 = point(xmax, ymax)
+    parts.append(f'<path d="M{x0},{y1} V{y0} H{x1}" stroke="black" fill="none"/>')
+    for tick in range(int(xmax) + 1):
+        x, _ = point(tick, 0)
+        parts.append(f'<text x="{x}" y="{y0 + 15}" text-anchor="middle">{tick}</text>')
+    for step in range(0, int(ymax * 10) + 1, 2):
+        _, y = point(0, step / 10)
+        parts.append(f'<text x="{x0 - 6}" y="{y + 4}" text-anchor="end">{step / 10:.1f}</text>')
+    parts.append(f'<text x="{(x0 + x1) / 2}" y="{height - 5}" text-anchor="middle">pad pulse peak (V)</text>')
+    parts.append(f'<text x="14" y="{(y0 + y1) / 2}" transform="rotate(-90 14 {(y0 + y1) / 2})" text-anchor="middle">NMOS clamp gate (V)</text>')
+    for corner, colour in zip(CORNERS, ("#1f5fa8", "#c0392b")):
+        line = [point(float(row["pulse_v"]), float(row["gate_peak_v"])) for row in rows if row["corner"] == corner]
+        parts.append('<polyline fill="none" stroke="{}" points="{}"/>'.format(colour, " ".join(f"{x:.1f},{y:.1f}" for x, y in line)))
+        parts.append(f'<text x="{line[-1][0] - 40}" y="{line[-1][1] - 6}" fill="{colour}">{corner}</text>')
+    parts.append("</svg>")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(parts) + "\n")
+    print(f"report: {target.relative_to(ROOT)}", flush=True)
+
+
+def figures(folder, corner):
+    """name = number lines of one bench run."""
+    log = folder / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"report: {log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals:
+            found[name.strip()] = float(number)
+    return found
+
+
+COMPARED = [("pad_cap_ff", "pad capacitance at vddio/2, supplies on", "fF"),
+            ("leak_low_na", "DC pad current, pad at 0", "nA"),
+            ("leak_high_na", "DC pad current, pad at vddio", "nA"),
+            ("clamp_peak_ma", "NMOS clamp peak current, 5.625 V PS pulse", "mA"),
+            ("clamp_charge_pc", "NMOS clamp charge over the 2 us pulse", "pC")]
+
+
+def comparison(target):
+    """The coupled cell against the grounded-gate cell on the same benches."""
+    results = {cell: {corner: figures(simulate(f"pad_{cell}"), corner) for corner in CORNERS} for cell in ("cc", "gg")}
+    lines = [".. written by ucp/report.py (python3 -m ucp.report compare); do not edit", "",
+             "ucp_in_cc against ucp_in_gg", "===========================", "",
+             "Both cells have the same pad, clamps and receiver. The coupled cell's clamp gates are",
+             "driven by the plates under the pad, and the grounded-gate cell's are tied to their",
+             "sources. Every figure comes from the extracted netlists by ``signoff sim",
+             "signoff/ucp_io.toml pad_cc`` and ``signoff sim signoff/ucp_io.toml pad_gg``",
+             "(bench ``benches/pad.py``), at the typ and slow corners of the specification.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - figure", "     - unit"]
+    for corner in CORNERS:
+        lines += [f"     - ucp_in_cc {corner}", f"     - ucp_in_gg {corner}"]
+    for name, about, unit in COMPARED:
+        lines += [f"   * - {about}", f"     - {unit}"]
+        for corner in CORNERS:
+            lines += [f"     - {results['cc'][corner][name]:.4g}", f"     - {results['gg'][corner][name]:.4g}"]
+    lines += ["", "The grounded-gate cell's PMOS clamp is 160 um wide and the coupled cell's 80 um, which",
+              "accounts for most of the difference in pad capacitance.", "",
+              "For the kit's cell, its typical Liberty file (``sg13g2_io_typ_1p2V_3p3V_25C.lib``) gives",
+              "the ``pad`` pin of ``sg13g2_IOPadIn`` 0.221 pF, without the separate bond pad that the platform",
+              "places under it. The Ucoupe figures include each cell's own bond pad.", ""]
+    target.write_text("\n".join(lines))
+    print(f"report: {target.relative_to(ROOT)}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["monitor", "compare"])
+    args = parser.parse_args(argv)
+    if args.what == "monitor":
+        if not shutil.which("signoff"):
+            raise SystemExit("report: signoff is not on PATH")
+        rows = monitor_csv(simulate("monitor"), ROOT / "doc" / "monitor_sweep.csv")
+        coupling_svg(rows, ROOT / "build" / "doc" / "coupling.svg")
+    if args.what == "compare":
+        comparison(ROOT / "doc" / "cc_vs_gg.rst")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
