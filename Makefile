@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := ucp_fill10 ucp_in_gg ucp_in_cc
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views test unit original signoff pending clean
+.PHONY: all cells views test unit original signoff pending reports clean
 
 all: views
 
@@ -34,6 +34,12 @@ pending:
 
 # What CI runs
 test: unit original signoff
+
+# Regenerate the committed reports from fresh runs (minutes)
+reports: cells
+	$(PYTHON) -m ucp.sweep --out doc/sizing.rst
+	$(PYTHON) -m ucp.report monitor
+	$(PYTHON) -m ucp.report compare
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_device, environment, has_net, run, threshold, time_beyond  # noqa: E402
+from ucp.sim import SimulationError, clamp_thresholds, environment, probe, run, time_beyond  # noqa: E402
 
 CELL = "ucp_in_cc"
 PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
@@ -44,37 +44,25 @@ def main():
     folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
 
     # Thresholds of the clamps' own devices
-    vth = {}
-    for polarity, gate, model in (("n", "gn", "sg13_hv_nmos"), ("p", "gp", "sg13_hv_pmos")):
-        # Leave a clamp out when its gate net is gone, as under a planted fault, so its rows fail unmeasured
-        if not has_net(netlist, gate):
-            print(f"# {gate} is not in the netlist; the {polarity} clamp figures are left out")
-            continue
-        w, l, fingers = clamp_device(netlist, gate, model)
-        vth[polarity] = threshold(folder, f"vth_{polarity}", header, model, w, l, fingers, polarity)
-        print(f"vth_{polarity}_v = {vth[polarity]:.4f}")
+    vth, gates = clamp_thresholds(folder, header, netlist)
+    for polarity, volts in vth.items():
+        print(f"vth_{polarity}_v = {volts:.4f}")
 
-    # Both pulse modes
+    # Both pulse modes; the PMOS gate is taken against iovdd
     sim = {}
-    for mode, polarity, probe in (("ps", "n", "v(xdut.gn)"), ("nd", "p", "v(iovdd) v(xdut.gp)")):
-        if polarity not in vth:
-            continue
-        table = run(folder, f"couple_{mode}", pulse_deck(mode), header, netlist, probe.split())
+    for mode, polarity in (("ps", "n"), ("nd", "p")):
+        gate_vector = probe(netlist, CELL, gates[polarity])
+        table = run(folder, f"couple_{mode}", pulse_deck(mode), header, netlist, sorted({gate_vector, "v(iovdd)"}))
         time = table["time"]
-        if mode == "ps":
-            gate = table["v(xdut.gn)"]
-        else:
-            gate = table["v(iovdd)"] - table["v(xdut.gp)"]
+        gate = table[gate_vector] if mode == "ps" else table["v(iovdd)"] - table[gate_vector]
         peak, hold = float(gate.max()), time_beyond(time, gate, vth[polarity]) * 1e9
         sim[polarity] = (peak, hold)
         print(f"peak_{polarity}_v = {peak:.4f}")
         print(f"overdrive_{polarity}_v = {peak - vth[polarity]:.4f}")
         print(f"hold_{polarity}_ns = {hold:.2f}")
 
-    # Hand calculation beside the simulation
+    # Hand calculation beside the simulation, where it can read the netlist
     for mode, polarity in (("ps", "n"), ("nd", "p")):
-        if polarity not in vth:
-            continue
         result = hand(netlist, mode, settings["corner"], vth[polarity])
         if result is None:
             continue

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, environment, has_net, run  # noqa: E402
+from ucp.sim import SimulationError, clamp_gate, environment, run, subckt_ports  # noqa: E402
 
 CELL = "ucp_in_cc"
 MONITOR = "sg13_hv_nmos w=20u l=1u"
@@ -18,13 +18,13 @@ PEAKS = [1.0, 2.0, 3.0, 4.0, 5.0, 5.625, 6.0, 7.0, 8.0]
 RISE, HELD = 10e-9, 2e-6
 
 
-def with_gate_port(netlist, target):
-    """A bench-local copy of the cell whose gate net gn is an extra port."""
+def with_gate_port(netlist, gate, target):
+    """A bench-local copy of the cell whose clamp gate net is an extra port."""
     lines = []
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if words[:2] == [".subckt", CELL]:
-            line += " gn"
+            line += f" {gate}"
         lines.append(line)
     Path(target).write_text("\n".join(lines) + "\n")
     return target
@@ -48,10 +48,10 @@ def main():
     settings = environment()
     folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
     vddio = float(settings["vddio"])
-    if not has_net(netlist, "gn"):
-        print("# gn is not in the netlist; the monitor figures are left out")
-        return 0
-    local = with_gate_port(netlist, folder / "with_gate.spice")
+    gate_net = clamp_gate(netlist, "sg13_hv_nmos")
+    if gate_net in subckt_ports(netlist, CELL):
+        raise SimulationError(f"the NMOS clamp gate is the port {gate_net}; the monitor has no gate net to reach")
+    local = with_gate_port(netlist, gate_net, folder / "with_gate.spice")
 
     rows = []
     for peak in PEAKS:

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_thresholds, environment, has_net, run, with_sense  # noqa: E402
+from ucp.sim import SimulationError, clamp_thresholds, environment, probe, run, with_sense  # noqa: E402
 
 CELL = "ucp_in_cc"
 IDLE, HELD, EDGE = 1e-6, 20e-6, 0.1e-9
@@ -40,35 +40,32 @@ def main():
     settings = environment()
     folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
     vddio = float(settings["vddio"])
-    vth = clamp_thresholds(folder, header, netlist)
+    vth, gates = clamp_thresholds(folder, header, netlist)
     for polarity, volts in vth.items():
         print(f"vth_{polarity}_v = {volts:.4f}")
 
-    # Edges, with the NMOS clamp's current brought out where its gate net exists
-    sensed = has_net(netlist, "gn")
-    deck_netlist = with_sense(netlist, CELL, folder / "sensed.spice", "gn", "sg13_hv_nmos", "iovss") if sensed else netlist
-    probes = [probe for probe, net in (("v(xdut.gn)", "gn"), ("v(xdut.gp)", "gp")) if has_net(netlist, net)]
-    probes += ["i(v.xdut.vclampsense)"] if sensed else []
-    table = run(folder, "edges", edges_deck(), header, deck_netlist, probes or ["v(pad)"])
+    # Edges, with the NMOS clamp's current brought out through a 0 V source
+    sensed = with_sense(netlist, CELL, folder / "sensed.spice", gates["n"], "sg13_hv_nmos", "iovss", drain="pad")
+    vectors = {polarity: probe(netlist, CELL, gates[polarity]) for polarity in gates}
+    table = run(folder, "edges", edges_deck(), header, sensed, sorted({*vectors.values(), "i(v.xdut.vclampsense)"}))
     time = table["time"]
     rise, fall = IDLE, IDLE + HELD
     after_rise = (time >= rise) & (time <= fall)
     after_fall = time >= fall
-    if "n" in vth:
-        gate = table["v(xdut.gn)"]
-        print(f"peak_n_v = {gate[after_rise].max():.4f}")
-        print(f"margin_n_v = {vth['n'] - gate[after_rise].max():.4f}")
-        print(f"residual_n_v = {abs(at(time, gate, rise + HELD)):.5f}")
-        current = table["i(v.xdut.vclampsense)"]
-        settled = float(np.mean(current[(time >= fall - 1e-6) & (time <= fall)]))
-        window = after_rise
-        charge = np.trapezoid(current[window] - settled, time[window])
-        print(f"edge_charge_n_pc = {charge * 1e12:.4f}")
-    if "p" in vth:
-        gate = vddio - table["v(xdut.gp)"]
-        print(f"peak_p_v = {gate[after_fall].max():.4f}")
-        print(f"margin_p_v = {vth['p'] - gate[after_fall].max():.4f}")
-        print(f"residual_p_v = {abs(at(time, gate, fall + HELD - 1e-9)):.5f}")
+
+    gate = table[vectors["n"]]
+    print(f"peak_n_v = {gate[after_rise].max():.4f}")
+    print(f"margin_n_v = {vth['n'] - gate[after_rise].max():.4f}")
+    print(f"residual_n_v = {abs(at(time, gate, rise + HELD)):.6f}")
+    current = table["i(v.xdut.vclampsense)"]
+    settled = float(np.mean(current[(time >= fall - 1e-6) & (time <= fall)]))
+    charge = np.trapezoid(current[after_rise] - settled, time[after_rise])
+    print(f"edge_charge_n_pc = {charge * 1e12:.4f}")
+
+    gate = vddio - table[vectors["p"]]
+    print(f"peak_p_v = {gate[after_fall].max():.4f}")
+    print(f"margin_p_v = {vth['p'] - gate[after_fall].max():.4f}")
+    print(f"residual_p_v = {abs(at(time, gate, fall + HELD - 1e-9)):.6f}")
 
     # DC pad current at both levels
     leaks = []

@@ -2,12 +2,12 @@
 .SUBCKT ucp_in_cc iovdd iovss p2c pad vdd vss
 * primary clamps
 MN1 pad gn iovss iovss sg13_hv_nmos w=10u l=0.6u m=16
-MP1 pad gp iovdd iovdd sg13_hv_pmos w=10u l=0.5u m=8
+MP1 pad gp iovdd iovdd sg13_hv_pmos w=10u l=0.5u m=16
 * coupled gates: loads and hold resistors; the plates Cn and Cp are wiring
 RN gn iovss rhigh w=0.5u l=858u
 RP gp iovdd rhigh w=0.5u l=667u
 CN gn iovss cap_cmim w=40u l=3.12u
-CP gp iovdd cap_cmim w=45.5u l=4.12u
+CP gp iovdd cap_cmim w=58.5u l=4.12u
 * secondary protection
 R1 pad core rppd w=1u l=2u
 MN2 core iovss iovss iovss sg13_hv_nmos w=2u l=0.6u m=2

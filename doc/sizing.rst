@@ -8,7 +8,7 @@ The plates are wiring in the layout and not devices in the schematic, so the swe
 an ideal capacitor from ``pad`` to its gate. It also adds each plate's lower capacitance, 1.11 times
 the plate, from ``gn`` to ``iovss`` and from ``gp`` to ``iovdd``. That ratio is the kit's
 GatPoly-to-substrate area coefficient (87.4 aF/um2) over its Metal1-over-GatPoly coefficient (78.7
-aF/um2). The chosen plates are Cn 70.9 fF and Cp 39.5 fF, the layout's extracted coupling of ``gn``
+aF/um2). The chosen plates are Cn 70.8 fF and Cp 105.9 fF, the layout's extracted coupling of ``gn``
 and ``gp`` to ``pad`` in ``build/signoff/ucp_io.sim.couple/netlists/ucp_in_cc.spice``. While one
 plate is swept, the other stays at its chosen value.
 
@@ -21,14 +21,14 @@ The schematic holds these sizes on the two coupled gates.
      - NMOS gate ``gn``
      - PMOS gate ``gp``
    * - plate (fF)
-     - Cn 70.9
-     - Cp 39.5
+     - Cn 70.8
+     - Cp 105.9
    * - clamp
      - 16 x 10 um at L 0.6 um
-     - 8 x 10 um at L 0.5 um
+     - 16 x 10 um at L 0.5 um
    * - load to the source rail
      - cap_cmim 40 x 3.12 um
-     - cap_cmim 45.5 x 4.12 um
+     - cap_cmim 58.5 x 4.12 um
    * - hold resistor
      - rhigh 0.5 x 858 um
      - rhigh 0.5 x 667 um
@@ -98,73 +98,73 @@ are in V and hold in ns.
      - margin typ
      - margin slow
    * - 30
-     - 0.080
-     - 0.089
-     - 237
+     - 0.081
+     - 0.091
+     - 239
      - 263
      - 0.178
      - 0.216
    * - 40
-     - 0.131
-     - 0.144
+     - 0.133
+     - 0.146
      - 374
-     - 405
+     - 404
      - 0.140
      - 0.180
    * - 50
-     - 0.178
-     - 0.194
-     - 502
-     - 539
+     - 0.180
+     - 0.196
+     - 501
+     - 538
      - 0.107
      - 0.148
    * - 60
-     - 0.222
-     - 0.240
-     - 626
+     - 0.223
+     - 0.242
+     - 625
      - 666
      - 0.077
      - 0.118
    * - 70
-     - 0.261
-     - 0.282
+     - 0.263
+     - 0.285
      - 742
      - 788
      - 0.050
      - 0.091
-   * - 70.9 (chosen)
-     - 0.265
-     - 0.286
+   * - 70.8 (chosen)
+     - 0.266
+     - 0.288
      - 752
-     - 798
+     - 796
      - 0.047
      - 0.089
    * - 80
-     - 0.298
-     - 0.322
-     - 857
-     - 905
+     - 0.300
+     - 0.324
+     - 856
+     - 904
      - 0.025
      - 0.067
    * - 90
-     - 0.332
-     - 0.359
+     - 0.334
+     - 0.361
      - 967
      - 1019
      - 0.001
      - 0.044
    * - 100
-     - 0.363
-     - 0.393
+     - 0.365
+     - 0.395
      - 1076
      - 1131
      - -0.020
      - 0.023
    * - 110
-     - 0.393
-     - 0.425
-     - 1183
-     - 1241
+     - 0.395
+     - 0.427
+     - 1182
+     - 1240
      - -0.040
      - 0.003
 
@@ -184,104 +184,132 @@ margin are in V and hold in ns.
      - hold slow
      - margin typ
      - margin slow
-   * - 10
-     - -0.027
-     - 0.000
-     - 0
-     - 0
-     - 0.483
-     - 0.448
-   * - 20
-     - 0.057
-     - 0.082
-     - 139
-     - 193
-     - 0.418
-     - 0.392
-   * - 30
-     - 0.133
-     - 0.156
-     - 263
-     - 325
-     - 0.358
-     - 0.340
-   * - 39.5 (chosen)
-     - 0.198
-     - 0.221
-     - 368
-     - 437
-     - 0.306
-     - 0.295
    * - 40
-     - 0.201
-     - 0.224
-     - 374
-     - 443
-     - 0.303
-     - 0.292
+     - 0.094
+     - 0.117
+     - 278
+     - 358
+     - 0.329
+     - 0.315
    * - 50
-     - 0.265
-     - 0.287
-     - 475
-     - 553
-     - 0.253
-     - 0.248
+     - 0.143
+     - 0.166
+     - 396
+     - 484
+     - 0.290
+     - 0.281
    * - 60
-     - 0.323
-     - 0.345
-     - 571
-     - 657
-     - 0.207
-     - 0.208
+     - 0.189
+     - 0.213
+     - 506
+     - 603
+     - 0.254
+     - 0.249
    * - 70
-     - 0.377
-     - 0.399
-     - 664
-     - 756
-     - 0.165
-     - 0.170
+     - 0.232
+     - 0.256
+     - 610
+     - 716
+     - 0.220
+     - 0.219
    * - 80
-     - 0.428
-     - 0.450
-     - 752
-     - 850
-     - 0.126
-     - 0.136
+     - 0.273
+     - 0.297
+     - 711
+     - 824
+     - 0.188
+     - 0.191
    * - 90
-     - 0.474
-     - 0.497
-     - 837
-     - 941
-     - 0.090
-     - 0.104
+     - 0.312
+     - 0.336
+     - 808
+     - 928
+     - 0.157
+     - 0.164
    * - 100
-     - 0.518
-     - 0.541
-     - 920
-     - 1031
-     - 0.057
-     - 0.074
+     - 0.348
+     - 0.373
+     - 902
+     - 1029
+     - 0.129
+     - 0.139
+   * - 105.9 (chosen)
+     - 0.369
+     - 0.394
+     - 956
+     - 1086
+     - 0.113
+     - 0.125
    * - 110
-     - 0.559
-     - 0.583
-     - 1002
-     - 1118
-     - 0.027
-     - 0.046
+     - 0.383
+     - 0.408
+     - 992
+     - 1126
+     - 0.103
+     - 0.115
    * - 120
-     - 0.598
-     - 0.622
-     - 1080
-     - 1203
-     - -0.002
-     - 0.020
+     - 0.415
+     - 0.442
+     - 1082
+     - 1221
+     - 0.078
+     - 0.093
    * - 130
-     - 0.634
-     - 0.659
-     - 1160
-     - 1287
-     - -0.028
-     - -0.004
+     - 0.446
+     - 0.474
+     - 1169
+     - 1314
+     - 0.055
+     - 0.072
+   * - 140
+     - 0.476
+     - 0.504
+     - 1254
+     - 1406
+     - 0.033
+     - 0.052
+   * - 150
+     - 0.504
+     - 0.533
+     - 1338
+     - 1496
+     - 0.013
+     - 0.033
+   * - 160
+     - 0.531
+     - 0.561
+     - 1421
+     - 1584
+     - -0.007
+     - 0.015
+   * - 170
+     - 0.557
+     - 0.588
+     - 1503
+     - 1671
+     - -0.025
+     - -0.003
+   * - 180
+     - 0.582
+     - 0.613
+     - 1584
+     - 1757
+     - -0.043
+     - -0.019
+   * - 190
+     - 0.605
+     - 0.637
+     - 1664
+     - 1842
+     - -0.060
+     - -0.035
+   * - 200
+     - 0.628
+     - 0.661
+     - 1743
+     - 1927
+     - -0.076
+     - -0.050
 
 Windows
 -------
@@ -304,22 +332,22 @@ lies outside the window on that side.
      - room above
    * - Cn
      - 40 to 50
-     - 34.0
+     - 33.6
      - 52.2
-     - 70.9
+     - 70.8
      - 52 %
      - -26 %
    * - Cp
-     - 30 to 80
-     - 25.7
-     - 87.2
-     - 39.5
-     - 35 %
-     - 121 %
+     - 50 to 110
+     - 41.2
+     - 111.1
+     - 105.9
+     - 61 %
+     - 5 %
 
-The chosen Cn of 70.9 fF lies 26 % above its schematic window. The shortest hold inside the Cn
-window is 374 ns. The chosen Cp of 39.5 fF lies inside its schematic window, with 35 % of room below
-and 121 % above. The shortest hold inside the Cp window is 263 ns.
+The chosen Cn of 70.8 fF lies 26 % above its schematic window. The shortest hold inside the Cn
+window is 374 ns. The chosen Cp of 105.9 fF lies inside its schematic window, with 61 % of room
+below and 5 % above. The shortest hold inside the Cp window is 396 ns.
 
 Share of the coupling charge
 ----------------------------
@@ -342,23 +370,23 @@ kit's default ``pre_layout=1`` and the extracted devices carry ``pre_layout=0``,
    * - NMOS
      - 1 (schematic)
      - 50.5
-     - Cn 70.9
+     - Cn 70.8
      - 58 %
    * - NMOS
      - 0 (extracted)
      - 26.2
-     - Cn 70.9
+     - Cn 70.8
      - 73 %
    * - PMOS
      - 1 (schematic)
-     - 13.3
-     - Cp 39.5
-     - 75 %
+     - 26.5
+     - Cp 105.9
+     - 80 %
    * - PMOS
      - 0 (extracted)
-     - 4.0
-     - Cp 39.5
-     - 91 %
+     - 8.0
+     - Cp 105.9
+     - 93 %
 
 The extracted netlist
 ---------------------
@@ -378,27 +406,27 @@ from the last such run.
      - typ
      - slow
    * - ``couple_overdrive_n`` (V)
-     - 0.1434
-     - 0.1596
+     - 0.1493
+     - 0.1653
    * - ``couple_overdrive_p`` (V)
-     - 0.3042
-     - 0.3272
+     - 0.2121
+     - 0.2407
    * - ``couple_hold_n`` (ns)
-     - 441
+     - 440
      - 484
    * - ``couple_hold_p`` (ns)
-     - 539
-     - 625
+     - 585
+     - 707
 
-At the chosen Cn of 70.9 fF the schematic gives 0.265 V of NMOS overdrive at typ, where the couple
-bench gives 0.1434 V on the extracted netlist. At the chosen Cp of 39.5 fF the schematic gives 0.198
-V of PMOS overdrive at typ, where the couple bench gives 0.3042 V on the extracted netlist.
+At the chosen Cn of 70.8 fF the schematic gives 0.266 V of NMOS overdrive at typ, where the couple
+bench gives 0.1493 V on the extracted netlist. At the chosen Cp of 105.9 fF the schematic gives
+0.369 V of PMOS overdrive at typ, where the couple bench gives 0.2121 V on the extracted netlist.
 
 How to repeat it
 ----------------
 
 Every figure above except the extracted ones comes from ``python3 -m ucp.sweep --out
-doc/sizing.rst``. It ran 104 ngspice decks in 2.1 minutes, 3 at a time. You need ``PDK_ROOT`` set to
+doc/sizing.rst``. It ran 120 ngspice decks in 2.5 minutes, 3 at a time. You need ``PDK_ROOT`` set to
 the kit's install. Use ``--cn`` and ``--cp`` to change the grid in fF, as start:stop:step or as a
 comma list. The chosen plates are always added to their grids, and ``--extracted`` names the netlist
 they are read from. ``--work`` moves the decks, which go to ``build/sweep`` by default, and

@@ -819,9 +819,9 @@ port class output
 port use signal
 
 # Cn plate
-box 8um -40um 36.1um -11.9um
+box 8um -40.6um 35.5um -11.9um
 paint poly
-box 7.5um -12.4um 36.1um -11.9um
+box 7.5um -12.4um 35.5um -11.9um
 paint poly
 box 7.5um -12.4um 8um 1.6um
 paint poly
@@ -833,11 +833,11 @@ box 7.4um 1.15um 8.1um 1.85um
 paint metal1
 
 # Cp plate
-box 51.5um -40um 72um -19.5um
+box 38.5um -48.5um 72um -11.9um
 paint poly
-box 51.5um -20um 73um -19.5um
+box 38.5um -12.4um 73um -11.9um
 paint poly
-box 72.5um -20um 73um 1.6um
+box 72.5um -12.4um 73um 1.6um
 paint poly
 box 72.25um 1um 73.25um 2um
 paint poly
@@ -847,22 +847,22 @@ box 72.4um 1.15um 73.1um 1.85um
 paint metal1
 
 # NWell under the Cp plate, tied to iovdd
-box 49.5um -42um 74.5um 4um
+box 37um -50um 74.5um 4um
 paint nwell
-box 50.5um 2um 71um 2.6um
+box 50.5um 2.6um 71um 3.2um
 paint hvntap
-box 50.57um 2.07um 70.93um 2.53um
+box 50.57um 2.67um 70.93um 3.13um
 paint hvntapc
-box 50.52um 2.02um 70.98um 2.58um
+box 50.52um 2.62um 70.98um 3.18um
 paint metal1
-box 50.5um 2um 51.5um 67um
+box 70.5um 2.62um 74.6um 3.18um
+paint metal1
+box 74um 2.6um 77um 67um
 paint metal2
-box 50.55um 2.02um 51.45um 2.58um
+box 74um 2.62um 74.6um 3.18um
 paint metal2
-box 50.61um 2.08um 51.39um 2.52um
+box 74.06um 2.68um 74.54um 3.12um
 paint via1
-box 50.56um 66.1um 51.44um 66.94um
-paint via2
 
 # gate lines
 box 7um 1.15um 7.6um 1.85um
@@ -1131,161 +1131,257 @@ box 11.28um 24.58um 12.06um 25.02um
 paint via1
 
 # primary PMOS clamp
-box 56um 74um 69um 84um
+box 45um 74um 70um 84um
 paint hvpdiff
-box 56.07um 74.07um 56.89um 83.93um
+box 45.07um 74.07um 45.89um 83.93um
 paint hvpdc
-box 56.07um 74.02um 56.89um 83.98um
+box 45.07um 74.02um 45.89um 83.98um
 paint metal1
-box 57.61um 74.07um 58.39um 83.93um
+box 46.61um 74.07um 47.39um 83.93um
 paint hvpdc
-box 57.61um 74.02um 58.39um 83.98um
+box 46.61um 74.02um 47.39um 83.98um
 paint metal1
-box 59.11um 74.07um 59.89um 83.93um
+box 48.11um 74.07um 48.89um 83.93um
 paint hvpdc
-box 59.11um 74.02um 59.89um 83.98um
+box 48.11um 74.02um 48.89um 83.98um
 paint metal1
-box 60.61um 74.07um 61.39um 83.93um
+box 49.61um 74.07um 50.39um 83.93um
 paint hvpdc
-box 60.61um 74.02um 61.39um 83.98um
+box 49.61um 74.02um 50.39um 83.98um
 paint metal1
-box 62.11um 74.07um 62.89um 83.93um
+box 51.11um 74.07um 51.89um 83.93um
 paint hvpdc
-box 62.11um 74.02um 62.89um 83.98um
+box 51.11um 74.02um 51.89um 83.98um
 paint metal1
-box 63.61um 74.07um 64.39um 83.93um
+box 52.61um 74.07um 53.39um 83.93um
 paint hvpdc
-box 63.61um 74.02um 64.39um 83.98um
+box 52.61um 74.02um 53.39um 83.98um
 paint metal1
-box 65.11um 74.07um 65.89um 83.93um
+box 54.11um 74.07um 54.89um 83.93um
 paint hvpdc
-box 65.11um 74.02um 65.89um 83.98um
+box 54.11um 74.02um 54.89um 83.98um
 paint metal1
-box 66.61um 74.07um 67.39um 83.93um
+box 55.61um 74.07um 56.39um 83.93um
 paint hvpdc
-box 66.61um 74.02um 67.39um 83.98um
+box 55.61um 74.02um 56.39um 83.98um
 paint metal1
-box 68.11um 74.07um 68.93um 83.93um
+box 57.11um 74.07um 57.89um 83.93um
 paint hvpdc
-box 68.11um 74.02um 68.93um 83.98um
+box 57.11um 74.02um 57.89um 83.98um
 paint metal1
-box 57um 73.82um 57.5um 85.2um
+box 58.61um 74.07um 59.39um 83.93um
+paint hvpdc
+box 58.61um 74.02um 59.39um 83.98um
+paint metal1
+box 60.11um 74.07um 60.89um 83.93um
+paint hvpdc
+box 60.11um 74.02um 60.89um 83.98um
+paint metal1
+box 61.61um 74.07um 62.39um 83.93um
+paint hvpdc
+box 61.61um 74.02um 62.39um 83.98um
+paint metal1
+box 63.11um 74.07um 63.89um 83.93um
+paint hvpdc
+box 63.11um 74.02um 63.89um 83.98um
+paint metal1
+box 64.61um 74.07um 65.39um 83.93um
+paint hvpdc
+box 64.61um 74.02um 65.39um 83.98um
+paint metal1
+box 66.11um 74.07um 66.89um 83.93um
+paint hvpdc
+box 66.11um 74.02um 66.89um 83.98um
+paint metal1
+box 67.61um 74.07um 68.39um 83.93um
+paint hvpdc
+box 67.61um 74.02um 68.39um 83.98um
+paint metal1
+box 69.11um 74.07um 69.93um 83.93um
+paint hvpdc
+box 69.11um 74.02um 69.93um 83.98um
+paint metal1
+box 46um 73.82um 46.5um 85.2um
 paint poly
-box 58.5um 73.82um 59um 85.2um
+box 47.5um 73.82um 48um 85.2um
 paint poly
-box 60um 73.82um 60.5um 85.2um
+box 49um 73.82um 49.5um 85.2um
 paint poly
-box 61.5um 73.82um 62um 85.2um
+box 50.5um 73.82um 51um 85.2um
 paint poly
-box 63um 73.82um 63.5um 85.2um
+box 52um 73.82um 52.5um 85.2um
 paint poly
-box 64.5um 73.82um 65um 85.2um
+box 53.5um 73.82um 54um 85.2um
 paint poly
-box 66um 73.82um 66.5um 85.2um
+box 55um 73.82um 55.5um 85.2um
 paint poly
-box 67.5um 73.82um 68um 85.2um
+box 56.5um 73.82um 57um 85.2um
 paint poly
-box 56.9um 84.4um 68um 85.2um
+box 58um 73.82um 58.5um 85.2um
 paint poly
-box 57.07um 84.57um 67.83um 85.03um
+box 59.5um 73.82um 60um 85.2um
+paint poly
+box 61um 73.82um 61.5um 85.2um
+paint poly
+box 62.5um 73.82um 63um 85.2um
+paint poly
+box 64um 73.82um 64.5um 85.2um
+paint poly
+box 65.5um 73.82um 66um 85.2um
+paint poly
+box 67um 73.82um 67.5um 85.2um
+paint poly
+box 68.5um 73.82um 69um 85.2um
+paint poly
+box 45.9um 84.4um 69um 85.2um
+paint poly
+box 46.07um 84.57um 68.83um 85.03um
 paint pc
-box 57.02um 84.52um 67.88um 85.08um
+box 46.02um 84.52um 68.88um 85.08um
 paint metal1
-box 54um 72um 71um 72.6um
+box 43um 72um 72um 72.6um
 paint hvntap
-box 54.07um 72.07um 70.93um 72.53um
+box 43.07um 72.07um 71.93um 72.53um
 paint hvntapc
-box 54.02um 72.02um 70.98um 72.58um
+box 43.02um 72.02um 71.98um 72.58um
 paint metal1
-box 54um 85.9um 71um 86.5um
+box 43um 85.9um 72um 86.5um
 paint hvntap
-box 54.07um 85.97um 70.93um 86.43um
+box 43.07um 85.97um 71.93um 86.43um
 paint hvntapc
-box 54.02um 85.92um 70.98um 86.48um
+box 43.02um 85.92um 71.98um 86.48um
 paint metal1
-box 54um 72.6um 54.6um 85.9um
+box 43um 72.6um 43.6um 85.9um
 paint hvntap
-box 54.07um 72.67um 54.53um 85.83um
+box 43.07um 72.67um 43.53um 85.83um
 paint hvntapc
-box 54.02um 72.62um 54.58um 85.88um
+box 43.02um 72.62um 43.58um 85.88um
 paint metal1
-box 70.4um 72.6um 71um 85.9um
+box 71.4um 72.6um 72um 85.9um
 paint hvntap
-box 70.47um 72.67um 70.93um 85.83um
+box 71.47um 72.67um 71.93um 85.83um
 paint hvntapc
-box 70.42um 72.62um 70.98um 85.88um
+box 71.42um 72.62um 71.98um 85.88um
 paint metal1
-box 54.02um 72.02um 54.58um 86.48um
+box 43.02um 72.02um 43.58um 86.48um
 paint metal1
-box 70.42um 72.02um 70.98um 86.48um
+box 71.42um 72.02um 71.98um 86.48um
 paint metal1
-box 56.07um 74.52um 56.89um 83.48um
+box 45.07um 74.52um 45.89um 83.48um
 paint metal2
-box 56.13um 74.58um 56.83um 78.9um
+box 45.13um 74.58um 45.83um 78.9um
 paint via1
-box 56.13um 79.1um 56.83um 83.42um
+box 45.13um 79.1um 45.83um 83.42um
 paint via2
-box 57.61um 74.52um 58.39um 83.48um
+box 46.61um 74.52um 47.39um 83.48um
 paint metal2
-box 57.67um 74.58um 58.33um 83.42um
+box 46.67um 74.58um 47.33um 83.42um
 paint via1
-box 57.61um -0.5um 58.39um 83.48um
+box 46.61um -0.5um 47.39um 83.48um
 paint metal2
-box 59.11um 74.52um 59.89um 83.48um
+box 48.11um 74.52um 48.89um 83.48um
 paint metal2
-box 59.17um 74.58um 59.83um 78.9um
+box 48.17um 74.58um 48.83um 78.9um
 paint via1
-box 59.17um 79.1um 59.83um 83.42um
+box 48.17um 79.1um 48.83um 83.42um
 paint via2
-box 60.61um 74.52um 61.39um 83.48um
+box 49.61um 74.52um 50.39um 83.48um
 paint metal2
-box 60.67um 74.58um 61.33um 83.42um
+box 49.67um 74.58um 50.33um 83.42um
 paint via1
-box 60.61um -0.5um 61.39um 83.48um
+box 49.61um -0.5um 50.39um 83.48um
 paint metal2
-box 62.11um 74.52um 62.89um 83.48um
+box 51.11um 74.52um 51.89um 83.48um
 paint metal2
-box 62.17um 74.58um 62.83um 78.9um
+box 51.17um 74.58um 51.83um 78.9um
 paint via1
-box 62.17um 79.1um 62.83um 83.42um
+box 51.17um 79.1um 51.83um 83.42um
 paint via2
-box 63.61um 74.52um 64.39um 83.48um
+box 52.61um 74.52um 53.39um 83.48um
 paint metal2
-box 63.67um 74.58um 64.33um 83.42um
+box 52.67um 74.58um 53.33um 83.42um
 paint via1
-box 63.61um -0.5um 64.39um 83.48um
+box 52.61um -0.5um 53.39um 83.48um
 paint metal2
-box 65.11um 74.52um 65.89um 83.48um
+box 54.11um 74.52um 54.89um 83.48um
 paint metal2
-box 65.17um 74.58um 65.83um 78.9um
+box 54.17um 74.58um 54.83um 78.9um
 paint via1
-box 65.17um 79.1um 65.83um 83.42um
+box 54.17um 79.1um 54.83um 83.42um
 paint via2
-box 66.61um 74.52um 67.39um 83.48um
+box 55.61um 74.52um 56.39um 83.48um
 paint metal2
-box 66.67um 74.58um 67.33um 83.42um
+box 55.67um 74.58um 56.33um 83.42um
 paint via1
-box 66.61um -0.5um 67.39um 83.48um
+box 55.61um -0.5um 56.39um 83.48um
 paint metal2
-box 68.11um 74.52um 68.93um 83.48um
+box 57.11um 74.52um 57.89um 83.48um
 paint metal2
-box 68.17um 74.58um 68.87um 78.9um
+box 57.17um 74.58um 57.83um 78.9um
 paint via1
-box 68.17um 79.1um 68.87um 83.42um
+box 57.17um 79.1um 57.83um 83.42um
 paint via2
-box 55um 85.95um 70um 86.45um
+box 58.61um 74.52um 59.39um 83.48um
 paint metal2
-box 55.06um 86.01um 62.4um 86.39um
+box 58.67um 74.58um 59.33um 83.42um
 paint via1
-box 62.6um 86.01um 69.94um 86.39um
+box 58.61um -0.5um 59.39um 83.48um
+paint metal2
+box 60.11um 74.52um 60.89um 83.48um
+paint metal2
+box 60.17um 74.58um 60.83um 78.9um
+paint via1
+box 60.17um 79.1um 60.83um 83.42um
 paint via2
-box 53um 71um 72um 87.5um
+box 61.61um 74.52um 62.39um 83.48um
+paint metal2
+box 61.67um 74.58um 62.33um 83.42um
+paint via1
+box 61.61um -0.5um 62.39um 83.48um
+paint metal2
+box 63.11um 74.52um 63.89um 83.48um
+paint metal2
+box 63.17um 74.58um 63.83um 78.9um
+paint via1
+box 63.17um 79.1um 63.83um 83.42um
+paint via2
+box 64.61um 74.52um 65.39um 83.48um
+paint metal2
+box 64.67um 74.58um 65.33um 83.42um
+paint via1
+box 64.61um -0.5um 65.39um 83.48um
+paint metal2
+box 66.11um 74.52um 66.89um 83.48um
+paint metal2
+box 66.17um 74.58um 66.83um 78.9um
+paint via1
+box 66.17um 79.1um 66.83um 83.42um
+paint via2
+box 67.61um 74.52um 68.39um 83.48um
+paint metal2
+box 67.67um 74.58um 68.33um 83.42um
+paint via1
+box 67.61um -0.5um 68.39um 83.48um
+paint metal2
+box 69.11um 74.52um 69.93um 83.48um
+paint metal2
+box 69.17um 74.58um 69.87um 78.9um
+paint via1
+box 69.17um 79.1um 69.87um 83.42um
+paint via2
+box 44um 85.95um 71um 86.45um
+paint metal2
+box 44.06um 86.01um 57.4um 86.39um
+paint via1
+box 57.6um 86.01um 70.94um 86.39um
+paint via2
+box 42um 71um 73um 87.5um
 paint nwell
-box 66.88um 84.52um 72.9um 85.08um
+box 67.88um 84.52um 72.9um 85.08um
 paint metal2
-box 66.88um 84.52um 67.78um 85.08um
+box 67.88um 84.52um 68.78um 85.08um
 paint metal2
-box 66.94um 84.58um 67.72um 85.02um
+box 67.94um 84.58um 68.72um 85.02um
 paint via1
 
 # Rn
@@ -1618,7 +1714,9 @@ paint via1
 box 32.95um 27.56um 33.44um 28.29um
 paint via2
 
-# Rp
+# Rp over an NWell on iovdd
+box 44.5um 87um 73.5um 115um
+paint nwell
 box 71um 89.5um 71.5um 90um
 paint poly
 box 71um 113um 71.5um 113.5um
@@ -2013,15 +2111,15 @@ box 6.5um 135.64um 12um 138.36um
 paint metal6
 
 # Cload on the PMOS gate, to iovdd
-box 24.4um 119.84um 71.1um 125.16um
+box 11.4um 119.84um 71.1um 125.16um
 paint metal5
-box 25um 120.44um 70.5um 124.56um
+box 12um 120.44um 70.5um 124.56um
 paint mimcap
-box 25.6um 121.04um 69.9um 123.96um
+box 12.6um 121.04um 69.9um 123.96um
 paint mimcc
-box 25.2um 120.64um 70.3um 124.36um
+box 12.2um 120.64um 70.3um 124.36um
 paint metal6
-box 24.4um 118.5um 71.1um 120.44um
+box 11.4um 118.5um 71.1um 120.44um
 paint metal5
 box 72.1um 120.64um 74.5um 124.36um
 paint metal3

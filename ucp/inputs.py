@@ -183,18 +183,20 @@ def grounded_gate(template):
 
 
 # Coupled cell: plates under the pad, loads in the free rail bands, rhigh holds
-CN_PLATE = (8.0, -40.0, 36.1, -11.9)
-CP_PLATE = (51.5, -40.0, 72.0, -19.5)
-CP_WELL = (49.5, -42.0, 74.5, 4.0)
-CP_TAP = (50.5, 2.0, 71.0, 2.6)
+CN_PLATE = (8.0, -40.6, 35.5, -11.9)
+CP_PLATE = (38.5, -48.5, 72.0, -11.9)
+CP_WELL = (37.0, -50.0, 74.5, 4.0)
+CP_TAP = (50.5, 2.6, 71.0, 3.2)
+IOVDD_JOIN = (74.0, 77.0)
 GN_SPINE = (7.0, 7.6)
 GP_LINE = (72.3, 72.9)
-PMOS_CC = (56.0, 74.0)
-CC_FINGERS_P = 8
+PMOS_CC = (45.0, 74.0)
+CC_FINGERS_P = 16
 RN = dict(x=9.0, y0=28.0, y1=62.0, segments=26)
 RP = dict(x=71.0, y0=89.5, y1=113.5, segments=29)
+RP_WELL = (44.5, 87.0, 73.5, 115.0)
 LOAD_N = (11.0, 135.44, 51.0, 138.56)
-LOAD_P = (25.0, 120.44, 70.5, 124.56)
+LOAD_P = (12.0, 120.44, 70.5, 124.56)
 
 
 def plate(drawing, box, lead_x, name):
@@ -230,9 +232,9 @@ def coupled(template):
     drawing.comment("NWell under the Cp plate, tied to iovdd")
     drawing.paint("nwell", *CP_WELL)
     tap(drawing, "hvp", *CP_TAP)
-    drawing.paint("metal2", CP_TAP[0], CP_TAP[1], CP_TAP[0] + 1.0, 67.0)
-    via1(drawing, CP_TAP[0] + 0.05, CP_TAP[1] + 0.02, CP_TAP[0] + 0.95, CP_TAP[3] - 0.02)
-    drawing.paint("via2", CP_TAP[0] + 0.06, 66.1, CP_TAP[0] + 0.94, 66.94)
+    drawing.paint("metal1", CP_TAP[2] - 0.5, CP_TAP[1] + 0.02, IOVDD_JOIN[0] + 0.6, CP_TAP[3] - 0.02)
+    drawing.paint("metal2", IOVDD_JOIN[0], CP_TAP[1], IOVDD_JOIN[1], 67.0)
+    via1(drawing, IOVDD_JOIN[0], CP_TAP[1] + 0.02, IOVDD_JOIN[0] + 0.6, CP_TAP[3] - 0.02)
 
     # Gate lines
     drawing.comment("gate lines")
@@ -259,7 +261,10 @@ def coupled(template):
     via1(drawing, GN_SPINE[0], first[1], GN_SPINE[1], first[3])
     drawing.paint("metal1", last[0], last[1], last[2] + 1.6, last[3])
     stack(drawing, last[2] + 0.3, last[1] - 0.4, last[2] + 1.6, last[3])
-    drawing.comment("Rp")
+    drawing.comment("Rp over an NWell on iovdd")
+    # Keep Rp's body capacitance on the PMOS clamp's source rail, as the Cp plate's is, because in ND
+    # mode the substrate follows the pad down and would couple the pad onto gp a second time.
+    drawing.paint("nwell", *RP_WELL)
     first, last = rhigh_serpentine(drawing, **RP, rightward=False)
     drawing.paint("metal1", first[0], first[1], GP_LINE[1], first[3])
     via1(drawing, GP_LINE[0], first[1], GP_LINE[1], first[3])

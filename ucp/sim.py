@@ -70,12 +70,41 @@ def has_net(netlist, net):
     return False
 
 
-def clamp_device(netlist, gate, model):
-    """(W, L, fingers) of the transistors whose gate is this net, from an extracted netlist."""
+def subckt_ports(netlist, cell):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    raise SimulationError(f"{netlist}: no .subckt {cell}")
+
+
+def clamp_gate(netlist, model, drain="pad"):
+    """The gate net of the primary clamp: the net that gates most of this model's fingers on the pad.
+
+    The clamp is found by its devices, not by its gate's name, so that a fault which renames or
+    removes the gate net is still measured.
+    """
+    count = {}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and words[5] == model and drain in (words[1], words[3]):
+            count[words[2]] = count.get(words[2], 0) + 1
+    if not count:
+        raise SimulationError(f"{netlist}: no {model} has a terminal on {drain}")
+    return max(count, key=count.get)
+
+
+def probe(netlist, cell, net, instance="xdut"):
+    """The ngspice vector of a net of the instance: a port is seen from outside."""
+    return f"v({net})" if net in subckt_ports(netlist, cell) else f"v({instance}.{net})"
+
+
+def clamp_device(netlist, gate, model, drain="pad"):
+    """(W, L, fingers) of the transistors on the pad whose gate is this net, from an extracted netlist."""
     found = []
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[5] == model and words[2] == gate:
+        if len(words) > 5 and words[0][0] in "xXmM" and words[5] == model and words[2] == gate and drain in (words[1], words[3]):
             sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             found.append((value(sizes["w"]), value(sizes["l"]), int(value(sizes.get("m", "1")))))
     if not found:
@@ -107,14 +136,17 @@ def time_beyond(time, volts, level):
     return float(time[above[-1]] - time[above[0]])
 
 
+CLAMPS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+
+
 def clamp_thresholds(folder, header, netlist):
-    """{polarity: threshold} of each clamp whose gate net is in the netlist."""
-    found = {}
-    for polarity, gate, model in (("n", "gn", "sg13_hv_nmos"), ("p", "gp", "sg13_hv_pmos")):
-        if has_net(netlist, gate):
-            w, l, fingers = clamp_device(netlist, gate, model)
-            found[polarity] = threshold(folder, f"vth_{polarity}", header, model, w, l, fingers, polarity)
-    return found
+    """({polarity: threshold}, {polarity: gate net}) of the two primary clamps."""
+    found, gates = {}, {}
+    for polarity, model in CLAMPS.items():
+        gates[polarity] = clamp_gate(netlist, model)
+        w, l, fingers = clamp_device(netlist, gates[polarity], model)
+        found[polarity] = threshold(folder, f"vth_{polarity}", header, model, w, l, fingers, polarity)
+    return found, gates
 
 
 def with_sense(netlist, cell, target, gate, model, rail, drain=None):

@@ -514,8 +514,9 @@ def report(command, grids, vth, overlaps, results, seconds, jobs, sizes, origin)
          "margin_p = \\|vth_p\\| - peak of v(iovdd) - v(gp)"],
     ], [14, 30, 28, 28])
     lines += paragraph(
-        "The thresholds come from ``ucp.sim.threshold`` on each clamp's own device, NMOS 16 x 10 um at L 0.6 um "
-        "and PMOS 8 x 10 um at L 0.5 um, by the max-gm method at \\|VDS\\| = 0.1 V.")
+        "The thresholds come from ``ucp.sim.threshold`` on each clamp's own device, NMOS "
+        f"{sizes['n'].get('clamp', 'not found')} and PMOS {sizes['p'].get('clamp', 'not found')}, by the max-gm "
+        "method at \\|VDS\\| = 0.1 V.")
     lines += list_table(["threshold"] + list(CORNERS),
                         [[f"vth_{polarity} (V)"] + [f"{vth[polarity, corner]:.4f}" for corner in CORNERS]
                          for polarity in PLATES])
@@ -642,7 +643,7 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sizing.rst")
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     parser.add_argument("--cn", type=grid, default=grid("30:110:10"), help="Cn grid in fF")
-    parser.add_argument("--cp", type=grid, default=grid("10:130:10"), help="Cp grid in fF")
+    parser.add_argument("--cp", type=grid, default=grid("40:200:10"), help="Cp grid in fF")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="netlist that gives the chosen plates")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "sweep")
     parser.add_argument("--jobs", type=int, default=3)
