@@ -1,7 +1,7 @@
 # Ucoupe pad library
 
 PYTHON ?= python3
-CELLS := ucp_fill10 ucp_in_gg ucp_in_cc
+CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
 export PDK := ihp-sg13g2
 
 .PHONY: all cells views test unit original signoff pending reports clean

@@ -20,15 +20,15 @@ signoff/ucp_io.toml pad_cc`` and ``signoff sim signoff/ucp_io.toml pad_gg``
      - ucp_in_gg slow
    * - pad capacitance at vddio/2, supplies on
      - fF
-     - 578.7
+     - 684.2
      - 621.5
-     - 562.4
+     - 671.5
      - 607
    * - DC pad current, pad at 0
      - nA
-     - 0.0073
      - 0.0143
-     - 1.28
+     - 0.0143
+     - 2.494
      - 2.494
    * - DC pad current, pad at vddio
      - nA
@@ -38,16 +38,19 @@ signoff/ucp_io.toml pad_cc`` and ``signoff sim signoff/ucp_io.toml pad_gg``
      - 0.4513
    * - NMOS clamp peak current, 5.625 V PS pulse
      - mA
-     - 1.428
+     - 1.488
      - 0.0008
-     - 0.9766
+     - 1.012
      - 0.001
    * - NMOS clamp charge over the 2 us pulse
      - pC
-     - 493.4
+     - 497.3
      - 0
-     - 360.4
+     - 363.7
      - 0.002
+
+Both cells have clamps of the same size. The coupled cell's plates add their coupling to the
+clamp gates, and through those gates the loads, to the pad capacitance.
 
 For the kit's cell, its typical Liberty file (``sg13g2_io_typ_1p2V_3p3V_25C.lib``) gives
 the ``pad`` pin of ``sg13g2_IOPadIn`` 0.221 pF, without the separate bond pad that the platform

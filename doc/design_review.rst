@@ -35,8 +35,15 @@ sign-off check or a fault entry fail without moving any limit.
        3.3 V (0.6 um NMOS, 0.5 um PMOS), thresholds are taken from the clamp's
        own device, and both overdrive and margin are set at 0.1 V. The review's
        sweeps then give Cn from 70 to 100 fF and Cp from 130 to 170 fF.
-     - ``couple`` and ``signal`` benches at both corners, and a schematic
-       sweep of Cn recorded in the datasheet (not yet built)
+     - The ``couple`` and ``signal`` benches at both corners, in
+       ``signoff run signoff/ucp_io.toml``. With the loads that fit the free
+       rail bands (cap_cmim 40 x 3.12 um on ``gn``, 58.5 x 4.12 um on ``gp``)
+       and a 160 um PMOS clamp, ``signoff sim signoff/ucp_io.toml couple`` and
+       ``signal`` give an NMOS overdrive of 0.149 V (typ) and 0.165 V (slow)
+       with margins of 0.142 V and 0.180 V, and a PMOS overdrive of 0.212 V and
+       0.241 V with margins of 0.169 V and 0.172 V. The schematic sweep of Cn
+       and Cp is ``doc/sizing.rst`` (``python3 -m ucp.sweep``). Its table moves
+       to the datasheet when that is written.
    * - 2
      - The planned hand calculation, based on W L Cox and the specification's
        overlap, put the NMOS peak 36 % low (0.55 V against 0.86 V simulated)
@@ -49,9 +56,12 @@ sign-off check or a fault entry fail without moving any limit.
        capacitance between threshold and peak, and rhigh takes TC1 and TC2 at
        the corner's temperature. The linear load of finding 1 keeps the MOS a
        minor part of the gate node.
-     - ``couple_hand_*`` and ``clamp_hand_*`` rows, and unit tests of
-       ``ucp/handcalc.py`` against a second simulation below and above
-       threshold (not yet built)
+     - The ``couple_hand_*`` rows are met at both corners: on the last
+       ``signoff sim signoff/ucp_io.toml couple`` the peak differs by 1.8 to
+       2.8 % (NMOS) and 0.3 to 0.6 % (PMOS), the hold by 6.4 to 6.7 % and 2.2
+       to 2.7 %. ``tests/test_handcalc.py`` compares the calculation with a
+       second ngspice run below and above threshold, in PS and ND mode. The
+       ``clamp_hand_*`` rows wait for ``ucp_clamp_iovdd`` (not yet built).
    * - 3
      - In ND mode ``iovss`` floats and follows the pad down to about -5.1 V.
        A Cp plate over that substrate then couples the pad onto the PMOS gate a
@@ -61,7 +71,9 @@ sign-off check or a fault entry fail without moving any limit.
      - The Cp plate lies over an NWell tied to ``iovdd`` and the Cn plate over
        the ``iovss`` substrate. Each plate's lower capacitance then goes to the
        source rail that is grounded in the mode where its clamp works.
-     - ``couple_hand_peak_p`` and ``couple_hand_hold_p`` (not yet built)
+     - ``couple_hand_peak_p`` and ``couple_hand_hold_p``, met at both
+       corners. Building the cell showed a second path of the same kind (see
+       the findings from building ``ucp_in_cc`` below).
    * - 4
      - An Rn sized from the planned tau of 0.5 to 0.7 us held the gate for only
        56 to 80 ns, because the gate node holds about 850 fF near threshold
@@ -74,8 +86,13 @@ sign-off check or a fault entry fail without moving any limit.
        raised to 200 ns, so the unsimulated extreme keeps 100 ns. The hand
        calculation reports the hold at that extreme and the margins at both
        ends of the plate spread.
-     - ``couple_hold_*``, ``clamp_hold``, and the datasheet's extremes table
-       from ``ucp/handcalc.py`` (not yet built)
+     - ``couple_hold_n`` and ``couple_hold_p`` are met (440 and 484 ns,
+       585 and 707 ns at typ and slow). ``python3 -m ucp.handcalc
+       build/extracted/ucp_in_cc.spice --report`` gives the hold at the
+       low-resistance rhigh at 125 C (297 ns NMOS, 466 ns PMOS) and the figures
+       at both ends of the plate spread. At typ the NMOS overdrive at the low
+       end is 0.094 V by that calculation, which reads about 2 % low. The
+       datasheet table and ``clamp_hold`` are not yet built.
    * - 5
      - An abutment array that contains the kit's ``sg13g2_IOPadIn`` or
        ``sg13g2_Filler200`` can never pass lvs, because Magic finds ``iovss``
@@ -102,7 +119,10 @@ sign-off check or a fault entry fail without moving any limit.
      - medium
      - The bench still prints its simulated figures and leaves out the hand
        lines, so the rows that lack a value fail.
-     - the ``gate_tied_n`` fault entries (not yet built)
+     - The ``gate_tied_n_couple`` and ``gate_tied_n_lvs`` fault entries, both
+       caught in ``signoff run signoff/ucp_io.toml``. The benches find each
+       clamp's gate by its devices, not by the gate's name, so a fault that
+       renames or removes the gate net is still measured.
 
 Minor findings
 --------------
@@ -161,7 +181,8 @@ Cases found sound
 -----------------
 
 The review also checked the cases below and found them sound. The results
-come from the review and have not been re-run in this project.
+come from the review. Where this project has since run the case, the last
+column says so.
 
 .. list-table::
    :header-rows: 1
@@ -171,10 +192,12 @@ come from the review and have not been re-run in this project.
      - the review's result
    * - clamp DC leakage
      - 2.7 nA at the slow corner and 8.1 nA at ff and 125 C, against a limit
-       of 20 nA
+       of 20 nA. On ``ucp_in_cc`` the ``signal`` bench gives 0.014 nA (typ)
+       and 2.5 nA (slow). The ff corner is not run.
    * - the "Rn opened" fault
      - 0.59 V remains on the gate 20 us after the edge and the simulation
-       converges, so ``signal_residual_n`` catches it
+       converges, so ``signal_residual_n`` catches it. In this project the
+       ``rn_opened_residual`` and ``rn_opened_lvs`` fault entries are caught.
    * - cells that are listed but not drawn
      - pending rows of the sign-off configuration cover them
    * - the rail clamp's 1 us ramp margin and the 20 us residual
@@ -182,6 +205,56 @@ come from the review and have not been re-run in this project.
    * - a CLASS PAD macro whose pad pin hangs 70 um below its origin
      - OpenROAD's ``place_pads`` accepts it and ``place_io_terminals`` builds
        the chip terminal from it
+
+Findings from building ucp_in_cc
+--------------------------------
+
+Drawing and extracting ``ucp_in_cc`` raised the cases below. Each was found on
+the extracted netlist with the ``couple`` and ``signal`` benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - 15
+     - Rp's rhigh segments first lay over the substrate. In ND mode the
+       floating ``iovss`` follows the pad down, and the body capacitance of the
+       resistor to the substrate coupled the pad onto ``gp`` a second time, as
+       finding 3 describes for the plate. The PMOS gate then peaked at 0.97 V
+       with no plate at all, its window spanned most of the range, and the
+       hand calculation missed the peak by 28 %.
+     - Rp is drawn over an NWell tied to ``iovdd``, so that its body
+       capacitance goes to the PMOS clamp's source rail. The hand calculation
+       also weighs every capacitance on the resistor line by its share of the
+       divider.
+     - ``couple_hand_peak_p`` and ``couple_hand_hold_p``
+   * - 16
+     - With the PMOS window that wide, exchanging the plates left the PMOS
+       inside its window, so neither ``signal_margin_n`` nor
+       ``couple_overdrive_p`` caught the exchange.
+     - The PMOS clamp is 160 um wide and its load is 58.5 x 4.12 um, which
+       lifts its window above the NMOS one. Cp is 105.9 fF and Cn 70.8 fF.
+     - the ``plates_exchanged_margin_n`` and
+       ``plates_exchanged_overdrive_p`` fault entries, both caught
+   * - 17
+     - The wiring on ``gn`` (the gate line under the ``iovss`` rails, the
+       plate's lead and the load's via stack) adds lower capacitance that the
+       schematic lacks. The chosen Cn lies 26 % above the window of the
+       schematic sweep in ``doc/sizing.rst`` and still meets both rows on the
+       extracted netlist.
+     - Cn is chosen on the extracted netlist, and the sizing report says
+       which figures come from which netlist.
+     - ``couple_overdrive_n`` and ``signal_margin_n``
+   * - 18
+     - The charge through the NMOS clamp in the 20 us after a rising edge is
+       2.4 pC (typ) and 1.7 pC (slow), above the 1 pC of the stretch row
+       ``signal_edge_charge_n``.
+     - None yet. The row is a stretch row and gates nothing.
+     - ``signal_edge_charge_n``
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -246,13 +319,14 @@ Status
 ------
 
 "Not yet built" means that the test or run is named here but does not exist in
-the project yet. At present the project holds the ring template reader
-``ucp/template.py`` and the likeness check ``ucp/original.py``, each with its
-tests, and the cells ``ucp_fill10`` and ``ucp_in_gg``. Both cells are drawn by
-Python that writes Magic Tcl, and both are signed off by
-``signoff/ucp_io.toml`` with signoff's drc, lvs, pex, lef and logic at both
-corners. The other cells are not drawn yet, among them ``ucp_in_cc``,
+the project yet. The project holds the ring template reader
+``ucp/template.py``, the likeness check ``ucp/original.py``, the hand
+calculation ``ucp/handcalc.py`` and the schematic sweep ``ucp/sweep.py``, each
+with its tests, and the cells ``ucp_fill10``, ``ucp_in_gg`` and ``ucp_in_cc``,
+signed off by ``signoff/ucp_io.toml`` with signoff's drc, lvs, pex, lef and
+logic at both corners. The ``couple``, ``signal`` and ``monitor`` benches run
+on ``ucp_in_cc``, and the specified faults of that cell are listed and caught.
+The other cells are not drawn yet, among them ``ucp_clamp_iovdd``,
 ``ucp_clamp_vdd``, ``ucp_bidir_cc`` and the ground pad cells. Also not built
-yet are ``ucp/handcalc.py``, the ``couple``, ``signal``, ``monitor`` and
-``clamp`` benches, the faults, the edge-band test, the arrays, the segment and
-the datasheets.
+yet are the ``clamp`` bench, the edge-band test, the arrays, the segment, the
+Liberty files and the datasheets.

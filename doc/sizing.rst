@@ -66,7 +66,7 @@ corner is mos_ss, res_wcs and cap_wcs at 125 C with vdd 1.08 V and vddio 3.0 V.
      - margin_p = \|vth_p\| - peak of v(iovdd) - v(gp)
 
 The thresholds come from ``ucp.sim.threshold`` on each clamp's own device, NMOS 16 x 10 um at L 0.6
-um and PMOS 8 x 10 um at L 0.5 um, by the max-gm method at \|VDS\| = 0.1 V.
+um and PMOS 16 x 10 um at L 0.5 um, by the max-gm method at \|VDS\| = 0.1 V.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +426,7 @@ How to repeat it
 ----------------
 
 Every figure above except the extracted ones comes from ``python3 -m ucp.sweep --out
-doc/sizing.rst``. It ran 120 ngspice decks in 2.5 minutes, 3 at a time. You need ``PDK_ROOT`` set to
+doc/sizing.rst``. It ran 120 ngspice decks in 2.6 minutes, 3 at a time. You need ``PDK_ROOT`` set to
 the kit's install. Use ``--cn`` and ``--cp`` to change the grid in fF, as start:stop:step or as a
 comma list. The chosen plates are always added to their grids, and ``--extracted`` names the netlist
 they are read from. ``--work`` moves the decks, which go to ``build/sweep`` by default, and

@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import fill, finish, inputs, lef, magic
+from . import fill, finish, inputs, lef, magic, supplies
 from .template import TemplateError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +14,7 @@ CELLS = {
     "ucp_fill10": lambda template: fill.filler(template, 10),
     "ucp_in_gg": inputs.grounded_gate,
     "ucp_in_cc": inputs.coupled,
+    "ucp_clamp_iovdd": supplies.clamp_iovdd,
 }
 
 

@@ -18,12 +18,12 @@ ROW1, ROW2_N, ROW2_P = 115.5, 141.0, 161.5
 LEFT = 46.0
 
 
-def clamp(drawing, kind, x, y, gate_to_ring, fingers=CLAMP_FINGERS):
+def clamp(drawing, kind, x, y, gate_to_ring, fingers=CLAMP_FINGERS, width=CLAMP_W):
     """A primary clamp in its guard ring: sources to the rail above, drains down to the pad."""
     l = CLAMP_L[kind]
-    device = mos(drawing, kind, x, y, CLAMP_W, l, fingers, sd=CLAMP_SD, bar="top", bar_height=0.8)
+    device = mos(drawing, kind, x, y, width, l, fingers, sd=CLAMP_SD, bar="top", bar_height=0.8)
     length = device.columns[-1][1] - x
-    outer = (x - 2.0, y - 2.0, x + length + 2.0, y + CLAMP_W + 2.5)
+    outer = (x - 2.0, y - 2.0, x + length + 2.0, y + width + 2.5)
     guard_ring(drawing, kind, *outer)
 
     # Sources up to the rail, drains down to the pad
@@ -45,12 +45,6 @@ def clamp(drawing, kind, x, y, gate_to_ring, fingers=CLAMP_FINGERS):
     if kind == "hvp":
         drawing.paint("nwell", outer[0] - 1.0, outer[1] - 1.0, outer[2] + 1.0, outer[3] + 1.0)
     return device, outer
-
-
-def inverter_pair(drawing, nkind, pkind, x, ny, py, nw, pw, nl, pl, nfingers=1, pfingers=1, nbar="bottom", pbar="top"):
-    nmos = mos(drawing, nkind, x, ny, nw, nl, nfingers, bar=nbar)
-    pmos = mos(drawing, pkind, x, py, pw, pl, pfingers, bar=pbar)
-    return nmos, pmos
 
 
 def to_tap(drawing, device, columns, tap_y, above):

@@ -54,14 +54,18 @@ class Drawing:
         self.box(x0, y0, x1, y1)
         self.lines.append(f"erase {LAYER.get(layer, layer)}")
 
-    def label(self, text, layer, x0, y0, x1, y1, direction=None, use=None):
-        """A net label; with a direction it is a port, numbered in the order ports are first named."""
+    def label(self, text, layer, x0, y0, x1, y1, direction=None, use=None, pin=None):
+        """A net label; with a direction it is a port, numbered in the order ports are first named.
+
+        pin: the port's shape for the LEF, where it differs from the label's box; () records none.
+        """
         self.box(x0, y0, x1, y1)
         self.lines.append(f"label {text} FreeSans 1um 0 0 0 c {LAYER.get(layer, layer)}")
         if direction:
             if text not in self.ports:
                 self.ports.append(text)
-            self.pins.append((text, layer, x0, y0, x1, y1, direction, use or "signal"))
+            if pin != ():
+                self.pins.append((text, layer, *(pin or (x0, y0, x1, y1)), direction, use or "signal"))
             self.lines.append(f"port make {self.ports.index(text) + 1}")
             self.lines.append(f"port class {direction}")
             self.lines.append(f"port use {use or 'signal'}")

@@ -113,8 +113,8 @@ def comparison(target):
         lines += [f"   * - {about}", f"     - {unit}"]
         for corner in CORNERS:
             lines += [f"     - {results['cc'][corner][name]:.4g}", f"     - {results['gg'][corner][name]:.4g}"]
-    lines += ["", "The grounded-gate cell's PMOS clamp is 160 um wide and the coupled cell's 80 um, which",
-              "accounts for most of the difference in pad capacitance.", "",
+    lines += ["", "Both cells have clamps of the same size. The coupled cell's plates add their coupling to the",
+              "clamp gates, and through those gates the loads, to the pad capacitance.", "",
               "For the kit's cell, its typical Liberty file (``sg13g2_io_typ_1p2V_3p3V_25C.lib``) gives",
               "the ``pad`` pin of ``sg13g2_IOPadIn`` 0.221 pF, without the separate bond pad that the platform",
               "places under it. The Ucoupe figures include each cell's own bond pad.", ""]

@@ -29,7 +29,12 @@ def rails(drawing, template, width):
                 spare = (TOP_WIDTH[layer] - width) / 2
                 x0, x1 = left - round(spare / 0.005 + 0.5) * 0.005, right + round(spare / 0.005 + 0.5) * 0.005
             drawing.paint(layer, x0, y0, x1, y1)
-            drawing.label(pin, layer, left, y0, right, y1, direction="inout", use=USE[pin])
+
+            # Label both ends within the edge band, where no via splits the rail, so that the
+            # port shapes that Magic writes are the same on both sides
+            band = min(EDGE_BAND, width / 2)
+            drawing.label(pin, layer, left, y0, left + band, y1, direction="inout", use=USE[pin], pin=(left, y0, right, y1))
+            drawing.label(pin, layer, right - band, y0, right, y1, direction="inout", use=USE[pin], pin=())
 
     # Stack the layers of each supply where pieces overlap
     x0, x1 = EDGE_BAND + VIA_INSET, width - EDGE_BAND - VIA_INSET

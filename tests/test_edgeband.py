@@ -1,0 +1,238 @@
+"""Edge band tests."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds"
+BUILT = ["ucp_fill10", "ucp_in_gg", "ucp_in_cc"]
+FILLER = GDS / "ucp_fill10.gds"
+W = 10.0
+METAL2 = (10, 0)
+METAL4 = (50, 0)
+TOPMETAL2 = (134, 0)
+
+
+def built(name):
+    path = GDS / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make cells` first")
+    return path
+
+
+def edgeband(*arguments):
+    done = subprocess.run([sys.executable, "-m", "ucp.edgeband", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    print(done.stdout, end="")
+    print(done.stderr, end="")
+    return done.returncode, done.stdout
+
+
+def against_reference(output):
+    return [line for line in output.splitlines() if "against ucp_fill10 left" in line or "against ucp_fill10 right" in line]
+
+
+def edited(target, layer, change):
+    """Copy of the built filler with one layer's polygons passed through change (a Region in um to a Region)."""
+    layout = db.Layout()
+    layout.read(str(built("ucp_fill10")))
+    top = layout.top_cell()
+    top.flatten(True)
+    index = layout.layer(*layer)
+    region = db.Region(top.shapes(index))
+    top.shapes(index).clear()
+    top.shapes(index).insert(change(region, layout.dbu))
+    layout.write(str(target))
+    return target
+
+
+def box(unit, left, bottom, right, top):
+    return db.Region(db.DBox(left, bottom, right, top).to_itype(unit))
+
+
+def small(target, name, width, shapes):
+    """A one-cell layout of Metal3 and TopMetal2 rails with extra (layer, box in um) shapes."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for layer, rail in (((30, 0), (0, 7, width, 32.5)), ((134, 0), (0, 8.5, width, 31))):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*rail))
+    for layer, shape in shapes:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*shape))
+    layout.write(str(target))
+    return target
+
+
+# Built cells
+
+def test_built_cells_agree():
+    paths = [built(name) for name in BUILT]
+    status, output = edgeband(*paths)
+    assert status == 0, f"edge bands of {', '.join(BUILT)} differ:\n{output}"
+
+
+def test_copy_of_filler_matches_reference(tmp_path):
+    copy = edited(tmp_path / "same.gds", TOPMETAL2, lambda region, unit: region)
+    status, output = edgeband(FILLER, copy)
+    assert against_reference(output) == []
+    print(f"unchanged copy: exit {status}, no difference from the reference")
+
+
+# Changed shapes
+
+@pytest.mark.parametrize("side, start", [("left", 0.0), ("right", W - 2.0)])
+def test_moved_rail_piece_found(tmp_path, side, start):
+
+    # Lift the band's piece of the iovss TopMetal2 rail by 0.1 um
+    def lift(region, unit):
+        piece = region & box(unit, start, 8.5, start + 2.0, 31)
+        return (region - piece) + piece.moved(0, round(0.1 / unit))
+
+    copy = edited(tmp_path / f"moved_{side}.gds", TOPMETAL2, lift)
+    status, output = edgeband(FILLER, copy)
+    lines = against_reference(output)
+    assert status == 1
+    assert len(lines) == 1
+    assert f"moved_{side} {side} against ucp_fill10 {side}, 134/0 TopMetal2" in lines[0]
+    assert f"only in moved_{side}, first ({start:.3f},31.000;{start + 2:.3f},31.100)" in lines[0]
+    assert f"only in ucp_fill10, first ({start:.3f},8.500;{start + 2:.3f},8.600)" in lines[0]
+    print(f"{side}: moved rail piece reported")
+
+
+@pytest.mark.parametrize("side, start", [("left", -0.8), ("right", W + 0.3)])
+def test_extra_shape_outside_edge_found(tmp_path, side, start):
+    copy = edited(tmp_path / f"extra_{side}.gds", METAL2,
+                  lambda region, unit: region + box(unit, start, 100, start + 0.5, 101))
+    status, output = edgeband(FILLER, copy)
+    lines = against_reference(output)
+    assert status == 1
+    assert len(lines) == 1
+    assert f"extra_{side} {side} against ucp_fill10 {side}, 10/0 Metal2: 1 only in extra_{side}, " \
+           f"first ({start:.3f},100.000;{start + 0.5:.3f},101.000)" in lines[0]
+    print(f"{side}: extra Metal2 shape {start} um from the origin reported")
+
+
+@pytest.mark.parametrize("side, start", [("left", 0.0), ("right", W - 2.0)])
+def test_missing_shape_found(tmp_path, side, start):
+    copy = edited(tmp_path / f"missing_{side}.gds", METAL4,
+                  lambda region, unit: region - box(unit, start, 126, start + 2.0, 134))
+    status, output = edgeband(FILLER, copy)
+    lines = against_reference(output)
+    assert status == 1
+    assert len(lines) == 1
+    assert f"missing_{side} {side} against ucp_fill10 {side}, 50/0 Metal4: 1 only in ucp_fill10, " \
+           f"first ({start:.3f},126.000;{start + 2:.3f},134.000)" in lines[0]
+    print(f"{side}: missing Metal4 rail piece reported")
+
+
+def test_whole_rail_removed_found_on_both_sides(tmp_path):
+    copy = edited(tmp_path / "no_rail.gds", METAL4, lambda region, unit: region - box(unit, -1, 126, W + 1, 134))
+    status, output = edgeband(FILLER, copy)
+    lines = against_reference(output)
+    assert status == 1
+    assert [line.split(" against ")[0].split()[-2:] for line in lines] == [["no_rail", "left"], ["no_rail", "right"]]
+    print("removed Metal4 rail reported on the left and the right")
+
+
+def test_shapes_outside_band_ignored(tmp_path):
+
+    # Add metal just beyond each band and a label inside it
+    def beside(region, unit):
+        for left in (-1.5, 2.1, W - 2.6, W + 1.1):
+            region += box(unit, left, 100, left + 0.4, 101)
+        return region
+
+    copy = edited(tmp_path / "beside.gds", METAL2, beside)
+    layout = db.Layout()
+    layout.read(str(copy))
+    layout.top_cell().shapes(layout.layer(10, 25)).insert(db.DText("iovss", db.DTrans(1.0, 20.0)))
+    layout.write(str(copy))
+    status, output = edgeband(FILLER, copy)
+    assert against_reference(output) == []
+    print(f"shapes beyond the bands and a text in them ignored (exit {status})")
+
+
+# Asymmetry
+
+def test_symmetric_small_cell_passes(tmp_path):
+    shapes = [((10, 0), (0.5, 50, 1.5, 51)), ((10, 0), (W - 1.5, 50, W - 0.5, 51))]
+    cell = small(tmp_path / "edge_even.gds", "edge_even", W, shapes)
+    status, output = edgeband(cell, "--width", f"edge_even={W}")
+    assert status == 0, output
+
+
+def test_asymmetric_cell_found(tmp_path):
+    cell = small(tmp_path / "edge_odd.gds", "edge_odd", W, [((10, 0), (0.5, 50, 1.5, 51))])
+    status, output = edgeband(cell, "--width", f"edge_odd={W}")
+    assert status == 1
+    assert "edge_odd left against its own right mirrored, 10/0 Metal2: 1 only in left, " \
+           "first (0.500,50.000;1.500,51.000)" in output
+
+
+def test_mirrored_right_band_is_not_compared_as_drawn(tmp_path):
+
+    # Draw a step that matches itself mirrored but not translated
+    shapes = [((10, 0), (0.0, 50, 0.5, 51)), ((10, 0), (W - 0.5, 50, W, 51))]
+    cell = small(tmp_path / "edge_step.gds", "edge_step", W, shapes)
+    shifted = small(tmp_path / "edge_shift.gds", "edge_shift", W,
+                    [((10, 0), (0.0, 50, 0.5, 51)), ((10, 0), (W, 50, W + 0.5, 51))])
+    status, output = edgeband(cell, shifted, "--width", f"edge_step={W}", "--width", f"edge_shift={W}")
+    assert status == 1
+    assert "edge_step left against its own right mirrored" not in output
+    assert "edge_shift right against edge_step right, 10/0 Metal2" in output
+    assert "edge_shift left against its own right mirrored" in output
+
+
+# Unreadable input
+
+def test_missing_gds_exits_2(tmp_path):
+    status, output = edgeband(FILLER, tmp_path / "ucp_none.gds")
+    assert status == 2
+    assert "ucp_none.gds: no such file" in output
+
+
+def test_missing_reference_exits_2(tmp_path):
+    status, output = edgeband(tmp_path / "ucp_none.gds", FILLER)
+    assert status == 2
+    assert "ucp_none.gds: no such file" in output
+
+
+def test_garbled_gds_exits_2(tmp_path):
+    garbled = tmp_path / "ucp_garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 40)
+    status, output = edgeband(FILLER, garbled)
+    assert status == 2
+    assert "ucp_garbled.gds: cannot read" in output
+
+
+def test_missing_lef_exits_2(tmp_path):
+    cell = small(tmp_path / "edge_nolef.gds", "edge_nolef", W, [])
+    status, output = edgeband(cell)
+    assert status == 2
+    assert "edge_nolef.lef: no such file" in output
+
+
+def test_bad_width_exits_2(tmp_path):
+    cell = small(tmp_path / "edge_even.gds", "edge_even", W, [])
+    status, _ = edgeband(cell, "--width", "edge_even=wide")
+    assert status == 2
+
+
+def test_lef_without_size_exits_2(tmp_path):
+    cell = small(tmp_path / "edge_even.gds", "edge_even", W, [])
+    (tmp_path / "edge_even.lef").write_text("MACRO edge_even\n  CLASS PAD SPACER ;\nEND edge_even\n")
+    status, output = edgeband(cell, "--lef", tmp_path)
+    assert status == 2
+    assert "MACRO edge_even has no SIZE" in output
+
+
+def test_lef_width_read(tmp_path):
+    cell = small(tmp_path / "edge_even.gds", "edge_even", W, [])
+    (tmp_path / "edge_even.lef").write_text(f"MACRO edge_even\n  SIZE {W:.3f} BY 180.000 ;\nEND edge_even\n")
+    status, output = edgeband(cell, "--lef", tmp_path)
+    assert status == 0
+    assert f"edge_even W {W:.3f} um" in output

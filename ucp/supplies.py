@@ -1,0 +1,61 @@
+"""Supply pad cells."""
+
+from . import ring
+from .devices import mim, rhigh_serpentine, stack, via1
+from .inputs import GN_SPINE, band_stack, clamp, plate
+from .magic import Drawing
+
+PORTS = ["iovdd", "iovss", "vdd", "vss"]
+
+# Rail clamp of iovdd: 24 fingers of 20 um at L 0.6 um under the iovss rails
+RAIL_CLAMP = dict(x=10.0, y=10.0, fingers=24, width=20.0)
+PLATE = (8.0, -62.0, 58.0, -12.0)
+STRAP = (72.5, 77.0)
+HOLD = dict(x=9.0, y0=35.0, y1=62.0, segments=12)
+LOAD_UPPER = (11.0, 135.44, 71.0, 138.56)
+LOAD_LOWER = (12.0, 120.44, 70.5, 124.56)
+
+
+def clamp_iovdd(template):
+    drawing = Drawing("ucp_clamp_iovdd", "ucp/supplies.py")
+    ring.rails(drawing, template, template.pitch)
+    ring.join_pieces(drawing, template, "iovss", 3.0, 6.0)
+    ring.join_pieces(drawing, template, "iovdd", *STRAP)
+    ring.join_split_supplies(drawing, template, {"vdd": (3.0, 6.0), "vss": (74.0, 77.0)})
+    dfpad = ring.bond_pad(drawing, template, "iovdd", "inout", use="power")
+
+    drawing.comment("pad to the iovdd rails on Metal2")
+    drawing.paint("metal2", STRAP[0], 0.0, STRAP[1], 67.0)
+
+    # Coupling plate under the pad, over the iovss substrate
+    head = plate(drawing, PLATE, GN_SPINE[0] + 0.5, "Cc")
+    drawing.comment("gate line")
+    via1(drawing, GN_SPINE[0], head[1], GN_SPINE[1], head[3])
+    drawing.paint("metal2", GN_SPINE[0], head[1], GN_SPINE[1], LOAD_UPPER[3] - 0.6)
+
+    drawing.comment("rail clamp, iovdd to iovss")
+    device, _ = clamp(drawing, "hvn", RAIL_CLAMP["x"], RAIL_CLAMP["y"], gate_to_ring=False,
+                      fingers=RAIL_CLAMP["fingers"], width=RAIL_CLAMP["width"])
+    bar = device.bar
+    drawing.paint("metal2", GN_SPINE[0], bar[1], bar[0] + 1.0, bar[3])
+    via1(drawing, bar[0] + 0.1, bar[1], bar[0] + 1.0, bar[3])
+
+    drawing.comment("hold resistor to iovss")
+    first, last = rhigh_serpentine(drawing, **HOLD)
+    drawing.paint("metal1", GN_SPINE[0], first[1], first[2], first[3])
+    via1(drawing, GN_SPINE[0], first[1], GN_SPINE[1], first[3])
+    drawing.paint("metal1", last[0], last[1], last[2] + 1.6, last[3])
+    stack(drawing, last[2] + 0.3, last[1] - 0.4, last[2] + 1.6, last[3])
+
+    # Loads from the gate to iovss in both free rail bands
+    drawing.comment("load in the band above the iovss rail")
+    mim(drawing, *LOAD_UPPER)
+    drawing.paint("metal5", LOAD_UPPER[0] - 0.6, 133.5, LOAD_UPPER[2] + 0.6, LOAD_UPPER[1])
+    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, LOAD_UPPER[1] + 0.2, LOAD_UPPER[3] - 0.2)
+    drawing.paint("metal6", GN_SPINE[0] - 0.5, LOAD_UPPER[1] + 0.2, LOAD_UPPER[0] + 1.0, LOAD_UPPER[3] - 0.2)
+    drawing.comment("load in the band below the iovss rail")
+    mim(drawing, *LOAD_LOWER)
+    drawing.paint("metal5", LOAD_LOWER[0] - 0.6, LOAD_LOWER[3], LOAD_LOWER[2] + 0.6, 126.5)
+    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, LOAD_LOWER[1] + 0.2, LOAD_LOWER[3] - 0.2)
+    drawing.paint("metal6", GN_SPINE[0] - 0.5, LOAD_LOWER[1] + 0.2, LOAD_LOWER[0] + 1.0, LOAD_LOWER[3] - 0.2)
+    return drawing, {"class": "PAD POWER", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}

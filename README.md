@@ -17,12 +17,28 @@ comes from ngspice on the netlist that `signoff extract` writes.
 |---|---|---|
 | `ucp_in_gg` | PAD INPUT | built: grounded-gate clamps, secondary protection, receiver to `p2c` |
 | `ucp_fill10` | PAD SPACER | built: 10 um filler |
-| `ucp_in_cc` | PAD INPUT | not built yet |
+| `ucp_in_cc` | PAD INPUT | built: capacitor-coupled clamps (Cn 70.8 fF, Cp 105.9 fF extracted), secondary protection, receiver to `p2c` |
 | `ucp_clamp_iovdd`, `ucp_clamp_vdd` | PAD POWER | not built yet |
 | `ucp_bidir_cc` | PAD INOUT | not built yet |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet |
 
 The open items are listed, each with its reason, in `signoff/pending`.
+
+## Benches
+
+The benches in `benches/` are command benches that signoff runs on the netlists it extracts, at the
+typ and slow corners of the specification.
+
+| bench | cell | what it measures |
+|---|---|---|
+| `couple` | `ucp_in_cc` | the 5.625 V PS and ND pulses coupled onto the clamp gates, their hold, and the hand calculation beside them |
+| `signal` | `ucp_in_cc` | 3.3 V edges after a long idle: margins to threshold, residual gate offsets, DC pad leakage, clamp charge per edge |
+| `monitor` | `ucp_in_cc` | the monitor NMOS of Ker et al. (section III): the gate voltage read back from the monitor's drain drop |
+| `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
+
+`make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
+(`doc/monitor_sweep.csv`, with its plot drawn to `build/doc/coupling.svg`) and the comparison of
+the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`). It takes several minutes.
 
 ## Use
 
@@ -50,11 +66,12 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | path | holds |
 |---|---|
-| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check |
+| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, report writers |
+| `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
 | `magic/`, `lef/`, `verilog/` | committed views; `magic/` and `lef/` are generated |
 | `signoff/` | `ucp_io.toml`, the locked `ucp_io.limits.toml` and `pending` |
-| `tests/` | pytest tests, with inputs under `tests/cases/` |
-| `doc/` | the project's table of the design review |
+| `tests/` | pytest tests, with inputs under `tests/cases/` and the planted faults under `tests/faults/` |
+| `doc/` | the project's table of the design review, the sizing report, the monitor sweep and the comparison of the input cells |
 
 Build output goes to `build/` and is never committed.
