@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views test unit original signoff pending reports clean
+.PHONY: all cells views test unit original edgeband signoff pending reports clean
 
 all: views
 
@@ -24,6 +24,10 @@ unit: cells
 original: cells
 	$(PYTHON) -m ucp.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
+# Every cell draws the same band along its left and right edges
+edgeband: cells
+	$(PYTHON) -m ucp.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
 signoff: cells
 	status=0; signoff run signoff/ucp_io.toml || status=$$?; $(MAKE) -s pending; exit $$status
@@ -33,7 +37,7 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 # What CI runs
-test: unit original signoff
+test: unit original edgeband signoff
 
 # Regenerate the committed reports from fresh runs (minutes)
 reports: cells

@@ -20,6 +20,11 @@ SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "l
 
 NARROW = CASES / "handcalc_nd.spice"
 VTH_P_TYP = 0.6645
+
+RAIL = CASES / "handcalc_rail.spice"
+RAIL_CELL = "ucp_clamp_iovdd"
+VTH_RAIL = {"typ": 0.7349, "slow": 0.6935}
+
 PULSE_MODES = {
     "ps": {"sign": 1, "grounded": ("iovss", "vss"), "floating": ("iovdd", "vdd"), "probe": "v(x1.gn)"},
     "nd": {"sign": -1, "grounded": ("iovdd", "vdd"), "floating": ("iovss", "vss"), "probe": "v(iovdd)-v(x1.gp)"},
@@ -62,6 +67,46 @@ def simulate(folder, volts, mode="ps", netlist=CELL, vth=VTH_TYP):
     data = np.loadtxt(folder / "gate.txt")
     time, gate = data[:, 0], data[:, 1]
     above = np.nonzero(gate > vth)[0]
+    hold = time[above[-1]] - time[above[0]] if len(above) else 0.0
+    return gate.max(), hold
+
+
+RAIL_DECK = """* iovdd pulse on ucp_clamp_iovdd
+.lib cornerMOShv.lib {mos}
+.lib cornerMOSlv.lib {mos}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
+.include {netlist}
+.temp {temp}
+X1 iovdd iovss vdd vss ucp_clamp_iovdd
+Vsource source 0 PWL(0 0 10n {volts} 2u {volts})
+Rsource source iovdd 50
+Viovss iovss 0 0
+Vvss vss 0 0
+Cvdd vdd 0 100p
+.control
+set num_threads=1
+tran 1n 2.2u uic
+wrdata {output} v(x1.gc)
+.endc
+.end
+"""
+
+
+def simulate_rail(folder, volts, corner="typ", netlist=RAIL):
+    """Peak and hold of gc from ngspice for a pulse on iovdd, in V and s."""
+    settings = handcalc.CORNERS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    deck = RAIL_DECK.format(mos=settings["mos"], res=settings["res"], cap=settings["cap"], temp=settings["temp"],
+                            netlist=netlist, volts=volts, output="gate.txt")
+    (folder / "pulse.cir").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "pulse.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    data = np.loadtxt(folder / "gate.txt")
+    time, gate = data[:, 0], data[:, 1]
+    above = np.nonzero(gate > VTH_RAIL[corner])[0]
     hold = time[above[-1]] - time[above[0]] if len(above) else 0.0
     return gate.max(), hold
 
@@ -112,6 +157,48 @@ def test_command_line_exit_codes():
     assert "hand_peak_v = " in done.stdout and "hand_hold_ns = " in done.stdout
 
 
+def test_rail_command_line():
+    command = [sys.executable, "-m", "ucp.handcalc", str(RAIL), "--mode", "rail", "--corner", "slow", "--vth",
+               f"{VTH_RAIL['slow']:.4f}", "--pulse", "5.625", "--rise", "10e-9", "--cell", RAIL_CELL, "--gate", "gc"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, end="")
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["hand_peak_v"]) > VTH_RAIL["slow"] and float(figures["hand_hold_ns"]) > 0
+
+    # Expect the same figures with gc taken as the rail mode's own gate
+    done = subprocess.run(command[:-2], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and dict(line.split(" = ") for line in done.stdout.splitlines()) == figures
+
+
+@pytest.mark.parametrize("case, options, message", [
+    ("handcalc_rail_no_gc.spice", ["--cell", RAIL_CELL, "--gate", "gc"], "no gate net gc"),
+    ("handcalc_rail.spice", ["--cell", RAIL_CELL, "--gate", "gx"], "no gate net gx"),
+    ("handcalc_rail.spice", ["--cell", RAIL_CELL, "--gate", "iovss"], "gate net iovss is the rail"),
+    ("handcalc_rail.spice", ["--gate", "gc"], "no .subckt ucp_in_cc"),
+    ("nothere.spice", ["--cell", RAIL_CELL, "--gate", "gc"], "netlist not found"),
+])
+def test_rail_unreadable_gate_exits_2(case, options, message):
+    command = [sys.executable, "-m", "ucp.handcalc", str(CASES / case), "--mode", "rail", "--corner", "typ",
+               "--vth", f"{VTH_RAIL['typ']:.4f}", "--pulse", "5.625", "--rise", "10e-9", *options]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr, end="")
+    assert done.returncode == 2 and "hand_peak_v" not in done.stdout
+    assert message in done.stderr
+
+
+def test_cell_picks_its_subckt(tmp_path):
+    path = tmp_path / "two_cells.spice"
+    path.write_text(CELL.read_text() + RAIL.read_text())
+    assert handcalc.read_netlist(path).name == "ucp_in_cc"
+    rail = handcalc.read_netlist(path, RAIL_CELL)
+    print(f"{rail.name}: {len(rail.devices)} devices, ports {' '.join(rail.ports)}")
+    assert rail.name == RAIL_CELL and rail.ports == ["iovdd", "iovss", "vdd", "vss"]
+    assert "pad" not in rail.nets() and "gc" in rail.nets()
+    with pytest.raises(handcalc.NetlistError, match="no .subckt ucp_in_gg"):
+        handcalc.read_netlist(path, "ucp_in_gg")
+
+
 # Netlist and kit reading
 
 def test_extracted_values():
@@ -131,6 +218,24 @@ def test_extracted_values():
     print(f"Rn slow {slow.ohms / 1e3:.1f} kohm, low-resistance hot {rlow.ohms / 1e3:.1f} kohm")
     assert rlow.ohms / typ.ohms == pytest.approx(0.593, rel=0.01)
     assert slow.ohms / typ.ohms == pytest.approx(0.988, rel=0.01)
+
+
+def test_rail_extracted_values():
+    netlist = handcalc.read_netlist(RAIL, RAIL_CELL)
+    node = handcalc.gate(netlist, "rail", "typ", VTH_RAIL["typ"])
+    typ = handcalc.kit("typ")
+    chain = [d for d in netlist.devices if d.model == "rhigh"]
+    loads = [d for d in netlist.devices if d.model == "cap_cmim"]
+    print(f"gc hold resistor {node.ohms / 1e3:.1f} kohm, load {node.load * 1e15:.1f} fF, plate {node.coupling['iovdd'] * 1e15:.1f} fF")
+    assert node.pad == "iovdd" and node.net == "gc"
+    assert node.ohms == pytest.approx(sum(handcalc.rhigh_ohms(typ, d) for d in chain), rel=1e-3)
+    assert node.load == pytest.approx(sum(handcalc.cmim_farads(typ, d) for d in loads))
+    assert node.coupling["iovdd"] == pytest.approx(200e-15)
+    assert "iovss" not in node.coupling and node.rail is None
+
+    # Check that the clamp's overlap on iovdd counts with the plate, that on iovss with the load
+    assert node.clamp.overlap_pad == pytest.approx(node.clamp.overlap_rail)
+    assert node.clamp.overlap_pad > 0
 
 
 def test_rhigh_body_capacitance():
@@ -172,6 +277,23 @@ def test_plate_swap_moves_peak():
     assert moved > base * 1.15
 
 
+def moved_plate(net, scale=1.0):
+    """The rail test netlist with its gc to iovdd plate scaled, or moved onto net."""
+    netlist = handcalc.read_netlist(RAIL, RAIL_CELL)
+    plate = netlist.wiring.pop(("gc", "iovdd"))
+    pair = tuple(sorted(("gc", net)))
+    netlist.wiring[pair] = netlist.wiring.get(pair, 0.0) + plate * scale
+    return netlist
+
+
+@pytest.mark.parametrize("net, scale", [("iovss", 1.0), ("vdd", 1.0), ("iovdd", 2.0), ("iovdd", 0.5)])
+def test_rail_plate_change_moves_peak(net, scale):
+    base = handcalc.peak(RAIL, "rail", 5.625, 10e-9, "typ", VTH_RAIL["typ"])
+    moved = handcalc.peak(moved_plate(net, scale), "rail", 5.625, 10e-9, "typ", VTH_RAIL["typ"])
+    print(f"gc peak {base:.3f} V, plate x{scale} on {net}: {moved:.3f} V")
+    assert abs(moved - base) > 0.25 * base
+
+
 # Worst picks
 
 @pytest.mark.parametrize("values, expected", [
@@ -183,14 +305,15 @@ def test_worst_end_of_spread(values, expected):
     print(f"worst of {values}: {expected}")
 
 
+@pytest.mark.parametrize("mode, netlist", [("ps", CELL), ("rail", RAIL)])
 @pytest.mark.parametrize("worse", ["low", "high"])
-def test_report_takes_either_plate_end(monkeypatch, worse):
+def test_report_takes_either_plate_end(monkeypatch, worse, mode, netlist):
     # Give one end of the spread the smaller overdrive and the other the smaller margin
     scales = {"low": 1 - handcalc.PLATE_SPREAD, "high": 1 + handcalc.PLATE_SPREAD}
     better = "high" if worse == "low" else "low"
     figures = {scales[worse]: 0.05, scales[better]: 0.15}
 
-    def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):
+    def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0, net=None):
         return vth + figures[plate_scale]
 
     def response(gate_, pulse_volts, rise_s, vth, **options):
@@ -198,8 +321,8 @@ def test_report_takes_either_plate_end(monkeypatch, worse):
 
     real_gate = handcalc.gate
 
-    def gate(netlist, mode, corner, vth, plate_scale=1.0):
-        node = real_gate(netlist, mode, corner, vth, plate_scale)
+    def gate(netlist, mode, corner, vth, plate_scale=1.0, net=None):
+        node = real_gate(netlist, mode, corner, vth, plate_scale, net)
         node.scale = plate_scale
         return node
 
@@ -207,10 +330,11 @@ def test_report_takes_either_plate_end(monkeypatch, worse):
     monkeypatch.setattr(handcalc, "response", response)
     monkeypatch.setattr(handcalc, "gate", gate)
     monkeypatch.setattr(handcalc, "hold", lambda *arguments, **options: 1e-7)
-    lines = handcalc.report(handcalc.read_netlist(CELL), "ps")
-    print(f"{worse} end worse: {lines}")
-    assert lines["overdrive_typ_v"] == pytest.approx(0.05)
-    assert lines["margin_typ_v"] == pytest.approx(0.05)
+    lines = handcalc.report(handcalc.read_netlist(netlist), mode)
+    print(f"{mode}, {worse} end worse: {lines}")
+    for corner in ("typ", "slow"):
+        assert lines[f"overdrive_{corner}_v"] == pytest.approx(0.05)
+        assert lines[f"margin_{corner}_v"] == pytest.approx(0.05)
 
 
 def test_report_takes_worse_plate_end():
@@ -226,9 +350,25 @@ def test_report_takes_worse_plate_end():
     assert 0 < lines["hold_rlow_ns"] < handcalc.hold(netlist, "ps", 5.625, 10e-9, "slow", 0.689) * 1e9
 
 
+def test_rail_report_takes_worse_plate_end():
+    netlist = handcalc.read_netlist(RAIL, RAIL_CELL)
+    vth = handcalc.THRESHOLDS[("rail", "typ")]
+    lines = handcalc.report(netlist, "rail")
+    for name, value in lines.items():
+        print(f"{name} = {value:.4f}")
+    low = handcalc.peak(netlist, "rail", 5.625, 10e-9, "typ", vth, 1 - handcalc.PLATE_SPREAD)
+    ramped = handcalc.gate(netlist, "rail", "typ", vth, 1 + handcalc.PLATE_SPREAD)
+    high = handcalc.response(ramped, 3.3, 1e-6, vth, rail_farad=0.0).peak
+    assert lines["overdrive_typ_v"] == pytest.approx(low - vth)
+    assert lines["margin_typ_v"] == pytest.approx(vth - high)
+    slow = handcalc.hold(netlist, "rail", 5.625, 10e-9, "slow", handcalc.THRESHOLDS[("rail", "slow")])
+    assert 0 < lines["hold_rlow_ns"] < slow * 1e9
+
+
 # Limits
 
-@pytest.mark.parametrize("mode, netlist, vth", [("ps", CELL, VTH_TYP), ("nd", NARROW, VTH_P_TYP)])
+@pytest.mark.parametrize("mode, netlist, vth", [("ps", CELL, VTH_TYP), ("nd", NARROW, VTH_P_TYP),
+                                                 ("rail", RAIL, VTH_RAIL["typ"])])
 def test_hold_just_past_threshold(mode, netlist, vth):
     node = handcalc.gate(handcalc.read_netlist(netlist), mode, "typ", vth)
 
@@ -286,3 +426,72 @@ def test_nd_against_ngspice(tmp_path):
           f"{percent(result.hold, simulated_hold):+.2f} %")
     assert abs(percent(result.peak, simulated_peak)) <= 10
     assert abs(percent(result.hold, simulated_hold)) <= 10
+
+
+@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_rail_below_threshold_against_ngspice(tmp_path, corner):
+    vth = VTH_RAIL[corner]
+    simulated, _ = simulate_rail(tmp_path / "below", 2.0, corner)
+    result = handcalc.response(handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "rail", corner, vth), 2.0, 10e-9, vth)
+    print(f"rail {corner} 2 V: peak hand {result.peak:.4f} V, ngspice {simulated:.4f} V, "
+          f"{percent(result.peak, simulated):+.2f} %")
+    assert result.peak < vth and simulated < vth
+    assert abs(percent(result.peak, simulated)) <= 10
+    assert result.hold == 0
+
+
+@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_rail_above_threshold_against_ngspice(tmp_path, corner):
+    vth = VTH_RAIL[corner]
+    simulated_peak, simulated_hold = simulate_rail(tmp_path / "above", 5.625, corner)
+    result = handcalc.response(handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "rail", corner, vth),
+                               5.625, 10e-9, vth)
+    print(f"rail {corner} 5.625 V: peak hand {result.peak:.4f} V, ngspice {simulated_peak:.4f} V, "
+          f"{percent(result.peak, simulated_peak):+.2f} %")
+    print(f"rail {corner} 5.625 V: hold hand {result.hold * 1e9:.1f} ns, ngspice {simulated_hold * 1e9:.1f} ns, "
+          f"{percent(result.hold, simulated_hold):+.2f} %")
+    assert abs(percent(result.peak, simulated_peak)) <= 10
+    assert abs(percent(result.hold, simulated_hold)) <= 10
+
+    # Check that a doubled, halved or misplaced plate falls outside the same tolerance
+    for net, scale in (("iovdd", 2.0), ("iovdd", 0.5), ("iovss", 1.0), ("vdd", 1.0)):
+        wrong = handcalc.peak(moved_plate(net, scale), "rail", 5.625, 10e-9, corner, vth)
+        print(f"rail {corner}: plate x{scale} on {net} would give {percent(wrong, simulated_peak):+.1f} %")
+        assert abs(percent(wrong, simulated_peak)) > 10
+
+
+RAMP_DECK = """* iovdd power-up ramp on ucp_clamp_iovdd
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {netlist}
+.temp 25
+X1 iovdd iovss vdd vss ucp_clamp_iovdd
+Vramp iovdd 0 PWL(0 0 1u 3.3 3u 3.3)
+Viovss iovss 0 0
+Vvss vss 0 0
+Cvdd vdd 0 100p
+.control
+set num_threads=1
+tran 1n 3u uic
+wrdata gate.txt v(x1.gc)
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
+def test_rail_ramp_against_ngspice(tmp_path):
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    (tmp_path / "ramp.cir").write_text(RAMP_DECK.format(netlist=RAIL))
+    done = subprocess.run(["ngspice", "-b", "ramp.cir"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    simulated = np.loadtxt(tmp_path / "gate.txt")[:, 1].max()
+    node = handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "rail", "typ", VTH_RAIL["typ"])
+    hand = handcalc.response(node, 3.3, 1e-6, VTH_RAIL["typ"], rail_farad=0.0).peak
+    print(f"rail 1 us ramp to 3.3 V: peak hand {hand:.4f} V, ngspice {simulated:.4f} V, {percent(hand, simulated):+.2f} %")
+    assert abs(percent(hand, simulated)) <= 10

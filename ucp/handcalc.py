@@ -23,13 +23,17 @@ CORNERS = {
 THRESHOLDS = {
     ("ps", "typ"): 0.729, ("ps", "slow"): 0.689,
     ("nd", "typ"): 0.664, ("nd", "slow"): 0.599,
+    ("rail", "typ"): 0.735, ("rail", "slow"): 0.694,
 }
 MODES = {
-    "ps": {"gate": "gn", "rail": "iovss", "floating": "iovdd", "clamp": "sg13_hv_nmos",
-           "card": "sg13g2_hv_nmos_psp", "far": "sg13_hv_pmos", "other": "nd"},
-    "nd": {"gate": "gp", "rail": "iovdd", "floating": "iovss", "clamp": "sg13_hv_pmos",
-           "card": "sg13g2_hv_pmos_psp", "far": "sg13_hv_nmos", "other": "ps"},
+    "ps": {"gate": "gn", "pad": "pad", "rail": "iovss", "floating": "iovdd", "clamp": "sg13_hv_nmos",
+           "card": "sg13g2_hv_nmos_psp", "far": "sg13_hv_pmos", "other": "nd", "signal_rise": 0.1e-9},
+    "nd": {"gate": "gp", "pad": "pad", "rail": "iovdd", "floating": "iovss", "clamp": "sg13_hv_pmos",
+           "card": "sg13g2_hv_pmos_psp", "far": "sg13_hv_nmos", "other": "ps", "signal_rise": 0.1e-9},
+    "rail": {"gate": "gc", "pad": "iovdd", "rail": "iovss", "floating": None, "clamp": "sg13_hv_nmos",
+             "card": "sg13g2_hv_nmos_psp", "far": None, "other": None, "signal_rise": 1e-6},
 }
+DEFAULT_CELL = "ucp_in_cc"
 PLATE_SPREAD = 0.09
 VDS_SWEEP = 0.1
 SILICON_GAP = 1.12
@@ -90,23 +94,30 @@ class Netlist:
         return result
 
 
-def read_netlist(path):
+def read_netlist(path, cell=None):
+    """The first .subckt of the file, or the one named cell."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: netlist not found")
     text = path.read_text(errors="replace")
-    netlist = None
+    netlist, skipping = None, False
     for number_, line in enumerate_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if netlist is not None:
+            if netlist is not None or skipping:
                 raise NetlistError(f"{path}:{number_}: nested .subckt")
             if len(words) < 2:
                 raise NetlistError(f"{path}:{number_}: .subckt without a name")
+            if cell is not None and words[1].lower() != cell.lower():
+                skipping = True
+                continue
             netlist = Netlist(path, words[1], [w for w in words[2:] if "=" not in w])
             continue
         if keyword == ".ends":
+            if skipping:
+                skipping = False
+                continue
             break
         if netlist is None or keyword.startswith("."):
             continue
@@ -115,7 +126,7 @@ def read_netlist(path):
         except (ValueError, IndexError) as error:
             raise NetlistError(f"{path}:{number_}: cannot read '{line}' ({error})") from None
     if netlist is None:
-        raise NetlistError(f"{path}: no .subckt found")
+        raise NetlistError(f"{path}: no .subckt {cell} found" if cell else f"{path}: no .subckt found")
     return netlist
 
 
@@ -401,6 +412,7 @@ class Gate:
     """Charge seen through the hold resistor: self_farad * v less coupling[net] * v(net), line included."""
     mode: str
     net: str
+    pad: str
     coupling: dict
     self_farad: float
     load: float
@@ -410,21 +422,23 @@ class Gate:
     rail: object
 
 
-def gate(netlist, mode, corner, vth, plate_scale=1.0):
+def gate(netlist, mode, corner, vth, plate_scale=1.0, net=None):
     """The gate net of mode's clamp, with its loads and resistor at corner."""
     if mode not in MODES:
         raise ValueError(f"unknown mode {mode}")
     settings = MODES[mode]
-    net, rail = settings["gate"], settings["rail"]
+    net, rail, pad = net or settings["gate"], settings["rail"], settings["pad"]
     if net not in netlist.nets():
         raise NetlistError(f"{netlist.path}: no gate net {net}")
+    if net in (rail, pad):
+        raise NetlistError(f"{netlist.path}: gate net {net} is the {'rail' if net == rail else 'pad'} itself")
     kit_ = kit(corner)
 
     # Collect the fingers of both clamps
     fingers = [d for d in netlist.devices if d.model == settings["clamp"] and d.nets[1] == net]
     if not fingers:
         raise NetlistError(f"{netlist.path}: no {settings['clamp']} finger on {net}")
-    far = [d for d in netlist.devices if d.model == settings["far"] and "pad" in (d.nets[0], d.nets[2])]
+    far = [d for d in netlist.devices if d.model == settings["far"] and pad in (d.nets[0], d.nets[2])]
 
     # List every capacitance, the plate scaled
     # The rhigh body lies over the substrate, so in nd the floating iovss drags the gate through
@@ -432,7 +446,7 @@ def gate(netlist, mode, corner, vth, plate_scale=1.0):
     capacitors = []
     for (a, b), value in netlist.wiring.items():
         if a != b:
-            scale = plate_scale if {a, b} == {net, "pad"} else 1.0
+            scale = plate_scale if {a, b} == {net, pad} else 1.0
             capacitors.append((a, b, value * scale))
     load = 0.0
     for device in netlist.devices:
@@ -483,10 +497,10 @@ def gate(netlist, mode, corner, vth, plate_scale=1.0):
             if weights @ farads > 0:
                 tau[other] = float(weighted @ np.linalg.solve(conductance, farads) / (weights @ farads))
 
-    clamp = clamp_model(kit_, kit_.cards[settings["card"]], fingers, "pad", vth)
-    far_rail = rail_model(kit_, kit_.cards[MODES[settings["other"]]["card"]], far) if far else None
+    clamp = clamp_model(kit_, kit_.cards[settings["card"]], fingers, pad, vth)
+    far_rail = rail_model(kit_, kit_.cards[MODES[settings["other"]]["card"]], far, pad) if far else None
     line = Line(line_self, self_tau, line_coupling, tau)
-    return Gate(mode, net, coupling, self_farad, load, ohms, clamp, line, far_rail)
+    return Gate(mode, net, pad, coupling, self_farad, load, ohms, clamp, line, far_rail)
 
 
 def divider(netlist, kit_, start, end):
@@ -547,7 +561,7 @@ def intrinsic_density(kelvin):
     return 1.0e16 * (kelvin / 300.0) ** 1.5 * math.exp(SILICON_GAP / 2 * CHARGE / BOLTZMANN * (1 / 300.0 - 1 / kelvin))
 
 
-def rail_model(kit_, card, devices):
+def rail_model(kit_, card, devices, pad="pad"):
     """The far clamp as a channel with its gate at its bulk, beside its pad-side drain junctions."""
     kelvin = kit_.temp + 273.15
     vt = BOLTZMANN * kelvin / CHARGE
@@ -559,7 +573,7 @@ def rail_model(kit_, card, devices):
         length = l + card["lvaro"] - 2 * card["lap"]
         ratio += count * (w - 2 * card["wot"]) / length
         lengths.append(length)
-        side = "d" if device.nets[0] == "pad" else "s"
+        side = "d" if device.nets[0] == pad else "s"
         area = device.params.get(f"a{side}", 0.0)
         perimeter = device.params.get(f"p{side}", 0.0)
         saturation += count * (card["idsatrbot"] * area + card["idsatrsti"] * perimeter)
@@ -617,9 +631,16 @@ def rail_step(rail, source, floating, dt, source_ohm, rail_farad):
 
 # Pulse response
 
+def rail_volts(gate_, pad, floating):
+    rails = {gate_.pad: pad}
+    if MODES[gate_.mode]["floating"]:
+        rails[MODES[gate_.mode]["floating"]] = floating
+    return rails
+
+
 def node_charge(gate_, volts, pad, floating, vth, line=True):
     """Gate charge, with the line settled or, with line False, without it."""
-    rails = {"pad": pad, MODES[gate_.mode]["floating"]: floating}
+    rails = rail_volts(gate_, pad, floating)
     self_farad = gate_.self_farad - (0.0 if line else gate_.line.self_farad)
     linear = self_farad * volts
     for net, farads in gate_.coupling.items():
@@ -665,7 +686,7 @@ def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=
         time += dt
         source = min(slope * time, pulse_volts)
         pad, floating = rail_step(gate_.rail, source, floating, dt, source_ohm, rail_farad)
-        rails = {"pad": pad, MODES[gate_.mode]["floating"]: floating}
+        rails = rail_volts(gate_, pad, floating)
 
         # Let the line's charge follow the gate and the rails with its own delays
         if line.self_tau > 0:
@@ -698,16 +719,16 @@ def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=
     return Response(peak, peak_time, rise_time or 0.0, fall_time or 0.0, hold)
 
 
-def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):
+def peak(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0, net=None):
     """Peak gate volts (relative to the clamp's source rail, positive towards turn-on)."""
     netlist = netlist if isinstance(netlist, Netlist) else read_netlist(netlist)
-    return response(gate(netlist, mode, corner, vth, plate_scale), pulse_volts, rise_s, vth).peak
+    return response(gate(netlist, mode, corner, vth, plate_scale, net), pulse_volts, rise_s, vth).peak
 
 
-def hold(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0):
+def hold(netlist, mode, pulse_volts, rise_s, corner, vth, plate_scale=1.0, net=None):
     """Seconds the gate stays beyond vth."""
     netlist = netlist if isinstance(netlist, Netlist) else read_netlist(netlist)
-    return response(gate(netlist, mode, corner, vth, plate_scale), pulse_volts, rise_s, vth).hold
+    return response(gate(netlist, mode, corner, vth, plate_scale, net), pulse_volts, rise_s, vth).hold
 
 
 # Datasheet extremes
@@ -717,20 +738,23 @@ def worst(values):
     return min(values.items(), key=lambda item: item[1])
 
 
-def report(netlist, mode, pulse_volts=5.625, rise_s=10e-9, vth=None):
+def report(netlist, mode, pulse_volts=5.625, rise_s=10e-9, vth=None, net=None):
     """Hold at the rhigh low-resistance corner at 125 C and the margins over the plate spread."""
     netlist = netlist if isinstance(netlist, Netlist) else read_netlist(netlist)
     lines = {}
     limit = vth if vth is not None else THRESHOLDS[(mode, "slow")]
-    lines["hold_rlow_ns"] = hold(netlist, mode, pulse_volts, rise_s, "rlow", limit) * 1e9
+    lines["hold_rlow_ns"] = hold(netlist, mode, pulse_volts, rise_s, "rlow", limit, net=net) * 1e9
     for corner in ("typ", "slow"):
         threshold = vth if vth is not None else THRESHOLDS[(mode, corner)]
         vddio = CORNERS[corner]["vddio"]
         overdrive, margin = {}, {}
         for end, scale in (("low", 1 - PLATE_SPREAD), ("high", 1 + PLATE_SPREAD)):
-            overdrive[end] = peak(netlist, mode, pulse_volts, rise_s, corner, threshold, scale) - threshold
-            # Step the pad with every supply on, so no rail floats behind it
-            signal = response(gate(netlist, mode, corner, threshold, scale), vddio, 0.1e-9, threshold, rail_farad=0.0)
+            overdrive[end] = peak(netlist, mode, pulse_volts, rise_s, corner, threshold, scale, net=net) - threshold
+
+            # Drive the pad to vddio with every supply on, so no rail floats behind it
+            # A supply pad sees its power-up ramp rather than a signal edge.
+            node = gate(netlist, mode, corner, threshold, scale, net=net)
+            signal = response(node, vddio, MODES[mode]["signal_rise"], threshold, rail_farad=0.0)
             margin[end] = threshold - signal.peak
         lines[f"overdrive_{corner}_v"] = worst(overdrive)[1]
         lines[f"margin_{corner}_v"] = worst(margin)[1]
@@ -746,12 +770,15 @@ def main(arguments=None):
     parser.add_argument("--pulse", type=float, default=5.625)
     parser.add_argument("--rise", type=float, default=10e-9)
     parser.add_argument("--report", action="store_true")
+    parser.add_argument("--cell", default=DEFAULT_CELL)
+    parser.add_argument("--gate", help="gate net, by default gn in ps, gp in nd and gc in rail mode")
     options = parser.parse_args(arguments)
     vth = options.vth if options.vth is not None else THRESHOLDS[(options.mode, options.corner)]
+    net = options.gate or MODES[options.mode]["gate"]
     try:
-        netlist = read_netlist(options.netlist)
-        result = response(gate(netlist, options.mode, options.corner, vth), options.pulse, options.rise, vth)
-        extremes = report(netlist, options.mode, options.pulse, options.rise) if options.report else {}
+        netlist = read_netlist(options.netlist, options.cell)
+        result = response(gate(netlist, options.mode, options.corner, vth, net=net), options.pulse, options.rise, vth)
+        extremes = report(netlist, options.mode, options.pulse, options.rise, net=net) if options.report else {}
     except NetlistError as error:
         print(f"handcalc: {error}", file=sys.stderr)
         return 2
