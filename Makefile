@@ -44,6 +44,7 @@ reports: cells
 	$(PYTHON) -m ucp.sweep --out doc/sizing.rst
 	$(PYTHON) -m ucp.report monitor
 	$(PYTHON) -m ucp.report compare
+	$(PYTHON) -m ucp.report kit
 
 clean:
 	rm -rf build

@@ -104,7 +104,7 @@ def read_module(path, name):
 
 
 def read_labels(layout, cell):
-    """The member's port labels on metal, one for each port, the highest metal first."""
+    """The member's port labels on metal: for each port, one on the highest metal that carries it."""
     found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -116,8 +116,8 @@ def read_labels(layout, cell):
     return {port: max(places, key=lambda place: place[0]) for port, places in found.items()}
 
 
-def load(name, root=ROOT):
-    files = paths(name, root)
+def load(name, root=None):
+    files = paths(name, ROOT if root is None else root)
     missing = [f"{kind} {path}" for kind, path in files.items() if not path.is_file()]
     if missing:
         raise ArrayError(f"{name}: missing {', '.join(missing)}")
@@ -130,12 +130,15 @@ def load(name, root=ROOT):
     if name not in macros or macros[name].width <= 0:
         raise ArrayError(f"{files['LEF']}: no MACRO {name} with a SIZE")
     width = macros[name].width
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)", files["LEF"].read_text(errors="replace"), re.M)
+    if origin and any(float(value) != 0 for value in origin.groups()):
+        raise ArrayError(f"{files['LEF']}: ORIGIN {' '.join(origin.groups())} is not 0 0, which the row assumes")
 
     # Compare the schematic's ports with the Verilog module's
-    ports = read_subckt(files["schematic"], name)
+    order = read_subckt(files["schematic"], name)
     module_ports, directions = read_module(files["Verilog"], name)
-    if sorted(ports) != sorted(module_ports):
-        raise ArrayError(f"{name}: the schematic's ports ({' '.join(ports)}) differ from the Verilog module's "
+    if sorted(order) != sorted(module_ports):
+        raise ArrayError(f"{name}: the schematic's ports ({' '.join(order)}) differ from the Verilog module's "
                          f"({' '.join(module_ports)})")
 
     # Read the layout and its labels
@@ -148,10 +151,10 @@ def load(name, root=ROOT):
     if cell is None:
         raise ArrayError(f"{files['layout']}: no cell {name}")
     labels = read_labels(layout, cell)
-    unlabelled = [port for port in ports if port not in labels]
+    unlabelled = [port for port in order if port not in labels]
     if unlabelled:
         raise ArrayError(f"{files['layout']}: no label on metal for {', '.join(unlabelled)}")
-    return Member(name, width, ports, directions, layout, labels)
+    return Member(name, width, order, directions, layout, labels)
 
 
 # Row and ports
@@ -254,8 +257,9 @@ def write_verilog(slots, path):
     path.write_text("\n".join(line.replace("( ", "(") for line in lines) + "\n")
 
 
-def build(names, root=ROOT, out=None):
-    """Write the array's GDS, schematic and Verilog model under out (default: root)."""
+def build(names, root=None, out=None):
+    """Write the array's GDS, schematic and Verilog model under out (default: root, then the project)."""
+    root = ROOT if root is None else root
     out = root if out is None else out
     if not names:
         raise ArrayError("no members given")

@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -122,9 +124,63 @@ def comparison(target):
     print(f"report: {target.relative_to(ROOT)}", flush=True)
 
 
+KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+
+
+def kit_leakage(header, folder):
+    """DC current into iovdd of the kit's sg13g2_IOPadIOVdd at vddio, from the kit's own netlist."""
+    from .sim import run
+
+    root = Path(os.environ["PDK_ROOT"])
+    # Join the kit's substrate node sub! across its subcircuits, as its netlist expects
+    body = "\n".join([".global sub!", f'.include "{root / KIT_NETLIST}"', "xkit vss vdd iovss iovdd sg13g2_IOPadIOVdd",
+                      "vio iovdd 0 {vddio}", "vgnd iovss 0 0", "vcore vdd 0 {vdd}", "vcoregnd vss 0 0",
+                      "vsubstrate sub! 0 0", ".op"])
+    table = run(folder, "kit_iovdd_leak", body, header, None, ["i(vio)"], rows=1)
+    return abs(float(table["i(vio)"][-1]))
+
+
+def kit_comparison(target):
+    """ucp_clamp_iovdd against the kit's iovdd pad."""
+    from .template import read
+
+    folder = simulate("clamp")
+    template = read()
+    kit = template.macros["sg13g2_IOPadIOVdd"]
+    bond = template.bondpad
+    ours = {corner: figures(folder, corner) for corner in CORNERS}
+    theirs = {corner: kit_leakage(folder / corner / "header.spice", ROOT / "build" / "report" / corner) for corner in CORNERS}
+    spice = (Path(os.environ["PDK_ROOT"]) / KIT_NETLIST).read_text()
+    fingers = len(re.findall(r"(?m)^Xclamp_g\d+_r\d+ .*sg13_hv_nmos l=0.6um w=4.4um", spice.split(".subckt sg13g2_Clamp_N43N43D4R")[1].split(".ends")[0]))
+    lines = [".. written by ucp/report.py (python3 -m ucp.report kit); do not edit", "",
+             "ucp_clamp_iovdd against sg13g2_IOPadIOVdd", "=========================================", "",
+             "Both cells bring ``iovdd`` in on an 80 um wide pad cell and clamp it to ``iovss``. The kit's cell",
+             "triggers its clamp with an RC timer and an inverter, and takes the separate ``bondpad_70x70`` that",
+             "the platform places below it. ``ucp_clamp_iovdd`` couples its clamp gate to the pad through a plate",
+             "under its own bond pad.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - figure", "     - ucp_clamp_iovdd", "     - sg13g2_IOPadIOVdd", "     - source",
+             "   * - width (um)", f"     - {template.pitch:g}", f"     - {kit.width:g}", "     - the LEF files",
+             "   * - drawn box with the bond pad (um2)", f"     - {template.pitch * (template.height + bond[1] - 2):g}",
+             f"     - {kit.width * (kit.height + bond[1]):g}", "     - the LEF files and ``bondpad_70x70``",
+             "   * - clamp NMOS (um, at L 0.6 um)", "     - 480", f"     - {fingers * 4.4:g}",
+             "     - ``cells/ucp_clamp_iovdd.cdl``, the kit's SPICE netlist"]
+    for corner in CORNERS:
+        lines += [f"   * - DC current into ``iovdd`` at vddio, {corner} (nA)", f"     - {ours[corner]['leak_na']:.3g}",
+                  f"     - {theirs[corner] * 1e9:.3g}",
+                  "     - ``signoff sim signoff/ucp_io.toml clamp`` (extracted), and ngspice on the kit's netlist"]
+    lines += ["", "The Ucoupe figure comes from the netlist that signoff extracts, and the kit's from its",
+              f"schematic netlist ``$PDK_ROOT/{KIT_NETLIST}``, with the same models, corner and supplies",
+              "(``iovdd`` at vddio, ``vdd`` at the corner's vdd, grounds at 0). Ucoupe's box stops at the top of",
+              "its rails, 2 um below the cell's edge, because it has no core-side pin.", ""]
+    target.write_text("\n".join(lines))
+    print(f"report: {target.relative_to(ROOT)}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["monitor", "compare"])
+    parser.add_argument("what", choices=["monitor", "compare", "kit"])
     args = parser.parse_args(argv)
     if args.what == "monitor":
         if not shutil.which("signoff"):
@@ -133,6 +189,8 @@ def main(argv=None):
         coupling_svg(rows, ROOT / "build" / "doc" / "coupling.svg")
     if args.what == "compare":
         comparison(ROOT / "doc" / "cc_vs_gg.rst")
+    if args.what == "kit":
+        kit_comparison(ROOT / "doc" / "clamp_vs_kit.rst")
     return 0
 
 

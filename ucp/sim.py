@@ -43,9 +43,17 @@ def run(folder, name, body, header, netlist=None, signals=(), rows=2):
               f"wrdata {data} {' '.join(signals)}", ".endc", ".end", ""]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines))
+
+    # Outside signoff, give ngspice the kit's start-up file beside the deck
+    settings = dict(os.environ, PDK="ihp-sg13g2")
+    if not settings.get("SPICE_USERINIT_DIR"):
+        start = Path(settings.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not start.is_file():
+            raise SimulationError(f"the kit's .spiceinit is not at {start}")
+        (folder / ".spiceinit").write_text(start.read_text())
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200,
-                              stdin=subprocess.DEVNULL)
+                              stdin=subprocess.DEVNULL, env=settings)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck}: ngspice did not finish") from None
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)

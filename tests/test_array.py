@@ -1,0 +1,212 @@
+"""Abutment array builder tests."""
+
+import re
+
+import klayout.db as db
+import pytest
+
+from ucp import array
+from ucp.array import ArrayError
+
+SUPPLY_LABELS = {"iovdd": (134, 40.0, 106.25), "iovss": (134, 40.0, 19.75), "vdd": (126, 40.0, 149.0),
+                 "vss": (126, 40.0, 169.0)}
+MEMBERS = {
+    "ucp_fill10": {"width": 10.0, "ports": ["iovdd", "iovss", "vdd", "vss"], "signals": {}},
+    "ucp_in_gg": {"width": 80.0, "ports": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
+                  "signals": {"pad": ("input", 134, 40.0, -35.0), "p2c": ("output", 10, 65.34, 179.7)}},
+    "ucp_clamp_iovdd": {"width": 80.0, "ports": ["iovdd", "iovss", "vdd", "vss"], "signals": {}},
+}
+ORDER = ["ucp_fill10", "ucp_in_gg", "ucp_clamp_iovdd"]
+
+
+def write_member(root, name):
+    """A member's four views: a rail box and a label for each port, a LEF SIZE, a .SUBCKT line and a module."""
+    spec = MEMBERS[name]
+    width = spec["width"]
+    labels = {port: SUPPLY_LABELS[port] for port in spec["ports"] if port in SUPPLY_LABELS}
+    labels |= {port: place[1:] for port, place in spec["signals"].items()}
+
+    # Draw the layout
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for port, (layer, x, y) in labels.items():
+        if port in SUPPLY_LABELS:
+            x = width / 2
+        cell.shapes(layout.layer(layer, 0)).insert(db.DBox(0, y - 1, width, y + 1))
+        cell.shapes(layout.layer(layer, 25)).insert(db.DText(port, x, y))
+    (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    layout.write(str(root / "build" / "gds" / f"{name}.gds"))
+
+    # Write the abstract, schematic and model
+    for folder in ("lef", "cells", "verilog"):
+        (root / folder).mkdir(exist_ok=True)
+    (root / "lef" / f"{name}.lef").write_text(
+        f"VERSION 5.7 ;\nMACRO {name}\n  CLASS PAD ;\n  ORIGIN 0 0 ;\n  SIZE {width:.3f} BY 180.000 ;\n"
+        f"  SITE sg13g2_ioSite ;\nEND {name}\nEND LIBRARY\n")
+    (root / "cells" / f"{name}.cdl").write_text(f"* {name}\n.SUBCKT {name} {' '.join(spec['ports'])}\n.ENDS\n")
+    directions = {port: spec["signals"].get(port, ("inout",))[0] for port in spec["ports"]}
+    (root / "verilog" / f"{name}.v").write_text(
+        f"// {name}\nmodule {name} ({', '.join(spec['ports'])});\n"
+        + "".join(f"  {directions[port]} {port};\n" for port in spec["ports"]) + "endmodule\n")
+
+
+@pytest.fixture
+def project(tmp_path):
+    for name in ORDER:
+        write_member(tmp_path, name)
+    return tmp_path
+
+
+@pytest.fixture
+def built(project):
+    slots = array.build(ORDER, root=project)
+    layout = db.Layout()
+    layout.read(str(project / "build" / "gds" / f"{array.NAME}.gds"))
+    return project, slots, layout
+
+
+def top_labels(layout):
+    top = layout.cell(array.NAME)
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            found.append((shape.text_string, info.layer, info.datatype, shape.text.x, shape.text.y))
+    return found
+
+
+def test_placement(built):
+    _, slots, layout = built
+    print("array: placement of", [slot.instance for slot in slots])
+    top = layout.cell(array.NAME)
+    instances = sorted(top.each_inst(), key=lambda instance: instance.bbox().left)
+    assert len(instances) == 2 * len(ORDER)
+
+    # Check edges and orientations against the LEF widths
+    x = 0
+    for n, instance in enumerate(instances):
+        name = ORDER[n // 2]
+        width = round(MEMBERS[name]["width"] * 1000)
+        mirrored = n % 2 == 1
+        print(f"array: {n + 1} {name} {'mirrored' if mirrored else 'upright'} at {x / 1000:g} um")
+        assert instance.cell.name == name
+        if mirrored:
+            assert instance.trans == db.Trans(db.Trans.M90, x + width, 0)
+        else:
+            assert instance.trans == db.Trans(db.Trans.R0, x, 0)
+        assert (instance.bbox().left, instance.bbox().right) == (x, x + width)
+        assert (slots[n].x, slots[n].mirrored) == (x / 1000, mirrored)
+        x += width
+    assert top.bbox().right == x
+
+
+def test_members_kept_by_name(built):
+    _, _, layout = built
+    names = sorted(cell.name for cell in layout.each_cell())
+    print("array: cells", names)
+    assert names == sorted(ORDER + [array.NAME])
+
+
+def test_port_names(built):
+    _, slots, layout = built
+    expected = ["iovdd", "iovss", "vdd", "vss", "pad_3", "p2c_3", "pad_4", "p2c_4"]
+    print("array: ports", array.ports(slots))
+    assert array.ports(slots) == expected
+
+    # Check one label for each port, on its member's metal
+    labels = top_labels(layout)
+    assert sorted(text for text, *_ in labels) == sorted(expected)
+    place = {text: (layer, datatype, x, y) for text, layer, datatype, x, y in labels}
+    assert place["pad_3"] == (134, array.LABEL_PURPOSE, 20000 + 40000, -35000)
+    assert place["pad_4"] == (134, array.LABEL_PURPOSE, 100000 + 80000 - 40000, -35000)
+    assert place["p2c_3"] == (10, array.LABEL_PURPOSE, 20000 + 65340, 179700)
+    assert place["p2c_4"] == (10, array.LABEL_PURPOSE, 100000 + 80000 - 65340, 179700)
+
+
+@pytest.mark.parametrize("kind, path", [("layout", "build/gds/ucp_in_gg.gds"), ("LEF", "lef/ucp_in_gg.lef"),
+                                        ("schematic", "cells/ucp_in_gg.cdl"), ("Verilog", "verilog/ucp_in_gg.v")])
+def test_missing_member_file(project, kind, path):
+    print(f"array: without {path}")
+    (project / path).unlink()
+    with pytest.raises(ArrayError, match=re.escape(str(project / path))) as caught:
+        array.build(ORDER, root=project)
+    assert "ucp_in_gg" in str(caught.value) and kind in str(caught.value)
+    assert not (project / "cells" / f"{array.NAME}.cdl").exists()
+
+
+def test_missing_member_from_command_line(project, monkeypatch, capsys):
+    print("array: command line with a member that was never built")
+    monkeypatch.setattr(array, "ROOT", project)
+    (project / "build" / "gds" / "ucp_fill10.gds").unlink()
+    assert array.main(ORDER) == 1
+    assert "ucp_fill10.gds" in capsys.readouterr().err
+
+
+def test_ports_differ_between_views(project):
+    print("array: Verilog module without p2c")
+    path = project / "verilog" / "ucp_in_gg.v"
+    path.write_text(path.read_text().replace(", p2c", "").replace("  output p2c;\n", ""))
+    with pytest.raises(ArrayError, match="ucp_in_gg"):
+        array.build(ORDER, root=project)
+
+
+def test_repeated_member(project):
+    print("array: a member listed twice")
+    with pytest.raises(ArrayError, match="ucp_fill10"):
+        array.build(["ucp_fill10", "ucp_in_gg", "ucp_fill10"], root=project)
+
+
+def test_schematic(built):
+    project, _, _ = built
+    text = (project / "cells" / f"{array.NAME}.cdl").read_text()
+    print(text)
+    lines = text.splitlines()
+    assert "written by ucp/array.py" in lines[0]
+    assert lines[1] == ".SUBCKT ucp_array_row iovdd iovss vdd vss pad_3 p2c_3 pad_4 p2c_4"
+    calls = [line.split() for line in lines if line.startswith("X")]
+    for name in ORDER:
+        mine = [call for call in calls if call[-1] == name]
+        assert sorted(call[0] for call in mine) == [f"X{name}_mirrored", f"X{name}_upright"]
+        assert all(len(call) == len(MEMBERS[name]["ports"]) + 2 for call in mine)
+    assert ["Xucp_in_gg_mirrored", "iovdd", "iovss", "p2c_4", "pad_4", "vdd", "vss", "ucp_in_gg"] in calls
+    assert lines[-1] == ".ENDS"
+
+
+def test_verilog(built):
+    project, _, _ = built
+    text = (project / "verilog" / f"{array.NAME}.v").read_text()
+    print(text)
+    assert "written by ucp/array.py" in text.splitlines()[0]
+    header = re.search(r"module ucp_array_row \(([^)]*)\);", text)
+    assert header.group(1).replace("\n", " ").split(", ") == ["iovdd", "iovss", "vdd", "vss", "pad_3", "p2c_3",
+                                                              "pad_4", "p2c_4"]
+    for supply in array.SUPPLIES:
+        assert f"  inout {supply};" in text
+    assert "  input pad_3;" in text and "  output p2c_4;" in text
+    instances = re.findall(r"^  (\w+) (\w+) \(", text, re.M)
+    for name in ORDER:
+        assert sorted(instance for module, instance in instances if module == name) == [f"{name}_mirrored",
+                                                                                          f"{name}_upright"]
+    assert ".pad(pad_4)" in re.search(r"ucp_in_gg_mirrored \(([^;]*);", text).group(1)
+
+
+def test_built_members(tmp_path):
+    members = ["ucp_fill10", "ucp_in_gg", "ucp_in_cc"]
+    if not all(path.is_file() for name in members for path in array.paths(name, array.ROOT).values()):
+        pytest.skip("the members are not built (make cells)")
+    print("array: the project's built members", members)
+    slots = array.build(members, out=tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / f"{array.NAME}.gds"))
+    assert layout.cell(array.NAME).bbox().right == round(sum(slot.member.width for slot in slots) / layout.dbu)
+    assert sorted(text for text, *_ in top_labels(layout)) == sorted(array.ports(slots))
+    assert not (tmp_path / "lef").exists()
+
+
+def test_shifted_origin(project):
+    print("array: a LEF whose ORIGIN is not 0 0")
+    path = project / "lef" / "ucp_in_gg.lef"
+    path.write_text(path.read_text().replace("ORIGIN 0 0", "ORIGIN 0 70"))
+    with pytest.raises(ArrayError, match="ORIGIN"):
+        array.build(ORDER, root=project)

@@ -1,0 +1,27 @@
+// ucp_array_row: written by ucp/array.py from ucp_fill10 ucp_in_gg ucp_in_cc; do not edit
+module ucp_array_row (iovdd, iovss, vdd, vss, pad_3, p2c_3, pad_4, p2c_4, pad_5, p2c_5, pad_6,
+    p2c_6);
+  inout iovdd;
+  inout iovss;
+  inout vdd;
+  inout vss;
+  input pad_3;
+  output p2c_3;
+  input pad_4;
+  output p2c_4;
+  input pad_5;
+  output p2c_5;
+  input pad_6;
+  output p2c_6;
+
+  ucp_fill10 ucp_fill10_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_fill10 ucp_fill10_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_in_gg ucp_in_gg_upright (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_3), .pad(pad_3), .vdd(vdd),
+      .vss(vss));
+  ucp_in_gg ucp_in_gg_mirrored (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_4), .pad(pad_4), .vdd(vdd),
+      .vss(vss));
+  ucp_in_cc ucp_in_cc_upright (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_5), .pad(pad_5), .vdd(vdd),
+      .vss(vss));
+  ucp_in_cc ucp_in_cc_mirrored (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_6), .pad(pad_6), .vdd(vdd),
+      .vss(vss));
+endmodule
