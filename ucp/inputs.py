@@ -116,9 +116,10 @@ def receiver(drawing, template, pad_top):
     drawing.comment("row 2 taps and well")
     ptap2, ntap2 = ROW2_N - 4.0, ROW2_P + 5.5
     tap(drawing, "n", LEFT - 1.5, ptap2, LEFT + 23.5, ptap2 + 0.6)
-    drawing.paint("metal2", LEFT - 1.45, template_rail(template, "iovss", 126.0) + 6.5, LEFT - 0.2, ptap2 + 0.58)
+    rail_top = max(y1 for layer, _, y1 in template.rails["iovss"] if layer == "Metal3" and y1 <= ptap2)
+    drawing.paint("metal2", LEFT - 1.45, rail_top - 1.5, LEFT - 0.2, ptap2 + 0.58)
     via1(drawing, LEFT - 1.45, ptap2 + 0.02, LEFT - 0.2, ptap2 + 0.58)
-    drawing.paint("via2", LEFT - 1.39, 132.56, LEFT - 0.26, 133.44)
+    drawing.paint("via2", LEFT - 1.39, rail_top - 1.44, LEFT - 0.26, rail_top - 0.56)
     tap(drawing, "p", LEFT - 1.5, ntap2, LEFT + 23.5, ntap2 + 0.6)
     drawing.paint("nwell", LEFT - 2.5, ROW2_P - 1.5, LEFT + 24.5, ntap2 + 1.2)
     stack(drawing, LEFT - 1.45, ntap2 + 0.02, LEFT + 0.6, ntap2 + 0.58)
@@ -144,11 +145,6 @@ def receiver(drawing, template, pad_top):
         drains_joined(drawing, [(nmos, 1), (pmos, 1)], out[0], out[0] + 0.6, ROW2_N, top)
         feed, jog = (out[0], out[0] + 0.6), jog + 2.0
     drawing.label("p2c", "Metal2", feed[0], 179.4, feed[1], 180.0, direction="output")
-
-
-def template_rail(template, pin, near):
-    """The Metal3 piece of a pin that starts nearest the given y: its bottom edge."""
-    return min((y0 for layer, y0, _ in template.rails[pin] if layer == "Metal3"), key=lambda y0: abs(y0 - near))
 
 
 def frame(drawing, template):
