@@ -18,7 +18,8 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_in_gg` | PAD INPUT | built: grounded-gate clamps, secondary protection, receiver to `p2c` |
 | `ucp_fill10` | PAD SPACER | built: 10 um filler |
 | `ucp_in_cc` | PAD INPUT | built: capacitor-coupled clamps (Cn 70.8 fF, Cp 105.9 fF extracted), secondary protection, receiver to `p2c` |
-| `ucp_clamp_iovdd`, `ucp_clamp_vdd` | PAD POWER | not built yet |
+| `ucp_clamp_iovdd` | PAD POWER | built: `iovdd` pad with a 480 um coupled rail clamp to `iovss` |
+| `ucp_clamp_vdd` | PAD POWER | not built yet |
 | `ucp_bidir_cc` | PAD INOUT | not built yet |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet |
 
@@ -34,11 +35,13 @@ typ and slow corners of the specification.
 | `couple` | `ucp_in_cc` | the 5.625 V PS and ND pulses coupled onto the clamp gates, their hold, and the hand calculation beside them |
 | `signal` | `ucp_in_cc` | 3.3 V edges after a long idle: margins to threshold, residual gate offsets, DC pad leakage, clamp charge per edge |
 | `monitor` | `ucp_in_cc` | the monitor NMOS of Ker et al. (section III): the gate voltage read back from the monitor's drain drop |
+| `clamp` | `ucp_clamp_iovdd` | the 5.625 V pulse on `iovdd`, the 1 us power-up ramp and the DC leakage of the rail clamp, with the hand calculation beside them |
 | `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
 
 `make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
 (`doc/monitor_sweep.csv`, with its plot drawn to `build/doc/coupling.svg`) and the comparison of
-the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`). It takes several minutes.
+the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` with the
+kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`). It takes several minutes.
 
 ## Use
 
@@ -47,7 +50,7 @@ On a fresh machine, these two commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | builds every cell (Magic Tcl, GDS, LEF) and copies the committed views into `magic/` and `lef/` |
-| `make test` | what CI runs: the unit tests, the likeness check against the kit's I/O cells, a rebuild of every cell and `signoff run signoff/ucp_io.toml` |
+| `make test` | what CI runs: a rebuild of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check and `signoff run signoff/ucp_io.toml` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
