@@ -8,9 +8,12 @@ export PDK := ihp-sg13g2
 
 all: views
 
-# Build every cell into build/ from source
+ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
+
+# Build every cell into build/ from source, then the abutment row of them
 cells:
 	$(PYTHON) -m ucp.build $(CELLS)
+	$(PYTHON) -m ucp.array $(ARRAY)
 
 # Copy the generated views that are committed
 views: cells

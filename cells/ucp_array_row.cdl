@@ -1,4 +1,4 @@
-* ucp_array_row: written by ucp/array.py from ucp_fill10 ucp_in_gg ucp_in_cc; do not edit
+* ucp_array_row: written by ucp/array.py from ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd; do not edit
 .SUBCKT ucp_array_row iovdd iovss vdd vss pad_3 p2c_3 pad_4 p2c_4 pad_5 p2c_5 pad_6 p2c_6
 Xucp_fill10_upright iovdd iovss vdd vss ucp_fill10
 Xucp_fill10_mirrored iovdd iovss vdd vss ucp_fill10
@@ -6,4 +6,6 @@ Xucp_in_gg_upright iovdd iovss p2c_3 pad_3 vdd vss ucp_in_gg
 Xucp_in_gg_mirrored iovdd iovss p2c_4 pad_4 vdd vss ucp_in_gg
 Xucp_in_cc_upright iovdd iovss p2c_5 pad_5 vdd vss ucp_in_cc
 Xucp_in_cc_mirrored iovdd iovss p2c_6 pad_6 vdd vss ucp_in_cc
+Xucp_clamp_iovdd_upright iovdd iovss vdd vss ucp_clamp_iovdd
+Xucp_clamp_iovdd_mirrored iovdd iovss vdd vss ucp_clamp_iovdd
 .ENDS

@@ -105,12 +105,16 @@ sign-off check or a fault entry fail without moving any limit.
        schematic and a Verilog model made from its members'. Abutment with the
        kit's cells is proven in the segment. Ucoupe cells never continue the
        kit's ``vss`` substrate strips.
-     - The edge-band test, signoff drc, lvs and logic of the two arrays, and
-       ``signoff run signoff/segment.toml`` (not yet built). ``ucp_fill10``
-       and ``ucp_in_gg`` already draw the common edge band. Only the rails lie
-       within 2 um of the left and right edges, and every via, well and
-       diffusion is kept further in. The test that compares the bands is not
-       yet built.
+     - The edge-band check ``ucp/edgeband.py`` runs in ``make test`` and
+       finds every built cell's bands equal, and ``tests/test_edgeband.py``
+       covers a changed, an added and a missing shape on each side. Building
+       it showed that Magic cut the port shapes of the stacked rails at the
+       first via, on the left only, so each rail is now labelled within both
+       edge bands. The row ``ucp_array_row`` (``ucp/array.py``) places
+       ``ucp_fill10``, ``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``
+       once upright and once mirrored and is judged by signoff's drc, lvs and
+       logic. The corner with fillers on both sides and the segment with the
+       kit's cells are not yet built.
    * - 6
      - A planted fault that ties a clamp gate to its source removes the gate
        net, and the hand calculation then rejects the netlist. A bench that

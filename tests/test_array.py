@@ -210,3 +210,13 @@ def test_shifted_origin(project):
     path.write_text(path.read_text().replace("ORIGIN 0 0", "ORIGIN 0 70"))
     with pytest.raises(ArrayError, match="ORIGIN"):
         array.build(ORDER, root=project)
+
+
+def test_signoff_entry(built):
+    _, slots, _ = built
+    text = array.entry(slots)
+    print(text)
+    assert 'ports = "iovdd iovss vdd vss pad_3 p2c_3 pad_4 p2c_4"' in text
+    assert ('verilog = ["verilog/ucp_array_row.v", "verilog/ucp_fill10.v", "verilog/ucp_in_gg.v", '
+            '"verilog/ucp_clamp_iovdd.v"]') in text
+    assert 'levels = {pad_3 = [0, "vddio"], pad_4 = [0, "vddio"]}' in text

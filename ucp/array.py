@@ -282,10 +282,21 @@ def build(names, root=None, out=None):
     write_verilog(slots, written["Verilog"])
     width = sum(slot.member.width for slot in slots)
     print(f"array: {NAME}: {len(slots)} instances, {width:g} um wide", flush=True)
-    print(f"array: {NAME}: ports = \"{' '.join(ports(slots))}\"", flush=True)
     for path in written.values():
         print(f"array: {path}", flush=True)
+    print(f"array: its [[cell]] in signoff/ucp_io.toml:\n{entry(slots)}", flush=True)
     return slots
+
+
+def entry(slots):
+    """The array's [[cell]] entry for signoff, which takes the members' models with the array's own."""
+    models = [f"verilog/{NAME}.v"] + [f"verilog/{slot.member.name}.v" for slot in slots[::2]]
+    lines = ["[[cell]]", f'name = "{NAME}"', 'lef = ""', f'ports = "{" ".join(ports(slots))}"',
+             "verilog = [" + ", ".join(f'"{model}"' for model in models) + "]"]
+    pads = [net for net in ports(slots) if net.startswith("pad_")]
+    if pads:
+        lines.append("levels = {" + ", ".join(f'{pad} = [0, "vddio"]' for pad in pads) + "}")
+    return "\n".join(lines)
 
 
 def main(argv=None):
