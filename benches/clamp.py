@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """The coupled rail clamp of ucp_clamp_iovdd: ESD pulse, power-up ramp and leakage."""
 
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_device, clamp_gate, environment, probe, run, threshold, time_beyond  # noqa: E402
+from ucp.sim import SimulationError, clamp_device, clamp_gate, environment, hand_beside, probe, run, threshold, time_beyond  # noqa: E402
 
 CELL = "ucp_clamp_iovdd"
 MODEL = "sg13_hv_nmos"
@@ -30,18 +29,6 @@ def ramp_deck():
 
 def leakage_deck():
     return "\n".join([instance(), "vio iovdd 0 {vddio}", "vgnd iovss 0 0", "vcore vdd 0 {vdd}", "vcoregnd vss 0 0", ".op"])
-
-
-def hand(netlist, corner, vth, gate):
-    """The hand calculation's (peak V, hold ns), or None where it cannot read the netlist."""
-    command = [sys.executable, "-m", "ucp.handcalc", netlist, "--mode", "rail", "--corner", corner, "--vth", f"{vth:.4f}",
-               "--pulse", f"{PULSE}", "--rise", f"{RISE}", "--cell", CELL, "--gate", gate]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
-    if done.returncode != 0:
-        print(f"# hand calculation left out: {(done.stderr or done.stdout).strip()[:200]}")
-        return None
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    return float(figures["hand_peak_v"]), float(figures["hand_hold_ns"])
 
 
 def main():
@@ -71,13 +58,9 @@ def main():
     table = run(folder, "leak", leakage_deck(), header, netlist, ["i(vio)"], rows=1)
     print(f"leak_na = {abs(float(table['i(vio)'][-1])) * 1e9:.4f}")
 
-    # Hand calculation beside the simulation, where it can read the netlist
-    result = hand(netlist, settings["corner"], vth, gate)
-    if result is not None:
-        print(f"hand_peak_v = {result[0]:.4f}")
-        print(f"hand_hold_ns_calc = {result[1]:.2f}")
-        print(f"hand_peak_pct = {abs(result[0] - peak) / peak * 100:.2f}")
-        print(f"hand_hold_pct = {abs(result[1] - hold) / max(hold, 1e-9) * 100:.2f}")
+    # Hand calculation beside the simulation
+    hand_beside(netlist, "", peak, hold, "--mode", "rail", "--corner", settings["corner"], "--vth", f"{vth:.4f}",
+                "--pulse", f"{PULSE}", "--rise", f"{RISE}", "--cell", CELL, "--gate", gate)
     return 0
 
 

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Coupling of the 5.625 V pad pulse onto the clamp gates of ucp_in_cc."""
 
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_thresholds, environment, probe, run, time_beyond  # noqa: E402
+from ucp.sim import SimulationError, clamp_thresholds, environment, hand_beside, probe, run, time_beyond  # noqa: E402
 
 CELL = "ucp_in_cc"
 PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
@@ -25,18 +24,6 @@ def pulse_deck(mode):
     lines += [f"c{net} {net} 0 {FLOATING}" for net in floating]
     lines += ["cload p2c 0 10f", f".tran 1n {HELD + 0.2e-6} uic"]
     return "\n".join(lines)
-
-
-def hand(netlist, mode, corner, vth):
-    """The hand calculation's (peak V, hold ns), or None where it cannot read the netlist."""
-    command = [sys.executable, "-m", "ucp.handcalc", netlist, "--mode", mode, "--corner", corner, "--vth", f"{vth:.4f}",
-               "--pulse", f"{PULSE}", "--rise", f"{RISE}"]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
-    if done.returncode != 0:
-        print(f"# hand calculation left out: {(done.stderr or done.stdout).strip()[:200]}")
-        return None
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    return float(figures["hand_peak_v"]), float(figures["hand_hold_ns"])
 
 
 def main():
@@ -61,16 +48,10 @@ def main():
         print(f"overdrive_{polarity}_v = {peak - vth[polarity]:.4f}")
         print(f"hold_{polarity}_ns = {hold:.2f}")
 
-    # Hand calculation beside the simulation, where it can read the netlist
+    # Hand calculation beside the simulation
     for mode, polarity in (("ps", "n"), ("nd", "p")):
-        result = hand(netlist, mode, settings["corner"], vth[polarity])
-        if result is None:
-            continue
-        peak, hold = sim[polarity]
-        print(f"hand_peak_{polarity}_v = {result[0]:.4f}")
-        print(f"hand_hold_{polarity}_ns_calc = {result[1]:.2f}")
-        print(f"hand_peak_{polarity}_pct = {abs(result[0] - peak) / peak * 100:.2f}")
-        print(f"hand_hold_{polarity}_pct = {abs(result[1] - hold) / max(hold, 1e-9) * 100:.2f}")
+        hand_beside(netlist, f"_{polarity}", *sim[polarity], "--mode", mode, "--corner", settings["corner"],
+                    "--vth", f"{vth[polarity]:.4f}", "--pulse", f"{PULSE}", "--rise", f"{RISE}")
     return 0
 
 
