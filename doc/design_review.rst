@@ -324,13 +324,15 @@ Status
 
 "Not yet built" means that the test or run is named here but does not exist in
 the project yet. The project holds the ring template reader
-``ucp/template.py``, the likeness check ``ucp/original.py``, the hand
-calculation ``ucp/handcalc.py`` and the schematic sweep ``ucp/sweep.py``, each
-with its tests, and the cells ``ucp_fill10``, ``ucp_in_gg`` and ``ucp_in_cc``,
-signed off by ``signoff/ucp_io.toml`` with signoff's drc, lvs, pex, lef and
-logic at both corners. The ``couple``, ``signal`` and ``monitor`` benches run
-on ``ucp_in_cc``, and the specified faults of that cell are listed and caught.
-The other cells are not drawn yet, among them ``ucp_clamp_iovdd``,
-``ucp_clamp_vdd``, ``ucp_bidir_cc`` and the ground pad cells. Also not built
-yet are the ``clamp`` bench, the edge-band test, the arrays, the segment, the
+``ucp/template.py``, the likeness check ``ucp/original.py``, the edge-band
+check ``ucp/edgeband.py``, the hand calculation ``ucp/handcalc.py`` and the
+schematic sweep ``ucp/sweep.py``, each with its tests. The cells
+``ucp_fill10``, ``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``, and the
+row ``ucp_array_row`` of all four, are signed off by ``signoff/ucp_io.toml``
+with signoff's drc, lvs, pex, lef (the row has no LEF) and logic at both
+corners. The ``couple``, ``signal``, ``monitor`` and ``clamp`` benches meet
+every row of the specification at both corners, and the specified faults are
+listed and caught. The other cells are not drawn yet, among them
+``ucp_clamp_vdd``, ``ucp_bidir_cc``, the narrow fillers, the corner and the
+ground pad cells. Also not built yet are the second array, the segment, the
 Liberty files and the datasheets.
