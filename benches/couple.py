@@ -6,24 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_thresholds, environment, hand_beside, probe, run, time_beyond  # noqa: E402
+from ucp.sim import PULSE, RISE, SimulationError, clamp_thresholds, environment, hand_beside, probe, pulse_deck, run, time_beyond  # noqa: E402
 
 CELL = "ucp_in_cc"
-PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
-FLOATING = "100p"
-
-
-def pulse_deck(mode):
-    """PS: positive pulse, iovss grounded. ND: negative pulse, iovdd grounded."""
-    sign = 1 if mode == "ps" else -1
-    grounded, floating = (("iovss", "vss"), ("iovdd", "vdd")) if mode == "ps" else (("iovdd", "vdd"), ("iovss", "vss"))
-    lines = [f"xdut iovdd iovss p2c pad vdd vss {CELL}",
-             f"vpulse src 0 pwl(0 0 {RISE} {sign * PULSE} {HELD} {sign * PULSE})",
-             "rsource src pad 50"]
-    lines += [f"v{net} {net} 0 0" for net in grounded]
-    lines += [f"c{net} {net} 0 {FLOATING}" for net in floating]
-    lines += ["cload p2c 0 10f", f".tran 1n {HELD + 0.2e-6} uic"]
-    return "\n".join(lines)
 
 
 def main():
@@ -39,7 +24,7 @@ def main():
     sim = {}
     for mode, polarity in (("ps", "n"), ("nd", "p")):
         gate_vector = probe(netlist, CELL, gates[polarity])
-        table = run(folder, f"couple_{mode}", pulse_deck(mode), header, netlist, sorted({gate_vector, "v(iovdd)"}))
+        table = run(folder, f"couple_{mode}", pulse_deck(CELL, mode), header, netlist, sorted({gate_vector, "v(iovdd)"}))
         time = table["time"]
         gate = table[gate_vector] if mode == "ps" else table["v(iovdd)"] - table[gate_vector]
         peak, hold = float(gate.max()), time_beyond(time, gate, vth[polarity]) * 1e9

@@ -28,7 +28,7 @@ def build(name, template, root=ROOT):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
     # Write the Tcl
-    width = extra.get("width") or (template.pitch if name.startswith("ucp_in") else float(name.removeprefix("ucp_fill")))
+    width = extra["width"]
     script = root / "build" / "magic" / f"{name}.tcl"
     script.write_text(drawing.script(f"{name}.gds"))
 

@@ -13,4 +13,4 @@ def filler(template, width):
         ring.join_pieces(drawing, template, "iovss", left, middle - 0.5)
         ring.join_pieces(drawing, template, "iovdd", middle + 0.5, right)
         ring.join_split_supplies(drawing, template, {"vdd": (left, middle - 0.5), "vss": (middle + 0.5, right)})
-    return drawing, {"class": "PAD SPACER"}
+    return drawing, {"class": "PAD SPACER", "width": width}

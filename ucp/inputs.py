@@ -169,7 +169,7 @@ def grounded_gate(template):
     clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=True)
     drawing.comment("primary PMOS clamp")
     clamp(drawing, "hvp", *PMOS_CLAMP, gate_to_ring=True)
-    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS}
+    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}
 
 
 # Coupled cell: plates under the pad, loads in the free rail bands, rhigh holds
@@ -212,6 +212,32 @@ def band_stack(drawing, x0, x1, y0, y1):
     drawing.paint("via5", x0 + 0.5, y0 + 0.5, x1 - 0.5, y1 - 0.5)
 
 
+def bar_to_spine(drawing, bar):
+    """Join a clamp's gate bar to the gate line on the left."""
+    drawing.paint("metal2", GN_SPINE[0], bar[1], bar[0] + 1.0, bar[3])
+    via1(drawing, bar[0] + 0.1, bar[1], bar[0] + 1.0, bar[3])
+
+
+def hold_from_spine(drawing, serpentine):
+    """An rhigh hold from the gate line on the left to the rail above its far end."""
+    first, last = rhigh_serpentine(drawing, **serpentine)
+    drawing.paint("metal1", GN_SPINE[0], first[1], first[2], first[3])
+    via1(drawing, GN_SPINE[0], first[1], GN_SPINE[1], first[3])
+    drawing.paint("metal1", last[0], last[1], last[2] + 1.6, last[3])
+    stack(drawing, last[2] + 0.3, last[1] - 0.4, last[2] + 1.6, last[3])
+
+
+def load_from_spine(drawing, box, bridge):
+    """A load in a free rail band, its top plate reached from the gate line on the left.
+
+    bridge: the y range of Metal5 that joins the load's bottom plate to the rail beside the band.
+    """
+    mim(drawing, *box)
+    drawing.paint("metal5", box[0] - 0.6, bridge[0], box[2] + 0.6, bridge[1])
+    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, box[1] + 0.2, box[3] - 0.2)
+    drawing.paint("metal6", GN_SPINE[0] - 0.5, box[1] + 0.2, box[0] + 1.0, box[3] - 0.2)
+
+
 def coupled(template):
     drawing = Drawing("ucp_in_cc", "ucp/inputs.py")
     dfpad = frame(drawing, template)
@@ -235,9 +261,7 @@ def coupled(template):
 
     drawing.comment("primary NMOS clamp")
     nmos, _ = clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=False)
-    bar = nmos.bar
-    drawing.paint("metal2", GN_SPINE[0], bar[1], bar[0] + 1.0, bar[3])
-    via1(drawing, bar[0] + 0.1, bar[1], bar[0] + 1.0, bar[3])
+    bar_to_spine(drawing, nmos.bar)
     drawing.comment("primary PMOS clamp")
     pmos, _ = clamp(drawing, "hvp", *PMOS_CC, gate_to_ring=False, fingers=CC_FINGERS_P)
     bar = pmos.bar
@@ -246,11 +270,7 @@ def coupled(template):
 
     # Hold resistors
     drawing.comment("Rn")
-    first, last = rhigh_serpentine(drawing, **RN)
-    drawing.paint("metal1", GN_SPINE[0], first[1], first[2], first[3])
-    via1(drawing, GN_SPINE[0], first[1], GN_SPINE[1], first[3])
-    drawing.paint("metal1", last[0], last[1], last[2] + 1.6, last[3])
-    stack(drawing, last[2] + 0.3, last[1] - 0.4, last[2] + 1.6, last[3])
+    hold_from_spine(drawing, RN)
     drawing.comment("Rp over an NWell on iovdd")
     # Keep Rp's body capacitance on the PMOS clamp's source rail, as the Cp plate's is, because in ND
     # mode the substrate follows the pad down and would couple the pad onto gp a second time.
@@ -263,13 +283,10 @@ def coupled(template):
 
     # Loads in the free rail bands
     drawing.comment("Cload on the NMOS gate, to iovss")
-    mim(drawing, *LOAD_N)
-    drawing.paint("metal5", LOAD_N[0] - 0.6, 133.5, LOAD_N[2] + 0.6, LOAD_N[1])
-    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, LOAD_N[1] + 0.2, LOAD_N[3] - 0.2)
-    drawing.paint("metal6", GN_SPINE[0] - 0.5, LOAD_N[1] + 0.2, LOAD_N[0] + 1.0, LOAD_N[3] - 0.2)
+    load_from_spine(drawing, LOAD_N, (133.5, LOAD_N[1]))
     drawing.comment("Cload on the PMOS gate, to iovdd")
     mim(drawing, *LOAD_P)
     drawing.paint("metal5", LOAD_P[0] - 0.6, 118.5, LOAD_P[2] + 0.6, LOAD_P[1])
     band_stack(drawing, GP_LINE[0] - 0.2, GP_LINE[1] + 1.6, LOAD_P[1] + 0.2, LOAD_P[3] - 0.2)
     drawing.paint("metal6", LOAD_P[2] - 1.0, LOAD_P[1] + 0.2, GP_LINE[1] + 1.6, LOAD_P[3] - 0.2)
-    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS}
+    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}

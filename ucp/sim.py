@@ -70,15 +70,6 @@ def run(folder, name, body, header, netlist=None, signals=(), rows=2):
     return {key: table[:, i] for i, key in enumerate(names)}
 
 
-def has_net(netlist, net):
-    """Whether a net appears on any element line of a netlist."""
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xXmMcCrR" and net in words[1:5]:
-            return True
-    return False
-
-
 def subckt_ports(netlist, cell):
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -146,6 +137,23 @@ def time_beyond(time, volts, level):
 
 
 CLAMPS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
+
+
+def pulse_deck(cell, mode, peak=PULSE, rise=RISE, held=HELD):
+    """The ESD-like pulse on an input cell's pad through 50 ohm.
+
+    PS: positive, iovss and vss grounded, iovdd and vdd floating with 100 pF. ND: the mirror image.
+    """
+    sign = 1 if mode == "ps" else -1
+    grounded, floating = (("iovss", "vss"), ("iovdd", "vdd")) if mode == "ps" else (("iovdd", "vdd"), ("iovss", "vss"))
+    lines = [f"xdut iovdd iovss p2c pad vdd vss {cell}",
+             f"vpulse src 0 pwl(0 0 {rise} {sign * peak} {held} {sign * peak})",
+             "rsource src pad 50"]
+    lines += [f"v{net} {net} 0 0" for net in grounded]
+    lines += [f"c{net} {net} 0 100p" for net in floating]
+    lines += ["cload p2c 0 10f", f".tran 1n {held + 0.2e-6} uic"]
+    return "\n".join(lines)
 
 
 def clamp_thresholds(folder, header, netlist):

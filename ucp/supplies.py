@@ -1,8 +1,8 @@
 """Supply pad cells."""
 
 from . import ring
-from .devices import mim, rhigh_serpentine, stack, via1
-from .inputs import GN_SPINE, band_stack, clamp, plate
+from .devices import via1
+from .inputs import GN_SPINE, bar_to_spine, clamp, hold_from_spine, load_from_spine, plate
 from .magic import Drawing
 
 PORTS = ["iovdd", "iovss", "vdd", "vss"]
@@ -36,26 +36,14 @@ def clamp_iovdd(template):
     drawing.comment("rail clamp, iovdd to iovss")
     device, _ = clamp(drawing, "hvn", RAIL_CLAMP["x"], RAIL_CLAMP["y"], gate_to_ring=False,
                       fingers=RAIL_CLAMP["fingers"], width=RAIL_CLAMP["width"])
-    bar = device.bar
-    drawing.paint("metal2", GN_SPINE[0], bar[1], bar[0] + 1.0, bar[3])
-    via1(drawing, bar[0] + 0.1, bar[1], bar[0] + 1.0, bar[3])
+    bar_to_spine(drawing, device.bar)
 
     drawing.comment("hold resistor to iovss")
-    first, last = rhigh_serpentine(drawing, **HOLD)
-    drawing.paint("metal1", GN_SPINE[0], first[1], first[2], first[3])
-    via1(drawing, GN_SPINE[0], first[1], GN_SPINE[1], first[3])
-    drawing.paint("metal1", last[0], last[1], last[2] + 1.6, last[3])
-    stack(drawing, last[2] + 0.3, last[1] - 0.4, last[2] + 1.6, last[3])
+    hold_from_spine(drawing, HOLD)
 
     # Loads from the gate to iovss in both free rail bands
     drawing.comment("load in the band above the iovss rail")
-    mim(drawing, *LOAD_UPPER)
-    drawing.paint("metal5", LOAD_UPPER[0] - 0.6, 133.5, LOAD_UPPER[2] + 0.6, LOAD_UPPER[1])
-    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, LOAD_UPPER[1] + 0.2, LOAD_UPPER[3] - 0.2)
-    drawing.paint("metal6", GN_SPINE[0] - 0.5, LOAD_UPPER[1] + 0.2, LOAD_UPPER[0] + 1.0, LOAD_UPPER[3] - 0.2)
+    load_from_spine(drawing, LOAD_UPPER, (133.5, LOAD_UPPER[1]))
     drawing.comment("load in the band below the iovss rail")
-    mim(drawing, *LOAD_LOWER)
-    drawing.paint("metal5", LOAD_LOWER[0] - 0.6, LOAD_LOWER[3], LOAD_LOWER[2] + 0.6, 126.5)
-    band_stack(drawing, GN_SPINE[0] - 0.5, GN_SPINE[1] + 1.8, LOAD_LOWER[1] + 0.2, LOAD_LOWER[3] - 0.2)
-    drawing.paint("metal6", GN_SPINE[0] - 0.5, LOAD_LOWER[1] + 0.2, LOAD_LOWER[0] + 1.0, LOAD_LOWER[3] - 0.2)
+    load_from_spine(drawing, LOAD_LOWER, (LOAD_LOWER[3], 126.5))
     return drawing, {"class": "PAD POWER", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .sim import SimulationError, clamp_device, run, threshold, time_beyond, value
+from .sim import PULSE, SimulationError, clamp_device, pulse_deck, run, threshold, time_beyond, value
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ucp_in_cc.cdl"
@@ -40,11 +40,9 @@ LOWER = GATPOLY_SUBSTRATE / METAL1_GATPOLY
 
 # Chosen plates in fF, the layout's extracted coupling of gn and gp to pad. The sweep takes
 # them from the couple bench's extracted netlist when there is one, and else from here.
-CHOSEN = {"n": 70.9, "p": 39.5}
+CHOSEN = {"n": 70.8, "p": 105.9}
 
-PULSE, PULSE_RISE, PULSE_HELD = 5.625, 10e-9, 2e-6
 EDGE, IDLE, AFTER = 0.1e-9, 1e-6, 1e-6
-FLOATING = "100p"
 LIMIT = 0.1
 TOLERANCE = 1e-9
 PLATE_SPREAD = 0.09
@@ -183,18 +181,6 @@ def header(corner, pdk_root):
                       f".temp {settings['temp']}",
                       f".param vdd={settings['vdd']}",
                       f".param vddio={settings['vddio']}", ""])
-
-
-def pulse_deck(mode):
-    sign = 1 if mode == "ps" else -1
-    grounded, floating = (("iovss", "vss"), ("iovdd", "vdd")) if mode == "ps" else (("iovdd", "vdd"), ("iovss", "vss"))
-    lines = [f"xdut iovdd iovss p2c pad vdd vss {CELL}",
-             f"vpulse source 0 pwl(0 0 {PULSE_RISE} {sign * PULSE} {PULSE_HELD} {sign * PULSE})",
-             "rsource source pad 50"]
-    lines += [f"v{net} {net} 0 0" for net in grounded]
-    lines += [f"c{net} {net} 0 {FLOATING}" for net in floating]
-    lines += ["cload p2c 0 10f", f".tran 1n {PULSE_HELD + 0.2e-6} uic"]
-    return "\n".join(lines)
 
 
 def edge_deck(direction, corner):
@@ -359,7 +345,7 @@ def sweep(schematic, grids, work, jobs, pdk_root, progress=print):
             for capacitance in points:
                 for corner in CORNERS:
                     for kind in (PLATES[plate]["pulse"], PLATES[plate]["edge"]):
-                        body = pulse_deck(kind) if kind in ("ps", "nd") else edge_deck(kind, corner)
+                        body = pulse_deck(CELL, kind) if kind in ("ps", "nd") else edge_deck(kind, corner)
                         probes = ["v(xdut.gn)"] if plate == "n" else ["v(iovdd)", "v(xdut.gp)"]
                         name = f"c{plate}{femto(capacitance)}_{corner}_{kind}"
                         future = pool.submit(run, work, name, body, headers[corner], netlists[plate, capacitance],
