@@ -92,8 +92,11 @@ def test_chosen_plates_from_extraction(tmp_path):
     chosen = sweep.extracted_coupling(path)
     print(chosen)
     assert chosen == {"n": 71.9, "p": 39.5}
-    path.write_text("Cw28 gn iovss 1.266e-13\n")
+    path.write_text(".subckt ucp_in_cc iovdd iovss p2c pad vdd vss\nCw28 gn iovss 1.266e-13\n.ends\n")
     with pytest.raises(sweep.SchematicError, match="no capacitance"):
+        sweep.extracted_coupling(path)
+    path.write_text("Cw28 gn iovss 1.266e-13\n")
+    with pytest.raises(sweep.SimulationError, match="no .subckt"):
         sweep.extracted_coupling(path)
 
 

@@ -8,19 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+from .netlist import NetlistError, read_netlist
 
 
 class SimulationError(Exception):
     pass
-
-
-def value(text):
-    """A SPICE number with its scale suffix."""
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
-    if not found:
-        raise ValueError(f"'{text}' is not a SPICE number")
-    return float(found.group(1)) * SUFFIX.get(found.group(2) or "", 1.0)
 
 
 def environment():
@@ -70,12 +62,22 @@ def run(folder, name, body, header, netlist=None, signals=(), rows=2):
     return {key: table[:, i] for i, key in enumerate(names)}
 
 
+def netlist_of(path, cell=None):
+    """The extracted netlist, read once by the project's one reader."""
+    try:
+        return read_netlist(path, cell)
+    except NetlistError as error:
+        raise SimulationError(str(error)) from None
+
+
 def subckt_ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            return words[2:]
-    raise SimulationError(f"{netlist}: no .subckt {cell}")
+    return netlist_of(netlist, cell).ports
+
+
+def transistors(netlist, model, drain):
+    """The transistors of this model with a source or drain on the given net."""
+    return [device for device in netlist_of(netlist).devices
+            if device.model == model and len(device.nets) >= 4 and drain in (device.nets[0], device.nets[2])]
 
 
 def clamp_gate(netlist, model, drain="pad"):
@@ -85,10 +87,8 @@ def clamp_gate(netlist, model, drain="pad"):
     removes the gate net is still measured.
     """
     count = {}
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[5] == model and drain in (words[1], words[3]):
-            count[words[2]] = count.get(words[2], 0) + 1
+    for device in transistors(netlist, model, drain):
+        count[device.nets[1]] = count.get(device.nets[1], 0) + 1
     if not count:
         raise SimulationError(f"{netlist}: no {model} has a terminal on {drain}")
     return max(count, key=count.get)
@@ -101,12 +101,8 @@ def probe(netlist, cell, net, instance="xdut"):
 
 def clamp_device(netlist, gate, model, drain="pad"):
     """(W, L, fingers) of the transistors on the pad whose gate is this net, from an extracted netlist."""
-    found = []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[5] == model and words[2] == gate and drain in (words[1], words[3]):
-            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            found.append((value(sizes["w"]), value(sizes["l"]), int(value(sizes.get("m", "1")))))
+    found = [(device.params["w"], device.params["l"], int(device.params.get("m", 1)))
+             for device in transistors(netlist, model, drain) if device.nets[1] == gate]
     if not found:
         raise SimulationError(f"{netlist}: no {model} has its gate on {gate}")
     if len({(w, l) for w, l, _ in found}) != 1:

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .sim import PULSE, SimulationError, clamp_device, pulse_deck, run, threshold, time_beyond, value
+from .netlist import number
+from .sim import PULSE, SimulationError, clamp_device, netlist_of, pulse_deck, run, threshold, time_beyond
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ucp_in_cc.cdl"
@@ -68,7 +69,7 @@ def parameters(words, where):
         if not equals or not key or not text:
             raise SchematicError(f"{where}: '{word}' is not a key=value parameter")
         try:
-            value(text)
+            number(text)
         except ValueError:
             raise SchematicError(f"{where}: '{word}' has no SPICE number") from None
         found[key.lower()] = text
@@ -152,13 +153,8 @@ def with_plates(converted, cn, cp):
 
 def extracted_coupling(path):
     """Capacitance from gn and from gp to pad in an extracted netlist, in fF."""
-    found = {plate: 0.0 for plate in PLATES}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC" and "pad" in words[1:3]:
-            for plate, settings in PLATES.items():
-                if settings["gate"] in words[1:3]:
-                    found[plate] += value(words[3]) * 1e15
+    coupling = netlist_of(path).coupling("pad")
+    found = {plate: coupling.get(settings["gate"], 0.0) * 1e15 for plate, settings in PLATES.items()}
     if not all(found.values()):
         raise SchematicError(f"{path}: no capacitance from gn or gp to pad")
     return {plate: round(capacitance, 1) for plate, capacitance in found.items()}
@@ -383,7 +379,7 @@ def volts(number):
 
 
 def microns(text):
-    return f"{value(text) * 1e6:g}"
+    return f"{number(text) * 1e6:g}"
 
 
 def schematic_sizes(converted):
