@@ -20,6 +20,8 @@ views: cells
 	for cell in $(CELLS); do \
 	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ || exit 1; \
 	done
+	cp build/cells/ucp_array_row.cdl cells/
+	cp build/verilog/ucp_array_row.v verilog/
 
 unit: cells
 	$(PYTHON) -m pytest -v tests

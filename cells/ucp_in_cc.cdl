@@ -13,14 +13,11 @@ R1 pad core rppd w=1u l=2u
 MN2 core iovss iovss iovss sg13_hv_nmos w=2u l=0.6u m=2
 MP2 core iovdd iovdd iovdd sg13_hv_pmos w=2u l=0.5u m=2
 * input inverter on iovdd
-MN3 inb core iovss iovss sg13_hv_nmos w=2u l=0.6u
-MP3 inb core iovdd iovdd sg13_hv_pmos w=3u l=0.5u m=2
-* level-down inverter on vdd
-MN4 lvl inb vss iovss sg13_hv_nmos w=2u l=0.6u
-MP4 lvl inb vdd vdd sg13_hv_pmos w=2u l=0.5u
-* core buffer
-MN5 buf lvl vss iovss sg13_lv_nmos w=1u l=0.13u
-MP5 buf lvl vdd vdd sg13_lv_pmos w=2u l=0.13u
-MN6 p2c buf vss iovss sg13_lv_nmos w=2u l=0.13u
-MP6 p2c buf vdd vdd sg13_lv_pmos w=2u l=0.13u m=2
+MN3 inb core iovss iovss sg13_hv_nmos w=2u l=0.6u m=2
+MP3 inb core iovdd iovdd sg13_hv_pmos w=3u l=0.5u m=4
+* level-down latch on vdd: hv pull-downs from core and inb, cross-coupled lv loads; p2c is its inb side
+MN4 p2c inb vss iovss sg13_hv_nmos w=4u l=0.6u m=2
+MN5 y core vss iovss sg13_hv_nmos w=1.6u l=0.6u m=2
+MP4 p2c y vdd vdd sg13_lv_pmos w=2.4u l=0.13u m=2
+MP5 y p2c vdd vdd sg13_lv_pmos w=1.25u l=0.13u
 .ENDS

@@ -123,7 +123,7 @@ MACRO ucp_in_cc
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 65.040 179.400 65.640 180.000 ;
+        RECT 56.510 179.400 57.090 180.000 ;
     END
   END p2c
   PIN pad

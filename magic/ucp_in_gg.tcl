@@ -581,19 +581,19 @@ box 43.21um 110.71um 43.6um 111.29um
 paint via1
 
 # row 1 taps and well
-box 44.5um 115.5um 58um 116.1um
+box 44.5um 115.5um 60um 116.1um
 paint hvntap
-box 44.57um 115.57um 57.93um 116.03um
+box 44.57um 115.57um 59.93um 116.03um
 paint hvntapc
-box 44.52um 115.52um 57.98um 116.08um
+box 44.52um 115.52um 59.98um 116.08um
 paint metal1
-box 44.5um 126.3um 58um 126.9um
+box 44.5um 126.3um 60um 126.9um
 paint hvptap
-box 44.57um 126.37um 57.93um 126.83um
+box 44.57um 126.37um 59.93um 126.83um
 paint hvptapc
-box 44.52um 126.32um 57.98um 126.88um
+box 44.52um 126.32um 59.98um 126.88um
 paint metal1
-box 43.5um 114.5um 59um 121.7um
+box 43.5um 114.5um 61um 121.7um
 paint nwell
 box 44.55um 115.52um 45.8um 116.08um
 paint metal2
@@ -669,7 +669,7 @@ box 46.07um 125.42um 49.53um 126.6um
 paint metal1
 box 46.07um 115.8um 49.33um 116.98um
 paint metal1
-box 47.4um 110.65um 48.1um 124.9um
+box 47.4um 110.65um 48.1um 143.5um
 paint metal2
 box 47.51um 123.02um 48.09um 124.78um
 paint metal2
@@ -681,25 +681,31 @@ box 47.47um 117.68um 47.93um 119.32um
 paint via1
 
 # input inverter on iovdd
-box 52um 122.9um 54.2um 124.9um
+box 52um 122.9um 55.6um 124.9um
 paint hvndiff
 box 52.07um 122.97um 52.69um 124.83um
 paint hvndc
 box 52.07um 122.92um 52.69um 124.88um
 paint metal1
-box 53.51um 122.97um 54.13um 124.83um
+box 53.51um 122.97um 54.09um 124.83um
 paint hvndc
-box 53.51um 122.92um 54.13um 124.88um
+box 53.51um 122.92um 54.09um 124.88um
+paint metal1
+box 54.91um 122.97um 55.53um 124.83um
+paint hvndc
+box 54.91um 122.92um 55.53um 124.88um
 paint metal1
 box 52.8um 122um 53.4um 125.08um
 paint poly
-box 52.8um 122um 53.4um 122.5um
+box 54.2um 122um 54.8um 125.08um
 paint poly
-box 52.97um 122.17um 53.23um 122.33um
+box 52.8um 122um 54.8um 122.5um
+paint poly
+box 52.97um 122.17um 54.63um 122.33um
 paint pc
-box 52.92um 122.12um 53.28um 122.38um
+box 52.92um 122.12um 54.68um 122.38um
 paint metal1
-box 52um 117.5um 55.4um 120.5um
+box 52um 117.5um 58um 120.5um
 paint hvpdiff
 box 52.07um 117.57um 52.69um 120.43um
 paint hvpdc
@@ -709,25 +715,41 @@ box 53.41um 117.57um 53.99um 120.43um
 paint hvpdc
 box 53.41um 117.52um 53.99um 120.48um
 paint metal1
-box 54.71um 117.57um 55.33um 120.43um
+box 54.71um 117.57um 55.29um 120.43um
 paint hvpdc
-box 54.71um 117.52um 55.33um 120.48um
+box 54.71um 117.52um 55.29um 120.48um
+paint metal1
+box 56.01um 117.57um 56.59um 120.43um
+paint hvpdc
+box 56.01um 117.52um 56.59um 120.48um
+paint metal1
+box 57.31um 117.57um 57.93um 120.43um
+paint hvpdc
+box 57.31um 117.52um 57.93um 120.48um
 paint metal1
 box 52.8um 117.32um 53.3um 121.4um
 paint poly
 box 54.1um 117.32um 54.6um 121.4um
 paint poly
-box 52.7um 120.9um 54.6um 121.4um
+box 55.4um 117.32um 55.9um 121.4um
 paint poly
-box 52.87um 121.07um 54.43um 121.23um
+box 56.7um 117.32um 57.2um 121.4um
+paint poly
+box 52.7um 120.9um 57.2um 121.4um
+paint poly
+box 52.87um 121.07um 57.03um 121.23um
 paint pc
-box 52.82um 121.02um 54.48um 121.28um
+box 52.82um 121.02um 57.08um 121.28um
 paint metal1
 box 52.07um 124.78um 52.69um 126.4um
 paint metal1
+box 54.91um 124.78um 55.53um 126.4um
+paint metal1
 box 52.07um 116um 52.69um 117.62um
 paint metal1
-box 54.71um 116um 55.33um 117.62um
+box 54.71um 116um 55.29um 117.62um
+paint metal1
+box 57.31um 116um 57.93um 117.62um
 paint metal1
 box 52.92um 121.02um 53.28um 122.38um
 paint metal1
@@ -737,15 +759,21 @@ box 52.92um 121.4um 53.28um 122um
 paint metal2
 box 52.98um 121.46um 53.22um 121.94um
 paint via1
-box 53.55um 117.5um 54.1um 150.6um
+box 53.55um 117.5um 54.1um 145.9um
 paint metal2
-box 53.55um 123.02um 54.1um 124.78um
+box 53.55um 123.02um 54.09um 124.78um
 paint metal2
-box 53.61um 123.08um 54.04um 124.72um
+box 53.61um 123.08um 54.03um 124.72um
 paint via1
 box 53.55um 117.62um 53.99um 120.38um
 paint metal2
 box 53.61um 117.68um 53.93um 120.32um
+paint via1
+box 53.55um 119.6um 56.59um 120.1um
+paint metal2
+box 56.01um 119.6um 56.59um 120.1um
+paint metal2
+box 56.07um 119.66um 56.53um 120.04um
 paint via1
 
 # row 2 taps and well
@@ -778,206 +806,186 @@ paint via1
 box 45.675um 167.08um 46.54um 167.52um
 paint via2
 
-# stage 4
-box 55um 141um 57.2um 143um
+# latch side y, pulled down by core
+box 49um 141um 52.6um 142.6um
 paint hvndiff
-box 55.07um 141.07um 55.69um 142.93um
+box 49.07um 141.07um 49.69um 142.53um
 paint hvndc
-box 55.07um 141.02um 55.69um 142.98um
+box 49.07um 141.02um 49.69um 142.58um
 paint metal1
-box 56.51um 141.07um 57.13um 142.93um
+box 50.51um 141.07um 51.09um 142.53um
 paint hvndc
-box 56.51um 141.02um 57.13um 142.98um
+box 50.51um 141.02um 51.09um 142.58um
 paint metal1
-box 55.8um 140.82um 56.4um 143.9um
+box 51.91um 141.07um 52.53um 142.53um
+paint hvndc
+box 51.91um 141.02um 52.53um 142.58um
+paint metal1
+box 49.8um 140.82um 50.4um 143.5um
 paint poly
-box 55.8um 143.4um 56.4um 143.9um
+box 51.2um 140.82um 51.8um 143.5um
 paint poly
-box 55.97um 143.57um 56.23um 143.73um
+box 49.8um 143um 51.8um 143.5um
+paint poly
+box 49.97um 143.17um 51.63um 143.33um
 paint pc
-box 55.92um 143.52um 56.28um 143.78um
+box 49.92um 143.12um 51.68um 143.38um
 paint metal1
-box 55um 161.5um 57.1um 163.5um
-paint hvpdiff
-box 55.07um 161.57um 55.69um 163.43um
-paint hvpdc
-box 55.07um 161.52um 55.69um 163.48um
-paint metal1
-box 56.41um 161.57um 57.03um 163.43um
-paint hvpdc
-box 56.41um 161.52um 57.03um 163.48um
-paint metal1
-box 55.8um 160.6um 56.3um 163.68um
-paint poly
-box 55.7um 160.6um 56.3um 161.1um
-paint poly
-box 55.87um 160.77um 56.13um 160.93um
-paint pc
-box 55.82um 160.72um 56.18um 160.98um
-paint metal1
-box 55.07um 141.07um 55.69um 142.93um
+box 49.07um 141.07um 49.69um 142.53um
 paint metal2
-box 55.13um 141.13um 55.63um 141.9um
+box 49.13um 141.13um 49.63um 141.7um
 paint via1
-box 55.13um 142.1um 55.63um 142.87um
+box 49.13um 141.9um 49.63um 142.47um
 paint via2
-box 55.07um 163.38um 55.69um 167.1um
-paint metal1
-box 55.92um 143.52um 56.28um 160.98um
-paint metal1
-box 53.55um 150um 56.28um 150.6um
+box 51.91um 141.07um 52.53um 142.53um
 paint metal2
-box 55.92um 150um 56.28um 150.6um
-paint metal2
-box 55.98um 150.06um 56.22um 150.54um
+box 51.97um 141.13um 52.47um 141.7um
 paint via1
-box 56.51um 141um 57.11um 163.5um
+box 51.97um 141.9um 52.47um 142.47um
+paint via2
+box 49.47um 161.5um 51.2um 162.75um
+paint pdiff
+box 49.54um 161.57um 50.16um 162.68um
+paint pdc
+box 49.54um 161.52um 50.16um 162.73um
+paint metal1
+box 50.51um 161.57um 51.13um 162.68um
+paint pdc
+box 50.51um 161.52um 51.13um 162.73um
+paint metal1
+box 50.27um 160.6um 50.4um 162.93um
+paint poly
+box 49.8um 160.6um 50.4um 161.1um
+paint poly
+box 49.97um 160.77um 50.23um 160.93um
+paint pc
+box 49.92um 160.72um 50.28um 160.98um
+paint metal1
+box 49.54um 162.63um 50.16um 167.1um
+paint metal1
+box 50.51um 141um 51.09um 162.75um
 paint metal2
-box 56.51um 141.12um 57.11um 142.88um
+box 50.51um 141.12um 51.09um 142.48um
 paint metal2
-box 56.57um 141.18um 57.05um 142.82um
+box 50.57um 141.18um 51.03um 142.42um
 paint via1
-box 56.51um 161.62um 57.03um 163.38um
+box 50.51um 161.62um 51.09um 162.63um
 paint metal2
-box 56.57um 161.68um 56.97um 163.32um
+box 50.57um 161.68um 51.03um 162.57um
 paint via1
 
-# stage 5
-box 60um 141um 61.73um 142um
-paint ndiff
-box 60.07um 141.07um 60.69um 141.93um
-paint ndc
-box 60.07um 141.02um 60.69um 141.98um
+# latch side p2c, pulled down by inb
+box 55um 141um 58.6um 145um
+paint hvndiff
+box 55.07um 141.07um 55.69um 144.93um
+paint hvndc
+box 55.07um 141.02um 55.69um 144.98um
 paint metal1
-box 61.04um 141.07um 61.66um 141.93um
-paint ndc
-box 61.04um 141.02um 61.66um 141.98um
+box 56.51um 141.07um 57.09um 144.93um
+paint hvndc
+box 56.51um 141.02um 57.09um 144.98um
 paint metal1
-box 60.8um 140.82um 60.93um 142.9um
+box 57.91um 141.07um 58.53um 144.93um
+paint hvndc
+box 57.91um 141.02um 58.53um 144.98um
+paint metal1
+box 55.8um 140.82um 56.4um 145.9um
 paint poly
-box 60.33um 142.4um 60.93um 142.9um
+box 57.2um 140.82um 57.8um 145.9um
 paint poly
-box 60.5um 142.57um 60.76um 142.73um
+box 55.8um 145.4um 57.8um 145.9um
+paint poly
+box 55.97um 145.57um 57.63um 145.73um
 paint pc
-box 60.45um 142.52um 60.81um 142.78um
+box 55.92um 145.52um 57.68um 145.78um
 paint metal1
-box 60um 161.5um 61.73um 163.5um
-paint pdiff
-box 60.07um 161.57um 60.69um 163.43um
-paint pdc
-box 60.07um 161.52um 60.69um 163.48um
-paint metal1
-box 61.04um 161.57um 61.66um 163.43um
-paint pdc
-box 61.04um 161.52um 61.66um 163.48um
-paint metal1
-box 60.8um 160.6um 60.93um 163.68um
-paint poly
-box 60.33um 160.6um 60.93um 161.1um
-paint poly
-box 60.5um 160.77um 60.76um 160.93um
-paint pc
-box 60.45um 160.72um 60.81um 160.98um
-paint metal1
-box 60.07um 141.07um 60.69um 141.93um
+box 55.07um 141.07um 55.69um 144.93um
 paint metal2
-box 60.13um 141.13um 60.63um 141.4um
+box 55.13um 141.13um 55.63um 142.9um
 paint via1
-box 60.13um 141.6um 60.63um 141.87um
+box 55.13um 143.1um 55.63um 144.87um
 paint via2
-box 60.07um 163.38um 60.69um 167.1um
-paint metal1
-box 60.45um 142.52um 60.81um 160.98um
-paint metal1
-box 56.51um 152um 60.81um 152.6um
+box 57.91um 141.07um 58.53um 144.93um
 paint metal2
-box 60.45um 152um 60.81um 152.6um
-paint metal2
-box 60.51um 152.06um 60.75um 152.54um
+box 57.97um 141.13um 58.47um 142.9um
 paint via1
-box 61.04um 141um 61.64um 163.5um
+box 57.97um 143.1um 58.47um 144.87um
+paint via2
+box 55.47um 161.5um 58.13um 163.9um
+paint pdiff
+box 55.54um 161.57um 56.16um 163.83um
+paint pdc
+box 55.54um 161.52um 56.16um 163.88um
+paint metal1
+box 56.51um 161.57um 57.09um 163.83um
+paint pdc
+box 56.51um 161.52um 57.09um 163.88um
+paint metal1
+box 57.44um 161.57um 58.06um 163.83um
+paint pdc
+box 57.44um 161.52um 58.06um 163.88um
+paint metal1
+box 56.27um 160.6um 56.4um 164.08um
+paint poly
+box 57.2um 160.6um 57.33um 164.08um
+paint poly
+box 55.8um 160.6um 57.33um 161.1um
+paint poly
+box 55.97um 160.77um 57.16um 160.93um
+paint pc
+box 55.92um 160.72um 57.21um 160.98um
+paint metal1
+box 55.54um 163.78um 56.16um 167.1um
+paint metal1
+box 57.44um 163.78um 58.06um 167.1um
+paint metal1
+box 56.51um 141um 57.09um 180um
 paint metal2
-box 61.04um 141.12um 61.64um 141.88um
+box 56.51um 141.12um 57.09um 144.88um
 paint metal2
-box 61.1um 141.18um 61.58um 141.82um
+box 56.57um 141.18um 57.03um 144.82um
 paint via1
-box 61.04um 161.62um 61.64um 163.38um
+box 56.51um 161.62um 57.09um 163.78um
 paint metal2
-box 61.1um 161.68um 61.58um 163.32um
+box 56.57um 161.68um 57.03um 163.72um
 paint via1
 
-# stage 6
-box 64um 141um 65.73um 143um
-paint ndiff
-box 64.07um 141.07um 64.69um 142.93um
-paint ndc
-box 64.07um 141.02um 64.69um 142.98um
+# core and inb to the pull-down gates
+box 49.92um 143um 50.3um 143.5um
 paint metal1
-box 65.04um 141.07um 65.66um 142.93um
-paint ndc
-box 65.04um 141.02um 65.66um 142.98um
-paint metal1
-box 64.8um 140.82um 64.93um 143.9um
-paint poly
-box 64.33um 143.4um 64.93um 143.9um
-paint poly
-box 64.5um 143.57um 64.76um 143.73um
-paint pc
-box 64.45um 143.52um 64.81um 143.78um
-paint metal1
-box 64um 161.5um 66.66um 163.5um
-paint pdiff
-box 64.07um 161.57um 64.69um 163.43um
-paint pdc
-box 64.07um 161.52um 64.69um 163.48um
-paint metal1
-box 65.04um 161.57um 65.62um 163.43um
-paint pdc
-box 65.04um 161.52um 65.62um 163.48um
-paint metal1
-box 65.97um 161.57um 66.59um 163.43um
-paint pdc
-box 65.97um 161.52um 66.59um 163.48um
-paint metal1
-box 64.8um 160.6um 64.93um 163.68um
-paint poly
-box 65.73um 160.6um 65.86um 163.68um
-paint poly
-box 64.33um 160.6um 65.86um 161.1um
-paint poly
-box 64.5um 160.77um 65.69um 160.93um
-paint pc
-box 64.45um 160.72um 65.74um 160.98um
-paint metal1
-box 64.07um 141.07um 64.69um 142.93um
+box 49.92um 143um 50.3um 143.5um
 paint metal2
-box 64.13um 141.13um 64.63um 141.9um
+box 49.98um 143.06um 50.24um 143.44um
 paint via1
-box 64.13um 142.1um 64.63um 142.87um
-paint via2
-box 64.07um 163.38um 64.69um 167.1um
+box 47.4um 143um 50.3um 143.5um
+paint metal2
+box 55.92um 145.4um 56.3um 145.9um
 paint metal1
-box 65.97um 163.38um 66.59um 167.1um
+box 55.92um 145.4um 56.3um 145.9um
+paint metal2
+box 55.98um 145.46um 56.24um 145.84um
+paint via1
+box 53.55um 145.4um 56.3um 145.9um
+paint metal2
+
+# cross-coupled loads
+box 50.51um 160.6um 51.09um 161.1um
 paint metal1
-box 64.45um 143.52um 64.81um 160.98um
+box 50.51um 160.6um 51.09um 161.1um
+paint metal2
+box 50.57um 160.66um 51.03um 161.04um
+paint via1
+box 50.51um 160.72um 55.92um 160.98um
 paint metal1
-box 61.04um 154um 64.81um 154.6um
+box 49.92um 158.22um 57.09um 158.72um
+paint metal1
+box 56.51um 158.22um 57.09um 158.72um
 paint metal2
-box 64.45um 154um 64.81um 154.6um
-paint metal2
-box 64.51um 154.06um 64.75um 154.54um
+box 56.57um 158.28um 57.03um 158.66um
 paint via1
-box 65.04um 141um 65.64um 180um
-paint metal2
-box 65.04um 141.12um 65.64um 142.88um
-paint metal2
-box 65.1um 141.18um 65.58um 142.82um
-paint via1
-box 65.04um 161.62um 65.62um 163.38um
-paint metal2
-box 65.1um 161.68um 65.56um 163.32um
-paint via1
-box 65.04um 179.4um 65.64um 180um
+box 49.92um 158.22um 50.28um 160.98um
+paint metal1
+box 56.51um 179.4um 57.09um 180um
 label p2c FreeSans 1um 0 0 0 c metal2
 port make 6
 port class output

@@ -132,7 +132,7 @@ def test_missing_member_file(project, kind, path):
     with pytest.raises(ArrayError, match=re.escape(str(project / path))) as caught:
         array.build(ORDER, root=project)
     assert "ucp_in_gg" in str(caught.value) and kind in str(caught.value)
-    assert not (project / "cells" / f"{array.NAME}.cdl").exists()
+    assert not (project / "build" / "cells" / f"{array.NAME}.cdl").exists()
 
 
 def test_missing_member_from_command_line(project, monkeypatch, capsys):
@@ -159,7 +159,7 @@ def test_repeated_member(project):
 
 def test_schematic(built):
     project, _, _ = built
-    text = (project / "cells" / f"{array.NAME}.cdl").read_text()
+    text = (project / "build" / "cells" / f"{array.NAME}.cdl").read_text()
     print(text)
     lines = text.splitlines()
     assert "written by ucp/array.py" in lines[0]
@@ -175,7 +175,7 @@ def test_schematic(built):
 
 def test_verilog(built):
     project, _, _ = built
-    text = (project / "verilog" / f"{array.NAME}.v").read_text()
+    text = (project / "build" / "verilog" / f"{array.NAME}.v").read_text()
     print(text)
     assert "written by ucp/array.py" in text.splitlines()[0]
     header = re.search(r"module ucp_array_row \(([^)]*)\);", text)
@@ -220,3 +220,4 @@ def test_signoff_entry(built):
     assert ('verilog = ["verilog/ucp_array_row.v", "verilog/ucp_fill10.v", "verilog/ucp_in_gg.v", '
             '"verilog/ucp_clamp_iovdd.v"]') in text
     assert 'levels = {pad_3 = [0, "vddio"], pad_4 = [0, "vddio"]}' in text
+    assert 'vectors = ["pad_3=1", "pad_4=1"]' in text

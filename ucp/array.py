@@ -275,8 +275,8 @@ def build(names, root=None, out=None):
 
     # Write the views
     written = {"layout": out / "build" / "gds" / f"{NAME}.gds",
-               "schematic": out / "cells" / f"{NAME}.cdl",
-               "Verilog": out / "verilog" / f"{NAME}.v"}
+               "schematic": out / "build" / "cells" / f"{NAME}.cdl",
+               "Verilog": out / "build" / "verilog" / f"{NAME}.v"}
     write_gds(slots, written["layout"])
     write_cdl(slots, written["schematic"])
     write_verilog(slots, written["Verilog"])
@@ -296,6 +296,9 @@ def entry(slots):
     pads = [net for net in ports(slots) if net.startswith("pad_")]
     if pads:
         lines.append("levels = {" + ", ".join(f'{pad} = [0, "vddio"]' for pad in pads) + "}")
+
+        # Raise one pad a step, so that each toggles once and a crossed output shows
+        lines.append("vectors = [" + ", ".join(f'"{pad}=1"' for pad in pads) + "]")
     return "\n".join(lines)
 
 

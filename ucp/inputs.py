@@ -1,7 +1,7 @@
 """Input pad cells."""
 
 from . import ring
-from .devices import column_metal, mim, mos, rhigh_serpentine, ring as guard_ring, rppd, stack, tap, via1
+from .devices import column_metal, mim, mos, rhigh_serpentine, ring as guard_ring, rppd, snap, stack, tap, via1
 from .magic import Drawing
 
 PORTS = ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"]
@@ -16,6 +16,14 @@ PAD_LINE = (40.0, 41.5)
 # Secondary protection and receiver rows
 ROW1, ROW2_N, ROW2_P = 115.5, 141.0, 161.5
 LEFT = 46.0
+
+# Level-down latch: the side that core pulls down, and the side that inb pulls down, which is p2c
+LATCH_Y = dict(x=LEFT + 3.0, nw=1.6, pw=1.25, pfingers=1)
+LATCH_P2C = dict(x=LEFT + 9.0, nw=4.0, pw=2.4, pfingers=2)
+LATCH_BAR_N = ROW2_N + LATCH_Y["nw"] + 0.4
+LATCH_BAR_P = ROW2_N + LATCH_P2C["nw"] + 0.4
+# From an NMOS drain's Metal1 to the origin of an lv PMOS whose first drain column lies over it
+DRAIN_OFFSET = 0.11 + 0.8 + 0.13
 
 
 def clamp(drawing, kind, x, y, gate_to_ring, fingers=CLAMP_FINGERS, width=CLAMP_W):
@@ -73,7 +81,7 @@ def input_strip(drawing, lower, upper):
 
 
 def receiver(drawing, template, pad_top):
-    """Secondary protection and the receiver chain, from the pad line to p2c."""
+    """Secondary protection, the input inverter on iovdd and the level-down latch on vdd that drives p2c."""
     drawing.comment("secondary resistor")
     y_res = pad_top - 1.0
     left, right = rppd(drawing, PAD_LINE[0], y_res, 1.0, 2.0, head=1.0)
@@ -85,9 +93,9 @@ def receiver(drawing, template, pad_top):
     # Row 1 on iovdd and iovss: secondary clamps and the input inverter
     ntap1, p1, n1, ptap1 = ROW1, ROW1 + 2.0, ROW1 + 7.4, ROW1 + 10.8
     drawing.comment("row 1 taps and well")
-    tap(drawing, "hvp", LEFT - 1.5, ntap1, LEFT + 12.0, ntap1 + 0.6)
-    tap(drawing, "hvn", LEFT - 1.5, ptap1, LEFT + 12.0, ptap1 + 0.6)
-    drawing.paint("nwell", LEFT - 2.5, ntap1 - 1.0, LEFT + 13.0, p1 + 3.0 + 1.2)
+    tap(drawing, "hvp", LEFT - 1.5, ntap1, LEFT + 14.0, ntap1 + 0.6)
+    tap(drawing, "hvn", LEFT - 1.5, ptap1, LEFT + 14.0, ptap1 + 0.6)
+    drawing.paint("nwell", LEFT - 2.5, ntap1 - 1.0, LEFT + 15.0, p1 + 3.0 + 1.2)
     stack(drawing, LEFT - 1.45, ntap1 + 0.02, LEFT - 0.2, ntap1 + 0.58)
     stack(drawing, LEFT - 1.45, ptap1 + 0.02, LEFT - 0.2, ptap1 + 0.58)
 
@@ -98,19 +106,24 @@ def receiver(drawing, template, pad_top):
     to_tap(drawing, mp2, (0, 2), ntap1 + 0.6, above=False)
     drawing.paint("metal1", column_metal(mn2, 0)[0], mn2.bar[1], column_metal(mn2, 2)[2], ptap1 + 0.3)
     drawing.paint("metal1", column_metal(mp2, 0)[0], ntap1 + 0.3, column_metal(mp2, 2)[2], mp2.bar[3])
-    drains_joined(drawing, [(mn2, 1), (mp2, 1)], *core_x, y_res + 0.15, n1 + 2.0)
+
+    # Carry core on past the clamps to the latch in row 2
+    drains_joined(drawing, [(mn2, 1), (mp2, 1)], *core_x, y_res + 0.15, LATCH_BAR_N + 0.5)
 
     drawing.comment("input inverter on iovdd")
     x3 = LEFT + 6.0
-    mn3 = mos(drawing, "hvn", x3, n1, 2.0, 0.6, 1, bar="bottom")
-    mp3 = mos(drawing, "hvp", x3, p1, 3.0, 0.5, 2, bar="top")
-    to_tap(drawing, mn3, (0,), ptap1, above=True)
-    to_tap(drawing, mp3, (0, 2), ntap1 + 0.6, above=False)
+    mn3 = mos(drawing, "hvn", x3, n1, 2.0, 0.6, 2, bar="bottom")
+    mp3 = mos(drawing, "hvp", x3, p1, 3.0, 0.5, 4, bar="top")
+    to_tap(drawing, mn3, (0, 2), ptap1, above=True)
+    to_tap(drawing, mp3, (0, 2, 4), ntap1 + 0.6, above=False)
     strip = input_strip(drawing, mp3, mn3)
     drawing.paint("metal2", core_x[0], p1 + 3.9, strip + 0.36, p1 + 4.5)
     via1(drawing, strip, p1 + 3.9, strip + 0.36, p1 + 4.5)
     inb = (x3 + 1.55, x3 + 2.1)
-    drains_joined(drawing, [(mn3, 1), (mp3, 1)], *inb, p1, ROW2_N + 9.6)
+    drains_joined(drawing, [(mn3, 1), (mp3, 1)], *inb, p1, LATCH_BAR_P + 0.5)
+    far = column_metal(mp3, 3)
+    drawing.paint("metal2", inb[0], p1 + 2.1, far[2], p1 + 2.6)
+    via1(drawing, far[0], p1 + 2.1, far[2], p1 + 2.6)
 
     # Row 2 on vdd and vss, bodies in the iovss substrate
     drawing.comment("row 2 taps and well")
@@ -124,27 +137,60 @@ def receiver(drawing, template, pad_top):
     drawing.paint("nwell", LEFT - 2.5, ROW2_P - 1.5, LEFT + 24.5, ntap2 + 1.2)
     stack(drawing, LEFT - 1.45, ntap2 + 0.02, LEFT + 0.6, ntap2 + 0.58)
 
-    stages = [("hvn", "hvp", LEFT + 9.0, 2.0, 2.0, 0.6, 0.5, 1),
-              ("n", "p", LEFT + 14.0, 1.0, 2.0, 0.13, 0.13, 1),
-              ("n", "p", LEFT + 18.0, 2.0, 2.0, 0.13, 0.13, 2)]
-    feed, jog = inb, ROW2_N + 9.0
-    for number, (nkind, pkind, x, nw, pw, nl, pl, pfingers) in enumerate(stages, 4):
-        drawing.comment(f"stage {number}")
-        nmos = mos(drawing, nkind, x, ROW2_N, nw, nl, 1, bar="top")
-        pmos = mos(drawing, pkind, x, ROW2_P, pw, pl, pfingers, bar="bottom")
-        sx0, sy0, sx1, sy1 = column_metal(nmos, 0)
-        stack(drawing, sx0, sy0 + 0.05, sx1, sy1 - 0.05)
-        to_tap(drawing, pmos, range(0, pfingers + 1, 2), ntap2, above=True)
-        strip = input_strip(drawing, nmos, pmos)
+    # Level-down latch: hv pull-downs on both sides of the input inverter, lv cross-coupled loads
+    drawing.comment("latch side y, pulled down by core")
+    side_y = latch_side(drawing, LATCH_Y, ntap2)
+    drawing.comment("latch side p2c, pulled down by inb")
+    side_p2c = latch_side(drawing, LATCH_P2C, ntap2, top=180.0)
 
-        # Bring the previous output over to this input
-        drawing.paint("metal2", min(feed[0], strip), jog, max(feed[1], strip + 0.36), jog + 0.6)
-        via1(drawing, strip, jog, strip + 0.36, jog + 0.6)
-        out = column_metal(nmos, 1)
-        top = 180.0 if number == 6 else ROW2_P + pw
-        drains_joined(drawing, [(nmos, 1), (pmos, 1)], out[0], out[0] + 0.6, ROW2_N, top)
-        feed, jog = (out[0], out[0] + 0.6), jog + 2.0
-    drawing.label("p2c", "Metal2", feed[0], 179.4, feed[1], 180.0, direction="output")
+    drawing.comment("core and inb to the pull-down gates")
+    to_bar(drawing, core_x, side_y["nmos"].bar)
+    to_bar(drawing, inb, side_p2c["nmos"].bar)
+
+    # Gate the p2c side's load from y, level with the bars, and the y side's load from p2c, below them
+    drawing.comment("cross-coupled loads")
+    y_line, p2c_line = side_y["drain"], side_p2c["drain"]
+    load_y, load_p2c = side_y["pmos"].bar, side_p2c["pmos"].bar
+    via_pad(drawing, y_line, load_p2c)
+    drawing.paint("metal1", y_line[0], load_p2c[1], load_p2c[0], load_p2c[3])
+    below = load_y[1] - 2.5
+    drawing.paint("metal1", load_y[0], below, p2c_line[1], below + 0.5)
+    via1(drawing, p2c_line[0], below, p2c_line[1], below + 0.5)
+    drawing.paint("metal1", load_y[0], below, load_y[2], load_y[3])
+    drawing.label("p2c", "Metal2", p2c_line[0], 179.4, p2c_line[1], 180.0, direction="output")
+
+
+def latch_side(drawing, side, ntap2, top=None):
+    """One side of the latch: an hv NMOS on vss under an lv PMOS on vdd, drains joined on Metal2.
+
+    The PMOS is placed so that its drain column lies over the NMOS's, and its gate bar is left
+    below it for the cross-coupling.
+    """
+    nmos = mos(drawing, "hvn", side["x"], ROW2_N, side["nw"], 0.6, 2, bar="top")
+    for index in (0, 2):
+        x0, y0, x1, y1 = column_metal(nmos, index)
+        stack(drawing, x0, y0 + 0.05, x1, y1 - 0.05)
+    drain = column_metal(nmos, 1)
+    pmos = mos(drawing, "p", snap(drain[0] - DRAIN_OFFSET), ROW2_P, side["pw"], 0.13, side["pfingers"], bar="bottom")
+    to_tap(drawing, pmos, range(0, side["pfingers"] + 1, 2), ntap2, above=True)
+    strip = (drain[0], drain[2])
+    drains_joined(drawing, [(nmos, 1), (pmos, 1)], *strip, ROW2_N, top or ROW2_P + side["pw"])
+    return {"nmos": nmos, "pmos": pmos, "drain": strip}
+
+
+def to_bar(drawing, line, bar):
+    """Join a vertical Metal2 line to the left end of a gate bar above it with a Via1 on a Metal1 pad."""
+    pad = (bar[0], bar[1] - 0.12, bar[0] + 0.38, bar[3] + 0.12)
+    drawing.paint("metal1", *pad)
+    via1(drawing, *pad)
+    drawing.paint("metal2", line[0], pad[1], pad[2], pad[3])
+
+
+def via_pad(drawing, line, bar):
+    """A Via1 from a vertical Metal2 line down to a Metal1 pad level with a gate bar."""
+    pad = (line[0], bar[1] - 0.12, line[1], bar[3] + 0.12)
+    drawing.paint("metal1", *pad)
+    via1(drawing, *pad)
 
 
 def frame(drawing, template):
