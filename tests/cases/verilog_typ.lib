@@ -1,0 +1,119 @@
+/* Typical corner for tests/test_verilog.py and tests/test_report.py */
+
+library (verilog_typ) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1, pf);
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 3.5");
+    index_2 ("0.024, 0.24");
+  }
+  cell (ucp_in_cc) {
+    area : 14400;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+    }
+    pin (p2c) {
+      direction : output;
+      function : "pad";
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ("0.10, 0.20", \
+                  "0.15, 0.30");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.30", \
+                  "0.20, 0.40");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.60, 0.50", \
+                  "0.45, 0.40");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.06, 0.32", \
+                  "0.22, 0.42");
+        }
+      }
+    }
+    pin (pad) {
+      direction : input;
+      capacitance : 0.25;
+    }
+  }
+  cell (ucp_in_gg) {
+    area : 14400;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+    }
+    pin (p2c) {
+      direction : output;
+      function : "pad";
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ("0.11, 0.21", \
+                  "0.16, 0.31");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.30", \
+                  "0.20, 0.40");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.61, 0.51", \
+                  "0.46, 0.41");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.06, 0.32", \
+                  "0.22, 0.42");
+        }
+      }
+    }
+    pin (pad) {
+      direction : input;
+      capacitance : 0.22;
+    }
+  }
+  cell (ucp_fill10) {
+    area : 1800;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+    }
+  }
+}

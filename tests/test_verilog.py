@@ -1,0 +1,147 @@
+"""Verilog model writer tests."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ucp import liberty, verilog
+from ucp.verilog import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TYP = CASES / "verilog_typ.lib"
+FIRST = "input transition 0.12 ns and load 0.024 pF"
+LAST = "input transition 3.5 ns and load 0.24 pF"
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "lib"
+
+
+def specify_lines(text):
+    return [line.strip() for line in text.splitlines() if "=>" in line]
+
+
+# Delays
+
+@pytest.mark.parametrize("typ, slow, rise_at, fall_at", [
+    ("verilog_typ.lib", "verilog_slow_below.lib", FIRST, LAST),
+    ("verilog_typ_reversed.lib", "verilog_slow_reversed.lib", LAST, FIRST),
+])
+def test_slow_smallest_just_below_typ_largest(tmp_path, typ, slow, rise_at, fall_at):
+    print(f"verilog: {typ} and {slow}")
+    verilog.write(CASES / typ, CASES / slow, tmp_path, ["ucp_in_cc"])
+    lines = specify_lines((tmp_path / "ucp_in_cc.v").read_text())
+    print("verilog:", lines)
+    assert lines == [f"(pad => p2c) = (0.299, 0.599);  // rise from slow cell_rise at {rise_at}, "
+                     f"fall from slow cell_fall at {fall_at}"]
+
+
+def test_slow_smallest_just_above_typ_largest_fails(tmp_path):
+    print("verilog: a slow cell_rise whose smallest entry exceeds the typ largest")
+    with pytest.raises(ModelError) as caught:
+        verilog.write(TYP, CASES / "verilog_slow_above.lib", tmp_path)
+    message = str(caught.value)
+    print(f"verilog: {message}")
+    assert message == ("ucp_in_cc: (pad => p2c) cell_rise: no one entry lies in both ranges, "
+                       "typ 0.1 to 0.3 ns and slow 0.301 to 0.5 ns")
+    assert not list(tmp_path.iterdir())
+
+
+def test_every_cell_of_both_files(tmp_path):
+    print("verilog: every cell of the typ and slow cases")
+    written = verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path)
+    assert [path.name for path in written] == ["ucp_in_cc.v", "ucp_in_gg.v", "ucp_fill10.v"]
+    gg = (tmp_path / "ucp_in_gg.v").read_text()
+    assert specify_lines(gg) == [f"(pad => p2c) = (0.3, 0.6);  // rise from slow cell_rise at {FIRST}, "
+                                 f"fall from slow cell_fall at {LAST}"]
+
+
+@pytest.mark.skipif(not KIT_LIB.is_dir(), reason="the kit's I/O Liberty files are not in $PDK_ROOT")
+def test_kit_input_cell_delays():
+    print("verilog: the delays the rule takes from the kit's sg13g2_IOPadIn")
+    typ = liberty.read(KIT_LIB / "sg13g2_io_typ_1p2V_3p3V_25C.lib")
+    slow = liberty.read(KIT_LIB / "sg13g2_io_slow_1p08V_3p0V_125C.lib")
+    assert verilog.delay("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", typ, slow) == (0.128437, FIRST)
+    assert verilog.delay("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", typ, slow) == (0.678008, FIRST)
+
+
+# Shape of the models
+
+def test_models_match_committed_views(tmp_path):
+    print("verilog: the models against today's verilog/*.v")
+    verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path)
+    for cell in ("ucp_in_cc", "ucp_in_gg", "ucp_fill10"):
+        lines = (tmp_path / f"{cell}.v").read_text().splitlines()
+        assert lines[0] == (f"// {cell}: written by ucp/verilog.py from tests/cases/verilog_typ.lib and "
+                            "tests/cases/verilog_slow_below.lib; do not edit")
+
+        # Drop the header, the timescale and the specify block
+        body = "\n".join(line for line in lines[1:] if "timescale" not in line) + "\n"
+        body = re.sub(r"\n  specify\n.*?  endspecify\n", "", body, flags=re.S)
+        print(f"verilog: {cell} against verilog/{cell}.v")
+        assert body == (ROOT / "verilog" / f"{cell}.v").read_text()
+
+    # Write a timescale only where there is a specify block
+    assert "`timescale 1ns / 1ps" in (tmp_path / "ucp_in_cc.v").read_text()
+    fill = (tmp_path / "ucp_fill10.v").read_text()
+    assert "timescale" not in fill and "specify" not in fill
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus Verilog is not installed")
+def test_delays_in_simulation(tmp_path):
+    print("verilog: Icarus runs the model with its specify delays")
+    verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_in_cc"])
+    compiled = tmp_path / "bench.vvp"
+    sources = [str(CASES / "verilog_tb.v"), str(tmp_path / "ucp_in_cc.v")]
+    subprocess.run(["iverilog", "-gspecify", "-o", str(compiled), *sources], check=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, check=True)
+    print(done.stdout)
+    assert re.findall(r"p2c (\w) at (\d+) ps", done.stdout) == [("0", "599"), ("1", "5299"), ("0", "10599")]
+
+
+@pytest.mark.parametrize("function, expected", [("pad", "pad"), ("!(pad & !p2c) | 1", "~(pad & ~p2c) | 1'b1")])
+def test_function(function, expected):
+    print(f"verilog: {function!r}")
+    assert verilog.expression(function, "ucp_in_cc", "p2c", {"pad": "input", "p2c": "output"}) == expected
+
+
+@pytest.mark.parametrize("function", ["pad p2c", "pad'", "pad + p2c", "nokit", "pad &", "(pad"])
+def test_function_not_translated(function):
+    print(f"verilog: {function!r} is refused")
+    with pytest.raises(ModelError, match="ucp_in_cc: the function"):
+        verilog.expression(function, "ucp_in_cc", "p2c", {"pad": "input", "p2c": "output"})
+
+
+# Failures
+
+def test_missing_liberty_file(tmp_path, capsys):
+    missing = CASES / "verilog_absent.lib"
+    print(f"verilog: --typ {missing}")
+    status = verilog.main(["--typ", str(missing), "--slow", str(CASES / "verilog_slow_below.lib"), "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert f"{missing}: no such Liberty file" in error
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("cells", [None, ["ucp_fill10"]])
+def test_cell_lacking_in_other_corner(tmp_path, cells):
+    print(f"verilog: a slow file without ucp_fill10, cells {cells or 'all'}")
+    with pytest.raises(ModelError, match=re.escape(f"{CASES / 'verilog_slow_lacking.lib'}: no cell ucp_fill10")):
+        verilog.write(TYP, CASES / "verilog_slow_lacking.lib", tmp_path, cells)
+    assert not list(tmp_path.iterdir())
+
+
+def test_cell_in_both_corners_written_alone(tmp_path):
+    print("verilog: ucp_in_cc alone, which both files hold")
+    written = verilog.write(TYP, CASES / "verilog_slow_lacking.lib", tmp_path, ["ucp_in_cc"])
+    assert [path.name for path in written] == ["ucp_in_cc.v"]
+
+
+def test_garbled_liberty(tmp_path):
+    print("verilog: a garbled typ file")
+    with pytest.raises(ModelError, match=re.escape(f"{CASES / 'liberty_garbled.lib'}:9: garbled attribute capacitance")):
+        verilog.write(CASES / "liberty_garbled.lib", CASES / "verilog_slow_below.lib", tmp_path)
+    assert not list(tmp_path.iterdir())
