@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .liberty import PROJECT, TABLES, LibertyError, read, shown
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow")
 
@@ -178,9 +180,69 @@ def kit_comparison(target):
     print(f"report: {target.relative_to(ROOT)}", flush=True)
 
 
+KIT_LIBERTY = {"typ": "ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib",
+               "slow": "ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib"}
+KIT_INPUT = "sg13g2_IOPadIn"
+TIMED = ["ucp_in_cc", "ucp_in_gg"]
+POINTS = [(0.12, 0.024), (0.6, 0.096), (3.5, 0.24)]
+
+
+def timing_table(ours, kit):
+    """One corner's list-table: pad capacitance, then each p2c table at each point."""
+    cells = [(cell, ours) for cell in TIMED] + [(KIT_INPUT, kit)]
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - figure", "     - input transition (ns)", "     - load (pF)"]
+    lines += [f"     - ``{cell}``" for cell, _ in cells]
+    lines += ["   * - pad capacitance (pF)", "     -", "     -"]
+    lines += [f"     - {library.capacitance(cell, 'pad'):.4g}" for cell, library in cells]
+    for kind in TABLES:
+        for transition, load in POINTS:
+            lines += [f"   * - ``{kind}`` (ns)", f"     - {transition:g}", f"     - {load:g}"]
+            for cell, library in cells:
+                value, how = library.table(cell, "p2c", "pad", kind).at(transition, load)
+                lines.append(f"     - {value:.4g}{' *' if how == 'interpolated' else ''}")
+    return lines
+
+
+def timing(target, typ=None, slow=None):
+    """The input cells' pad to p2c timing beside the kit's input cell, from the Liberty files."""
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("report: PDK_ROOT is not set")
+    ours = {"typ": Path(typ or PROJECT["typ"]), "slow": Path(slow or PROJECT["slow"])}
+    kit = {corner: Path(os.environ["PDK_ROOT"]) / path for corner, path in KIT_LIBERTY.items()}
+    command = " ".join(["python3 -m ucp.report timing"] + [f"--{corner} {shown(path)}" for corner, path in
+                                                           (("typ", typ), ("slow", slow)) if path])
+
+    # Read the four files before writing anything
+    try:
+        libraries = {corner: (read(ours[corner]), read(kit[corner])) for corner in CORNERS}
+        tables = {corner: timing_table(*libraries[corner]) for corner in CORNERS}
+    except LibertyError as error:
+        raise SystemExit(f"report: {error}") from None
+
+    names = [shown(ours["typ"]), shown(ours["slow"]), shown(kit["typ"]), shown(kit["slow"])]
+    lines = [f".. written by ucp/report.py ({command}); do not edit",
+             f"   It read {names[0]},", f"   {names[1]},", f"   {names[2]} and", f"   {names[3]}.", "",
+             "Input cell timing", "=================", "",
+             "Here you can compare the arc from ``pad`` to ``p2c`` of ``ucp_in_cc`` and ``ucp_in_gg`` with that",
+             f"of the kit's ``{KIT_INPUT}``, and the capacitance of each ``pad``. Every figure comes from the",
+             "corner's Liberty files, at three points of each table. A value marked * lies between the table's",
+             "points, and the report interpolates it linearly in input transition and load. Every other value",
+             "is read from the table.", ""]
+    for corner, title in zip(CORNERS, ("Typical corner", "Slow corner")):
+        lines += [title, "-" * len(title), "",
+                  f"These figures come from ``{shown(ours[corner])}`` and the kit's ``{kit[corner].name}``.", ""]
+        lines += tables[corner] + [""]
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines))
+    print(f"report: {target}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["monitor", "compare", "kit"])
+    parser.add_argument("what", choices=["monitor", "compare", "kit", "timing"])
+    parser.add_argument("--typ", type=Path, help="timing: the project's typical Liberty file")
+    parser.add_argument("--slow", type=Path, help="timing: the project's slow Liberty file")
     args = parser.parse_args(argv)
     if args.what == "monitor":
         if not shutil.which("signoff"):
@@ -191,6 +253,8 @@ def main(argv=None):
         comparison(ROOT / "doc" / "cc_vs_gg.rst")
     if args.what == "kit":
         kit_comparison(ROOT / "doc" / "clamp_vs_kit.rst")
+    if args.what == "timing":
+        timing(ROOT / "doc" / "timing.rst", args.typ, args.slow)
     return 0
 
 
