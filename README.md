@@ -43,6 +43,21 @@ typ and slow corners of the specification.
 the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` with the
 kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`). It takes several minutes.
 
+## Verilog models and timing
+
+You can write the cells' Verilog models and the timing report from the project's typical and
+slow Liberty files in `lib/`.
+
+| command | what it writes |
+|---|---|
+| `python3 -m ucp.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]` | a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` and a `specify` path for each arc |
+| `python3 -m ucp.report timing [--typ LIB] [--slow LIB]` | `doc/timing.rst`, the pad capacitance and the `pad` to `p2c` tables of `ucp_in_cc` and `ucp_in_gg` beside the kit's `sg13g2_IOPadIn` at three points of the tables |
+
+Each `specify` delay is one entry of the slow table, its smallest. signoff's liberty check holds
+each delay within its arc's tables at every corner, so the writer stops when that entry lies
+outside the typical table's range, and it names the cell, the arc and both ranges. The comment
+beside each path names the entry, so that you can quote it in a datasheet.
+
 ## Use
 
 On a fresh machine, these two commands do all the set-up and work:
@@ -69,7 +84,7 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | path | holds |
 |---|---|
-| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, report writers |
+| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, Liberty reader, Verilog model writer, report writers |
 | `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
 | `magic/`, `lef/`, `verilog/` | committed views; `magic/` and `lef/` are generated |
