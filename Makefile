@@ -2,26 +2,42 @@
 
 PYTHON ?= python3
 CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
+ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
+LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
+LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
+# Characterisation workers, each running one ngspice thread
+JOBS ?= 8
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views test unit original edgeband signoff pending reports clean
+.PHONY: all cells extracted liberty models views test unit original edgeband signoff pending reports clean
 
 all: views
-
-ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
 
 # Build every cell into build/ from source, then the abutment row of them
 cells:
 	$(PYTHON) -m ucp.build $(CELLS)
 	$(PYTHON) -m ucp.array $(ARRAY)
 
+# The netlists that signoff extracts, which the benches and characterisation simulate
+extracted: cells
+	signoff extract signoff/ucp_io.toml $(CELLS)
+
+# Liberty files of both corners from the extracted netlists (minutes)
+liberty: extracted
+	$(PYTHON) -m ucp.characterise --jobs $(JOBS) --out build/lib $(CELLS)
+
+# Verilog models whose specify delays are entries of those Liberty files
+models: liberty
+	$(PYTHON) -m ucp.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
+
 # Copy the generated views that are committed
-views: cells
+views: cells models
 	for cell in $(CELLS); do \
-	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ || exit 1; \
+	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
 	cp build/cells/ucp_array_row.cdl cells/
 	cp build/verilog/ucp_array_row.v verilog/
+	mkdir -p lib && cp build/lib/$(LIB_TYP) build/lib/$(LIB_SLOW) lib/
 
 unit: cells
 	$(PYTHON) -m pytest -v tests
@@ -34,7 +50,7 @@ edgeband: cells
 	$(PYTHON) -m ucp.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
-signoff: cells
+signoff: cells models
 	status=0; signoff run signoff/ucp_io.toml || status=$$?; $(MAKE) -s pending; exit $$status
 
 pending:
@@ -50,6 +66,7 @@ reports: cells
 	$(PYTHON) -m ucp.report monitor
 	$(PYTHON) -m ucp.report compare
 	$(PYTHON) -m ucp.report kit
+	$(PYTHON) -m ucp.report timing
 
 clean:
 	rm -rf build

@@ -319,6 +319,107 @@ holds it open.
        the segment.
      - ``brief:ground_pads``
 
+Review of the plan's second part
+--------------------------------
+
+When the four central cells were built, the plan gained the ground pads,
+``ucp_clamp_vdd``, the Liberty, Verilog and datasheet views, the segment and an
+order of work, and a second review read them. Its findings continue the
+numbering after finding 18. The figures in the failing case are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - The segment's ring does not fit a 1 mm2 die. With each of the kit's
+       six or seven edge bands shown upright and mirrored, the ring needs
+       about 1717 um of pad row against 1440 um.
+     - high
+     - Every Ucoupe cell's left band is its right band mirrored, so one
+       upright kit cell between two Ucoupe cells shows both of its junctions.
+       The edge-band check asserts that symmetry and groups the kit's cells by
+       band, and the ring then takes about 1150 um.
+     - Not built yet: the segment, its pad budget and the grouping of the
+       kit's cells. Pending rows ``brief:segment`` and
+       ``brief:segment_kit_junctions``.
+   * - 20
+     - The abutment row's logic check took 12.7 of the 16.7 minutes of the
+       library run, because signoff ran the row through every input vector. A
+       row of 12 cells would push CI to about 71 minutes.
+     - high
+     - The row carries its own ``vectors``. Every pad is held low for one
+       step and then raised one step at a time, so that each pad toggles once
+       and an output wired to the wrong pad shows.
+     - The ``ucp_array_row`` entry in ``signoff/ucp_io.toml``, written by
+       ``ucp/array.py`` and tested in ``tests/test_array.py``. The logic check
+       took ROW_BEFORE s with every vector and ROW_AFTER s with the row's own
+       (``seconds`` of ``logic`` in ``report.json``, ``signoff run
+       signoff/ucp_io.toml --only logic``).
+   * - 21
+     - ``place_corners`` puts one master at all four corners, so using
+       ``ucp_corner`` in the segment would take the kit's corner out of the
+       only run that checks its junction with a Ucoupe cell.
+     - medium
+     - The segment keeps ``sg13g2_Corner``. ``ucp_corner`` is proven by its
+       array and by the edge-band check.
+     - Not built yet: ``ucp_corner`` and its array. Pending rows
+       ``brief:corner_array`` and the ``ucp_io:*:ucp_corner`` rows.
+   * - 22
+     - Verilog delays taken at the typ table's smallest point (0.083 and
+       0.450 ns for the kit's input cell) lie below the slow table's range
+       (0.128 and 0.678 ns), and signoff's liberty check holds each
+       ``specify`` delay within every corner's range.
+     - medium
+     - Each delay is one Liberty entry that lies within both corners'
+       ranges, the slow table's smallest, and the writer fails clearly where
+       that entry exceeds the typ table's largest.
+     - ``ucp/verilog.py``, with ``tests/test_verilog.py`` on each side of the
+       overlap, and signoff's liberty check at typ and slow in ``signoff run
+       signoff/ucp_io.toml``.
+   * - 23
+     - The pad's charge over its swing depends on the window by a factor of
+       2. The ramp moves about 2.3 pC, and the coupled NMOS clamp passes
+       another 2.4 pC in the 20 us after a rising edge, against the factor of
+       1.35 that signoff allows on a pin capacitance.
+     - medium
+     - The window is the ramp plus a fixed settle of a few ns, and the
+       clamp's tail is reported as edge charge.
+     - ``ucp/characterise.py`` and signoff's arcs check at typ and slow in
+       ``signoff run signoff/ucp_io.toml`` (PAD_CAP_COMPARE).
+       ``tests/test_characterise.py`` compares the capacitance with a hand
+       calculation from the extracted capacitance on ``pad``.
+
+Findings from the receiver
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - 24
+     - On the extracted ``ucp_in_cc`` the rising ``pad`` to ``p2c`` delay was
+       about 1.1 ns at typ (0.12 ns input, 24 fF), because the level-down hv
+       PMOS on ``vdd`` saw only about 0.5 V of overdrive. A wider PMOS left it
+       near 0.45 ns.
+     - The level-down inverter and the core buffer are replaced by a latch on
+       ``vdd``. Two hv NMOS pull its sides down, one from ``core`` and one
+       from ``inb``, and two cross-coupled lv PMOS pull them up with a full
+       1.2 V of overdrive. The ``inb`` side is ``p2c``. Both edges wait on the
+       input inverter on ``iovdd``, so the input threshold stays near the
+       middle of the swing.
+     - The ``pad`` to ``p2c`` tables of ``lib/``, judged by signoff's arcs
+       check, and ``doc/timing.rst``.
+
 Status
 ------
 

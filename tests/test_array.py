@@ -220,4 +220,4 @@ def test_signoff_entry(built):
     assert ('verilog = ["verilog/ucp_array_row.v", "verilog/ucp_fill10.v", "verilog/ucp_in_gg.v", '
             '"verilog/ucp_clamp_iovdd.v"]') in text
     assert 'levels = {pad_3 = [0, "vddio"], pad_4 = [0, "vddio"]}' in text
-    assert 'vectors = ["pad_3=1", "pad_4=1"]' in text
+    assert 'vectors = ["pad_3=0 pad_4=0", "pad_3=1", "pad_4=1"]' in text

@@ -297,8 +297,9 @@ def entry(slots):
     if pads:
         lines.append("levels = {" + ", ".join(f'{pad} = [0, "vddio"]' for pad in pads) + "}")
 
-        # Raise one pad a step, so that each toggles once and a crossed output shows
-        lines.append("vectors = [" + ", ".join(f'"{pad}=1"' for pad in pads) + "]")
+        # Hold every pad low for a step, then raise one a step, so that each toggles once and a crossed output shows
+        low = " ".join(f"{pad}=0" for pad in pads)
+        lines.append(f'vectors = ["{low}", ' + ", ".join(f'"{pad}=1"' for pad in pads) + "]")
     return "\n".join(lines)
 
 
