@@ -24,6 +24,24 @@ def environment():
     return {name.removeprefix("SIGNOFF_").lower(): os.environ[name] for name in needed}
 
 
+def header(corner, pdk_root):
+    """The model lines of a corner: {name, process, res, cap, temp, vdd, vddio}, as signoff's benches get them."""
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    return "\n".join([f"* {corner['name']}",
+                      f".lib {models}/cornerMOSlv.lib mos_{process}",
+                      f".lib {models}/cornerMOShv.lib mos_{process}",
+                      f".lib {models}/cornerRES.lib res_{corner['res']}",
+                      f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+                      f".lib {models}/cornerHBT.lib hbt_typ",
+                      f".lib {models}/cornerDIO.lib dio_{process}",
+                      f".include {models}/sg13g2_bondpad.lib",
+                      ".option seed=1",
+                      f".temp {corner['temp']}",
+                      f".param vdd={corner['vdd']}",
+                      f".param vddio={corner['vddio']}", ""])
+
+
 def run(folder, name, body, header, netlist=None, signals=(), rows=2):
     """Run one deck in its own folder; return {signal: column} with 'time' or the sweep first."""
     folder = (Path(folder) / name).resolve()
@@ -54,12 +72,34 @@ def run(folder, name, body, header, netlist=None, signals=(), rows=2):
            if re.search(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
     if done.returncode != 0 or bad or not data.is_file():
         raise SimulationError(f"{deck}: ngspice failed: {'; '.join(bad[:3]) or 'no data written'}")
-    with data.open() as handle:
-        names = handle.readline().split()
-    table = np.loadtxt(data, skiprows=1, ndmin=2)
-    if table.shape[1] != len(names) or table.shape[0] < rows:
-        raise SimulationError(f"{data}: unexpected table of {table.shape}")
-    return {key: table[:, i] for i, key in enumerate(names)}
+    return read_table(data, signals, rows)
+
+
+def read_table(path, signals=(), rows=2):
+    """A wrdata table with its vector names: {name: column}, the scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: ngspice wrote no table")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise SimulationError(f"{path}: the table is empty")
+    names = lines[0]
+    missing = [signal for signal in signals if signal.lower() not in (name.lower() for name in names)]
+    if missing:
+        raise SimulationError(f"{path}: the table has no column {', '.join(missing)}")
+    values = []
+    for line_number, words in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}:{line_number}: garbled row, not numbers: {' '.join(words)[:80]}") from None
+        if len(row) != len(names) or not all(np.isfinite(row)):
+            raise SimulationError(f"{path}:{line_number}: garbled row of {len(row)} values for {len(names)} columns")
+        values.append(row)
+    if len(values) < rows:
+        raise SimulationError(f"{path}: {len(values)} rows where at least {rows} are needed")
+    table = np.array(values, ndmin=2)
+    return {name: table[:, i] for i, name in enumerate(names)}
 
 
 def netlist_of(path, cell=None):

@@ -13,6 +13,7 @@ import numpy as np
 
 from .netlist import number
 from .sim import PULSE, SimulationError, clamp_device, netlist_of, pulse_deck, run, threshold, time_beyond
+from .sim import header as model_header
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ucp_in_cc.cdl"
@@ -21,10 +22,8 @@ EXTRACTED = ROOT / "build" / "signoff" / "ucp_io.sim.couple" / "netlists" / "ucp
 CELL = "ucp_in_cc"
 
 CORNERS = {
-    "typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt", "temp": 25, "vdd": 1.2,
-            "vddio": 3.3},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ss", "temp": 125, "vdd": 1.08,
-             "vddio": 3.0},
+    "typ": {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "temp": 25, "vdd": 1.2, "vddio": 3.3},
+    "slow": {"name": "slow", "process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08, "vddio": 3.0},
 }
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTOR_MODELS = {"rhigh", "rppd", "rsil"}
@@ -163,20 +162,7 @@ def extracted_coupling(path):
 # Header and decks
 
 def header(corner, pdk_root):
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    settings = CORNERS[corner]
-    return "\n".join([f"* {corner}",
-                      f".lib {models}/cornerMOSlv.lib {settings['mos']}",
-                      f".lib {models}/cornerMOShv.lib {settings['mos']}",
-                      f".lib {models}/cornerRES.lib {settings['res']}",
-                      f".lib {models}/cornerCAP.lib {settings['cap']}",
-                      f".lib {models}/cornerHBT.lib hbt_typ",
-                      f".lib {models}/cornerDIO.lib {settings['dio']}",
-                      f".include {models}/sg13g2_bondpad.lib",
-                      ".option seed=1",
-                      f".temp {settings['temp']}",
-                      f".param vdd={settings['vdd']}",
-                      f".param vddio={settings['vddio']}", ""])
+    return model_header(CORNERS[corner], pdk_root)
 
 
 def edge_deck(direction, corner):
