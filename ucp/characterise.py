@@ -516,7 +516,7 @@ def leakage_groups(states):
 
 
 def input_pins(job):
-    slews, loads = job.slews, job.loads
+    slews, loads = sorted(job.slews), sorted(job.loads)
     delay, power = f"delay_{job.cell}", f"power_{job.cell}"
     edges = job.points[min(slews), min(loads)]
     lines = ["    pin (pad) {", "      direction : input;", "      is_pad : true;", '      input_voltage : "pad";',
