@@ -43,6 +43,23 @@ typ and slow corners of the specification.
 the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` with the
 kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`). It takes several minutes.
 
+## Liberty
+
+`python3 -m ucp.characterise [--jobs N] [--out DIR] [CELL ...]` writes one Liberty file per corner of
+`signoff/ucp_io.limits.toml` into `build/lib`, such as `ucp_io_typ_1p20V_3p30V_25C.lib`. It simulates the
+netlists that `signoff extract` writes into `build/extracted`, so the cells must be built and extracted
+first. Each ngspice run has its own folder under `build/characterise`, and four run at once by default.
+The same netlists give the same bytes.
+
+| figure | how it is found |
+|---|---|
+| delay and transition tables | a straight pad ramp from the DC state, rising and then falling, on the kit's `sg13g2_IOPadIn` indices, timed from `pad` at vddio/2 to `p2c` at vdd/2 and from 10 to 90 % of the swing |
+| extra index points | added where the curvature through three neighbouring points puts linear interpolation more than 2 % and 1 ps off in the middle of an interval |
+| `max_capacitance` | the load at which the slower `p2c` transition reaches `default_max_transition` (1.2 ns) with the pad ramping in 3.5 ns, by the secant method |
+| pad capacitance | the pad's charge over its swing, from the start of a 0.12 ns ramp until 2 ns after its end |
+| leakage | every source at DC with the pad low and with it high, the pad's own source counted with `iovdd` |
+| internal power | the energy in pJ that `iovdd` and `vdd` give for each edge, less their leakage and, on the rise, the load's CV² |
+
 ## Use
 
 On a fresh machine, these two commands do all the set-up and work:
@@ -69,7 +86,7 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | path | holds |
 |---|---|
-| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, report writers |
+| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, report writers, characteriser |
 | `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
 | `magic/`, `lef/`, `verilog/` | committed views; `magic/` and `lef/` are generated |
