@@ -56,7 +56,8 @@ SEARCH_START = (0.24, 1.0)
 SEARCH_TOLERANCE = 0.005
 SEARCH_RUNS = 8
 
-# Take the accuracy settings of signoff's re-simulation, so that both agree well within its 5 %
+# Take the accuracy settings of signoff's re-simulation, so that both agree well within its 5 %. Keep
+# chgtol low also because with its default, ngspice 45 can stop a run at its last point, time step too small.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 CLASSES = {"PAD INPUT": "input", "PAD POWER": "supply", "PAD SPACER": "filler"}
