@@ -72,16 +72,18 @@ def test_kit_input_cell_delays():
 def test_models_match_committed_views(tmp_path):
     print("verilog: the models against today's verilog/*.v")
     verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path)
+
+    # Compare all but the header, the timescale and the specify block
+    def body(lines):
+        text = "\n".join(line for line in lines[1:] if "timescale" not in line) + "\n"
+        return re.sub(r"\n  specify\n.*?  endspecify\n", "", text, flags=re.S)
+
     for cell in ("ucp_in_cc", "ucp_in_gg", "ucp_fill10"):
         lines = (tmp_path / f"{cell}.v").read_text().splitlines()
-        assert lines[0] == (f"// {cell}: written by ucp/verilog.py from tests/cases/verilog_typ.lib and "
-                            "tests/cases/verilog_slow_below.lib; do not edit")
-
-        # Drop the header, the timescale and the specify block
-        body = "\n".join(line for line in lines[1:] if "timescale" not in line) + "\n"
-        body = re.sub(r"\n  specify\n.*?  endspecify\n", "", body, flags=re.S)
+        assert lines[0] == (f"// {cell}: written by ucp/verilog.py from verilog_typ.lib and "
+                            "verilog_slow_below.lib; do not edit")
         print(f"verilog: {cell} against verilog/{cell}.v")
-        assert body == (ROOT / "verilog" / f"{cell}.v").read_text()
+        assert body(lines) == body((ROOT / "verilog" / f"{cell}.v").read_text().splitlines())
 
     # Write a timescale only where there is a specify block
     assert "`timescale 1ns / 1ps" in (tmp_path / "ucp_in_cc.v").read_text()

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .liberty import PROJECT, LibertyError, read, shown
+from .liberty import PROJECT, LibertyError, read
 from .template import TemplateError, read_lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,7 +110,7 @@ def model(cell, typ, slow, root=ROOT):
                                  "and this writer writes combinational paths only")
             arcs.setdefault((pin, related), None)
 
-    lines = [f"// {cell}: written by {GENERATOR} from {shown(typ.path)} and {shown(slow.path)}; do not edit",
+    lines = [f"// {cell}: written by {GENERATOR} from {Path(typ.path).name} and {Path(slow.path).name}; do not edit",
              f"// {description(cell, root)}"]
     if arcs:
         lines.append("`timescale 1ns / 1ps")

@@ -1,4 +1,6 @@
+// ucp_in_cc: written by ucp/verilog.py from ucp_io_typ_1p20V_3p30V_25C.lib and ucp_io_slow_1p08V_3p00V_125C.lib; do not edit
 // ucp_in_cc: capacitor-coupled input pad cell
+`timescale 1ns / 1ps
 module ucp_in_cc (iovdd, iovss, p2c, pad, vdd, vss);
   inout iovdd;
   inout iovss;
@@ -8,4 +10,8 @@ module ucp_in_cc (iovdd, iovss, p2c, pad, vdd, vss);
   inout vss;
 
   assign p2c = pad;
+
+  specify
+    (pad => p2c) = (0.241648, 0.200284);  // slow cell_rise and cell_fall at input transition 0.12 ns and load 0.024 pF
+  endspecify
 endmodule
