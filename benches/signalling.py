@@ -22,6 +22,9 @@ def edges_deck():
         "vio iovdd 0 {vddio}", "vcore vdd 0 {vdd}", "vgnd iovss 0 0", "vcoregnd vss 0 0",
         f"vpulse src 0 pwl(0 0 {rise} 0 {rise + EDGE} {{vddio}} {fall} {{vddio}} {fall + EDGE} 0 {fall + HELD} 0)",
         "rsource src pad 50", "cload p2c 0 10f",
+        # Integrate by gear: the trapezoidal rule rings by about 2 uA in the clamp's sensed current
+        # long after the edge, which would swamp the edge charge
+        ".option method=gear",
         f".tran 0.5n {fall + HELD} 0 20n"])
 
 
@@ -30,6 +33,12 @@ def leakage_deck(level):
         f"xdut iovdd iovss p2c pad vdd vss {CELL}",
         "vio iovdd 0 {vddio}", "vcore vdd 0 {vdd}", "vgnd iovss 0 0", "vcoregnd vss 0 0",
         f"vpad pad 0 {level}", ".op"])
+
+
+def dc_clamp_current(folder, header, sensed):
+    """The NMOS clamp's DC current with the pad held at vddio."""
+    result = run(folder, "clamp_dc", leakage_deck("{vddio}"), header, sensed, ["i(v.xdut.vclampsense)"], rows=1)
+    return float(result["i(v.xdut.vclampsense)"][-1])
 
 
 def at(time, values, moment):
@@ -58,7 +67,7 @@ def main():
     print(f"margin_n_v = {vth['n'] - gate[after_rise].max():.4f}")
     print(f"residual_n_v = {abs(at(time, gate, rise + HELD)):.6f}")
     current = table["i(v.xdut.vclampsense)"]
-    settled = float(np.mean(current[(time >= fall - 1e-6) & (time <= fall)]))
+    settled = dc_clamp_current(folder, header, sensed)
     charge = np.trapezoid(current[after_rise] - settled, time[after_rise])
     print(f"edge_charge_n_pc = {charge * 1e12:.4f}")
 

@@ -255,10 +255,17 @@ the extracted netlist with the ``couple`` and ``signal`` benches.
      - ``couple_overdrive_n`` and ``signal_margin_n``
    * - 18
      - The charge through the NMOS clamp in the 20 us after a rising edge is
-       2.4 pC (typ) and 1.7 pC (slow), above the 1 pC of the stretch row
-       ``signal_edge_charge_n``.
-     - None yet. The row is a stretch row and gates nothing.
-     - ``signal_edge_charge_n``
+       1.69 pC (typ) and 1.47 pC (slow), above the 1 pC of the stretch row
+       ``signal_edge_charge_n``. The bench first reported 2.4 pC and 1.7 pC,
+       because the trapezoidal rule made the sensed clamp current ring by
+       about 2 uA long after the edge and the bench took the mean of that
+       ringing as the DC leakage. The receiver's redesign moved the ringing
+       and the figure fell to 0.71 pC at typ, which showed the fault.
+     - The ``signal`` bench integrates its edges by gear and takes the DC
+       leakage from an operating point. A larger figure remains, because the
+       coupled gate returns through Rn over microseconds. The row is a stretch
+       row and gates nothing.
+     - ``signal_edge_charge_n``, listed as ``goal:signal_edge_charge_n``
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -358,9 +365,11 @@ numbering after finding 18. The figures in the failing case are the review's.
        and an output wired to the wrong pad shows.
      - The ``ucp_array_row`` entry in ``signoff/ucp_io.toml``, written by
        ``ucp/array.py`` and tested in ``tests/test_array.py``. The logic check
-       took ROW_BEFORE s with every vector and ROW_AFTER s with the row's own
-       (``seconds`` of ``logic`` in ``report.json``, ``signoff run
-       signoff/ucp_io.toml --only logic``).
+       took 728 s with every vector (192 steps a corner) and 196 s with the
+       row's own (5 steps), by the ``seconds`` of ``logic`` in ``report.json``.
+       Both figures cover the logic of every cell, and the first came from
+       ``signoff run signoff/ucp_io.toml --only logic`` on the commit before
+       the receiver changed, the second from the whole run after it.
    * - 21
      - ``place_corners`` puts one master at all four corners, so using
        ``ucp_corner`` in the segment would take the kit's corner out of the
@@ -391,7 +400,9 @@ numbering after finding 18. The figures in the failing case are the review's.
      - The window is the ramp plus a fixed settle of a few ns, and the
        clamp's tail is reported as edge charge.
      - ``ucp/characterise.py`` and signoff's arcs check at typ and slow in
-       ``signoff run signoff/ucp_io.toml`` (PAD_CAP_COMPARE).
+       ``signoff run signoff/ucp_io.toml``. The Liberty files give
+       ``ucp_in_cc`` 685.3 fF (typ) and 694.9 fF (slow), where signoff's charge
+       over swing found 677.8 fF and 691.0 fF.
        ``tests/test_characterise.py`` compares the capacitance with a hand
        calculation from the extracted capacitance on ``pad``.
 
@@ -426,14 +437,17 @@ Status
 "Not yet built" means that the test or run is named here but does not exist in
 the project yet. The project holds the ring template reader
 ``ucp/template.py``, the likeness check ``ucp/original.py``, the edge-band
-check ``ucp/edgeband.py``, the hand calculation ``ucp/handcalc.py`` and the
-schematic sweep ``ucp/sweep.py``, each with its tests. The cells
-``ucp_fill10``, ``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``, and the
-row ``ucp_array_row`` of all four, are signed off by ``signoff/ucp_io.toml``
-with signoff's drc, lvs, pex, lef (the row has no LEF) and logic at both
-corners. The ``couple``, ``signal``, ``monitor`` and ``clamp`` benches meet
-every row of the specification at both corners, and the specified faults are
-listed and caught. The other cells are not drawn yet, among them
+check ``ucp/edgeband.py``, the hand calculation ``ucp/handcalc.py``, the
+schematic sweep ``ucp/sweep.py``, the characteriser ``ucp/characterise.py``,
+the Liberty reader ``ucp/liberty.py`` and the Verilog model writer
+``ucp/verilog.py``, each with its tests. The cells ``ucp_fill10``,
+``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``, and the row
+``ucp_array_row`` of all four, are signed off by ``signoff/ucp_io.toml`` with
+signoff's drc, lvs, pex, lef (the row has no LEF) and logic at both corners,
+and the four cells also with its liberty and arcs checks on the Liberty files
+in ``lib/``. The ``couple``, ``signal``, ``monitor`` and ``clamp`` benches meet
+every binding row of the specification at both corners, and the specified
+faults are listed and caught. The other cells are not drawn yet, among them
 ``ucp_clamp_vdd``, ``ucp_bidir_cc``, the narrow fillers, the corner and the
-ground pad cells. Also not built yet are the second array, the segment, the
-Liberty files and the datasheets.
+ground pad cells. Also not built yet are the second array, the segment and the
+datasheets.

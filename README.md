@@ -41,15 +41,46 @@ typ and slow corners of the specification.
 `make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
 (`doc/monitor_sweep.csv`, with its plot drawn to `build/doc/coupling.svg`) and the comparison of
 the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` with the
-kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`). It takes several minutes.
+kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`), and writes the timing report (`doc/timing.rst`) from the Liberty files in `lib/`. It takes several minutes.
 
-## Liberty
+## Receiver
 
-`python3 -m ucp.characterise [--jobs N] [--out DIR] [CELL ...]` writes one Liberty file per corner of
-`signoff/ucp_io.limits.toml` into `build/lib`, such as `ucp_io_typ_1p20V_3p30V_25C.lib`. It simulates the
-netlists that `signoff extract` writes into `build/extracted`, so the cells must be built and extracted
-first. Each ngspice run has its own folder under `build/characterise`, and four run at once by default.
-The same netlists give the same bytes.
+Both input cells share one receiver. The pad reaches node `core` through a 580 ohm rppd resistor (typ),
+which small grounded-gate hv clamps hold between the rails (the secondary protection). An hv
+inverter on `iovdd` turns `core` into `inb` and sets the input threshold near the middle of the
+3.3 V swing. A latch on `vdd` then shifts the level down. Two hv NMOS pull its sides low, one from
+`core` and one from `inb`, and two cross-coupled lv PMOS pull them high with the whole of `vdd` as
+overdrive. The side that `inb` pulls low is `p2c`. Every hv device keeps the kit's length for a
+3.3 V gate (0.6 um NMOS, 0.5 um PMOS).
+
+At the kit's smallest table point (0.12 ns input transition, 0.024 pF load) the typical Liberty
+file gives these delays from `pad` to `p2c`. They come from `make liberty`, which wrote the files
+in `lib/`.
+
+| figure | `ucp_in_cc` | `ucp_in_gg` | kit's `sg13g2_IOPadIn` |
+|---|---|---|---|
+| rise delay, 0.12 ns input | 0.169 ns | 0.169 ns | 0.083 ns |
+| fall delay, 0.12 ns input | 0.140 ns | 0.140 ns | 0.450 ns |
+| rise delay, 3.5 ns input | 0.361 ns | 0.360 ns | 0.083 ns |
+| fall delay, 3.5 ns input | 0.349 ns | 0.348 ns | 2.223 ns |
+| pad capacitance | 0.685 pF | 0.616 pF | 0.221 pF |
+
+The kit's cell switches at a low input threshold, so its fall delay grows with the input
+transition. Ucoupe's threshold sits near mid-swing, and both edges grow alike. The pad
+capacitance of a Ucoupe cell includes its own bond pad and clamps, while the kit's excludes its
+separate bond pad. `doc/timing.rst` gives more table points at both corners.
+
+## Liberty files and Verilog models
+
+| command | what it writes |
+|---|---|
+| `make liberty` (`python3 -m ucp.characterise [--jobs N] [--out DIR] [CELL ...]`) | `build/lib/ucp_io_typ_1p20V_3p30V_25C.lib` and `build/lib/ucp_io_slow_1p08V_3p00V_125C.lib`, from ngspice on the netlists that `signoff extract` writes into `build/extracted`, one run a folder under `build/characterise` and one ngspice thread a run |
+| `make models` (`python3 -m ucp.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]`) | `build/verilog/CELL.v`, a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` and a `specify` path for each arc |
+| `python3 -m ucp.report timing [--typ LIB] [--slow LIB]` | `doc/timing.rst`, the pad capacitance and the `pad` to `p2c` tables of `ucp_in_cc` and `ucp_in_gg` beside the kit's `sg13g2_IOPadIn` at three table points |
+
+The Liberty files follow the kit's own I/O library. Every built cell is in them, and the corners
+are those of `signoff/ucp_io.limits.toml`. Characterisation runs eight workers by default
+(`make liberty JOBS=N`), and the same netlists give the same bytes.
 
 | figure | how it is found |
 |---|---|
@@ -60,15 +91,9 @@ The same netlists give the same bytes.
 | leakage | every source at DC with the pad low and with it high, the pad's own source counted with `iovdd` |
 | internal power | the energy in pJ that `iovdd` and `vdd` give for each edge, less their leakage and, on the rise, the load's CV² |
 
-## Verilog models and timing
-
-You can write the cells' Verilog models and the timing report from the project's typical and
-slow Liberty files in `lib/`.
-
-| command | what it writes |
-|---|---|
-| `python3 -m ucp.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]` | a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` and a `specify` path for each arc |
-| `python3 -m ucp.report timing [--typ LIB] [--slow LIB]` | `doc/timing.rst`, the pad capacitance and the `pad` to `p2c` tables of `ucp_in_cc` and `ucp_in_gg` beside the kit's `sg13g2_IOPadIn` at three points of the tables |
+The pad's capacitive current flows into `iovdd` on one edge and out of it on the other, so the
+`iovdd` internal power of the input cells is negative on the rising edge. Only the sum of both
+edges is meaningful there.
 
 Each `specify` delay is one entry of the slow table, its smallest. signoff's liberty check holds
 each delay within its arc's tables at every corner, so the writer stops when that entry lies
@@ -81,8 +106,8 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell (Magic Tcl, GDS, LEF) and copies the committed views into `magic/` and `lef/` |
-| `make test` | what CI runs: a rebuild of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check and `signoff run signoff/ucp_io.toml` |
+| `make` | builds every cell (Magic Tcl, GDS, LEF), extracts and characterises it, writes the Verilog models, and copies the committed views into `magic/`, `lef/`, `lib/`, `verilog/` and `cells/` |
+| `make test` | what CI runs: a rebuild and characterisation of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check and `signoff run signoff/ucp_io.toml` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -90,7 +115,7 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic and the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic, Liberty and its arcs, and the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | Magic | drawing every cell from the Tcl in `magic/` |
 | KLayout (Python module `klayout`) | finishing the GDS, writing LEF, the likeness check |
 | ngspice | benches and characterisation |
@@ -104,9 +129,9 @@ On a fresh machine, these two commands do all the set-up and work:
 | `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, Liberty reader, characteriser, Verilog model writer, report writers |
 | `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
-| `magic/`, `lef/`, `verilog/` | committed views; `magic/` and `lef/` are generated |
+| `magic/`, `lef/`, `lib/`, `verilog/` | committed views, all generated |
 | `signoff/` | `ucp_io.toml`, the locked `ucp_io.limits.toml` and `pending` |
 | `tests/` | pytest tests, with inputs under `tests/cases/` and the planted faults under `tests/faults/` |
-| `doc/` | the project's table of the design review, the sizing report, the monitor sweep and the comparison of the input cells |
+| `doc/` | the project's table of the design review, the sizing report, the monitor sweep, the comparison of the input cells and the timing report |
 
 Build output goes to `build/` and is never committed.
