@@ -20,10 +20,10 @@ signoff/ucp_io.toml pad_cc`` and ``signoff sim signoff/ucp_io.toml pad_gg``
      - ucp_in_gg slow
    * - pad capacitance at vddio/2, supplies on
      - fF
-     - 684.2
-     - 621.5
-     - 671.5
-     - 607
+     - 756.3
+     - 693.5
+     - 723.2
+     - 658.6
    * - DC pad current, pad at 0
      - nA
      - 0.0143

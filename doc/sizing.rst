@@ -151,7 +151,7 @@ are in V and hold in ns.
      - 0.361
      - 967
      - 1019
-     - 0.001
+     - 0.002
      - 0.044
    * - 100
      - 0.365
@@ -194,7 +194,7 @@ margin are in V and hold in ns.
    * - 50
      - 0.143
      - 0.166
-     - 396
+     - 395
      - 484
      - 0.290
      - 0.281
@@ -229,7 +229,7 @@ margin are in V and hold in ns.
    * - 100
      - 0.348
      - 0.373
-     - 902
+     - 901
      - 1029
      - 0.129
      - 0.139
@@ -241,7 +241,7 @@ margin are in V and hold in ns.
      - 0.113
      - 0.125
    * - 110
-     - 0.383
+     - 0.382
      - 0.408
      - 992
      - 1126
@@ -288,7 +288,7 @@ margin are in V and hold in ns.
      - 1503
      - 1671
      - -0.025
-     - -0.003
+     - -0.002
    * - 180
      - 0.582
      - 0.613
@@ -347,7 +347,7 @@ lies outside the window on that side.
 
 The chosen Cn of 70.8 fF lies 26 % above its schematic window. The shortest hold inside the Cn
 window is 374 ns. The chosen Cp of 105.9 fF lies inside its schematic window, with 61 % of room
-below and 5 % above. The shortest hold inside the Cp window is 396 ns.
+below and 5 % above. The shortest hold inside the Cp window is 395 ns.
 
 Share of the coupling charge
 ----------------------------
@@ -409,7 +409,7 @@ from the last such run.
      - 0.1493
      - 0.1653
    * - ``couple_overdrive_p`` (V)
-     - 0.2121
+     - 0.212
      - 0.2407
    * - ``couple_hold_n`` (ns)
      - 440
@@ -420,13 +420,13 @@ from the last such run.
 
 At the chosen Cn of 70.8 fF the schematic gives 0.266 V of NMOS overdrive at typ, where the couple
 bench gives 0.1493 V on the extracted netlist. At the chosen Cp of 105.9 fF the schematic gives
-0.369 V of PMOS overdrive at typ, where the couple bench gives 0.2121 V on the extracted netlist.
+0.369 V of PMOS overdrive at typ, where the couple bench gives 0.212 V on the extracted netlist.
 
 How to repeat it
 ----------------
 
 Every figure above except the extracted ones comes from ``python3 -m ucp.sweep --out
-doc/sizing.rst``. It ran 120 ngspice decks in 2.6 minutes, 3 at a time. You need ``PDK_ROOT`` set to
+doc/sizing.rst``. It ran 120 ngspice decks in 2.5 minutes, 3 at a time. You need ``PDK_ROOT`` set to
 the kit's install. Use ``--cn`` and ``--cp`` to change the grid in fF, as start:stop:step or as a
 comma list. The chosen plates are always added to their grids, and ``--extracted`` names the netlist
 they are read from. ``--work`` moves the decks, which go to ``build/sweep`` by default, and
