@@ -50,7 +50,7 @@ def test_cold_corner_name():
 
 
 def test_corner_without_vddio_fails():
-    with pytest.raises(ch.CharacterisationError, match="corner typ has no 'params'"):
+    with pytest.raises(sim.SimulationError, match="corner typ has no 'params'"):
         ch.read_corners(CASES / "characterise_limits.toml")
     print("corner without params.vddio rejected")
 

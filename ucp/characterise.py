@@ -6,7 +6,6 @@ import resource
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,10 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from .netlist import NetlistError, read_netlist
-from .sim import SimulationError, header, run
+from .sim import SimulationError, header, read_corners, run
+from .template import TemplateError, read_lef
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "ucp_io.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "build" / "lef"
 WORK = ROOT / "build" / "characterise"
@@ -77,27 +76,6 @@ class Unsettled(CharacterisationError):
 
 # Corners
 
-def read_corners(path=LIMITS):
-    """Each [[corner]] of the limits file, with its values as written there."""
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacterisationError(f"{path}: {error}") from None
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append({"name": entry["name"], "process": entry["process"], "vdd": entry["vdd"],
-                            "temp": entry["temp"], "res": entry["res"], "cap": entry["cap"],
-                            "vddio": entry["params"]["vddio"]})
-        except KeyError as missing:
-            raise CharacterisationError(f"{path}: corner {entry.get('name', '?')} has no {missing}") from None
-    if not corners:
-        raise CharacterisationError(f"{path}: no [[corner]]")
-    return corners
-
-
 def library_name(corner):
     def volts(value):
         return f"{float(value):.2f}".replace(".", "p")
@@ -130,24 +108,19 @@ class Job:
     max_capacitance: float = None
 
 
-def read_lef(cell, folder=LEF):
-    """The cell's kind and area in um2."""
+def cell_kind(cell, folder=LEF):
+    """The cell's kind and area in um2, from its LEF."""
     path = Path(folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: no LEF; run make cells")
-    kind, area = None, None
-    for line in path.read_text().splitlines():
-        words = line.replace(";", " ").split()
-        if words[:1] == ["CLASS"] and kind is None:
-            name = " ".join(words[1:])
-            if name not in CLASSES:
-                raise CharacterisationError(f"{path}: class {name} has no characterisation")
-            kind = CLASSES[name]
-        if words[:1] == ["SIZE"] and len(words) >= 4 and area is None:
-            area = float(words[1]) * float(words[3])
-    if kind is None or area is None:
-        raise CharacterisationError(f"{path}: no CLASS or SIZE")
-    return kind, area
+    try:
+        _, macros = read_lef(path)
+    except TemplateError as error:
+        raise CharacterisationError(f"{error}; run make cells") from None
+    if cell not in macros:
+        raise CharacterisationError(f"{path}: no MACRO {cell}")
+    macro = macros[cell]
+    if macro.kind not in CLASSES:
+        raise CharacterisationError(f"{path}: class {macro.kind or 'none'} has no characterisation")
+    return CLASSES[macro.kind], macro.width * macro.height
 
 
 def make_job(cell, corner, work=WORK, extracted=EXTRACTED, lef=LEF):
@@ -158,7 +131,7 @@ def make_job(cell, corner, work=WORK, extracted=EXTRACTED, lef=LEF):
         ports = read_netlist(netlist, cell).ports
     except NetlistError as error:
         raise CharacterisationError(str(error)) from None
-    kind, area = read_lef(cell, lef)
+    kind, area = cell_kind(cell, lef)
 
     # Check the ports and the supply pad's pin
     needed = set(POWER_PINS + GROUND_PINS) | ({"pad", "p2c"} if kind == "input" else set())

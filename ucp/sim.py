@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +12,32 @@ import numpy as np
 from .netlist import NetlistError, read_netlist
 
 
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ucp_io.limits.toml"
+
+
 class SimulationError(Exception):
     pass
+
+
+def read_corners(path=LIMITS):
+    """Each [[corner]] of the locked limits file: {name, process, vdd, temp, res, cap, vddio}."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{path}: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append({"name": entry["name"], "process": entry["process"], "vdd": entry["vdd"],
+                            "temp": entry["temp"], "res": entry["res"], "cap": entry["cap"],
+                            "vddio": entry["params"]["vddio"]})
+        except KeyError as missing:
+            raise SimulationError(f"{path}: corner {entry.get('name', '?')} has no {missing}") from None
+    if not corners:
+        raise SimulationError(f"{path}: no [[corner]]")
+    return corners
 
 
 def environment():

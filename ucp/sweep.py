@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .netlist import number
-from .sim import PULSE, SimulationError, clamp_device, netlist_of, pulse_deck, run, threshold, time_beyond
+from .sim import PULSE, SimulationError, clamp_device, netlist_of, pulse_deck, read_corners, run, threshold, time_beyond
 from .sim import header as model_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,10 +21,7 @@ COUPLE_VALUES = ROOT / "build" / "signoff" / "ucp_io.sim.couple" / "spec" / "val
 EXTRACTED = ROOT / "build" / "signoff" / "ucp_io.sim.couple" / "netlists" / "ucp_in_cc.spice"
 CELL = "ucp_in_cc"
 
-CORNERS = {
-    "typ": {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "temp": 25, "vdd": 1.2, "vddio": 3.3},
-    "slow": {"name": "slow", "process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08, "vddio": 3.0},
-}
+CORNERS = {corner["name"]: corner for corner in read_corners()}
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTOR_MODELS = {"rhigh", "rppd", "rsil"}
 CAPACITOR_MODELS = {"cap_cmim"}
