@@ -9,7 +9,7 @@ LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
 JOBS ?= 8
 export PDK := ihp-sg13g2
 
-.PHONY: all cells extracted liberty models views test unit original edgeband signoff pending reports clean
+.PHONY: all cells extracted liberty models views test unit original edgeband signoff pending datasheets pages reports clean
 
 all: views
 
@@ -39,7 +39,7 @@ views: cells models
 	cp build/verilog/ucp_array_row.v verilog/
 	mkdir -p lib && cp build/lib/$(LIB_TYP) build/lib/$(LIB_SLOW) lib/
 
-unit: cells
+unit: extracted
 	$(PYTHON) -m pytest -v tests
 
 original: cells
@@ -50,15 +50,27 @@ edgeband: cells
 	$(PYTHON) -m ucp.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
+# Record the commit of the run beside its report, for the datasheets
 signoff: cells models
-	status=0; signoff run signoff/ucp_io.toml || status=$$?; $(MAKE) -s pending; exit $$status
+	status=0; signoff run signoff/ucp_io.toml || status=$$?; \
+	printf 'command = signoff run signoff/ucp_io.toml\ncommit = %s\nchanged files = %s\n' \
+	  "$$(git rev-parse HEAD)" "$$(git status --porcelain --untracked-files=no | wc -l)" > build/signoff/ucp_io/run.txt; \
+	$(MAKE) -s pending; exit $$status
 
 pending:
 	@echo "Open items in signoff/pending:"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
+# Datasheets of the central cells from the last whole run (make signoff); the pad benches run again here
+datasheets:
+	$(PYTHON) -m ucp.datasheet
+
+# The committed datasheets against a fresh whole run: stale past 1 % or longer than one page
+pages: signoff
+	$(PYTHON) -m ucp.datasheet --check
+
 # What CI runs
-test: unit original edgeband signoff
+test: unit original edgeband signoff pages
 
 # Regenerate the committed reports from fresh runs (minutes)
 reports: cells

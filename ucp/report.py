@@ -3,12 +3,12 @@
 import argparse
 import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from .datasheet import DatasheetError, kit_clamp_width
 from .liberty import PROJECT, TABLES, LibertyError, read, shown
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,38 +45,6 @@ def monitor_csv(folder, target):
         writer.writerows(rows)
     print(f"report: {target.relative_to(ROOT)}", flush=True)
     return rows
-
-
-def coupling_svg(rows, target, width=480, height=320):
-    """Coupled gate voltage against pulse peak, one line a corner."""
-    left, bottom, right, top = 60, 40, 20, 20
-    xmax = max(float(row["pulse_v"]) for row in rows)
-    ymax = max(float(row["gate_peak_v"]) for row in rows) * 1.1
-
-    def point(x, y):
-        return (left + x / xmax * (width - left - right), height - bottom - y / ymax * (height - top - bottom))
-
-    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
-             f'<rect width="{width}" height="{height}" fill="white"/>']
-    x0, y0 = point(0, 0)
-    x1, y1 = point(xmax, ymax)
-    parts.append(f'<path d="M{x0},{y1} V{y0} H{x1}" stroke="black" fill="none"/>')
-    for tick in range(int(xmax) + 1):
-        x, _ = point(tick, 0)
-        parts.append(f'<text x="{x}" y="{y0 + 15}" text-anchor="middle">{tick}</text>')
-    for step in range(0, int(ymax * 10) + 1, 2):
-        _, y = point(0, step / 10)
-        parts.append(f'<text x="{x0 - 6}" y="{y + 4}" text-anchor="end">{step / 10:.1f}</text>')
-    parts.append(f'<text x="{(x0 + x1) / 2}" y="{height - 5}" text-anchor="middle">pad pulse peak (V)</text>')
-    parts.append(f'<text x="14" y="{(y0 + y1) / 2}" transform="rotate(-90 14 {(y0 + y1) / 2})" text-anchor="middle">NMOS clamp gate (V)</text>')
-    for corner, colour in zip(CORNERS, ("#1f5fa8", "#c0392b")):
-        line = [point(float(row["pulse_v"]), float(row["gate_peak_v"])) for row in rows if row["corner"] == corner]
-        parts.append('<polyline fill="none" stroke="{}" points="{}"/>'.format(colour, " ".join(f"{x:.1f},{y:.1f}" for x, y in line)))
-        parts.append(f'<text x="{line[-1][0] - 40}" y="{line[-1][1] - 6}" fill="{colour}">{corner}</text>')
-    parts.append("</svg>")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(parts) + "\n")
-    print(f"report: {target.relative_to(ROOT)}", flush=True)
 
 
 def figures(folder, corner):
@@ -153,8 +121,10 @@ def kit_comparison(target):
     bond = template.bondpad
     ours = {corner: figures(folder, corner) for corner in CORNERS}
     theirs = {corner: kit_leakage(folder / corner / "header.spice", ROOT / "build" / "report" / corner) for corner in CORNERS}
-    spice = (Path(os.environ["PDK_ROOT"]) / KIT_NETLIST).read_text()
-    fingers = len(re.findall(r"(?m)^Xclamp_g\d+_r\d+ .*sg13_hv_nmos l=0.6um w=4.4um", spice.split(".subckt sg13g2_Clamp_N43N43D4R")[1].split(".ends")[0]))
+    try:
+        kit_width = kit_clamp_width(os.environ["PDK_ROOT"])
+    except DatasheetError as error:
+        raise SystemExit(f"report: {error}") from None
     lines = [".. written by ucp/report.py (python3 -m ucp.report kit); do not edit", "",
              "ucp_clamp_iovdd against sg13g2_IOPadIOVdd", "=========================================", "",
              "Both cells bring ``iovdd`` in on an 80 um wide pad cell and clamp it to ``iovss``. The kit's cell",
@@ -166,7 +136,7 @@ def kit_comparison(target):
              "   * - width (um)", f"     - {template.pitch:g}", f"     - {kit.width:g}", "     - the LEF files",
              "   * - drawn box with the bond pad (um2)", f"     - {template.pitch * (template.height + bond[1] - 2):g}",
              f"     - {kit.width * (kit.height + bond[1]):g}", "     - the LEF files and ``bondpad_70x70``",
-             "   * - clamp NMOS (um, at L 0.6 um)", "     - 480", f"     - {fingers * 4.4:g}",
+             "   * - clamp NMOS (um, at L 0.6 um)", "     - 480", f"     - {kit_width:g}",
              "     - ``cells/ucp_clamp_iovdd.cdl``, the kit's SPICE netlist"]
     for corner in CORNERS:
         lines += [f"   * - DC current into ``iovdd`` at vddio, {corner} (nA)", f"     - {ours[corner]['leak_na']:.3g}",
@@ -247,8 +217,7 @@ def main(argv=None):
     if args.what == "monitor":
         if not shutil.which("signoff"):
             raise SystemExit("report: signoff is not on PATH")
-        rows = monitor_csv(simulate("monitor"), ROOT / "doc" / "monitor_sweep.csv")
-        coupling_svg(rows, ROOT / "build" / "doc" / "coupling.svg")
+        monitor_csv(simulate("monitor"), ROOT / "doc" / "monitor_sweep.csv")
     if args.what == "compare":
         comparison(ROOT / "doc" / "cc_vs_gg.rst")
     if args.what == "kit":

@@ -352,6 +352,8 @@ def list_table(heads, rows, widths=None):
         lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
     lines.append("")
     for row in [heads] + rows:
+        # Escape a lone mark such as %, which reST would read as a title underline
+        row = [f"\\{cell}" if re.fullmatch(r"[^\w\s]+", str(cell)) else cell for cell in row]
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return lines + [""]

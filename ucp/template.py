@@ -25,6 +25,7 @@ class Macro:
     kind: str
     pins: dict  # pin: [(layer, x0, y0, x1, y1)]
     directions: dict
+    uses: dict = dataclasses.field(default_factory=dict)
 
 
 @dataclasses.dataclass
@@ -96,6 +97,8 @@ def read_lef(path):
             macro.pins.setdefault(pin, [])
         elif macro is not None and pin and key == "DIRECTION":
             macro.directions[pin] = words[1]
+        elif macro is not None and pin and key == "USE":
+            macro.uses[pin] = words[1]
         elif macro is not None and key == "OBS":
             pin = None
         elif macro is not None and key == "LAYER":

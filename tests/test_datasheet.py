@@ -1,0 +1,277 @@
+"""Datasheet tests."""
+
+import io
+import os
+import re
+import shutil
+from pathlib import Path
+
+import docutils.core
+import pytest
+
+from ucp import datasheet
+from ucp.datasheet import DatasheetError
+from ucp.liberty import read as read_liberty
+from ucp.netlist import read_netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PAGES = ROOT / "doc" / "datasheets"
+
+
+def need(path, how):
+    if not Path(path).exists():
+        pytest.fail(f"{path} is missing; {how}")
+    return Path(path)
+
+
+# Committed pages
+
+@pytest.mark.parametrize("cell", sorted(datasheet.SHEETS))
+def test_page_reads_without_warnings(cell):
+    page = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets")
+    print(f"reading {page.relative_to(ROOT)} with docutils")
+    warnings = io.StringIO()
+    docutils.core.publish_doctree(page.read_text(), source_path=str(page),
+                                  settings_overrides={"warning_stream": warnings, "report_level": 2,
+                                                      "halt_level": 5})
+    assert warnings.getvalue() == ""
+    for figure in re.findall(r"^\.\. figure:: (\S+)", page.read_text(), re.M):
+        assert (PAGES / figure).is_file(), figure
+
+
+@pytest.mark.parametrize("cell", sorted(datasheet.SHEETS))
+def test_page_fits_one_printed_page(cell):
+    text = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets").read_text()
+    print(f"{cell}: about {datasheet.printed_lines(text):.1f} printed lines")
+    assert datasheet.fits(text)
+
+
+def test_every_page_names_its_run():
+    for cell in datasheet.SHEETS:
+        text = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets").read_text()
+        assert text.startswith(".. written by ucp/datasheet.py")
+        assert re.search(r"``signoff run signoff/ucp_io.toml`` \*at commit\* ``[0-9a-f]{12}``", text), cell
+
+
+def test_pages_with_clamps_say_what_is_not_simulated():
+    for cell, sheet in datasheet.SHEETS.items():
+        text = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets").read_text()
+        said = "no avalanche or snapback" in text and "drain ballast" in text and "5000 V" in text
+        assert said == bool(sheet.clamps or cell == "ucp_in_gg"), cell
+
+
+# Length estimate
+
+def paragraphs(count):
+    return "Title\n=====\n\n" + "".join("x" * 100 + "\n\n" for _ in range(count))
+
+
+def test_length_just_inside_and_past_one_page():
+    inside, past = paragraphs(52), paragraphs(53)
+    assert datasheet.printed_lines(inside) == 80
+    assert datasheet.fits(inside)
+    assert datasheet.printed_lines(past) == 81.5
+    assert not datasheet.fits(past)
+
+
+def test_table_beside_a_plot_shares_its_height():
+    table = "\n".join([".. list-table::", "   :header-rows: 1", ""] +
+                      [f"   * - row {i}\n     - {i}" for i in range(3)]) + "\n"
+    plot = ".. figure:: plot.svg\n   :align: right\n   :width: 40%\n\n   caption\n\n"
+    alone = datasheet.printed_lines(plot)
+    assert datasheet.printed_lines(plot + table) == pytest.approx(alone)
+    assert datasheet.printed_lines(table) == 3
+
+
+# Staleness
+
+PAGE = "Figures\n=======\n\nAt commit ``0123456789ab`` the hold is 440.0 ns and the leak 0.000003 nA.\n"
+
+
+def test_same_page_is_not_stale():
+    assert datasheet.compare(PAGE, PAGE) == []
+
+
+def test_other_commit_is_not_stale():
+    assert datasheet.compare(PAGE, PAGE.replace("0123456789ab", "ba9876543210")) == []
+
+
+@pytest.mark.parametrize("fresh, stale", [("443.9", False), ("436.1", False), ("444.5", True), ("435.5", True)])
+def test_figure_just_inside_and_past_one_percent(fresh, stale):
+    problems = datasheet.compare(PAGE, PAGE.replace("440.0", fresh))
+    print(problems)
+    assert bool(problems) == stale
+
+
+def test_figure_within_its_last_digit():
+    assert datasheet.compare(PAGE, PAGE.replace("0.000003", "0.000004")) == []
+    assert datasheet.compare(PAGE, PAGE.replace("0.000003", "0.000005")) != []
+    assert datasheet.compare(PAGE.replace("0.000003", "0.000005"), PAGE) != []
+
+
+def test_changed_words_are_stale():
+    assert datasheet.compare(PAGE, PAGE.replace("the hold", "the NMOS hold")) != []
+    assert datasheet.compare(PAGE, PAGE.replace(" 440.0 ns", " ns")) != []
+
+
+# Figures as printed
+
+@pytest.mark.parametrize("text, shown", [("0.1493", "0.1493"), ("2.4945", "2.494"), ("20000.0", "20000"),
+                                         ("3e-06", "0.000003"), ("497.59", "497.6"), ("0", "0"),
+                                         ("-0.00012345", "-0.0001234")])
+def test_as_printed(text, shown):
+    assert datasheet.as_printed(text) == shown
+
+
+@pytest.mark.parametrize("values, met", [([0.1, 0.2], True), ([0.0999, 0.2], False), ([0.2, 0.0999], False)])
+def test_lower_limit_met(values, met):
+    row = datasheet.Row("couple_overdrive_n", "ucp_in_cc", "V", "", low=0.1)
+    assert datasheet.met(row, values) == met
+
+
+@pytest.mark.parametrize("values, met", [([10, 1], True), ([10.001, 1], False), ([1, 10.001], False)])
+def test_upper_limit_met(values, met):
+    row = datasheet.Row("couple_hand_peak_n", "ucp_in_cc", "%", "", high=10)
+    assert datasheet.met(row, values) == met
+
+
+# Inputs of the run
+
+@pytest.mark.parametrize("case, message", [("datasheet_values_header.csv", "header"),
+                                           ("datasheet_values_number.csv", "is not a number"),
+                                           ("datasheet_values_short.csv", "fields where 5"),
+                                           ("datasheet_values_empty.csv", "no rows"),
+                                           ("datasheet_values_nan.csv", "is nan"),
+                                           ("datasheet_values_missing.csv", "no such file")])
+def test_garbled_values_fail(case, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(CASES / case)
+
+
+def test_values_read():
+    values = datasheet.read_values(CASES / "datasheet_run" / "spec" / "values.csv")
+    assert values["couple_overdrive_n"]["slow"] == (0.1653, "V", "0.1653")
+    assert values["area_in_cc"]["the bounding box of ucp_in_cc"][0] == 20000.0
+
+
+def copy_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    return run
+
+
+def test_run_read(tmp_path):
+    run = datasheet.read_run(copy_run(tmp_path))
+    assert run.commit.startswith("0123456789ab") and run.changed == 0 and run.verdict == "OPEN"
+
+
+@pytest.mark.parametrize("old, new, message", [('"OPEN"', '"PARTIAL"', "whole run"),
+                                               ('"not_run": []', '"not_run": ["drc"]', "whole run"),
+                                               ('"verdict"', '"outcome"', "cannot be read")])
+def test_partial_or_garbled_report_fails(tmp_path, old, new, message):
+    run = copy_run(tmp_path)
+    report = run / "report.json"
+    report.write_text(report.read_text().replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_run(run)
+
+
+def test_run_without_commit_fails(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "run.txt").write_text("command = signoff run signoff/ucp_io.toml\ncommit = \nchanged files = 0\n")
+    with pytest.raises(DatasheetError, match="no commit"):
+        datasheet.read_run(run)
+    (run / "run.txt").unlink()
+    with pytest.raises(DatasheetError, match="no record"):
+        datasheet.read_run(run)
+
+
+def test_generator_fails_on_garbled_values(tmp_path, capsys):
+    run = copy_run(tmp_path)
+    shutil.copy(CASES / "datasheet_values_number.csv", run / "spec" / "values.csv")
+    assert datasheet.main(["--run", str(run), "--out", str(tmp_path / "pages")]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "values.csv:3: 'zero point one' of couple_overdrive_n is not a number" in error
+    assert not (tmp_path / "pages").exists()
+
+
+def test_cell_checks_sort_items(tmp_path):
+    run = datasheet.read_run(copy_run(tmp_path))
+    passed, idle, failed = datasheet.cell_checks(run, "ucp_in_cc")
+    assert passed == ["drc"]
+    assert failed == ["lvs ucp_in_cc/port_order"]
+    assert "pex" in idle
+
+
+# Figures derived here, each against a second derivation
+
+def test_leakage_is_the_mean_of_the_states():
+    library = read_liberty(ROOT / "lib" / "ucp_io_typ_1p20V_3p30V_25C.lib")
+    for cell in ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd"):
+        total = float(library.cell(cell).get("cell_leakage_power")) / 1000
+        print(f"{cell}: {datasheet.leakage_nw(library, cell):.4f} nW, cell_leakage_power {total:.4f} nW")
+        assert datasheet.leakage_nw(library, cell) == pytest.approx(total, rel=1e-4)
+
+
+def test_clamp_widths_of_the_coupled_cell():
+    netlist = read_netlist(need(ROOT / "build" / "extracted" / "ucp_in_cc.spice", "run make extracted"))
+    assert datasheet.clamp_width(netlist, "gn", "sg13_hv_nmos") == (pytest.approx(160.0), [0.6])
+    assert datasheet.clamp_width(netlist, "gp", "sg13_hv_pmos") == (pytest.approx(160.0), [0.5])
+    with pytest.raises(DatasheetError, match="no sg13_hv_nmos finger on gp"):
+        datasheet.clamp_width(netlist, "gp", "sg13_hv_nmos")
+
+
+def test_plate_coupling_against_the_drawn_plates():
+    from ucp.inputs import CN_PLATE, CP_PLATE
+
+    netlist = read_netlist(need(ROOT / "build" / "extracted" / "ucp_in_cc.spice", "run make extracted"))
+    for net, box in (("gn", CN_PLATE), ("gp", CP_PLATE)):
+        width, height = box[2] - box[0], box[3] - box[1]
+
+        # Metal1 over GatPoly: 78.7 aF/um2 and 49.4 aF/um of edge, the kit's Magic coefficients
+        hand = (78.7 * width * height + 49.4 * 2 * (width + height)) * 1e-18
+        extracted = netlist.coupling(net)["pad"]
+        print(f"{net}: extracted {extracted * 1e15:.1f} fF, drawn plate {hand * 1e15:.1f} fF")
+        assert extracted == pytest.approx(hand, rel=0.15)
+
+
+def test_kit_clamp_width_against_its_finger_count():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    spice = (Path(root) / datasheet.KIT_NETLIST).read_text()
+    body = spice.split(".subckt sg13g2_Clamp_N43N43D4R")[1].split(".ends")[0]
+    fingers = len(re.findall(r"(?m)^Xclamp_g\d+_r\d+ .*sg13_hv_nmos l=0.6um w=4.4um", body))
+    assert datasheet.kit_clamp_width(root) == pytest.approx(fingers * 4.4)
+
+
+# Plot
+
+def polylines(svg):
+    return {corner: [tuple(map(float, point.split(","))) for point in points.split()]
+            for corner, points in re.findall(r'<polyline class="(\w+)"[^>]* points="([^"]+)"', svg)}
+
+
+def levels(svg):
+    return [float(level) for level in re.findall(r'<path d="M[0-9.]+,([0-9.]+) H[0-9.]+"[^>]*stroke-dasharray', svg)]
+
+
+@pytest.mark.parametrize("higher", ["typ", "slow"])
+def test_plot_keeps_corners_axes_and_thresholds(tmp_path, higher):
+    lower = "slow" if higher == "typ" else "typ"
+    series = {higher: [(1, 0.2), (4, 0.7), (8, 1.1)], lower: [(1, 0.1), (4, 0.5), (8, 0.9)]}
+    thresholds = {higher: 0.7, lower: 0.5}
+    svg = datasheet.plot(series, thresholds, tmp_path / "plot.svg", "test").read_text()
+    lines = polylines(svg)
+    assert set(lines) == {"typ", "slow"}
+
+    # Rising pulse moves right and a higher gate moves up
+    assert [x for x, _ in lines[higher]] == sorted(x for x, _ in lines[higher])
+    assert all(a[1] < b[1] for a, b in zip(lines[higher], lines[lower]))
+
+    # Each dashed threshold lies level with the point of its own corner at that voltage
+    dashed = dict(zip(datasheet.CORNERS, levels(svg)))
+    assert dashed[higher] == pytest.approx(lines[higher][1][1], abs=0.11)
+    assert dashed[lower] == pytest.approx(lines[lower][1][1], abs=0.11)

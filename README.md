@@ -13,15 +13,15 @@ comes from ngspice on the netlist that `signoff extract` writes.
 
 ## Cells
 
-| cell | LEF class | state |
-|---|---|---|
-| `ucp_in_gg` | PAD INPUT | built: grounded-gate clamps, secondary protection, receiver to `p2c` |
-| `ucp_fill10` | PAD SPACER | built: 10 um filler |
-| `ucp_in_cc` | PAD INPUT | built: capacitor-coupled clamps (Cn 70.8 fF, Cp 105.9 fF extracted), secondary protection, receiver to `p2c` |
-| `ucp_clamp_iovdd` | PAD POWER | built: `iovdd` pad with a 480 um coupled rail clamp to `iovss` |
-| `ucp_clamp_vdd` | PAD POWER | not built yet |
-| `ucp_bidir_cc` | PAD INOUT | not built yet |
-| `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet |
+| cell | LEF class | state | datasheet |
+|---|---|---|---|
+| `ucp_in_gg` | PAD INPUT | built: grounded-gate clamps, secondary protection, receiver to `p2c` | [ucp_in_gg](doc/datasheets/ucp_in_gg.rst) |
+| `ucp_fill10` | PAD SPACER | built: 10 um filler | [ucp_fill10](doc/datasheets/ucp_fill10.rst) |
+| `ucp_in_cc` | PAD INPUT | built: capacitor-coupled clamps (Cn 70.8 fF, Cp 105.9 fF extracted), secondary protection, receiver to `p2c` | [ucp_in_cc](doc/datasheets/ucp_in_cc.rst) |
+| `ucp_clamp_iovdd` | PAD POWER | built: `iovdd` pad with a 480 um coupled rail clamp to `iovss` | [ucp_clamp_iovdd](doc/datasheets/ucp_clamp_iovdd.rst) |
+| `ucp_clamp_vdd` | PAD POWER | not built yet | |
+| `ucp_bidir_cc` | PAD INOUT | not built yet | |
+| `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet | |
 
 The open items are listed, each with its reason, in `signoff/pending`.
 
@@ -39,7 +39,7 @@ typ and slow corners of the specification.
 | `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
 
 `make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
-(`doc/monitor_sweep.csv`, with its plot drawn to `build/doc/coupling.svg`) and the comparison of
+(`doc/monitor_sweep.csv`) and the comparison of
 the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` with the
 kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`), and writes the timing report (`doc/timing.rst`) from the Liberty files in `lib/`. It takes several minutes.
 
@@ -100,6 +100,25 @@ each delay within its arc's tables at every corner, so the writer stops when tha
 outside the typical table's range, and it names the cell, the arc and both ranges. The comment
 beside each path names the entry, so that you can quote it in a datasheet.
 
+## Datasheets
+
+Each built cell has a one-page datasheet in `doc/datasheets/`, written by `ucp/datasheet.py`. A page
+gives the cell's function and use in a ring, its pins, every row of the specification at typ and
+slow beside its limit, its area and the checks it passed, and its Liberty figures beside the
+kit's equivalent cell. The coupled cells add their coupling network, the hand calculation's
+extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.svg`).
+
+| command | what it does |
+|---|---|
+| `make signoff` | the whole library run. It also records the commit of the run in `build/signoff/ucp_io/run.txt`. |
+| `make datasheets` (`python3 -m ucp.datasheet [CELL ...]`) | writes the pages from the last whole run (its `report.json` and `spec/values.csv`), the Liberty files in `lib/`, the LEF files in `lef/` and the run's extracted netlists. It runs the pad benches of `ucp_in_cc` and `ucp_in_gg` again with `signoff sim` and prints each page it writes. |
+| `make pages` (`python3 -m ucp.datasheet --check`) | writes the pages again into `build/datasheets/` after a fresh whole run, and fails where a committed page's words differ or one of its figures lies more than 1 % (or one unit of its last printed digit) from the run. It also fails where a page is estimated at more than one printed page (80 lines of 125 characters, A4 at 8 pt with 10 mm margins). |
+
+The generator refuses a run that did not end in SIGNOFF PASS or SIGNOFF OPEN, a run that left
+checks out, and a missing or garbled `values.csv`, and says which file and line it could not read.
+Commit the pages after a run at a clean commit, so that the commit each page names is the one
+that made its figures.
+
 ## Use
 
 On a fresh machine, these two commands do all the set-up and work:
@@ -107,7 +126,7 @@ On a fresh machine, these two commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | builds every cell (Magic Tcl, GDS, LEF), extracts and characterises it, writes the Verilog models, and copies the committed views into `magic/`, `lef/`, `lib/`, `verilog/` and `cells/` |
-| `make test` | what CI runs: a rebuild and characterisation of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check and `signoff run signoff/ucp_io.toml` |
+| `make test` | what CI runs: a rebuild and characterisation of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check, `signoff run signoff/ucp_io.toml` and the check of the committed datasheets against that run |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -120,18 +139,18 @@ On a fresh machine, these two commands do all the set-up and work:
 | KLayout (Python module `klayout`) | finishing the GDS, writing LEF, the likeness check |
 | ngspice | benches and characterisation |
 | the IHP SG13G2 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME` | the ring template and the bond pad, read at build time |
-| Python 3.10 or newer with pytest | the generators and tests |
+| Python 3.10 or newer with numpy, and pytest and docutils for the tests | the generators and tests |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, Liberty reader, characteriser, Verilog model writer, report writers |
+| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, Liberty reader, characteriser, Verilog model writer, report and datasheet writers |
 | `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
 | `magic/`, `lef/`, `lib/`, `verilog/` | committed views, all generated |
 | `signoff/` | `ucp_io.toml`, the locked `ucp_io.limits.toml` and `pending` |
 | `tests/` | pytest tests, with inputs under `tests/cases/` and the planted faults under `tests/faults/` |
-| `doc/` | the project's table of the design review, the sizing report, the monitor sweep, the comparison of the input cells and the timing report |
+| `doc/` | the project's table of the design review, the sizing report, the monitor sweep, the comparison of the input cells, the timing report and, in `doc/datasheets/`, the datasheets |
 
 Build output goes to `build/` and is never committed.
