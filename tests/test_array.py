@@ -8,6 +8,8 @@ import pytest
 from ucp import array
 from ucp.array import ArrayError
 
+from conftest import require
+
 SUPPLY_LABELS = {"iovdd": (134, 40.0, 106.25), "iovss": (134, 40.0, 19.75), "vdd": (126, 40.0, 149.0),
                  "vss": (126, 40.0, 169.0)}
 MEMBERS = {
@@ -193,8 +195,8 @@ def test_verilog(built):
 
 def test_built_members(tmp_path):
     members = ["ucp_fill10", "ucp_in_gg", "ucp_in_cc"]
-    if not all(path.is_file() for name in members for path in array.paths(name, array.ROOT).values()):
-        pytest.skip("the members are not built (make cells)")
+    unbuilt = [name for name in members if not all(path.is_file() for path in array.paths(name, array.ROOT).values())]
+    require(not unbuilt, f"not built: {', '.join(unbuilt)}; run make cells")
     print("array: the project's built members", members)
     slots = array.build(members, out=tmp_path)
     layout = db.Layout()

@@ -1,6 +1,5 @@
 """Characteriser tests."""
 
-import os
 import shutil
 import subprocess
 import sys
@@ -13,12 +12,10 @@ from ucp import characterise as ch
 from ucp import sim
 from ucp.netlist import read_netlist
 
+from conftest import require, require_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/nonexistent")
-SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-NEEDS_NGSPICE = pytest.mark.skipif(not shutil.which("ngspice") or not SPICEINIT.is_file(),
-                                   reason="needs ngspice and the kit")
 VOLTS = {"iovdd": 3.3, "iovss": 0.0, "vdd": 1.2, "vss": 0.0}
 
 # Junction and overlap coefficients of the kit's PSP cards in sg13g2_moshv_parm.lib at tt:
@@ -391,11 +388,10 @@ def test_unbuilt_cell_fails():
 @pytest.fixture(scope="module")
 def extracted():
     netlist = ch.EXTRACTED / "ucp_in_cc.spice"
-    if not (ch.LEF / "ucp_in_cc.lef").is_file():
-        pytest.skip("ucp_in_cc is not built (make cells)")
+    require((ch.LEF / "ucp_in_cc.lef").is_file(), "ucp_in_cc is not built; run make cells")
     if not netlist.is_file():
-        if not shutil.which("signoff"):
-            pytest.skip("no extracted netlist and no signoff to extract it")
+        require(shutil.which("signoff"), f"{netlist} is not extracted and signoff, which extracts it, is not on PATH; "
+                                         "it comes with the machine's EDA image")
         print("extracting ucp_in_cc")
         subprocess.run(["signoff", "extract", "signoff/ucp_io.toml", "ucp_in_cc"], cwd=ROOT, check=True)
     return netlist
@@ -428,8 +424,8 @@ def hand_pad_capacitance(netlist, vddio):
     return wiring, junction, overlap
 
 
-@NEEDS_NGSPICE
 def test_pad_capacitance_against_hand(extracted, tmp_path):
+    require_ngspice()
     job = typ_job(tmp_path)
     edges = ch.simulate_edges(job, ch.SLEWS[0] * 1e-9, ch.LOADS[0] * 1e-12)
     simulated = ch.pad_capacitance(edges)
@@ -446,8 +442,8 @@ def crossing_time(time, values, level):
     return time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i])
 
 
-@NEEDS_NGSPICE
 def test_max_capacitance_against_second_run(extracted, tmp_path):
+    require_ngspice()
     job = typ_job(tmp_path)
     load = ch.max_capacitance(job, lambda job, what, started: print(what, flush=True))
     vdd, vddio = ch.rails(job.corner)["vdd"], ch.rails(job.corner)["iovdd"]

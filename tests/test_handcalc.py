@@ -11,11 +11,12 @@ import pytest
 
 from ucp import handcalc
 
+from conftest import require_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CELL = CASES / "handcalc_cc.spice"
 VTH_TYP = 0.729
-NGSPICE = shutil.which("ngspice")
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 NARROW = CASES / "handcalc_nd.spice"
@@ -392,8 +393,8 @@ def test_hold_just_past_threshold(mode, netlist, vth):
 
 # Against a second simulation
 
-@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
 def test_below_threshold_against_ngspice(tmp_path):
+    require_ngspice()
     simulated, _ = simulate(tmp_path / "below", 2.0)
     hand = handcalc.peak(CELL, "ps", 2.0, 10e-9, "typ", VTH_TYP)
     print(f"2 V: peak hand {hand:.4f} V, ngspice {simulated:.4f} V, {percent(hand, simulated):+.2f} %")
@@ -402,8 +403,8 @@ def test_below_threshold_against_ngspice(tmp_path):
     assert handcalc.hold(CELL, "ps", 2.0, 10e-9, "typ", VTH_TYP) == 0
 
 
-@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
 def test_above_threshold_against_ngspice(tmp_path):
+    require_ngspice()
     simulated_peak, simulated_hold = simulate(tmp_path / "above", 5.625)
     netlist = handcalc.read_netlist(CELL)
     result = handcalc.response(handcalc.gate(netlist, "ps", "typ", VTH_TYP), 5.625, 10e-9, VTH_TYP)
@@ -415,8 +416,8 @@ def test_above_threshold_against_ngspice(tmp_path):
     assert abs(percent(result.hold, simulated_hold)) <= 10
 
 
-@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
 def test_nd_against_ngspice(tmp_path):
+    require_ngspice()
     simulated_peak, simulated_hold = simulate(tmp_path / "nd", 5.625, "nd", NARROW, VTH_P_TYP)
     node = handcalc.gate(handcalc.read_netlist(NARROW), "nd", "typ", VTH_P_TYP)
     result = handcalc.response(node, 5.625, 10e-9, VTH_P_TYP)
@@ -428,9 +429,9 @@ def test_nd_against_ngspice(tmp_path):
     assert abs(percent(result.hold, simulated_hold)) <= 10
 
 
-@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_rail_below_threshold_against_ngspice(tmp_path, corner):
+    require_ngspice()
     vth = VTH_RAIL[corner]
     simulated, _ = simulate_rail(tmp_path / "below", 2.0, corner)
     result = handcalc.response(handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "rail", corner, vth), 2.0, 10e-9, vth)
@@ -441,9 +442,9 @@ def test_rail_below_threshold_against_ngspice(tmp_path, corner):
     assert result.hold == 0
 
 
-@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_rail_above_threshold_against_ngspice(tmp_path, corner):
+    require_ngspice()
     vth = VTH_RAIL[corner]
     simulated_peak, simulated_hold = simulate_rail(tmp_path / "above", 5.625, corner)
     result = handcalc.response(handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "rail", corner, vth),
@@ -483,8 +484,8 @@ wrdata gate.txt v(x1.gc)
 """
 
 
-@pytest.mark.skipif(NGSPICE is None or not SPICEINIT.is_file(), reason="ngspice or the kit is missing")
 def test_rail_ramp_against_ngspice(tmp_path):
+    require_ngspice()
     shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
     (tmp_path / "ramp.cir").write_text(RAMP_DECK.format(netlist=RAIL))
     done = subprocess.run(["ngspice", "-b", "ramp.cir"], cwd=tmp_path, capture_output=True, text=True,

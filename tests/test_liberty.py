@@ -9,18 +9,19 @@ import pytest
 from ucp import liberty
 from ucp.liberty import LibertyError
 
+from conftest import require_kit_liberty
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "lib"
 KIT_FILES = {"typ": KIT_LIB / "sg13g2_io_typ_1p2V_3p3V_25C.lib", "slow": KIT_LIB / "sg13g2_io_slow_1p08V_3p0V_125C.lib"}
-needs_kit = pytest.mark.skipif(not KIT_LIB.is_dir(), reason="the kit's I/O Liberty files are not in $PDK_ROOT")
 
 
 # The kit's files
 
-@needs_kit
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_reads_kit_file(corner):
+    require_kit_liberty()
     print(f"liberty: reading the kit's {corner} file {KIT_FILES[corner].name}")
     library = liberty.read(KIT_FILES[corner])
     assert library.name == KIT_FILES[corner].stem
@@ -42,8 +43,8 @@ def test_reads_kit_file(corner):
         assert len(table.values) == 7 and all(len(row) == 6 for row in table.values)
 
 
-@needs_kit
 def test_kit_entries():
+    require_kit_liberty()
     print("liberty: entries of sg13g2_IOPadIn at both corners")
     typ, slow = (liberty.read(KIT_FILES[corner]) for corner in ("typ", "slow"))
     assert typ.capacitance("sg13g2_IOPadIn", "pad") == pytest.approx(0.220657)

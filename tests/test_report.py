@@ -1,6 +1,5 @@
 """Timing report tests."""
 
-import os
 import re
 from pathlib import Path
 
@@ -8,12 +7,12 @@ import pytest
 
 from ucp import report
 
+from conftest import require_kit_liberty
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TYP = CASES / "verilog_typ.lib"
 SLOW = CASES / "verilog_slow_below.lib"
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "lib"
-pytestmark = pytest.mark.skipif(not KIT_LIB.is_dir(), reason="the kit's I/O Liberty files are not in $PDK_ROOT")
 
 
 def rows(text, section):
@@ -27,6 +26,7 @@ def rows(text, section):
 
 
 def test_timing_report(tmp_path):
+    require_kit_liberty()
     target = tmp_path / "timing.rst"
     print(f"report: timing from {TYP.name} and {SLOW.name} to {target}")
     report.timing(target, TYP, SLOW)
@@ -56,6 +56,7 @@ def test_timing_report(tmp_path):
 
 
 def test_timing_missing_file(tmp_path):
+    require_kit_liberty()
     missing = CASES / "report_absent.lib"
     target = tmp_path / "timing.rst"
     print(f"report: timing from {missing.name}")

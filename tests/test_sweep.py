@@ -1,16 +1,15 @@
 """Plate sweep tests."""
 
 import os
-import shutil
 import time
-from pathlib import Path
 
 import pytest
 
 from ucp import sim, sweep
 
+from conftest import require_ngspice
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/nonexistent")
-SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CELL_TEXT = """* coupled input
 .SUBCKT ucp_in_cc iovdd iovss p2c pad vdd vss
 MN1 pad gn iovss iovss sg13_hv_nmos w=10u l=0.6u m=16
@@ -191,8 +190,8 @@ def test_recorded_command_leaves_out_work_and_jobs():
 
 # One short ngspice run
 
-@pytest.mark.skipif(not shutil.which("ngspice") or not SPICEINIT.is_file(), reason="needs ngspice and the kit")
 def test_rising_edge_smoke(tmp_path):
+    require_ngspice()
     started = time.monotonic()
     headers = sweep.prepare(tmp_path, PDK_ROOT)
     netlist = tmp_path / "cell.spice"

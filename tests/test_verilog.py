@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +9,8 @@ import pytest
 
 from ucp import liberty, verilog
 from ucp.verilog import ModelError
+
+from conftest import require_kit_liberty, require_tool
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -58,8 +59,8 @@ def test_every_cell_of_both_files(tmp_path):
                                  f"fall from slow cell_fall at {LAST}"]
 
 
-@pytest.mark.skipif(not KIT_LIB.is_dir(), reason="the kit's I/O Liberty files are not in $PDK_ROOT")
 def test_kit_input_cell_delays():
+    require_kit_liberty()
     print("verilog: the delays the rule takes from the kit's sg13g2_IOPadIn")
     typ = liberty.read(KIT_LIB / "sg13g2_io_typ_1p2V_3p3V_25C.lib")
     slow = liberty.read(KIT_LIB / "sg13g2_io_slow_1p08V_3p0V_125C.lib")
@@ -91,8 +92,9 @@ def test_models_match_committed_views(tmp_path):
     assert "timescale" not in fill and "specify" not in fill
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus Verilog is not installed")
 def test_delays_in_simulation(tmp_path):
+    require_tool("iverilog")
+    require_tool("vvp")
     print("verilog: Icarus runs the model with its specify delays")
     verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_in_cc"])
     compiled = tmp_path / "bench.vvp"

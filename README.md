@@ -119,6 +119,7 @@ On a fresh machine, these two commands do all the set-up and work:
 | Magic | drawing every cell from the Tcl in `magic/` |
 | KLayout (Python module `klayout`) | finishing the GDS, writing LEF, the likeness check |
 | ngspice | benches and characterisation |
+| Icarus Verilog (`iverilog`, `vvp`) | the unit test that runs a Verilog model with its `specify` delays |
 | the IHP SG13G2 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME` | the ring template and the bond pad, read at build time |
 | Python 3.10 or newer with pytest | the generators and tests |
 
