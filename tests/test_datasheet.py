@@ -8,6 +8,7 @@ from pathlib import Path
 
 import docutils.core
 import pytest
+from conftest import require
 
 from ucp import datasheet
 from ucp.datasheet import DatasheetError
@@ -20,8 +21,7 @@ PAGES = ROOT / "doc" / "datasheets"
 
 
 def need(path, how):
-    if not Path(path).exists():
-        pytest.fail(f"{path} is missing; {how}")
+    require(Path(path).exists(), f"{path} is missing; {how}")
     return Path(path)
 
 
@@ -239,8 +239,7 @@ def test_plate_coupling_against_the_drawn_plates():
 
 def test_kit_clamp_width_against_its_finger_count():
     root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
+    require(root, "PDK_ROOT is not set")
     spice = (Path(root) / datasheet.KIT_NETLIST).read_text()
     body = spice.split(".subckt sg13g2_Clamp_N43N43D4R")[1].split(".ends")[0]
     fingers = len(re.findall(r"(?m)^Xclamp_g\d+_r\d+ .*sg13_hv_nmos l=0.6um w=4.4um", body))
