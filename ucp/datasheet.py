@@ -16,6 +16,8 @@ from pathlib import Path
 from . import handcalc
 from .liberty import LibertyError, read as read_liberty
 from .netlist import NetlistError, read_netlist
+from .inputs import CN_PLATE, CP_PLATE
+from .supplies import PLATE as RAIL_PLATE
 from .sweep import list_table
 from .template import LAYER_ORDER, TemplateError, read as read_template, read_lef
 from .verilog import ModelError, delay
@@ -48,6 +50,9 @@ LINE_MM = 3.4
 TEXT_MM = 190.0
 PLOT_SIZE = (420, 190)
 PLOT_SHARE = 0.4
+
+# The drawn GatPoly box of each coupled gate's plate
+PLATES = {("ucp_in_cc", "gn"): CN_PLATE, ("ucp_in_cc", "gp"): CP_PLATE, ("ucp_clamp_iovdd", "gc"): RAIL_PLATE}
 
 # Short names of the specification's rows for the figure table
 SHORT = {
@@ -593,16 +598,22 @@ def coupling_rows(netlist, sheet):
         nodes = {corner: handcalc.gate(netlist, mode, corner, handcalc.THRESHOLDS[(mode, corner)], net=net)
                  for corner in CORNERS}
         plate = netlist.coupling(net).get(settings["pad"], 0.0) * 1e15
+        drawn = PLATES[(sheet.cell, net)]
+        loads = sum(d.params["w"] * d.params["l"] * d.params.get("m", 1.0) for d in netlist.devices
+                    if d.model == "cap_cmim" and net in d.nets[:2]) * 1e12
         extremes = handcalc.report(netlist, mode, net=net)
         holds[name] = extremes["hold_rlow_ns"]
         columns[name] = [
             [f"{plain(round(width, 3))} by {' and '.join(plain(length) for length in lengths)}"] * 2,
+            [plain(round((drawn[2] - drawn[0]) * (drawn[3] - drawn[1]), 1))] * 2,
             [shown(plate)] * 2,
+            [plain(round(loads, 1))] * 2,
             [shown(nodes[corner].load * 1e15) for corner in CORNERS],
             [shown(nodes[corner].ohms / 1e3) for corner in CORNERS],
             [shown(extremes[f"overdrive_{corner}_v"]) for corner in CORNERS],
             [shown(extremes[f"margin_{corner}_v"]) for corner in CORNERS]]
-    labels = [("clamp W by L", "um"), ("plate to pad, extracted", "fF"), ("load, cap_cmim", "fF"),
+    labels = [("clamp W by L", "um"), ("plate, GatPoly drawn", "um2"), ("plate to pad, extracted", "fF"),
+              ("load, cap_cmim drawn", "um2"), ("load", "fF"),
               ("hold, rhigh", "kohm"), ("overdrive, worse plate end", "V"), ("margin, worse plate end", "V")]
     rows = [[label, unit] + [entry for name in columns for entry in columns[name][i]]
             for i, (label, unit) in enumerate(labels)]
@@ -700,9 +711,8 @@ def page(sheet, context):
                   f"   {caption}", ""]
         held = " and ".join(f"{shown(value)} ns ({name})" for name, value in holds.items())
         modes = " and ".join(mode for mode, _, _ in sheet.clamps)
-        lines += [f"``python3 -m ucp.handcalc {RUN.as_posix()}/netlists/{cell}.spice --cell {cell} --report`` "
-                  f"(``--mode`` {modes}) gives the last two rows at the worse end of the 9 % plate spread, and holds of "
-                  f"{held} at the low rhigh corner at 125 C.", ""]
+        lines += [f"``ucp.handcalc --report`` (``--mode`` {modes}) on the run's netlist gives the last two rows at "
+                  f"the worse end of the 9 % plate spread, and holds of {held} at the low rhigh corner at 125 C.", ""]
         lines += list_table(["part", "unit"] + [f"{name} {corner}" for name in names for corner in CORNERS], rows)
     if sheet.cell == "ucp_in_cc":
         lines += [PLATE_CHOICE, ""]
