@@ -50,11 +50,12 @@ edgeband: cells
 	$(PYTHON) -m ucp.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
-# Record the commit of the run beside its report, for the datasheets
+# Record the commit that the run starts from beside its report, for the datasheets
 signoff: cells models
+	commit=$$(git rev-parse HEAD); changed=$$(git status --porcelain --untracked-files=no | wc -l); \
 	status=0; signoff run signoff/ucp_io.toml || status=$$?; \
-	printf 'command = signoff run signoff/ucp_io.toml\ncommit = %s\nchanged files = %s\n' \
-	  "$$(git rev-parse HEAD)" "$$(git status --porcelain --untracked-files=no | wc -l)" > build/signoff/ucp_io/run.txt; \
+	printf 'command = signoff run signoff/ucp_io.toml\ncommit = %s\nchanged files = %s\n' "$$commit" "$$changed" \
+	  > build/signoff/ucp_io/run.txt; \
 	$(MAKE) -s pending; exit $$status
 
 pending:

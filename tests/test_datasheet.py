@@ -117,6 +117,12 @@ def test_changed_words_are_stale():
 
 # Figures as printed
 
+def test_lone_mark_in_a_table_is_escaped():
+    lines = datasheet.list_table(["figure", "unit"], [["hand peak", "%"], ["margin", "V"]])
+    assert "     - \\%" in lines and "     - V" in lines
+
+
+
 @pytest.mark.parametrize("text, shown", [("0.1493", "0.1493"), ("2.4945", "2.494"), ("20000.0", "20000"),
                                          ("3e-06", "0.000003"), ("497.59", "497.6"), ("0", "0"),
                                          ("-0.00012345", "-0.0001234")])

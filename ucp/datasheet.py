@@ -392,10 +392,10 @@ def checks_sentence(run, cell, caught, planted):
     if failed:
         text += f" These items did not pass: {words(failed)}."
     if planted:
-        text += f" It caught {caught} of the {planted} faults planted in copies of the cell."
+        text += f" It caught {caught} of the {planted} faults planted in copies of it."
     row_passed, _, _ = cell_checks(run, "ucp_array_row", ("drc", "lvs"))
     if row_passed == ["drc", "lvs"]:
-        text += " The abutment row ``ucp_array_row`` (each cell upright and mirrored) passed drc and lvs."
+        text += " The row ``ucp_array_row`` (every cell, upright and mirrored) passed drc and lvs."
     return text
 
 
@@ -658,7 +658,7 @@ def page(sheet, context):
     if drawn is None:
         raise DatasheetError(f"{run.folder / 'report.json'}: no figure {cell}.area_um2")
     drawn = drawn["value"] if isinstance(drawn, dict) else drawn
-    lines += [f"The cell is {plain(macro.width)} by {plain(macro.height)} um, and {shown(drawn)} um2"
+    lines += [f"The cell is {plain(macro.width)} by {plain(macro.height)} um, {shown(drawn)} um2"
               f"{' with the bond pad' if hanging else ' drawn'}. "
               + checks_sentence(run, cell, *faults_of(run, context["config"], cell)), ""]
 
