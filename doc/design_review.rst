@@ -42,8 +42,9 @@ sign-off check or a fault entry fail without moving any limit.
        ``signal`` give an NMOS overdrive of 0.149 V (typ) and 0.165 V (slow)
        with margins of 0.142 V and 0.180 V, and a PMOS overdrive of 0.212 V and
        0.241 V with margins of 0.169 V and 0.172 V. The schematic sweep of Cn
-       and Cp is ``doc/sizing.rst`` (``python3 -m ucp.sweep``). Its table moves
-       to the datasheet when that is written.
+       and Cp is ``doc/sizing.rst`` (``python3 -m ucp.sweep``). The datasheet
+       of ``ucp_in_cc`` gives the drawn plates and loads and the extracted
+       coupling.
    * - 2
      - The planned hand calculation, based on W L Cox and the specification's
        overlap, put the NMOS peak 36 % low (0.55 V against 0.86 V simulated)
@@ -92,7 +93,8 @@ sign-off check or a fault entry fail without moving any limit.
        low-resistance rhigh at 125 C (297 ns NMOS, 466 ns PMOS) and the figures
        at both ends of the plate spread. At typ the NMOS overdrive at the low
        end is 0.094 V by that calculation, which reads about 2 % low. The
-       datasheet table and ``clamp_hold`` are not yet built.
+       datasheets of ``ucp_in_cc`` and ``ucp_clamp_iovdd`` (``make
+       datasheets``) give these extremes for each clamp.
    * - 5
      - An abutment array that contains the kit's ``sg13g2_IOPadIn`` or
        ``sg13g2_Filler200`` can never pass lvs, because Magic finds ``iovss``
@@ -449,5 +451,6 @@ in ``lib/``. The ``couple``, ``signal``, ``monitor`` and ``clamp`` benches meet
 every binding row of the specification at both corners, and the specified
 faults are listed and caught. The other cells are not drawn yet, among them
 ``ucp_clamp_vdd``, ``ucp_bidir_cc``, the narrow fillers, the corner and the
-ground pad cells. Also not built yet are the second array, the segment and the
-datasheets.
+ground pad cells. Also not built yet are the second array and the segment. The
+datasheets of the four built cells are in ``doc/datasheets/``, written by
+``python3 -m ucp.datasheet`` from the last whole run.
