@@ -110,7 +110,7 @@ extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.s
 
 | command | what it does |
 |---|---|
-| `make signoff` | the whole library run. It also records the commit of the run in `build/signoff/ucp_io/run.txt`. |
+| `make signoff` | the whole library run. When the run starts, it records the commit and the number of changed tracked files in `build/signoff/ucp_io/run.txt`, so leave the tracked files alone until the run ends. |
 | `make datasheets` (`python3 -m ucp.datasheet [CELL ...]`) | writes the pages from the last whole run (its `report.json` and `spec/values.csv`), the Liberty files in `lib/`, the LEF files in `lef/` and the run's extracted netlists. It runs the pad benches of `ucp_in_cc` and `ucp_in_gg` again with `signoff sim` and prints each page it writes. |
 | `make pages` (`python3 -m ucp.datasheet --check`) | writes the pages again into `build/datasheets/` after a fresh whole run, and fails where a committed page's words differ or one of its figures lies more than 1 % (or one unit of its last printed digit) from the run. It also fails where a page is estimated at more than one printed page (80 lines of 125 characters, A4 at 8 pt with 10 mm margins). |
 
