@@ -16,6 +16,7 @@ from pathlib import Path
 from . import handcalc
 from .liberty import LibertyError, read as read_liberty
 from .netlist import NetlistError, read_netlist
+from .sim import SimulationError, signoff_sim
 from .inputs import CN_PLATE, CP_PLATE
 from .supplies import PLATE as RAIL_PLATE
 from .sweep import list_table
@@ -37,7 +38,7 @@ KIT_LIBERTY = {"typ": "ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 POINTS = ((0.12, 0.024), (3.5, 0.24))
-PAD_BENCH = (("pad_cap_ff", "pad capacitance, small signal at vddio/2", "fF"),
+PAD_BENCH = (("pad_cap_ff", "pad capacitance at vddio/2, supplies on", "fF"),
              ("leak_low_na", "DC pad current, pad at 0", "nA"),
              ("leak_high_na", "DC pad current, pad at vddio", "nA"),
              ("clamp_peak_ma", "NMOS clamp peak current, 5.625 V PS pulse", "mA"),
@@ -304,11 +305,10 @@ def pad_benches(root):
     """Run the pad benches of both input cells with signoff sim: {cell: {corner: figures}}."""
     results = {}
     for cell, bench in (("ucp_in_cc", "pad_cc"), ("ucp_in_gg", "pad_gg")):
-        print(f"datasheet: signoff sim {CONFIG} {bench}", flush=True)
-        done = subprocess.run(["signoff", "sim", str(CONFIG), bench], cwd=root, capture_output=True, text=True)
-        folder = root / "build" / "signoff" / f"{CONFIG.stem}.sim.{bench}" / "spec" / bench
-        if done.returncode != 0:
-            raise DatasheetError(f"signoff sim {bench} failed:\n{done.stdout}\n{done.stderr}")
+        try:
+            folder = signoff_sim(bench, root, str(CONFIG), who="datasheet")
+        except SimulationError as error:
+            raise DatasheetError(str(error)) from None
         results[cell] = {corner: bench_figures(folder / corner / "command.log") for corner in CORNERS}
     return results
 

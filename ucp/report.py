@@ -4,26 +4,23 @@ import argparse
 import csv
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .datasheet import DatasheetError, kit_clamp_width
+from .datasheet import KIT_LIBERTY, KIT_NETLIST, PAD_BENCH, DatasheetError, bench_figures, kit_clamp_width
 from .liberty import PROJECT, TABLES, LibertyError, read, shown
+from .sim import SimulationError, run, signoff_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow")
 
 
-def simulate(bench, config="signoff/ucp_io.toml"):
-    """Run one bench at every corner with signoff sim; return its run folder."""
-    print(f"report: signoff sim {config} {bench}", flush=True)
-    done = subprocess.run(["signoff", "sim", config, bench], cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout.strip(), flush=True)
-    folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
-    if done.returncode != 0 or not folder.is_dir():
-        raise SystemExit(f"report: signoff sim {bench} failed:\n{done.stdout}\n{done.stderr}")
-    return folder
+def simulate(bench):
+    """Run one bench at every corner with signoff sim; return the folder of its runs."""
+    try:
+        return signoff_sim(bench, ROOT, who="report")
+    except SimulationError as error:
+        raise SystemExit(f"report: {error}") from None
 
 
 def monitor_csv(folder, target):
@@ -49,22 +46,10 @@ def monitor_csv(folder, target):
 
 def figures(folder, corner):
     """name = number lines of one bench run."""
-    log = folder / corner / "command.log"
-    if not log.is_file():
-        raise SystemExit(f"report: {log} is missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            found[name.strip()] = float(number)
-    return found
-
-
-COMPARED = [("pad_cap_ff", "pad capacitance at vddio/2, supplies on", "fF"),
-            ("leak_low_na", "DC pad current, pad at 0", "nA"),
-            ("leak_high_na", "DC pad current, pad at vddio", "nA"),
-            ("clamp_peak_ma", "NMOS clamp peak current, 5.625 V PS pulse", "mA"),
-            ("clamp_charge_pc", "NMOS clamp charge over the 2 us pulse", "pC")]
+    try:
+        return {name: float(value) for name, value in bench_figures(folder / corner / "command.log").items()}
+    except DatasheetError as error:
+        raise SystemExit(f"report: {error}") from None
 
 
 def comparison(target):
@@ -81,7 +66,7 @@ def comparison(target):
              "   * - figure", "     - unit"]
     for corner in CORNERS:
         lines += [f"     - ucp_in_cc {corner}", f"     - ucp_in_gg {corner}"]
-    for name, about, unit in COMPARED:
+    for name, about, unit in PAD_BENCH:
         lines += [f"   * - {about}", f"     - {unit}"]
         for corner in CORNERS:
             lines += [f"     - {results['cc'][corner][name]:.4g}", f"     - {results['gg'][corner][name]:.4g}"]
@@ -94,14 +79,8 @@ def comparison(target):
     print(f"report: {target.relative_to(ROOT)}", flush=True)
 
 
-KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
-KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
-
-
 def kit_leakage(header, folder):
     """DC current into iovdd of the kit's sg13g2_IOPadIOVdd at vddio, from the kit's own netlist."""
-    from .sim import run
-
     root = Path(os.environ["PDK_ROOT"])
     # Join the kit's substrate node sub! across its subcircuits, as its netlist expects
     body = "\n".join([".global sub!", f'.include "{root / KIT_NETLIST}"', "xkit vss vdd iovss iovdd sg13g2_IOPadIOVdd",
@@ -150,8 +129,6 @@ def kit_comparison(target):
     print(f"report: {target.relative_to(ROOT)}", flush=True)
 
 
-KIT_LIBERTY = {"typ": "ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib",
-               "slow": "ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib"}
 KIT_INPUT = "sg13g2_IOPadIn"
 TIMED = ["ucp_in_cc", "ucp_in_gg"]
 POINTS = [(0.12, 0.024), (0.6, 0.096), (3.5, 0.24)]

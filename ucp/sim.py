@@ -40,6 +40,17 @@ def read_corners(path=LIMITS):
     return corners
 
 
+def signoff_sim(bench, root, config="signoff/ucp_io.toml", who="sim"):
+    """Run one bench at every corner with signoff sim; return the folder of its runs."""
+    print(f"{who}: signoff sim {config} {bench}", flush=True)
+    done = subprocess.run(["signoff", "sim", config, bench], cwd=root, capture_output=True, text=True)
+    print(done.stdout.strip(), flush=True)
+    folder = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    if done.returncode != 0 or not folder.is_dir():
+        raise SimulationError(f"signoff sim {bench} failed:\n{done.stdout}\n{done.stderr}")
+    return folder
+
+
 def environment():
     """The bench's settings from signoff's environment."""
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDDIO"]
