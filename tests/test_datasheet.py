@@ -97,6 +97,19 @@ def test_other_commit_is_not_stale():
     assert datasheet.compare(PAGE, PAGE.replace("0123456789ab", "ba9876543210")) == []
 
 
+def test_other_run_commit_in_the_page_line_is_not_stale(tmp_path):
+    run = datasheet.read_run(copy_run(tmp_path))
+    paths = {"typ": Path("lib/typ.lib"), "slow": Path("lib/slow.lib")}
+    extra = "*, and the pad benches by* ``signoff sim`` *at commit* ``0123456789ab``"
+    committed = "\n".join(datasheet.provenance(run, paths, "lef/ucp_in_cc.lef", extra))
+    run.commit = "98300083d1a133f6f238712dc76eb34fd484d1cf"
+    fresh = "\n".join(datasheet.provenance(run, paths, "lef/ucp_in_cc.lef", extra.replace("0123", "9830")))
+    assert committed != fresh
+    assert datasheet.compare(committed, fresh) == []
+    run.changed = 1
+    assert datasheet.compare(committed, "\n".join(datasheet.provenance(run, paths, "lef/ucp_in_cc.lef", extra))) != []
+
+
 @pytest.mark.parametrize("fresh, stale", [("443.9", False), ("436.1", False), ("444.5", True), ("435.5", True)])
 def test_figure_just_inside_and_past_one_percent(fresh, stale):
     problems = datasheet.compare(PAGE, PAGE.replace("440.0", fresh))

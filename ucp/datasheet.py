@@ -726,7 +726,7 @@ def page(sheet, context):
 # Staleness and length
 
 NUMBER = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?!\w|\.\d)")
-COMMIT = re.compile(r"commit ``[0-9a-f]{7,40}``")
+COMMIT = re.compile(r"commit\*? ``[0-9a-f]{7,40}``")
 
 
 def last_digit(text):
