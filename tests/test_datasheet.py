@@ -174,6 +174,17 @@ def test_values_read():
     assert values["area_in_cc"]["the bounding box of ucp_in_cc"][0] == 20000.0
 
 
+def test_bench_log_read():
+    assert datasheet.bench_figures(CASES / "datasheet_bench.txt") == {"vth_n_v": "0.7286", "peak_n_v": "0.8779"}
+
+
+@pytest.mark.parametrize("case, message", [("datasheet_bench_garbled.txt", "'peak_n_v = no convergence' is not a figure"),
+                                           ("datasheet_bench_missing.txt", "no such file")])
+def test_garbled_bench_log_fails(case, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.bench_figures(CASES / case)
+
+
 def copy_run(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASES / "datasheet_run", run)

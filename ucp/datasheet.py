@@ -191,11 +191,7 @@ def read_run(folder):
     record = folder / "run.txt"
     if not record.is_file():
         raise DatasheetError(f"{record}: no record of the run's commit; run 'make signoff'")
-    fields = {}
-    for line in record.read_text(errors="replace").splitlines():
-        key, equals, value = line.partition(" = ")
-        if equals:
-            fields[key.strip()] = value.strip()
+    fields = dict(name_values(record))
     if not re.fullmatch(r"[0-9a-f]{40}", fields.get("commit", "")):
         raise DatasheetError(f"{record}: no commit hash")
     if not fields.get("changed files", "").isdigit():
@@ -256,19 +252,27 @@ def libraries(config):
     return found
 
 
-def bench_figures(log):
-    """name = number lines of a bench's log, each number as printed."""
-    if not log.is_file():
-        raise DatasheetError(f"{log}: no such file")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
+def name_values(path):
+    """The (name, value) pairs of a file's 'name = value' lines, in order."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    pairs = []
+    for line in path.read_text(errors="replace").splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
-            try:
-                float(value)
-                found[name.strip()] = value.strip()
-            except ValueError:
-                raise DatasheetError(f"{log}: '{line.strip()}' is not a figure") from None
+            pairs.append((name.strip(), value.strip()))
+    return pairs
+
+
+def bench_figures(log):
+    """name = number lines of a bench's log, each number as printed."""
+    found = {}
+    for name, value in name_values(log):
+        try:
+            float(value)
+        except ValueError:
+            raise DatasheetError(f"{log}: '{name} = {value}' is not a figure") from None
+        found[name] = value
     return found
 
 
