@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 
 .PHONY: all cells extracted liberty models views test unit original edgeband kit-groups signoff pending datasheets pages \
-	reports clean segment segment-signoff
+	reports clean segment segment-signoff kit-drc
 
 all: views
 
@@ -89,10 +89,17 @@ segment: cells
 	  $(PYTHON) -m ucp.junctions $(SEGMENT_RESULTS)/$$layout --groups segment/kit_groups.txt --lef $(SEGMENT_LEFS) || exit 1; \
 	done
 
-# Function, logic, timing and layout of the segment; its DRC and LVS are not signed off yet
+# The segment's whole sign-off; OPEN means every failure is pending
 segment-signoff: segment
-	status=0; signoff run signoff/segment.toml --only function,logic,timing,layout || status=$$?; \
+	status=0; signoff run signoff/segment.toml || status=$$?; \
 	$(MAKE) -s pending; exit $$status
+
+# The kit's main and extra DRC decks on each kit cell of the routed segment that abuts a Ucoupe cell, with its
+# neighbours, density off; a marker passes only where that kit master alone makes it too
+kit-drc: segment
+	$(PYTHON) -m ucp.kitdrc $(SEGMENT_RESULTS)/6_final.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
+	  --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/bondpad_70x70.lef $(addprefix lef/,$(addsuffix .lef,$(CELLS))) \
+	  --jobs $(JOBS)
 
 # Datasheets of the central cells from the last whole run (make signoff); the pad benches run again here
 datasheets:
@@ -103,7 +110,7 @@ pages: signoff
 	$(PYTHON) -m ucp.datasheet --check
 
 # What CI runs
-test: unit original edgeband signoff pages segment-signoff
+test: unit original edgeband signoff pages segment-signoff kit-drc
 
 # Regenerate the committed reports from fresh runs (minutes)
 reports: cells

@@ -321,8 +321,10 @@ holds it open.
        cells.
      - The row is built in the segment, one upright kit cell of each
        edge-band group as finding 19 allows, and ``make segment`` checks its
-       junctions. Its DRC with the kit cells' full geometry is open:
-       ``brief:segment_kit_junctions``.
+       junctions. signoff's drc of the segment judges only the kit cells'
+       metal and NWell, so ``make kit-drc`` runs the kit's decks on their
+       whole geometry (finding 31). ``brief:segment_kit_junctions`` stays as
+       a ``tool:`` row that names it.
    * - 4
      - A ring built from Ucoupe cells alone has no ground pad, because no
        Ucoupe cell has its bond pad on ``iovss`` or ``vss``.
@@ -366,8 +368,8 @@ numbering after finding 18. The figures in the failing case are the review's.
        the 6 kit fillers between two ``ucp_fill10``, and the corner. The
        footprint's pad budget stops the flow when a side does not fit, as
        ``tests/test_segment.py`` shows on a die 1 um too small. ``signoff
-       run signoff/segment.toml --only function,logic,timing,layout`` runs
-       in CI (``make segment-signoff``).
+       run signoff/segment.toml`` runs whole in CI (``make
+       segment-signoff``).
    * - 20
      - The abutment row's logic check took 12.7 of the 16.7 minutes of the
        library run, because signoff ran the row through every input vector. A
@@ -393,7 +395,8 @@ numbering after finding 18. The figures in the failing case are the review's.
      - ``segment/footprint.tcl`` places ``sg13g2_Corner`` at all four
        corners, and the junction check of ``make segment`` finds
        ``u_pad_clk`` and ``u_pad_iovdd`` abutting the south-west corner on
-       its two sides. ``ucp_corner`` and its array are not built yet. Pending
+       its two sides. ``make kit-drc`` judges that corner and the other three,
+       each with the cells that abut it. ``ucp_corner`` and its array are not built yet. Pending
        rows ``brief:corner_array`` and the ``ucp_io:*:ucp_corner`` rows.
    * - 22
      - Verilog delays taken at the typ table's smallest point (0.083 and
@@ -422,6 +425,122 @@ numbering after finding 18. The figures in the failing case are the review's.
        ``tests/test_characterise.py`` compares the capacitance with a hand
        calculation from the extracted capacitance on ``pad``.
 
+Review of the plan's third part
+-------------------------------
+
+When the Liberty files, datasheets and routed segment had landed, the plan
+gained the kit DRC of the segment's junctions, the design and benches of
+``ucp_bidir_cc``, the package split and the place of the fast corner, and a
+third review read them. Its findings are numbered 24 to 29 as in the shared
+design review, so the finding from the receiver below is number 30. The
+figures in the failing case are the review's. "Not built yet" names the
+pending row that holds the part open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - The kit's DRC with its defaults marks density over the whole die. A
+       mock ring of kit pads, corners, fillers and a decap core got GFil.g
+       (GatPoly 6.8 % against 15 %), M2.j and M2Fil.h, which no kit master
+       alone makes, so a kit DRC of the segment could never pass.
+     - high
+     - ``make kit-drc`` runs the kit's decks with the density deck off, as
+       signoff's block drc does. The README and the ``tool:`` row
+       ``brief:segment_kit_junctions`` say that density is not judged on the
+       segment, which has no Activ or GatPoly fill.
+     - ``tests/test_kitdrc.py``: a GFil.g marker over a whole clip fails with
+       a message that names density, also where the kit master alone makes
+       the same marker. The density rules are read from the kit's own
+       density deck, and a test holds GFil.g, M1.j and M2Fil.h among them and
+       Act.b and Pad.kR outside.
+   * - 25
+     - The kit's main and extra decks took 406 s and 647 s on the mock ring,
+       one core each, and 27 s and 42 s on one kit pad cell. Whole-die runs
+       and every kit master alone would push CI to about 68 minutes.
+     - high
+     - ``make kit-drc`` judges clips: each kit instance that abuts a Ucoupe
+       cell, with the cells that abut it and their bond pads. Several clips
+       share a run, the runs go in parallel on one thread each, and a kit
+       master is run alone only where a clip holds a marker.
+     - ``make kit-drc`` in CI, whose wall time the closing note of each
+       landing gives.
+   * - 26
+     - The kit's level shifters power up low, so with ``iovdd`` up and
+       ``vdd`` down its decoder turns the output PMOS on (4.0 mA into a
+       grounded pad at typ). An off-leakage row taken with ``vdd`` up never
+       sees it.
+     - medium
+     - ``ucp_bidir_cc`` has a ``vdd`` detector on ``iovdd`` that holds both
+       output gates off while ``vdd`` is absent. The locked row
+       ``bidir_powerup_leakage`` bounds the pad current at 20 nA.
+     - Not built yet: ``ucp_io:spec:bidir_*`` and the ``ucp_io`` rows of
+       ``ucp_bidir_cc``.
+   * - 27
+     - signoff counts an inout pin with a function as an output only. It
+       skips the disable arcs, measures no capacitance on ``pad``, does not
+       simulate the ``pad`` to ``p2c`` arc, and never compares the receive
+       path with the model.
+     - medium
+     - Each gap becomes a ``tool:`` row, and a second simulation of the
+       project's own stands in at one point each.
+     - Not built yet: the ``ucp_io`` rows of ``ucp_bidir_cc`` and
+       ``brief:bidir_benches``.
+   * - 28
+     - At the kit's fast corner (ff, 3.6 V, -40 C) the NMOS coupling window
+       narrows to about 70 to 78 fF, inside the plate's 9 % spread, and at
+       ff, 3.6 V, 25 C it is closed above about 70 fF.
+     - medium
+     - The fast corner is a Liberty and timing corner. The rows of the
+       specification stay at typ and slow, the fast bench figures are stretch
+       rows, and the sizing sweep includes the fast corner.
+     - Not built yet: ``segment:corners:span/func``. The sizing sweep runs at
+       typ and slow only.
+   * - 29
+     - Moving the generators into stage folders stops every fault patch from
+       applying, which signoff counts as no catch, and changes the generator
+       named in each committed view's header, which fails ``rebuilt``.
+     - low
+     - The split lands with regenerated patches and rebuilt views.
+     - Not built yet: the package is still one folder. No pending row holds
+       it, because the split changes no figure or check.
+
+Findings from the segment's sign-off
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - 31
+     - A front-end shape across a kit junction is seen by no signoff check.
+       signoff's block drc keeps only the metal and NWell of the kit's I/O
+       cells near the rest of the layout, so their Activ, pSD, nSD, GatPoly,
+       Cont and implants never meet a Ucoupe cell's shapes, although the kit
+       draws Activ strips up to its cell edge and pushes pSD 0.18 um and NWell
+       0.62 um past it. The arrays hold Ucoupe cells only.
+     - ``make kit-drc`` (``ucp/kitdrc.py``) runs the kit's main and extra
+       decks on a clip of each kit cell of the routed segment that abuts a
+       Ucoupe cell. A marker passes only where the same rule marks the same
+       place of that kit master run alone. The decks run flat, because in
+       deep mode a marker inside a cell placed more than once is reported at
+       one of its places only.
+     - ``make kit-drc`` in CI. ``tests/test_kitdrc.py`` moves the left side
+       of a guard ring in a copy of ``ucp_in_gg`` to 0.1 um from a kit
+       filler's Activ strip, which must fail (Act.b, M1.b, NWell and pSD
+       markers at the junction), and runs the same ring unchanged, which must
+       pass.
+
 Findings from the receiver
 --------------------------
 
@@ -433,7 +552,7 @@ Findings from the receiver
      - case
      - fix
      - covered by
-   * - 24
+   * - 30
      - On the extracted ``ucp_in_cc`` the rising ``pad`` to ``p2c`` delay was
        about 1.1 ns at typ (0.12 ns input, 24 fF), because the level-down hv
        PMOS on ``vdd`` saw only about 0.5 V of overdrive. A wider PMOS left it
@@ -466,7 +585,9 @@ every binding row of the specification at both corners, and the specified
 faults are listed and caught. The other cells are not drawn yet, among them
 ``ucp_clamp_vdd``, ``ucp_bidir_cc``, the narrow fillers, the corner and the
 ground pad cells. Also not built yet is the second array. The pad-frame segment
-in ``segment/`` is built by ``make segment`` and signed off for function, logic,
-timing and layout by ``signoff/segment.toml``, at the slow and typical corners
-only. The datasheets of the four built cells are in ``doc/datasheets/``, written by
+in ``segment/`` is built by ``make segment`` and run whole through
+``signoff/segment.toml``, at the slow and typical corners only. Its kit
+junctions are judged by the kit's own decks in ``make kit-drc``
+(``ucp/kitdrc.py``), because signoff's drc takes the kit's I/O cells as black
+boxes. The datasheets of the four built cells are in ``doc/datasheets/``, written by
 ``python3 -m ucp.datasheet`` from the last whole run.

@@ -310,8 +310,8 @@ GDS_ORIENTS = {(False, 0): "N", (False, 90): "W", (False, 180): "S", (False, 270
                (True, 0): "FS", (True, 90): "FW", (True, 180): "FN", (True, 270): "FE"}
 
 
-def read_gds(path, macros):
-    """Instances of LEF masters placed in a GDS file's top cell, each with its box in um, and the count of others."""
+def read_layout(path):
+    """A GDS file's layout and its one top cell."""
     import klayout.db as db
 
     path = Path(path)
@@ -325,11 +325,16 @@ def read_gds(path, macros):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise JunctionError(f"{path}: {len(tops)} top cells, not one")
-    units = round(1 / layout.dbu)
+    return layout, tops[0]
 
-    # Size each instance of a LEF master by its transformation; vias and other cells are counted only
-    instances, others = [], 0
-    for placed in tops[0].each_inst():
+
+def placements(path, layout, top, macros):
+    """Instances of LEF masters in a top cell, each with its GDS instance, and the count of others."""
+    import klayout.db as db
+
+    units = round(1 / layout.dbu)
+    found, others = [], 0
+    for placed in top.each_inst():
         master = placed.cell.name
         if master not in macros:
             others += 1
@@ -343,9 +348,16 @@ def read_gds(path, macros):
             raise JunctionError(f"MACRO {master} has no SIZE")
         box = db.Box(0, 0, round(macro.width * units), round(macro.height * units)).transformed(trans)
         name = placed.property("name") or f"{master}@{box.left / units:g},{box.bottom / units:g}"
-        instances.append(Instance(str(name), master, orient, tuple(Fraction(value, units) for value in
-                                                                    (box.left, box.bottom, box.right, box.top))))
-    return instances, others, units
+        found.append((Instance(str(name), master, orient, tuple(Fraction(value, units) for value in
+                                                              (box.left, box.bottom, box.right, box.top))), placed))
+    return found, others
+
+
+def read_gds(path, macros):
+    """Instances of LEF masters placed in a GDS file's top cell, each with its box in um, and the count of others."""
+    layout, top = read_layout(path)
+    found, others = placements(path, layout, top, macros)
+    return [instance for instance, placed in found], others, round(1 / layout.dbu)
 
 
 def main(arguments=None):

@@ -161,7 +161,8 @@ band. It brings `ana_pad` to its bond pad and leaves its core side open.
 | command | what it does |
 |---|---|
 | `make segment` | runs the flow afresh into `build/segment`, one stage at a time with its time and log, then the junction check on the final DEF and on the routed GDS |
-| `make segment-signoff` | the above, then `signoff run signoff/segment.toml --only function,logic,timing,layout` |
+| `make segment-signoff` | the above, then the segment's whole sign-off, `signoff run signoff/segment.toml` |
+| `make kit-drc` (`python3 -m ucp.kitdrc GDS --kit-lef LEF --lef LEF ... [--jobs N] [--decks DIR] [--out DIR]`) | `make segment`, then the kit's own DRC decks on every junction of a kit cell with a Ucoupe cell in the routed GDS (below). Exit 1 on a marker that no kit master makes alone, 2 on a missing deck, a missing or garbled file or a report it cannot read. |
 | `make kit-groups` (`python3 -m ucp.edgeband --groups --lef LEF [--cell NAME ...] [--width NAME=W] [--out FILE] LIBRARY.gds`) | groups the named cells of one library layout, or every macro of the LEF, and prints a group a line with its members in the LEF's order. Cells whose left and right bands (every layer within 2 um inside and 1 um outside a side edge) are both equal form one group. The kit's 15 pad cells fall into 9 groups, and each filler and the corner stand alone. Exit 2 on a missing or garbled file or a cell that the layout lacks. |
 | `python3 -m ucp.junctions LAYOUT --groups segment/kit_groups.txt --lef LEF ...` | reads the placed components of a DEF, or the instances of LEF masters in the top cell of a GDS when LAYOUT ends in `.gds`, and the sizes of their masters, and checks that some member of each pad group has both side edges (those of the cell height) covered by abutting Ucoupe cells, each kit filler by narrow Ucoupe cells (`CLASS PAD SPACER`), and some `sg13g2_Corner` two of its edges. It prints each requirement with the instances that meet it, or those that came closest. Exit 1 when one is missing, 2 on a missing or garbled file, a DEF line it cannot parse or a master that no LEF given holds. |
 
@@ -169,12 +170,84 @@ Abutment means equal edge coordinates, so a 1 nm gap or overlap is no junction. 
 every master in the DEF, including the standard cells' LEF when the DEF holds the core.
 
 `signoff/segment.toml` is a block configuration. It includes `signoff/segment.limits.toml`,
-which holds the segment's corners, clock and pad budgets. The Ucoupe cells are `[[macro]]`
+which holds only what the specification fixes: the kind, the kit, the die bound (1 mm2 as a goal on
+`die_area_um2`), the clock, the pad budgets and the corners. The Ucoupe cells are `[[macro]]`
 entries with their LEF, GDS, Liberty, schematic and Verilog model, and the kit's I/O cells are
 the kit's own black boxes. The board's 5 pF load lies within the kit output pads' delay tables
 but above their `max_capacitance`, so their `pad` pins are listed under
 `[[timing.macro_pin]]`. The Ucoupe cells have no fast Liberty yet, so the segment is timed at
-the slow and typical corners only, and that item is open in `signoff/pending`.
+the slow and typical corners only, and that item is open in `signoff/pending`. The main figures of
+the segment's last recorded run are in `runs/signoff.csv`, and each whole run must lie within 2 % of
+them. After a change that moves them, run `signoff run signoff/segment.toml --record` and commit the
+file.
+
+### Kit junctions in full geometry
+
+signoff's drc of the segment takes the kit's I/O cells as black boxes. It keeps their metal and
+NWell shapes within 3 um of the rest of the layout, so metal and well spacing across a junction is
+judged, but the Activ, pSD, nSD, GatPoly, Cont and implants of a kit cell are never set beside a
+Ucoupe cell's. The kit draws Activ strips up to its cell edge and pushes pSD 0.18 um and NWell
+0.62 um past it. `make kit-drc` judges those junctions with the kit's own decks, and
+`brief:segment_kit_junctions` in `signoff/pending` names it as the stand-in.
+
+The target reads the routed GDS, which holds every cell's whole geometry, and cuts one clip for
+each kit instance that abuts a Ucoupe cell. A clip holds the kit instance, every cell that abuts
+it, and the bond pads that the ring placed against its kit cells. Several clips are placed 200 um
+apart in one layout, and the kit's `run_drc.py` runs its main deck (`ihp-sg13g2.drc`) and its extra
+deck (`sg13g2_maximal.drc`) on each layout, one thread a run and `JOBS` runs in parallel. Each kit
+master of a clip that holds a marker is then run alone, with its bond pad where the ring gave it
+one. A clip's marker passes only where the same rule marks the same place of that master alone,
+taken in the master's own frame, within 0.01 um on each side of the marker's box. Any other marker
+fails the target, which prints its rule, its place on the die and the nearest junction.
+
+| setting | reason |
+|---|---|
+| `--no_density` | the segment has no Activ or GatPoly fill, and the kit's GFil.g marks any such die. Density is therefore not judged on the segment. A density marker that still shows fails and names density. |
+| `--run_mode=flat` | in deep mode the decks report a marker inside a cell placed more than once at one of its places only |
+
+The kit's pads make markers of their own with the bond pad (Pad.kR, Pad.fR, Pad.d1R) and have
+off-grid Metal1 pins, so every pad clip holds markers that its master alone makes too.
+
+## Using the cells in your own ring
+
+Ucoupe cells place in the same IO rows as the kit's `sg13g2_io` cells, so you can put them into an
+OpenROAD-flow-scripts design on the `ihp-sg13g2` platform beside the kit's pads. `segment/config.mk`
+and `segment/footprint.tcl` are a complete example.
+
+1. Build the cells with `make`. The GDS files are in `build/gds/`, and the LEF and Liberty files in
+   `lef/` and `lib/`.
+2. In your `config.mk`, list the kit's I/O LEF before the Ucoupe LEF files, because a Ucoupe LEF
+   takes its site `sg13g2_ioSite` from it. Give the Ucoupe GDS and Liberty files beside the kit's:
+
+   ```make
+   KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
+   UCOUPE = /path/to/ucoupe
+   export ADDITIONAL_LEFS = $(KIT_IO)/lef/sg13g2_io.lef $(PLATFORM_DIR)/lef/bondpad_70x70.lef \
+     $(UCOUPE)/lef/ucp_in_cc.lef $(UCOUPE)/lef/ucp_fill10.lef
+   export ADDITIONAL_GDS = $(KIT_IO)/gds/sg13g2_io.gds $(PLATFORM_DIR)/gds/bondpad_70x70.gds \
+     $(UCOUPE)/build/gds/ucp_in_cc.gds $(UCOUPE)/build/gds/ucp_fill10.gds
+   export ADDITIONAL_SLOW_LIBS = $(KIT_IO)/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib \
+     $(UCOUPE)/lib/ucp_io_slow_1p08V_3p00V_125C.lib
+   export ADDITIONAL_TYP_LIBS = $(KIT_IO)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib \
+     $(UCOUPE)/lib/ucp_io_typ_1p20V_3p30V_25C.lib
+   ```
+
+   The segment sets `LOAD_ADDITIONAL_FILES = 0` and reads the kit's I/O views from `$PDK_ROOT`,
+   because the platform's copy of the I/O Liberty lacks `sg13g2_IOPadAnalog`.
+3. In your Verilog, instantiate a Ucoupe cell as you would the kit's pad, for example
+   `ucp_in_cc u_pad_a (.pad(a_pad), .p2c(a));`. Mark a supply pad, which has no signal pin, with
+   `(* keep *)`, or Yosys drops it.
+4. In your footprint script, place Ucoupe cells with `place_pad` like the kit's, and fillers with
+   `place_pad -master`. Give `place_bondpad` only the kit's pads. A Ucoupe cell draws its own
+   70 by 70 um bond pad below its origin, so call `place_io_terminals` on its `pad` pin (or on
+   `iovdd` of `ucp_clamp_iovdd`) instead. Keep `place_corners sg13g2_Corner` and `place_io_fill`.
+5. Check the routed ring. `python3 -m ucp.junctions` shows which cells abut, and
+   `python3 -m ucp.kitdrc` runs the kit's decks on every junction of a kit cell with a Ucoupe
+   cell. The `kit-drc` target of the `Makefile` gives the arguments.
+
+`tests/test_ring_use.py` loads the platform's tech LEF, the kit's I/O LEF and Liberty and every
+Ucoupe LEF and Liberty file into OpenROAD, links a netlist with one instance of each Ucoupe cell at
+both corners, and fails on any warning that a master has no Liberty cell.
 
 ## Use
 
@@ -183,7 +256,7 @@ On a fresh machine, these two commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | builds every cell (Magic Tcl, GDS, LEF), extracts and characterises it, writes the Verilog models, and copies the committed views into `magic/`, `lef/`, `lib/`, `verilog/` and `cells/` |
-| `make test` | what CI runs: a rebuild and characterisation of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check, `signoff run signoff/ucp_io.toml`, the check of the committed datasheets against that run, and the segment's flow and its sign-off of function, logic, timing and layout |
+| `make test` | what CI runs: a rebuild and characterisation of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check, `signoff run signoff/ucp_io.toml`, the check of the committed datasheets against that run, and the segment's flow, its whole sign-off and the kit DRC of its kit junctions |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -204,11 +277,12 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | path | holds |
 |---|---|
-| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, hand calculation, sizing sweep, Liberty reader, characteriser, Verilog model writer, report and datasheet writers |
+| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, edge-band and junction checks, kit DRC of the segment's junctions, hand calculation, sizing sweep, Liberty reader, characteriser, Verilog model writer, report and datasheet writers |
 | `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
 | `magic/`, `lef/`, `lib/`, `verilog/` | committed views, all generated |
 | `signoff/` | `ucp_io.toml`, the locked `ucp_io.limits.toml`, `segment.toml`, `segment.limits.toml` and `pending` |
+| `runs/signoff.csv` | the segment's recorded figures, written by `signoff run signoff/segment.toml --record` |
 | `segment/` | the pad-frame segment: RTL, testbench, SDC, flow configuration and ring |
 | `tests/` | pytest tests, with inputs under `tests/cases/` and the planted faults under `tests/faults/` |
 | `doc/` | the project's table of the design review, the sizing report, the monitor sweep, the comparison of the input cells, the timing report and, in `doc/datasheets/`, the datasheets |
