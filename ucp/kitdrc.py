@@ -380,6 +380,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
+    options.out = options.out.resolve()
 
     try:
         # Read the decks, the masters and the layout

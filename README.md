@@ -216,10 +216,13 @@ and `segment/footprint.tcl` are a complete example.
 
 1. Build the cells with `make`. The GDS files are in `build/gds/`, and the LEF and Liberty files in
    `lef/` and `lib/`.
-2. In your `config.mk`, list the kit's I/O LEF before the Ucoupe LEF files, because a Ucoupe LEF
-   takes its site `sg13g2_ioSite` from it. Give the Ucoupe GDS and Liberty files beside the kit's:
+2. In your `config.mk`, turn off the platform's own copies of the I/O views and list the kit's, as
+   the segment does, because the platform's copy of the I/O Liberty lacks `sg13g2_IOPadAnalog`. List
+   the kit's I/O LEF before the Ucoupe LEF files, because a Ucoupe LEF takes its site
+   `sg13g2_ioSite` from it, and give the Ucoupe GDS and Liberty files beside the kit's:
 
    ```make
+   export LOAD_ADDITIONAL_FILES = 0
    KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
    UCOUPE = /path/to/ucoupe
    export ADDITIONAL_LEFS = $(KIT_IO)/lef/sg13g2_io.lef $(PLATFORM_DIR)/lef/bondpad_70x70.lef \
@@ -231,9 +234,6 @@ and `segment/footprint.tcl` are a complete example.
    export ADDITIONAL_TYP_LIBS = $(KIT_IO)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib \
      $(UCOUPE)/lib/ucp_io_typ_1p20V_3p30V_25C.lib
    ```
-
-   The segment sets `LOAD_ADDITIONAL_FILES = 0` and reads the kit's I/O views from `$PDK_ROOT`,
-   because the platform's copy of the I/O Liberty lacks `sg13g2_IOPadAnalog`.
 3. In your Verilog, instantiate a Ucoupe cell as you would the kit's pad, for example
    `ucp_in_cc u_pad_a (.pad(a_pad), .p2c(a));`. Mark a supply pad, which has no signal pin, with
    `(* keep *)`, or Yosys drops it.
