@@ -243,6 +243,28 @@ def test_missing_gds_fails(tmp_path, capsys):
     assert "ring.gds: no such file" in output
 
 
+# A runner that fails
+
+@pytest.mark.parametrize("says, writes", [
+    ("no merged report", False),
+    ("Traceback", True),
+    ("Error parsing", True),
+], ids=["no report", "crash", "unparsed report"])
+def test_runner_that_fails_is_no_pass(tmp_path, says, writes):
+    decks = tmp_path / "drc"
+    decks.mkdir()
+    report = "pathlib.Path(run_dir, 'clip_clip_full.lyrdb').write_text('')" if writes else "pass"
+    (decks / kitdrc.RUNNER).write_text(
+        "import pathlib, sys\n"
+        "run_dir = [word.split('=', 1)[1] for word in sys.argv if word.startswith('--run_dir=')][0]\n"
+        f"{report}\n"
+        f"print({says!r})\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(KitDrcError, match="no merged report" if not writes else says):
+        kitdrc.run_decks(folder, folder / "clip.gds", "clip", decks)
+
+
 # A planted junction fault, through the kit's decks
 
 def ring(tmp_path, fault):

@@ -182,6 +182,12 @@ def run_decks(folder, gds, top, decks):
     report = folder / f"{Path(gds).stem}_{top}_full.lyrdb"
     if not report.is_file():
         raise KitDrcError(f"{folder}: the kit's runner left no merged report of both decks; see {folder / 'drc.txt'}")
+
+    # Fail where the runner merged past a deck that crashed or a report it could not parse
+    log = (folder / "drc.txt").read_text(errors="replace")
+    for sign in ("Traceback", "Error parsing", "generated an exception"):
+        if sign in log:
+            raise KitDrcError(f"{folder}: the kit's runner says '{sign}'; see {folder / 'drc.txt'}")
     return report
 
 
