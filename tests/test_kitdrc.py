@@ -179,23 +179,22 @@ def test_cell_touching_at_a_corner_only_is_no_neighbour():
     assert kitdrc.cut_clips(pieces, {"sg13g2_IOPadVdd"}, macros()) == []
 
 
-# Reading marker databases
+# Reading marker databases, kept in tests/cases as .xml because .lyrdb is the name of run output
 
-def test_markers_are_placed_in_the_top_cell():
-    markers = kitdrc.read_markers(CASES / "kitdrc_placed.lyrdb", "kitdrc_test")
+def test_markers_are_read_with_every_shape():
+    markers = kitdrc.read_markers(CASES / "kitdrc_placed.xml", "kitdrc_test")
     assert sorted(markers, key=lambda marker: marker.box) == [
-        Marker("Pad.kR", (-4.0, 501.0, -2.0, 503.0)),
+        Marker("Pad.kR", (1.0, 2.0, 3.0, 4.0)),
         Marker("Act.b", (10.0, 19.0, 11.0, 21.0)),
-        Marker("Pad.kR", (101.0, 2.0, 103.0, 4.0)),
     ]
 
 
 @pytest.mark.parametrize("case, says", [
-    ("kitdrc_garbled.lyrdb", "cannot read"),
-    ("kitdrc_garbled_value.lyrdb", "cannot read"),
-    ("kitdrc_noshape.lyrdb", "has no shape"),
-    ("kitdrc_unplaced.lyrdb", "is not placed"),
-    ("kitdrc_missing.lyrdb", "no such file"),
+    ("kitdrc_garbled.xml", "cannot read"),
+    ("kitdrc_garbled_value.xml", "cannot read"),
+    ("kitdrc_noshape.xml", "has no shape"),
+    ("kitdrc_subcell.xml", "not flat"),
+    ("kitdrc_missing.xml", "no such file"),
 ])
 def test_garbled_or_missing_database_fails(case, says):
     with pytest.raises(KitDrcError, match=says):
@@ -204,7 +203,7 @@ def test_garbled_or_missing_database_fails(case, says):
 
 def test_database_of_another_top_cell_fails():
     with pytest.raises(KitDrcError, match="not kitdrc_other"):
-        kitdrc.read_markers(CASES / "kitdrc_placed.lyrdb", "kitdrc_other")
+        kitdrc.read_markers(CASES / "kitdrc_placed.xml", "kitdrc_other")
 
 
 # The command on missing inputs

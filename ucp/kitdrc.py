@@ -21,7 +21,6 @@ DENSITY = "rule_decks/density.drc"
 COVER = "COVER"
 TOLERANCE = 0.01  # um on each side of a marker's box: two marks of one rule within it lie at the same place
 GAP = 200.0       # um between the clips of one run, far beyond every rule's reach but the density rules'
-DEPTH = 64        # most levels of cell references followed from a marker to its top cell
 
 
 class KitDrcError(Exception):
@@ -192,9 +191,11 @@ def run_decks(folder, gds, top, decks):
 
 
 def read_markers(path, top):
-    """Every marker of a report database, placed in its top cell, as rule and box in um."""
-    import klayout.db as db
+    """Every marker of a flat report database, as rule and box in um."""
     import klayout.rdb as rdb
+
+    # Load db too, which binds the shapes that the report's values return
+    import klayout.db  # noqa: F401
 
     path = Path(path)
     if not path.is_file():
@@ -206,21 +207,6 @@ def read_markers(path, top):
         raise KitDrcError(f"{path}: cannot read: {error}") from None
     if database.top_cell_name != top:
         raise KitDrcError(f"{path}: top cell is '{database.top_cell_name}', not {top}")
-
-    def routes(cell, depth=0):
-        if cell.name() == top:
-            return [db.DCplxTrans()]
-        if depth > DEPTH:
-            raise KitDrcError(f"{path}: cell {cell.name()} lies more than {DEPTH} levels below {top}")
-        found = []
-        for reference in cell.each_reference():
-            parent = database.cell_by_id(reference.parent_cell_id)
-            if parent is None:
-                raise KitDrcError(f"{path}: cell {cell.name()} refers to an unknown parent")
-            found += [outer * reference.trans for outer in routes(parent, depth + 1)]
-        if not found:
-            raise KitDrcError(f"{path}: cell {cell.name()} holds markers but is not placed in {top}")
-        return found
 
     markers = []
     for item in database.each_item():
@@ -234,12 +220,15 @@ def read_markers(path, top):
                     shapes.append(getattr(value, shape)().bbox())
         if not shapes or cell is None:
             raise KitDrcError(f"{path}: a marker of {rule} has no shape or no cell")
+
+        # Refuse a marker below the top cell, whose other places a hierarchical report leaves out
+        if cell.name() != top:
+            raise KitDrcError(f"{path}: a marker of {rule} lies in cell {cell.name()}, not in {top}, so the run was "
+                              f"not flat")
         box = shapes[0]
         for shape in shapes[1:]:
             box = box + shape
-        for trans in routes(cell):
-            placed = box.transformed(trans)
-            markers.append(Marker(rule, (placed.left, placed.bottom, placed.right, placed.top)))
+        markers.append(Marker(rule, (box.left, box.bottom, box.right, box.top)))
     return markers
 
 
