@@ -17,8 +17,8 @@ all: views
 
 # Build every cell into build/ from source, then the abutment row of them
 cells:
-	$(PYTHON) -m ucp.build $(CELLS)
-	$(PYTHON) -m ucp.array $(ARRAY)
+	$(PYTHON) -m ucp.draw.build $(CELLS)
+	$(PYTHON) -m ucp.draw.array $(ARRAY)
 
 # The netlists that signoff extracts, which the benches and characterisation simulate
 extracted: cells
@@ -26,11 +26,11 @@ extracted: cells
 
 # Liberty files of both corners from the extracted netlists (minutes)
 liberty: extracted
-	$(PYTHON) -m ucp.characterise --jobs $(JOBS) --out build/lib $(CELLS)
+	$(PYTHON) -m ucp.views.characterise --jobs $(JOBS) --out build/lib $(CELLS)
 
 # Verilog models whose specify delays are entries of those Liberty files
 models: liberty
-	$(PYTHON) -m ucp.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
+	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
 
 # Copy the generated views that are committed
 views: cells models
@@ -45,15 +45,15 @@ unit: extracted
 	$(PYTHON) -m pytest -v tests
 
 original: cells
-	$(PYTHON) -m ucp.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+	$(PYTHON) -m ucp.checks.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Every cell draws the same band along its left and right edges
 edgeband: cells
-	$(PYTHON) -m ucp.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+	$(PYTHON) -m ucp.checks.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Groups of the kit's I/O cells that draw the same edge bands, for the segment's junction check
 kit-groups:
-	$(PYTHON) -m ucp.edgeband --groups --lef $(KIT_IO)/lef/sg13g2_io.lef --out segment/kit_groups.txt $(KIT_IO)/gds/sg13g2_io.gds
+	$(PYTHON) -m ucp.checks.edgeband --groups --lef $(KIT_IO)/lef/sg13g2_io.lef --out segment/kit_groups.txt $(KIT_IO)/gds/sg13g2_io.gds
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
 # Record the commit that the run starts from beside its report, for the datasheets
@@ -86,7 +86,7 @@ segment: cells
 	  echo "segment: $$stage done in $$(( $$(date +%s) - start )) s"; \
 	done
 	for layout in 6_final.def 6_final.gds; do \
-	  $(PYTHON) -m ucp.junctions $(SEGMENT_RESULTS)/$$layout --groups segment/kit_groups.txt --lef $(SEGMENT_LEFS) || exit 1; \
+	  $(PYTHON) -m ucp.checks.junctions $(SEGMENT_RESULTS)/$$layout --groups segment/kit_groups.txt --lef $(SEGMENT_LEFS) || exit 1; \
 	done
 
 # The segment's whole sign-off; OPEN means every failure is pending
@@ -97,28 +97,29 @@ segment-signoff: segment
 # The kit's main and extra DRC decks on each kit cell of the routed segment that abuts a Ucoupe cell, with its
 # neighbours, density off; a marker passes only where that kit master alone makes it too
 kit-drc: segment
-	$(PYTHON) -m ucp.kitdrc $(SEGMENT_RESULTS)/6_final.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
+	$(PYTHON) -m ucp.checks.kitdrc $(SEGMENT_RESULTS)/6_final.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
 	  --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/bondpad_70x70.lef $(addprefix lef/,$(addsuffix .lef,$(CELLS))) \
 	  --jobs $(JOBS)
 
 # Datasheets of the central cells from the last whole run (make signoff); the pad benches run again here
 datasheets:
-	$(PYTHON) -m ucp.datasheet
+	$(PYTHON) -m ucp.docs.datasheet
 
 # The committed datasheets against a fresh whole run: stale past 1 % or longer than one page
 pages: signoff
-	$(PYTHON) -m ucp.datasheet --check
+	$(PYTHON) -m ucp.docs.datasheet --check
 
 # What CI runs
 test: unit original edgeband signoff pages segment-signoff kit-drc
 
-# Regenerate the committed reports from fresh runs (minutes)
+# Regenerate the committed reports from fresh runs (minutes); the sizing report reads the couple bench's netlist
 reports: cells
-	$(PYTHON) -m ucp.sweep --out doc/sizing.rst
-	$(PYTHON) -m ucp.report monitor
-	$(PYTHON) -m ucp.report compare
-	$(PYTHON) -m ucp.report kit
-	$(PYTHON) -m ucp.report timing
+	signoff sim signoff/ucp_io.toml couple
+	$(PYTHON) -m ucp.study.sizing --out doc/sizing.rst
+	$(PYTHON) -m ucp.docs.report monitor
+	$(PYTHON) -m ucp.docs.report compare
+	$(PYTHON) -m ucp.docs.report kit
+	$(PYTHON) -m ucp.docs.report timing
 
 clean:
 	rm -rf build

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_device, clamp_gate, environment, hand_beside, probe, run, threshold, time_beyond  # noqa: E402
+from ucp.sim import SimulationError, clamp_device, clamp_gate, environment, probe, run, threshold, time_beyond  # noqa: E402
+from ucp.study.handcalc import hand_beside  # noqa: E402
 
 CELL = "ucp_clamp_iovdd"
 MODEL = "sg13_hv_nmos"

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import PULSE, RISE, SimulationError, clamp_thresholds, environment, hand_beside, probe, pulse_deck, run, time_beyond  # noqa: E402
+from ucp.sim import PULSE, RISE, SimulationError, clamp_thresholds, environment, probe, pulse_deck, run, time_beyond  # noqa: E402
+from ucp.study.handcalc import hand_beside  # noqa: E402
 
 CELL = "ucp_in_cc"
 

@@ -1,4 +1,4 @@
-* ucp_array_row: written by ucp/array.py from ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd; do not edit
+* ucp_array_row: written by ucp/draw/array.py from ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd; do not edit
 .SUBCKT ucp_array_row iovdd iovss vdd vss pad_3 p2c_3 pad_4 p2c_4 pad_5 p2c_5 pad_6 p2c_6
 Xucp_fill10_upright iovdd iovss vdd vss ucp_fill10
 Xucp_fill10_mirrored iovdd iovss vdd vss ucp_fill10

@@ -1,4 +1,4 @@
-.. written by ucp/report.py (python3 -m ucp.report compare); do not edit
+.. written by ucp/docs/report.py (python3 -m ucp.docs.report compare); do not edit
 
 ucp_in_cc against ucp_in_gg
 ===========================

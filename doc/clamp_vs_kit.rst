@@ -1,4 +1,4 @@
-.. written by ucp/report.py (python3 -m ucp.report kit); do not edit
+.. written by ucp/docs/report.py (python3 -m ucp.docs.report kit); do not edit
 
 ucp_clamp_iovdd against sg13g2_IOPadIOVdd
 =========================================

@@ -42,7 +42,7 @@ sign-off check or a fault entry fail without moving any limit.
        ``signal`` give an NMOS overdrive of 0.149 V (typ) and 0.165 V (slow)
        with margins of 0.142 V and 0.180 V, and a PMOS overdrive of 0.212 V and
        0.241 V with margins of 0.169 V and 0.172 V. The schematic sweep of Cn
-       and Cp is ``doc/sizing.rst`` (``python3 -m ucp.sweep``). The datasheet
+       and Cp is ``doc/sizing.rst`` (``python3 -m ucp.study.sizing``). The datasheet
        of ``ucp_in_cc`` gives the drawn plates and loads and the extracted
        coupling.
    * - 2
@@ -88,7 +88,7 @@ sign-off check or a fault entry fail without moving any limit.
        calculation reports the hold at that extreme and the margins at both
        ends of the plate spread.
      - ``couple_hold_n`` and ``couple_hold_p`` are met (440 and 484 ns,
-       585 and 707 ns at typ and slow). ``python3 -m ucp.handcalc
+       585 and 707 ns at typ and slow). ``python3 -m ucp.study.handcalc
        build/extracted/ucp_in_cc.spice --report`` gives the hold at the
        low-resistance rhigh at 125 C (297 ns NMOS, 466 ns PMOS) and the figures
        at both ends of the plate spread. At typ the NMOS overdrive at the low
@@ -107,12 +107,12 @@ sign-off check or a fault entry fail without moving any limit.
        schematic and a Verilog model made from its members'. Abutment with the
        kit's cells is proven in the segment. Ucoupe cells never continue the
        kit's ``vss`` substrate strips.
-     - The edge-band check ``ucp/edgeband.py`` runs in ``make test`` and
+     - The edge-band check ``ucp/checks/edgeband.py`` runs in ``make test`` and
        finds every built cell's bands equal, and ``tests/test_edgeband.py``
        covers a changed, an added and a missing shape on each side. Building
        it showed that Magic cut the port shapes of the stacked rails at the
        first via, on the left only, so each rail is now labelled within both
-       edge bands. The row ``ucp_array_row`` (``ucp/array.py``) places
+       edge bands. The row ``ucp_array_row`` (``ucp/draw/array.py``) places
        ``ucp_fill10``, ``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``
        once upright and once mirrored and is judged by signoff's drc, lvs and
        logic. The corner with fillers on both sides and the segment with the
@@ -363,7 +363,7 @@ numbering after finding 18. The figures in the failing case are the review's.
        and ``tests/test_edgeband.py`` holds the asymmetric cell that must
        fail (``test_asymmetric_cell_found``) and the grouping cases. The
        segment's ring takes 1288 um of its 1440 um. ``make segment`` ends in
-       ``python3 -m ucp.junctions`` on the routed DEF and GDS, which met all
+       ``python3 -m ucp.checks.junctions`` on the routed DEF and GDS, which met all
        16 requirements in both: each of the 9 groups between two Ucoupe cells, each of
        the 6 kit fillers between two ``ucp_fill10``, and the corner. The
        footprint's pad budget stops the flow when a side does not fit, as
@@ -379,7 +379,7 @@ numbering after finding 18. The figures in the failing case are the review's.
        step and then raised one step at a time, so that each pad toggles once
        and an output wired to the wrong pad shows.
      - The ``ucp_array_row`` entry in ``signoff/ucp_io.toml``, written by
-       ``ucp/array.py`` and tested in ``tests/test_array.py``. The logic check
+       ``ucp/draw/array.py`` and tested in ``tests/test_array.py``. The logic check
        took 728 s with every vector (192 steps a corner) and 196 s with the
        row's own (5 steps), by the ``seconds`` of ``logic`` in ``report.json``.
        Both figures cover the logic of every cell, and the first came from
@@ -407,7 +407,7 @@ numbering after finding 18. The figures in the failing case are the review's.
      - Each delay is one Liberty entry that lies within both corners'
        ranges, the slow table's smallest, and the writer fails clearly where
        that entry exceeds the typ table's largest.
-     - ``ucp/verilog.py``, with ``tests/test_verilog.py`` on each side of the
+     - ``ucp/views/verilog.py``, with ``tests/test_verilog.py`` on each side of the
        overlap, and signoff's liberty check at typ and slow in ``signoff run
        signoff/ucp_io.toml``.
    * - 23
@@ -418,7 +418,7 @@ numbering after finding 18. The figures in the failing case are the review's.
      - medium
      - The window is the ramp plus a fixed settle of a few ns, and the
        clamp's tail is reported as edge charge.
-     - ``ucp/characterise.py`` and signoff's arcs check at typ and slow in
+     - ``ucp/views/characterise.py`` and signoff's arcs check at typ and slow in
        ``signoff run signoff/ucp_io.toml``. The Liberty files give
        ``ucp_in_cc`` 685.3 fF (typ) and 694.9 fF (slow), where signoff's charge
        over swing found 677.8 fF and 691.0 fF.
@@ -529,7 +529,7 @@ Findings from the segment's sign-off
        Cont and implants never meet a Ucoupe cell's shapes, although the kit
        draws Activ strips up to its cell edge and pushes pSD 0.18 um and NWell
        0.62 um past it. The arrays hold Ucoupe cells only.
-     - ``make kit-drc`` (``ucp/kitdrc.py``) runs the kit's main and extra
+     - ``make kit-drc`` (``ucp/checks/kitdrc.py``) runs the kit's main and extra
        decks on a clip of each kit cell of the routed segment that abuts a
        Ucoupe cell. A marker passes only where the same rule marks the same
        place of that kit master run alone. The decks run flat, because in
@@ -571,11 +571,11 @@ Status
 
 "Not yet built" means that the test or run is named here but does not exist in
 the project yet. The project holds the ring template reader
-``ucp/template.py``, the likeness check ``ucp/original.py``, the edge-band
-check ``ucp/edgeband.py``, the hand calculation ``ucp/handcalc.py``, the
-schematic sweep ``ucp/sweep.py``, the characteriser ``ucp/characterise.py``,
-the Liberty reader ``ucp/liberty.py`` and the Verilog model writer
-``ucp/verilog.py``, each with its tests. The cells ``ucp_fill10``,
+``ucp/kit.py``, the likeness check ``ucp/checks/original.py``, the edge-band
+check ``ucp/checks/edgeband.py``, the hand calculation ``ucp/study/handcalc.py``, the
+schematic sweep ``ucp/study/sweep.py``, the characteriser ``ucp/views/characterise.py``,
+the Liberty reader ``ucp/views/liberty.py`` and the Verilog model writer
+``ucp/views/verilog.py``, each with its tests. The cells ``ucp_fill10``,
 ``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``, and the row
 ``ucp_array_row`` of all four, are signed off by ``signoff/ucp_io.toml`` with
 signoff's drc, lvs, pex, lef (the row has no LEF) and logic at both corners,
@@ -588,6 +588,6 @@ ground pad cells. Also not built yet is the second array. The pad-frame segment
 in ``segment/`` is built by ``make segment`` and run whole through
 ``signoff/segment.toml``, at the slow and typical corners only. Its kit
 junctions are judged by the kit's own decks in ``make kit-drc``
-(``ucp/kitdrc.py``), because signoff's drc takes the kit's I/O cells as black
+(``ucp/checks/kitdrc.py``), because signoff's drc takes the kit's I/O cells as black
 boxes. The datasheets of the four built cells are in ``doc/datasheets/``, written by
-``python3 -m ucp.datasheet`` from the last whole run.
+``python3 -m ucp.docs.datasheet`` from the last whole run.

@@ -1,4 +1,4 @@
-.. ucp/sweep.py generated this file with the command python3 -m ucp.sweep --out doc/sizing.rst
+.. ucp/study/sizing.py generated this file with the command python3 -m ucp.study.sizing --out doc/sizing.rst
 
 Coupling plate sizing
 =====================
@@ -425,8 +425,8 @@ bench gives 0.1493 V on the extracted netlist. At the chosen Cp of 105.9 fF the 
 How to repeat it
 ----------------
 
-Every figure above except the extracted ones comes from ``python3 -m ucp.sweep --out
-doc/sizing.rst``. It ran 120 ngspice decks in 2.5 minutes, 3 at a time. You need ``PDK_ROOT`` set to
+Every figure above except the extracted ones comes from ``python3 -m ucp.study.sizing --out
+doc/sizing.rst``. It ran 120 ngspice decks in 1.3 minutes, 3 at a time. You need ``PDK_ROOT`` set to
 the kit's install. Use ``--cn`` and ``--cp`` to change the grid in fF, as start:stop:step or as a
 comma list. The chosen plates are always added to their grids, and ``--extracted`` names the netlist
 they are read from. ``--work`` moves the decks, which go to ``build/sweep`` by default, and

@@ -1,4 +1,4 @@
-.. written by ucp/report.py (python3 -m ucp.report timing); do not edit
+.. written by ucp/docs/report.py (python3 -m ucp.docs.report timing); do not edit
    It read lib/ucp_io_typ_1p20V_3p30V_25C.lib,
    lib/ucp_io_slow_1p08V_3p00V_125C.lib,
    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib and

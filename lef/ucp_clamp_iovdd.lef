@@ -1,4 +1,4 @@
-# ucp_clamp_iovdd: written by ucp/lef.py; do not edit
+# ucp_clamp_iovdd: written by ucp/draw/lef.py; do not edit
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,4 +1,4 @@
-# ucp_fill10: written by ucp/lef.py; do not edit
+# ucp_fill10: written by ucp/draw/lef.py; do not edit
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

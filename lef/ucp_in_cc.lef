@@ -1,4 +1,4 @@
-# ucp_in_cc: written by ucp/lef.py; do not edit
+# ucp_in_cc: written by ucp/draw/lef.py; do not edit
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -121,6 +121,9 @@ MACRO ucp_in_cc
   PIN p2c
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 5.1200 LAYER Metal2 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1625 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 56.510 179.400 57.090 180.000 ;
@@ -129,6 +132,9 @@ MACRO ucp_in_cc
   PIN pad
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 163.2000 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 10.3200 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.000 -70.000 75.000 0.000 ;

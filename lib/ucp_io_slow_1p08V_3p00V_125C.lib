@@ -1,4 +1,4 @@
-/* ucp_io_slow_1p08V_3p00V_125C: written by ucp/characterise.py from the extracted netlists; do not edit */
+/* ucp_io_slow_1p08V_3p00V_125C: written by ucp/views/characterise.py from the extracted netlists; do not edit */
 
 library (ucp_io_slow_1p08V_3p00V_125C) {
   delay_model : table_lookup;

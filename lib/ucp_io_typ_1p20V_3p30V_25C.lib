@@ -1,4 +1,4 @@
-/* ucp_io_typ_1p20V_3p30V_25C: written by ucp/characterise.py from the extracted netlists; do not edit */
+/* ucp_io_typ_1p20V_3p30V_25C: written by ucp/views/characterise.py from the extracted netlists; do not edit */
 
 library (ucp_io_typ_1p20V_3p30V_25C) {
   delay_model : table_lookup;

@@ -1,4 +1,4 @@
-# ucp_clamp_iovdd: written by ucp/supplies.py; do not edit
+# ucp_clamp_iovdd: written by ucp/draw/supplies.py; do not edit
 
 load ucp_clamp_iovdd -silent
 snap internal

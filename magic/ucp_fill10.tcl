@@ -1,4 +1,4 @@
-# ucp_fill10: written by ucp/fill.py; do not edit
+# ucp_fill10: written by ucp/draw/fillers.py; do not edit
 
 load ucp_fill10 -silent
 snap internal

@@ -1,4 +1,4 @@
-# ucp_in_cc: written by ucp/inputs.py; do not edit
+# ucp_in_cc: written by ucp/draw/inputs.py; do not edit
 
 load ucp_in_cc -silent
 snap internal

@@ -1,4 +1,4 @@
-# ucp_in_gg: written by ucp/inputs.py; do not edit
+# ucp_in_gg: written by ucp/draw/inputs.py; do not edit
 
 load ucp_in_gg -silent
 snap internal

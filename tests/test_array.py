@@ -5,8 +5,8 @@ import re
 import klayout.db as db
 import pytest
 
-from ucp import array
-from ucp.array import ArrayError
+from ucp.draw import array
+from ucp.draw.array import ArrayError
 
 from conftest import require
 
@@ -164,7 +164,7 @@ def test_schematic(built):
     text = (project / "build" / "cells" / f"{array.NAME}.cdl").read_text()
     print(text)
     lines = text.splitlines()
-    assert "written by ucp/array.py" in lines[0]
+    assert "written by ucp/draw/array.py" in lines[0]
     assert lines[1] == ".SUBCKT ucp_array_row iovdd iovss vdd vss pad_3 p2c_3 pad_4 p2c_4"
     calls = [line.split() for line in lines if line.startswith("X")]
     for name in ORDER:
@@ -179,7 +179,7 @@ def test_verilog(built):
     project, _, _ = built
     text = (project / "build" / "verilog" / f"{array.NAME}.v").read_text()
     print(text)
-    assert "written by ucp/array.py" in text.splitlines()[0]
+    assert "written by ucp/draw/array.py" in text.splitlines()[0]
     header = re.search(r"module ucp_array_row \(([^)]*)\);", text)
     assert header.group(1).replace("\n", " ").split(", ") == ["iovdd", "iovss", "vdd", "vss", "pad_3", "p2c_3",
                                                               "pad_4", "p2c_4"]

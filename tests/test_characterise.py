@@ -8,7 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ucp import characterise as ch
+from ucp.views import characterise as ch
+from ucp.views import edges as pad_edges
+from ucp.views import jobs as setup
+from ucp.views import liberty_writer
 from ucp import sim
 from ucp.netlist import read_netlist
 
@@ -34,16 +37,16 @@ EPS_OX = 3.9 * 8.8541878e-12
 
 def test_corners_from_limits():
     corners = {corner["name"]: corner for corner in ch.read_corners()}
-    names = {name: ch.library_name(corner) for name, corner in corners.items()}
+    names = {name: setup.library_name(corner) for name, corner in corners.items()}
     print(names)
     assert names == {"typ": "ucp_io_typ_1p20V_3p30V_25C", "slow": "ucp_io_slow_1p08V_3p00V_125C"}
-    assert ch.rails(corners["slow"]) == {"iovdd": 3.0, "iovss": 0.0, "vdd": 1.08, "vss": 0.0}
+    assert setup.rails(corners["slow"]) == {"iovdd": 3.0, "iovss": 0.0, "vdd": 1.08, "vss": 0.0}
 
 
 def test_cold_corner_name():
     corner = {"name": "fast", "vdd": 1.32, "vddio": 3.6, "temp": -40}
-    print(ch.library_name(corner))
-    assert ch.library_name(corner) == "ucp_io_fast_1p32V_3p60V_m40C"
+    print(setup.library_name(corner))
+    assert setup.library_name(corner) == "ucp_io_fast_1p32V_3p60V_m40C"
 
 
 def test_corner_without_vddio_fails():
@@ -107,7 +110,7 @@ def test_missing_column_fails():
 def drawn_table(slew, hold, delay=0.3e-9, transition=0.2e-9, final=None, start=0.0, capacitance=0.5e-12,
                 current=1e-6):
     """Straight pad ramps, p2c ramps with the given delay and 10 to 90 % transition, and known currents."""
-    times = ch.edge_times(slew, hold)
+    times = pad_edges.edge_times(slew, hold)
     time = np.arange(0.0, times["stop"] + 1e-12, 1e-12)
     vdd, vddio = VOLTS["vdd"], VOLTS["iovdd"]
     pad = np.interp(time, [0, times["rise"], times["rise_end"], times["fall"], times["fall_end"]],
@@ -129,9 +132,9 @@ def drawn_table(slew, hold, delay=0.3e-9, transition=0.2e-9, final=None, start=0
 
 def test_drawn_edges_measure():
     table, times = drawn_table(0.48e-9, 3e-9)
-    edges = ch.measure_edges(table, VOLTS, times)
+    edges = pad_edges.measure_edges(table, VOLTS, times)
     print(f"delays {edges.delay}, transitions {edges.transition}, capacitance {edges.capacitance}")
-    for edge in ch.EDGES:
+    for edge in setup.EDGES:
         assert edges.delay[edge] == pytest.approx(0.3e-9, abs=1e-13)
         assert edges.transition[edge] == pytest.approx(0.2e-9, abs=1e-13)
         assert edges.capacitance[edge] == pytest.approx(0.5e-12, rel=2e-3)
@@ -145,10 +148,10 @@ def test_settled_limit(share, settles):
     table, times = drawn_table(0.12e-9, 3e-9, final=1.2 * (1 - share))
     print(f"p2c {share:.2%} short of vdd: {'settled' if settles else 'unsettled'}")
     if settles:
-        ch.measure_edges(table, VOLTS, times)
+        pad_edges.measure_edges(table, VOLTS, times)
     else:
-        with pytest.raises(ch.Unsettled, match="p2c is at"):
-            ch.measure_edges(table, VOLTS, times)
+        with pytest.raises(setup.Unsettled, match="p2c is at"):
+            pad_edges.measure_edges(table, VOLTS, times)
 
 
 @pytest.mark.parametrize("share, starts", [(0.0099, True), (0.0101, False)])
@@ -156,70 +159,70 @@ def test_start_limit(share, starts):
     table, times = drawn_table(0.12e-9, 3e-9, start=1.2 * share)
     print(f"p2c starts {share:.2%} of vdd above 0: {'accepted' if starts else 'rejected'}")
     if starts:
-        ch.measure_edges(table, VOLTS, times)
+        pad_edges.measure_edges(table, VOLTS, times)
     else:
-        with pytest.raises(ch.CharacterisationError, match="p2c starts at"):
-            ch.measure_edges(table, VOLTS, times)
+        with pytest.raises(setup.CharacterisationError, match="p2c starts at"):
+            pad_edges.measure_edges(table, VOLTS, times)
 
 
 def test_late_output_is_unsettled():
     table, times = drawn_table(0.12e-9, 3e-9, delay=4e-9)
-    with pytest.raises(ch.Unsettled):
-        ch.measure_edges(table, VOLTS, times)
+    with pytest.raises(setup.Unsettled):
+        pad_edges.measure_edges(table, VOLTS, times)
     print("p2c that crosses after the hold is unsettled")
 
 
 def fake_job(tmp_path, kind="input", cell="ucp_in_cc"):
     corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 25, "res": "typ", "cap": "typ", "vddio": 3.3}
     ports = ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"] if kind == "input" else ["iovdd", "iovss", "vdd", "vss"]
-    return ch.Job(cell, kind, corner, tmp_path / f"{cell}.spice", ports, 14400.0, tmp_path / "header.spice",
-                  tmp_path / cell, ch.SUPPLY_PADS.get(cell))
+    return setup.Job(cell, kind, corner, tmp_path / f"{cell}.spice", ports, 14400.0, tmp_path / "header.spice",
+                  tmp_path / cell, setup.SUPPLY_PADS.get(cell))
 
 
-@pytest.mark.parametrize("late, succeeds", [(ch.HOLD_DOUBLINGS, True), (ch.HOLD_DOUBLINGS + 1, False)])
+@pytest.mark.parametrize("late, succeeds", [(setup.HOLD_DOUBLINGS, True), (setup.HOLD_DOUBLINGS + 1, False)])
 def test_hold_doublings(tmp_path, monkeypatch, late, succeeds):
     holds = []
 
     def run(folder, name, body, header, netlist, signals):
-        hold = ch.HOLD * 2 ** len(holds)
+        hold = setup.HOLD * 2 ** len(holds)
         holds.append(hold)
         delay = hold + 1e-9 if len(holds) <= late else 0.3e-9
         return drawn_table(0.12e-9, hold, delay=delay)[0]
 
-    monkeypatch.setattr(ch, "run", run)
+    monkeypatch.setattr(pad_edges, "run", run)
     job = fake_job(tmp_path)
     if succeeds:
-        edges = ch.simulate_edges(job, 0.12e-9, 0.024e-12)
+        edges = pad_edges.simulate_edges(job, 0.12e-9, 0.024e-12)
         assert edges.delay["rise"] == pytest.approx(0.3e-9, abs=1e-13)
     else:
-        with pytest.raises(ch.CharacterisationError, match="p2c"):
-            ch.simulate_edges(job, 0.12e-9, 0.024e-12)
+        with pytest.raises(setup.CharacterisationError, match="p2c"):
+            pad_edges.simulate_edges(job, 0.12e-9, 0.024e-12)
     print(f"unsettled {late} times: holds {[f'{hold * 1e9:g} ns' for hold in holds]}")
-    assert len(holds) == min(late + 1, ch.HOLD_DOUBLINGS + 1)
+    assert len(holds) == min(late + 1, setup.HOLD_DOUBLINGS + 1)
 
 
 # Picks
 
 @pytest.mark.parametrize("rise, fall", [(0.4e-9, 0.3e-9), (0.3e-9, 0.4e-9)])
 def test_worst_transition(rise, fall):
-    edges = ch.Edges({}, {"rise": rise, "fall": fall}, {}, 1e-9, {})
-    print(f"rise {rise * 1e9:g} ns, fall {fall * 1e9:g} ns: worst {ch.worst_transition(edges) * 1e9:g} ns")
-    assert ch.worst_transition(edges) == 0.4e-9
+    edges = pad_edges.Edges({}, {"rise": rise, "fall": fall}, {}, 1e-9, {})
+    print(f"rise {rise * 1e9:g} ns, fall {fall * 1e9:g} ns: worst {pad_edges.worst_transition(edges) * 1e9:g} ns")
+    assert pad_edges.worst_transition(edges) == 0.4e-9
 
 
 @pytest.mark.parametrize("low, high", [(100e-12, 300e-12), (300e-12, 100e-12)])
 def test_state_free_leakage_within_states(low, high):
     table = {"v-sweep": np.array([0.0, 3.3]), "i(viovdd)": np.array([-low / 3.3, -high / 3.3]),
              "i(vvdd)": np.array([-20e-12 / 1.2, -10e-12 / 1.2]), "i(vpad)": np.array([1e-12, -2e-12])}
-    states = ch.leakage_states(table, {"!pad": 0, "pad": 1}, VOLTS)
-    totals = [sum(values[pin][0] for pin in ch.POWER_PINS) for values in states.values()]
-    print(f"states {totals}, state-free {ch.cell_leakage(states)}")
+    states = setup.leakage_states(table, {"!pad": 0, "pad": 1}, VOLTS)
+    totals = [sum(values[pin][0] for pin in setup.POWER_PINS) for values in states.values()]
+    print(f"states {totals}, state-free {setup.cell_leakage(states)}")
     assert states["pad"]["iovdd"][0] == pytest.approx(high + 3.3 * 2e-12)
     assert states["pad"]["iovdd"][1] == pytest.approx(high)
-    assert min(totals) <= ch.cell_leakage(states) <= max(totals)
-    for pin in ch.POWER_PINS:
+    assert min(totals) <= setup.cell_leakage(states) <= max(totals)
+    for pin in setup.POWER_PINS:
         pins = [values[pin][0] for values in states.values()]
-        assert min(pins) <= ch.state_free(states, pin) <= max(pins)
+        assert min(pins) <= setup.state_free(states, pin) <= max(pins)
 
 
 # Bend rule
@@ -240,7 +243,7 @@ def test_bend_threshold(deviation, split):
     # Put both middles off their chords by a quarter of the deviation, 2.1 % or 1.9 % of the value
     values = [1e-9, 1e-9 + deviation, 1e-9]
     share = deviation / 4 / ((values[0] + values[1]) / 2)
-    points = ch.bend_points([0.0, 1.0, 2.0], [values])
+    points = pad_edges.bend_points([0.0, 1.0, 2.0], [values])
     print(f"midpoint error {share:.2%}: adds {points}")
     assert points == ([0.5, 1.5] if split else [])
 
@@ -248,19 +251,19 @@ def test_bend_threshold(deviation, split):
 @pytest.mark.parametrize("deviation, split", [(4.4e-12, True), (3.6e-12, False)])
 def test_bend_floor(deviation, split):
     values = [10e-12, 10e-12 + deviation, 10e-12]
-    points = ch.bend_points([0.0, 1.0, 2.0], [values])
+    points = pad_edges.bend_points([0.0, 1.0, 2.0], [values])
     print(f"midpoint error {deviation / 4 * 1e12:.2f} ps: adds {points}")
     assert points == ([0.5, 1.5] if split else [])
 
 
 def test_refinements_read_every_table():
     points = {}
-    for slew in ch.SLEWS:
-        for load in ch.LOADS:
+    for slew in setup.SLEWS:
+        for load in setup.LOADS:
             bent = 0.5e-9 if (slew, load) == (0.6, 0.144) else 0.0
-            points[slew, load] = ch.Edges({"rise": 1e-9, "fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9 + bent}, {},
+            points[slew, load] = pad_edges.Edges({"rise": 1e-9, "fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9 + bent}, {},
                                           1e-9, {})
-    slews, loads = ch.refinements(points, list(ch.SLEWS), list(ch.LOADS))
+    slews, loads = pad_edges.refinements(points, list(setup.SLEWS), list(setup.LOADS))
     print(f"a kink in fall_transition at 0.6 ns, 0.144 pF adds slews {slews} and loads {loads}")
     assert {0.54, 0.9} <= set(slews) and 2.95 not in slews
     assert {0.12, 0.168} <= set(loads) and 0.036 not in loads
@@ -276,10 +279,10 @@ def test_search_tolerance(share, runs):
         loads.append(load)
         return 1.2 * (1 + share) * load / 0.7
 
-    found = ch.secant_search(transition, 1.2, (0.24, 0.7))
+    found = pad_edges.secant_search(transition, 1.2, (0.24, 0.7))
     print(f"{share:+.1%} off at the second load: {len(loads)} runs, {found:.4f} pF")
     assert len(loads) == runs
-    assert abs(transition(found) - 1.2) <= ch.SEARCH_TOLERANCE * 1.2
+    assert abs(transition(found) - 1.2) <= setup.SEARCH_TOLERANCE * 1.2
 
 
 def test_search_run_limit():
@@ -289,10 +292,10 @@ def test_search_run_limit():
         loads.append(load)
         return 2.4 + 0.1 * load
 
-    with pytest.raises(ch.CharacterisationError, match="after 8 runs"):
-        ch.secant_search(transition, 1.2, (0.24, 1.0))
+    with pytest.raises(setup.CharacterisationError, match="after 8 runs"):
+        pad_edges.secant_search(transition, 1.2, (0.24, 1.0))
     print(f"no convergence: {len(loads)} runs")
-    assert len(loads) == ch.SEARCH_RUNS
+    assert len(loads) == setup.SEARCH_RUNS
 
 
 @pytest.mark.parametrize("start", [(0.24, 1.0), (1.0, 0.24)])
@@ -303,8 +306,8 @@ def test_search_keeps_load_positive(start):
         loads.append(load)
         return 1.842 + 0.658 * load
 
-    with pytest.raises(ch.CharacterisationError):
-        ch.secant_search(transition, 1.2, start)
+    with pytest.raises(setup.CharacterisationError):
+        pad_edges.secant_search(transition, 1.2, start)
     print(f"from {start}: third load {loads[2]} pF")
     assert loads[2] == 0.12
 
@@ -312,17 +315,17 @@ def test_search_keeps_load_positive(start):
 # Liberty
 
 def liberty_jobs(tmp_path, slews=None):
-    slews = slews or list(ch.SLEWS)
+    slews = slews or list(setup.SLEWS)
     states = {"!pad": {"iovdd": (40e-12, 39e-12), "vdd": (300e-12, 300e-12)},
               "pad": {"iovdd": (8e-12, 2e-12), "vdd": (260e-12, 260e-12)}}
     cell = fake_job(tmp_path)
     cell.slews, cell.leakage, cell.max_capacitance = slews, states, 0.697
-    for slew in ch.SLEWS:
-        for load in ch.LOADS:
-            energy = {(edge, pin): 1e-13 for edge in ch.EDGES for pin in ch.POWER_PINS}
+    for slew in setup.SLEWS:
+        for load in setup.LOADS:
+            energy = {(edge, pin): 1e-13 for edge in setup.EDGES for pin in setup.POWER_PINS}
             capacitance = {"rise": 0.66e-12, "fall": 0.64e-12} if (slew, load) == (0.12, 0.024) else \
                 {"rise": 2e-12, "fall": 2e-12}
-            cell.points[slew, load] = ch.Edges({"rise": slew * 1e-9, "fall": 0.3e-9}, {"rise": 0.1e-9, "fall": load * 1e-9},
+            cell.points[slew, load] = pad_edges.Edges({"rise": slew * 1e-9, "fall": 0.3e-9}, {"rise": 0.1e-9, "fall": load * 1e-9},
                                                energy, 4e-9, capacitance)
     supply = fake_job(tmp_path, "supply", "ucp_clamp_iovdd")
     supply.leakage = {"": {"iovdd": (17e-12, 17e-12), "vdd": (0.0, 0.0)}}
@@ -338,10 +341,10 @@ def cell_text(text, cell):
 
 def test_liberty_groups(tmp_path):
     corner = fake_job(tmp_path).corner
-    text = ch.liberty(corner, liberty_jobs(tmp_path))
+    text = liberty_writer.liberty(corner, liberty_jobs(tmp_path))
     print(text[:400])
-    assert text.startswith("/* ucp_io_typ_1p20V_3p30V_25C: written by ucp/characterise.py")
-    assert text == ch.liberty(corner, liberty_jobs(tmp_path))
+    assert text.startswith("/* ucp_io_typ_1p20V_3p30V_25C: written by ucp/views/characterise.py")
+    assert text == liberty_writer.liberty(corner, liberty_jobs(tmp_path))
     for line in ("voltage_map (iovdd, 3.3);", "voltage_map (vdd, 1.2);", "nom_voltage : 1.2;",
                  "default_max_transition : 1.2;", "default_operating_conditions : ucp_io_typ_1p20V_3p30V_25C;"):
         assert line in text
@@ -357,26 +360,26 @@ def test_liberty_groups(tmp_path):
     assert "pin (" not in cell_text(text, "ucp_fill10").replace("pg_pin (", "")
 
 
-@pytest.mark.parametrize("slews", [list(ch.SLEWS), list(reversed(ch.SLEWS))])
+@pytest.mark.parametrize("slews", [list(setup.SLEWS), list(reversed(setup.SLEWS))])
 def test_pad_capacitance_from_smallest_slew(tmp_path, slews):
     jobs = liberty_jobs(tmp_path, slews)
-    jobs[0].loads = list(reversed(ch.LOADS)) if slews[0] > slews[-1] else list(ch.LOADS)
-    text = ch.liberty(jobs[0].corner, jobs)
+    jobs[0].loads = list(reversed(setup.LOADS)) if slews[0] > slews[-1] else list(setup.LOADS)
+    text = liberty_writer.liberty(jobs[0].corner, jobs)
     print(f"slews from {slews[0]} ns: {[line.strip() for line in text.splitlines() if 'capacitance :' in line][:3]}")
     assert "      rise_capacitance : 0.66;" in text and "      fall_capacitance : 0.64;" in text
 
 
 def test_internal_energy_less_load_and_leakage(tmp_path):
     job = liberty_jobs(tmp_path)[0]
-    rise = ch.internal_energy(job, 0.12, 0.24, "rise", "vdd")
-    fall = ch.internal_energy(job, 0.12, 0.24, "fall", "vdd")
+    rise = pad_edges.internal_energy(job, 0.12, 0.24, "rise", "vdd")
+    fall = pad_edges.internal_energy(job, 0.12, 0.24, "fall", "vdd")
     print(f"rise {rise * 1e15:.3f} fJ, fall {fall * 1e15:.3f} fJ")
     assert fall == pytest.approx(1e-13 - 280e-12 * 4e-9)
     assert rise == pytest.approx(fall - 0.24e-12 * 1.2 ** 2)
 
 
 def test_unbuilt_cell_fails():
-    done = subprocess.run([sys.executable, "-m", "ucp.characterise", "ucp_array_row"], capture_output=True,
+    done = subprocess.run([sys.executable, "-m", "ucp.views.characterise", "ucp_array_row"], capture_output=True,
                           text=True, cwd=ROOT)
     print(done.stderr, end="")
     assert done.returncode == 1
@@ -387,8 +390,8 @@ def test_unbuilt_cell_fails():
 
 @pytest.fixture(scope="module")
 def extracted():
-    netlist = ch.EXTRACTED / "ucp_in_cc.spice"
-    require((ch.LEF / "ucp_in_cc.lef").is_file(), "ucp_in_cc is not built; run make cells")
+    netlist = setup.EXTRACTED / "ucp_in_cc.spice"
+    require((setup.LEF / "ucp_in_cc.lef").is_file(), "ucp_in_cc is not built; run make cells")
     if not netlist.is_file():
         require(shutil.which("signoff"), f"{netlist} is not extracted and signoff, which extracts it, is not on PATH; "
                                          "it comes with the machine's EDA image")
@@ -399,8 +402,8 @@ def extracted():
 
 def typ_job(tmp_path):
     corner = next(corner for corner in ch.read_corners() if corner["name"] == "typ")
-    job = ch.make_job("ucp_in_cc", corner, tmp_path)
-    ch.write_header(job)
+    job = setup.make_job("ucp_in_cc", corner, tmp_path)
+    setup.write_header(job)
     return job
 
 
@@ -427,9 +430,9 @@ def hand_pad_capacitance(netlist, vddio):
 def test_pad_capacitance_against_hand(extracted, tmp_path):
     require_ngspice()
     job = typ_job(tmp_path)
-    edges = ch.simulate_edges(job, ch.SLEWS[0] * 1e-9, ch.LOADS[0] * 1e-12)
-    simulated = ch.pad_capacitance(edges)
-    wiring, junction, overlap = hand_pad_capacitance(extracted, ch.rails(job.corner)["iovdd"])
+    edges = pad_edges.simulate_edges(job, setup.SLEWS[0] * 1e-9, setup.LOADS[0] * 1e-12)
+    simulated = pad_edges.pad_capacitance(edges)
+    wiring, junction, overlap = hand_pad_capacitance(extracted, setup.rails(job.corner)["iovdd"])
     hand = wiring + junction + overlap
     print(f"pad: wiring {wiring * 1e15:.1f} fF, junctions {junction * 1e15:.1f} fF, overlap {overlap * 1e15:.1f} fF, "
           f"hand {hand * 1e15:.1f} fF, ngspice {simulated * 1e15:.1f} fF "
@@ -445,19 +448,19 @@ def crossing_time(time, values, level):
 def test_max_capacitance_against_second_run(extracted, tmp_path):
     require_ngspice()
     job = typ_job(tmp_path)
-    load = ch.max_capacitance(job, lambda job, what, started: print(what, flush=True))
-    vdd, vddio = ch.rails(job.corner)["vdd"], ch.rails(job.corner)["iovdd"]
-    ramp = ch.PAD_MAX_TRANSITION * 1e-9 / 0.8
+    load = pad_edges.max_capacitance(job, lambda job, what, started: print(what, flush=True))
+    vdd, vddio = setup.rails(job.corner)["vdd"], setup.rails(job.corner)["iovdd"]
+    ramp = setup.PAD_MAX_TRANSITION * 1e-9 / 0.8
 
     # Time each edge on its own, from the DC state, with a finer step than the characteriser's. Keep
     # chgtol low: with its default, ngspice 45 can stop this deck at its last point, time step too small.
     transitions = {}
     for edge, (start, end) in {"rise": (0, vddio), "fall": (vddio, 0)}.items():
-        body = "\n".join(ch.fixture(job) + [f"vpad pad 0 pwl(0 {start} 0.1n {start} {0.1e-9 + ramp:g} {end})",
+        body = "\n".join(setup.fixture(job) + [f"vpad pad 0 pwl(0 {start} 0.1n {start} {0.1e-9 + ramp:g} {end})",
                                             f"cload p2c 0 {load}p", ".option method=gear chgtol=1e-16", ".tran 10p 12n"])
         table = sim.run(tmp_path / "check", edge, body, job.header, job.netlist, ["v(p2c)"])
         levels = [0.1 * vdd, 0.9 * vdd] if edge == "rise" else [0.9 * vdd, 0.1 * vdd]
         first, last = (crossing_time(table["time"], table["v(p2c)"], level) for level in levels)
         transitions[edge] = (last - first) * 1e9
-    print(f"max_capacitance {load} pF: transitions {transitions} ns against {ch.MAX_TRANSITION} ns")
-    assert max(transitions.values()) == pytest.approx(ch.MAX_TRANSITION, rel=0.03)
+    print(f"max_capacitance {load} pF: transitions {transitions} ns against {setup.MAX_TRANSITION} ns")
+    assert max(transitions.values()) == pytest.approx(setup.MAX_TRANSITION, rel=0.03)

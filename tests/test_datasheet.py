@@ -10,9 +10,12 @@ import docutils.core
 import pytest
 from conftest import require
 
-from ucp import datasheet
-from ucp.datasheet import DatasheetError
-from ucp.liberty import read as read_liberty
+from ucp.docs import datasheet, readers
+from ucp.docs import page as page_writer
+from ucp.docs import plot as coupling_plot
+from ucp.docs.readers import DatasheetError
+from ucp.study import sizing
+from ucp.views.liberty import read as read_liberty
 from ucp.netlist import read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,7 +30,7 @@ def need(path, how):
 
 # Committed pages
 
-@pytest.mark.parametrize("cell", sorted(datasheet.SHEETS))
+@pytest.mark.parametrize("cell", sorted(page_writer.SHEETS))
 def test_page_reads_without_warnings(cell):
     page = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets")
     print(f"reading {page.relative_to(ROOT)} with docutils")
@@ -40,7 +43,7 @@ def test_page_reads_without_warnings(cell):
         assert (PAGES / figure).is_file(), figure
 
 
-@pytest.mark.parametrize("cell", sorted(datasheet.SHEETS))
+@pytest.mark.parametrize("cell", sorted(page_writer.SHEETS))
 def test_page_fits_one_printed_page(cell):
     text = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets").read_text()
     print(f"{cell}: about {datasheet.printed_lines(text):.1f} printed lines")
@@ -48,14 +51,14 @@ def test_page_fits_one_printed_page(cell):
 
 
 def test_every_page_names_its_run():
-    for cell in datasheet.SHEETS:
+    for cell in page_writer.SHEETS:
         text = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets").read_text()
-        assert text.startswith(".. written by ucp/datasheet.py")
+        assert text.startswith(".. written by ucp/docs/datasheet.py")
         assert re.search(r"``signoff run signoff/ucp_io.toml`` \*at commit\* ``[0-9a-f]{12}``", text), cell
 
 
 def test_pages_with_clamps_say_what_is_not_simulated():
-    for cell, sheet in datasheet.SHEETS.items():
+    for cell, sheet in page_writer.SHEETS.items():
         text = need(PAGES / f"{cell}.rst", "run make signoff and make datasheets").read_text()
         said = "no avalanche or snapback" in text and "drain ballast" in text and "5000 V" in text
         assert said == bool(sheet.clamps or cell == "ucp_in_gg"), cell
@@ -98,16 +101,16 @@ def test_other_commit_is_not_stale():
 
 
 def test_other_run_commit_in_the_page_line_is_not_stale(tmp_path):
-    run = datasheet.read_run(copy_run(tmp_path))
+    run = readers.read_run(copy_run(tmp_path))
     paths = {"typ": Path("lib/typ.lib"), "slow": Path("lib/slow.lib")}
     extra = "*, and the pad benches by* ``signoff sim`` *at commit* ``0123456789ab``"
-    committed = "\n".join(datasheet.provenance(run, paths, "lef/ucp_in_cc.lef", extra))
+    committed = "\n".join(page_writer.provenance(run, paths, "lef/ucp_in_cc.lef", extra))
     run.commit = "98300083d1a133f6f238712dc76eb34fd484d1cf"
-    fresh = "\n".join(datasheet.provenance(run, paths, "lef/ucp_in_cc.lef", extra.replace("0123", "9830")))
+    fresh = "\n".join(page_writer.provenance(run, paths, "lef/ucp_in_cc.lef", extra.replace("0123", "9830")))
     assert committed != fresh
     assert datasheet.compare(committed, fresh) == []
     run.changed = 1
-    assert datasheet.compare(committed, "\n".join(datasheet.provenance(run, paths, "lef/ucp_in_cc.lef", extra))) != []
+    assert datasheet.compare(committed, "\n".join(page_writer.provenance(run, paths, "lef/ucp_in_cc.lef", extra))) != []
 
 
 @pytest.mark.parametrize("fresh, stale", [("443.9", False), ("436.1", False), ("444.5", True), ("435.5", True)])
@@ -131,7 +134,7 @@ def test_changed_words_are_stale():
 # Figures as printed
 
 def test_lone_mark_in_a_table_is_escaped():
-    lines = datasheet.list_table(["figure", "unit"], [["hand peak", "%"], ["margin", "V"]])
+    lines = sizing.list_table(["figure", "unit"], [["hand peak", "%"], ["margin", "V"]])
     assert "     - \\%" in lines and "     - V" in lines
 
 
@@ -140,19 +143,19 @@ def test_lone_mark_in_a_table_is_escaped():
                                          ("3e-06", "0.000003"), ("497.59", "497.6"), ("0", "0"),
                                          ("-0.00012345", "-0.0001234")])
 def test_as_printed(text, shown):
-    assert datasheet.as_printed(text) == shown
+    assert readers.as_printed(text) == shown
 
 
 @pytest.mark.parametrize("values, met", [([0.1, 0.2], True), ([0.0999, 0.2], False), ([0.2, 0.0999], False)])
 def test_lower_limit_met(values, met):
-    row = datasheet.Row("couple_overdrive_n", "ucp_in_cc", "V", "", low=0.1)
-    assert datasheet.met(row, values) == met
+    row = readers.Row("couple_overdrive_n", "ucp_in_cc", "V", "", low=0.1)
+    assert readers.met(row, values) == met
 
 
 @pytest.mark.parametrize("values, met", [([10, 1], True), ([10.001, 1], False), ([1, 10.001], False)])
 def test_upper_limit_met(values, met):
-    row = datasheet.Row("couple_hand_peak_n", "ucp_in_cc", "%", "", high=10)
-    assert datasheet.met(row, values) == met
+    row = readers.Row("couple_hand_peak_n", "ucp_in_cc", "%", "", high=10)
+    assert readers.met(row, values) == met
 
 
 # Inputs of the run
@@ -165,24 +168,24 @@ def test_upper_limit_met(values, met):
                                            ("datasheet_values_missing.csv", "no such file")])
 def test_garbled_values_fail(case, message):
     with pytest.raises(DatasheetError, match=message):
-        datasheet.read_values(CASES / case)
+        readers.read_values(CASES / case)
 
 
 def test_values_read():
-    values = datasheet.read_values(CASES / "datasheet_run" / "spec" / "values.csv")
+    values = readers.read_values(CASES / "datasheet_run" / "spec" / "values.csv")
     assert values["couple_overdrive_n"]["slow"] == (0.1653, "V", "0.1653")
     assert values["area_in_cc"]["the bounding box of ucp_in_cc"][0] == 20000.0
 
 
 def test_bench_log_read():
-    assert datasheet.bench_figures(CASES / "datasheet_bench.txt") == {"vth_n_v": "0.7286", "peak_n_v": "0.8779"}
+    assert readers.bench_figures(CASES / "datasheet_bench.txt") == {"vth_n_v": "0.7286", "peak_n_v": "0.8779"}
 
 
 @pytest.mark.parametrize("case, message", [("datasheet_bench_garbled.txt", "'peak_n_v = no convergence' is not a figure"),
                                            ("datasheet_bench_missing.txt", "no such file")])
 def test_garbled_bench_log_fails(case, message):
     with pytest.raises(DatasheetError, match=message):
-        datasheet.bench_figures(CASES / case)
+        readers.bench_figures(CASES / case)
 
 
 def copy_run(tmp_path):
@@ -192,7 +195,7 @@ def copy_run(tmp_path):
 
 
 def test_run_read(tmp_path):
-    run = datasheet.read_run(copy_run(tmp_path))
+    run = readers.read_run(copy_run(tmp_path))
     assert run.commit.startswith("0123456789ab") and run.changed == 0 and run.verdict == "OPEN"
 
 
@@ -204,17 +207,17 @@ def test_partial_or_garbled_report_fails(tmp_path, old, new, message):
     report = run / "report.json"
     report.write_text(report.read_text().replace(old, new))
     with pytest.raises(DatasheetError, match=message):
-        datasheet.read_run(run)
+        readers.read_run(run)
 
 
 def test_run_without_commit_fails(tmp_path):
     run = copy_run(tmp_path)
     (run / "run.txt").write_text("command = signoff run signoff/ucp_io.toml\ncommit = \nchanged files = 0\n")
     with pytest.raises(DatasheetError, match="no commit"):
-        datasheet.read_run(run)
+        readers.read_run(run)
     (run / "run.txt").unlink()
     with pytest.raises(DatasheetError, match="no record"):
-        datasheet.read_run(run)
+        readers.read_run(run)
 
 
 def test_generator_fails_on_garbled_values(tmp_path, capsys):
@@ -228,8 +231,8 @@ def test_generator_fails_on_garbled_values(tmp_path, capsys):
 
 
 def test_cell_checks_sort_items(tmp_path):
-    run = datasheet.read_run(copy_run(tmp_path))
-    passed, idle, failed = datasheet.cell_checks(run, "ucp_in_cc")
+    run = readers.read_run(copy_run(tmp_path))
+    passed, idle, failed = readers.cell_checks(run, "ucp_in_cc")
     assert passed == ["drc"]
     assert failed == ["lvs ucp_in_cc/port_order"]
     assert "pex" in idle
@@ -241,20 +244,20 @@ def test_leakage_is_the_mean_of_the_states():
     library = read_liberty(ROOT / "lib" / "ucp_io_typ_1p20V_3p30V_25C.lib")
     for cell in ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd"):
         total = float(library.cell(cell).get("cell_leakage_power")) / 1000
-        print(f"{cell}: {datasheet.leakage_nw(library, cell):.4f} nW, cell_leakage_power {total:.4f} nW")
-        assert datasheet.leakage_nw(library, cell) == pytest.approx(total, rel=1e-4)
+        print(f"{cell}: {readers.leakage_nw(library, cell):.4f} nW, cell_leakage_power {total:.4f} nW")
+        assert readers.leakage_nw(library, cell) == pytest.approx(total, rel=1e-4)
 
 
 def test_clamp_widths_of_the_coupled_cell():
     netlist = read_netlist(need(ROOT / "build" / "extracted" / "ucp_in_cc.spice", "run make extracted"))
-    assert datasheet.clamp_width(netlist, "gn", "sg13_hv_nmos") == (pytest.approx(160.0), [0.6])
-    assert datasheet.clamp_width(netlist, "gp", "sg13_hv_pmos") == (pytest.approx(160.0), [0.5])
+    assert readers.clamp_width(netlist, "gn", "sg13_hv_nmos") == (pytest.approx(160.0), [0.6])
+    assert readers.clamp_width(netlist, "gp", "sg13_hv_pmos") == (pytest.approx(160.0), [0.5])
     with pytest.raises(DatasheetError, match="no sg13_hv_nmos finger on gp"):
-        datasheet.clamp_width(netlist, "gp", "sg13_hv_nmos")
+        readers.clamp_width(netlist, "gp", "sg13_hv_nmos")
 
 
 def test_plate_coupling_against_the_drawn_plates():
-    from ucp.inputs import CN_PLATE, CP_PLATE
+    from ucp.draw.inputs import CN_PLATE, CP_PLATE
 
     netlist = read_netlist(need(ROOT / "build" / "extracted" / "ucp_in_cc.spice", "run make extracted"))
     for net, box in (("gn", CN_PLATE), ("gp", CP_PLATE)):
@@ -270,10 +273,10 @@ def test_plate_coupling_against_the_drawn_plates():
 def test_kit_clamp_width_against_its_finger_count():
     root = os.environ.get("PDK_ROOT")
     require(root, "PDK_ROOT is not set")
-    spice = (Path(root) / datasheet.KIT_NETLIST).read_text()
+    spice = (Path(root) / readers.KIT_NETLIST).read_text()
     body = spice.split(".subckt sg13g2_Clamp_N43N43D4R")[1].split(".ends")[0]
     fingers = len(re.findall(r"(?m)^Xclamp_g\d+_r\d+ .*sg13_hv_nmos l=0.6um w=4.4um", body))
-    assert datasheet.kit_clamp_width(root) == pytest.approx(fingers * 4.4)
+    assert readers.kit_clamp_width(root) == pytest.approx(fingers * 4.4)
 
 
 # Plot
@@ -292,7 +295,7 @@ def test_plot_keeps_corners_axes_and_thresholds(tmp_path, higher):
     lower = "slow" if higher == "typ" else "typ"
     series = {higher: [(1, 0.2), (4, 0.7), (8, 1.1)], lower: [(1, 0.1), (4, 0.5), (8, 0.9)]}
     thresholds = {higher: 0.7, lower: 0.5}
-    svg = datasheet.plot(series, thresholds, tmp_path / "plot.svg", "test").read_text()
+    svg = coupling_plot.plot(series, thresholds, tmp_path / "plot.svg", "test").read_text()
     lines = polylines(svg)
     assert set(lines) == {"typ", "slow"}
 
@@ -301,6 +304,6 @@ def test_plot_keeps_corners_axes_and_thresholds(tmp_path, higher):
     assert all(a[1] < b[1] for a, b in zip(lines[higher], lines[lower]))
 
     # Each dashed threshold lies level with the point of its own corner at that voltage
-    dashed = dict(zip(datasheet.CORNERS, levels(svg)))
+    dashed = dict(zip(readers.CORNERS, levels(svg)))
     assert dashed[higher] == pytest.approx(lines[higher][1][1], abs=0.11)
     assert dashed[lower] == pytest.approx(lines[lower][1][1], abs=0.11)

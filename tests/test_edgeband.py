@@ -32,7 +32,7 @@ def built(name):
 
 
 def edgeband(*arguments):
-    done = subprocess.run([sys.executable, "-m", "ucp.edgeband", *map(str, arguments)], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "ucp.checks.edgeband", *map(str, arguments)], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
     print(done.stdout, end="")
     print(done.stderr, end="")
@@ -325,7 +325,7 @@ def test_groups_written(tmp_path):
     status, _, _ = groups_of("--lef", GROUPS_LEF, "--out", out, gallery)
     assert status == 0
     lines = out.read_text().splitlines()
-    assert lines[0].startswith("# Written by python3 -m ucp.edgeband --groups --lef tests/cases/edgeband_groups.lef ")
+    assert lines[0].startswith("# Written by python3 -m ucp.checks.edgeband --groups --lef tests/cases/edgeband_groups.lef ")
     assert lines[1:] == ["edge_a edge_b", "edge_c", "edge_d"]
 
 
@@ -407,5 +407,5 @@ def test_kit_groups(kit_run):
 def test_committed_kit_groups_current(kit_run):
     _, _, out = kit_run
     committed = (ROOT / "segment" / "kit_groups.txt").read_text().splitlines()
-    assert committed[0].startswith("# Written by python3 -m ucp.edgeband --groups --lef $PDK_ROOT/ihp-sg13g2/")
+    assert committed[0].startswith("# Written by python3 -m ucp.checks.edgeband --groups --lef $PDK_ROOT/ihp-sg13g2/")
     assert committed[1:] == out.read_text().splitlines()[1:], "segment/kit_groups.txt is stale: run make kit-groups"

@@ -4,14 +4,15 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ucp import handcalc
+from ucp.study import handcalc
 
-from conftest import require_ngspice
+from conftest import require, require_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -146,7 +147,7 @@ def test_missing_gate_net_fails():
 
 
 def test_command_line_exit_codes():
-    command = [sys.executable, "-m", "ucp.handcalc"]
+    command = [sys.executable, "-m", "ucp.study.handcalc"]
     done = subprocess.run(command + [str(CASES / "handcalc_no_gn.spice"), "--mode", "ps"],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stderr, end="")
@@ -159,7 +160,7 @@ def test_command_line_exit_codes():
 
 
 def test_rail_command_line():
-    command = [sys.executable, "-m", "ucp.handcalc", str(RAIL), "--mode", "rail", "--corner", "slow", "--vth",
+    command = [sys.executable, "-m", "ucp.study.handcalc", str(RAIL), "--mode", "rail", "--corner", "slow", "--vth",
                f"{VTH_RAIL['slow']:.4f}", "--pulse", "5.625", "--rise", "10e-9", "--cell", RAIL_CELL, "--gate", "gc"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
@@ -180,7 +181,7 @@ def test_rail_command_line():
     ("nothere.spice", ["--cell", RAIL_CELL, "--gate", "gc"], "netlist not found"),
 ])
 def test_rail_unreadable_gate_exits_2(case, options, message):
-    command = [sys.executable, "-m", "ucp.handcalc", str(CASES / case), "--mode", "rail", "--corner", "typ",
+    command = [sys.executable, "-m", "ucp.study.handcalc", str(CASES / case), "--mode", "rail", "--corner", "typ",
                "--vth", f"{VTH_RAIL['typ']:.4f}", "--pulse", "5.625", "--rise", "10e-9", *options]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stderr, end="")
@@ -496,3 +497,116 @@ def test_rail_ramp_against_ngspice(tmp_path):
     hand = handcalc.response(node, 3.3, 1e-6, VTH_RAIL["typ"], rail_farad=0.0).peak
     print(f"rail 1 us ramp to 3.3 V: peak hand {hand:.4f} V, ngspice {simulated:.4f} V, {percent(hand, simulated):+.2f} %")
     assert abs(percent(hand, simulated)) <= 10
+
+
+# Near threshold, against a second ngspice run of the extracted netlist
+
+EXTRACTED = ROOT / "build" / "extracted" / "ucp_in_cc.spice"
+NEAR = 0.02
+HOLD_TOLERANCE = 10
+NEAR_ROW = "goal:hand_hold_near_threshold"
+
+
+def listed(row):
+    """Whether signoff/pending holds a row of this name."""
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return any(line.split()[0] == row for line in lines if line.strip() and not line.lstrip().startswith("#"))
+
+
+def pulse_near_threshold(folder, netlist, target=NEAR / 2):
+    """(pulse volts, peak, hold) of the PS pulse whose simulated NMOS peak lies within NEAR above threshold."""
+    points = [(volts, *simulate(folder / f"{volts:.4f}", volts, netlist=netlist)) for volts in (4.5, 5.0)]
+    for _ in range(4):
+        (low, low_peak, _), (high, high_peak, high_hold) = points[-2], points[-1]
+        if 0 < high_peak - VTH_TYP <= NEAR:
+            return high, high_peak, high_hold
+        volts = high + (VTH_TYP + target - high_peak) * (high - low) / (high_peak - low_peak)
+        points.append((volts, *simulate(folder / f"{volts:.4f}", volts, netlist=netlist)))
+    pytest.fail(f"no pulse put the simulated peak within {NEAR} V above {VTH_TYP} V: {points}")
+
+
+def test_hold_near_threshold_against_ngspice(tmp_path):
+    require_ngspice()
+    require(EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extracted")
+    volts, peak, hold = pulse_near_threshold(tmp_path, EXTRACTED)
+    node = handcalc.gate(handcalc.read_netlist(EXTRACTED), "ps", "typ", VTH_TYP)
+    hand = handcalc.response(node, volts, 10e-9, VTH_TYP)
+    print(f"{volts:.3f} V PS pulse: ngspice peak {peak:.4f} V ({peak - VTH_TYP:+.4f} V), hold {hold * 1e9:.1f} ns; "
+          f"hand peak {hand.peak:.4f} V ({hand.peak - VTH_TYP:+.4f} V), hold {hand.hold * 1e9:.1f} ns")
+    assert 0 < peak - VTH_TYP <= NEAR and hold > 0
+    if abs(percent(hand.hold, hold)) > HOLD_TOLERANCE:
+        print(f"listed miss {NEAR_ROW}: the hand hold is {percent(hand.hold, hold):+.0f} % off")
+        assert listed(NEAR_ROW), f"the hand hold misses near threshold and signoff/pending has no {NEAR_ROW} row"
+    else:
+        assert not listed(NEAR_ROW), f"the hand hold is within {HOLD_TOLERANCE} %; remove {NEAR_ROW} from signoff/pending"
+
+
+def crossing(points, level):
+    """The overdrive at which the error of the hand hold, falling with overdrive, last passes level."""
+    points = sorted(points)
+    for i, ((od0, error0), (od1, error1)) in enumerate(zip(points, points[1:])):
+        if error0 > level >= error1 and all(error <= level for _, error in points[i + 1:]):
+            return od0 + (error0 - level) * (od1 - od0) / (error0 - error1)
+    pytest.fail(f"the hand hold error never settles below {level} %: {points}")
+
+
+def test_crossing_picks_the_last_fall():
+    points = [(0.01, 100.0), (0.03, 40.0), (0.05, 8.0), (0.07, 12.0), (0.09, 6.0)]
+    assert crossing(points, 10) == pytest.approx(0.07 + 2 / 6 * 0.02)
+    assert crossing([(0.09, 6.0), (0.05, 20.0), (0.01, 100.0)], 10) == pytest.approx(0.05 + 10 / 14 * 0.04)
+    assert crossing([(0.01, 100.0), (0.05, 20.0), (0.09, 6.0)], 10) == pytest.approx(0.05 + 10 / 14 * 0.04)
+    with pytest.raises(pytest.fail.Exception):
+        crossing([(0.01, 100.0), (0.05, 50.0)], 10)
+
+
+def test_datasheet_states_the_hand_hold_floor(tmp_path):
+    from ucp.docs.page import HAND_HOLD_FLOOR
+
+    require_ngspice()
+    require(EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extracted")
+    node = handcalc.gate(handcalc.read_netlist(EXTRACTED), "ps", "typ", VTH_TYP)
+    pulses = np.arange(4.5, 5.65, 0.1)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = list(pool.map(lambda volts: simulate(tmp_path / f"{volts:.2f}", volts, netlist=EXTRACTED), pulses))
+    errors, zero = [], []
+    for volts, (peak, hold) in zip(pulses, runs):
+        hand = handcalc.response(node, volts, 10e-9, VTH_TYP)
+        if hold <= 0:
+            continue
+        print(f"{volts:.2f} V: ngspice {peak - VTH_TYP:+.4f} V, {hold * 1e9:.1f} ns; hand {hand.hold * 1e9:.1f} ns")
+        errors.append((peak - VTH_TYP, abs(percent(hand.hold, hold))))
+        if hand.hold == 0:
+            zero.append(peak - VTH_TYP)
+    short = crossing(errors, HOLD_TOLERANCE)
+    print(f"hand hold more than {HOLD_TOLERANCE} % off below {short:.3f} V, 0 up to {max(zero, default=0):.3f} V; "
+          f"the datasheet states {HAND_HOLD_FLOOR}")
+    assert short == pytest.approx(HAND_HOLD_FLOOR["short"], abs=0.01)
+    assert zero and HAND_HOLD_FLOOR["zero"] >= max(zero) > HAND_HOLD_FLOOR["zero"] - 0.02
+
+
+# Corners from the locked limits file
+
+def test_corners_are_the_locked_ones():
+    expected = {"typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 25.0, "vddio": 3.3},
+                "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125.0, "vddio": 3.0},
+                "rlow": {"mos": "mos_tt", "res": "res_bcs", "cap": "cap_typ", "temp": 125.0, "vddio": 3.3}}
+    print(handcalc.CORNERS)
+    assert handcalc.CORNERS == expected
+
+
+def test_corner_table_follows_the_file(tmp_path):
+    from ucp.sim import read_corners
+    from ucp.study.kitmodels import corner_table
+
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nres = "typ"\ncap = "typ"\n'
+                    'params = {vddio = 3.3}\n\n[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = 1.32\ntemp = 150\n'
+                    'res = "bcs"\ncap = "bcs"\nparams = {vddio = 3.6}\n')
+    table = corner_table(read_corners(path))
+    print(table)
+    assert table["hot"] == {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 150.0, "vddio": 3.6}
+    assert table["rlow"]["temp"] == 150.0 and table["rlow"]["mos"] == "mos_tt"
+
+    # A file without a typ corner leaves no table to hold the rhigh extreme
+    with pytest.raises(ValueError, match="no typ corner"):
+        corner_table([corner for corner in read_corners(path) if corner["name"] != "typ"])

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import require, require_kit_io
-from ucp.template import read_lef
+from ucp.kit import read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,7 +22,7 @@ CORNER = "corner sg13g2_Corner"
 
 
 def junctions(def_file, groups=GROUPS, lefs=LEFS):
-    command = [sys.executable, "-m", "ucp.junctions", str(def_file), "--groups", str(groups), "--lef", *map(str, lefs)]
+    command = [sys.executable, "-m", "ucp.checks.junctions", str(def_file), "--groups", str(groups), "--lef", *map(str, lefs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     print(done.stdout, end="")
     print(done.stderr, end="")
@@ -315,7 +315,7 @@ def stream(tmp_path, case, shift=None, tops=1):
     """
     import klayout.db as db
 
-    from ucp import junctions as module
+    from ucp.checks import junctions as module
 
     macros, _ = module.read_macros(LEFS)
     instances, _, units = module.read_def(CASES / case, macros)

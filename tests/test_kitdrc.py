@@ -9,9 +9,10 @@ from pathlib import Path
 import pytest
 
 from conftest import KIT, require, require_kit_io
-from ucp import kitdrc
-from ucp.junctions import Instance
-from ucp.kitdrc import Clip, KitDrcError, Marker, Piece
+from ucp.checks import kitdrc
+from ucp.checks.junctions import Instance
+from ucp.checks.kitdrc import Clip, KitDrcError, Marker, Piece
+from ucp.checks.layout import read_markers
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -147,7 +148,7 @@ def test_runs_are_dealt_costliest_first(costs):
 # Clips
 
 def macros():
-    from ucp.junctions import Macro
+    from ucp.checks.junctions import Macro
 
     return {"sg13g2_IOPadVdd": Macro(80, 180, "PAD POWER"), FILLER: Macro(10, 180, "PAD SPACER"),
             "ucp_fill10": Macro(10, 180, "PAD SPACER"), "bondpad_70x70": Macro(70, 70, "COVER")}
@@ -182,7 +183,7 @@ def test_cell_touching_at_a_corner_only_is_no_neighbour():
 # Reading marker databases, kept in tests/cases as .xml because .lyrdb is the name of run output
 
 def test_markers_are_read_with_every_shape():
-    markers = kitdrc.read_markers(CASES / "kitdrc_placed.xml", "kitdrc_test")
+    markers = read_markers(CASES / "kitdrc_placed.xml", "kitdrc_test", KitDrcError)
     assert sorted(markers, key=lambda marker: marker.box) == [
         Marker("Pad.kR", (1.0, 2.0, 3.0, 4.0)),
         Marker("Act.b", (10.0, 19.0, 11.0, 21.0)),
@@ -198,12 +199,12 @@ def test_markers_are_read_with_every_shape():
 ])
 def test_garbled_or_missing_database_fails(case, says):
     with pytest.raises(KitDrcError, match=says):
-        kitdrc.read_markers(CASES / case, "kitdrc_test")
+        read_markers(CASES / case, "kitdrc_test", KitDrcError)
 
 
 def test_database_of_another_top_cell_fails():
     with pytest.raises(KitDrcError, match="not kitdrc_other"):
-        kitdrc.read_markers(CASES / "kitdrc_placed.xml", "kitdrc_other")
+        read_markers(CASES / "kitdrc_placed.xml", "kitdrc_other", KitDrcError)
 
 
 # The command on missing inputs

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ucp import liberty
-from ucp.liberty import LibertyError
+from ucp.views import liberty
+from ucp.views.liberty import LibertyError
 
 from conftest import require_kit_liberty
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ucp import original
+from ucp.checks import original
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = "sg13g2_io_nand2_x1"
@@ -48,7 +48,7 @@ def report(paths, kit):
 
 
 def run(*arguments, **environment):
-    command = [sys.executable, "-m", "ucp.original", *map(str, arguments)]
+    command = [sys.executable, "-m", "ucp.checks.original", *map(str, arguments)]
     env = dict(os.environ, **environment)
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     print(done.stdout, end="")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ucp import report
+from ucp.docs import report
 
 from conftest import require_kit_liberty
 
@@ -34,7 +34,7 @@ def test_timing_report(tmp_path):
     print(text)
 
     # Name the generator, the command and the four files
-    assert text.startswith(".. written by ucp/report.py (python3 -m ucp.report timing --typ tests/cases/verilog_typ.lib "
+    assert text.startswith(".. written by ucp/docs/report.py (python3 -m ucp.docs.report timing --typ tests/cases/verilog_typ.lib "
                            "--slow tests/cases/verilog_slow_below.lib); do not edit\n")
     for name in ("tests/cases/verilog_typ.lib", "tests/cases/verilog_slow_below.lib",
                  "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib",

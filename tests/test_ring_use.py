@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import require, require_kit_io, require_tool
-from ucp.template import read_lef
+from ucp.kit import read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 TECH_LEF = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"

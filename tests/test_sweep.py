@@ -5,7 +5,8 @@ import time
 
 import pytest
 
-from ucp import sim, sweep
+from ucp import sim
+from ucp.study import schematic, sizing, sweep
 
 from conftest import require_ngspice
 
@@ -23,14 +24,14 @@ CN gn iovss cap_cmim w=40u
 # CDL lines
 
 def test_mos_line():
-    line = sweep.convert_line("MN1 pad gn iovss iovss sg13_hv_nmos w=10u l=0.6u m=16")
+    line = schematic.convert_line("MN1 pad gn iovss iovss sg13_hv_nmos w=10u l=0.6u m=16")
     print(line)
     assert line == "XMN1 pad gn iovss iovss sg13_hv_nmos w=10u l=0.6u m=16"
 
 
 def test_resistor_lines_take_iovss_bulk():
-    rhigh = sweep.convert_line("RN gn iovss rhigh w=0.5u l=858u")
-    rppd = sweep.convert_line("R1 pad core rppd w=1u l=2u")
+    rhigh = schematic.convert_line("RN gn iovss rhigh w=0.5u l=858u")
+    rppd = schematic.convert_line("R1 pad core rppd w=1u l=2u")
     print(rhigh)
     print(rppd)
     assert rhigh == "XRN gn iovss iovss rhigh w=0.5u l=858u"
@@ -38,14 +39,14 @@ def test_resistor_lines_take_iovss_bulk():
 
 
 def test_cmim_line():
-    line = sweep.convert_line("CP gp iovdd cap_cmim w=45.5u l=4.12u")
+    line = schematic.convert_line("CP gp iovdd cap_cmim w=45.5u l=4.12u")
     print(line)
     assert line == "XCP gp iovdd cap_cmim w=45.5u l=4.12u"
 
 
 def test_comments_and_subckt_lines_pass():
     for line in ("* primary clamps", ".SUBCKT ucp_in_cc iovdd iovss p2c pad vdd vss", ".ENDS", ""):
-        assert sweep.convert_line(line) == line
+        assert schematic.convert_line(line) == line
     print("comments, .SUBCKT and .ENDS kept")
 
 
@@ -77,7 +78,7 @@ def test_continuation_and_plates():
 
 
 def test_sizes_on_the_gates():
-    sizes = sweep.schematic_sizes(sweep.convert(CELL_TEXT))
+    sizes = sizing.schematic_sizes(sweep.convert(CELL_TEXT))
     print(sizes)
     assert sizes["n"] == {"clamp": "16 x 10 um at L 0.6 um", "hold": "rhigh 0.5 x 858 um",
                           "load": "cap_cmim 40 x 3.12 um"}
@@ -112,7 +113,7 @@ def test_missing_schematic_fails(tmp_path, monkeypatch):
 
     # Check that the command stops before any run
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    code = sweep.main(["--schematic", str(tmp_path / "nothere.cdl"), "--cn", "60", "--cp", "40",
+    code = sizing.main(["--schematic", str(tmp_path / "nothere.cdl"), "--cn", "60", "--cp", "40",
                        "--extracted", str(tmp_path / "nothere.spice"),
                        "--work", str(tmp_path / "work"), "--out", str(tmp_path / "sizing.rst")])
     assert code == 1 and not (tmp_path / "sizing.rst").exists()
@@ -183,9 +184,9 @@ def test_edges():
 
 
 def test_recorded_command_leaves_out_work_and_jobs():
-    command = sweep.recorded(["--out", "doc/sizing.rst", "--work", "/tmp/x", "--jobs=2", "--cn", "30:110:10"])
+    command = sizing.recorded(["--out", "doc/sizing.rst", "--work", "/tmp/x", "--jobs=2", "--cn", "30:110:10"])
     print(command)
-    assert command == "python3 -m ucp.sweep --out doc/sizing.rst --cn 30:110:10"
+    assert command == "python3 -m ucp.study.sizing --out doc/sizing.rst --cn 30:110:10"
 
 
 # One short ngspice run

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from ucp import liberty, verilog
-from ucp.verilog import ModelError
+from ucp.views import liberty
+
+from ucp.views import verilog
+from ucp.views.verilog import ModelError
 
 from conftest import require_kit_liberty, require_tool
 
@@ -81,7 +83,7 @@ def test_models_match_committed_views(tmp_path):
 
     for cell in ("ucp_in_cc", "ucp_in_gg", "ucp_fill10"):
         lines = (tmp_path / f"{cell}.v").read_text().splitlines()
-        assert lines[0] == (f"// {cell}: written by ucp/verilog.py from verilog_typ.lib and "
+        assert lines[0] == (f"// {cell}: written by ucp/views/verilog.py from verilog_typ.lib and "
                             "verilog_slow_below.lib; do not edit")
         print(f"verilog: {cell} against verilog/{cell}.v")
         assert body(lines) == body((ROOT / "verilog" / f"{cell}.v").read_text().splitlines())

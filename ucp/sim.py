@@ -3,16 +3,16 @@
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from .kit import ROOT
 from .netlist import NetlistError, read_netlist
 
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ucp_io.limits.toml"
+LIMITS = ROOT / "signoff" / "ucp_io.limits.toml"
 
 
 class SimulationError(Exception):
@@ -266,22 +266,3 @@ def with_sense(netlist, cell, target, gate, model, rail, drain=None):
         raise SimulationError(f"{netlist}: no {model} on {gate} has a terminal on {rail}")
     Path(target).write_text("\n".join(lines) + "\n")
     return target
-
-
-def hand_beside(netlist, suffix, peak, hold, *options):
-    """Print the hand calculation beside a simulated peak and hold; leave it out where it cannot read the netlist.
-
-    A planted fault can remove the net that the calculation needs, and the rows must then fail for
-    want of a value rather than the bench ending in an error.
-    """
-    command = [sys.executable, "-m", "ucp.handcalc", str(netlist), *options]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
-    if done.returncode != 0:
-        print(f"# hand calculation left out: {(done.stderr or done.stdout).strip()[:200]}")
-        return
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    hand_peak, hand_hold = float(figures["hand_peak_v"]), float(figures["hand_hold_ns"])
-    print(f"hand_peak{suffix}_v = {hand_peak:.4f}")
-    print(f"hand_hold{suffix}_ns_calc = {hand_hold:.2f}")
-    print(f"hand_peak{suffix}_pct = {abs(hand_peak - peak) / peak * 100:.2f}")
-    print(f"hand_hold{suffix}_pct = {abs(hand_hold - hold) / max(hold, 1e-9) * 100:.2f}")

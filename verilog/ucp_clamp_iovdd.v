@@ -1,4 +1,4 @@
-// ucp_clamp_iovdd: written by ucp/verilog.py from ucp_io_typ_1p20V_3p30V_25C.lib and ucp_io_slow_1p08V_3p00V_125C.lib; do not edit
+// ucp_clamp_iovdd: written by ucp/views/verilog.py from ucp_io_typ_1p20V_3p30V_25C.lib and ucp_io_slow_1p08V_3p00V_125C.lib; do not edit
 // ucp_clamp_iovdd: iovdd supply pad with a capacitor-coupled rail clamp
 module ucp_clamp_iovdd (iovdd, iovss, vdd, vss);
   inout iovdd;

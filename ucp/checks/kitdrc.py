@@ -12,9 +12,10 @@ import sys
 import time
 from pathlib import Path
 
-from ucp.junctions import PREFIX, Instance, JunctionError, placements, read_layout, read_macros
+from ..kit import ROOT
+from .junctions import PREFIX, Instance, JunctionError, placements, read_layout, read_macros
+from .layout import Marker, read_markers as read_report
 
-ROOT = Path(__file__).resolve().parent.parent
 RUNNER = "run_drc.py"
 DECKS = ("ihp-sg13g2.drc", "rule_decks/sg13g2_maximal.drc")
 DENSITY = "rule_decks/density.drc"
@@ -42,12 +43,6 @@ class Clip:
     joints: list     # (Ucoupe instance name, (axis, position, low, high)) for each abutting Ucoupe cell
     keys: dict       # kit member name -> key of its run alone
     pads: dict       # kit member name -> the bond pads that the ring set against it
-
-
-@dataclasses.dataclass(frozen=True)
-class Marker:
-    rule: str
-    box: tuple       # x0, y0, x1, y1 in um
 
 
 # Decks
@@ -190,48 +185,6 @@ def run_decks(folder, gds, top, decks):
     return report
 
 
-def read_markers(path, top):
-    """Every marker of a flat report database, as rule and box in um."""
-    import klayout.rdb as rdb
-
-    # Load db too, which binds the shapes that the report's values return
-    import klayout.db  # noqa: F401
-
-    path = Path(path)
-    if not path.is_file():
-        raise KitDrcError(f"{path}: no such file")
-    database = rdb.ReportDatabase("")
-    try:
-        database.load(str(path))
-    except RuntimeError as error:
-        raise KitDrcError(f"{path}: cannot read: {error}") from None
-    if database.top_cell_name != top:
-        raise KitDrcError(f"{path}: top cell is '{database.top_cell_name}', not {top}")
-
-    markers = []
-    for item in database.each_item():
-        rule = database.category_by_id(item.category_id()).name()
-        cell = database.cell_by_id(item.cell_id())
-        shapes = []
-        for value in item.each_value():
-            for test, shape in (("is_box", "box"), ("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"),
-                                ("is_edge", "edge"), ("is_path", "path")):
-                if getattr(value, test)():
-                    shapes.append(getattr(value, shape)().bbox())
-        if not shapes or cell is None:
-            raise KitDrcError(f"{path}: a marker of {rule} has no shape or no cell")
-
-        # Refuse a marker below the top cell, whose other places a hierarchical report leaves out
-        if cell.name() != top:
-            raise KitDrcError(f"{path}: a marker of {rule} lies in cell {cell.name()}, not in {top}, so the run was "
-                              f"not flat")
-        box = shapes[0]
-        for shape in shapes[1:]:
-            box = box + shape
-        markers.append(Marker(rule, (box.left, box.bottom, box.right, box.top)))
-    return markers
-
-
 def run_all(folder, layout, runs, decks, jobs, label):
     """Write and run each run's groups, in parallel, and return each group's markers in its own place."""
     folder.mkdir(parents=True)
@@ -245,7 +198,7 @@ def run_all(folder, layout, runs, decks, jobs, label):
     def one(entry):
         number, place, name, groups, placed = entry
         start = time.time()
-        markers = read_markers(run_decks(place, place / f"{name}.gds", name, decks), name)
+        markers = read_report(run_decks(place, place / f"{name}.gds", name, decks), name, KitDrcError)
         print(f"kitdrc: {label} run {number} of {len(runs)}: {len(groups)} layouts, {len(markers)} markers, "
               f"{time.time() - start:.0f} s", flush=True)
         return placed, markers
@@ -363,7 +316,7 @@ def judge(clips, clip_markers, alone_markers, density):
 # Command
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ucp.kitdrc",
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.checks.kitdrc",
                                      description="Run the kit's main and extra DRC decks on clips of every kit cell "
                                                  "that abuts a Ucoupe cell in a pad frame's GDS")
     parser.add_argument("gds", type=Path, metavar="GDS", help="the pad frame with every cell's whole geometry")

@@ -17,7 +17,7 @@ LOAD_LOWER = (12.0, 120.44, 70.5, 124.56)
 
 
 def clamp_iovdd(template):
-    drawing = Drawing("ucp_clamp_iovdd", "ucp/supplies.py")
+    drawing = Drawing("ucp_clamp_iovdd", "ucp/draw/supplies.py")
     ring.rails(drawing, template, template.pitch)
     ring.join_pieces(drawing, template, "iovss", 3.0, 6.0)
     ring.join_pieces(drawing, template, "iovdd", *STRAP)

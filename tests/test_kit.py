@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ucp import template
-from ucp.template import TemplateError
+from ucp import kit
+from ucp.kit import TemplateError
 
 IO_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 BOND_LEF = "platforms/ihp-sg13g2/lef/bondpad_70x70.lef"
@@ -26,7 +26,7 @@ RAILS = {
 
 @pytest.fixture(scope="module")
 def installed():
-    return template.read()
+    return kit.read()
 
 
 @pytest.fixture
@@ -49,7 +49,7 @@ def edit(path, old, new):
 
 def fails(pdk_root, flow_home, *words):
     with pytest.raises(TemplateError) as caught:
-        template.read(str(pdk_root), str(flow_home))
+        kit.read(str(pdk_root), str(flow_home))
     message = str(caught.value)
     print(f"template: {message}")
     for word in words:
@@ -88,7 +88,7 @@ def test_top_metal2_rails(installed):
 
 
 def test_copy_reads_as_installed(installed, kit_copy):
-    assert template.read(*map(str, kit_copy)) == installed
+    assert kit.read(*map(str, kit_copy)) == installed
 
 
 # Broken inputs
@@ -129,7 +129,7 @@ def test_garbled_bond_pad_rect(kit_copy):
 
 def test_unknown_kit(kit_copy):
     with pytest.raises(TemplateError, match="nokit"):
-        template.read(*map(str, kit_copy), kit="nokit")
+        kit.read(*map(str, kit_copy), kit="nokit")
 
 
 def test_missing_pad_script(kit_copy):
@@ -150,7 +150,7 @@ def test_property_definitions_skipped(tmp_path):
     path.write_text("VERSION 5.8 ;\nPROPERTYDEFINITIONS\n  MACRO CatenaDesignType STRING ;\nEND PROPERTYDEFINITIONS\n"
                     "SITE CoreSite\n  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n"
                     "MACRO inv\n  CLASS CORE ;\n  SIZE 0.96 BY 3.78 ;\nEND inv\nEND LIBRARY\n")
-    sites, macros = template.read_lef(path)
+    sites, macros = kit.read_lef(path)
     assert sites == {"CoreSite": (0.48, 3.78)}
     assert list(macros) == ["inv"] and macros["inv"].width == 0.96
 
@@ -159,4 +159,4 @@ def test_unclosed_property_definitions_fail(tmp_path):
     path = tmp_path / "cells.lef"
     path.write_text("PROPERTYDEFINITIONS\n  MACRO CatenaDesignType STRING ;\nMACRO inv\n  SIZE 0.96 BY 3.78 ;\nEND inv\n")
     with pytest.raises(TemplateError, match="PROPERTYDEFINITIONS has no END"):
-        template.read_lef(path)
+        kit.read_lef(path)

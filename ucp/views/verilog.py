@@ -5,11 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+from ..kit import ROOT, TemplateError, read_lef
 from .liberty import PROJECT, LibertyError, read
-from .template import TemplateError, read_lef
 
-ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = "ucp/verilog.py"
+GENERATOR = "ucp/views/verilog.py"
 OUT = ROOT / "build" / "verilog"
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 OPERATORS = {"!": "~", "&": " & ", "|": " | ", "(": "(", ")": ")", "0": "1'b0", "1": "1'b1"}

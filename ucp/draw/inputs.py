@@ -209,7 +209,7 @@ def frame(drawing, template):
 
 
 def grounded_gate(template):
-    drawing = Drawing("ucp_in_gg", "ucp/inputs.py")
+    drawing = Drawing("ucp_in_gg", "ucp/draw/inputs.py")
     dfpad = frame(drawing, template)
     drawing.comment("primary NMOS clamp")
     clamp(drawing, "hvn", *NMOS_CLAMP, gate_to_ring=True)
@@ -285,7 +285,7 @@ def load_from_spine(drawing, box, bridge):
 
 
 def coupled(template):
-    drawing = Drawing("ucp_in_cc", "ucp/inputs.py")
+    drawing = Drawing("ucp_in_cc", "ucp/draw/inputs.py")
     dfpad = frame(drawing, template)
 
     # Plates and their leads

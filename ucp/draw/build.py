@@ -3,15 +3,13 @@
 import argparse
 import shutil
 import sys
-from pathlib import Path
 
-from . import fill, finish, inputs, lef, magic, supplies
-from .template import TemplateError, read
+from ..kit import ROOT, TemplateError, read
+from . import fillers, finish, inputs, lef, magic, supplies
 
-ROOT = Path(__file__).resolve().parent.parent
 PORTS = ["iovdd", "iovss", "vdd", "vss"]
 CELLS = {
-    "ucp_fill10": lambda template: fill.filler(template, 10),
+    "ucp_fill10": lambda template: fillers.filler(template, 10),
     "ucp_in_gg": inputs.grounded_gate,
     "ucp_in_cc": inputs.coupled,
     "ucp_clamp_iovdd": supplies.clamp_iovdd,
@@ -38,7 +36,7 @@ def build(name, template, root=ROOT):
     gds = root / "build" / "gds" / f"{name}.gds"
     finish.finish(work / f"{name}.gds", gds, name, dfpad=extra.get("dfpad"), rhigh=drawing.rhigh)
     lef.write(root / "build" / "lef" / f"{name}.lef", name, extra["class"], template.site, width, template.height,
-              drawing.pins, extra.get("ports", PORTS), gds, "ucp/lef.py")
+              drawing.pins, extra.get("ports", PORTS), gds, "ucp/draw/lef.py")
     print(f"build: {name}: {gds.relative_to(root)}", flush=True)
 
 

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ucp.liberty import shown
-from ucp.template import TemplateError, read_lef
+from ..kit import ROOT, TemplateError, read_lef
+from ..views.liberty import shown
+from .layout import load as layout_file
 
-ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.001
 INSIDE = 2000
 OUTSIDE = 1000
@@ -95,15 +95,7 @@ def clipped(layout, cell, index, box):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise EdgeBandError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise EdgeBandError(f"{path}: cannot read: {error}") from None
-    return layout
+    return layout_file(path, EdgeBandError)
 
 
 def cell_bands(layout, cell, width, label, path):
@@ -280,7 +272,7 @@ def library_names(cells, lef):
 
 
 def command_line(options):
-    words = ["python3 -m ucp.edgeband --groups"]
+    words = ["python3 -m ucp.checks.edgeband --groups"]
     words += [f"--cell {name}" for name in options.cell]
     words += [f"--width {name}={width:g}" for name, width in options.width]
     words += [f"--lef {shown(options.lef)}", f"--out {shown(options.out)}", *(shown(path) for path in options.gds)]
@@ -322,7 +314,7 @@ def group_cells(options):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ucp.edgeband",
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.checks.edgeband",
                                      description="Compare the edge bands of pad cells with the first one given, "
                                                  "or group the cells of one library by their edge bands")
     parser.add_argument("gds", nargs="+", type=Path, help="layouts, the first one is the reference; "

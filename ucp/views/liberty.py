@@ -5,8 +5,8 @@ import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from ..kit import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PROJECT = {"typ": ROOT / "lib" / "ucp_io_typ_1p20V_3p30V_25C.lib",
            "slow": ROOT / "lib" / "ucp_io_slow_1p08V_3p00V_125C.lib"}

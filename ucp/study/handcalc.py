@@ -2,26 +2,17 @@
 
 import argparse
 import math
-import os
-import re
+import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from .netlist import Netlist, NetlistError, number, read_netlist
+from ..kit import ROOT
+from ..netlist import Netlist, NetlistError, read_netlist
+from .clamps import Clamp, clamp_charge, clamp_model, rail_model, rail_step
+from .kitmodels import CORNERS, LOCKED, cmim_farads, kit, rhigh_end_farads, rhigh_ohms
 
-EPS0 = 8.8541878e-12
-EPS_SI = 11.7 * EPS0
-CHARGE = 1.602176634e-19
-BOLTZMANN = 1.380649e-23
-
-CORNERS = {
-    "typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 25.0, "vddio": 3.3},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125.0, "vddio": 3.0},
-    "rlow": {"mos": "mos_tt", "res": "res_bcs", "cap": "cap_typ", "temp": 125.0, "vddio": 3.3},
-}
 THRESHOLDS = {
     ("ps", "typ"): 0.729, ("ps", "slow"): 0.689,
     ("nd", "typ"): 0.664, ("nd", "slow"): 0.599,
@@ -37,216 +28,10 @@ MODES = {
 }
 DEFAULT_CELL = "ucp_in_cc"
 PLATE_SPREAD = 0.09
-VDS_SWEEP = 0.1
-SILICON_GAP = 1.12
 SOURCE_OHM = 50.0
 RAIL_FARAD = 100e-12
 LONGEST = 20e-6
 STEP_LIMIT = 1e-9
-
-
-# Kit files
-
-def models_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise NetlistError(f"{folder}: kit models not found")
-    return folder
-
-
-def evaluate(expression, names):
-    text = expression.strip().strip("'\"{}")
-    text = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpfa])(?![\w])",
-                  lambda m: repr(number(m[0])), text, flags=re.IGNORECASE)
-    if "?" in text:
-        raise ValueError(f"cannot evaluate {expression}")
-    return float(eval(text, {"__builtins__": {}}, {**names, "log": math.log, "sqrt": math.sqrt,
-                                                    "max": max, "min": min}))
-
-
-def assignments(text):
-    """Name and expression pairs of .param and .model lines."""
-    pairs = re.findall(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=()]+)", text)
-    return [(name.lower(), value) for name, value in pairs]
-
-
-def library_section(path, section):
-    text = Path(path).read_text()
-    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise NetlistError(f"{path}: no section {section}")
-    names = {}
-    for line in match[1].splitlines():
-        if line.strip().lower().startswith(".param"):
-            for name, value in assignments(line[6:]):
-                names[name] = evaluate(value, names)
-    return names
-
-
-def model_block(path, start, names):
-    """Parameters of the .model or .subckt .param block that begins with start."""
-    lines = Path(path).read_text().splitlines()
-    index = next((i for i, line in enumerate(lines) if line.lower().startswith(start.lower())), None)
-    if index is None:
-        raise NetlistError(f"{path}: {start} not found")
-    block = [lines[index]]
-    for line in lines[index + 1:]:
-        if not line.startswith("+") and not line.lower().startswith(".param"):
-            if line.strip() and not line.startswith("*"):
-                break
-            continue
-        block.append(line.lstrip("+").replace(".param", ""))
-    values = dict(names)
-    for name, value in assignments(" ".join(block)):
-        try:
-            values[name] = evaluate(value, values)
-        except (ValueError, NameError, SyntaxError, ZeroDivisionError, TypeError):
-            pass
-    return values
-
-
-@dataclass
-class Kit:
-    corner: str
-    temp: float
-    cards: dict
-    rhigh: dict
-    cmim: dict
-
-
-def kit(corner):
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner}")
-    settings = CORNERS[corner]
-    folder = models_folder()
-    mos = library_section(folder / "cornerMOShv.lib", settings["mos"])
-    cards = {}
-    for name in ("sg13g2_hv_nmos_psp", "sg13g2_hv_pmos_psp"):
-        names = dict(mos, pre_layout=0.0, ng=1.0, rfmode=0.0, l=1.0, w=1.0, swsoa=0.0)
-        cards[name] = model_block(folder / "sg13g2_moshv_parm.lib", f".model {name} ", names)
-
-    # Read rhigh geometry from the subcircuit and its temperature terms from the model card.
-    # The card's xw is in um, unlike every other length in these files.
-    res = library_section(folder / "cornerRES.lib", settings["res"])
-    geometry = model_block(folder / "resistors_mod.lib", ".subckt rhigh ", {"w": 0.5e-6, "l": 1e-6, "b": 0.0})
-    card = model_block(folder / "resistors_mod.lib", ".model rmod_rhigh ", {"rz": 0.0, "cax": 0.0, "cpx": 0.0})
-    rhigh = {"rsh": res["rsh_rhigh"], "trim": geometry["w"] - geometry["weff"], "rzspec": geometry["rzspec"], "kappa": geometry["kappa"],
-             "ps": geometry["ps"], "xw": card["xw"] * 1e-6, "tc1": card["tc1"], "tc2": card["tc2"],
-             "tnom": card.get("tnom", 27.0), "lhead": geometry["lhead"], "ca": geometry["cax"], "cp": geometry["cpx"]}
-
-    cap = library_section(folder / "cornerCAP.lib", settings["cap"])
-    core = model_block(folder / "capacitors_mod.lib", ".model cmim_core ", {"cap_carea": cap["cap_carea"]})
-    cmim = {"area": core["cj"], "perimeter": core["cjsw"], "tc1": core["tc1"],
-            "tc2": core["tc2"], "tnom": core["tnom"]}
-    return Kit(corner, settings["temp"], cards, rhigh, cmim)
-
-
-def rhigh_ohms(kit_, device):
-    """Resistance of one rhigh call at the corner's temperature."""
-    rhigh = kit_.rhigh
-    w, l = device.params["w"], device.params["l"]
-    bends = device.params.get("b", 0.0)
-    weff = w - rhigh["trim"]
-    leff = (bends + 1) * l + (2 / rhigh["kappa"] * weff + rhigh["ps"]) * bends
-    ends = 2 * rhigh["rzspec"] / w
-    dt = kit_.temp - rhigh["tnom"]
-    scale = 1 + rhigh["tc1"] * dt + rhigh["tc2"] * dt * dt
-    return (rhigh["rsh"] * leff / (weff + rhigh["xw"]) + ends) * scale / device.params.get("m", 1.0)
-
-
-def rhigh_end_farads(kit_, device):
-    """Capacitance from each end of one rhigh call to its bulk net."""
-    # The card's ca is per um2 and cp per um, and each end carries half the body.
-    rhigh = kit_.rhigh
-    w, l = device.params["w"], device.params["l"]
-    bends = device.params.get("b", 0.0)
-    weff = w - rhigh["trim"]
-    leff = (bends + 1) * l + (2 / rhigh["kappa"] * weff + rhigh["ps"]) * bends
-    area = 0.5 * (leff + rhigh["lhead"]) * w * 1e12
-    perimeter = (leff + rhigh["lhead"] + w) * 1e6
-    return (rhigh["ca"] * area + rhigh["cp"] * perimeter) * device.params.get("m", 1.0)
-
-
-def cmim_farads(kit_, device):
-    cmim = kit_.cmim
-    w, l = device.params["w"] * 1e6, device.params["l"] * 1e6
-    dt = kit_.temp - cmim["tnom"]
-    value = cmim["area"] * w * l + cmim["perimeter"] * 2 * (w + l)
-    return value * (1 + cmim["tc1"] * dt + cmim["tc2"] * dt * dt) * device.params.get("m", 1.0)
-
-
-# Clamp gate charge
-
-@dataclass
-class Clamp:
-    """The clamp fingers on one gate net, in the frame where the clamp turns on for positive gate volts."""
-    cox_area: float
-    gamma: float
-    flatband: float
-    overlap_pad: float
-    overlap_rail: float
-    gamma_overlap: float
-    gate_bulk: float
-    dibl: float
-
-
-def clamp_model(kit_, card, fingers, pad, vth):
-    toxo = card["toxo"]
-    cox = EPS0 * card["epsroxo"] / toxo
-    cox_overlap = EPS0 * card["epsroxo"] / card["toxovo"]
-    area, overlap_pad, overlap_rail, gate_bulk, lengths = 0.0, 0.0, 0.0, 0.0, []
-    for device in fingers:
-        w, l = device.params["w"], device.params["l"]
-        count = device.params.get("m", 1.0) * device.params.get("ng", 1.0)
-        le = l + card["lvaro"] - 2 * card["lap"]
-        we = w - 2 * card["wot"]
-        area += count * (le + card["dlq"]) * (we - card["dwq"])
-        lengths.append(le)
-        drain, source = device.nets[0], device.nets[2]
-        for side in (drain, source):
-            if side == pad:
-                overlap_pad += count * cox_overlap * card["lov"] * we
-            else:
-                overlap_rail += count * cox_overlap * card["lov"] * we
-        gate_bulk += count * card["cgbovl"]
-    length = sum(lengths) / len(lengths)
-    nsub = card["nsubo"] + card["npck"] * min(1.0, 2 * card["lpck"] / length)
-    gamma = math.sqrt(2 * CHARGE * EPS_SI * nsub) / cox
-    flatband = (card["vfbo"] + card["vfbl"] * 1e-6 / length
-                + card["stvfbo"] * (kit_.temp - card["tr"]))
-    gamma_overlap = math.sqrt(2 * CHARGE * EPS_SI * card["novo"]) / cox_overlap
-    dibl = card["cfl"] * (1e-6 / length) ** card["cflexp"]
-    return Clamp(cox * area, gamma, flatband, overlap_pad, overlap_rail, gamma_overlap, gate_bulk, dibl)
-
-
-def depletion_charge(volts, gamma):
-    """Gate charge per unit oxide capacitance of a region biased volts above its flat band."""
-    if volts <= 0:
-        return volts
-    surface = (math.sqrt(gamma * gamma / 4 + volts) - gamma / 2) ** 2
-    return volts - surface
-
-
-def overlap_charge(volts, gamma):
-    """Overlap charge per unit capacitance; the overlap depletes rather than inverts when negative."""
-    if volts >= 0:
-        return volts
-    root = (-gamma + math.sqrt(gamma * gamma - 4 * volts)) / 2
-    return -gamma * root
-
-
-def clamp_charge(clamp, gate, pad, vth):
-    """Gate charge of the clamp fingers with the rail at zero and the drains at pad."""
-    onset = vth - VDS_SWEEP / 2 - clamp.dibl * max(pad - VDS_SWEEP, 0.0)
-    body = clamp.cox_area * depletion_charge(min(gate, onset) - clamp.flatband, clamp.gamma)
-    inversion = clamp.cox_area * 2 / 3 * max(gate - onset, 0.0)
-    overlaps = (clamp.overlap_pad * overlap_charge(gate - pad, clamp.gamma_overlap)
-                + clamp.overlap_rail * overlap_charge(gate, clamp.gamma_overlap)
-                + clamp.gate_bulk * gate)
-    return body + inversion + overlaps
 
 
 # Gate node
@@ -397,91 +182,6 @@ def divider(netlist, kit_, start, end):
     return 1 / current, share, matrix[np.ix_(inner, inner)] + np.eye(len(inner)) * 1e-18
 
 
-# Floating rail
-
-@dataclass
-class Rail:
-    """The far clamp, which drags the floating rail after the pad, in the frame of the pulse."""
-    specific_amps: float
-    pinch_volts: float
-    thermal_volts: float
-    junction_amps: float
-    series_ohms: float
-
-
-def intrinsic_density(kelvin):
-    """Intrinsic carrier density of silicon in m^-3."""
-    return 1.0e16 * (kelvin / 300.0) ** 1.5 * math.exp(SILICON_GAP / 2 * CHARGE / BOLTZMANN * (1 / 300.0 - 1 / kelvin))
-
-
-def rail_model(kit_, card, devices, pad="pad"):
-    """The far clamp as a channel with its gate at its bulk, beside its pad-side drain junctions."""
-    kelvin = kit_.temp + 273.15
-    vt = BOLTZMANN * kelvin / CHARGE
-    cox = EPS0 * card["epsroxo"] / card["toxo"]
-    ratio, saturation, lengths = 0.0, 0.0, []
-    for device in devices:
-        w, l = device.params["w"], device.params["l"]
-        count = device.params.get("m", 1.0) * device.params.get("ng", 1.0)
-        length = l + card["lvaro"] - 2 * card["lap"]
-        ratio += count * (w - 2 * card["wot"]) / length
-        lengths.append(length)
-        side = "d" if device.nets[0] == pad else "s"
-        area = device.params.get(f"a{side}", 0.0)
-        perimeter = device.params.get(f"p{side}", 0.0)
-        saturation += count * (card["idsatrbot"] * area + card["idsatrsti"] * perimeter)
-
-    # Scale the junction with the square of the intrinsic density from the card's reference
-    reference = card.get("trj", card["tr"]) + 273.15
-    scale = (intrinsic_density(kelvin) / intrinsic_density(reference)) ** 2
-
-    # Threshold at zero bulk bias from the card's doping and flat band
-    length = sum(lengths) / len(lengths)
-    nsub = card["nsubo"] + card["npck"] * min(1.0, 2 * card["lpck"] / length)
-    gamma = math.sqrt(2 * CHARGE * EPS_SI * nsub) / cox
-    surface = 2 * vt * math.log(nsub / intrinsic_density(kelvin)) + card["dphibo"]
-    flatband = (card["vfbo"] + card["vfbl"] * 1e-6 / length + card["stvfbo"] * (kit_.temp - card["tr"]))
-    threshold = flatband + surface + gamma * math.sqrt(surface)
-    slope = 1 + gamma / (2 * math.sqrt(surface))
-    mobility = card["uo"] * (kelvin / (card["tr"] + 273.15)) ** -card["stbeto"]
-    specific = 2 * slope * mobility * cox * ratio * vt * vt
-    return Rail(specific, threshold / slope, vt, saturation * scale, junction_ohms(card, devices))
-
-
-def junction_ohms(card, devices):
-    """Series resistance of the far clamp's drain junctions and bulk."""
-    # The card's rjundo and rbulko were read with l = w = 1, leaving their coefficients.
-    conductance = 0.0
-    for device in devices:
-        w, l = device.params["w"], device.params["l"]
-        conductance += 1 / (card["rjundo"] * l / w + card["rbulko"] / w)
-    return 1 / conductance if conductance else float("inf")
-
-
-def rail_amps(rail, volts):
-    """Current of the far clamp with volts across its channel and junctions."""
-    ratio = min((volts - rail.pinch_volts) / (2 * rail.thermal_volts), 300.0)
-    channel = rail.specific_amps * math.log1p(math.exp(ratio)) ** 2
-    junction = rail.junction_amps * math.expm1(min(volts / rail.thermal_volts, 300.0))
-    return channel + junction
-
-
-def rail_step(rail, source, floating, dt, source_ohm, rail_farad):
-    """Pad and floating rail one step on, with the rail's charge drawn through the far clamp."""
-    if rail is None or rail_farad <= 0 or source <= floating:
-        return source, floating
-    path = source_ohm + rail.series_ohms + dt / rail_farad
-    low, high = 0.0, source - floating
-    for _ in range(50):
-        middle = (low + high) / 2
-        if source - floating - rail_amps(rail, middle) * path > middle:
-            low = middle
-        else:
-            high = middle
-    amps = rail_amps(rail, low)
-    return source - source_ohm * amps, floating + amps * dt / rail_farad
-
-
 # Pulse response
 
 def rail_volts(gate_, pad, floating):
@@ -614,11 +314,30 @@ def report(netlist, mode, pulse_volts=5.625, rise_s=10e-9, vth=None, net=None):
     return lines
 
 
+def hand_beside(netlist, suffix, peak, hold, *options):
+    """Print the hand calculation beside a simulated peak and hold; leave it out where it cannot read the netlist.
+
+    A planted fault can remove the net that the calculation needs, and the rows must then fail for
+    want of a value rather than the bench ending in an error.
+    """
+    command = [sys.executable, "-m", "ucp.study.handcalc", str(netlist), *options]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if done.returncode != 0:
+        print(f"# hand calculation left out: {(done.stderr or done.stdout).strip()[:200]}")
+        return
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    hand_peak, hand_hold = float(figures["hand_peak_v"]), float(figures["hand_hold_ns"])
+    print(f"hand_peak{suffix}_v = {hand_peak:.4f}")
+    print(f"hand_hold{suffix}_ns_calc = {hand_hold:.2f}")
+    print(f"hand_peak{suffix}_pct = {abs(hand_peak - peak) / peak * 100:.2f}")
+    print(f"hand_hold{suffix}_pct = {abs(hand_hold - hold) / max(hold, 1e-9) * 100:.2f}")
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ucp.handcalc")
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.study.handcalc")
     parser.add_argument("netlist")
     parser.add_argument("--mode", choices=sorted(MODES), default="ps")
-    parser.add_argument("--corner", choices=["typ", "slow"], default="typ")
+    parser.add_argument("--corner", choices=[corner["name"] for corner in LOCKED], default="typ")
     parser.add_argument("--vth", type=float)
     parser.add_argument("--pulse", type=float, default=5.625)
     parser.add_argument("--rise", type=float, default=10e-9)

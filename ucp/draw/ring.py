@@ -1,7 +1,7 @@
 """Rails, edge band and bond pad shared by every cell."""
 
+from ..kit import LAYER_ORDER
 from .magic import VIA_ABOVE
-from .template import LAYER_ORDER
 
 # The band along the left and right edges that every cell draws alike
 EDGE_BAND = 2.0

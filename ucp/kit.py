@@ -5,6 +5,7 @@ import os
 import re
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 SIGNAL_CELL = "sg13g2_IOPadIn"
 CORNER_CELL = "sg13g2_Corner"

@@ -7,9 +7,8 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-from ucp.template import CORNER_CELL, FILLER_PREFIX, TemplateError, read_lef
+from ..kit import CORNER_CELL, FILLER_PREFIX, ROOT, TemplateError, read_lef
 
-ROOT = Path(__file__).resolve().parent.parent
 GROUPS = ROOT / "segment" / "kit_groups.txt"
 PREFIX = "ucp_"
 NARROW = "PAD SPACER"
@@ -312,16 +311,9 @@ GDS_ORIENTS = {(False, 0): "N", (False, 90): "W", (False, 180): "S", (False, 270
 
 def read_layout(path):
     """A GDS file's layout and its one top cell."""
-    import klayout.db as db
+    from .layout import load
 
-    path = Path(path)
-    if not path.is_file():
-        raise JunctionError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise JunctionError(f"{path}: cannot read: {error}") from None
+    layout = load(path, JunctionError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise JunctionError(f"{path}: {len(tops)} top cells, not one")
@@ -361,7 +353,7 @@ def read_gds(path, macros):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ucp.junctions",
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.checks.junctions",
                                      description="Check that a placed pad frame sets every kit pad group, each kit "
                                                  "filler and the corner against Ucoupe cells")
     parser.add_argument("layout", type=Path, metavar="LAYOUT", help="placed design as DEF, or its GDS stream (.gds)")

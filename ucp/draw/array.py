@@ -4,15 +4,13 @@ import argparse
 import dataclasses
 import re
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from .template import TemplateError, read_lef
+from ..kit import ROOT, TemplateError, read_lef
 
-ROOT = Path(__file__).resolve().parent.parent
 NAME = "ucp_array_row"
-GENERATOR = "ucp/array.py"
+GENERATOR = "ucp/draw/array.py"
 SUPPLIES = ["iovdd", "iovss", "vdd", "vss"]
 SIGNAL_ORDER = ["pad", "p2c", "c2p", "c2p_en"]
 

@@ -7,11 +7,11 @@ import shutil
 import sys
 from pathlib import Path
 
-from .datasheet import KIT_LIBERTY, KIT_NETLIST, PAD_BENCH, DatasheetError, bench_figures, kit_clamp_width
-from .liberty import PROJECT, TABLES, LibertyError, read, shown
-from .sim import SimulationError, run, signoff_sim
+from ..kit import ROOT
+from ..sim import SimulationError, run, signoff_sim
+from ..views.liberty import PROJECT, TABLES, LibertyError, read, shown
+from .readers import KIT_LIBERTY, KIT_NETLIST, PAD_BENCH, DatasheetError, bench_figures, kit_clamp_width
 
-ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow")
 
 
@@ -36,7 +36,7 @@ def monitor_csv(folder, target):
     if not rows:
         raise SystemExit("report: the monitor sweeps are empty")
     with target.open("w", newline="") as handle:
-        handle.write("# written by ucp/report.py from: signoff sim signoff/ucp_io.toml monitor\n")
+        handle.write("# written by ucp/docs/report.py from: signoff sim signoff/ucp_io.toml monitor\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
@@ -55,7 +55,7 @@ def figures(folder, corner):
 def comparison(target):
     """The coupled cell against the grounded-gate cell on the same benches."""
     results = {cell: {corner: figures(simulate(f"pad_{cell}"), corner) for corner in CORNERS} for cell in ("cc", "gg")}
-    lines = [".. written by ucp/report.py (python3 -m ucp.report compare); do not edit", "",
+    lines = [".. written by ucp/docs/report.py (python3 -m ucp.docs.report compare); do not edit", "",
              "ucp_in_cc against ucp_in_gg", "===========================", "",
              "Both cells have the same pad, clamps and receiver. The coupled cell's clamp gates are",
              "driven by the plates under the pad, and the grounded-gate cell's are tied to their",
@@ -92,7 +92,7 @@ def kit_leakage(header, folder):
 
 def kit_comparison(target):
     """ucp_clamp_iovdd against the kit's iovdd pad."""
-    from .template import read
+    from ..kit import read
 
     folder = simulate("clamp")
     template = read()
@@ -104,7 +104,7 @@ def kit_comparison(target):
         kit_width = kit_clamp_width(os.environ["PDK_ROOT"])
     except DatasheetError as error:
         raise SystemExit(f"report: {error}") from None
-    lines = [".. written by ucp/report.py (python3 -m ucp.report kit); do not edit", "",
+    lines = [".. written by ucp/docs/report.py (python3 -m ucp.docs.report kit); do not edit", "",
              "ucp_clamp_iovdd against sg13g2_IOPadIOVdd", "=========================================", "",
              "Both cells bring ``iovdd`` in on an 80 um wide pad cell and clamp it to ``iovss``. The kit's cell",
              "triggers its clamp with an RC timer and an inverter, and takes the separate ``bondpad_70x70`` that",
@@ -157,7 +157,7 @@ def timing(target, typ=None, slow=None):
         raise SystemExit("report: PDK_ROOT is not set")
     ours = {"typ": Path(typ or PROJECT["typ"]), "slow": Path(slow or PROJECT["slow"])}
     kit = {corner: Path(os.environ["PDK_ROOT"]) / path for corner, path in KIT_LIBERTY.items()}
-    command = " ".join(["python3 -m ucp.report timing"] + [f"--{corner} {shown(path)}" for corner, path in
+    command = " ".join(["python3 -m ucp.docs.report timing"] + [f"--{corner} {shown(path)}" for corner, path in
                                                            (("typ", typ), ("slow", slow)) if path])
 
     # Read the four files before writing anything
@@ -168,7 +168,7 @@ def timing(target, typ=None, slow=None):
         raise SystemExit(f"report: {error}") from None
 
     names = [shown(ours["typ"]), shown(ours["slow"]), shown(kit["typ"]), shown(kit["slow"])]
-    lines = [f".. written by ucp/report.py ({command}); do not edit",
+    lines = [f".. written by ucp/docs/report.py ({command}); do not edit",
              f"   It read {names[0]},", f"   {names[1]},", f"   {names[2]} and", f"   {names[3]}.", "",
              "Input cell timing", "=================", "",
              "Here you can compare the arc from ``pad`` to ``p2c`` of ``ucp_in_cc`` and ``ucp_in_gg`` with that",

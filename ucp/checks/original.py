@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ucp.template import BONDPAD, KIT
+from ..kit import BONDPAD, KIT
+from .layout import load as layout_file
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 ORIENTATIONS = ["R0", "R90", "R180", "R270", "M0", "M45", "M90", "M135"]
@@ -38,15 +39,7 @@ def kit_files():
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise OriginalError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise OriginalError(f"{path}: cannot read: {error}") from None
-    return layout
+    return layout_file(path, OriginalError)
 
 
 def shapes(layout, cell):
@@ -129,7 +122,7 @@ def check(paths, kit):
 
 def main(arguments):
     if not arguments:
-        print("usage: python3 -m ucp.original CELL.gds [CELL.gds ...]")
+        print("usage: python3 -m ucp.checks.original CELL.gds [CELL.gds ...]")
         return 2
     try:
         kit = kit_cells()

@@ -6,7 +6,7 @@ from .magic import Drawing
 
 def filler(template, width):
     name = f"ucp_fill{width:g}"
-    drawing = Drawing(name, "ucp/fill.py")
+    drawing = Drawing(name, "ucp/draw/fillers.py")
     ring.rails(drawing, template, width)
     if width - 2 * ring.EDGE_BAND >= 5.0:
         left, middle, right = ring.EDGE_BAND + 0.5, width / 2, width - ring.EDGE_BAND - 0.5

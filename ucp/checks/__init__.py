@@ -1,0 +1,1 @@
+"""The project's checks of what signoff does not judge."""

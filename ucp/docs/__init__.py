@@ -1,0 +1,1 @@
+"""Datasheets, their plot and the reports."""

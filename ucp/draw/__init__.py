@@ -1,0 +1,1 @@
+"""Cell drawing: the Magic writer, devices, rings, cell families, LEF and arrays."""

@@ -1,0 +1,1 @@
+"""The hand calculation and the sizing sweep."""

@@ -1,0 +1,1 @@
+"""Characterisation, the Liberty reader and the Verilog writer."""

@@ -1,0 +1,143 @@
+"""The Liberty file of one corner from the characterised jobs."""
+
+from pathlib import Path
+
+from .edges import internal_energy, pad_capacitance
+from .jobs import (EDGES, MAX_TRANSITION, OUT, PAD_MAX_TRANSITION, POWER_PINS, cell_leakage, library_name, rails,
+                   state_free)
+
+
+# Liberty
+
+def decimal(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def listing(values):
+    return ", ".join(decimal(value) for value in values)
+
+
+def table(name, template, slews, loads, rows, indent):
+    space = " " * indent
+    lines = [f"{space}{name} ({template}) {{", f'{space}  index_1 ("{listing(slews)}");',
+             f'{space}  index_2 ("{listing(loads)}");', f"{space}  values ( \\"]
+    lines += [f'{space}    "{listing(row)}"' + (", \\" if i < len(rows) - 1 else " \\") for i, row in enumerate(rows)]
+    return lines + [f"{space}  );", f"{space}}}"]
+
+
+def pg_pins(job):
+    lines = []
+    for pin in ("iovdd", "iovss", "vdd", "vss"):
+        kind = "primary_power" if pin in POWER_PINS else "primary_ground"
+        lines += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};", f'      voltage_name : "{pin}";']
+        if pin == job.pad_pin:
+            lines.append("      is_pad : true;")
+        lines.append("    }")
+    return lines
+
+
+def leakage_groups(states):
+    lines = []
+    for state in [name for name in states if name] + [None]:
+        for pin in POWER_PINS:
+            value = state_free(states, pin) if state is None else states[state][pin][0]
+            lines += ["    leakage_power () {", f"      value : {decimal(value * 1e12)};"]
+            if state:
+                lines.append(f'      when : "{state}";')
+            lines += [f"      related_pg_pin : {pin};", "    }"]
+    return lines
+
+
+def input_pins(job):
+    slews, loads = sorted(job.slews), sorted(job.loads)
+    delay, power = f"delay_{job.cell}", f"power_{job.cell}"
+    edges = job.points[min(slews), min(loads)]
+    lines = ["    pin (pad) {", "      direction : input;", "      is_pad : true;", '      input_voltage : "pad";',
+             "      related_power_pin : iovdd;", "      related_ground_pin : iovss;",
+             f"      max_transition : {decimal(PAD_MAX_TRANSITION)};",
+             f"      capacitance : {decimal(pad_capacitance(edges) * 1e12)};",
+             f"      rise_capacitance : {decimal(edges.capacitance['rise'] * 1e12)};",
+             f"      fall_capacitance : {decimal(edges.capacitance['fall'] * 1e12)};", "    }",
+             "    pin (p2c) {", "      direction : output;", '      output_voltage : "core";', '      function : "pad";',
+             "      related_power_pin : vdd;", "      related_ground_pin : vss;",
+             f"      max_capacitance : {decimal(job.max_capacitance)};",
+             "      timing () {", '        related_pin : "pad";', "        timing_sense : positive_unate;",
+             "        timing_type : combinational;"]
+    for name, kind, edge in (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+                             ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall")):
+        rows = [[getattr(job.points[slew, load], kind)[edge] * 1e9 for load in loads] for slew in slews]
+        lines += table(name, delay, slews, loads, rows, 8)
+    lines.append("      }")
+
+    # Write energy per edge in pJ, the unit of 1 V and 1 pF
+    for pin in POWER_PINS:
+        lines += ["      internal_power () {", '        related_pin : "pad";', f"        related_pg_pin : {pin};"]
+        for edge in EDGES:
+            rows = [[internal_energy(job, slew, load, edge, pin) * 1e12 for load in loads] for slew in slews]
+            lines += table(f"{edge}_power", power, slews, loads, rows, 8)
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def cell_group(job):
+    lines = [f"  cell ({job.cell}) {{", f"    area : {decimal(job.area)};", "    pad_cell : true;",
+             "    dont_touch : true;", "    dont_use : true;",
+             f"    cell_leakage_power : {decimal(cell_leakage(job.leakage) * 1e12)};"]
+    lines += pg_pins(job) + leakage_groups(job.leakage)
+    if job.kind == "input":
+        lines += input_pins(job)
+    return lines + ["  }"]
+
+
+def templates(jobs):
+    lines = []
+    for job in jobs:
+        if job.kind != "input":
+            continue
+        for group, name, variable in (("lu_table_template", "delay", "input_net_transition"),
+                                      ("power_lut_template", "power", "input_transition_time")):
+            lines += [f"  {group} ({name}_{job.cell}) {{", f"    variable_1 : {variable};",
+                      "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{listing(job.slews)}");',
+                      f'    index_2 ("{listing(job.loads)}");', "  }"]
+    return lines
+
+
+def liberty(corner, jobs):
+    name = library_name(corner)
+    volts = rails(corner)
+    vdd, vddio, temp = decimal(volts["vdd"]), decimal(volts["iovdd"]), decimal(float(corner["temp"]))
+    lines = [f"/* {name}: written by ucp/views/characterise.py from the extracted netlists; do not edit */", "",
+             f"library ({name}) {{", "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";', '  voltage_unit : "1V";']
+    lines += [f"  voltage_map ({pin}, {decimal(volts[pin])});" for pin in ("vdd", "iovdd", "iovss", "vss")]
+    lines += ["  voltage_map (GND, 0);", "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+              "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+              f"  default_max_transition : {decimal(MAX_TRANSITION)};"]
+    for edge in EDGES:
+        lines += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;",
+                  f"  slew_lower_threshold_pct_{edge} : 10;", f"  slew_upper_threshold_pct_{edge} : 90;"]
+    lines += ["  slew_derate_from_library : 1;", "  nom_process : 1;", f"  nom_temperature : {temp};",
+              f"  nom_voltage : {vdd};", f"  operating_conditions ({name}) {{", "    process : 1;",
+              f"    temperature : {temp};", f"    voltage : {vdd};", "  }",
+              f"  default_operating_conditions : {name};"]
+    for group, high, low in (("input_voltage", "vih", "vil"), ("output_voltage", "voh", "vol")):
+        for level, top in (("pad", vddio), ("core", vdd)):
+            lines += [f"  {group} ({level}) {{", f"    {high} : {top};", f"    {low} : 0;",
+                      f"    {high[:2]}max : {top};", f"    {high[:2]}min : 0;", "  }"]
+    lines += templates(jobs)
+    for job in jobs:
+        lines += cell_group(job)
+    return "\n".join(lines + ["}", ""])
+
+
+def write_libraries(found, corners, out=OUT):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner in corners:
+        path = out / f"{library_name(corner)}.lib"
+        path.write_text(liberty(corner, found[corner["name"]]))
+        written.append(path)
+    return written

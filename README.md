@@ -74,9 +74,9 @@ separate bond pad. `doc/timing.rst` gives more table points at both corners.
 
 | command | what it writes |
 |---|---|
-| `make liberty` (`python3 -m ucp.characterise [--jobs N] [--out DIR] [CELL ...]`) | `build/lib/ucp_io_typ_1p20V_3p30V_25C.lib` and `build/lib/ucp_io_slow_1p08V_3p00V_125C.lib`, from ngspice on the netlists that `signoff extract` writes into `build/extracted`, one run a folder under `build/characterise` and one ngspice thread a run |
-| `make models` (`python3 -m ucp.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]`) | `build/verilog/CELL.v`, a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` and a `specify` path for each arc |
-| `python3 -m ucp.report timing [--typ LIB] [--slow LIB]` | `doc/timing.rst`, the pad capacitance and the `pad` to `p2c` tables of `ucp_in_cc` and `ucp_in_gg` beside the kit's `sg13g2_IOPadIn` at three table points |
+| `make liberty` (`python3 -m ucp.views.characterise [--jobs N] [--out DIR] [CELL ...]`) | `build/lib/ucp_io_typ_1p20V_3p30V_25C.lib` and `build/lib/ucp_io_slow_1p08V_3p00V_125C.lib`, from ngspice on the netlists that `signoff extract` writes into `build/extracted`, one run a folder under `build/characterise` and one ngspice thread a run |
+| `make models` (`python3 -m ucp.views.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]`) | `build/verilog/CELL.v`, a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` and a `specify` path for each arc |
+| `python3 -m ucp.docs.report timing [--typ LIB] [--slow LIB]` | `doc/timing.rst`, the pad capacitance and the `pad` to `p2c` tables of `ucp_in_cc` and `ucp_in_gg` beside the kit's `sg13g2_IOPadIn` at three table points |
 
 The Liberty files follow the kit's own I/O library. Every built cell is in them, and the corners
 are those of `signoff/ucp_io.limits.toml`. Characterisation runs eight workers by default
@@ -100,9 +100,29 @@ each delay within its arc's tables at every corner, so the writer stops when tha
 outside the typical table's range, and it names the cell, the arc and both ranges. The comment
 beside each path names the entry, so that you can quote it in a datasheet.
 
+## Antenna figures in the LEF
+
+Every signal pin of a Ucoupe LEF carries `ANTENNADIFFAREA`, and `ANTENNAMODEL OXIDE1` with
+`ANTENNAGATEAREA` where its net reaches a gate, in the form of the kit's standard-cell LEF. The LEF
+writer measures both on the built GDS with KLayout and joins the layers as the kit's antenna rule
+deck does, from GatPoly and Cont up through every metal and via to TopMetal2. A gate is GatPoly
+over Activ, and a diffusion is Activ outside GatPoly. Magic writes a poly resistor's body on
+PolyRes alone, which the antenna deck does not read, while the kit's extra deck takes GatPoly and
+PolyRes together as drawn poly. The writer follows the extra deck, so the `pad` pin of an input
+cell reaches the receiver's gates through its rppd resistor. The committed LEF files hold these
+figures.
+
+| cells | pin | `ANTENNAGATEAREA` (um2) | `ANTENNADIFFAREA` (um2) |
+|---|---|---|---|
+| `ucp_in_cc`, `ucp_in_gg` | `pad` | 10.32 | 163.2 |
+| `ucp_in_cc`, `ucp_in_gg` | `p2c` | 0.1625 | 5.12 |
+
+`tests/test_lef.py` finds the same areas by a second route, from the transistors of the extracted
+netlist with the poly resistors taken as joins. Supply pins carry no antenna figures.
+
 ## Datasheets
 
-Each built cell has a one-page datasheet in `doc/datasheets/`, written by `ucp/datasheet.py`. A page
+Each built cell has a one-page datasheet in `doc/datasheets/`, written by `ucp/docs/datasheet.py`. A page
 gives the cell's function and use in a ring, its pins, every row of the specification at typ and
 slow beside its limit, its area and the checks it passed, and its Liberty figures beside the
 kit's equivalent cell. The coupled cells add their coupling network, the hand calculation's
@@ -111,8 +131,8 @@ extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.s
 | command | what it does |
 |---|---|
 | `make signoff` | the whole library run. When the run starts, it records the commit and the number of changed tracked files in `build/signoff/ucp_io/run.txt`, so leave the tracked files alone until the run ends. |
-| `make datasheets` (`python3 -m ucp.datasheet [CELL ...]`) | writes the pages from the last whole run (its `report.json` and `spec/values.csv`), the Liberty files in `lib/`, the LEF files in `lef/` and the run's extracted netlists. It runs the pad benches of `ucp_in_cc` and `ucp_in_gg` again with `signoff sim` and prints each page it writes. |
-| `make pages` (`python3 -m ucp.datasheet --check`) | writes the pages again into `build/datasheets/` after a fresh whole run, and fails where a committed page's words differ or one of its figures lies more than 1 % (or one unit of its last printed digit) from the run. It also fails where a page is estimated at more than one printed page (80 lines of 125 characters, A4 at 8 pt with 10 mm margins). |
+| `make datasheets` (`python3 -m ucp.docs.datasheet [CELL ...]`) | writes the pages from the last whole run (its `report.json` and `spec/values.csv`), the Liberty files in `lib/`, the LEF files in `lef/` and the run's extracted netlists. It runs the pad benches of `ucp_in_cc` and `ucp_in_gg` again with `signoff sim` and prints each page it writes. |
+| `make pages` (`python3 -m ucp.docs.datasheet --check`) | writes the pages again into `build/datasheets/` after a fresh whole run, and fails where a committed page's words differ or one of its figures lies more than 1 % (or one unit of its last printed digit) from the run. It also fails where a page is estimated at more than one printed page (80 lines of 125 characters, A4 at 8 pt with 10 mm margins). |
 
 The generator refuses a run that did not end in SIGNOFF PASS or SIGNOFF OPEN, a run that left
 checks out, and a missing or garbled `values.csv`, and says which file and line it could not read.
@@ -162,9 +182,9 @@ band. It brings `ana_pad` to its bond pad and leaves its core side open.
 |---|---|
 | `make segment` | runs the flow afresh into `build/segment`, one stage at a time with its time and log, then the junction check on the final DEF and on the routed GDS |
 | `make segment-signoff` | the above, then the segment's whole sign-off, `signoff run signoff/segment.toml` |
-| `make kit-drc` (`python3 -m ucp.kitdrc GDS --kit-lef LEF --lef LEF ... [--jobs N] [--decks DIR] [--out DIR]`) | `make segment`, then the kit's own DRC decks on every junction of a kit cell with a Ucoupe cell in the routed GDS (below). Exit 1 on a marker that no kit master makes alone, 2 on a missing deck, a missing or garbled file or a report it cannot read. |
-| `make kit-groups` (`python3 -m ucp.edgeband --groups --lef LEF [--cell NAME ...] [--width NAME=W] [--out FILE] LIBRARY.gds`) | groups the named cells of one library layout, or every macro of the LEF, and prints a group a line with its members in the LEF's order. Cells whose left and right bands (every layer within 2 um inside and 1 um outside a side edge) are both equal form one group. The kit's 15 pad cells fall into 9 groups, and each filler and the corner stand alone. Exit 2 on a missing or garbled file or a cell that the layout lacks. |
-| `python3 -m ucp.junctions LAYOUT --groups segment/kit_groups.txt --lef LEF ...` | reads the placed components of a DEF, or the instances of LEF masters in the top cell of a GDS when LAYOUT ends in `.gds`, and the sizes of their masters, and checks that some member of each pad group has both side edges (those of the cell height) covered by abutting Ucoupe cells, each kit filler by narrow Ucoupe cells (`CLASS PAD SPACER`), and some `sg13g2_Corner` two of its edges. It prints each requirement with the instances that meet it, or those that came closest. Exit 1 when one is missing, 2 on a missing or garbled file, a DEF line it cannot parse or a master that no LEF given holds. |
+| `make kit-drc` (`python3 -m ucp.checks.kitdrc GDS --kit-lef LEF --lef LEF ... [--jobs N] [--decks DIR] [--out DIR]`) | `make segment`, then the kit's own DRC decks on every junction of a kit cell with a Ucoupe cell in the routed GDS (below). Exit 1 on a marker that no kit master makes alone, 2 on a missing deck, a missing or garbled file or a report it cannot read. |
+| `make kit-groups` (`python3 -m ucp.checks.edgeband --groups --lef LEF [--cell NAME ...] [--width NAME=W] [--out FILE] LIBRARY.gds`) | groups the named cells of one library layout, or every macro of the LEF, and prints a group a line with its members in the LEF's order. Cells whose left and right bands (every layer within 2 um inside and 1 um outside a side edge) are both equal form one group. The kit's 15 pad cells fall into 9 groups, and each filler and the corner stand alone. Exit 2 on a missing or garbled file or a cell that the layout lacks. |
+| `python3 -m ucp.checks.junctions LAYOUT --groups segment/kit_groups.txt --lef LEF ...` | reads the placed components of a DEF, or the instances of LEF masters in the top cell of a GDS when LAYOUT ends in `.gds`, and the sizes of their masters, and checks that some member of each pad group has both side edges (those of the cell height) covered by abutting Ucoupe cells, each kit filler by narrow Ucoupe cells (`CLASS PAD SPACER`), and some `sg13g2_Corner` two of its edges. It prints each requirement with the instances that meet it, or those that came closest. Exit 1 when one is missing, 2 on a missing or garbled file, a DEF line it cannot parse or a master that no LEF given holds. |
 
 Abutment means equal edge coordinates, so a 1 nm gap or overlap is no junction. Give the LEF of
 every master in the DEF, including the standard cells' LEF when the DEF holds the core.
@@ -208,6 +228,25 @@ fails the target, which prints its rule, its place on the die and the nearest ju
 The kit's pads make markers of their own with the bond pad (Pad.kR, Pad.fR, Pad.d1R) and have
 off-grid Metal1 pins, so every pad clip holds markers that its master alone makes too.
 
+## The project's own checks
+
+`signoff` is the project's sign-off, and only its last line of SIGNOFF PASS signs a run off. Two
+things that a pad library needs judged lie outside what it looks at, so `ucp/checks` holds the
+project's own checks beside it. signoff's `original` check compares each cell with the kit's
+standard cells only, so `make original` compares every Ucoupe cell with every cell of the kit's
+I/O library and with the platform's bond pad. signoff's block drc takes the kit's I/O cells as
+black boxes, so `make kit-drc` runs the kit's own DRC decks on the segment's junctions of kit and
+Ucoupe cells in full geometry, as the section on kit junctions describes. The edge-band and
+junction checks make sure that the cells can abut one another and the kit's cells in a ring,
+which no check of signoff asks.
+
+| check | command | what signoff leaves out |
+|---|---|---|
+| likeness to the kit's I/O cells and the bond pad | `make original` (`python3 -m ucp.checks.original`) | its `original` check knows the kit's standard cells only |
+| equal edge bands | `make edgeband` (`python3 -m ucp.checks.edgeband`) | no check compares the bands that abutting pad cells set against each other |
+| ring junctions | `python3 -m ucp.checks.junctions`, run by `make segment` | no check asks that the ring abuts each kind of kit cell to Ucoupe cells |
+| kit DRC of the segment's junctions | `make kit-drc` (`python3 -m ucp.checks.kitdrc`) | its block drc keeps only the metal and NWell of a kit I/O cell |
+
 ## Using the cells in your own ring
 
 Ucoupe cells place in the same IO rows as the kit's `sg13g2_io` cells, so you can put them into an
@@ -241,8 +280,8 @@ and `segment/footprint.tcl` are a complete example.
    `place_pad -master`. Give `place_bondpad` only the kit's pads. A Ucoupe cell draws its own
    70 by 70 um bond pad below its origin, so call `place_io_terminals` on its `pad` pin (or on
    `iovdd` of `ucp_clamp_iovdd`) instead. Keep `place_corners sg13g2_Corner` and `place_io_fill`.
-5. Check the routed ring. `python3 -m ucp.junctions` shows which cells abut, and
-   `python3 -m ucp.kitdrc` runs the kit's decks on every junction of a kit cell with a Ucoupe
+5. Check the routed ring. `python3 -m ucp.checks.junctions` shows which cells abut, and
+   `python3 -m ucp.checks.kitdrc` runs the kit's decks on every junction of a kit cell with a Ucoupe
    cell. The `kit-drc` target of the `Makefile` gives the arguments.
 
 `tests/test_ring_use.py` loads the platform's tech LEF, the kit's I/O LEF and Liberty and every
@@ -277,7 +316,12 @@ On a fresh machine, these two commands do all the set-up and work:
 
 | path | holds |
 |---|---|
-| `ucp/` | template reader, Magic writer, cell generators, LEF writer, likeness check, edge-band and junction checks, kit DRC of the segment's junctions, hand calculation, sizing sweep, Liberty reader, characteriser, Verilog model writer, report and datasheet writers |
+| `ucp/kit.py`, `ucp/netlist.py`, `ucp/sim.py` | the ring template and the kit's paths, the netlist reader and the ngspice runner |
+| `ucp/draw/` | the Magic writer, devices, rings, finishing, the LEF writer with its antenna figures, the abutment row and one module a cell family |
+| `ucp/study/` | the hand calculation with the kit's model cards, the schematic sweep of the plates and its sizing report |
+| `ucp/views/` | the characteriser, the Liberty writer and reader and the Verilog model writer |
+| `ucp/checks/` | the project's own checks beside signoff (above) |
+| `ucp/docs/` | the datasheets, their plot and readers, and the reports |
 | `benches/` | command benches |
 | `cells/` | schematics, written apart from the layout |
 | `magic/`, `lef/`, `lib/`, `verilog/` | committed views, all generated |
