@@ -51,12 +51,12 @@ INPUT_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {
 NOT_SIMULATED = ("The kit's PSP models have no avalanche or snapback, so HBM and MM robustness is not simulated, "
                  "and the clamps have no drain ballast. The 5000 V HBM and 450 V MM of Ker et al. (On-Chip ESD "
                  "Protection Using Capacitor-Couple Technique in 0.5-um 3-V CMOS Technology) come from their own "
-                 "process and are context only. The hot fast extreme (ff, 125 C, vddio 3.6 V) was not run.")
+                 "process, as context only. The hot fast extreme (ff, 125 C, vddio 3.6 V) was not run.")
 # Simulated NMOS overdrive of ucp_in_cc in V below which the hand hold falls more than the 10 % of
 # couple_hand_hold_n short, and below which it reads 0; tests/test_handcalc.py checks both against ngspice
 HAND_HOLD_FLOOR = {"short": 0.1, "zero": 0.02}
-HAND_HOLD_LIMIT = ("The hand hold falls over 10 % short below {short:g} V of simulated NMOS overdrive and reads 0 "
-                   "below {zero:g} V (``tests/test_handcalc.py``, typ).")
+HAND_HOLD_LIMIT = ("Below {short:g} V of simulated NMOS overdrive the hand hold is over 10 % short, and 0 below "
+                   "{zero:g} V (``tests/test_handcalc.py``, typ).")
 PLATE_CHOICE = (
     "The plates are GatPoly on field oxide, because the SG13G2 Layout Rules allow no device under a pad (section "
     "6.9, Pad Dimensions, rule Pad.jR), and GatPoly on field oxide forms no gate. A MIM there would break the same "
@@ -285,7 +285,7 @@ def page(sheet, context):
         names, timing = timing_rows(cells, libs, kit_libs, sheet.kit)
         text = "The Liberty files give the first six rows, the kit's without its bond pad."
         if sheet.compare_with:
-            text += " The pad bench gives the last five."
+            text = text[:-1] + ", and the pad bench the rest."
             for key, label, unit in PAD_BENCH:
                 entries = []
                 for corner in CORNERS:

@@ -290,7 +290,7 @@ def checks_sentence(run, cell, caught, planted):
         text += f" These items did not pass: {words(failed)}."
     if planted:
         text += (" It caught the one fault planted in a copy of it." if planted == 1 and caught == 1 else
-                 f" It caught {caught} of the {planted} faults planted in copies of it.")
+                 f" It caught {caught} of {planted} faults planted in copies of it.")
     row_passed, _, _ = cell_checks(run, "ucp_array_row", ("drc", "lvs"))
     if row_passed == ["drc", "lvs"]:
         text += " The row ``ucp_array_row`` (every cell, upright and mirrored) passed drc and lvs."
