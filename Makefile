@@ -1,8 +1,8 @@
 # Ucoupe pad library
 
 PYTHON ?= python3
-CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
-ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd
+CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss
+ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss
 LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
 LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
 # Characterisation workers, each running one ngspice thread

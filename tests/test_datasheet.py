@@ -307,3 +307,31 @@ def test_plot_keeps_corners_axes_and_thresholds(tmp_path, higher):
     dashed = dict(zip(readers.CORNERS, levels(svg)))
     assert dashed[higher] == pytest.approx(lines[higher][1][1], abs=0.11)
     assert dashed[lower] == pytest.approx(lines[lower][1][1], abs=0.11)
+
+
+# The kit's ground pads' diodes
+
+def test_kit_diodes_follow_the_ports():
+    pdk_root = os.environ.get("PDK_ROOT", "/nonexistent")
+    found = readers.kit_diodes(pdk_root, "sg13g2_IOPadVss")
+    print(found)
+    assert sorted(found) == sorted([("iovss", "vss", "dantenna", 27.78, 1.26)] * 2
+                                   + [("vss", "iovdd", "dpantenna", 27.78, 1.26)] * 2)
+    shorted = readers.kit_diodes(pdk_root, "sg13g2_IOPadIOVss")
+    assert sorted({(anode, cathode, model) for anode, cathode, model, *_ in shorted}) == [
+        ("iovss", "iovdd", "dpantenna"), ("iovss", "iovss", "dantenna")]
+
+
+def test_kit_diodes_of_a_cell_without_any_fail(tmp_path):
+    pdk_root = os.environ.get("PDK_ROOT", "/nonexistent")
+    with pytest.raises(DatasheetError, match="no .subckt ucp_unknown"):
+        readers.kit_diodes(pdk_root, "ucp_unknown")
+    with pytest.raises(DatasheetError, match="no such file"):
+        readers.kit_diodes(tmp_path, "sg13g2_IOPadVss")
+
+    # A kit netlist whose pad holds a clamp and no diode
+    netlist = tmp_path / readers.KIT_NETLIST
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt pad vss vdd iovss iovdd\nXclamp iovdd g iovss iovss sg13_hv_nmos l=0.6um w=20um\n.ends\n")
+    with pytest.raises(DatasheetError, match="no antenna diode under pad"):
+        readers.kit_diodes(tmp_path, "pad")

@@ -9,13 +9,11 @@ module ucp_segment_tb;
   int cycles = 2000;
 
   logic clk_pad = 1'b0;
-  logic a_pad = 1'b0;
   logic b_pad = 1'b0;
   wire q_pad, x4_pad, x30_pad, t30_pad, ana_pad;
 
   ucp_segment dut (
     .clk_pad(clk_pad),
-    .a_pad(a_pad),
     .b_pad(b_pad),
     .q_pad(q_pad),
     .x4_pad(x4_pad),
@@ -32,8 +30,8 @@ module ucp_segment_tb;
   int loads = 0;
 
   always @(posedge clk_pad) begin
-    q_model <= a_pad ^ b_pad;
-    p_model <= q_model & ~a_pad;
+    q_model <= b_pad;
+    p_model <= q_model ^ b_pad;
     if (loads < 2) loads <= loads + 1;
   end
 
@@ -55,7 +53,7 @@ module ucp_segment_tb;
     checks++;
     if (seen !== wanted) begin
       errors++;
-      $display("cycle %0d: %s is %b, model %b (a %b, b %b)", cycle, name, seen, wanted, a_pad, b_pad);
+      $display("cycle %0d: %s is %b, model %b (b %b)", cycle, name, seen, wanted, b_pad);
     end
   endtask
 
@@ -97,7 +95,6 @@ module ucp_segment_tb;
 
       // Draw the next inputs
       state = next_state(state);
-      a_pad = state[7];
       b_pad = state[19];
 
       if (cycle % REPORT_EVERY == 0)

@@ -15,7 +15,8 @@ from ..views.verilog import ModelError
 from .page import SHEETS, page
 from .plot import PLOT_SIZE
 from .readers import (COMMAND, CONFIG, CORNERS, KIT_LEF, KIT_LIBERTY, LIMITS, RUN, DatasheetError, bench_figures,
-                      libraries, monitor_sweep, pad_benches, plain, read_rows, read_run, read_toml, tree_commit)
+                      ground_benches, libraries, monitor_sweep, pad_benches, plain, read_rows, read_run, read_toml,
+                      tree_commit)
 
 OUT = Path("doc/datasheets")
 
@@ -107,6 +108,7 @@ def context_for(root, run_folder, out, cells):
     root = Path(root)
     run = read_run(root / run_folder)
     pads = pad_benches(root) if any(SHEETS[cell].compare_with for cell in cells) else {}
+    grounds = ground_benches(root, [cell for cell in cells if SHEETS[cell].diodes])
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DatasheetError("PDK_ROOT is not set")
@@ -148,7 +150,7 @@ def context_for(root, run_folder, out, cells):
     return {"root": root, "run": run, "rows": read_rows(root / LIMITS, root / CONFIG), "liberty_paths": paths,
             "libraries": libs, "kit_rails": kit_rails, "kit_libraries": kit_libs, "kit_macros": kit_macros, "pdk_root": pdk_root, "corners": corners,
             "config": root / CONFIG, "out": out, "netlist": netlist, "plot": coupling_plot,
-            "pads": pads, "tree": tree_commit(root)}
+            "pads": pads, "grounds": grounds, "tree": tree_commit(root)}
 
 
 def generate(root, run_folder, out, cells):

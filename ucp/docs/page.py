@@ -9,6 +9,7 @@ from ..kit import LAYER_ORDER, TemplateError, read_lef
 from ..study import handcalc
 from ..study.sizing import list_table
 from ..views.verilog import delay
+from .diodes import DIODES_FORWARD, diode_rows
 from .plot import PLOT_SHARE, plot
 from .readers import (COMMAND, CORNERS, GENERATOR, KIT_LEF, PAD_BENCH, POINTS, DatasheetError, as_printed,
                       checks_sentence, clamp_width, faults_of, kit_clamp_width, leakage_nw, limit_text, met, plain,
@@ -48,6 +49,9 @@ SHORT = {
 INPUT_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {kind}). Its bond pad (x 5 to 75 um, "
              "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
              "``place_bondpad``.")
+GROUND_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {kind}). Its bond pad (x 5 to 75 um, "
+              "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
+              "``place_bondpad``.")
 NOT_SIMULATED = ("The kit's PSP models have no avalanche or snapback, so HBM and MM robustness is not simulated, "
                  "and the clamps have no drain ballast. The 5000 V HBM and 450 V MM of Ker et al. (On-Chip ESD "
                  "Protection Using Capacitor-Couple Technique in 0.5-um 3-V CMOS Technology) come from their own "
@@ -73,6 +77,7 @@ class Sheet:
     use: str
     clamps: tuple = ()
     compare_with: str = ""
+    diodes: bool = False
 
 
 SHEETS = {
@@ -98,6 +103,19 @@ SHEETS = {
         "power-up ramp leaves the clamp off.",
         INPUT_USE,
         clamps=(("rail", "gc", "NMOS"),)),
+    "ucp_ground_iovss": Sheet(
+        "ucp_ground_iovss", "iovss ground pad", "sg13g2_IOPadIOVss",
+        "``ucp_ground_iovss`` brings ``iovss`` in on its own bond pad, which three straps join to the ``iovss`` "
+        "rails on every layer from Metal3 to TopMetal2. It holds no clamp. A p+ diode in an NWell on ``iovdd`` "
+        "(``dpantenna``) conducts from ``iovss`` to ``iovdd`` when ``iovdd`` is driven below ``iovss``.",
+        GROUND_USE, diodes=True),
+    "ucp_ground_vss": Sheet(
+        "ucp_ground_vss", "vss ground pad", "sg13g2_IOPadVss",
+        "``ucp_ground_vss`` brings ``vss`` in on its own bond pad, which a Metal2 bus joins to the ``vss`` rail. "
+        "It holds no clamp and no ``vss`` substrate tap. An n+ diode in the substrate (``dantenna``) conducts "
+        "from ``iovss`` to ``vss``, and a p+ diode in an NWell on ``iovdd`` (``dpantenna``) from ``vss`` to "
+        "``iovdd``.",
+        GROUND_USE, diodes=True),
     "ucp_fill10": Sheet(
         "ucp_fill10", "10 um pad ring filler", "sg13g2_Filler2000",
         "``ucp_fill10`` carries the four ring rails across a 10 um gap in the I/O row. It holds no device and no "
@@ -252,6 +270,8 @@ def page(sheet, context):
     extra = ""
     if sheet.compare_with:
         extra = (f"*, and the pad benches by* ``signoff sim`` *at commit* ``{context['tree'][0][:12]}``")
+    if sheet.diodes:
+        extra = (f"*, and the diode bench by* ``signoff sim`` *at commit* ``{context['tree'][0][:12]}``")
     lines = [f".. written by {GENERATOR} ({COMMAND}); do not edit", ""]
     lines += heading(f"{cell}: {sheet.title}", "=")
     lines += [f"{sheet.about} {sheet.use.format(site=macro.site, kind=macro.kind, pin=hanging)}", ""]
@@ -308,6 +328,10 @@ def page(sheet, context):
                   "each library's Liberty files. The kit's cell triggers its clamp with an RC timer.", ""]
         lines += list_table(["figure", "unit"] + [f"``{name}`` {corner}" for corner in CORNERS for _, name in pairs],
                             rows)
+    elif sheet.diodes:
+        header, rows, shorted = diode_rows(cell, sheet.kit, context)
+        lines += list_table(header, rows)
+        lines += [DIODES_FORWARD + shorted, ""]
     else:
         if sheet.kit not in context["kit_macros"]:
             raise DatasheetError(f"{KIT_LEF}: no MACRO {sheet.kit}")

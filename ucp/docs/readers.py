@@ -210,6 +210,18 @@ def pad_benches(root):
     return results
 
 
+def ground_benches(root, cells):
+    """Run the diode bench of each ground pad with signoff sim: {cell: {corner: figures}}."""
+    results = {}
+    for cell in cells:
+        try:
+            folder = signoff_sim(cell.removeprefix("ucp_"), root, str(CONFIG), who="datasheet")
+        except SimulationError as error:
+            raise DatasheetError(str(error)) from None
+        results[cell] = {corner: bench_figures(folder / corner / "command.log") for corner in CORNERS}
+    return results
+
+
 # Figures
 
 def shown(value):
@@ -340,3 +352,36 @@ def kit_clamp_width(pdk_root):
     if not widths:
         raise DatasheetError(f"{path}: no hv NMOS finger in sg13g2_Clamp_N43N43D4R")
     return sum(float(width) for width in widths)
+
+
+def kit_diodes(pdk_root, cell):
+    """(anode, cathode, model, W um, L um) of each antenna diode under a kit cell, its ports as the cell names them."""
+    path = Path(pdk_root) / KIT_NETLIST
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    blocks = {}
+    for match in re.finditer(r"(?ms)^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends", path.read_text(errors="replace")):
+        blocks[match[1]] = (match[2].split(), match[3].splitlines())
+
+    def expand(name, nets):
+        if name not in blocks:
+            raise DatasheetError(f"{path}: no .subckt {name}")
+        ports, lines = blocks[name]
+        rename = dict(zip(ports, nets))
+        found = []
+        for line in lines:
+            words = line.split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            if len(words) >= 5 and words[3] in ("dantenna", "dpantenna"):
+                sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+                found.append((rename.get(words[1], words[1]), rename.get(words[2], words[2]), words[3],
+                              float(sizes["w"].removesuffix("um")), float(sizes["l"].removesuffix("um"))))
+            elif words[-1] in blocks:
+                found += expand(words[-1], [rename.get(net, net) for net in words[1:-1]])
+        return found
+
+    found = expand(cell, blocks.get(cell, ([], []))[0])
+    if not found:
+        raise DatasheetError(f"{path}: no antenna diode under {cell}")
+    return found

@@ -5,7 +5,7 @@ import shutil
 import sys
 
 from ..kit import ROOT, TemplateError, read
-from . import fillers, finish, inputs, lef, magic, supplies
+from . import fillers, finish, grounds, inputs, lef, magic, supplies
 
 PORTS = ["iovdd", "iovss", "vdd", "vss"]
 CELLS = {
@@ -13,6 +13,8 @@ CELLS = {
     "ucp_in_gg": inputs.grounded_gate,
     "ucp_in_cc": inputs.coupled,
     "ucp_clamp_iovdd": supplies.clamp_iovdd,
+    "ucp_ground_iovss": grounds.ground_iovss,
+    "ucp_ground_vss": grounds.ground_vss,
 }
 
 

@@ -14,7 +14,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "build" / "lef"
 WORK = ROOT / "build" / "characterise"
 OUT = ROOT / "build" / "lib"
-CELLS = ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd", "ucp_fill10")
+CELLS = ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd", "ucp_fill10", "ucp_ground_iovss", "ucp_ground_vss")
 JOBS = 4
 
 # Table indices of the kit's sg13g2_IOPadIn, in ns and pF
@@ -53,7 +53,7 @@ SEARCH_RUNS = 8
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 CLASSES = {"PAD INPUT": "input", "PAD POWER": "supply", "PAD SPACER": "filler"}
-SUPPLY_PADS = {"ucp_clamp_iovdd": "iovdd", "ucp_clamp_vdd": "vdd"}
+SUPPLY_PADS = {"ucp_clamp_iovdd": "iovdd", "ucp_clamp_vdd": "vdd", "ucp_ground_iovss": "iovss", "ucp_ground_vss": "vss"}
 POWER_PINS = ("iovdd", "vdd")
 GROUND_PINS = ("iovss", "vss")
 EDGES = ("rise", "fall")
