@@ -9,8 +9,10 @@ DIODES_FORWARD = (
     "library's Liberty files and the rest from the diode bench (``benches/diodes.py``). The kit fitted its diode "
     "models in reverse only, so the forward drops are the models extrapolated. Their series resistance sets them "
     "above about 0.1 mA, and the parasitic PNP of a p+ diode is not modelled. They compare the drawn diodes and "
-    "rate no ESD event. The n+ diode's reverse current is its model's soft breakdown, which grows with the "
-    "number of diode calls and not with their area. HBM and MM robustness is not simulated.")
+    "rate no ESD event. The Liberty leakage is ngspice's gmin of 1 pS across each reverse-biased junction at the "
+    "corner's voltages, far above the p+ diode's modelled reverse current. HBM and MM robustness is not simulated.")
+SOFT_BREAKDOWN = (" The n+ diode's reverse current is its model's soft breakdown, which grows with the number of diode "
+                  "calls and not with their area.")
 
 
 def diode_groups(diodes):
@@ -48,6 +50,7 @@ def diode_rows(cell, kit, context):
     rows.append(["leakage", "nW", *(shown(leakage_nw(library[corner], name)) for corner in CORNERS
                                     for library, name in ((libs, cell), (kit_libs, kit)))])
     shorted = [anode for anode, cathode, _ in theirs if anode == cathode]
-    extra = (f" The kit's cell also holds an n+ diode whose anode and cathode are both ``{shorted[0]}``."
-             if shorted else "")
+    extra = SOFT_BREAKDOWN if any(model == "dantenna" for _, _, model in ours) else ""
+    if shorted:
+        extra += f" The kit's cell also holds an n+ diode whose anode and cathode are both ``{shorted[0]}``."
     return header, rows, extra

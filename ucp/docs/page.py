@@ -317,6 +317,10 @@ def page(sheet, context):
                                     for kind in ("cell_rise", "cell_fall")]
         lines += [f"{text} ``verilog/{cell}.v`` takes the slow table's smallest entries, {shown(rise)} ns rise and "
                   f"{shown(fall)} ns fall, at {point}.", ""]
+    elif sheet.diodes:
+        header, rows, shorted = diode_rows(cell, sheet.kit, context)
+        lines += list_table(header, rows)
+        lines += [DIODES_FORWARD + shorted, ""]
     elif macro.kind.startswith("PAD POWER"):
         ours = clamp_width(context["netlist"](cell), sheet.clamps[0][1], "sg13_hv_nmos")[0]
         theirs = kit_clamp_width(context["pdk_root"])
@@ -328,10 +332,6 @@ def page(sheet, context):
                   "each library's Liberty files. The kit's cell triggers its clamp with an RC timer.", ""]
         lines += list_table(["figure", "unit"] + [f"``{name}`` {corner}" for corner in CORNERS for _, name in pairs],
                             rows)
-    elif sheet.diodes:
-        header, rows, shorted = diode_rows(cell, sheet.kit, context)
-        lines += list_table(header, rows)
-        lines += [DIODES_FORWARD + shorted, ""]
     else:
         if sheet.kit not in context["kit_macros"]:
             raise DatasheetError(f"{KIT_LEF}: no MACRO {sheet.kit}")

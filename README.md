@@ -328,7 +328,7 @@ On a fresh machine, these two commands do all the set-up and work:
 |---|---|
 | `ucp/kit.py`, `ucp/netlist.py`, `ucp/sim.py` | the ring template and the kit's paths, the netlist reader and the ngspice runner |
 | `ucp/draw/` | the Magic writer, devices, rings, finishing, the LEF writer with its antenna figures, the abutment row and one module a cell family |
-| `ucp/study/` | the hand calculation with the kit's model cards, the schematic sweep of the plates and its sizing report |
+| `ucp/study/` | the hand calculations of the clamp gates and of the ground pads' diodes with the kit's model cards, the schematic sweep of the plates and its sizing report |
 | `ucp/views/` | the characteriser, the Liberty writer and reader and the Verilog model writer |
 | `ucp/checks/` | the project's own checks beside signoff (above) |
 | `ucp/docs/` | the datasheets, their plot and readers, and the reports |
