@@ -1,4 +1,4 @@
-"""Antenna diode forward drop by hand."""
+"""Hand calculation of the antenna diodes' forward drop."""
 
 import argparse
 import math
