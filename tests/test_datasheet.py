@@ -313,12 +313,13 @@ def test_plot_keeps_corners_axes_and_thresholds(tmp_path, higher):
 
 def test_kit_diodes_follow_the_ports():
     pdk_root = os.environ.get("PDK_ROOT", "/nonexistent")
-    found = readers.kit_diodes(pdk_root, "sg13g2_IOPadVss")
+    found = [(diode.anode, diode.cathode, diode.model, round(diode.w * 1e6, 4), round(diode.l * 1e6, 4))
+             for diode in readers.kit_diodes(pdk_root, "sg13g2_IOPadVss")]
     print(found)
     assert sorted(found) == sorted([("iovss", "vss", "dantenna", 27.78, 1.26)] * 2
                                    + [("vss", "iovdd", "dpantenna", 27.78, 1.26)] * 2)
     shorted = readers.kit_diodes(pdk_root, "sg13g2_IOPadIOVss")
-    assert sorted({(anode, cathode, model) for anode, cathode, model, *_ in shorted}) == [
+    assert sorted({(diode.anode, diode.cathode, diode.model) for diode in shorted}) == [
         ("iovss", "iovdd", "dpantenna"), ("iovss", "iovss", "dantenna")]
 
 

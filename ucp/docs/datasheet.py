@@ -14,9 +14,9 @@ from ..views.liberty import LibertyError, read as read_liberty
 from ..views.verilog import ModelError
 from .page import SHEETS, page
 from .plot import PLOT_SIZE
-from .readers import (COMMAND, CONFIG, CORNERS, KIT_LEF, KIT_LIBERTY, LIMITS, RUN, DatasheetError, bench_figures,
-                      ground_benches, libraries, monitor_sweep, pad_benches, plain, read_rows, read_run, read_toml,
-                      tree_commit)
+from .readers import (COMMAND, CONFIG, CORNERS, GROUND_BENCHES, KIT_LEF, KIT_LIBERTY, LIMITS, PAD_BENCHES, RUN,
+                      DatasheetError, bench_figures, bench_runs, libraries, monitor_sweep, plain, read_rows, read_run,
+                      read_toml, tree_commit)
 
 OUT = Path("doc/datasheets")
 
@@ -107,8 +107,8 @@ def fits(text):
 def context_for(root, run_folder, out, cells):
     root = Path(root)
     run = read_run(root / run_folder)
-    pads = pad_benches(root) if any(SHEETS[cell].compare_with for cell in cells) else {}
-    grounds = ground_benches(root, [cell for cell in cells if SHEETS[cell].diodes])
+    pads = bench_runs(root, PAD_BENCHES) if any(SHEETS[cell].compare_with for cell in cells) else {}
+    grounds = bench_runs(root, {cell: GROUND_BENCHES[cell] for cell in cells if SHEETS[cell].diodes})
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DatasheetError("PDK_ROOT is not set")

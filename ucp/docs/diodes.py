@@ -2,7 +2,9 @@
 
 from collections import Counter
 
-from .readers import CORNERS, as_printed, kit_diodes, leakage_nw, plain, shown
+from ..netlist import NetlistError
+from ..study.diodes import diode_groups, read_diodes
+from .readers import CORNERS, DatasheetError, as_printed, kit_diodes, leakage_nw, plain, shown
 
 DIODES_FORWARD = (
     "The diode sizes come from the run's extracted netlist and the kit's SPICE netlist, the leakage from each "
@@ -15,23 +17,22 @@ SOFT_BREAKDOWN = (" The n+ diode's reverse current is its model's soft breakdown
                   "calls and not with their area.")
 
 
-def diode_groups(diodes):
-    """{(anode, cathode, model): [(W, L), ...]} of diode calls, sizes in um."""
-    groups = {}
-    for anode, cathode, model, w, l in diodes:
-        groups.setdefault((anode, cathode, model), []).append((w, l))
-    return groups
+def sizes_text(diodes):
+    """Diode calls as COUNT x W by L in um."""
+    sizes = Counter((round(diode.w * 1e6, 4), round(diode.l * 1e6, 4)) for diode in diodes)
+    return ", ".join(f"{count} x {plain(w)} by {plain(l)}" for (w, l), count in sorted(sizes.items()))
 
 
-def sizes_text(sizes):
-    return ", ".join(f"{count} x {plain(w)} by {plain(l)}" for (w, l), count in sorted(Counter(sizes).items()))
+def area_text(diodes):
+    return shown(sum(diode.w * diode.l for diode in diodes) * 1e12)
 
 
 def diode_rows(cell, kit, context):
     """The diode table beside the kit's cell, and a sentence on a kit diode that the cell has no match for."""
-    ours = diode_groups([(device.nets[0], device.nets[1], device.model, device.params["w"] * 1e6,
-                          device.params["l"] * 1e6) for device in context["netlist"](cell).devices
-                         if device.model in ("dantenna", "dpantenna")])
+    try:
+        ours = diode_groups(read_diodes(context["run"].folder / "netlists" / f"{cell}.spice", cell))
+    except NetlistError as error:
+        raise DatasheetError(str(error)) from None
     theirs = diode_groups(kit_diodes(context["pdk_root"], kit))
     libs, kit_libs, bench = context["libraries"], context["kit_libraries"], context["grounds"][cell]
     header = ["figure", "unit"] + [f"``{name}`` {corner}" for corner in CORNERS for name in (cell, kit)]
@@ -39,7 +40,7 @@ def diode_rows(cell, kit, context):
     for (anode, cathode, model), sizes in sorted(ours.items()):
         kind = "p+" if model == "dpantenna" else "n+"
         name, other = f"{kind} diode {anode} to {cathode}", theirs.get((anode, cathode, model), [])
-        area = [shown(sum(w * l for w, l in sizes)), shown(sum(w * l for w, l in other)) if other else "none"]
+        area = [area_text(sizes), area_text(other) if other else "none"]
         calls = [sizes_text(sizes), sizes_text(other) if other else "none"]
         rows += [[f"{name}, calls W by L", "um", *calls * 2], [f"{name}, area", "um2", *area * 2]]
         for key, label, unit in (("fwd_1ma", "forward drop at 1 mA", "V"), ("fwd_10ma", "forward drop at 10 mA", "V"),

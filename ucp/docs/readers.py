@@ -10,7 +10,9 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from ..netlist import number
 from ..sim import SimulationError, signoff_sim
+from ..study.diodes import Diode
 
 GENERATOR = "ucp/docs/datasheet.py"
 COMMAND = "python3 -m ucp.docs.datasheet"
@@ -25,6 +27,8 @@ KIT_LIBERTY = {"typ": "ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 POINTS = ((0.12, 0.024), (3.5, 0.24))
+PAD_BENCHES = {"ucp_in_cc": "pad_cc", "ucp_in_gg": "pad_gg"}
+GROUND_BENCHES = {"ucp_ground_iovss": "ground_iovss", "ucp_ground_vss": "ground_vss"}
 PAD_BENCH = (("pad_cap_ff", "pad capacitance at vddio/2, supplies on", "fF"),
              ("leak_low_na", "DC pad current, pad at 0", "nA"),
              ("leak_high_na", "DC pad current, pad at vddio", "nA"),
@@ -198,24 +202,12 @@ def tree_commit(root):
     return commit, len(status.splitlines())
 
 
-def pad_benches(root):
-    """Run the pad benches of both input cells with signoff sim: {cell: {corner: figures}}."""
+def bench_runs(root, benches):
+    """Run each cell's bench with signoff sim: {cell: {corner: figures}} for {cell: bench}."""
     results = {}
-    for cell, bench in (("ucp_in_cc", "pad_cc"), ("ucp_in_gg", "pad_gg")):
+    for cell, bench in benches.items():
         try:
             folder = signoff_sim(bench, root, str(CONFIG), who="datasheet")
-        except SimulationError as error:
-            raise DatasheetError(str(error)) from None
-        results[cell] = {corner: bench_figures(folder / corner / "command.log") for corner in CORNERS}
-    return results
-
-
-def ground_benches(root, cells):
-    """Run the diode bench of each ground pad with signoff sim: {cell: {corner: figures}}."""
-    results = {}
-    for cell in cells:
-        try:
-            folder = signoff_sim(cell.removeprefix("ucp_"), root, str(CONFIG), who="datasheet")
         except SimulationError as error:
             raise DatasheetError(str(error)) from None
         results[cell] = {corner: bench_figures(folder / corner / "command.log") for corner in CORNERS}
@@ -355,7 +347,7 @@ def kit_clamp_width(pdk_root):
 
 
 def kit_diodes(pdk_root, cell):
-    """(anode, cathode, model, W um, L um) of each antenna diode under a kit cell, its ports as the cell names them."""
+    """Each antenna diode under a kit cell, its anode and cathode named as the cell's ports."""
     path = Path(pdk_root) / KIT_NETLIST
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
@@ -375,8 +367,8 @@ def kit_diodes(pdk_root, cell):
                 continue
             if len(words) >= 5 and words[3] in ("dantenna", "dpantenna"):
                 sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
-                found.append((rename.get(words[1], words[1]), rename.get(words[2], words[2]), words[3],
-                              float(sizes["w"].removesuffix("um")), float(sizes["l"].removesuffix("um"))))
+                found.append(Diode(words[0], rename.get(words[1], words[1]), rename.get(words[2], words[2]), words[3],
+                                   w=number(sizes["w"]), l=number(sizes["l"])))
             elif words[-1] in blocks:
                 found += expand(words[-1], [rename.get(net, net) for net in words[1:-1]])
         return found

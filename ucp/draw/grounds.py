@@ -114,17 +114,9 @@ def riser(drawing, x0, x1, y0, y1, vias):
     drawing.paint("via2", x0 + 0.06, vias[0], x1 - 0.06, vias[1])
 
 
-def frame(drawing, template, net):
-    ring.rails(drawing, template, template.pitch)
-    ring.join_pieces(drawing, template, "iovss", 3.0, 6.0)
-    ring.join_pieces(drawing, template, "iovdd", 74.0, 77.0)
-    ring.join_split_supplies(drawing, template, {"vdd": (3.0, 6.0), "vss": (74.0, 77.0)})
-    return ring.bond_pad(drawing, template, net, "inout", use="ground")
-
-
 def ground_iovss(template):
     drawing = Drawing("ucp_ground_iovss", "ucp/draw/grounds.py")
-    dfpad = frame(drawing, template, "iovss")
+    dfpad = ring.frame(drawing, template, "iovss", "inout", use="ground")
 
     # Join the pad to the iovss rails on every layer from Metal3 up
     drawing.comment("pad to the iovss rails")
@@ -152,7 +144,7 @@ def ground_iovss(template):
 
 def ground_vss(template):
     drawing = Drawing("ucp_ground_vss", "ucp/draw/grounds.py")
-    dfpad = frame(drawing, template, "vss")
+    dfpad = ring.frame(drawing, template, "vss", "inout", use="ground")
 
     drawing.comment("n+ diode from iovss to vss")
     lower = array(drawing, "n", *UNDER_IOVSS)

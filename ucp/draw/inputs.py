@@ -194,12 +194,8 @@ def via_pad(drawing, line, bar):
 
 
 def frame(drawing, template):
-    """Rails, their joins and the bond pad, common to both input cells."""
-    ring.rails(drawing, template, template.pitch)
-    ring.join_pieces(drawing, template, "iovss", 3.0, 6.0)
-    ring.join_pieces(drawing, template, "iovdd", 74.0, 77.0)
-    ring.join_split_supplies(drawing, template, {"vdd": (3.0, 6.0), "vss": (74.0, 77.0)})
-    dfpad = ring.bond_pad(drawing, template, "pad", "input")
+    """Rails, their joins, the bond pad and the receiver, common to both input cells."""
+    dfpad = ring.frame(drawing, template, "pad", "input")
 
     drawing.comment("pad line to the receiver")
     pad_top = ROW1 - 4.0

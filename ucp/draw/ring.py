@@ -120,3 +120,12 @@ def bond_pad(drawing, template, net, direction, use="signal"):
     drawing.comment("passivation opening")
     drawing.paint("glass", x0 + PASSIV_INSET, y0 + PASSIV_INSET, x1 - PASSIV_INSET, y1 - PAD_EXIT - PASSIV_INSET)
     return (x0, y0, x1, y1 - PAD_EXIT)
+
+
+def frame(drawing, template, net, direction, use="signal"):
+    """The rails of an 80 um cell, their joins and the bond pad on net: the dfpad box."""
+    rails(drawing, template, template.pitch)
+    join_pieces(drawing, template, "iovss", 3.0, 6.0)
+    join_pieces(drawing, template, "iovdd", 74.0, 77.0)
+    join_split_supplies(drawing, template, {"vdd": (3.0, 6.0), "vss": (74.0, 77.0)})
+    return bond_pad(drawing, template, net, direction, use)
