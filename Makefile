@@ -1,8 +1,8 @@
 # Ucoupe pad library
 
 PYTHON ?= python3
-CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss
-ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss
+CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
+ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
 LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
 LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
 # Characterisation workers, each running one ngspice thread
@@ -112,12 +112,15 @@ pages: signoff
 # What CI runs
 test: unit original edgeband signoff pages segment-signoff kit-drc
 
-# Regenerate the committed reports from fresh runs (minutes); the sizing report reads the couple bench's netlist
-reports: cells
+# Regenerate the committed reports from fresh runs (minutes); the sizing report reads the couple bench's netlist,
+# and the vdd clamp's study the extracted netlist of ucp_clamp_vdd
+reports: extracted
 	signoff sim signoff/ucp_io.toml couple
 	$(PYTHON) -m ucp.study.sizing --out doc/sizing.rst
+	$(PYTHON) -m ucp.study.vddsizing --out doc/clamp_vdd_sizing.rst
 	$(PYTHON) -m ucp.docs.report monitor
 	$(PYTHON) -m ucp.docs.report compare
+	$(PYTHON) -m ucp.docs.report kit
 	$(PYTHON) -m ucp.docs.report kit
 	$(PYTHON) -m ucp.docs.report timing
 

@@ -90,9 +90,10 @@ sign-off check or a fault entry fail without moving any limit.
      - ``couple_hold_n`` and ``couple_hold_p`` are met (440 and 484 ns,
        585 and 707 ns at typ and slow). ``python3 -m ucp.study.handcalc
        build/extracted/ucp_in_cc.spice --report`` gives the hold at the
-       low-resistance rhigh at 125 C (297 ns NMOS, 466 ns PMOS) and the figures
-       at both ends of the plate spread. At typ the NMOS overdrive at the low
-       end is 0.094 V by that calculation, which reads about 2 % low. The
+       low-resistance rhigh at 125 C (294 ns NMOS, 466 ns PMOS, with the
+       clamp's own current through the pulse source) and the figures at both
+       ends of the plate spread. At typ the NMOS overdrive at the low end is
+       0.087 V by that calculation, which reads about 3 % low. The
        datasheets of ``ucp_in_cc`` and ``ucp_clamp_iovdd`` (``make
        datasheets``) give these extremes for each clamp.
    * - 5

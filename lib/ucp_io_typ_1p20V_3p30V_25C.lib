@@ -602,4 +602,36 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : vdd;
     }
   }
+  cell (ucp_clamp_vdd) {
+    area : 14400;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 3.01893;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+      is_pad : true;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 3.01893;
+      related_pg_pin : vdd;
+    }
+  }
 }

@@ -576,7 +576,7 @@ paint via1
 box 7um 1.15um 7.6um 137.96um
 paint metal2
 
-# rail clamp, iovdd to iovss
+# rail clamp, pad to iovss
 box 10um 10um 49.4um 30um
 paint hvndiff
 box 10.07um 10.07um 10.89um 29.93um

@@ -14,21 +14,22 @@ make_io_sites -horizontal_site IOLibSite -vertical_site IOLibSite -corner_site I
 # Each side from its start at a corner, cells abutting in order. An entry is an instance of the netlist, or
 # INSTANCE MASTER for a filler that the ring adds. Every kit cell of the junction row stands between two
 # Ucoupe cells, each kit filler between two ucp_fill10, and the south-west corner between u_pad_clk and u_pad_iovdd.
+# Fifteen pads fit in the four sides only with the kit fillers spread over three of them.
 set sides {
   IO_SOUTH {
-    u_pad_clk u_pad_q {u_fill_s1 ucp_fill10} u_pad_x4 {u_fill_s2 ucp_fill10} u_pad_x30 {u_fill_s3 ucp_fill10}
+    u_pad_clk u_pad_q u_pad_b u_pad_x4 {u_fill_s1 ucp_fill10} {u_kit_fill_s1 sg13g2_Filler4000} {u_fill_s2 ucp_fill10}
   }
   IO_EAST {
-    {u_fill_e1 ucp_fill10} u_pad_t30 u_pad_iovss u_pad_ana {u_fill_e2 ucp_fill10} u_pad_iovss_kit {u_fill_e3 ucp_fill10}
+    {u_fill_e1 ucp_fill10} u_pad_x30 u_pad_iovss u_pad_t30 {u_fill_e2 ucp_fill10} u_pad_ana {u_fill_e3 ucp_fill10}
   }
   IO_NORTH {
-    {u_fill_n1 ucp_fill10} u_pad_iovdd_kit u_pad_b u_pad_vdd {u_fill_n2 ucp_fill10} u_pad_vss_kit {u_fill_n3 ucp_fill10}
+    {u_fill_n1 ucp_fill10} {u_kit_fill_n1 sg13g2_Filler10000} {u_fill_n2 ucp_fill10} {u_kit_fill_n2 sg13g2_Filler2000}
+    {u_fill_n3 ucp_fill10} {u_kit_fill_n3 sg13g2_Filler200} {u_fill_n4 ucp_fill10} u_pad_iovss_kit u_pad_vdd
+    u_pad_vdd_kit {u_fill_n5 ucp_fill10}
   }
   IO_WEST {
-    u_pad_iovdd {u_fill_w1 ucp_fill10} {u_kit_fill_w1 sg13g2_Filler200} {u_fill_w2 ucp_fill10}
-    {u_kit_fill_w2 sg13g2_Filler400} {u_fill_w3 ucp_fill10} {u_kit_fill_w3 sg13g2_Filler1000} {u_fill_w4 ucp_fill10}
-    {u_kit_fill_w4 sg13g2_Filler2000} {u_fill_w5 ucp_fill10} {u_kit_fill_w5 sg13g2_Filler4000} {u_fill_w6 ucp_fill10}
-    {u_kit_fill_w6 sg13g2_Filler10000} {u_fill_w7 ucp_fill10} u_pad_vss
+    u_pad_iovdd u_pad_iovdd_kit u_pad_vss u_pad_vss_kit {u_fill_w1 ucp_fill10} {u_kit_fill_w1 sg13g2_Filler1000}
+    {u_fill_w2 ucp_fill10} {u_kit_fill_w2 sg13g2_Filler400} {u_fill_w3 ucp_fill10}
   }
 }
 
@@ -93,8 +94,8 @@ connect_by_abutment
 # Bond pads: the kit's pads by name, the Ucoupe pads carry their own
 set bondpad_y [expr { -1.0 * $::env(IO_BONDPAD_SIZE) }]
 place_bondpad -bond $::env(IO_BONDPAD_NAME) \
-  {u_pad_q u_pad_x4 u_pad_x30 u_pad_t30 u_pad_ana u_pad_iovss_kit u_pad_iovdd_kit u_pad_vdd u_pad_vss_kit} \
+  {u_pad_q u_pad_x4 u_pad_x30 u_pad_t30 u_pad_ana u_pad_iovss_kit u_pad_iovdd_kit u_pad_vdd_kit u_pad_vss_kit} \
   -offset "5.0 $bondpad_y"
-place_io_terminals {u_pad_clk/pad u_pad_b/pad u_pad_iovdd/iovdd u_pad_iovss/iovss u_pad_vss/vss}
+place_io_terminals {u_pad_clk/pad u_pad_b/pad u_pad_iovdd/iovdd u_pad_vdd/vdd u_pad_iovss/iovss u_pad_vss/vss}
 
 remove_io_rows

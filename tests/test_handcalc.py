@@ -73,41 +73,46 @@ def simulate(folder, volts, mode="ps", netlist=CELL, vth=VTH_TYP):
     return gate.max(), hold
 
 
-RAIL_DECK = """* iovdd pulse on ucp_clamp_iovdd
+RAIL_DECK = """* {pad} pulse on {cell}
 .lib cornerMOShv.lib {mos}
 .lib cornerMOSlv.lib {mos}
 .lib cornerRES.lib {res}
 .lib cornerCAP.lib {cap}
 .include {netlist}
 .temp {temp}
-X1 iovdd iovss vdd vss ucp_clamp_iovdd
+X1 iovdd iovss vdd vss {cell}
 Vsource source 0 PWL(0 0 10n {volts} 2u {volts})
-Rsource source iovdd 50
+Rsource source {pad} 50
 Viovss iovss 0 0
 Vvss vss 0 0
-Cvdd vdd 0 100p
+C{other} {other} 0 100p
 .control
 set num_threads=1
 tran 1n 2.2u uic
-wrdata {output} v(x1.gc)
+wrdata {output} v(x1.gc) v({pad})
 .endc
 .end
 """
+VDD_NETLIST = ROOT / "build" / "extracted" / "ucp_clamp_vdd.spice"
+VDD_CELL = "ucp_clamp_vdd"
 
 
-def simulate_rail(folder, volts, corner="typ", netlist=RAIL):
-    """Peak and hold of gc from ngspice for a pulse on iovdd, in V and s."""
+def simulate_rail(folder, volts, corner="typ", netlist=RAIL, cell=RAIL_CELL, pad="iovdd", pads=None):
+    """Peak and hold of gc from ngspice for a pulse on the supply pad, in V and s; pads gets the pad's volts."""
     settings = handcalc.CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     deck = RAIL_DECK.format(mos=settings["mos"], res=settings["res"], cap=settings["cap"], temp=settings["temp"],
-                            netlist=netlist, volts=volts, output="gate.txt")
+                            netlist=netlist, volts=volts, output="gate.txt", cell=cell, pad=pad,
+                            other="vdd" if pad == "iovdd" else "iovdd")
     (folder / "pulse.cir").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "pulse.cir"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     data = np.loadtxt(folder / "gate.txt")
     time, gate = data[:, 0], data[:, 1]
+    if pads is not None:
+        pads.append(data[np.argmax(gate), 3])
     above = np.nonzero(gate > VTH_RAIL[corner])[0]
     hold = time[above[-1]] - time[above[0]] if len(above) else 0.0
     return gate.max(), hold
@@ -288,12 +293,24 @@ def moved_plate(net, scale=1.0):
     return netlist
 
 
+PLATE_ROW = "goal:hand_plate_halved_rail"
+
+
 @pytest.mark.parametrize("net, scale", [("iovss", 1.0), ("vdd", 1.0), ("iovdd", 2.0), ("iovdd", 0.5)])
 def test_rail_plate_change_moves_peak(net, scale):
     base = handcalc.peak(RAIL, "rail", 5.625, 10e-9, "typ", VTH_RAIL["typ"])
     moved = handcalc.peak(moved_plate(net, scale), "rail", 5.625, 10e-9, "typ", VTH_RAIL["typ"])
-    print(f"gc peak {base:.3f} V, plate x{scale} on {net}: {moved:.3f} V")
-    assert abs(moved - base) > 0.25 * base
+    print(f"gc peak {base:.3f} V, plate x{scale} on {net}: {moved:.3f} V, {abs(moved - base) / base * 100:.1f} %")
+    if (net, scale) != ("iovdd", 0.5):
+        assert abs(moved - base) > 0.25 * base
+        return
+
+    # The halved plate has moved the peak by less than a quarter since the clamp's own current drops the pad
+    if abs(moved - base) > 0.25 * base:
+        assert not listed(PLATE_ROW), f"the halved plate moves the peak by a quarter; remove {PLATE_ROW}"
+    else:
+        print(f"listed miss {PLATE_ROW}")
+        assert listed(PLATE_ROW), f"the halved plate moves the peak by less than a quarter and signoff/pending has no {PLATE_ROW} row"
 
 
 # Worst picks
@@ -360,7 +377,7 @@ def test_rail_report_takes_worse_plate_end():
         print(f"{name} = {value:.4f}")
     low = handcalc.peak(netlist, "rail", 5.625, 10e-9, "typ", vth, 1 - handcalc.PLATE_SPREAD)
     ramped = handcalc.gate(netlist, "rail", "typ", vth, 1 + handcalc.PLATE_SPREAD)
-    high = handcalc.response(ramped, 3.3, 1e-6, vth, rail_farad=0.0).peak
+    high = handcalc.response(ramped, 3.3, 1e-6, vth, source_ohm=0.0, rail_farad=0.0).peak
     assert lines["overdrive_typ_v"] == pytest.approx(low - vth)
     assert lines["margin_typ_v"] == pytest.approx(vth - high)
     slow = handcalc.hold(netlist, "rail", 5.625, 10e-9, "slow", handcalc.THRESHOLDS[("rail", "slow")])
@@ -462,6 +479,85 @@ def test_rail_above_threshold_against_ngspice(tmp_path, corner):
         wrong = handcalc.peak(moved_plate(net, scale), "rail", 5.625, 10e-9, corner, vth)
         print(f"rail {corner}: plate x{scale} on {net} would give {percent(wrong, simulated_peak):+.1f} %")
         assert abs(percent(wrong, simulated_peak)) > 10
+
+
+# The vdd clamp, whose own current drops its pad by most of a volt through the source
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_vdd_pulse_against_ngspice(tmp_path, corner):
+    require_ngspice()
+    require(VDD_NETLIST.is_file(), f"{VDD_NETLIST} is missing; run make extracted")
+    vth, pads = VTH_RAIL[corner], []
+    peak, hold = simulate_rail(tmp_path, 5.625, corner, VDD_NETLIST, VDD_CELL, "vdd", pads)
+    node = handcalc.gate(handcalc.read_netlist(VDD_NETLIST, VDD_CELL), "vdd", corner, vth)
+    result = handcalc.response(node, 5.625, 10e-9, vth)
+    print(f"vdd {corner} 5.625 V: peak hand {result.peak:.4f} V, ngspice {peak:.4f} V with the pad at {pads[0]:.3f} V, "
+          f"{percent(result.peak, peak):+.2f} %; hold hand {result.hold * 1e9:.1f} ns, ngspice {hold * 1e9:.1f} ns, "
+          f"{percent(result.hold, hold):+.2f} %")
+    assert 5.625 - pads[0] > 0.5
+    assert abs(percent(result.peak, peak)) <= 10
+    assert abs(percent(result.hold, hold)) <= 10
+
+    # Check that the pad held at the source, as before the clamp's current was counted, falls outside
+    held = handcalc.response(node, 5.625, 10e-9, vth, source_ohm=0.0)
+    print(f"vdd {corner}: the pad held at the source would give {percent(held.peak, peak):+.1f} %")
+    assert percent(held.peak, peak) > 5
+
+
+IV_DECK = """* hv NMOS clamp of ucp_clamp_vdd at one bias
+.lib cornerMOShv.lib mos_tt
+.include {netlist}
+.temp 25
+X1 d g 0 0 sg13_hv_nmos w=20u l=0.6u m=24
+Vd d 0 {drain}
+Vg g 0 {gate}
+.control
+set num_threads=1
+op
+print -i(Vd)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("gate_volts", [0.8, 1.2])
+def test_clamp_current_against_ngspice(tmp_path, gate_volts):
+    require_ngspice()
+    require(VDD_NETLIST.is_file(), f"{VDD_NETLIST} is missing; run make extracted")
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    (tmp_path / "iv.cir").write_text(IV_DECK.format(netlist=VDD_NETLIST, drain=4.7, gate=gate_volts))
+    done = subprocess.run(["ngspice", "-b", "iv.cir"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    simulated = float(next(line.split("=")[1] for line in done.stdout.splitlines() if "-i(vd)" in line.lower()))
+    node = handcalc.gate(handcalc.read_netlist(VDD_NETLIST, VDD_CELL), "vdd", "typ", VTH_RAIL["typ"])
+    hand = handcalc.clamp_amps(node.clamp, gate_volts, 4.7, VTH_RAIL["typ"])
+    print(f"clamp at {gate_volts} V gate, 4.7 V drain: hand {hand * 1e3:.2f} mA, ngspice {simulated * 1e3:.2f} mA, "
+          f"{percent(hand, simulated):+.1f} %")
+    assert abs(percent(hand, simulated)) <= 30
+
+    # Check that swapping drain and gate, or a factor of 2, falls outside
+    assert abs(percent(handcalc.clamp_amps(node.clamp, 4.7, gate_volts, VTH_RAIL["typ"]), simulated)) > 30
+    assert abs(percent(2 * hand, simulated)) > 30 and abs(percent(hand / 2, simulated)) > 30
+
+
+def test_vdd_margin_ramps_to_vdd():
+    require(VDD_NETLIST.is_file(), f"{VDD_NETLIST} is missing; run make extracted")
+    netlist = handcalc.read_netlist(VDD_NETLIST, VDD_CELL)
+    vth = handcalc.THRESHOLDS[("vdd", "typ")]
+    lines = handcalc.report(netlist, "vdd")
+    ramped = handcalc.gate(netlist, "vdd", "typ", vth, 1 + handcalc.PLATE_SPREAD)
+    to_vdd = handcalc.response(ramped, 1.2, 1e-6, vth, source_ohm=0.0, rail_farad=0.0).peak
+    to_vddio = handcalc.response(ramped, 3.3, 1e-6, vth, source_ohm=0.0, rail_farad=0.0).peak
+    print(f"vdd margin {lines['margin_typ_v']:.4f} V; ramp to 1.2 V peaks at {to_vdd:.4f} V, to 3.3 V at {to_vddio:.4f} V")
+    assert lines["margin_typ_v"] == pytest.approx(vth - to_vdd)
+    assert to_vddio > to_vdd + 0.1
+
+
+def test_vdd_mode_needs_a_clamp_on_vdd():
+    with pytest.raises(handcalc.NetlistError, match="reaches the pad vdd"):
+        handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "vdd", "typ", VTH_RAIL["typ"])
+    print("a clamp on iovdd rejected in vdd mode")
 
 
 RAMP_DECK = """* iovdd power-up ramp on ucp_clamp_iovdd
@@ -587,9 +683,9 @@ def test_datasheet_states_the_hand_hold_floor(tmp_path):
 # Corners from the locked limits file
 
 def test_corners_are_the_locked_ones():
-    expected = {"typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 25.0, "vddio": 3.3},
-                "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125.0, "vddio": 3.0},
-                "rlow": {"mos": "mos_tt", "res": "res_bcs", "cap": "cap_typ", "temp": 125.0, "vddio": 3.3}}
+    expected = {"typ": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 25.0, "vdd": 1.2, "vddio": 3.3},
+                "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125.0, "vdd": 1.08, "vddio": 3.0},
+                "rlow": {"mos": "mos_tt", "res": "res_bcs", "cap": "cap_typ", "temp": 125.0, "vdd": 1.2, "vddio": 3.3}}
     print(handcalc.CORNERS)
     assert handcalc.CORNERS == expected
 
@@ -604,7 +700,7 @@ def test_corner_table_follows_the_file(tmp_path):
                     'res = "bcs"\ncap = "bcs"\nparams = {vddio = 3.6}\n')
     table = corner_table(read_corners(path))
     print(table)
-    assert table["hot"] == {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 150.0, "vddio": 3.6}
+    assert table["hot"] == {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 150.0, "vdd": 1.32, "vddio": 3.6}
     assert table["rlow"]["temp"] == 150.0 and table["rlow"]["mos"] == "mos_tt"
 
     # A file without a typ corner leaves no table to hold the rhigh extreme

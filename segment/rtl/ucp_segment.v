@@ -27,13 +27,13 @@ module ucp_segment (
   sg13g2_IOPadOut30mA u_pad_x30 (.c2p(q | p), .pad(x30_pad));
   sg13g2_IOPadTriOut30mA u_pad_t30 (.c2p(p), .c2p_en(q), .pad(t30_pad));
 
-  // Supply and ground pads: Ucoupe's, and the kit's vdd pad where Ucoupe has none yet. The kit's other
-  // supply and ground pads stand in the ring for their edge bands. Keep them through synthesis, which
-  // removes a cell that has no signal pin.
+  // Supply and ground pads: Ucoupe's, and the kit's, which stand in the ring for their edge bands. Keep
+  // them through synthesis, which removes a cell that has no signal pin.
   (* keep *) ucp_clamp_iovdd u_pad_iovdd ();
+  (* keep *) ucp_clamp_vdd u_pad_vdd ();
   (* keep *) ucp_ground_iovss u_pad_iovss ();
   (* keep *) ucp_ground_vss u_pad_vss ();
-  (* keep *) sg13g2_IOPadVdd u_pad_vdd ();
+  (* keep *) sg13g2_IOPadVdd u_pad_vdd_kit ();
   (* keep *) sg13g2_IOPadIOVdd u_pad_iovdd_kit ();
   (* keep *) sg13g2_IOPadIOVss u_pad_iovss_kit ();
   (* keep *) sg13g2_IOPadVss u_pad_vss_kit ();

@@ -19,6 +19,8 @@ from .readers import (COMMAND, CONFIG, CORNERS, GROUND_BENCHES, KIT_LEF, KIT_LIB
                       read_toml, tree_commit)
 
 OUT = Path("doc/datasheets")
+# The bench of each coupled supply pad, whose threshold the coupling plot draws
+RAIL_BENCHES = {"ucp_clamp_iovdd": "clamp", "ucp_clamp_vdd": "clamp_vdd"}
 
 # One printed page: A4 with 10 mm margins at 8 pt holds about 80 lines of 125 characters, 3.4 mm each
 PAGE_LINES = 80
@@ -135,11 +137,12 @@ def context_for(root, run_folder, out, cells):
             thresholds = {corner: float(logs[corner]["vth_n_v"]) for corner in CORNERS}
             return (thresholds, monitor_sweep(root / run_folder),
                     "NMOS gate peak (monitor bench) and threshold.")
-        logs = {corner: bench_figures(root / run_folder / "spec" / "clamp" / corner / "command.log")
+        mode, net, _ = sheet.clamps[0]
+        logs = {corner: bench_figures(root / run_folder / "spec" / RAIL_BENCHES[sheet.cell] / corner / "command.log")
                 for corner in CORNERS}
         thresholds = {corner: float(logs[corner]["vth_v"]) for corner in CORNERS}
-        series = {corner: [(volts, handcalc.peak(netlist(sheet.cell), "rail", volts, 10e-9, corner, thresholds[corner],
-                                                 net="gc")) for volts in range(1, 9)] for corner in CORNERS}
+        series = {corner: [(volts, handcalc.peak(netlist(sheet.cell), mode, volts, 10e-9, corner, thresholds[corner],
+                                                 net=net)) for volts in range(1, 9)] for corner in CORNERS}
         return thresholds, series, "Gate peak (hand calculation) and threshold."
 
     try:

@@ -16,7 +16,8 @@ from .readers import (COMMAND, CORNERS, GENERATOR, KIT_LEF, PAD_BENCH, POINTS, D
                       shown)
 
 # The drawn GatPoly box of each coupled gate's plate
-PLATES = {("ucp_in_cc", "gn"): CN_PLATE, ("ucp_in_cc", "gp"): CP_PLATE, ("ucp_clamp_iovdd", "gc"): RAIL_PLATE}
+PLATES = {("ucp_in_cc", "gn"): CN_PLATE, ("ucp_in_cc", "gp"): CP_PLATE, ("ucp_clamp_iovdd", "gc"): RAIL_PLATE,
+          ("ucp_clamp_vdd", "gc"): RAIL_PLATE}
 
 # Short names of the specification's rows for the figure table
 SHORT = {
@@ -41,6 +42,12 @@ SHORT = {
     "clamp_hand_hold": "hold, simulation against hand calculation",
     "clamp_powerup_margin": "gate below threshold, 1 us iovdd ramp",
     "clamp_leakage": "DC iovdd current at vddio",
+    "clamp_vdd_overdrive": "clamp gate above threshold, 5.625 V pulse",
+    "clamp_vdd_hold": "clamp gate time above threshold",
+    "clamp_vdd_hand_peak": "peak, simulation against hand calculation",
+    "clamp_vdd_hand_hold": "hold, simulation against hand calculation",
+    "clamp_vdd_powerup_margin": "gate below threshold, 1 us vdd ramp",
+    "clamp_vdd_leakage": "DC vdd current at vdd",
 }
 
 
@@ -58,7 +65,7 @@ NOT_SIMULATED = ("The kit's PSP models have no avalanche or snapback, so HBM and
                  "process, as context only. The hot fast extreme (ff, 125 C, vddio 3.6 V) was not run.")
 # Simulated NMOS overdrive of ucp_in_cc in V below which the hand hold falls more than the 10 % of
 # couple_hand_hold_n short, and below which it reads 0; tests/test_handcalc.py checks both against ngspice
-HAND_HOLD_FLOOR = {"short": 0.1, "zero": 0.02}
+HAND_HOLD_FLOOR = {"short": 0.12, "zero": 0.02}
 HAND_HOLD_LIMIT = ("Below {short:g} V of simulated NMOS overdrive the hand hold is over 10 % short, and 0 below "
                    "{zero:g} V (``tests/test_handcalc.py``, typ).")
 PLATE_CHOICE = (
@@ -103,6 +110,14 @@ SHEETS = {
         "power-up ramp leaves the clamp off.",
         INPUT_USE,
         clamps=(("rail", "gc", "NMOS"),)),
+    "ucp_clamp_vdd": Sheet(
+        "ucp_clamp_vdd", "vdd supply pad with a coupled rail clamp", "sg13g2_IOPadVdd",
+        "``ucp_clamp_vdd`` brings ``vdd`` in on its own bond pad and clamps it to ``iovss``, the substrate, with a "
+        "wide hv NMOS. A GatPoly plate under the pad couples a fast rise of ``vdd`` onto the clamp gate, and an "
+        "rhigh resistor holds the gate at ``iovss``. It has no load, because even a step of the whole 1.2 V rail "
+        "leaves the gate well below threshold (``doc/clamp_vdd_sizing.rst``).",
+        INPUT_USE,
+        clamps=(("vdd", "gc", "NMOS"),)),
     "ucp_ground_iovss": Sheet(
         "ucp_ground_iovss", "iovss ground pad", "sg13g2_IOPadIOVss",
         "``ucp_ground_iovss`` brings ``iovss`` in on its own bond pad, which three straps join to the ``iovss`` "

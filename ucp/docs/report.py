@@ -79,49 +79,62 @@ def comparison(target):
     print(f"report: {target.relative_to(ROOT)}", flush=True)
 
 
-def kit_leakage(header, folder):
-    """DC current into iovdd of the kit's sg13g2_IOPadIOVdd at vddio, from the kit's own netlist."""
+# Each supply pad, the kit's pad of the same supply, its bench, its supply and the parameter of its level
+SUPPLY_PAIRS = (("ucp_clamp_iovdd", "sg13g2_IOPadIOVdd", "clamp", "iovdd", "vddio"),
+                ("ucp_clamp_vdd", "sg13g2_IOPadVdd", "clamp_vdd", "vdd", "vdd"))
+SUPPLIES = {"iovdd": "vio iovdd 0 {vddio}", "vdd": "vcore vdd 0 {vdd}"}
+SOURCES = {"iovdd": "vio", "vdd": "vcore"}
+
+
+def kit_leakage(header, folder, kit_cell, supply):
+    """DC current into the supply of one of the kit's supply pads at its level, from the kit's own netlist."""
     root = Path(os.environ["PDK_ROOT"])
     # Join the kit's substrate node sub! across its subcircuits, as its netlist expects
-    body = "\n".join([".global sub!", f'.include "{root / KIT_NETLIST}"', "xkit vss vdd iovss iovdd sg13g2_IOPadIOVdd",
-                      "vio iovdd 0 {vddio}", "vgnd iovss 0 0", "vcore vdd 0 {vdd}", "vcoregnd vss 0 0",
-                      "vsubstrate sub! 0 0", ".op"])
-    table = run(folder, "kit_iovdd_leak", body, header, None, ["i(vio)"], rows=1)
-    return abs(float(table["i(vio)"][-1]))
+    body = "\n".join([".global sub!", f'.include "{root / KIT_NETLIST}"', f"xkit vss vdd iovss iovdd {kit_cell}",
+                      *SUPPLIES.values(), "vgnd iovss 0 0", "vcoregnd vss 0 0", "vsubstrate sub! 0 0", ".op"])
+    source = SOURCES[supply]
+    table = run(folder, f"kit_{supply}_leak", body, header, None, [f"i({source})"], rows=1)
+    return abs(float(table[f"i({source})"][-1]))
 
 
 def kit_comparison(target):
-    """ucp_clamp_iovdd against the kit's iovdd pad."""
+    """The coupled supply pads against the kit's supply pads."""
     from ..kit import read
 
-    folder = simulate("clamp")
     template = read()
-    kit = template.macros["sg13g2_IOPadIOVdd"]
     bond = template.bondpad
-    ours = {corner: figures(folder, corner) for corner in CORNERS}
-    theirs = {corner: kit_leakage(folder / corner / "header.spice", ROOT / "build" / "report" / corner) for corner in CORNERS}
     try:
         kit_width = kit_clamp_width(os.environ["PDK_ROOT"])
     except DatasheetError as error:
         raise SystemExit(f"report: {error}") from None
     lines = [".. written by ucp/docs/report.py (python3 -m ucp.docs.report kit); do not edit", "",
-             "ucp_clamp_iovdd against sg13g2_IOPadIOVdd", "=========================================", "",
-             "Both cells bring ``iovdd`` in on an 80 um wide pad cell and clamp it to ``iovss``. The kit's cell",
-             "triggers its clamp with an RC timer and an inverter, and takes the separate ``bondpad_70x70`` that",
-             "the platform places below it. ``ucp_clamp_iovdd`` couples its clamp gate to the pad through a plate",
-             "under its own bond pad.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - figure", "     - ucp_clamp_iovdd", "     - sg13g2_IOPadIOVdd", "     - source",
-             "   * - width (um)", f"     - {template.pitch:g}", f"     - {kit.width:g}", "     - the LEF files",
-             "   * - drawn box with the bond pad (um2)", f"     - {template.pitch * (template.height + bond[1] - 2):g}",
-             f"     - {kit.width * (kit.height + bond[1]):g}", "     - the LEF files and ``bondpad_70x70``",
-             "   * - clamp NMOS (um, at L 0.6 um)", "     - 480", f"     - {kit_width:g}",
-             "     - ``cells/ucp_clamp_iovdd.cdl``, the kit's SPICE netlist"]
-    for corner in CORNERS:
-        lines += [f"   * - DC current into ``iovdd`` at vddio, {corner} (nA)", f"     - {ours[corner]['leak_na']:.3g}",
-                  f"     - {theirs[corner] * 1e9:.3g}",
-                  "     - ``signoff sim signoff/ucp_io.toml clamp`` (extracted), and ngspice on the kit's netlist"]
-    lines += ["", "The Ucoupe figure comes from the netlist that signoff extracts, and the kit's from its",
+             "Coupled supply pads against the kit's", "=====================================", "",
+             "``ucp_clamp_iovdd`` and ``ucp_clamp_vdd`` bring ``iovdd`` and ``vdd`` in on an 80 um wide pad cell",
+             "and clamp the pad to ``iovss`` with an hv NMOS, as the kit's ``sg13g2_IOPadIOVdd`` and",
+             "``sg13g2_IOPadVdd`` do. The kit's cells trigger their clamp, the same in both, with an RC timer and",
+             "an inverter, and take the separate ``bondpad_70x70`` that the platform places below them. The",
+             "Ucoupe cells couple their clamp gate to the pad through a plate under their own bond pad.", ""]
+    for cell, kit_cell, bench, supply, level in SUPPLY_PAIRS:
+        folder = simulate(bench)
+        kit = template.macros[kit_cell]
+        ours = {corner: figures(folder, corner) for corner in CORNERS}
+        theirs = {corner: kit_leakage(folder / corner / "header.spice", ROOT / "build" / "report" / corner, kit_cell,
+                                      supply) for corner in CORNERS}
+        title = f"{cell} against {kit_cell}"
+        lines += [title, "-" * len(title), "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - figure", f"     - {cell}", f"     - {kit_cell}", "     - source",
+                  "   * - width (um)", f"     - {template.pitch:g}", f"     - {kit.width:g}", "     - the LEF files",
+                  "   * - drawn box with the bond pad (um2)", f"     - {template.pitch * (template.height + bond[1] - 2):g}",
+                  f"     - {kit.width * (kit.height + bond[1]):g}", "     - the LEF files and ``bondpad_70x70``",
+                  "   * - clamp NMOS (um, at L 0.6 um)", "     - 480", f"     - {kit_width:g}",
+                  f"     - ``cells/{cell}.cdl``, the kit's SPICE netlist"]
+        for corner in CORNERS:
+            lines += [f"   * - DC current into ``{supply}`` at {level}, {corner} (nA)",
+                      f"     - {ours[corner]['leak_na']:.3g}", f"     - {theirs[corner] * 1e9:.3g}",
+                      f"     - ``signoff sim signoff/ucp_io.toml {bench}`` (extracted), and ngspice on the kit's netlist"]
+        lines += [""]
+    lines += ["The Ucoupe figures come from the netlists that signoff extracts, and the kit's from its",
               f"schematic netlist ``$PDK_ROOT/{KIT_NETLIST}``, with the same models, corner and supplies",
               "(``iovdd`` at vddio, ``vdd`` at the corner's vdd, grounds at 0). Ucoupe's box stops at the top of",
               "its rails, 2 um below the cell's edge, because it has no core-side pin.", ""]

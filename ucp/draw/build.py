@@ -13,6 +13,7 @@ CELLS = {
     "ucp_in_gg": inputs.grounded_gate,
     "ucp_in_cc": inputs.coupled,
     "ucp_clamp_iovdd": supplies.clamp_iovdd,
+    "ucp_clamp_vdd": supplies.clamp_vdd,
     "ucp_ground_iovss": grounds.ground_iovss,
     "ucp_ground_vss": grounds.ground_vss,
 }

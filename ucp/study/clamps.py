@@ -24,19 +24,23 @@ class Clamp:
     gamma_overlap: float
     gate_bulk: float
     dibl: float
+    specific_amps: float
+    slope: float
+    thermal_volts: float
 
 
 def clamp_model(kit_, card, fingers, pad, vth):
     toxo = card["toxo"]
     cox = EPS0 * card["epsroxo"] / toxo
     cox_overlap = EPS0 * card["epsroxo"] / card["toxovo"]
-    area, overlap_pad, overlap_rail, gate_bulk, lengths = 0.0, 0.0, 0.0, 0.0, []
+    area, overlap_pad, overlap_rail, gate_bulk, ratio, lengths = 0.0, 0.0, 0.0, 0.0, 0.0, []
     for device in fingers:
         w, l = device.params["w"], device.params["l"]
         count = device.params.get("m", 1.0) * device.params.get("ng", 1.0)
         le = l + card["lvaro"] - 2 * card["lap"]
         we = w - 2 * card["wot"]
         area += count * (le + card["dlq"]) * (we - card["dwq"])
+        ratio += count * we / le
         lengths.append(le)
         drain, source = device.nets[0], device.nets[2]
         for side in (drain, source):
@@ -52,7 +56,16 @@ def clamp_model(kit_, card, fingers, pad, vth):
                 + card["stvfbo"] * (kit_.temp - card["tr"]))
     gamma_overlap = math.sqrt(2 * CHARGE * EPS_SI * card["novo"]) / cox_overlap
     dibl = card["cfl"] * (1e-6 / length) ** card["cflexp"]
-    return Clamp(cox * area, gamma, flatband, overlap_pad, overlap_rail, gamma_overlap, gate_bulk, dibl)
+
+    # Channel current: the specific current and slope factor of the far clamp's model, at this gate's threshold
+    kelvin = kit_.temp + 273.15
+    vt = BOLTZMANN * kelvin / CHARGE
+    surface = 2 * vt * math.log(nsub / intrinsic_density(kelvin)) + card["dphibo"]
+    slope = 1 + gamma / (2 * math.sqrt(surface))
+    mobility = card["uo"] * (kelvin / (card["tr"] + 273.15)) ** -card["stbeto"]
+    specific = 2 * slope * mobility * cox * ratio * vt * vt
+    return Clamp(cox * area, gamma, flatband, overlap_pad, overlap_rail, gamma_overlap, gate_bulk, dibl,
+                 specific, slope, vt)
 
 
 def depletion_charge(volts, gamma):
@@ -73,13 +86,29 @@ def overlap_charge(volts, gamma):
 
 def clamp_charge(clamp, gate, pad, vth):
     """Gate charge of the clamp fingers with the rail at zero and the drains at pad."""
-    onset = vth - VDS_SWEEP / 2 - clamp.dibl * max(pad - VDS_SWEEP, 0.0)
-    body = clamp.cox_area * depletion_charge(min(gate, onset) - clamp.flatband, clamp.gamma)
-    inversion = clamp.cox_area * 2 / 3 * max(gate - onset, 0.0)
+    start = onset(clamp, pad, vth)
+    body = clamp.cox_area * depletion_charge(min(gate, start) - clamp.flatband, clamp.gamma)
+    inversion = clamp.cox_area * 2 / 3 * max(gate - start, 0.0)
     overlaps = (clamp.overlap_pad * overlap_charge(gate - pad, clamp.gamma_overlap)
                 + clamp.overlap_rail * overlap_charge(gate, clamp.gamma_overlap)
                 + clamp.gate_bulk * gate)
     return body + inversion + overlaps
+
+
+def onset(clamp, pad, vth):
+    """The clamp's threshold with its drains at pad: vth, taken at a small drain, less the drain's pull."""
+    return vth - VDS_SWEEP / 2 - clamp.dibl * max(pad - VDS_SWEEP, 0.0)
+
+
+def clamp_amps(clamp, gate, pad, vth):
+    """Channel current of the clamp fingers from the pad to the rail, without mobility reduction."""
+    pinch = (gate - onset(clamp, pad, vth)) / clamp.slope
+    twice = 2 * clamp.thermal_volts
+
+    def branch(volts):
+        return math.log1p(math.exp(min(volts / twice, 300.0))) ** 2
+
+    return clamp.specific_amps * (branch(pinch) - branch(pinch - max(pad, 0.0)))
 
 
 # Floating rail

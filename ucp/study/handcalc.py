@@ -10,28 +10,40 @@ import numpy as np
 
 from ..kit import ROOT
 from ..netlist import Netlist, NetlistError, read_netlist
-from .clamps import Clamp, clamp_charge, clamp_model, rail_model, rail_step
+from .clamps import Clamp, clamp_amps, clamp_charge, clamp_model, rail_model, rail_step
 from .kitmodels import CORNERS, LOCKED, cmim_farads, kit, rhigh_end_farads, rhigh_ohms
 
 THRESHOLDS = {
     ("ps", "typ"): 0.729, ("ps", "slow"): 0.689,
     ("nd", "typ"): 0.664, ("nd", "slow"): 0.599,
     ("rail", "typ"): 0.735, ("rail", "slow"): 0.694,
+    ("vdd", "typ"): 0.735, ("vdd", "slow"): 0.694,
 }
+SOURCE_OHM = 50.0
+# Each mode's gate, pad, clamp rail, the rail left floating, the clamp's card and the far clamp's, and the
+# edge that its margin is taken on: its rise, the resistance it is driven through and the supply it reaches
 MODES = {
     "ps": {"gate": "gn", "pad": "pad", "rail": "iovss", "floating": "iovdd", "clamp": "sg13_hv_nmos",
-           "card": "sg13g2_hv_nmos_psp", "far": "sg13_hv_pmos", "other": "nd", "signal_rise": 0.1e-9},
+           "card": "sg13g2_hv_nmos_psp", "far": "sg13_hv_pmos", "other": "nd",
+           "signal_rise": 0.1e-9, "signal_ohm": SOURCE_OHM, "supply": "vddio"},
     "nd": {"gate": "gp", "pad": "pad", "rail": "iovdd", "floating": "iovss", "clamp": "sg13_hv_pmos",
-           "card": "sg13g2_hv_pmos_psp", "far": "sg13_hv_nmos", "other": "ps", "signal_rise": 0.1e-9},
+           "card": "sg13g2_hv_pmos_psp", "far": "sg13_hv_nmos", "other": "ps",
+           "signal_rise": 0.1e-9, "signal_ohm": SOURCE_OHM, "supply": "vddio"},
     "rail": {"gate": "gc", "pad": "iovdd", "rail": "iovss", "floating": None, "clamp": "sg13_hv_nmos",
-             "card": "sg13g2_hv_nmos_psp", "far": None, "other": None, "signal_rise": 1e-6},
+             "card": "sg13g2_hv_nmos_psp", "far": None, "other": None,
+             "signal_rise": 1e-6, "signal_ohm": 0.0, "supply": "vddio"},
+    "vdd": {"gate": "gc", "pad": "vdd", "rail": "iovss", "floating": None, "clamp": "sg13_hv_nmos",
+            "card": "sg13g2_hv_nmos_psp", "far": None, "other": None,
+            "signal_rise": 1e-6, "signal_ohm": 0.0, "supply": "vdd"},
 }
 DEFAULT_CELL = "ucp_in_cc"
 PLATE_SPREAD = 0.09
-SOURCE_OHM = 50.0
 RAIL_FARAD = 100e-12
 LONGEST = 20e-6
 STEP_LIMIT = 1e-9
+# The pad's settling under the clamp's own current, in volts and rounds of false position
+DROP_TOLERANCE = 1e-6
+DROP_ROUNDS = 60
 
 
 # Gate node
@@ -76,6 +88,8 @@ def gate(netlist, mode, corner, vth, plate_scale=1.0, net=None):
     fingers = [d for d in netlist.devices if d.model == settings["clamp"] and d.nets[1] == net]
     if not fingers:
         raise NetlistError(f"{netlist.path}: no {settings['clamp']} finger on {net}")
+    if not any(pad in (d.nets[0], d.nets[2]) for d in fingers):
+        raise NetlistError(f"{netlist.path}: no {settings['clamp']} finger on {net} reaches the pad {pad}")
     far = [d for d in netlist.devices if d.model == settings["far"] and pad in (d.nets[0], d.nets[2])]
 
     # List every capacitance, the plate scaled
@@ -203,6 +217,39 @@ def node_charge(gate_, volts, pad, floating, vth, line=True):
     return linear + clamp_charge(gate_.clamp, volts, pad, vth)
 
 
+def pad_drop(gate_, charge, source, floating, vth, high, source_ohm):
+    """Drop of the pad below the source while the clamp's own current flows through the source resistance.
+
+    The pad and the coupled gate settle together: a lower pad couples less charge onto the gate and
+    turns the clamp less on, so the pad is solved by false position between the rail and the source.
+    """
+    def excess(pad):
+        volts = solve(gate_, charge, pad, floating, vth, high, line=False)
+        return pad - source + source_ohm * clamp_amps(gate_.clamp, volts, pad, vth)
+
+    if source_ohm <= 0 or source <= 0 or excess(source) < DROP_TOLERANCE:
+        return 0.0
+    low, high_pad = 0.0, source
+    f_low, f_high = excess(low), excess(high_pad)
+    side = 0
+    for _ in range(DROP_ROUNDS):
+        pad = (low * f_high - high_pad * f_low) / (f_high - f_low)
+        value = excess(pad)
+        if abs(value) < DROP_TOLERANCE:
+            break
+        if value > 0:
+            high_pad, f_high = pad, value
+            f_low = f_low / 2 if side == -1 else f_low
+            side = -1
+        else:
+            low, f_low = pad, value
+            f_high = f_high / 2 if side == 1 else f_high
+            side = 1
+    else:
+        raise NetlistError(f"the pad under the clamp's own current did not settle in {DROP_ROUNDS} rounds")
+    return source - pad
+
+
 def solve(gate_, charge, pad, floating, vth, high, line=True):
     low, top = -high, high
     for _ in range(60):
@@ -238,6 +285,8 @@ def response(gate_, pulse_volts, rise_s, vth, source_ohm=SOURCE_OHM, rail_farad=
         dt = rise_s / 100 if time < 3 * rise_s else min(max(time / 100, rise_s / 100), STEP_LIMIT)
         time += dt
         source = min(slope * time, pulse_volts)
+        held = charge - line_self - sum(line_rails.values())
+        source -= pad_drop(gate_, held, source, floating, vth, 2 * pulse_volts + 1, source_ohm)
         pad, floating = rail_step(gate_.rail, source, floating, dt, source_ohm, rail_farad)
         rails = rail_volts(gate_, pad, floating)
 
@@ -299,15 +348,16 @@ def report(netlist, mode, pulse_volts=5.625, rise_s=10e-9, vth=None, net=None):
     lines["hold_rlow_ns"] = hold(netlist, mode, pulse_volts, rise_s, "rlow", limit, net=net) * 1e9
     for corner in ("typ", "slow"):
         threshold = vth if vth is not None else THRESHOLDS[(mode, corner)]
-        vddio = CORNERS[corner]["vddio"]
+        supply = CORNERS[corner][MODES[mode]["supply"]]
         overdrive, margin = {}, {}
         for end, scale in (("low", 1 - PLATE_SPREAD), ("high", 1 + PLATE_SPREAD)):
             overdrive[end] = peak(netlist, mode, pulse_volts, rise_s, corner, threshold, scale, net=net) - threshold
 
-            # Drive the pad to vddio with every supply on, so no rail floats behind it
+            # Drive the pad to its supply with every other supply on, so no rail floats behind it
             # A supply pad sees its power-up ramp rather than a signal edge.
             node = gate(netlist, mode, corner, threshold, scale, net=net)
-            signal = response(node, vddio, MODES[mode]["signal_rise"], threshold, rail_farad=0.0)
+            signal = response(node, supply, MODES[mode]["signal_rise"], threshold,
+                              source_ohm=MODES[mode]["signal_ohm"], rail_farad=0.0)
             margin[end] = threshold - signal.peak
         lines[f"overdrive_{corner}_v"] = worst(overdrive)[1]
         lines[f"margin_{corner}_v"] = worst(margin)[1]

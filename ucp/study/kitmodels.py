@@ -11,11 +11,12 @@ from ..sim import read_corners
 
 
 def corner_table(corners):
-    """Model sections, temperature and vddio of each locked corner, and the low-resistance rhigh extreme."""
+    """Model sections, temperature, vdd and vddio of each locked corner, and the low-resistance rhigh extreme."""
     # The limits file names each corner's process, resistor and capacitor corners, and the model
     # files name their sections after them.
     table = {corner["name"]: {"mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
-                              "cap": f"cap_{corner['cap']}", "temp": float(corner["temp"]), "vddio": corner["vddio"]}
+                              "cap": f"cap_{corner['cap']}", "temp": float(corner["temp"]), "vdd": corner["vdd"],
+                              "vddio": corner["vddio"]}
              for corner in corners}
     if "typ" not in table:
         raise ValueError(f"no typ corner among {', '.join(table) or 'none'}")

@@ -1,0 +1,1095 @@
+# ucp_clamp_vdd: written by ucp/draw/supplies.py; do not edit
+
+load ucp_clamp_vdd -silent
+snap internal
+drc off
+box values 0 0 0 0
+
+# rails
+box 0um 66um 80um 91.5um
+paint metal3
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 78um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal3
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 78um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 66um 80um 91.5um
+paint metal4
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 78um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal4
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 78um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 66um 80um 91.5um
+paint metal5
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 78um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal5
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 78um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 66um 80um 91.5um
+paint metal6
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 78um 66um 80um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 93.5um 80um 119um
+paint metal6
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 78um 93.5um 80um 119um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 67.5um 80um 90um
+paint metal7
+box 0um 67.5um 2um 90um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 78um 67.5um 80um 90um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 95um 80um 117.5um
+paint metal7
+box 0um 95um 2um 117.5um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 78um 95um 80um 117.5um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 7um 80um 32.5um
+paint metal3
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 78um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal3
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 78um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal3
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 78um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 7um 80um 32.5um
+paint metal4
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 78um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal4
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 78um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal4
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 78um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 7um 80um 32.5um
+paint metal5
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 78um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal5
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 78um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal5
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 78um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 7um 80um 32.5um
+paint metal6
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 78um 7um 80um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 80um 60um
+paint metal6
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 78um 34.5um 80um 60um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 126um 80um 134um
+paint metal6
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 78um 126um 80um 134um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 8.5um 80um 31um
+paint metal7
+box 0um 8.5um 2um 31um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 78um 8.5um 80um 31um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 36um 80um 58.5um
+paint metal7
+box 0um 36um 2um 58.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 78um 36um 80um 58.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 127.5um 80um 132.5um
+paint metal7
+box 0um 127.5um 2um 132.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 78um 127.5um 80um 132.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 160um 80um 178um
+paint metal3
+box 0um 160um 2um 178um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 78um 160um 80um 178um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 155.8um
+paint metal4
+box 0um 140um 2um 155.8um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 78um 140um 80um 155.8um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 158um
+paint metal5
+box 0um 140um 2um 158um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 78um 140um 80um 158um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 158um
+paint metal6
+box 0um 140um 2um 158um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 78um 140um 80um 158um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 0um 140um 80um 158um
+paint metal3
+box 0um 140um 2um 158um
+label vss FreeSans 1um 0 0 0 c metal3
+port make 4
+port class inout
+port use ground
+box 78um 140um 80um 158um
+label vss FreeSans 1um 0 0 0 c metal3
+port make 4
+port class inout
+port use ground
+box 0um 162.2um 80um 178um
+paint metal4
+box 0um 162.2um 2um 178um
+label vss FreeSans 1um 0 0 0 c metal4
+port make 4
+port class inout
+port use ground
+box 78um 162.2um 80um 178um
+label vss FreeSans 1um 0 0 0 c metal4
+port make 4
+port class inout
+port use ground
+box 0um 160um 80um 178um
+paint metal5
+box 0um 160um 2um 178um
+label vss FreeSans 1um 0 0 0 c metal5
+port make 4
+port class inout
+port use ground
+box 78um 160um 80um 178um
+label vss FreeSans 1um 0 0 0 c metal5
+port make 4
+port class inout
+port use ground
+box 0um 160um 80um 178um
+paint metal6
+box 0um 160um 2um 178um
+label vss FreeSans 1um 0 0 0 c metal6
+port make 4
+port class inout
+port use ground
+box 78um 160um 80um 178um
+label vss FreeSans 1um 0 0 0 c metal6
+port make 4
+port class inout
+port use ground
+
+# rail vias
+box 2.5um 66.5um 77.5um 91um
+paint via3
+box 2.5um 94um 77.5um 118.5um
+paint via3
+box 2.5um 66.5um 77.5um 91um
+paint via4
+box 2.5um 94um 77.5um 118.5um
+paint via4
+box 2.5um 66.5um 77.5um 91um
+paint via5
+box 2.5um 94um 77.5um 118.5um
+paint via5
+box 2.5um 68um 77.5um 89.5um
+paint via6
+box 2.5um 95.5um 77.5um 117um
+paint via6
+box 2.5um 7.5um 77.5um 32um
+paint via3
+box 2.5um 35um 77.5um 59.5um
+paint via3
+box 2.5um 126.5um 77.5um 133.5um
+paint via3
+box 2.5um 7.5um 77.5um 32um
+paint via4
+box 2.5um 35um 77.5um 59.5um
+paint via4
+box 2.5um 126.5um 77.5um 133.5um
+paint via4
+box 2.5um 7.5um 77.5um 32um
+paint via5
+box 2.5um 35um 77.5um 59.5um
+paint via5
+box 2.5um 126.5um 77.5um 133.5um
+paint via5
+box 2.5um 9um 77.5um 30.5um
+paint via6
+box 2.5um 36.5um 77.5um 58um
+paint via6
+box 2.5um 128um 77.5um 132um
+paint via6
+box 2.5um 140.5um 77.5um 155.3um
+paint via4
+box 2.5um 140.5um 77.5um 157.5um
+paint via5
+box 2.5um 162.7um 77.5um 177.5um
+paint via4
+box 2.5um 160.5um 77.5um 177.5um
+paint via5
+
+# iovss rails joined on Metal2
+box 3um 7um 6um 134um
+paint metal2
+box 3.2um 7.3um 5.8um 32.2um
+paint via2
+box 3.2um 34.8um 5.8um 59.7um
+paint via2
+box 3.2um 126.3um 5.8um 133.7um
+paint via2
+
+# iovdd rails joined on Metal2
+box 74um 66um 77um 119um
+paint metal2
+box 74.2um 66.3um 76.8um 91.2um
+paint via2
+box 74.2um 93.8um 76.8um 118.7um
+paint via2
+
+# joins of the split core supplies
+box 3um 155.3um 6um 161.6um
+paint metal4
+box 3.2um 160.2um 5.8um 161.4um
+paint via3
+box 74um 156.4um 77um 162.7um
+paint metal4
+box 74.2um 156.6um 76.8um 157.8um
+paint via3
+
+# bond pad plates
+box 5um -70um 75um 0um
+paint metal1
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal1
+port make 3
+port class inout
+port use power
+box 5um -70um 75um 0um
+paint metal2
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal2
+port make 3
+port class inout
+port use power
+box 5um -70um 75um 0um
+paint metal3
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 5um -70um 75um 0um
+paint metal4
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 5um -70um 75um 0um
+paint metal5
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 5um -70um 75um 0um
+paint metal6
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 5um -70um 75um 0um
+paint metal7
+box 5um -70um 75um 0um
+label vdd FreeSans 1um 0 0 0 c metal7
+port make 3
+port class inout
+port use power
+
+# vias in the exit strip
+box 6.5um -5.5um 73.5um -1.5um
+paint via1
+box 6.5um -5.5um 73.5um -1.5um
+paint via2
+box 6.5um -5.5um 73.5um -1.5um
+paint via3
+box 6.5um -5.5um 73.5um -1.5um
+paint via4
+box 6.5um -5.5um 73.5um -1.5um
+paint via5
+box 6.5um -5.5um 73.5um -1.5um
+paint via6
+
+# passivation opening
+box 7.8um -67.2um 72.2um -9.8um
+paint glass
+
+# pad to the vdd rail on Metal2
+box 66um 0um 70.5um 178um
+paint metal2
+box 66.2um 160.3um 70.3um 177.7um
+paint via2
+
+# Cc plate
+box 8um -62um 58um -12um
+paint poly
+box 7.5um -12.5um 58um -12um
+paint poly
+box 7.5um -12.5um 8um 1.6um
+paint poly
+box 7.25um 1um 8.25um 2um
+paint poly
+box 7.45um 1.2um 8.05um 1.8um
+paint pc
+box 7.4um 1.15um 8.1um 1.85um
+paint metal1
+
+# gate line
+box 7um 1.15um 7.6um 1.85um
+paint metal2
+box 7.06um 1.21um 7.54um 1.79um
+paint via1
+box 7um 1.15um 7.6um 137.96um
+paint metal2
+
+# rail clamp, pad to iovss
+box 10um 10um 49.4um 30um
+paint hvndiff
+box 10.07um 10.07um 10.89um 29.93um
+paint hvndc
+box 10.07um 10.02um 10.89um 29.98um
+paint metal1
+box 11.71um 10.07um 12.49um 29.93um
+paint hvndc
+box 11.71um 10.02um 12.49um 29.98um
+paint metal1
+box 13.31um 10.07um 14.09um 29.93um
+paint hvndc
+box 13.31um 10.02um 14.09um 29.98um
+paint metal1
+box 14.91um 10.07um 15.69um 29.93um
+paint hvndc
+box 14.91um 10.02um 15.69um 29.98um
+paint metal1
+box 16.51um 10.07um 17.29um 29.93um
+paint hvndc
+box 16.51um 10.02um 17.29um 29.98um
+paint metal1
+box 18.11um 10.07um 18.89um 29.93um
+paint hvndc
+box 18.11um 10.02um 18.89um 29.98um
+paint metal1
+box 19.71um 10.07um 20.49um 29.93um
+paint hvndc
+box 19.71um 10.02um 20.49um 29.98um
+paint metal1
+box 21.31um 10.07um 22.09um 29.93um
+paint hvndc
+box 21.31um 10.02um 22.09um 29.98um
+paint metal1
+box 22.91um 10.07um 23.69um 29.93um
+paint hvndc
+box 22.91um 10.02um 23.69um 29.98um
+paint metal1
+box 24.51um 10.07um 25.29um 29.93um
+paint hvndc
+box 24.51um 10.02um 25.29um 29.98um
+paint metal1
+box 26.11um 10.07um 26.89um 29.93um
+paint hvndc
+box 26.11um 10.02um 26.89um 29.98um
+paint metal1
+box 27.71um 10.07um 28.49um 29.93um
+paint hvndc
+box 27.71um 10.02um 28.49um 29.98um
+paint metal1
+box 29.31um 10.07um 30.09um 29.93um
+paint hvndc
+box 29.31um 10.02um 30.09um 29.98um
+paint metal1
+box 30.91um 10.07um 31.69um 29.93um
+paint hvndc
+box 30.91um 10.02um 31.69um 29.98um
+paint metal1
+box 32.51um 10.07um 33.29um 29.93um
+paint hvndc
+box 32.51um 10.02um 33.29um 29.98um
+paint metal1
+box 34.11um 10.07um 34.89um 29.93um
+paint hvndc
+box 34.11um 10.02um 34.89um 29.98um
+paint metal1
+box 35.71um 10.07um 36.49um 29.93um
+paint hvndc
+box 35.71um 10.02um 36.49um 29.98um
+paint metal1
+box 37.31um 10.07um 38.09um 29.93um
+paint hvndc
+box 37.31um 10.02um 38.09um 29.98um
+paint metal1
+box 38.91um 10.07um 39.69um 29.93um
+paint hvndc
+box 38.91um 10.02um 39.69um 29.98um
+paint metal1
+box 40.51um 10.07um 41.29um 29.93um
+paint hvndc
+box 40.51um 10.02um 41.29um 29.98um
+paint metal1
+box 42.11um 10.07um 42.89um 29.93um
+paint hvndc
+box 42.11um 10.02um 42.89um 29.98um
+paint metal1
+box 43.71um 10.07um 44.49um 29.93um
+paint hvndc
+box 43.71um 10.02um 44.49um 29.98um
+paint metal1
+box 45.31um 10.07um 46.09um 29.93um
+paint hvndc
+box 45.31um 10.02um 46.09um 29.98um
+paint metal1
+box 46.91um 10.07um 47.69um 29.93um
+paint hvndc
+box 46.91um 10.02um 47.69um 29.98um
+paint metal1
+box 48.51um 10.07um 49.33um 29.93um
+paint hvndc
+box 48.51um 10.02um 49.33um 29.98um
+paint metal1
+box 11um 9.82um 11.6um 31.2um
+paint poly
+box 12.6um 9.82um 13.2um 31.2um
+paint poly
+box 14.2um 9.82um 14.8um 31.2um
+paint poly
+box 15.8um 9.82um 16.4um 31.2um
+paint poly
+box 17.4um 9.82um 18um 31.2um
+paint poly
+box 19um 9.82um 19.6um 31.2um
+paint poly
+box 20.6um 9.82um 21.2um 31.2um
+paint poly
+box 22.2um 9.82um 22.8um 31.2um
+paint poly
+box 23.8um 9.82um 24.4um 31.2um
+paint poly
+box 25.4um 9.82um 26um 31.2um
+paint poly
+box 27um 9.82um 27.6um 31.2um
+paint poly
+box 28.6um 9.82um 29.2um 31.2um
+paint poly
+box 30.2um 9.82um 30.8um 31.2um
+paint poly
+box 31.8um 9.82um 32.4um 31.2um
+paint poly
+box 33.4um 9.82um 34um 31.2um
+paint poly
+box 35um 9.82um 35.6um 31.2um
+paint poly
+box 36.6um 9.82um 37.2um 31.2um
+paint poly
+box 38.2um 9.82um 38.8um 31.2um
+paint poly
+box 39.8um 9.82um 40.4um 31.2um
+paint poly
+box 41.4um 9.82um 42um 31.2um
+paint poly
+box 43um 9.82um 43.6um 31.2um
+paint poly
+box 44.6um 9.82um 45.2um 31.2um
+paint poly
+box 46.2um 9.82um 46.8um 31.2um
+paint poly
+box 47.8um 9.82um 48.4um 31.2um
+paint poly
+box 11um 30.4um 48.4um 31.2um
+paint poly
+box 11.17um 30.57um 48.23um 31.03um
+paint pc
+box 11.12um 30.52um 48.28um 31.08um
+paint metal1
+box 8um 8um 51.4um 8.6um
+paint hvptap
+box 8.07um 8.07um 51.33um 8.53um
+paint hvptapc
+box 8.02um 8.02um 51.38um 8.58um
+paint metal1
+box 8um 31.9um 51.4um 32.5um
+paint hvptap
+box 8.07um 31.97um 51.33um 32.43um
+paint hvptapc
+box 8.02um 31.92um 51.38um 32.48um
+paint metal1
+box 8um 8.6um 8.6um 31.9um
+paint hvptap
+box 8.07um 8.67um 8.53um 31.83um
+paint hvptapc
+box 8.02um 8.62um 8.58um 31.88um
+paint metal1
+box 50.8um 8.6um 51.4um 31.9um
+paint hvptap
+box 50.87um 8.67um 51.33um 31.83um
+paint hvptapc
+box 50.82um 8.62um 51.38um 31.88um
+paint metal1
+box 8.02um 8.02um 8.58um 32.48um
+paint metal1
+box 50.82um 8.02um 51.38um 32.48um
+paint metal1
+box 10.07um 10.52um 10.89um 29.48um
+paint metal2
+box 10.13um 10.58um 10.83um 19.9um
+paint via1
+box 10.13um 20.1um 10.83um 29.42um
+paint via2
+box 11.71um 10.52um 12.49um 29.48um
+paint metal2
+box 11.77um 10.58um 12.43um 29.42um
+paint via1
+box 11.71um -0.5um 12.49um 29.48um
+paint metal2
+box 13.31um 10.52um 14.09um 29.48um
+paint metal2
+box 13.37um 10.58um 14.03um 19.9um
+paint via1
+box 13.37um 20.1um 14.03um 29.42um
+paint via2
+box 14.91um 10.52um 15.69um 29.48um
+paint metal2
+box 14.97um 10.58um 15.63um 29.42um
+paint via1
+box 14.91um -0.5um 15.69um 29.48um
+paint metal2
+box 16.51um 10.52um 17.29um 29.48um
+paint metal2
+box 16.57um 10.58um 17.23um 19.9um
+paint via1
+box 16.57um 20.1um 17.23um 29.42um
+paint via2
+box 18.11um 10.52um 18.89um 29.48um
+paint metal2
+box 18.17um 10.58um 18.83um 29.42um
+paint via1
+box 18.11um -0.5um 18.89um 29.48um
+paint metal2
+box 19.71um 10.52um 20.49um 29.48um
+paint metal2
+box 19.77um 10.58um 20.43um 19.9um
+paint via1
+box 19.77um 20.1um 20.43um 29.42um
+paint via2
+box 21.31um 10.52um 22.09um 29.48um
+paint metal2
+box 21.37um 10.58um 22.03um 29.42um
+paint via1
+box 21.31um -0.5um 22.09um 29.48um
+paint metal2
+box 22.91um 10.52um 23.69um 29.48um
+paint metal2
+box 22.97um 10.58um 23.63um 19.9um
+paint via1
+box 22.97um 20.1um 23.63um 29.42um
+paint via2
+box 24.51um 10.52um 25.29um 29.48um
+paint metal2
+box 24.57um 10.58um 25.23um 29.42um
+paint via1
+box 24.51um -0.5um 25.29um 29.48um
+paint metal2
+box 26.11um 10.52um 26.89um 29.48um
+paint metal2
+box 26.17um 10.58um 26.83um 19.9um
+paint via1
+box 26.17um 20.1um 26.83um 29.42um
+paint via2
+box 27.71um 10.52um 28.49um 29.48um
+paint metal2
+box 27.77um 10.58um 28.43um 29.42um
+paint via1
+box 27.71um -0.5um 28.49um 29.48um
+paint metal2
+box 29.31um 10.52um 30.09um 29.48um
+paint metal2
+box 29.37um 10.58um 30.03um 19.9um
+paint via1
+box 29.37um 20.1um 30.03um 29.42um
+paint via2
+box 30.91um 10.52um 31.69um 29.48um
+paint metal2
+box 30.97um 10.58um 31.63um 29.42um
+paint via1
+box 30.91um -0.5um 31.69um 29.48um
+paint metal2
+box 32.51um 10.52um 33.29um 29.48um
+paint metal2
+box 32.57um 10.58um 33.23um 19.9um
+paint via1
+box 32.57um 20.1um 33.23um 29.42um
+paint via2
+box 34.11um 10.52um 34.89um 29.48um
+paint metal2
+box 34.17um 10.58um 34.83um 29.42um
+paint via1
+box 34.11um -0.5um 34.89um 29.48um
+paint metal2
+box 35.71um 10.52um 36.49um 29.48um
+paint metal2
+box 35.77um 10.58um 36.43um 19.9um
+paint via1
+box 35.77um 20.1um 36.43um 29.42um
+paint via2
+box 37.31um 10.52um 38.09um 29.48um
+paint metal2
+box 37.37um 10.58um 38.03um 29.42um
+paint via1
+box 37.31um -0.5um 38.09um 29.48um
+paint metal2
+box 38.91um 10.52um 39.69um 29.48um
+paint metal2
+box 38.97um 10.58um 39.63um 19.9um
+paint via1
+box 38.97um 20.1um 39.63um 29.42um
+paint via2
+box 40.51um 10.52um 41.29um 29.48um
+paint metal2
+box 40.57um 10.58um 41.23um 29.42um
+paint via1
+box 40.51um -0.5um 41.29um 29.48um
+paint metal2
+box 42.11um 10.52um 42.89um 29.48um
+paint metal2
+box 42.17um 10.58um 42.83um 19.9um
+paint via1
+box 42.17um 20.1um 42.83um 29.42um
+paint via2
+box 43.71um 10.52um 44.49um 29.48um
+paint metal2
+box 43.77um 10.58um 44.43um 29.42um
+paint via1
+box 43.71um -0.5um 44.49um 29.48um
+paint metal2
+box 45.31um 10.52um 46.09um 29.48um
+paint metal2
+box 45.37um 10.58um 46.03um 19.9um
+paint via1
+box 45.37um 20.1um 46.03um 29.42um
+paint via2
+box 46.91um 10.52um 47.69um 29.48um
+paint metal2
+box 46.97um 10.58um 47.63um 29.42um
+paint via1
+box 46.91um -0.5um 47.69um 29.48um
+paint metal2
+box 48.51um 10.52um 49.33um 29.48um
+paint metal2
+box 48.57um 10.58um 49.27um 19.9um
+paint via1
+box 48.57um 20.1um 49.27um 29.42um
+paint via2
+box 9um 31.95um 50.4um 32.45um
+paint metal2
+box 9.06um 32.01um 29.6um 32.39um
+paint via1
+box 29.8um 32.01um 50.34um 32.39um
+paint via2
+box 7um 30.52um 12.12um 31.08um
+paint metal2
+box 11.22um 30.52um 12.12um 31.08um
+paint metal2
+box 11.28um 30.58um 12.06um 31.02um
+paint via1
+
+# hold resistor to iovss
+box 9um 35um 9.5um 35.5um
+paint poly
+box 9um 61.5um 9.5um 62um
+paint poly
+box 9um 35.5um 9.5um 61.5um
+paint rhigh
+box 9.17um 35.14um 9.33um 35.3um
+paint pc
+box 9.17um 61.7um 9.33um 61.86um
+paint pc
+box 9.9um 35um 10.4um 35.5um
+paint poly
+box 9.9um 61.5um 10.4um 62um
+paint poly
+box 9.9um 35.5um 10.4um 61.5um
+paint rhigh
+box 10.07um 35.14um 10.23um 35.3um
+paint pc
+box 10.07um 61.7um 10.23um 61.86um
+paint pc
+box 10.8um 35um 11.3um 35.5um
+paint poly
+box 10.8um 61.5um 11.3um 62um
+paint poly
+box 10.8um 35.5um 11.3um 61.5um
+paint rhigh
+box 10.97um 35.14um 11.13um 35.3um
+paint pc
+box 10.97um 61.7um 11.13um 61.86um
+paint pc
+box 11.7um 35um 12.2um 35.5um
+paint poly
+box 11.7um 61.5um 12.2um 62um
+paint poly
+box 11.7um 35.5um 12.2um 61.5um
+paint rhigh
+box 11.87um 35.14um 12.03um 35.3um
+paint pc
+box 11.87um 61.7um 12.03um 61.86um
+paint pc
+box 12.6um 35um 13.1um 35.5um
+paint poly
+box 12.6um 61.5um 13.1um 62um
+paint poly
+box 12.6um 35.5um 13.1um 61.5um
+paint rhigh
+box 12.77um 35.14um 12.93um 35.3um
+paint pc
+box 12.77um 61.7um 12.93um 61.86um
+paint pc
+box 13.5um 35um 14um 35.5um
+paint poly
+box 13.5um 61.5um 14um 62um
+paint poly
+box 13.5um 35.5um 14um 61.5um
+paint rhigh
+box 13.67um 35.14um 13.83um 35.3um
+paint pc
+box 13.67um 61.7um 13.83um 61.86um
+paint pc
+box 14.4um 35um 14.9um 35.5um
+paint poly
+box 14.4um 61.5um 14.9um 62um
+paint poly
+box 14.4um 35.5um 14.9um 61.5um
+paint rhigh
+box 14.57um 35.14um 14.73um 35.3um
+paint pc
+box 14.57um 61.7um 14.73um 61.86um
+paint pc
+box 15.3um 35um 15.8um 35.5um
+paint poly
+box 15.3um 61.5um 15.8um 62um
+paint poly
+box 15.3um 35.5um 15.8um 61.5um
+paint rhigh
+box 15.47um 35.14um 15.63um 35.3um
+paint pc
+box 15.47um 61.7um 15.63um 61.86um
+paint pc
+box 16.2um 35um 16.7um 35.5um
+paint poly
+box 16.2um 61.5um 16.7um 62um
+paint poly
+box 16.2um 35.5um 16.7um 61.5um
+paint rhigh
+box 16.37um 35.14um 16.53um 35.3um
+paint pc
+box 16.37um 61.7um 16.53um 61.86um
+paint pc
+box 17.1um 35um 17.6um 35.5um
+paint poly
+box 17.1um 61.5um 17.6um 62um
+paint poly
+box 17.1um 35.5um 17.6um 61.5um
+paint rhigh
+box 17.27um 35.14um 17.43um 35.3um
+paint pc
+box 17.27um 61.7um 17.43um 61.86um
+paint pc
+box 18um 35um 18.5um 35.5um
+paint poly
+box 18um 61.5um 18.5um 62um
+paint poly
+box 18um 35.5um 18.5um 61.5um
+paint rhigh
+box 18.17um 35.14um 18.33um 35.3um
+paint pc
+box 18.17um 61.7um 18.33um 61.86um
+paint pc
+box 18.9um 35um 19.4um 35.5um
+paint poly
+box 18.9um 61.5um 19.4um 62um
+paint poly
+box 18.9um 35.5um 19.4um 61.5um
+paint rhigh
+box 19.07um 35.14um 19.23um 35.3um
+paint pc
+box 19.07um 61.7um 19.23um 61.86um
+paint pc
+box 9.1um 61.65um 10.3um 62.1um
+paint metal1
+box 10um 34.9um 11.2um 35.35um
+paint metal1
+box 10.9um 61.65um 12.1um 62.1um
+paint metal1
+box 11.8um 34.9um 13um 35.35um
+paint metal1
+box 12.7um 61.65um 13.9um 62.1um
+paint metal1
+box 13.6um 34.9um 14.8um 35.35um
+paint metal1
+box 14.5um 61.65um 15.7um 62.1um
+paint metal1
+box 15.4um 34.9um 16.6um 35.35um
+paint metal1
+box 16.3um 61.65um 17.5um 62.1um
+paint metal1
+box 17.2um 34.9um 18.4um 35.35um
+paint metal1
+box 18.1um 61.65um 19.3um 62.1um
+paint metal1
+box 9.1um 34.9um 9.4um 35.35um
+paint metal1
+box 19um 34.9um 19.3um 35.35um
+paint metal1
+box 7um 34.9um 9.4um 35.35um
+paint metal1
+box 7um 34.9um 7.6um 35.35um
+paint metal2
+box 7.06um 34.96um 7.54um 35.29um
+paint via1
+box 19um 34.9um 20.9um 35.35um
+paint metal1
+box 19.6um 34.5um 20.9um 35.35um
+paint metal2
+box 19.66um 34.56um 20.15um 35.29um
+paint via1
+box 20.35um 34.56um 20.84um 35.29um
+paint via2
+
+# Write the layout
+select top cell
+save ucp_clamp_vdd
+gds write ucp_clamp_vdd.gds
+quit -noprompt

@@ -21,7 +21,7 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_clamp_iovdd` | PAD POWER | built: `iovdd` pad with a 480 um coupled rail clamp to `iovss` | [ucp_clamp_iovdd](doc/datasheets/ucp_clamp_iovdd.rst) |
 | `ucp_ground_iovss` | PAD POWER | built: `iovss` pad, with a p+ diode from `iovss` to `iovdd` | [ucp_ground_iovss](doc/datasheets/ucp_ground_iovss.rst) |
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
-| `ucp_clamp_vdd` | PAD POWER | not built yet | |
+| `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
 | `ucp_bidir_cc` | PAD INOUT | not built yet | |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet | |
 
@@ -37,14 +37,16 @@ typ and slow corners of the specification.
 | `couple` | `ucp_in_cc` | the 5.625 V PS and ND pulses coupled onto the clamp gates, their hold, and the hand calculation beside them |
 | `signal` | `ucp_in_cc` | 3.3 V edges after a long idle: margins to threshold, residual gate offsets, DC pad leakage, clamp charge per edge |
 | `monitor` | `ucp_in_cc` | the monitor NMOS of Ker et al. (section III): the gate voltage read back from the monitor's drain drop |
-| `clamp` | `ucp_clamp_iovdd` | the 5.625 V pulse on `iovdd`, the 1 us power-up ramp and the DC leakage of the rail clamp, with the hand calculation beside them |
+| `clamp`, `clamp_vdd` | `ucp_clamp_iovdd`, `ucp_clamp_vdd` | the 5.625 V pulse on the cell's supply pad, the 1 us power-up ramp to its supply and the DC leakage of the rail clamp, with the hand calculation beside them (`benches/clamp.py` with the cell's name) |
 | `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
 | `ground_iovss`, `ground_vss` | `ucp_ground_iovss`, `ucp_ground_vss` | each diode's forward drop at 1 and 10 mA and its reverse current at vddio, for the datasheets |
 
 `make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
 (`doc/monitor_sweep.csv`) and the comparison of
-the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` with the
-kit's `sg13g2_IOPadIOVdd` (`doc/clamp_vs_kit.rst`), and writes the timing report (`doc/timing.rst`) from the Liberty files in `lib/`. It takes several minutes.
+the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` and
+`ucp_clamp_vdd` with the kit's `sg13g2_IOPadIOVdd` and `sg13g2_IOPadVdd` (`doc/clamp_vs_kit.rst`). It also
+writes the load and hold study of `ucp_clamp_vdd` (`doc/clamp_vdd_sizing.rst`, `python3 -m ucp.study.vddsizing`)
+and the timing report (`doc/timing.rst`) from the Liberty files in `lib/`. It takes several minutes.
 
 ## Receiver
 
@@ -161,29 +163,28 @@ a GDS on a die of 1 by 1 mm.
 
 The footprint script lists each side's cells in order from its corner, and places them so that
 they abut. It calls `place_bondpad` for the kit's pads by their instance names, and
-`place_io_terminals` for the pads of the Ucoupe inputs, the `iovdd` pin of `ucp_clamp_iovdd`
+`place_io_terminals` for the pads of the Ucoupe inputs, the supply pins of `ucp_clamp_iovdd` and `ucp_clamp_vdd`
 and the ground pins of `ucp_ground_iovss` and `ucp_ground_vss`, whose bond pads are their own. It stops with a message such as
 `Pad budget: IO_SOUTH needs 350.0 um, but a side of this die has 349.0 um between its corners.`
 when a side's cells do not fit.
 
-The segment is powered through `ucp_clamp_iovdd`, `ucp_ground_iovss` and `ucp_ground_vss`, and
-through the kit's `sg13g2_IOPadVdd`, because Ucoupe has no `vdd` pad yet. The ring also holds one
-kit cell of each edge-band group between two Ucoupe cells, each kit filler width between two
-`ucp_fill10`, and the kit's corner with `u_pad_clk` and `u_pad_iovdd` on its two sides. The kit's
-`sg13g2_IOPadIOVss`, `sg13g2_IOPadVss` and `sg13g2_IOPadIOVdd` stand there only for their edge
-bands.
+The segment is powered through `ucp_clamp_iovdd`, `ucp_clamp_vdd`, `ucp_ground_iovss` and
+`ucp_ground_vss`. The ring also holds one kit cell of each edge-band group between two Ucoupe cells,
+each kit filler width between two `ucp_fill10`, and the kit's corner with `u_pad_clk` and
+`u_pad_iovdd` on its two sides. The kit's `sg13g2_IOPadIOVss`, `sg13g2_IOPadVss`,
+`sg13g2_IOPadIOVdd` and `sg13g2_IOPadVdd` stand there only for their edge bands.
 
-With the ground pads the ring holds 14 pad cells, which is as many as a die of 1 by 1 mm takes.
-Three sides hold four pads and three `ucp_fill10` each, and the west side holds two pads beside the
-kit fillers. The nine kit cells of the edge-band groups and Ucoupe's own pads left no room for a
-second Ucoupe data input, so `ucp_in_cc` now serves the clock only.
+The ring holds 15 pad cells, the nine kit cells of the edge-band groups and six Ucoupe pads, in the
+four 360 um sides of a die of 1 by 1 mm. They fit only because the kit fillers are spread over three
+sides and the Ucoupe pads stand between kit pads, so that each side needs few `ucp_fill10`. There is
+no room for a second Ucoupe data input, so `ucp_in_cc` serves the clock only.
 
 | side, from its corner | cells |
 |---|---|
-| south | `ucp_in_cc` (`clk_pad`), `sg13g2_IOPadOut16mA` (`q_pad`), `ucp_fill10`, `sg13g2_IOPadOut4mA` (`x4_pad`), `ucp_fill10`, `sg13g2_IOPadOut30mA` (`x30_pad`), `ucp_fill10` |
-| east | `ucp_fill10`, `sg13g2_IOPadTriOut30mA` (`t30_pad`), `ucp_ground_iovss`, `sg13g2_IOPadAnalog` (`ana_pad`), `ucp_fill10`, `sg13g2_IOPadIOVss`, `ucp_fill10` |
-| north | `ucp_fill10`, `sg13g2_IOPadIOVdd`, `ucp_in_gg` (`b_pad`), `sg13g2_IOPadVdd`, `ucp_fill10`, `sg13g2_IOPadVss`, `ucp_fill10` |
-| west | `ucp_clamp_iovdd`, then the six kit fillers from 1 to 50 um, each between two `ucp_fill10`, then `ucp_ground_vss` |
+| south | `ucp_in_cc` (`clk_pad`), `sg13g2_IOPadOut16mA` (`q_pad`), `ucp_in_gg` (`b_pad`), `sg13g2_IOPadOut4mA` (`x4_pad`), then the 20 um kit filler between two `ucp_fill10` |
+| east | `ucp_fill10`, `sg13g2_IOPadOut30mA` (`x30_pad`), `ucp_ground_iovss`, `sg13g2_IOPadTriOut30mA` (`t30_pad`), `ucp_fill10`, `sg13g2_IOPadAnalog` (`ana_pad`), `ucp_fill10` |
+| north | the 50, 10 and 1 um kit fillers, each between two `ucp_fill10`, then `sg13g2_IOPadIOVss`, `ucp_clamp_vdd`, `sg13g2_IOPadVdd`, `ucp_fill10` |
+| west | `ucp_clamp_iovdd`, `sg13g2_IOPadIOVdd`, `ucp_ground_vss`, `sg13g2_IOPadVss`, then the 5 and 2 um kit fillers, each between two `ucp_fill10` |
 
 The kit's fillers fill the rest of each side. The analog pad stands in the ring for its edge
 band. It brings `ana_pad` to its bond pad and leaves its core side open.
