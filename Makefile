@@ -1,8 +1,9 @@
 # Ucoupe pad library
 
 PYTHON ?= python3
-CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
-ARRAY := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
+CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_fill1 ucp_fill2 ucp_fill5 ucp_corner
+ARRAY := ucp_fill10 ucp_in_gg ucp_fill1 ucp_in_cc ucp_fill2 ucp_clamp_iovdd ucp_fill5 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
+CORNER_ARRAY := ucp_fill1 ucp_fill2 ucp_fill5 ucp_fill10
 LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
 LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
 # Characterisation workers, each running one ngspice thread
@@ -15,10 +16,11 @@ KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 
 all: views
 
-# Build every cell into build/ from source, then the abutment row of them
+# Build every cell into build/ from source, then the abutment row of them and the corner array
 cells:
 	$(PYTHON) -m ucp.draw.build $(CELLS)
 	$(PYTHON) -m ucp.draw.array $(ARRAY)
+	$(PYTHON) -m ucp.draw.array --corner ucp_corner $(CORNER_ARRAY)
 
 # The netlists that signoff extracts, which the benches and characterisation simulate
 extracted: cells
@@ -37,8 +39,9 @@ views: cells models
 	for cell in $(CELLS); do \
 	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
-	cp build/cells/ucp_array_row.cdl cells/
-	cp build/verilog/ucp_array_row.v verilog/
+	for array in ucp_array_row ucp_array_corner; do \
+	  cp build/cells/$$array.cdl cells/ && cp build/verilog/$$array.v verilog/ || exit 1; \
+	done
 	mkdir -p lib && cp build/lib/$(LIB_TYP) build/lib/$(LIB_SLOW) lib/
 
 unit: extracted

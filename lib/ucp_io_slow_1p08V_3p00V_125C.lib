@@ -666,4 +666,128 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
       related_pg_pin : vdd;
     }
   }
+  cell (ucp_fill1) {
+    area : 180;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : vdd;
+    }
+  }
+  cell (ucp_fill2) {
+    area : 360;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : vdd;
+    }
+  }
+  cell (ucp_fill5) {
+    area : 900;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : vdd;
+    }
+  }
+  cell (ucp_corner) {
+    area : 32400;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : vdd;
+    }
+  }
 }

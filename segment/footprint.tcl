@@ -14,22 +14,25 @@ make_io_sites -horizontal_site IOLibSite -vertical_site IOLibSite -corner_site I
 # Each side from its start at a corner, cells abutting in order. An entry is an instance of the netlist, or
 # INSTANCE MASTER for a filler that the ring adds. Every kit cell of the junction row stands between two
 # Ucoupe cells, each kit filler between two ucp_fill10, and the south-west corner between u_pad_clk and u_pad_iovdd.
-# Fifteen pads fit in the four sides only with the kit fillers spread over three of them.
+# Fifteen pads fit in the four sides only with the kit fillers spread over three of them. Ucoupe fillers
+# close each side, so that place_io_fill has nothing left to fill.
 set sides {
   IO_SOUTH {
     u_pad_clk u_pad_q u_pad_b u_pad_x4 {u_fill_s1 ucp_fill10} {u_kit_fill_s1 sg13g2_Filler4000} {u_fill_s2 ucp_fill10}
   }
   IO_EAST {
     {u_fill_e1 ucp_fill10} u_pad_x30 u_pad_iovss u_pad_t30 {u_fill_e2 ucp_fill10} u_pad_ana {u_fill_e3 ucp_fill10}
+    {u_fill_e4 ucp_fill10}
   }
   IO_NORTH {
     {u_fill_n1 ucp_fill10} {u_kit_fill_n1 sg13g2_Filler10000} {u_fill_n2 ucp_fill10} {u_kit_fill_n2 sg13g2_Filler2000}
     {u_fill_n3 ucp_fill10} {u_kit_fill_n3 sg13g2_Filler200} {u_fill_n4 ucp_fill10} u_pad_iovss_kit u_pad_vdd
-    u_pad_vdd_kit {u_fill_n5 ucp_fill10}
+    u_pad_vdd_kit {u_fill_n5 ucp_fill10} {u_fill_n6 ucp_fill5} {u_fill_n7 ucp_fill2} {u_fill_n8 ucp_fill2}
   }
   IO_WEST {
     u_pad_iovdd u_pad_iovdd_kit u_pad_vss u_pad_vss_kit {u_fill_w1 ucp_fill10} {u_kit_fill_w1 sg13g2_Filler1000}
-    {u_fill_w2 ucp_fill10} {u_kit_fill_w2 sg13g2_Filler400} {u_fill_w3 ucp_fill10}
+    {u_fill_w2 ucp_fill10} {u_kit_fill_w2 sg13g2_Filler400} {u_fill_w3 ucp_fill10} {u_fill_w4 ucp_fill2}
+    {u_fill_w5 ucp_fill1}
   }
 }
 
@@ -83,10 +86,25 @@ foreach {row cells} $sides {
 
 place_corners sg13g2_Corner
 
-# Fill the rest of each side with the kit's fillers
+# Fill whatever a side leaves, then keep the kit's fillers to those of the junction row
 set iofill [regexp -all -inline {\S+} $::env(IO_FILLER_CELLS)]
 foreach row {IO_NORTH IO_EAST IO_SOUTH IO_WEST} {
   place_io_fill -row $row {*}$iofill
+}
+set listed {}
+foreach {row cells} $sides {
+  foreach entry $cells {
+    lassign $entry name master
+    if { [lsearch -exact $iofill $master] >= 0 } {
+      lappend listed $name
+    }
+  }
+}
+foreach instance [$block getInsts] {
+  set master [[$instance getMaster] getName]
+  if { [lsearch -exact $iofill $master] >= 0 && [lsearch -exact $listed [$instance getName]] < 0 } {
+    utl::error PAD 904 "Pad ring: place_io_fill put the kit's $master at [$instance getName], outside the junction row; close the side with Ucoupe fillers."
+  }
 }
 
 connect_by_abutment

@@ -223,3 +223,65 @@ def test_signoff_entry(built):
             '"verilog/ucp_clamp_iovdd.v"]') in text
     assert 'levels = {pad_3 = [0, "vddio"], pad_4 = [0, "vddio"]}' in text
     assert 'vectors = ["pad_3=0 pad_4=0", "pad_3=1", "pad_4=1"]' in text
+
+
+# Corner array
+
+CORNER = 180.0
+
+
+def write_corner(root):
+    """A square corner member with one rail along each of its inner edges and its supply labels."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ucp_corner")
+    for port, (layer, _, y) in SUPPLY_LABELS.items():
+        cell.shapes(layout.layer(layer, 0)).insert(db.DBox(y - 1, y - 1, CORNER, y + 1))
+        cell.shapes(layout.layer(layer, 0)).insert(db.DBox(y - 1, y - 1, y + 1, CORNER))
+        cell.shapes(layout.layer(layer, 25)).insert(db.DText(port, CORNER - 1, y))
+    layout.write(str(root / "build" / "gds" / "ucp_corner.gds"))
+    (root / "lef" / "ucp_corner.lef").write_text(
+        f"VERSION 5.7 ;\nMACRO ucp_corner\n  CLASS PAD SPACER ;\n  ORIGIN 0 0 ;\n  SIZE {CORNER:.3f} BY {CORNER:.3f} ;\n"
+        "  SITE sg13g2_cornerSite ;\nEND ucp_corner\nEND LIBRARY\n")
+    (root / "cells" / "ucp_corner.cdl").write_text("* ucp_corner\n.SUBCKT ucp_corner iovdd iovss vdd vss\n.ENDS\n")
+    (root / "verilog" / "ucp_corner.v").write_text(
+        "// ucp_corner\nmodule ucp_corner (iovdd, iovss, vdd, vss);\n"
+        + "".join(f"  inout {port};\n" for port in SUPPLY_LABELS) + "endmodule\n")
+
+
+def test_corner_array_turns_the_west_row(project):
+    write_corner(project)
+    slots = array.build(["ucp_fill10", "ucp_clamp_iovdd"], root=project, corner="ucp_corner")
+    layout = db.Layout()
+    layout.read(str(project / "build" / "gds" / f"{array.CORNER_NAME}.gds"))
+    top = layout.cell(array.CORNER_NAME)
+    boxes = {}
+    for instance in top.each_inst():
+        boxes.setdefault(instance.cell.name, []).append(instance.bbox().to_dtype(layout.dbu))
+    print("corner array:", [slot.instance for slot in slots])
+    assert [slot.instance for slot in slots] == [
+        "ucp_corner_upright", "ucp_fill10_upright_south", "ucp_fill10_mirrored_south", "ucp_clamp_iovdd_upright_south",
+        "ucp_clamp_iovdd_mirrored_south", "ucp_fill10_upright_west", "ucp_fill10_mirrored_west",
+        "ucp_clamp_iovdd_upright_west", "ucp_clamp_iovdd_mirrored_west"]
+
+    # The south row runs along x from the corner's right edge, and the west row along y from its top edge
+    south = sorted((box.left, box.right) for box in boxes["ucp_fill10"] if box.bottom < CORNER - 10)
+    west = sorted((box.bottom, box.top) for box in boxes["ucp_fill10"] if box.bottom >= CORNER - 10)
+    print("fill10 south", south, "west", west)
+    assert south == [(180.0, 190.0), (190.0, 200.0)]
+    assert west == [(180.0, 190.0), (190.0, 200.0)]
+    clamp_west = [box for box in boxes["ucp_clamp_iovdd"] if box.bottom >= CORNER]
+    assert sorted((box.bottom, box.top) for box in clamp_west) == [(200.0, 280.0), (280.0, 360.0)]
+
+    # Name only the supplies, and give signoff the reason for no vectors
+    assert array.ports(slots) == ["iovdd", "iovss", "vdd", "vss"]
+    text = array.entry(slots, array.CORNER_NAME)
+    assert 'reason = "an array of fillers and a corner has no logic"' in text and "vectors" not in text
+    assert ".SUBCKT ucp_array_corner iovdd iovss vdd vss" in (project / "build" / "cells" / "ucp_array_corner.cdl").read_text()
+
+
+def test_corner_listed_as_a_member_fails(project):
+    write_corner(project)
+    with pytest.raises(ArrayError, match="more than once: ucp_corner"):
+        array.build(["ucp_fill10", "ucp_corner"], root=project, corner="ucp_corner")
+    print("array: a corner that is also a member refused")

@@ -336,3 +336,18 @@ def test_kit_diodes_of_a_cell_without_any_fail(tmp_path):
     netlist.write_text(".subckt pad vss vdd iovss iovdd\nXclamp iovdd g iovss iovss sg13_hv_nmos l=0.6um w=20um\n.ends\n")
     with pytest.raises(DatasheetError, match="no antenna diode under pad"):
         readers.kit_diodes(tmp_path, "pad")
+
+
+def test_array_members_from_the_committed_schematics(tmp_path, monkeypatch):
+    row, corner = readers.array_members("ucp_array_row"), readers.array_members("ucp_array_corner")
+    print(f"row: {sorted(row)}; corner array: {sorted(corner)}")
+    assert {"ucp_in_cc", "ucp_fill1", "ucp_clamp_vdd"} <= row and "ucp_corner" not in row
+    assert corner == {"ucp_corner", "ucp_fill1", "ucp_fill2", "ucp_fill5", "ucp_fill10"}
+
+    # Read a member whose instance line runs on, and fail on a missing schematic
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "ucp_array_x.cdl").write_text(".SUBCKT ucp_array_x iovdd\nXa iovdd\n+ ucp_fill5\n.ENDS\n")
+    monkeypatch.setattr(readers, "ROOT", tmp_path)
+    assert readers.array_members("ucp_array_x") == {"ucp_fill5"}
+    with pytest.raises(DatasheetError, match="ucp_array_none.cdl: no such file"):
+        readers.array_members("ucp_array_none")

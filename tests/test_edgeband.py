@@ -43,10 +43,10 @@ def against_reference(output):
     return [line for line in output.splitlines() if "against ucp_fill10 left" in line or "against ucp_fill10 right" in line]
 
 
-def edited(target, layer, change):
-    """Copy of the built filler with one layer's polygons passed through change (a Region in um to a Region)."""
+def edited(target, layer, change, source="ucp_fill10"):
+    """Copy of a built cell with one layer's polygons passed through change (a Region in um to a Region)."""
     layout = db.Layout()
-    layout.read(str(built("ucp_fill10")))
+    layout.read(str(built(source)))
     top = layout.top_cell()
     top.flatten(True)
     index = layout.layer(*layer)
@@ -179,6 +179,68 @@ def test_shapes_outside_band_ignored(tmp_path):
     status, output = edgeband(FILLER, copy)
     assert against_reference(output) == []
     print(f"shapes beyond the bands and a text in them ignored (exit {status})")
+
+
+# Narrow fillers and the corner
+
+NARROW = ["ucp_fill1", "ucp_fill2", "ucp_fill5"]
+TOPMETAL1 = (126, 0)
+CORNER = 180.0
+
+
+def test_narrow_fillers_and_corner_agree():
+    status, output = edgeband(FILLER, *[built(name) for name in NARROW + ["ucp_corner"]])
+    assert status == 0, output
+    assert against_reference(output) == []
+    assert "ucp_corner W 180.000 um" in output and "ucp_fill1 W 1.000 um" in output
+
+
+@pytest.mark.parametrize("start, top", [(-0.32, 7.0), (-0.32, 6.5)], ids=["on the rail", "past the rail"])
+def test_overhang_passes_only_on_the_neighbours_metal(tmp_path, start, top):
+
+    # Stretch the 1 um filler's TopMetal1 overhang of the iovss rail down past the rail's bottom at 7 um
+    def stretch(region, unit):
+        return region + box(unit, start, top, 0.0, 32.5)
+
+    copy = edited(tmp_path / "stretched.gds", TOPMETAL1, stretch, "ucp_fill1")
+    status, output = edgeband(FILLER, copy)
+    lines = [line for line in output.splitlines() if "stretched left against ucp_fill10 left" in line]
+    print(f"TopMetal1 overhang from {top} um: exit {status}")
+    if top == 7.0:
+        assert lines == []
+    else:
+        assert status == 1 and len(lines) == 1
+        assert f"126/0 TopMetal1: 1 only in stretched, first ({start:.3f},6.500;0.000,7.000)" in lines[0]
+
+
+def test_narrow_filler_missing_rail_found(tmp_path):
+    copy = edited(tmp_path / "thin.gds", METAL4, lambda region, unit: region - box(unit, -1, 126, 3, 134), "ucp_fill2")
+    status, output = edgeband(FILLER, copy)
+    lines = against_reference(output)
+    assert status == 1
+    assert [line.split(" against ")[0].split()[-1] for line in lines] == ["left", "right"]
+    assert all("50/0 Metal4: 1 only in ucp_fill10" in line for line in lines)
+
+
+@pytest.mark.parametrize("arm, piece, side", [
+    ("top", (8.5, CORNER - 2.0, 31.0, CORNER), "top, turned,"),
+    ("right", (CORNER - 2.0, 8.5, CORNER, 31.0), "right"),
+])
+def test_corner_arm_moved_found(tmp_path, arm, piece, side):
+
+    # Move the end of one arm of the iovss TopMetal2 rail by 0.1 um across the arm
+    def shift(region, unit):
+        end = region & box(unit, *piece)
+        step = (round(0.1 / unit), 0) if arm == "top" else (0, round(0.1 / unit))
+        return (region - end) + end.moved(*step)
+
+    copy = edited(tmp_path / f"corner_{arm}.gds", TOPMETAL2, shift, "ucp_corner")
+    status, output = edgeband(FILLER, copy)
+    lines = against_reference(output)
+    print(f"{arm} arm moved: exit {status}")
+    assert status == 1
+    assert len(lines) == 1 and f"corner_{arm} {side} against ucp_fill10" in lines[0]
+    assert "134/0 TopMetal2" in lines[0]
 
 
 # Asymmetry

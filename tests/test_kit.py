@@ -160,3 +160,12 @@ def test_unclosed_property_definitions_fail(tmp_path):
     path.write_text("PROPERTYDEFINITIONS\n  MACRO CatenaDesignType STRING ;\nMACRO inv\n  SIZE 0.96 BY 3.78 ;\nEND inv\n")
     with pytest.raises(TemplateError, match="PROPERTYDEFINITIONS has no END"):
         kit.read_lef(path)
+
+
+def test_corner_on_another_site_fails(kit_copy):
+    pdk_root, flow_home = kit_copy
+    text = (pdk_root / IO_LEF).read_text()
+    start = text.index("MACRO sg13g2_Corner")
+    (pdk_root / IO_LEF).write_text(text[:start] + text[start:].replace("SITE sg13g2_cornerSite ;", "SITE sg13g2_ioSite ;", 1))
+    fails(pdk_root, flow_home, "sg13g2_Corner stands on SITE sg13g2_ioSite, not sg13g2_cornerSite")
+    assert kit.read().macros["sg13g2_Corner"].site == kit.CORNER_SITE

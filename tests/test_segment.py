@@ -10,10 +10,9 @@ from conftest import require, require_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/nonexistent"))
-# The south side holds 360 um of cells and the west 357 um, so a die of 1000 um leaves exactly the south's
+# Ucoupe fillers close each side to 360 um of cells, so a die of 1000 um leaves exactly that
 FITTING_DIE = 1000
-SOUTH_USED = 360.0
-WEST_USED = 357.0
+SIDE_USED = 360.0
 
 def floorplan(work, die, height=None):
     """Synthesise and floorplan the segment on a die of this width and height, in a folder of its own."""
@@ -33,22 +32,27 @@ def floorplan(work, die, height=None):
 def test_pad_budget_just_fits(tmp_path):
     status, log = floorplan(tmp_path, FITTING_DIE)
     assert status == 0, log[-3000:]
-    assert f"Pad budget: IO_SOUTH holds {SOUTH_USED:.1f} um of its {SOUTH_USED:.1f} um" in log
-    assert f"Pad budget: IO_WEST holds {WEST_USED:.1f} um of its {SOUTH_USED:.1f} um" in log
+    for row in ("IO_SOUTH", "IO_EAST", "IO_NORTH", "IO_WEST"):
+        assert f"Pad budget: {row} holds {SIDE_USED:.1f} um of its {SIDE_USED:.1f} um" in log
 
 
 def test_pad_budget_one_um_short_fails(tmp_path):
     status, log = floorplan(tmp_path, FITTING_DIE - 1)
     assert status != 0
-    assert (f"Pad budget: IO_SOUTH needs {SOUTH_USED:.1f} um, but a side of this die has "
-            f"{SOUTH_USED - 1:.1f} um between its corners.") in log
+    assert (f"Pad budget: IO_SOUTH needs {SIDE_USED:.1f} um, but a side of this die has "
+            f"{SIDE_USED - 1:.1f} um between its corners.") in log
 
 
 def test_pad_budget_reads_each_side_of_an_oblong_die(tmp_path):
-    # Make the die wide enough for the south and one um too low for the west
-    short = SOUTH_USED - WEST_USED + 1
-    status, log = floorplan(tmp_path, FITTING_DIE + 10, FITTING_DIE - short)
+    status, log = floorplan(tmp_path, FITTING_DIE + 10, FITTING_DIE - 1)
     assert status != 0
-    assert f"Pad budget: IO_SOUTH holds {SOUTH_USED:.1f} um of its {SOUTH_USED + 10:.1f} um" in log
-    assert (f"Pad budget: IO_WEST needs {WEST_USED:.1f} um, but a side of this die has "
-            f"{WEST_USED - 1:.1f} um between its corners.") in log
+    assert f"Pad budget: IO_SOUTH holds {SIDE_USED:.1f} um of its {SIDE_USED + 10:.1f} um" in log
+    assert (f"Pad budget: IO_EAST needs {SIDE_USED:.1f} um, but a side of this die has "
+            f"{SIDE_USED - 1:.1f} um between its corners.") in log
+
+
+def test_kit_filler_outside_the_junction_row_fails(tmp_path):
+    status, log = floorplan(tmp_path, FITTING_DIE + 1)
+    assert status != 0
+    assert f"Pad budget: IO_SOUTH holds {SIDE_USED:.1f} um of its {SIDE_USED + 1:.1f} um" in log
+    assert "[ERROR PAD-0904] Pad ring: place_io_fill put the kit's sg13g2_Filler200 at " in log

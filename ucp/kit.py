@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 SIGNAL_CELL = "sg13g2_IOPadIn"
 CORNER_CELL = "sg13g2_Corner"
+CORNER_SITE = "sg13g2_cornerSite"
 FILLER_PREFIX = "sg13g2_Filler"
 BONDPAD = "bondpad_70x70"
 
@@ -175,6 +176,8 @@ def read(pdk_root=None, flow_home=None, kit=KIT):
     sites, macros = read_lef(io_lef)
     signal = _need(macros, SIGNAL_CELL, io_lef)
     corner = _need(macros, CORNER_CELL, io_lef)
+    if corner.site != CORNER_SITE:
+        raise TemplateError(f"{io_lef}: {CORNER_CELL} stands on SITE {corner.site}, not {CORNER_SITE}")
     if signal.site not in sites:
         raise TemplateError(f"{io_lef}: SITE {signal.site} of {SIGNAL_CELL} is not defined")
     fillers = sorted(macro.width for name, macro in macros.items() if name.startswith(FILLER_PREFIX))

@@ -1,6 +1,6 @@
-// ucp_array_row: written by ucp/draw/array.py from ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd; do not edit
-module ucp_array_row (iovdd, iovss, vdd, vss, pad_3, p2c_3, pad_4, p2c_4, pad_5, p2c_5, pad_6,
-    p2c_6);
+// ucp_array_row: written by ucp/draw/array.py from ucp_fill10 ucp_in_gg ucp_fill1 ucp_in_cc ucp_fill2 ucp_clamp_iovdd ucp_fill5 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd; do not edit
+module ucp_array_row (iovdd, iovss, vdd, vss, pad_3, p2c_3, pad_4, p2c_4, pad_7, p2c_7, pad_8,
+    p2c_8);
   inout iovdd;
   inout iovss;
   inout vdd;
@@ -9,10 +9,10 @@ module ucp_array_row (iovdd, iovss, vdd, vss, pad_3, p2c_3, pad_4, p2c_4, pad_5,
   output p2c_3;
   input pad_4;
   output p2c_4;
-  input pad_5;
-  output p2c_5;
-  input pad_6;
-  output p2c_6;
+  input pad_7;
+  output p2c_7;
+  input pad_8;
+  output p2c_8;
 
   ucp_fill10 ucp_fill10_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
   ucp_fill10 ucp_fill10_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
@@ -20,12 +20,18 @@ module ucp_array_row (iovdd, iovss, vdd, vss, pad_3, p2c_3, pad_4, p2c_4, pad_5,
       .vss(vss));
   ucp_in_gg ucp_in_gg_mirrored (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_4), .pad(pad_4), .vdd(vdd),
       .vss(vss));
-  ucp_in_cc ucp_in_cc_upright (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_5), .pad(pad_5), .vdd(vdd),
+  ucp_fill1 ucp_fill1_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_fill1 ucp_fill1_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_in_cc ucp_in_cc_upright (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_7), .pad(pad_7), .vdd(vdd),
       .vss(vss));
-  ucp_in_cc ucp_in_cc_mirrored (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_6), .pad(pad_6), .vdd(vdd),
+  ucp_in_cc ucp_in_cc_mirrored (.iovdd(iovdd), .iovss(iovss), .p2c(p2c_8), .pad(pad_8), .vdd(vdd),
       .vss(vss));
+  ucp_fill2 ucp_fill2_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_fill2 ucp_fill2_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
   ucp_clamp_iovdd ucp_clamp_iovdd_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
   ucp_clamp_iovdd ucp_clamp_iovdd_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_fill5 ucp_fill5_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
+  ucp_fill5 ucp_fill5_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
   ucp_ground_iovss ucp_ground_iovss_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
   ucp_ground_iovss ucp_ground_iovss_mirrored (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));
   ucp_ground_vss ucp_ground_vss_upright (.iovdd(iovdd), .iovss(iovss), .vdd(vdd), .vss(vss));

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..kit import ROOT, TemplateError, read_lef
+from ..kit import CORNER_SITE, ROOT, TemplateError, read_lef
 from ..views.liberty import shown
 from .layout import load as layout_file
 
@@ -34,6 +34,8 @@ class Bands:
     width: int
     left: dict = dataclasses.field(repr=False)   # (layer, datatype): region, x from -1 to 2 um
     right: dict = dataclasses.field(repr=False)  # same, moved by -W, x from -2 to 1 um
+    inside: int = INSIDE                         # the band's depth inside the cell, less in a narrow cell
+    corner: bool = False                         # left holds the top band, turned as the west row meets it
 
 
 def layer_name(key):
@@ -54,8 +56,8 @@ def lef_macros(path):
         raise EdgeBandError(f"{path}: cannot read: {error}") from None
 
 
-def lef_width(cell, lef):
-    """Width of a macro from its LEF SIZE, in um; lef is one LEF file or a folder of NAME.lef files."""
+def lef_macro(cell, lef):
+    """A macro with a SIZE from its LEF; lef is one LEF file or a folder of NAME.lef files."""
     path = lef if lef.is_file() else lef / f"{cell}.lef"
     if not path.is_file():
         raise EdgeBandError(f"{path}: no such file (give --width {cell}=W for a cell without LEF)")
@@ -67,7 +69,12 @@ def lef_width(cell, lef):
         raise EdgeBandError(f"{path}: MACRO {cell} has no SIZE")
     if macro.width <= 0:
         raise EdgeBandError(f"{path}: MACRO {cell} has width {macro.width}")
-    return macro.width
+    return macro
+
+
+def lef_width(cell, lef):
+    """Width of a macro from its LEF SIZE, in um."""
+    return lef_macro(cell, lef).width
 
 
 def top_cell(layout, path):
@@ -98,33 +105,47 @@ def load(path):
     return layout_file(path, EdgeBandError)
 
 
-def cell_bands(layout, cell, width, label, path):
-    """Bands of one cell of a layout, its width in nm."""
+def cell_bands(layout, cell, width, label, path, height=None):
+    """Bands of one cell of a layout, its width in nm; with a height, the bands of a corner.
+
+    A cell narrower than the band gives its whole width. A corner's right band meets the south row,
+    and its top band, mirrored at the diagonal, meets the west row and stands in for its left band.
+    """
     if cell.bbox().empty():
         raise EdgeBandError(f"{path}: cell {cell.name} holds no shapes")
+    inside = min(INSIDE, width)
 
-    # Span the whole drawing in y, bond pad and overhangs included
+    # Span the whole drawing along each edge, bond pad and overhangs included
     extent = cell.bbox().transformed(db.ICplxTrans(layout.dbu / GRID))
     bottom, top = min(extent.bottom, 0) - 1, max(extent.top, 0) + 1
-    left_box = db.Box(-OUTSIDE, bottom, INSIDE, top)
-    right_box = db.Box(width - INSIDE, bottom, width + OUTSIDE, top)
+    left_box = db.Box(-OUTSIDE, bottom, inside, top)
+    right_box = db.Box(width - inside, bottom, width + OUTSIDE, top)
+    if height is not None:
+        top_box = db.Box(min(extent.left, 0) - 1, height - inside, max(extent.right, 0) + 1, height + OUTSIDE)
 
     # Take every layer, the right band moved so that its edge sits at x = 0
     left, right = {}, {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         key = (info.layer, info.datatype)
-        left[key] = clipped(layout, cell, index, left_box)
         right[key] = clipped(layout, cell, index, right_box).moved(-width, 0)
-    return Bands(label, cell.name, width, left, right)
+        if height is None:
+            left[key] = clipped(layout, cell, index, left_box)
+        else:
+            left[key] = clipped(layout, cell, index, top_box).transformed(db.Trans.M45).moved(-height, 0)
+            left[key].transform(db.Trans.M90)
+    return Bands(label, cell.name, width, left, right, inside, height is not None)
 
 
 def read(path, widths, lef):
     path = Path(path)
     layout = load(path)
     cell = top_cell(layout, path)
-    width = widths[cell.name] if cell.name in widths else lef_width(cell.name, lef)
-    return cell_bands(layout, cell, round(width * 1000), path.stem, path)
+    if cell.name in widths:
+        return cell_bands(layout, cell, round(widths[cell.name] * 1000), path.stem, path)
+    macro = lef_macro(cell.name, lef)
+    height = round(macro.height * 1000) if macro.site == CORNER_SITE else None
+    return cell_bands(layout, cell, round(macro.width * 1000), path.stem, path, height)
 
 
 def read_library(path, names, widths, lef):
@@ -169,14 +190,34 @@ def mirrored(bands):
     return {key: region.transformed(db.Trans.M90) for key, region in bands.items()}
 
 
+def against(ours, theirs, inside):
+    """Two left bands cut to our depth, less the part of our overhang that lies on the reference's own metal.
+
+    A narrow filler carries its top rails past its edge, as the kit's 1 um filler does, where every
+    neighbour draws the same rail. An overhang passes only where the reference's band, mirrored across
+    the edge as a neighbour shows it, holds metal of that layer.
+    """
+    span = db.Region(db.Box(-OUTSIDE, -10**9, inside, 10**9))
+    outside = db.Region(db.Box(-OUTSIDE, -10**9, 0, 10**9))
+    mine, other = {}, {}
+    for key in set(ours) | set(theirs):
+        ours_cut, theirs_cut = ours.get(key, db.Region()) & span, theirs.get(key, db.Region()) & span
+        neighbour = (theirs_cut - outside).transformed(db.Trans.M90)
+        mine[key] = ours_cut - (((ours_cut & outside) - theirs_cut) & neighbour)
+        other[key] = theirs_cut
+    return mine, other
+
+
 def check(bands, reference):
     """Lines of every difference of one cell: against the reference as drawn, and against itself mirrored."""
     lines = []
     if bands is not reference:
         names = (bands.label, reference.label)
-        for line in compare(bands.left, reference.left, 0, names):
-            lines.append(f"{bands.label} left against {reference.label} left, {line}")
-        for line in compare(bands.right, reference.right, bands.width, names):
+        side = "top, turned," if bands.corner else "left"
+        for line in compare(*against(bands.left, reference.left, bands.inside), 0, names):
+            lines.append(f"{bands.label} {side} against {reference.label} left, {line}")
+        ours, theirs = against(mirrored(bands.right), mirrored(reference.right), bands.inside)
+        for line in compare(mirrored(ours), mirrored(theirs), bands.width, names):
             lines.append(f"{bands.label} right against {reference.label} right, {line}")
 
     # Set the right band beside the left one as a mirrored neighbour shows it

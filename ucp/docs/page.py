@@ -59,6 +59,8 @@ INPUT_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {
 GROUND_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {kind}). Its bond pad (x 5 to 75 um, "
               "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
               "``place_bondpad``.")
+NARROW_USE = ("You place it where the kit's {width} um ``{kit}`` would go ({site}, CLASS {kind}). Between two narrow "
+              "fillers the rails run on without a join, so close a gap with one or two of them beside a wider cell.")
 NOT_SIMULATED = ("The kit's PSP models have no avalanche or snapback, so HBM and MM robustness is not simulated, "
                  "and the clamps have no drain ballast. The 5000 V HBM and 450 V MM of Ker et al. (On-Chip ESD "
                  "Protection Using Capacitor-Couple Technique in 0.5-um 3-V CMOS Technology) come from their own "
@@ -136,6 +138,29 @@ SHEETS = {
         "``ucp_fill10`` carries the four ring rails across a 10 um gap in the I/O row. It holds no device and no "
         "bond pad. Its edges draw the band that every Ucoupe cell draws, so it abuts them in either orientation.",
         "You place it where the kit's 10 um ``sg13g2_Filler2000`` would go ({site}, CLASS {kind})."),
+    "ucp_fill5": Sheet(
+        "ucp_fill5", "5 um pad ring filler", "sg13g2_Filler1000",
+        "``ucp_fill5`` carries the four ring rails across a 5 um gap in the I/O row. It holds no device and no "
+        "bond pad, and it is too narrow to join a supply's pieces or to stack its layers, which its neighbours do.",
+        NARROW_USE.format(width=5, kit="sg13g2_Filler1000", site="{site}", kind="{kind}")),
+    "ucp_fill2": Sheet(
+        "ucp_fill2", "2 um pad ring filler", "sg13g2_Filler400",
+        "``ucp_fill2`` carries the four ring rails across a 2 um gap in the I/O row. It holds no device and no "
+        "bond pad, and it is too narrow to join a supply's pieces or to stack its layers, which its neighbours do.",
+        NARROW_USE.format(width=2, kit="sg13g2_Filler400", site="{site}", kind="{kind}")),
+    "ucp_fill1": Sheet(
+        "ucp_fill1", "1 um pad ring filler", "sg13g2_Filler200",
+        "``ucp_fill1`` carries the four ring rails across a 1 um gap in the I/O row. It holds no device and no "
+        "bond pad. Its TopMetal1 and TopMetal2 rails reach 0.32 and 0.5 um past each edge onto the neighbour's "
+        "rails, as the kit's 1 um filler does, because the kit's least widths of those layers exceed the cell.",
+        NARROW_USE.format(width=1, kit="sg13g2_Filler200", site="{site}", kind="{kind}")),
+    "ucp_corner": Sheet(
+        "ucp_corner", "pad ring corner", "sg13g2_Corner",
+        "``ucp_corner`` turns the four ring rails through the corner of the die on every layer that the kit's "
+        "corner uses. Each rail keeps its distance from both outer edges, so its right edge meets the south row "
+        "and its top edge the west row. It holds no device. OpenROAD's ``place_corners`` puts one master at "
+        "all four corners, and the corner array ``ucp_array_corner`` proves its junctions with every filler.",
+        "You place it where the kit's ``sg13g2_Corner`` would go ({site}, CLASS {kind})."),
 }
 
 
@@ -181,13 +206,23 @@ def pin_places(macro, shapes):
     return "; ".join(parts)
 
 
+def turned(macro, shapes):
+    """A corner's pin shapes as rails: the pieces at its right edge and those at its top edge, in the same order."""
+    right = sorted((layer, y0, y1) for layer, x0, y0, x1, y1 in shapes if x1 == macro.width and x0 < x1)
+    top = sorted((layer, x0, x1) for layer, x0, y0, x1, y1 in shapes if y1 == macro.height and y0 < y1)
+    return right if right == top and 2 * len(right) == len(shapes) else None
+
+
 def pin_rows(macro, kit_rails):
     """One row a signal pin; the rails in one row where they lie exactly as the kit's."""
     rows, rails = [], []
+    corner = macro.width == macro.height
     for pin, shapes in macro.pins.items():
         use = macro.uses.get(pin, "SIGNAL").lower()
         rail = sorted((layer, y0, y1) for layer, x0, y0, x1, y1 in shapes if (x0, x1) == (0, macro.width))
-        if use in ("power", "ground") and len(rail) == len(shapes) and kit_rails.get(pin) == rail:
+        if corner:
+            rail = turned(macro, shapes) or []
+        if use in ("power", "ground") and (corner or len(rail) == len(shapes)) and kit_rails.get(pin) == rail:
             rails.append(pin)
             continue
         if any(shape[2] < 0 for shape in shapes):
@@ -196,8 +231,10 @@ def pin_rows(macro, kit_rails):
             use += ", core side"
         rows.append([f"``{pin}``", macro.directions.get(pin, "").lower(), use, pin_places(macro, shapes)])
     if rails:
-        rows.append([", ".join(f"``{pin}``" for pin in rails), "inout", "power and ground",
-                     "the ring rails, on the layers and at the heights of the kit's 80 um cells"])
+        where = ("the ring rails, on the layers and at the heights of the kit's 80 um cells, as 2 um wide pins at "
+                 "the right edge and again at the top edge, as far from the left edge" if corner else
+                 "the ring rails, on the layers and at the heights of the kit's 80 um cells")
+        rows.append([", ".join(f"``{pin}``" for pin in rails), "inout", "power and ground", where])
     return rows
 
 
@@ -352,7 +389,7 @@ def page(sheet, context):
             raise DatasheetError(f"{KIT_LEF}: no MACRO {sheet.kit}")
         lines += [f"Both are {plain(macro.width)} um wide and CLASS {macro.kind}. The Liberty files give ``{cell}`` "
                   f"a leakage of {shown(leakage_nw(libs['typ'], cell))} nW at typ, and the kit's Liberty files hold "
-                  "no filler.", ""]
+                  f"no {'corner' if macro.width == macro.height else 'filler'}.", ""]
 
     # Coupling
     if sheet.clamps:

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from ..kit import ROOT
 from ..netlist import number
 from ..sim import SimulationError, signoff_sim
 from ..study.diodes import Diode
@@ -29,6 +30,10 @@ KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 POINTS = ((0.12, 0.024), (3.5, 0.24))
 PAD_BENCHES = {"ucp_in_cc": "pad_cc", "ucp_in_gg": "pad_gg"}
 GROUND_BENCHES = {"ucp_ground_iovss": "ground_iovss", "ucp_ground_vss": "ground_vss"}
+# The abutment arrays, and how a page names each
+ARRAYS = {"ucp_array_row": "row ``ucp_array_row`` (every cell but the corner, upright and mirrored)",
+          "ucp_array_corner": "corner array ``ucp_array_corner`` (``ucp_corner`` with every filler, upright and mirrored, "
+                              "on both of its sides)"}
 PAD_BENCH = (("pad_cap_ff", "pad capacitance at vddio/2, supplies on", "fF"),
              ("leak_low_na", "DC pad current, pad at 0", "nA"),
              ("leak_high_na", "DC pad current, pad at vddio", "nA"),
@@ -295,10 +300,28 @@ def checks_sentence(run, cell, caught, planted):
     if planted:
         text += (" It caught the one fault planted in a copy of it." if planted == 1 and caught == 1 else
                  f" It caught {caught} of {planted} faults planted in copies of it.")
-    row_passed, _, _ = cell_checks(run, "ucp_array_row", ("drc", "lvs"))
-    if row_passed == ["drc", "lvs"]:
-        text += " The row ``ucp_array_row`` (every cell, upright and mirrored) passed drc and lvs."
+    for array, about in ARRAYS.items():
+        if cell not in array_members(array):
+            continue
+        array_passed, _, _ = cell_checks(run, array, ("drc", "lvs"))
+        if array_passed == ["drc", "lvs"]:
+            text += f" The {about} passed drc and lvs."
     return text
+
+
+def array_members(array):
+    """The cells that an abutment array places, from its committed schematic."""
+    path = ROOT / "cells" / f"{array}.cdl"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    members = set()
+    lines = path.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("X"):
+            while number + 1 < len(lines) and lines[number + 1].startswith("+"):
+                number += 1
+            members.add(lines[number].split()[-1])
+    return members
 
 
 def faults_of(run, config, cell):

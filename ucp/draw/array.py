@@ -10,6 +10,7 @@ import klayout.db as db
 from ..kit import ROOT, TemplateError, read_lef
 
 NAME = "ucp_array_row"
+CORNER_NAME = "ucp_array_corner"
 GENERATOR = "ucp/draw/array.py"
 SUPPLIES = ["iovdd", "iovss", "vdd", "vss"]
 SIGNAL_ORDER = ["pad", "p2c", "c2p", "c2p_en"]
@@ -45,19 +46,24 @@ class Slot:
     number: int
     member: Member
     mirrored: bool
-    x: float  # left edge in um
+    x: float  # left edge in um, along the row
+    side: str = ""  # in a corner array, the row that the slot stands in: south, or west turned along the corner
 
     @property
     def instance(self):
-        return f"{self.member.name}_{'mirrored' if self.mirrored else 'upright'}"
+        return f"{self.member.name}_{'mirrored' if self.mirrored else 'upright'}{'_' + self.side if self.side else ''}"
 
     def net(self, port):
         return port if port in SUPPLIES else f"{port}_{self.number}"
 
     def trans(self, unit):
         if self.mirrored:
-            return db.Trans(db.Trans.M90, round((self.x + self.member.width) / unit), 0)
-        return db.Trans(db.Trans.R0, round(self.x / unit), 0)
+            placed = db.Trans(db.Trans.M90, round((self.x + self.member.width) / unit), 0)
+        else:
+            placed = db.Trans(db.Trans.R0, round(self.x / unit), 0)
+
+        # Turn a west slot by mirroring the south row at the diagonal, as the corner's rails turn
+        return db.Trans(db.Trans.M45) * placed if self.side == "west" else placed
 
 
 # Member files
@@ -166,6 +172,18 @@ def place(members):
     return slots
 
 
+def place_corner(corner, members):
+    """The corner, then each member upright and mirrored along its right edge and again along its top edge."""
+    slots = [Slot(1, corner, False, 0.0)]
+    for side in ("south", "west"):
+        x = corner.width
+        for member in members:
+            for mirrored in (False, True):
+                slots.append(Slot(len(slots) + 1, member, mirrored, x, side))
+                x += member.width
+    return slots
+
+
 def ports(slots):
     supplies = [port for port in SUPPLIES if any(port in slot.member.ports for slot in slots)]
     return supplies + [slot.net(port) for slot in slots for port in slot.member.signals()]
@@ -180,10 +198,14 @@ def direction(slots, net):
 
 # Views
 
-def write_gds(slots, path):
+def members_of(slots):
+    return list(dict.fromkeys(slot.member.name for slot in slots))
+
+
+def write_gds(slots, path, name=NAME):
     layout = db.Layout()
     layout.dbu = slots[0].member.layout.dbu
-    top = layout.create_cell(NAME)
+    top = layout.create_cell(name)
 
     # Copy each member once, under its own name
     cells = {}
@@ -230,9 +252,9 @@ def wrapped(words, first, continuation="+", limit=100):
     return lines + [line]
 
 
-def write_cdl(slots, path):
-    lines = [f"* {NAME}: written by {GENERATOR} from {' '.join(slot.member.name for slot in slots[::2])}; do not edit"]
-    lines += wrapped(ports(slots), f".SUBCKT {NAME}")
+def write_cdl(slots, path, name=NAME):
+    lines = [f"* {name}: written by {GENERATOR} from {' '.join(members_of(slots))}; do not edit"]
+    lines += wrapped(ports(slots), f".SUBCKT {name}")
     for slot in slots:
         lines += wrapped([slot.net(port) for port in slot.member.ports] + [slot.member.name], f"X{slot.instance}")
     lines.append(".ENDS")
@@ -240,11 +262,11 @@ def write_cdl(slots, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_verilog(slots, path):
+def write_verilog(slots, path, name=NAME):
     names = ports(slots)
-    lines = [f"// {NAME}: written by {GENERATOR} from {' '.join(slot.member.name for slot in slots[::2])}; do not edit"]
-    lines += wrapped([name + "," for name in names[:-1]] + [names[-1] + ");"], f"module {NAME} (", "   ")
-    lines += [f"  {direction(slots, name)} {name};" for name in names]
+    lines = [f"// {name}: written by {GENERATOR} from {' '.join(members_of(slots))}; do not edit"]
+    lines += wrapped([net + "," for net in names[:-1]] + [names[-1] + ");"], f"module {name} (", "   ")
+    lines += [f"  {direction(slots, net)} {net};" for net in names]
     lines.append("")
     for slot in slots:
         connections = [f".{port}({slot.net(port)})" for port in slot.member.ports]
@@ -255,13 +277,16 @@ def write_verilog(slots, path):
     path.write_text("\n".join(line.replace("( ", "(") for line in lines) + "\n")
 
 
-def build(names, root=None, out=None):
-    """Write the array's GDS, schematic and Verilog model under out (default: root, then the project)."""
+def build(names, root=None, out=None, corner=None):
+    """Write the array's GDS, schematic and Verilog model under out (default: root, then the project).
+
+    With a corner, the array is that corner with the members along both of its sides.
+    """
     root = ROOT if root is None else root
     out = root if out is None else out
     if not names:
         raise ArrayError("no members given")
-    repeated = sorted({name for name in names if names.count(name) > 1})
+    repeated = sorted({name for name in names + ([corner] if corner else []) if (names + [corner]).count(name) > 1})
     if repeated:
         raise ArrayError(f"members listed more than once: {', '.join(repeated)}")
 
@@ -269,27 +294,30 @@ def build(names, root=None, out=None):
     for name in names:
         print(f"array: {name}: reading", flush=True)
         members.append(load(name, root))
-    slots = place(members)
+    if corner:
+        print(f"array: {corner}: reading", flush=True)
+        slots, name = place_corner(load(corner, root), members), CORNER_NAME
+    else:
+        slots, name = place(members), NAME
 
     # Write the views
-    written = {"layout": out / "build" / "gds" / f"{NAME}.gds",
-               "schematic": out / "build" / "cells" / f"{NAME}.cdl",
-               "Verilog": out / "build" / "verilog" / f"{NAME}.v"}
-    write_gds(slots, written["layout"])
-    write_cdl(slots, written["schematic"])
-    write_verilog(slots, written["Verilog"])
-    width = sum(slot.member.width for slot in slots)
-    print(f"array: {NAME}: {len(slots)} instances, {width:g} um wide", flush=True)
+    written = {"layout": out / "build" / "gds" / f"{name}.gds",
+               "schematic": out / "build" / "cells" / f"{name}.cdl",
+               "Verilog": out / "build" / "verilog" / f"{name}.v"}
+    write_gds(slots, written["layout"], name)
+    write_cdl(slots, written["schematic"], name)
+    write_verilog(slots, written["Verilog"], name)
+    print(f"array: {name}: {len(slots)} instances", flush=True)
     for path in written.values():
         print(f"array: {path}", flush=True)
-    print(f"array: its [[cell]] in signoff/ucp_io.toml:\n{entry(slots)}", flush=True)
+    print(f"array: its [[cell]] in signoff/ucp_io.toml:\n{entry(slots, name)}", flush=True)
     return slots
 
 
-def entry(slots):
+def entry(slots, name=NAME):
     """The array's [[cell]] entry for signoff, which takes the members' models with the array's own."""
-    models = [f"verilog/{NAME}.v"] + [f"verilog/{slot.member.name}.v" for slot in slots[::2]]
-    lines = ["[[cell]]", f'name = "{NAME}"', 'lef = ""', f'ports = "{" ".join(ports(slots))}"',
+    models = [f"verilog/{name}.v"] + [f"verilog/{member}.v" for member in members_of(slots)]
+    lines = ["[[cell]]", f'name = "{name}"', 'lef = ""', f'ports = "{" ".join(ports(slots))}"',
              "verilog = [" + ", ".join(f'"{model}"' for model in models) + "]"]
     pads = [net for net in ports(slots) if net.startswith("pad_")]
     if pads:
@@ -298,15 +326,18 @@ def entry(slots):
         # Hold every pad low for a step, then raise one a step, so that each toggles once and a crossed output shows
         low = " ".join(f"{pad}=0" for pad in pads)
         lines.append(f'vectors = ["{low}", ' + ", ".join(f'"{pad}=1"' for pad in pads) + "]")
+    else:
+        lines.append('reason = "an array of fillers and a corner has no logic"')
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("members", nargs="+", help="built cells, in row order; each is placed upright, then mirrored")
+    parser.add_argument("--corner", help=f"a corner cell: write {CORNER_NAME}, the members along both of its sides")
     args = parser.parse_args(argv)
     try:
-        build(args.members)
+        build(args.members, corner=args.corner)
     except ArrayError as error:
         print(f"array: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,11 @@ from . import fillers, finish, grounds, inputs, lef, magic, supplies
 
 PORTS = ["iovdd", "iovss", "vdd", "vss"]
 CELLS = {
+    "ucp_fill1": lambda template: fillers.filler(template, 1),
+    "ucp_fill2": lambda template: fillers.filler(template, 2),
+    "ucp_fill5": lambda template: fillers.filler(template, 5),
     "ucp_fill10": lambda template: fillers.filler(template, 10),
+    "ucp_corner": fillers.corner,
     "ucp_in_gg": inputs.grounded_gate,
     "ucp_in_cc": inputs.coupled,
     "ucp_clamp_iovdd": supplies.clamp_iovdd,
@@ -38,7 +42,8 @@ def build(name, template, root=ROOT):
     magic.run(script, work)
     gds = root / "build" / "gds" / f"{name}.gds"
     finish.finish(work / f"{name}.gds", gds, name, dfpad=extra.get("dfpad"), rhigh=drawing.rhigh)
-    lef.write(root / "build" / "lef" / f"{name}.lef", name, extra["class"], template.site, width, template.height,
+    lef.write(root / "build" / "lef" / f"{name}.lef", name, extra["class"], extra.get("site", template.site), width,
+              extra.get("height", template.height),
               drawing.pins, extra.get("ports", PORTS), gds, "ucp/draw/lef.py")
     print(f"build: {name}: {gds.relative_to(root)}", flush=True)
 

@@ -14,7 +14,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "build" / "lef"
 WORK = ROOT / "build" / "characterise"
 OUT = ROOT / "build" / "lib"
-CELLS = ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd", "ucp_fill10", "ucp_ground_iovss", "ucp_ground_vss", "ucp_clamp_vdd")
+CELLS = ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd", "ucp_fill10", "ucp_ground_iovss", "ucp_ground_vss", "ucp_clamp_vdd",
+         "ucp_fill1", "ucp_fill2", "ucp_fill5", "ucp_corner")
 JOBS = 4
 
 # Table indices of the kit's sg13g2_IOPadIn, in ns and pF

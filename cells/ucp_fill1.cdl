@@ -1,0 +1,3 @@
+* ucp_fill1: 1 um pad ring filler
+.SUBCKT ucp_fill1 iovdd iovss vdd vss
+.ENDS

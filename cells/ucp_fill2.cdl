@@ -1,0 +1,3 @@
+* ucp_fill2: 2 um pad ring filler
+.SUBCKT ucp_fill2 iovdd iovss vdd vss
+.ENDS

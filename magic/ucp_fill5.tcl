@@ -1,0 +1,410 @@
+# ucp_fill5: written by ucp/draw/fillers.py; do not edit
+
+load ucp_fill5 -silent
+snap internal
+drc off
+box values 0 0 0 0
+
+# rails
+box 0um 66um 5um 91.5um
+paint metal3
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 3um 66um 5um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 93.5um 5um 119um
+paint metal3
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 3um 93.5um 5um 119um
+label iovdd FreeSans 1um 0 0 0 c metal3
+port make 1
+port class inout
+port use power
+box 0um 66um 5um 91.5um
+paint metal4
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 3um 66um 5um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 93.5um 5um 119um
+paint metal4
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 3um 93.5um 5um 119um
+label iovdd FreeSans 1um 0 0 0 c metal4
+port make 1
+port class inout
+port use power
+box 0um 66um 5um 91.5um
+paint metal5
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 3um 66um 5um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 93.5um 5um 119um
+paint metal5
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 3um 93.5um 5um 119um
+label iovdd FreeSans 1um 0 0 0 c metal5
+port make 1
+port class inout
+port use power
+box 0um 66um 5um 91.5um
+paint metal6
+box 0um 66um 2um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 3um 66um 5um 91.5um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 93.5um 5um 119um
+paint metal6
+box 0um 93.5um 2um 119um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 3um 93.5um 5um 119um
+label iovdd FreeSans 1um 0 0 0 c metal6
+port make 1
+port class inout
+port use power
+box 0um 67.5um 5um 90um
+paint metal7
+box 0um 67.5um 2um 90um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 3um 67.5um 5um 90um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 95um 5um 117.5um
+paint metal7
+box 0um 95um 2um 117.5um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 3um 95um 5um 117.5um
+label iovdd FreeSans 1um 0 0 0 c metal7
+port make 1
+port class inout
+port use power
+box 0um 7um 5um 32.5um
+paint metal3
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 3um 7um 5um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 5um 60um
+paint metal3
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 3um 34.5um 5um 60um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 126um 5um 134um
+paint metal3
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 3um 126um 5um 134um
+label iovss FreeSans 1um 0 0 0 c metal3
+port make 2
+port class inout
+port use ground
+box 0um 7um 5um 32.5um
+paint metal4
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 3um 7um 5um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 5um 60um
+paint metal4
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 3um 34.5um 5um 60um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 126um 5um 134um
+paint metal4
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 3um 126um 5um 134um
+label iovss FreeSans 1um 0 0 0 c metal4
+port make 2
+port class inout
+port use ground
+box 0um 7um 5um 32.5um
+paint metal5
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 3um 7um 5um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 5um 60um
+paint metal5
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 3um 34.5um 5um 60um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 126um 5um 134um
+paint metal5
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 3um 126um 5um 134um
+label iovss FreeSans 1um 0 0 0 c metal5
+port make 2
+port class inout
+port use ground
+box 0um 7um 5um 32.5um
+paint metal6
+box 0um 7um 2um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 3um 7um 5um 32.5um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 34.5um 5um 60um
+paint metal6
+box 0um 34.5um 2um 60um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 3um 34.5um 5um 60um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 126um 5um 134um
+paint metal6
+box 0um 126um 2um 134um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 3um 126um 5um 134um
+label iovss FreeSans 1um 0 0 0 c metal6
+port make 2
+port class inout
+port use ground
+box 0um 8.5um 5um 31um
+paint metal7
+box 0um 8.5um 2um 31um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 3um 8.5um 5um 31um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 36um 5um 58.5um
+paint metal7
+box 0um 36um 2um 58.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 3um 36um 5um 58.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 127.5um 5um 132.5um
+paint metal7
+box 0um 127.5um 2um 132.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 3um 127.5um 5um 132.5um
+label iovss FreeSans 1um 0 0 0 c metal7
+port make 2
+port class inout
+port use ground
+box 0um 160um 5um 178um
+paint metal3
+box 0um 160um 2um 178um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 3um 160um 5um 178um
+label vdd FreeSans 1um 0 0 0 c metal3
+port make 3
+port class inout
+port use power
+box 0um 140um 5um 155.8um
+paint metal4
+box 0um 140um 2um 155.8um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 3um 140um 5um 155.8um
+label vdd FreeSans 1um 0 0 0 c metal4
+port make 3
+port class inout
+port use power
+box 0um 140um 5um 158um
+paint metal5
+box 0um 140um 2um 158um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 3um 140um 5um 158um
+label vdd FreeSans 1um 0 0 0 c metal5
+port make 3
+port class inout
+port use power
+box 0um 140um 5um 158um
+paint metal6
+box 0um 140um 2um 158um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 3um 140um 5um 158um
+label vdd FreeSans 1um 0 0 0 c metal6
+port make 3
+port class inout
+port use power
+box 0um 140um 5um 158um
+paint metal3
+box 0um 140um 2um 158um
+label vss FreeSans 1um 0 0 0 c metal3
+port make 4
+port class inout
+port use ground
+box 3um 140um 5um 158um
+label vss FreeSans 1um 0 0 0 c metal3
+port make 4
+port class inout
+port use ground
+box 0um 162.2um 5um 178um
+paint metal4
+box 0um 162.2um 2um 178um
+label vss FreeSans 1um 0 0 0 c metal4
+port make 4
+port class inout
+port use ground
+box 3um 162.2um 5um 178um
+label vss FreeSans 1um 0 0 0 c metal4
+port make 4
+port class inout
+port use ground
+box 0um 160um 5um 178um
+paint metal5
+box 0um 160um 2um 178um
+label vss FreeSans 1um 0 0 0 c metal5
+port make 4
+port class inout
+port use ground
+box 3um 160um 5um 178um
+label vss FreeSans 1um 0 0 0 c metal5
+port make 4
+port class inout
+port use ground
+box 0um 160um 5um 178um
+paint metal6
+box 0um 160um 2um 178um
+label vss FreeSans 1um 0 0 0 c metal6
+port make 4
+port class inout
+port use ground
+box 3um 160um 5um 178um
+label vss FreeSans 1um 0 0 0 c metal6
+port make 4
+port class inout
+port use ground
+
+# Write the layout
+select top cell
+save ucp_fill5
+gds write ucp_fill5.gds
+quit -noprompt

@@ -23,7 +23,8 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
 | `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
 | `ucp_bidir_cc` | PAD INOUT | not built yet | |
-| `ucp_fill1`, `ucp_fill2`, `ucp_fill5`, `ucp_corner` | PAD SPACER | not built yet | |
+| `ucp_fill1`, `ucp_fill2`, `ucp_fill5` | PAD SPACER | built: 1, 2 and 5 um fillers, rails only | [ucp_fill1](doc/datasheets/ucp_fill1.rst), [ucp_fill2](doc/datasheets/ucp_fill2.rst), [ucp_fill5](doc/datasheets/ucp_fill5.rst) |
+| `ucp_corner` | PAD SPACER | built: 180 um corner on `sg13g2_cornerSite`, the rails turned through it | [ucp_corner](doc/datasheets/ucp_corner.rst) |
 
 The open items are listed, each with its reason, in `signoff/pending`.
 
@@ -182,11 +183,16 @@ no room for a second Ucoupe data input, so `ucp_in_cc` serves the clock only.
 | side, from its corner | cells |
 |---|---|
 | south | `ucp_in_cc` (`clk_pad`), `sg13g2_IOPadOut16mA` (`q_pad`), `ucp_in_gg` (`b_pad`), `sg13g2_IOPadOut4mA` (`x4_pad`), then the 20 um kit filler between two `ucp_fill10` |
-| east | `ucp_fill10`, `sg13g2_IOPadOut30mA` (`x30_pad`), `ucp_ground_iovss`, `sg13g2_IOPadTriOut30mA` (`t30_pad`), `ucp_fill10`, `sg13g2_IOPadAnalog` (`ana_pad`), `ucp_fill10` |
-| north | the 50, 10 and 1 um kit fillers, each between two `ucp_fill10`, then `sg13g2_IOPadIOVss`, `ucp_clamp_vdd`, `sg13g2_IOPadVdd`, `ucp_fill10` |
-| west | `ucp_clamp_iovdd`, `sg13g2_IOPadIOVdd`, `ucp_ground_vss`, `sg13g2_IOPadVss`, then the 5 and 2 um kit fillers, each between two `ucp_fill10` |
+| east | `ucp_fill10`, `sg13g2_IOPadOut30mA` (`x30_pad`), `ucp_ground_iovss`, `sg13g2_IOPadTriOut30mA` (`t30_pad`), `ucp_fill10`, `sg13g2_IOPadAnalog` (`ana_pad`), two `ucp_fill10` |
+| north | the 50, 10 and 1 um kit fillers, each between two `ucp_fill10`, then `sg13g2_IOPadIOVss`, `ucp_clamp_vdd`, `sg13g2_IOPadVdd`, `ucp_fill10`, `ucp_fill5` and two `ucp_fill2` |
+| west | `ucp_clamp_iovdd`, `sg13g2_IOPadIOVdd`, `ucp_ground_vss`, `sg13g2_IOPadVss`, then the 5 and 2 um kit fillers, each between two `ucp_fill10`, then `ucp_fill2` and `ucp_fill1` |
 
-The kit's fillers fill the rest of each side. The analog pad stands in the ring for its edge
+Ucoupe fillers close every side to its 360 um, so `place_io_fill` finds nothing to fill. The footprint
+stops with `[ERROR PAD-0904]` if it ever places a kit filler outside the junction row. The corners stay
+the kit's `sg13g2_Corner`, because `place_corners` puts one master at all four corners and the kit's corner
+would otherwise leave the only run that checks it; `ucp_corner` is proven by its own array.
+
+The analog pad stands in the ring for its edge
 band. It brings `ana_pad` to its bond pad and leaves its core side open.
 
 | command | what it does |
@@ -289,8 +295,10 @@ and `segment/footprint.tcl` are a complete example.
    `(* keep *)`, or Yosys drops it.
 4. In your footprint script, place Ucoupe cells with `place_pad` like the kit's, and fillers with
    `place_pad -master`. Give `place_bondpad` only the kit's pads. A Ucoupe cell draws its own
-   70 by 70 um bond pad below its origin, so call `place_io_terminals` on its `pad` pin (or on
-   `iovdd` of `ucp_clamp_iovdd`) instead. Keep `place_corners sg13g2_Corner` and `place_io_fill`.
+   70 by 70 um bond pad below its origin, so call `place_io_terminals` on its `pad` pin (or on the
+   supply pin of a supply or ground pad) instead. `place_corners` takes `ucp_corner` or the kit's
+   `sg13g2_Corner`. Close each side with `ucp_fill10`, `ucp_fill5`, `ucp_fill2` and `ucp_fill1`, or
+   leave the gaps to `place_io_fill` and the kit's fillers.
 5. Check the routed ring. `python3 -m ucp.checks.junctions` shows which cells abut, and
    `python3 -m ucp.checks.kitdrc` runs the kit's decks on every junction of a kit cell with a Ucoupe
    cell. The `kit-drc` target of the `Makefile` gives the arguments.
