@@ -11,7 +11,7 @@ JOBS ?= 8
 export PDK := ihp-sg13g2
 KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 
-.PHONY: all cells extracted liberty models views test unit original edgeband kit-groups signoff pending datasheets pages \
+.PHONY: all cells extracted liberty models views test unit original edgeband rail-pins kit-groups signoff pending datasheets pages \
 	reports clean segment segment-signoff kit-drc
 
 all: views
@@ -53,6 +53,10 @@ original: cells
 # Every cell draws the same band along its left and right edges
 edgeband: cells
 	$(PYTHON) -m ucp.checks.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# The rail pins of the narrow fillers, whose rails join only through their neighbours, each on its own drawn rail
+rail-pins: cells
+	$(PYTHON) -m ucp.checks.railpins
 
 # Groups of the kit's I/O cells that draw the same edge bands, for the segment's junction check
 kit-groups:
@@ -113,7 +117,7 @@ pages: signoff
 	$(PYTHON) -m ucp.docs.datasheet --check
 
 # What CI runs
-test: unit original edgeband signoff pages segment-signoff kit-drc
+test: unit original edgeband rail-pins signoff pages segment-signoff kit-drc
 
 # Regenerate the committed reports from fresh runs (minutes); the sizing report reads the couple bench's netlist,
 # and the vdd clamp's study the extracted netlist of ucp_clamp_vdd

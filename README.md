@@ -247,7 +247,7 @@ off-grid Metal1 pins, so every pad clip holds markers that its master alone make
 
 ## The project's own checks
 
-`signoff` is the project's sign-off, and only its last line of SIGNOFF PASS signs a run off. Two
+`signoff` is the project's sign-off, and only its last line of SIGNOFF PASS signs a run off. Some
 things that a pad library needs judged lie outside what it looks at, so `ucp/checks` holds the
 project's own checks beside it. signoff's `original` check compares each cell with the kit's
 standard cells only, so `make original` compares every Ucoupe cell with every cell of the kit's
@@ -255,13 +255,15 @@ I/O library and with the platform's bond pad. signoff's block drc takes the kit'
 black boxes, so `make kit-drc` runs the kit's own DRC decks on the segment's junctions of kit and
 Ucoupe cells in full geometry, as the section on kit junctions describes. The edge-band and
 junction checks make sure that the cells can abut one another and the kit's cells in a ring,
-which no check of signoff asks.
+which no check of signoff asks. signoff's `lef` check cannot judge the pins of a narrow filler,
+whose rails join only through its neighbours, so `make rail-pins` stands in for it there.
 
 | check | command | what signoff leaves out |
 |---|---|---|
 | likeness to the kit's I/O cells and the bond pad | `make original` (`python3 -m ucp.checks.original`) | its `original` check knows the kit's standard cells only |
 | equal edge bands | `make edgeband` (`python3 -m ucp.checks.edgeband`) | no check compares the bands that abutting pad cells set against each other |
 | ring junctions | `python3 -m ucp.checks.junctions`, run by `make segment` | no check asks that the ring abuts each kind of kit cell to Ucoupe cells |
+| rail pins of the narrow fillers | `make rail-pins` (`python3 -m ucp.checks.railpins [CELL ...]`) | its `lef` check wants each pin on the one net that bears the pin's name, and reads no `joined`, so it cannot judge a filler whose rails join only through its neighbours |
 | kit DRC of the segment's junctions | `make kit-drc` (`python3 -m ucp.checks.kitdrc`) | its block drc keeps only the metal and NWell of a kit I/O cell |
 
 ## Using the cells in your own ring
