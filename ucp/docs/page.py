@@ -60,7 +60,8 @@ GROUND_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS 
               "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
               "``place_bondpad``.")
 NARROW_USE = ("You place it where the kit's {width} um ``{kit}`` would go ({site}, CLASS {kind}). Between two narrow "
-              "fillers the rails run on without a join, so close a gap with one or two of them beside a wider cell.")
+              "fillers the rails run on without a join, so close a gap with one or two of them beside a wider cell. signoff's "
+              "lef check reads no rails that join outside a cell, so ``make rail-pins`` checks these pins instead.")
 NOT_SIMULATED = ("The kit's PSP models have no avalanche or snapback, so HBM and MM robustness is not simulated, "
                  "and the clamps have no drain ballast. The 5000 V HBM and 450 V MM of Ker et al. (On-Chip ESD "
                  "Protection Using Capacitor-Couple Technique in 0.5-um 3-V CMOS Technology) come from their own "
