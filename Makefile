@@ -125,6 +125,7 @@ reports: extracted
 	signoff sim signoff/ucp_io.toml couple
 	$(PYTHON) -m ucp.study.sizing --out doc/sizing.rst
 	$(PYTHON) -m ucp.study.vddsizing --out doc/clamp_vdd_sizing.rst
+	$(PYTHON) -m ucp.study.bidir --out doc/bidir_sizing.rst
 	$(PYTHON) -m ucp.docs.report monitor
 	$(PYTHON) -m ucp.docs.report compare
 	$(PYTHON) -m ucp.docs.report kit

@@ -81,9 +81,9 @@ def read_schematic(path):
     return path.read_text()
 
 
-def convert(text, source="schematic"):
+def convert(text, source="schematic", cell=CELL):
     """The CDL subcircuits as ngspice text."""
     lines = [convert_line(line, f"{source}:{number}") for number, line in joined_lines(text)]
-    if not any(line.lower().startswith(f".subckt {CELL}") for line in lines):
-        raise SchematicError(f"{source}: no .SUBCKT {CELL}")
+    if not any(line.lower().startswith(f".subckt {cell}") for line in lines):
+        raise SchematicError(f"{source}: no .SUBCKT {cell}")
     return "\n".join(lines) + "\n"

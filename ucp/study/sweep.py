@@ -41,7 +41,7 @@ PLATES = {
 }
 
 
-def with_plates(converted, cn, cp):
+def with_plates(converted, cn, cp, cell=CELL):
     """Insert the plates (in fF) and their lower capacitance before the cell's .ENDS."""
     plates = ["* coupling plates and their lower capacitance",
               f"Cplate_n pad gn {cn:g}f",
@@ -52,11 +52,11 @@ def with_plates(converted, cn, cp):
     inside = False
     for i, line in enumerate(lines):
         words = line.lower().split()
-        if words[:2] == [".subckt", CELL]:
+        if words[:2] == [".subckt", cell]:
             inside = True
         elif inside and words[:1] == [".ends"]:
             return "\n".join(lines[:i] + plates + lines[i:]) + "\n"
-    raise SchematicError(f"no .ENDS closes {CELL}")
+    raise SchematicError(f"no .ENDS closes {cell}")
 
 
 def extracted_coupling(path):

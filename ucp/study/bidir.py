@@ -1,0 +1,192 @@
+"""Output driver and vdd detector of ucp_bidir_cc on its schematic."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import ROOT
+from ..netlist import number
+from ..sim import SimulationError, header, read_corners, run, threshold
+from .schematic import SchematicError, convert, read_schematic
+from .sizing import heading, list_table, paragraph
+from .sweep import CHOSEN, LOWER, with_plates
+
+CELL = "ucp_bidir_cc"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
+INSTANCE = f"xdut c2p c2p_en iovdd iovss p2c pad vdd vss {CELL}"
+SUPPLIES = ["vio iovdd 0 {vddio}", "vgnd iovss 0 0", "vcoregnd vss 0 0"]
+DRIVE_DROP = 0.4
+RAMP, SETTLED = 1e-6, 11e-6
+TOGGLE_AT, TOGGLE_HELD, TOGGLE_EDGE = 100e-9, 1e-6, 0.1e-9
+DRIVERS = {"n": "MN6", "p": "MP6"}
+CLAMPS = {"n": "MN1", "p": "MP1"}
+
+
+def devices(text):
+    """The transistors of a schematic, or of its ngspice form, by schematic name: (model, w, l, fingers)."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[5].startswith("sg13_"):
+            continue
+        name = words[0][1:] if words[0][:2].upper() == "XM" else words[0]
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        found[name] = (words[5], number(params["w"]), number(params["l"]), int(number(params.get("m", "1"))))
+    return found
+
+
+def decks(level):
+    """Every deck of one corner: (name, body, signals, rows)."""
+    steady = [INSTANCE, *SUPPLIES, "vcore vdd 0 {vdd}", "cp p2c 0 10f"]
+    found = [
+        ("low", steady + ["ven c2p_en 0 {vdd}", "vc c2p 0 0", f"vpad pad 0 {DRIVE_DROP}", ".op"], ["i(vpad)"], 1),
+        ("high", steady + ["ven c2p_en 0 {vdd}", "vc c2p 0 {vdd}", f"vpad pad 0 {{vddio-{DRIVE_DROP}}}", ".op"],
+         ["i(vpad)"], 1)]
+    for name, pad in (("0", "0"), ("vddio", "{vddio}")):
+        found.append((f"off_{name}", steady + ["ven c2p_en 0 0", "vc c2p 0 {vdd}", f"vpad pad 0 {pad}", ".op"],
+                      ["i(vpad)", "v(p2c)", "i(vio)"], 1))
+        found.append((f"powerup_{name}", [INSTANCE, f"vio iovdd 0 pwl(0 0 {RAMP} {{vddio}} {2 * SETTLED} {{vddio}})",
+                                          "vgnd iovss 0 0", "vcoregnd vss 0 0", "vcore vdd 0 0", "ven c2p_en 0 0",
+                                          "vc c2p 0 0", f"vpad pad 0 {pad}", "cp p2c 0 10f", f".tran 10n {SETTLED}"],
+                      ["i(vpad)", "v(xdut.ng)", "v(xdut.pg)"], 2))
+    fall = TOGGLE_AT + TOGGLE_HELD
+    found.append(("toggle", steady + ["ven c2p_en 0 {vdd}",
+                                      f"vc c2p 0 pwl(0 0 {TOGGLE_AT} 0 {TOGGLE_AT + TOGGLE_EDGE} {{vdd}} {fall} {{vdd}} "
+                                      f"{fall + TOGGLE_EDGE} 0)", f".tran 0.02n {2 * fall}"],
+                  ["v(pad)", "v(xdut.gn)", "v(xdut.gp)", "v(iovdd)"], 2))
+    return found
+
+
+def hand_drive(folder, head, text, polarity, vddio):
+    """Drive current of one output transistor: a single finger of it in ngspice, times its fingers."""
+    model, w, l, fingers = devices(text)[DRIVERS[polarity]]
+    if polarity == "n":
+        bias = [f"vd d 0 {DRIVE_DROP}", f"vg g 0 {vddio}", "vs s 0 0"]
+    else:
+        bias = [f"vd d 0 {vddio - DRIVE_DROP}", "vg g 0 0", f"vs s 0 {vddio}"]
+    body = "\n".join([f"x1 d g s s {model} w={w * 1e6:g}u l={l * 1e6:g}u m=1", *bias, ".op"])
+    table = run(folder, f"finger_{polarity}", body, head, signals=["i(vd)"], rows=1)
+    return abs(float(table["i(vd)"][-1])) * fingers
+
+
+def corner_figures(corner, work, netlist):
+    """The driver's figures at one locked corner."""
+    folder = work / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    head = folder / "header.spice"
+    head.write_text(header(corner, os.environ["PDK_ROOT"]))
+    text = netlist.read_text()
+    vddio = float(corner["vddio"])
+    figures, table = {}, {}
+    for name, body, signals, rows in decks(corner["name"]):
+        table[name] = run(folder, name, "\n".join(body), head, netlist, signals, rows)
+    figures["low_ma"] = abs(float(table["low"]["i(vpad)"][-1])) * 1e3
+    figures["high_ma"] = abs(float(table["high"]["i(vpad)"][-1])) * 1e3
+    figures["off_leak_na"] = max(abs(float(table[f"off_{n}"]["i(vpad)"][-1])) for n in ("0", "vddio")) * 1e9
+    figures["powerup_leak_na"] = max(abs(float(table[f"powerup_{n}"]["i(vpad)"][-1])) for n in ("0", "vddio")) * 1e9
+    figures["powerup_ng_v"] = float(table["powerup_0"]["v(xdut.ng)"][-1])
+    figures["powerup_pg_v"] = float(table["powerup_0"]["v(xdut.pg)"][-1])
+    figures["iovdd_static_ua"] = abs(float(table["off_0"]["i(vio)"][-1])) * 1e6
+    figures["p2c_low_v"] = float(table["off_0"]["v(p2c)"][-1])
+    figures["p2c_high_v"] = float(table["off_vddio"]["v(p2c)"][-1])
+
+    # Clamp margins while the driver toggles the unloaded pad, against each clamp's own threshold
+    toggle = table["toggle"]
+    for polarity, kind in (("n", "n"), ("p", "p")):
+        model, w, l, fingers = devices(text)[CLAMPS[polarity]]
+        vth = threshold(folder, f"vth_{polarity}", head, model, w, l, fingers, kind)
+        gate = toggle["v(xdut.gn)"] if polarity == "n" else toggle["v(iovdd)"] - toggle["v(xdut.gp)"]
+        figures[f"margin_{polarity}_v"] = vth - float(np.max(gate))
+        figures[f"hand_{'low' if polarity == 'n' else 'high'}_ma"] = hand_drive(folder, head, text, polarity,
+                                                                               vddio) * 1e3
+    pad, time = toggle["v(pad)"], toggle["time"]
+    figures["rise_ns"] = (time[np.argmax(pad > 0.9 * vddio)] - time[np.argmax(pad > 0.1 * vddio)]) * 1e9
+    falling = time > TOGGLE_AT + TOGGLE_HELD
+    figures["fall_ns"] = (time[falling][np.argmax(pad[falling] < 0.1 * vddio)]
+                          - time[falling][np.argmax(pad[falling] < 0.9 * vddio)]) * 1e9
+    return figures
+
+
+ROWS = [("low_ma", "sink current, pad at 0.4 V", "mA", "at least 4"),
+        ("hand_low_ma", "sink current, hand calculation", "mA", "none"),
+        ("high_ma", "source current, pad at vddio less 0.4 V", "mA", "at least 4"),
+        ("hand_high_ma", "source current, hand calculation", "mA", "none"),
+        ("margin_n_v", "NMOS clamp margin, own driver edge", "V", "at least 0.1"),
+        ("margin_p_v", "PMOS clamp margin, own driver edge", "V", "at least 0.1"),
+        ("rise_ns", "pad rise, 10 to 90 %, no load", "ns", "none"),
+        ("fall_ns", "pad fall, 90 to 10 %, no load", "ns", "none"),
+        ("off_leak_na", "pad current, driver off", "nA", "at most 20"),
+        ("powerup_leak_na", "pad current, vdd at 0 after the iovdd ramp", "nA", "at most 20"),
+        ("powerup_pg_v", "PMOS gate then", "V", "none"),
+        ("powerup_ng_v", "NMOS gate then", "V", "none"),
+        ("iovdd_static_ua", "iovdd current, driver off, vdd up", "uA", "none"),
+        ("p2c_low_v", "p2c, pad driven to 0", "V", "none"),
+        ("p2c_high_v", "p2c, pad driven to vddio", "V", "none")]
+
+
+def write(path, results, names):
+    lines = [".. Generated by python3 -m ucp.study.bidir; do not edit", "",
+             "Driver and vdd detector of ucp_bidir_cc", "=======================================", ""]
+    lines += paragraph(
+        "``ucp_bidir_cc`` drives its pad from ``iovdd`` through an hv NMOS of 4 fingers and an hv PMOS of 12 fingers "
+        "of 10 um, apart from the coupled clamp fingers of the input cell, which it keeps. ``c2p`` and ``c2p_en`` are "
+        "decoded on ``vdd`` and shifted up to ``iovdd`` by two latches. A detector on ``iovdd`` holds the PMOS gate at "
+        "``iovdd`` and the NMOS gate at ``iovss`` while ``vdd`` is absent, through the NAND and NOR that drive the two "
+        "gates. The figures below come from ngspice on the schematic, ``cells/ucp_bidir_cc.cdl``, before the layout, "
+        "with the benches' conditions, and with the input cell's plates as ideal capacitors (Cn {n:g} fF and Cp {p:g} fF "
+        "from ``pad`` to each coupled gate, and {lower:.2f} times each from the gate to its clamp's source rail). The "
+        "limits are those of the specification's ``bidir_*`` rows.".format(n=CHOSEN["n"], p=CHOSEN["p"], lower=LOWER))
+    lines += heading("Figures")
+    rows = [[label, unit, *(f"{results[name][key]:.4g}" for name in names), limit] for key, label, unit, limit in ROWS]
+    lines += list_table(["figure", "unit", *names, "limit"], rows)
+    lines += paragraph(
+        "The hand calculation takes one finger of each output transistor in ngspice at the row's bias, with its "
+        "gate at the full rail, and multiplies its current by the fingers. It leaves out the gate drivers and the "
+        "wiring. The margins are each clamp's threshold less its gate's peak while the cell's own driver swings the "
+        "unloaded pad. The detector's weak pull-up draws the static ``iovdd`` current.")
+    lines += heading("Reading the margins")
+    lines += paragraph(
+        "The coupled gate's hold is microseconds long, so an edge of a nanosecond or less couples the whole plate "
+        "ratio, and the driver's own edge gives nearly the margin of the input cell's 0.1 ns edge. On its schematic, "
+        "with the same clamp, plate and load, the input cell reads 0.047 V at typ and 0.089 V at slow "
+        "(``doc/sizing.rst``, Cn 70.8 fF), close to the NMOS margins above, and its extracted netlist meets the "
+        "specification's 0.1 V with 0.142 and 0.181 V (``signal_margin_n`` on its datasheet). The schematic holds "
+        "neither the wiring nor the substrate capacitance of the gate line, so the ``bidir_drive_margin_n`` row is "
+        "judged on the extracted netlist, once the cell is drawn.")
+    path.write_text("\n".join(lines))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ucp.study.bidir", description=__doc__)
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "bidir_sizing.rst")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "bidir")
+    options = parser.parse_args(arguments)
+    if not os.environ.get("PDK_ROOT"):
+        print("bidir: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    try:
+        options.work.mkdir(parents=True, exist_ok=True)
+        netlist = options.work / f"{CELL}.spice"
+        converted = convert(read_schematic(options.schematic), str(options.schematic), CELL)
+        netlist.write_text(with_plates(converted, CHOSEN["n"], CHOSEN["p"], CELL))
+        corners = read_corners()
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            found = list(pool.map(lambda corner: corner_figures(corner, options.work, netlist), corners))
+    except (SchematicError, SimulationError, KeyError) as error:
+        print(f"bidir: {error}", file=sys.stderr)
+        return 1
+    results = {corner["name"]: figures for corner, figures in zip(corners, found)}
+    for name, figures in results.items():
+        print(f"bidir: {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()), flush=True)
+    write(options.out, results, list(results))
+    print(f"bidir: wrote {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

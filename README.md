@@ -22,7 +22,7 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_ground_iovss` | PAD POWER | built: `iovss` pad, with a p+ diode from `iovss` to `iovdd` | [ucp_ground_iovss](doc/datasheets/ucp_ground_iovss.rst) |
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
 | `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
-| `ucp_bidir_cc` | PAD INOUT | not built yet | |
+| `ucp_bidir_cc` | PAD INOUT | schematic only: 4 mA class driver on `iovdd` with a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); no layout yet | |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5` | PAD SPACER | built: 1, 2 and 5 um fillers, rails only | [ucp_fill1](doc/datasheets/ucp_fill1.rst), [ucp_fill2](doc/datasheets/ucp_fill2.rst), [ucp_fill5](doc/datasheets/ucp_fill5.rst) |
 | `ucp_corner` | PAD SPACER | built: 180 um corner on `sg13g2_cornerSite`, the rails turned through it | [ucp_corner](doc/datasheets/ucp_corner.rst) |
 
@@ -46,7 +46,8 @@ typ and slow corners of the specification.
 (`doc/monitor_sweep.csv`) and the comparison of
 the coupled and grounded-gate cells (`doc/cc_vs_gg.rst`), and compares `ucp_clamp_iovdd` and
 `ucp_clamp_vdd` with the kit's `sg13g2_IOPadIOVdd` and `sg13g2_IOPadVdd` (`doc/clamp_vs_kit.rst`). It also
-writes the load and hold study of `ucp_clamp_vdd` (`doc/clamp_vdd_sizing.rst`, `python3 -m ucp.study.vddsizing`)
+writes the load and hold study of `ucp_clamp_vdd` (`doc/clamp_vdd_sizing.rst`, `python3 -m ucp.study.vddsizing`),
+the driver study of `ucp_bidir_cc` on its schematic (`doc/bidir_sizing.rst`, `python3 -m ucp.study.bidir`)
 and the timing report (`doc/timing.rst`) from the Liberty files in `lib/`. It takes several minutes.
 
 ## Receiver
