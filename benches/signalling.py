@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Normal 3.3 V signalling on ucp_in_cc: coupled gate margins, residuals and leakage."""
+"""Normal 3.3 V signalling on a coupled signal cell: coupled gate margins, residuals and leakage.
+
+Give the cell, ucp_in_cc by default. A bidirectional cell's driver inputs are held low, so its pad
+is driven from outside only.
+"""
 
 import sys
 from pathlib import Path
@@ -8,17 +12,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucp.sim import SimulationError, clamp_thresholds, environment, probe, run, with_sense  # noqa: E402
+from ucp.sim import SimulationError, clamp_thresholds, dut, environment, probe, run, with_sense  # noqa: E402
 
-CELL = "ucp_in_cc"
 IDLE, HELD, EDGE = 1e-6, 20e-6, 0.1e-9
 
 
-def edges_deck():
+def edges_deck(instance):
     """Pad through 50 ohm: idle at 0, up to vddio, held, back to 0, held."""
     rise, fall = IDLE, IDLE + HELD
     return "\n".join([
-        f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+        *instance,
         "vio iovdd 0 {vddio}", "vcore vdd 0 {vdd}", "vgnd iovss 0 0", "vcoregnd vss 0 0",
         f"vpulse src 0 pwl(0 0 {rise} 0 {rise + EDGE} {{vddio}} {fall} {{vddio}} {fall + EDGE} 0 {fall + HELD} 0)",
         "rsource src pad 50", "cload p2c 0 10f",
@@ -28,16 +31,17 @@ def edges_deck():
         f".tran 0.5n {fall + HELD} 0 20n"])
 
 
-def leakage_deck(level):
+def leakage_deck(instance, level):
     return "\n".join([
-        f"xdut iovdd iovss p2c pad vdd vss {CELL}",
+        *instance,
         "vio iovdd 0 {vddio}", "vcore vdd 0 {vdd}", "vgnd iovss 0 0", "vcoregnd vss 0 0",
         f"vpad pad 0 {level}", ".op"])
 
 
-def dc_clamp_current(folder, header, sensed):
+def dc_clamp_current(folder, header, sensed, instance):
     """The NMOS clamp's DC current with the pad held at vddio."""
-    result = run(folder, "clamp_dc", leakage_deck("{vddio}"), header, sensed, ["i(v.xdut.vclampsense)"], rows=1)
+    result = run(folder, "clamp_dc", leakage_deck(instance, "{vddio}"), header, sensed, ["i(v.xdut.vclampsense)"],
+                 rows=1)
     return float(result["i(v.xdut.vclampsense)"][-1])
 
 
@@ -46,6 +50,7 @@ def at(time, values, moment):
 
 
 def main():
+    cell = sys.argv[1] if len(sys.argv) > 1 else "ucp_in_cc"
     settings = environment()
     folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
     vddio = float(settings["vddio"])
@@ -54,9 +59,11 @@ def main():
         print(f"vth_{polarity}_v = {volts:.4f}")
 
     # Edges, with the NMOS clamp's current brought out through a 0 V source
-    sensed = with_sense(netlist, CELL, folder / "sensed.spice", gates["n"], "sg13_hv_nmos", "iovss", drain="pad")
-    vectors = {polarity: probe(netlist, CELL, gates[polarity]) for polarity in gates}
-    table = run(folder, "edges", edges_deck(), header, sensed, sorted({*vectors.values(), "i(v.xdut.vclampsense)"}))
+    instance = dut(netlist, cell)
+    sensed = with_sense(netlist, cell, folder / "sensed.spice", gates["n"], "sg13_hv_nmos", "iovss", drain="pad")
+    vectors = {polarity: probe(netlist, cell, gates[polarity]) for polarity in gates}
+    table = run(folder, "edges", edges_deck(instance), header, sensed,
+                sorted({*vectors.values(), "i(v.xdut.vclampsense)"}))
     time = table["time"]
     rise, fall = IDLE, IDLE + HELD
     after_rise = (time >= rise) & (time <= fall)
@@ -67,7 +74,7 @@ def main():
     print(f"margin_n_v = {vth['n'] - gate[after_rise].max():.4f}")
     print(f"residual_n_v = {abs(at(time, gate, rise + HELD)):.6f}")
     current = table["i(v.xdut.vclampsense)"]
-    settled = dc_clamp_current(folder, header, sensed)
+    settled = dc_clamp_current(folder, header, sensed, instance)
     charge = np.trapezoid(current[after_rise] - settled, time[after_rise])
     print(f"edge_charge_n_pc = {charge * 1e12:.4f}")
 
@@ -79,7 +86,7 @@ def main():
     # DC pad current at both levels
     leaks = []
     for name, level in (("low", "0"), ("high", "{vddio}")):
-        result = run(folder, f"leak_{name}", leakage_deck(level), header, netlist, ["i(vpad)"], rows=1)
+        result = run(folder, f"leak_{name}", leakage_deck(instance, level), header, netlist, ["i(vpad)"], rows=1)
         leaks.append(abs(float(result["i(vpad)"][-1])))
         print(f"leak_{name}_na = {leaks[-1] * 1e9:.4f}")
     print(f"leak_na = {max(leaks) * 1e9:.4f}")

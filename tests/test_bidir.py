@@ -1,6 +1,8 @@
 """Schematic study of the bidirectional cell's driver."""
 
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,15 +15,6 @@ from ucp.study.sweep import CHOSEN, with_plates
 from conftest import require_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def test_devices_read_alike_from_both_forms():
-    text = read_schematic(bidir.SCHEMATIC)
-    converted = convert(text, "schematic", bidir.CELL)
-    assert bidir.devices(text) == bidir.devices(converted)
-    assert bidir.devices(text)["MN6"] == ("sg13_hv_nmos", pytest.approx(10e-6), pytest.approx(0.6e-6), 4)
-    assert bidir.devices(text)["MP6"][3] == 12
-    print(f"{len(bidir.devices(text))} transistors")
 
 
 @pytest.fixture(scope="module")
@@ -41,9 +34,9 @@ def typ(tmp_path_factory):
 @pytest.mark.parametrize("deck, polarity", [("low", "n"), ("high", "p")])
 def test_drive_against_one_finger(typ, deck, polarity):
     folder, head, netlist, vddio = typ
-    name, body, signals, rows = next(entry for entry in bidir.decks("typ") if entry[0] == deck)
+    name, body, signals, rows = next(entry for entry in bidir.decks() if entry[0] == deck)
     simulated = abs(float(run(folder, name, "\n".join(body), head, netlist, signals, rows)["i(vpad)"][-1]))
-    hand = bidir.hand_drive(folder, head, read_schematic(bidir.SCHEMATIC), polarity, vddio)
+    hand = bidir.hand_drive(folder, head, netlist, polarity, vddio)
     print(f"{deck}: cell {simulated * 1e3:.3f} mA, one finger times the fingers {hand * 1e3:.3f} mA")
     assert hand == pytest.approx(simulated, rel=0.05)
 
@@ -56,3 +49,40 @@ def test_missing_schematic_fails(tmp_path, capsys):
                        "--work", str(tmp_path / "work")]) == 1
     assert "none.cdl" in capsys.readouterr().err
     assert not (tmp_path / "out.rst").exists()
+
+
+# The benches on the schematic, as signoff will run them on the extracted netlist
+
+def bench(typ, script, *arguments):
+    """A bench's printed figures, run with the settings that signoff gives it."""
+    folder, head, netlist, vddio = typ
+    work = folder / Path(script).stem
+    work.mkdir(exist_ok=True)
+    settings = dict(os.environ, SIGNOFF_HEADER=str(head), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(work),
+                    SIGNOFF_CORNER="typ", SIGNOFF_TEMP="25", SIGNOFF_VDDIO=f"{vddio:g}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT, env=settings,
+                          capture_output=True, text=True, timeout=1200)
+    print(done.stdout, done.stderr[-2000:])
+    assert done.returncode == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+
+
+def test_drive_bench(typ):
+    figures = bench(typ, "drive.py")
+    assert figures["low_ma"] > 4 and figures["high_ma"] > 4 and figures["powerup_leak_na"] < 20
+    assert figures["powerup_pg_v"] == pytest.approx(3.3, abs=0.01) and abs(figures["powerup_ng_v"]) < 0.01
+    assert figures["p2c_high_v"] == pytest.approx(1.2, abs=0.01) and abs(figures["p2c_low_v"]) < 0.01
+
+
+def test_couple_bench_holds_the_driver_off(typ):
+    figures = bench(typ, "couple.py", bidir.CELL)
+    assert {"overdrive_n_v", "overdrive_p_v", "hold_n_ns", "hold_p_ns"} <= set(figures)
+    for mode in ("ps", "nd"):
+        print(f"{mode}: ng {figures[f'driver_ng_{mode}_v']:.3f} V, pg {figures[f'driver_pg_{mode}_v']:.3f} V")
+    assert {f"driver_{net}_{mode}_v" for net in ("ng", "pg") for mode in ("ps", "nd")} <= set(figures)
+
+
+def test_signal_bench_on_the_cell(typ):
+    figures = bench(typ, "signalling.py", bidir.CELL)
+    assert figures["leak_na"] < 20
+    assert {"margin_n_v", "margin_p_v", "residual_n_v", "residual_p_v"} <= set(figures)

@@ -164,7 +164,7 @@ def clamp_gate(netlist, model, drain="pad"):
     """
     count = {}
     for device in transistors(netlist, model, drain):
-        count[device.nets[1]] = count.get(device.nets[1], 0) + 1
+        count[device.nets[1]] = count.get(device.nets[1], 0) + int(device.params.get("m", 1))
     if not count:
         raise SimulationError(f"{netlist}: no {model} has a terminal on {drain}")
     return max(count, key=count.get)
@@ -212,14 +212,24 @@ CLAMPS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 PULSE, RISE, HELD = 5.625, 10e-9, 2e-6
 
 
-def pulse_deck(cell, mode, peak=PULSE, rise=RISE, held=HELD):
+# A bidirectional cell's driver inputs, which the input benches hold at 0 V so that its pad is not driven
+DRIVER_INPUTS = ("c2p", "c2p_en")
+
+
+def dut(netlist, cell):
+    """The cell's instance in its netlist's port order, its driver inputs held low."""
+    ports = subckt_ports(netlist, cell) if netlist else ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"]
+    return [f"xdut {' '.join(ports)} {cell}"] + [f"v{port} {port} 0 0" for port in DRIVER_INPUTS if port in ports]
+
+
+def pulse_deck(cell, mode, peak=PULSE, rise=RISE, held=HELD, netlist=None):
     """The ESD-like pulse on an input cell's pad through 50 ohm.
 
     PS: positive, iovss and vss grounded, iovdd and vdd floating with 100 pF. ND: the mirror image.
     """
     sign = 1 if mode == "ps" else -1
     grounded, floating = (("iovss", "vss"), ("iovdd", "vdd")) if mode == "ps" else (("iovdd", "vdd"), ("iovss", "vss"))
-    lines = [f"xdut iovdd iovss p2c pad vdd vss {cell}",
+    lines = [*dut(netlist, cell),
              f"vpulse src 0 pwl(0 0 {rise} {sign * peak} {held} {sign * peak})",
              "rsource src pad 50"]
     lines += [f"v{net} {net} 0 0" for net in grounded]
@@ -247,7 +257,7 @@ def with_sense(netlist, cell, target, gate, model, rail, drain=None):
     lines, inside, moved = [], False, 0
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", cell]:
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             inside = True
         if inside and words and words[0].lower() == ".ends":
             lines.append(f"vclampsense clampsense {rail} 0")

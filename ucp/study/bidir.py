@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import ROOT
-from ..netlist import number
-from ..sim import SimulationError, header, read_corners, run, threshold
+from ..sim import CLAMPS, SimulationError, clamp_device, clamp_thresholds, header, read_corners, run
 from .schematic import SchematicError, convert, read_schematic
 from .sizing import heading, list_table, paragraph
 from .sweep import CHOSEN, LOWER, with_plates
@@ -22,25 +21,11 @@ SUPPLIES = ["vio iovdd 0 {vddio}", "vgnd iovss 0 0", "vcoregnd vss 0 0"]
 DRIVE_DROP = 0.4
 RAMP, SETTLED = 1e-6, 11e-6
 TOGGLE_AT, TOGGLE_HELD, TOGGLE_EDGE = 100e-9, 1e-6, 0.1e-9
-DRIVERS = {"n": "MN6", "p": "MP6"}
-CLAMPS = {"n": "MN1", "p": "MP1"}
+DRIVER_GATES = {"n": "ng", "p": "pg"}
 
 
-def devices(text):
-    """The transistors of a schematic, or of its ngspice form, by schematic name: (model, w, l, fingers)."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[5].startswith("sg13_"):
-            continue
-        name = words[0][1:] if words[0][:2].upper() == "XM" else words[0]
-        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        found[name] = (words[5], number(params["w"]), number(params["l"]), int(number(params.get("m", "1"))))
-    return found
-
-
-def decks(level):
-    """Every deck of one corner: (name, body, signals, rows)."""
+def decks():
+    """Every deck: (name, body, signals, rows)."""
     steady = [INSTANCE, *SUPPLIES, "vcore vdd 0 {vdd}", "cp p2c 0 10f"]
     found = [
         ("low", steady + ["ven c2p_en 0 {vdd}", "vc c2p 0 0", f"vpad pad 0 {DRIVE_DROP}", ".op"], ["i(vpad)"], 1),
@@ -61,9 +46,10 @@ def decks(level):
     return found
 
 
-def hand_drive(folder, head, text, polarity, vddio):
+def hand_drive(folder, head, netlist, polarity, vddio):
     """Drive current of one output transistor: a single finger of it in ngspice, times its fingers."""
-    model, w, l, fingers = devices(text)[DRIVERS[polarity]]
+    model = CLAMPS[polarity]
+    w, l, fingers = clamp_device(netlist, DRIVER_GATES[polarity], model, drain="pad")
     if polarity == "n":
         bias = [f"vd d 0 {DRIVE_DROP}", f"vg g 0 {vddio}", "vs s 0 0"]
     else:
@@ -79,10 +65,13 @@ def corner_figures(corner, work, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     head = folder / "header.spice"
     head.write_text(header(corner, os.environ["PDK_ROOT"]))
-    text = netlist.read_text()
-    vddio = float(corner["vddio"])
+    return driver_figures(folder, head, netlist, float(corner["vddio"]))
+
+
+def driver_figures(folder, head, netlist, vddio):
+    """The driver's figures from a netlist of the cell, with the corner's model header."""
     figures, table = {}, {}
-    for name, body, signals, rows in decks(corner["name"]):
+    for name, body, signals, rows in decks():
         table[name] = run(folder, name, "\n".join(body), head, netlist, signals, rows)
     figures["low_ma"] = abs(float(table["low"]["i(vpad)"][-1])) * 1e3
     figures["high_ma"] = abs(float(table["high"]["i(vpad)"][-1])) * 1e3
@@ -96,12 +85,12 @@ def corner_figures(corner, work, netlist):
 
     # Clamp margins while the driver toggles the unloaded pad, against each clamp's own threshold
     toggle = table["toggle"]
-    for polarity, kind in (("n", "n"), ("p", "p")):
-        model, w, l, fingers = devices(text)[CLAMPS[polarity]]
-        vth = threshold(folder, f"vth_{polarity}", head, model, w, l, fingers, kind)
+    vth, _ = clamp_thresholds(folder, head, netlist)
+    for polarity in ("n", "p"):
         gate = toggle["v(xdut.gn)"] if polarity == "n" else toggle["v(iovdd)"] - toggle["v(xdut.gp)"]
-        figures[f"margin_{polarity}_v"] = vth - float(np.max(gate))
-        figures[f"hand_{'low' if polarity == 'n' else 'high'}_ma"] = hand_drive(folder, head, text, polarity,
+        figures[f"vth_{polarity}_v"] = vth[polarity]
+        figures[f"margin_{polarity}_v"] = vth[polarity] - float(np.max(gate))
+        figures[f"hand_{'low' if polarity == 'n' else 'high'}_ma"] = hand_drive(folder, head, netlist, polarity,
                                                                                vddio) * 1e3
     pad, time = toggle["v(pad)"], toggle["time"]
     figures["rise_ns"] = (time[np.argmax(pad > 0.9 * vddio)] - time[np.argmax(pad > 0.1 * vddio)]) * 1e9

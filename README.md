@@ -35,12 +35,17 @@ typ and slow corners of the specification.
 
 | bench | cell | what it measures |
 |---|---|---|
-| `couple` | `ucp_in_cc` | the 5.625 V PS and ND pulses coupled onto the clamp gates, their hold, and the hand calculation beside them |
-| `signal` | `ucp_in_cc` | 3.3 V edges after a long idle: margins to threshold, residual gate offsets, DC pad leakage, clamp charge per edge |
+| `couple` | `ucp_in_cc` | the 5.625 V PS and ND pulses coupled onto the clamp gates, their hold, and the hand calculation beside them (`benches/couple.py` with the cell's name; on a bidirectional cell also its output gates at each peak, the driver's inputs held low) |
+| `signal` | `ucp_in_cc` | 3.3 V edges after a long idle: margins to threshold, residual gate offsets, DC pad leakage, clamp charge per edge (`benches/signalling.py` with the cell's name) |
 | `monitor` | `ucp_in_cc` | the monitor NMOS of Ker et al. (section III): the gate voltage read back from the monitor's drain drop |
 | `clamp`, `clamp_vdd` | `ucp_clamp_iovdd`, `ucp_clamp_vdd` | the 5.625 V pulse on the cell's supply pad, the 1 us power-up ramp to its supply and the DC leakage of the rail clamp, with the hand calculation beside them (`benches/clamp.py` with the cell's name) |
 | `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
 | `ground_iovss`, `ground_vss` | `ucp_ground_iovss`, `ucp_ground_vss` | each diode's forward drop at 1 and 10 mA and its reverse current at vddio, for the datasheets |
+
+`benches/drive.py` measures what only an output has: the current at 0.4 V from each rail, the clamp
+margins while the cell's own driver swings its unloaded pad, and the pad current after `iovdd` has
+come up with `vdd` at 0. No configuration lists it yet, because `ucp_bidir_cc` has no layout, so
+`tests/test_bidir.py` runs it, with `couple` and `signal`, on that cell's schematic.
 
 `make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
 (`doc/monitor_sweep.csv`) and the comparison of
