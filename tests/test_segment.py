@@ -4,8 +4,6 @@ import os
 import subprocess
 from pathlib import Path
 
-import pytest
-
 from conftest import require, require_tool
 
 ROOT = Path(__file__).resolve().parent.parent
