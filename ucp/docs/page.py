@@ -59,9 +59,7 @@ INPUT_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {
 GROUND_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {kind}). Its bond pad (x 5 to 75 um, "
               "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
               "``place_bondpad``.")
-NARROW_USE = ("You place it where the kit's {width} um ``{kit}`` would go ({site}, CLASS {kind}). Between two narrow "
-              "fillers the rails run on without a join, so close a gap with one or two of them beside a wider cell. signoff's "
-              "lef check reads no rails that join outside a cell, so ``make rail-pins`` checks these pins instead.")
+
 NOT_SIMULATED = ("The kit's PSP models have no avalanche or snapback, so HBM and MM robustness is not simulated, "
                  "and the clamps have no drain ballast. The 5000 V HBM and 450 V MM of Ker et al. (On-Chip ESD "
                  "Protection Using Capacitor-Couple Technique in 0.5-um 3-V CMOS Technology) come from their own "
@@ -88,6 +86,22 @@ class Sheet:
     clamps: tuple = ()
     compare_with: str = ""
     diodes: bool = False
+
+
+OVERHANG = ("Its TopMetal1 and TopMetal2 rails reach 0.32 and 0.5 um past each edge onto the neighbour's rails, as the "
+            "kit's 1 um filler does, because the kit's least widths of those layers exceed the cell.")
+
+
+def narrow_sheet(width, kit, more=""):
+    """The sheet of a narrow filler, which joins no supply's pieces inside itself."""
+    joins = (" bond pad." if more else " bond pad, and it is too narrow to join a supply's pieces or to stack its layers, "
+             "which its neighbours do.")
+    about = (f"``ucp_fill{width}`` carries the four ring rails across a {width} um gap in the I/O row. It holds no device "
+             f"and no{joins}{' ' + more if more else ''}")
+    use = (f"You place it where the kit's {width} um ``{kit}`` would go ({{site}}, CLASS {{kind}}). Between two narrow "
+           "fillers the rails run on without a join, so close a gap with one or two of them beside a wider cell. signoff's "
+           "lef check reads no rails that join outside a cell, so ``make rail-pins`` checks these pins instead.")
+    return Sheet(f"ucp_fill{width}", f"{width} um pad ring filler", kit, about, use)
 
 
 SHEETS = {
@@ -139,22 +153,9 @@ SHEETS = {
         "``ucp_fill10`` carries the four ring rails across a 10 um gap in the I/O row. It holds no device and no "
         "bond pad. Its edges draw the band that every Ucoupe cell draws, so it abuts them in either orientation.",
         "You place it where the kit's 10 um ``sg13g2_Filler2000`` would go ({site}, CLASS {kind})."),
-    "ucp_fill5": Sheet(
-        "ucp_fill5", "5 um pad ring filler", "sg13g2_Filler1000",
-        "``ucp_fill5`` carries the four ring rails across a 5 um gap in the I/O row. It holds no device and no "
-        "bond pad, and it is too narrow to join a supply's pieces or to stack its layers, which its neighbours do.",
-        NARROW_USE.format(width=5, kit="sg13g2_Filler1000", site="{site}", kind="{kind}")),
-    "ucp_fill2": Sheet(
-        "ucp_fill2", "2 um pad ring filler", "sg13g2_Filler400",
-        "``ucp_fill2`` carries the four ring rails across a 2 um gap in the I/O row. It holds no device and no "
-        "bond pad, and it is too narrow to join a supply's pieces or to stack its layers, which its neighbours do.",
-        NARROW_USE.format(width=2, kit="sg13g2_Filler400", site="{site}", kind="{kind}")),
-    "ucp_fill1": Sheet(
-        "ucp_fill1", "1 um pad ring filler", "sg13g2_Filler200",
-        "``ucp_fill1`` carries the four ring rails across a 1 um gap in the I/O row. It holds no device and no "
-        "bond pad. Its TopMetal1 and TopMetal2 rails reach 0.32 and 0.5 um past each edge onto the neighbour's "
-        "rails, as the kit's 1 um filler does, because the kit's least widths of those layers exceed the cell.",
-        NARROW_USE.format(width=1, kit="sg13g2_Filler200", site="{site}", kind="{kind}")),
+    "ucp_fill5": narrow_sheet(5, "sg13g2_Filler1000"),
+    "ucp_fill2": narrow_sheet(2, "sg13g2_Filler400"),
+    "ucp_fill1": narrow_sheet(1, "sg13g2_Filler200", OVERHANG),
     "ucp_corner": Sheet(
         "ucp_corner", "pad ring corner", "sg13g2_Corner",
         "``ucp_corner`` turns the four ring rails through the corner of the die on every layer that the kit's "

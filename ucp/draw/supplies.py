@@ -15,11 +15,9 @@ HOLD = dict(x=9.0, y0=35.0, y1=62.0, segments=12)
 LOAD_UPPER = (11.0, 135.44, 71.0, 138.56)
 LOAD_LOWER = (12.0, 120.44, 70.5, 124.56)
 
-# The vdd pad's strap runs beside the iovdd join of the frame, up to the vdd rail on Metal3. The hold is
-# that of iovdd and there is no load, as the vdd clamp sizing report chose for a 1.2 V rail.
+# The vdd pad's strap runs beside the iovdd join of the frame, up to the vdd rail on Metal3. Its clamp keeps
+# the iovdd clamp's hold and has no load, as the vdd clamp sizing report chose for a 1.2 V rail.
 VDD_STRAP = (66.0, 70.5)
-VDD_HOLD = dict(HOLD)
-VDD_LOADS = ()
 
 
 def coupled_clamp(drawing, hold, loads):
@@ -72,5 +70,5 @@ def clamp_vdd(template):
     drawing.comment("pad to the vdd rail on Metal2")
     drawing.paint("metal2", VDD_STRAP[0], 0.0, VDD_STRAP[1], top)
     drawing.paint("via2", VDD_STRAP[0] + 0.2, bottom + 0.3, VDD_STRAP[1] - 0.2, top - 0.3)
-    coupled_clamp(drawing, VDD_HOLD, VDD_LOADS)
+    coupled_clamp(drawing, HOLD, ())
     return drawing, {"class": "PAD POWER", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}
