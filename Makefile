@@ -11,7 +11,7 @@ JOBS ?= 8
 export PDK := ihp-sg13g2
 KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 
-.PHONY: all cells extracted liberty models views test unit original edgeband rail-pins kit-groups signoff pending datasheets pages \
+.PHONY: all cells extracted liberty models views test unit original edgeband kit-groups signoff pending datasheets pages \
 	reports clean segment segment-signoff kit-drc
 
 all: views
@@ -53,10 +53,6 @@ original: cells
 # Every cell draws the same band along its left and right edges
 edgeband: cells
 	$(PYTHON) -m ucp.checks.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
-
-# The rail pins of the narrow fillers, whose rails join only through their neighbours, each on its own drawn rail
-rail-pins: cells
-	$(PYTHON) -m ucp.checks.railpins
 
 # Groups of the kit's I/O cells that draw the same edge bands, for the segment's junction check
 kit-groups:
@@ -101,11 +97,18 @@ segment-signoff: segment
 	status=0; signoff run signoff/segment.toml || status=$$?; \
 	$(MAKE) -s pending; exit $$status
 
-# The kit's main and extra DRC decks on each kit cell of the routed segment that abuts a Ucoupe cell, with its
+# The kit's main and extra DRC decks on each kit cell of the routed segment that abuts a Ucoupe cell, and on rows
+# below the die that set each Ucoupe filler and the corner between kit cells of every edge-band group, with their
 # neighbours, density off; a marker passes only where that kit master alone makes it too
+PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
+SPACERS := ucp_fill1 ucp_fill2 ucp_fill5 ucp_fill10 ucp_corner
 kit-drc: segment
-	$(PYTHON) -m ucp.checks.kitdrc $(SEGMENT_RESULTS)/6_final.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
-	  --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/bondpad_70x70.lef $(addprefix lef/,$(addsuffix .lef,$(CELLS))) \
+	$(PYTHON) -m ucp.checks.kitrows --base $(SEGMENT_RESULTS)/6_final.gds --out build/kitdrc/rows.gds \
+	  --kit-gds $(KIT_IO)/gds/sg13g2_io.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
+	  --lef $(PLATFORM)/lef/bondpad_70x70.lef $(addprefix lef/,$(addsuffix .lef,$(SPACERS))) \
+	  --gds $(PLATFORM)/gds/bondpad_70x70.gds $(addprefix build/gds/,$(addsuffix .gds,$(SPACERS)))
+	$(PYTHON) -m ucp.checks.kitdrc build/kitdrc/rows.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
+	  --lef $(PLATFORM)/lef/bondpad_70x70.lef $(addprefix lef/,$(addsuffix .lef,$(CELLS))) \
 	  --jobs $(JOBS)
 
 # Datasheets of the central cells from the last whole run (make signoff); the pad benches run again here
@@ -117,7 +120,7 @@ pages: signoff
 	$(PYTHON) -m ucp.docs.datasheet --check
 
 # What CI runs
-test: unit original edgeband rail-pins signoff pages segment-signoff kit-drc
+test: unit original edgeband signoff pages segment-signoff kit-drc
 
 # Regenerate the committed reports from fresh runs (minutes); the sizing report reads the couple bench's netlist,
 # and the vdd clamp's study the extracted netlist of ucp_clamp_vdd

@@ -567,6 +567,128 @@ Findings from the receiver
      - The ``pad`` to ``p2c`` tables of ``lib/``, judged by signoff's arcs
        check, and ``doc/timing.rst``.
 
+Review of the plan's fourth part
+--------------------------------
+
+When eleven cells had landed with every view, the plan gained the fast
+corner's place in the lock and the segment, the second revision of the input
+cells, a sketch of the next release and a new CI budget, and a fourth review
+read them. Its findings are numbered 32 to 38 as in the shared design review.
+Finding 37 came from signoff's ``lef`` report of the landed narrow fillers,
+and finding 38 from junction rows of every kit cell between Ucoupe cells run
+through the kit's decks. The figures in the failing case are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - ``ucp_bidir_cc`` in place of a kit output pad of the segment removes
+       the only member of that pad's edge-band group from the junction row,
+       so the junction check of ``make segment`` fails. A sixteenth pad does
+       not fit the 1 mm2 die.
+     - high
+     - ``ucp_bidir_cc`` takes the place of the ``ucp_in_gg`` input
+       ``u_pad_b``, and ``ucp_in_gg`` is proven by the abutment row and the
+       edge-band check alone.
+     - Not built yet: the cell's layout (``ucp_io`` rows of
+       ``ucp_bidir_cc``). The step that covers it is the segment with
+       ``ucp_bidir_cc``, judged by ``make segment`` with its junction check
+       and by the segment's whole ``signoff run``.
+   * - 33
+     - A pad capacitance of 0.45 pF is out of reach of the listed changes.
+       The extracted ``ucp_in_cc`` holds about 700 fF, of which 57 fF lies in
+       the receiver behind rppd, 61 fF in the drains' junctions and 80 fF in
+       the clamps' overlap. Metal1 kept over the plates saves at most 48 fF
+       and shared drains about 50 fF.
+     - medium
+     - The second revision's target is 0.60 pF, with a table of every
+       contribution before and after. 0.45 pF stays a goal until that table
+       locates a further 0.15 pF in the pad's wiring to ``iovss`` and
+       ``iovdd``.
+     - Not built yet: the second revision of the input cells. Its pad
+       capacitance in the Liberty files and the ``pad_cc`` bench, and the
+       contribution table against a second run on the extracted netlist,
+       will cover it.
+   * - 34
+     - At the segment's fast corner signoff takes a macro's typical Liberty
+       where its ``lib`` table has no fast file, so hold at fast would be
+       judged with typical pad delays and only a note would say so.
+     - medium
+     - Every ``[[macro]]`` names its fast Liberty file in the commit that
+       adds the corner, and a segment test fails when a macro's ``lib`` table
+       lacks a role of the segment's limits file.
+     - Not built yet: the fast corner (``segment:corners:span/func``). That
+       test, with a case of a macro lacking the fast role, comes with it.
+   * - 35
+     - A bench that fails at the fast corner leaves a stretch row "not
+       measured" in a note only, and the datasheet readers know typ and slow,
+       so a fast figure could go missing from every page unseen.
+     - low
+     - ``make pages`` fails when a fast figure that a datasheet shows has no
+       value, and names the row and the corner.
+     - Not built yet: the fast corner. A ``make pages`` test with a fast
+       figure removed from ``values.csv`` comes with it.
+   * - 36
+     - Three ``goal:`` rows have no planned step that clears them, so a list
+       holding only ``tool:`` rows is never reached and the next release
+       never starts.
+     - low
+     - The next release starts when ``signoff/pending`` holds only ``tool:``
+       rows and the ``goal:`` rows that this table accepts as listed misses,
+       each with its figures.
+     - Accepted as listed misses, each for the reason given:
+       ``goal:signal_edge_charge_n`` (1.69 pC at typ and 1.47 pC at slow
+       against the stretch figure of 1 pC, because the coupled gate must
+       hold for 200 ns and returns through Rn over microseconds);
+       ``goal:hand_hold_near_threshold`` (the two-region gate charge model
+       cannot place the peak within 0.01 V of threshold, while the hand rows
+       are met at the specified pulse); ``goal:hand_plate_halved_rail`` (the
+       hand peak of a halved rail plate is 25.8 % and 28.0 % off ngspice,
+       away from every drawn plate, and no row reads it). Not accepted:
+       ``goal:plate_spread_overdrive_n``, which the window map and the
+       re-sized plates of the coupling-window work must clear.
+   * - 37
+     - signoff's ``lef`` check finds the narrow fillers' ``iovdd`` and
+       ``iovss`` pins off their nets on Metal3 to Metal5, because those
+       pieces carry no label in the GDS. Magic keeps one label of a text on
+       one box, whatever its layer, so of each stack of equal pieces only the
+       last label was written. Three ``tool:`` rows blamed signoff for it.
+     - medium
+     - The Magic writer shortens each repeated label of a text on one box by
+       a grid step at each end of its longer side, so every rail piece of
+       every layer carries its label in every cell. The three ``tool:``
+       rows, ``make rail-pins`` and its check go.
+     - signoff's ``lef`` items ``ucp_fill1/pins``, ``ucp_fill2/pins`` and
+       ``ucp_fill5/pins`` in the library run. ``tests/test_magic.py`` runs
+       Magic on three labelled pieces stacked on one box and finds a label
+       on each layer.
+   * - 38
+     - Between two kit cells a ``ucp_fill2`` leaves their NWell overhangs
+       0.76 um apart, and the kit's main deck marks NW.b1, NBL.c and NBL.d,
+       for example between ``sg13g2_IOPadTriOut4mA`` and
+       ``sg13g2_IOPadInOut30mA``. The segment never sets a Ucoupe filler
+       between two kit cells, so ``make kit-drc`` did not see it.
+     - high
+     - Every Ucoupe cell draws the NWell bands that every kit filler draws
+       across its width (y 5.38 to 61.62, 147.73 to 149.27 and 166.23 to
+       167.77 um, read from the kit's layout), along both edges within its
+       edge band, and a filler draws them across its width, as the kit's
+       fillers do. ``make kit-drc`` also judges rows that set each Ucoupe
+       filler between kit cells of every edge-band group and the Ucoupe
+       corner with kit cells on both arms (``ucp/checks/kitrows.py``).
+     - ``make kit-drc`` in CI, with those rows beside the segment's clips.
+       ``tests/test_kitdrc.py`` runs the kit's decks on
+       ``sg13g2_IOPadTriOut4mA`` and ``sg13g2_IOPadInOut30mA`` with a
+       ``ucp_fill2`` between them, which must pass, and with a copy of
+       ``ucp_fill2`` whose NWell is taken back, which must fail with NW.b1
+       at the junction.
+
 Status
 ------
 

@@ -385,7 +385,7 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
       related_ground_pin : iovss;
       max_transition : 3.5;
       capacitance : 0.694919;
-      rise_capacitance : 0.698799;
+      rise_capacitance : 0.6988;
       fall_capacitance : 0.691039;
     }
     pin (p2c) {
@@ -438,7 +438,7 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
             "0.200284, 0.216077, 0.247159, 0.27789, 0.308473, 0.339103", \
             "0.220386, 0.235578, 0.265115, 0.294139, 0.322863, 0.351605", \
             "0.237057, 0.253055, 0.282874, 0.311303, 0.339277, 0.367074", \
-            "0.24803, 0.264115, 0.294366, 0.32368, 0.352146, 0.379937", \
+            "0.248031, 0.264115, 0.294366, 0.32368, 0.352146, 0.379937", \
             "0.258695, 0.274609, 0.304236, 0.332603, 0.360637, 0.388613", \
             "0.283226, 0.299402, 0.328437, 0.355449, 0.381626, 0.40751", \
             "0.303713, 0.320431, 0.350081, 0.376862, 0.402583, 0.427704", \
@@ -453,14 +453,14 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
           values ( \
             "0.313015, 0.341602, 0.400404, 0.459508, 0.518546, 0.577453", \
             "0.282177, 0.309159, 0.364983, 0.421368, 0.478027, 0.534911", \
-            "0.26991, 0.296913, 0.351856, 0.406887, 0.462099, 0.517809", \
-            "0.257102, 0.284716, 0.340638, 0.396056, 0.451224, 0.506628", \
+            "0.269911, 0.296913, 0.351856, 0.406887, 0.462099, 0.517809", \
+            "0.257104, 0.284716, 0.340638, 0.396056, 0.451224, 0.506628", \
             "0.246735, 0.273765, 0.329246, 0.384981, 0.440598, 0.496036", \
             "0.237637, 0.261165, 0.31137, 0.364001, 0.417978, 0.472377", \
             "0.246885, 0.268264, 0.313342, 0.36079, 0.409883, 0.460955", \
-            "0.274768, 0.294983, 0.337461, 0.381712, 0.426601, 0.472773", \
-            "0.30249, 0.323462, 0.366464, 0.41011, 0.454309, 0.499272", \
-            "0.348533, 0.370368, 0.414944, 0.460591, 0.505979, 0.551568" \
+            "0.274768, 0.294983, 0.33746, 0.381712, 0.426601, 0.472773", \
+            "0.30249, 0.323461, 0.366464, 0.41011, 0.454309, 0.499272", \
+            "0.348533, 0.370368, 0.414944, 0.460591, 0.505979, 0.551569" \
           );
         }
       }
@@ -475,12 +475,12 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
             "-2.15432, -2.15437, -2.15443, -2.15445, -2.15448, -2.15449", \
             "-2.14079, -2.14082, -2.14087, -2.14091, -2.14093, -2.14095", \
             "-2.12438, -2.1244, -2.12444, -2.12448, -2.1245, -2.12453", \
-            "-2.10636, -2.10638, -2.1064, -2.10644, -2.10646, -2.10648", \
+            "-2.10636, -2.10638, -2.1064, -2.10644, -2.10646, -2.10649", \
             "-2.05744, -2.0575, -2.05753, -2.05754, -2.05754, -2.05755", \
             "-2.0059, -2.00591, -2.00592, -2.00595, -2.00595, -2.00597", \
             "-1.89948, -1.89947, -1.89947, -1.89951, -1.8995, -1.89948", \
             "-1.79101, -1.791, -1.79097, -1.79098, -1.79098, -1.79099", \
-            "-1.58948, -1.58945, -1.58942, -1.58939, -1.58937, -1.58934" \
+            "-1.58948, -1.58945, -1.58942, -1.58939, -1.58937, -1.58935" \
           );
         }
         fall_power (power_ucp_in_cc) {
@@ -495,7 +495,7 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
             "2.64883, 2.64887, 2.64893, 2.64898, 2.64903, 2.64907", \
             "2.70174, 2.70175, 2.70185, 2.70187, 2.70189, 2.70192", \
             "2.80984, 2.80986, 2.80982, 2.80991, 2.80995, 2.80991", \
-            "2.91937, 2.91939, 2.91937, 2.91937, 2.91941, 2.91945", \
+            "2.91938, 2.91939, 2.91937, 2.91937, 2.91941, 2.91945", \
             "3.12208, 3.1221, 3.12208, 3.12208, 3.12208, 3.12214" \
           );
         }
@@ -508,12 +508,12 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0675008, 0.0711882, 0.0778793, 0.0837841, 0.0892018, 0.094331", \
-            "0.0730322, 0.0762055, 0.0823009, 0.0880004, 0.0933762, 0.0985137", \
-            "0.0801117, 0.0826461, 0.0879436, 0.0932064, 0.0983662, 0.103383", \
+            "0.0730321, 0.0762055, 0.0823009, 0.0880004, 0.0933762, 0.0985137", \
+            "0.0801117, 0.082646, 0.0879436, 0.0932064, 0.0983662, 0.103383", \
             "0.0867271, 0.0888325, 0.0935521, 0.0984974, 0.103443, 0.108348", \
             "0.0931617, 0.0948552, 0.0990517, 0.103716, 0.108494, 0.113294", \
             "0.108816, 0.109724, 0.1128, 0.116663, 0.120948, 0.125451", \
-            "0.123966, 0.12423, 0.126332, 0.129621, 0.133427, 0.137542", \
+            "0.123966, 0.12423, 0.126331, 0.129621, 0.133427, 0.137542", \
             "0.153029, 0.1523, 0.152829, 0.154928, 0.157898, 0.161438", \
             "0.180879, 0.179349, 0.178613, 0.179687, 0.181876, 0.184873", \
             "0.229823, 0.227072, 0.224443, 0.224013, 0.224963, 0.226846" \
@@ -525,7 +525,7 @@ library (ucp_io_slow_1p08V_3p00V_125C) {
           values ( \
             "0.250931, 0.26406, 0.291083, 0.317476, 0.342835, 0.3671", \
             "0.212417, 0.22391, 0.247567, 0.270705, 0.292978, 0.314398", \
-            "0.192732, 0.204549, 0.227534, 0.24937, 0.270189, 0.290182", \
+            "0.192731, 0.204549, 0.227534, 0.24937, 0.270189, 0.290182", \
             "0.172855, 0.185424, 0.209677, 0.232185, 0.253194, 0.273019", \
             "0.156393, 0.168339, 0.192174, 0.214983, 0.236423, 0.256621", \
             "0.138645, 0.146763, 0.164261, 0.18255, 0.201178, 0.219791", \

@@ -139,7 +139,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       voltage_name : "vss";
     }
     leakage_power () {
-      value : 47.3617;
+      value : 47.3615;
       when : "!pad";
       related_pg_pin : iovdd;
     }
@@ -149,7 +149,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : vdd;
     }
     leakage_power () {
-      value : 9.88225;
+      value : 9.88231;
       when : "pad";
       related_pg_pin : iovdd;
     }
@@ -159,7 +159,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : vdd;
     }
     leakage_power () {
-      value : 28.622;
+      value : 28.6219;
       related_pg_pin : iovdd;
     }
     leakage_power () {
@@ -334,7 +334,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       voltage_name : "vss";
     }
     leakage_power () {
-      value : 47.1078;
+      value : 47.1069;
       when : "!pad";
       related_pg_pin : iovdd;
     }
@@ -344,7 +344,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : vdd;
     }
     leakage_power () {
-      value : 9.62965;
+      value : 9.62951;
       when : "pad";
       related_pg_pin : iovdd;
     }
@@ -354,7 +354,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : vdd;
     }
     leakage_power () {
-      value : 28.3687;
+      value : 28.3682;
       related_pg_pin : iovdd;
     }
     leakage_power () {
@@ -369,8 +369,8 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_ground_pin : iovss;
       max_transition : 3.5;
       capacitance : 0.685259;
-      rise_capacitance : 0.692878;
-      fall_capacitance : 0.67764;
+      rise_capacitance : 0.692879;
+      fall_capacitance : 0.677639;
     }
     pin (p2c) {
       direction : output;
@@ -402,12 +402,12 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.0742904, 0.108683, 0.178913, 0.249318, 0.319645, 0.390407", \
-            "0.0791043, 0.111832, 0.180792, 0.2505, 0.320781, 0.391065", \
+            "0.0791043, 0.111832, 0.180792, 0.250501, 0.320781, 0.391062", \
             "0.0986992, 0.129664, 0.193881, 0.260124, 0.329016, 0.398744", \
             "0.107438, 0.137434, 0.20056, 0.266004, 0.333277, 0.402723", \
             "0.128426, 0.156714, 0.216353, 0.27964, 0.344943, 0.412452", \
             "0.148257, 0.175124, 0.232423, 0.293203, 0.356866, 0.422668", \
-            "0.217697, 0.241222, 0.29223, 0.347092, 0.405472, 0.465882", \
+            "0.217697, 0.241222, 0.29223, 0.347092, 0.405472, 0.465881", \
             "0.274397, 0.295303, 0.34286, 0.39431, 0.449169, 0.506262" \
           );
         }
@@ -416,27 +416,27 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.140434, 0.150092, 0.168348, 0.185975, 0.203373, 0.220632", \
-            "0.160906, 0.17087, 0.189174, 0.206407, 0.223231, 0.239912", \
+            "0.160906, 0.17087, 0.189176, 0.206408, 0.223231, 0.239912", \
             "0.187368, 0.197629, 0.215948, 0.232949, 0.249442, 0.265849", \
-            "0.198841, 0.209331, 0.227898, 0.244745, 0.260875, 0.27675", \
+            "0.198841, 0.209331, 0.227898, 0.244745, 0.260875, 0.276749", \
             "0.223451, 0.234544, 0.25388, 0.271156, 0.287394, 0.302991", \
             "0.244035, 0.255659, 0.275818, 0.293619, 0.310257, 0.32606", \
             "0.306111, 0.319202, 0.341877, 0.361709, 0.379876, 0.39695", \
-            "0.348726, 0.362732, 0.38707, 0.408324, 0.427636, 0.445719" \
+            "0.348726, 0.362732, 0.38707, 0.408324, 0.427636, 0.445728" \
           );
         }
         fall_transition (delay_ucp_in_cc) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.164242, 0.18049, 0.214003, 0.247659, 0.28148, 0.315478", \
-            "0.15525, 0.171263, 0.203748, 0.23631, 0.269048, 0.302022", \
+            "0.164242, 0.18049, 0.214002, 0.24766, 0.28148, 0.315478", \
+            "0.15525, 0.171263, 0.203747, 0.236309, 0.269048, 0.302022", \
             "0.14295, 0.157842, 0.189616, 0.221851, 0.254438, 0.287418", \
             "0.145398, 0.158593, 0.187485, 0.21801, 0.249706, 0.281907", \
             "0.160185, 0.172142, 0.197881, 0.224742, 0.252665, 0.281575", \
-            "0.176541, 0.18853, 0.213714, 0.239847, 0.266528, 0.293961", \
+            "0.176541, 0.18853, 0.213714, 0.239846, 0.266528, 0.293961", \
             "0.233933, 0.246718, 0.273804, 0.301375, 0.329162, 0.356421", \
-            "0.27727, 0.290771, 0.319396, 0.348939, 0.378464, 0.407436" \
+            "0.27727, 0.290771, 0.319396, 0.348939, 0.378464, 0.407429" \
           );
         }
       }
@@ -462,7 +462,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "3.01163, 3.01158, 3.01158, 3.01153, 3.01156, 3.01155", \
-            "3.04681, 3.04678, 3.0468, 3.04682, 3.04679, 3.04679", \
+            "3.04681, 3.04678, 3.0468, 3.04683, 3.04679, 3.04679", \
             "3.13218, 3.13226, 3.13243, 3.13257, 3.13264, 3.13268", \
             "3.17765, 3.17767, 3.17781, 3.17789, 3.17796, 3.17804", \
             "3.29375, 3.29373, 3.29371, 3.29379, 3.29391, 3.29393", \
@@ -485,7 +485,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
             "0.155693, 0.154998, 0.155692, 0.158164, 0.161603, 0.165715", \
             "0.19262, 0.190583, 0.189022, 0.189515, 0.191517, 0.194401", \
             "0.228169, 0.225123, 0.221731, 0.220785, 0.221435, 0.223137", \
-            "0.361522, 0.355762, 0.347675, 0.342358, 0.339017, 0.337222", \
+            "0.361522, 0.355762, 0.347675, 0.342357, 0.339017, 0.337222", \
             "0.476283, 0.468917, 0.457976, 0.450079, 0.444273, 0.440219" \
           );
         }
@@ -494,13 +494,13 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
             "0.235693, 0.248472, 0.274419, 0.299527, 0.323553, 0.346527", \
-            "0.206447, 0.219239, 0.243829, 0.2669, 0.288746, 0.309566", \
+            "0.206447, 0.219239, 0.243829, 0.266904, 0.288746, 0.309566", \
             "0.162884, 0.173192, 0.195176, 0.217453, 0.2393, 0.260453", \
             "0.159316, 0.167228, 0.184608, 0.203013, 0.22187, 0.240979", \
             "0.169125, 0.174648, 0.186688, 0.19922, 0.211952, 0.224846", \
             "0.186201, 0.191011, 0.201474, 0.212289, 0.223167, 0.233908", \
             "0.264719, 0.268771, 0.27803, 0.287925, 0.298026, 0.308147", \
-            "0.339264, 0.343067, 0.352004, 0.361841, 0.372069, 0.38252" \
+            "0.339264, 0.343067, 0.352004, 0.361841, 0.372069, 0.382541" \
           );
         }
       }

@@ -38,12 +38,12 @@ box 66um 66um 180um 91.5um
 paint metal4
 box 66um 66um 91.5um 180um
 paint metal4
-box 178um 66um 180um 91.5um
+box 178um 66.005um 180um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 66um 178um 91.5um 180um
+box 66.005um 178um 91.495um 180um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
@@ -52,12 +52,12 @@ box 93.5um 93.5um 180um 119um
 paint metal4
 box 93.5um 93.5um 119um 180um
 paint metal4
-box 178um 93.5um 180um 119um
+box 178um 93.505um 180um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 93.5um 178um 119um 180um
+box 93.505um 178um 118.995um 180um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
@@ -66,12 +66,12 @@ box 66um 66um 180um 91.5um
 paint metal5
 box 66um 66um 91.5um 180um
 paint metal5
-box 178um 66um 180um 91.5um
+box 178um 66.01um 180um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 66um 178um 91.5um 180um
+box 66.01um 178um 91.49um 180um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
@@ -80,12 +80,12 @@ box 93.5um 93.5um 180um 119um
 paint metal5
 box 93.5um 93.5um 119um 180um
 paint metal5
-box 178um 93.5um 180um 119um
+box 178um 93.51um 180um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 93.5um 178um 119um 180um
+box 93.51um 178um 118.99um 180um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
@@ -94,12 +94,12 @@ box 66um 66um 180um 91.5um
 paint metal6
 box 66um 66um 91.5um 180um
 paint metal6
-box 178um 66um 180um 91.5um
+box 178um 66.015um 180um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 66um 178um 91.5um 180um
+box 66.015um 178um 91.485um 180um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
@@ -108,12 +108,12 @@ box 93.5um 93.5um 180um 119um
 paint metal6
 box 93.5um 93.5um 119um 180um
 paint metal6
-box 178um 93.5um 180um 119um
+box 178um 93.515um 180um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 93.5um 178um 119um 180um
+box 93.515um 178um 118.985um 180um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
@@ -192,12 +192,12 @@ box 7um 7um 180um 32.5um
 paint metal4
 box 7um 7um 32.5um 180um
 paint metal4
-box 178um 7um 180um 32.5um
+box 178um 7.005um 180um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 7um 178um 32.5um 180um
+box 7.005um 178um 32.495um 180um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
@@ -206,12 +206,12 @@ box 34.5um 34.5um 180um 60um
 paint metal4
 box 34.5um 34.5um 60um 180um
 paint metal4
-box 178um 34.5um 180um 60um
+box 178um 34.505um 180um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 34.5um 178um 60um 180um
+box 34.505um 178um 59.995um 180um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
@@ -220,12 +220,12 @@ box 126um 126um 180um 134um
 paint metal4
 box 126um 126um 134um 180um
 paint metal4
-box 178um 126um 180um 134um
+box 178um 126.005um 180um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 126um 178um 134um 180um
+box 126.005um 178um 133.995um 180um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
@@ -234,12 +234,12 @@ box 7um 7um 180um 32.5um
 paint metal5
 box 7um 7um 32.5um 180um
 paint metal5
-box 178um 7um 180um 32.5um
+box 178um 7.01um 180um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 7um 178um 32.5um 180um
+box 7.01um 178um 32.49um 180um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
@@ -248,12 +248,12 @@ box 34.5um 34.5um 180um 60um
 paint metal5
 box 34.5um 34.5um 60um 180um
 paint metal5
-box 178um 34.5um 180um 60um
+box 178um 34.51um 180um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 34.5um 178um 60um 180um
+box 34.51um 178um 59.99um 180um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
@@ -262,12 +262,12 @@ box 126um 126um 180um 134um
 paint metal5
 box 126um 126um 134um 180um
 paint metal5
-box 178um 126um 180um 134um
+box 178um 126.01um 180um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 126um 178um 134um 180um
+box 126.01um 178um 133.99um 180um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
@@ -276,12 +276,12 @@ box 7um 7um 180um 32.5um
 paint metal6
 box 7um 7um 32.5um 180um
 paint metal6
-box 178um 7um 180um 32.5um
+box 178um 7.015um 180um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 7um 178um 32.5um 180um
+box 7.015um 178um 32.485um 180um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
@@ -290,12 +290,12 @@ box 34.5um 34.5um 180um 60um
 paint metal6
 box 34.5um 34.5um 60um 180um
 paint metal6
-box 178um 34.5um 180um 60um
+box 178um 34.515um 180um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 34.5um 178um 60um 180um
+box 34.515um 178um 59.985um 180um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
@@ -304,12 +304,12 @@ box 126um 126um 180um 134um
 paint metal6
 box 126um 126um 134um 180um
 paint metal6
-box 178um 126um 180um 134um
+box 178um 126.015um 180um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 126um 178um 134um 180um
+box 126.015um 178um 133.985um 180um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
@@ -402,12 +402,12 @@ box 140um 140um 180um 158um
 paint metal6
 box 140um 140um 158um 180um
 paint metal6
-box 178um 140um 180um 158um
+box 178um 140.005um 180um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
 port use power
-box 140um 178um 158um 180um
+box 140.005um 178um 157.995um 180um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
@@ -458,12 +458,12 @@ box 160um 160um 180um 178um
 paint metal6
 box 160um 160um 178um 180um
 paint metal6
-box 178um 160um 180um 178um
+box 178um 160.005um 180um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
-box 160um 178um 178um 180um
+box 160.005um 178um 177.995um 180um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
@@ -562,6 +562,22 @@ box 162.7um 162.7um 177.5um 177.5um
 paint via4
 box 160.5um 160.5um 177.5um 177.5um
 paint via5
+
+# NWell bands
+box 178um 5.38um 180um 61.62um
+paint nwell
+box 178um 147.73um 180um 149.27um
+paint nwell
+box 178um 166.23um 180um 167.77um
+paint nwell
+
+# NWell bands of the top arm
+box 5.38um 178um 61.62um 180um
+paint nwell
+box 147.73um 178um 149.27um 180um
+paint nwell
+box 166.23um 178um 167.77um 180um
+paint nwell
 
 # iovss rails joined on Metal2
 box 150um 7um 153um 134um

@@ -32,72 +32,72 @@ port class inout
 port use power
 box 0um 66um 1um 91.5um
 paint metal4
-box 0um 66um 0.5um 91.5um
+box 0um 66.005um 0.5um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 0.5um 66um 1um 91.5um
+box 0.5um 66.005um 1um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
 box 0um 93.5um 1um 119um
 paint metal4
-box 0um 93.5um 0.5um 119um
+box 0um 93.505um 0.5um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 0.5um 93.5um 1um 119um
+box 0.5um 93.505um 1um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
 box 0um 66um 1um 91.5um
 paint metal5
-box 0um 66um 0.5um 91.5um
+box 0um 66.01um 0.5um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 0.5um 66um 1um 91.5um
+box 0.5um 66.01um 1um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
 box 0um 93.5um 1um 119um
 paint metal5
-box 0um 93.5um 0.5um 119um
+box 0um 93.51um 0.5um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 0.5um 93.5um 1um 119um
+box 0.5um 93.51um 1um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
 box -0.32um 66um 1.32um 91.5um
 paint metal6
-box 0um 66um 0.5um 91.5um
+box 0um 66.015um 0.5um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 0.5um 66um 1um 91.5um
+box 0.5um 66.015um 1um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
 box -0.32um 93.5um 1.32um 119um
 paint metal6
-box 0um 93.5um 0.5um 119um
+box 0um 93.515um 0.5um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 0.5um 93.5um 1um 119um
+box 0.5um 93.515um 1um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
@@ -164,108 +164,108 @@ port class inout
 port use ground
 box 0um 7um 1um 32.5um
 paint metal4
-box 0um 7um 0.5um 32.5um
+box 0um 7.005um 0.5um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 0.5um 7um 1um 32.5um
+box 0.5um 7.005um 1um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 1um 60um
 paint metal4
-box 0um 34.5um 0.5um 60um
+box 0um 34.505um 0.5um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 0.5um 34.5um 1um 60um
+box 0.5um 34.505um 1um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 126um 1um 134um
 paint metal4
-box 0um 126um 0.5um 134um
+box 0um 126.005um 0.5um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 0.5um 126um 1um 134um
+box 0.5um 126.005um 1um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 7um 1um 32.5um
 paint metal5
-box 0um 7um 0.5um 32.5um
+box 0um 7.01um 0.5um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 0.5um 7um 1um 32.5um
+box 0.5um 7.01um 1um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 1um 60um
 paint metal5
-box 0um 34.5um 0.5um 60um
+box 0um 34.51um 0.5um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 0.5um 34.5um 1um 60um
+box 0.5um 34.51um 1um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 126um 1um 134um
 paint metal5
-box 0um 126um 0.5um 134um
+box 0um 126.01um 0.5um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 0.5um 126um 1um 134um
+box 0.5um 126.01um 1um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box -0.32um 7um 1.32um 32.5um
 paint metal6
-box 0um 7um 0.5um 32.5um
+box 0um 7.015um 0.5um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 0.5um 7um 1um 32.5um
+box 0.5um 7.015um 1um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box -0.32um 34.5um 1.32um 60um
 paint metal6
-box 0um 34.5um 0.5um 60um
+box 0um 34.515um 0.5um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 0.5um 34.5um 1um 60um
+box 0.5um 34.515um 1um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box -0.32um 126um 1.32um 134um
 paint metal6
-box 0um 126um 0.5um 134um
+box 0um 126.015um 0.5um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 0.5um 126um 1um 134um
+box 0.5um 126.015um 1um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
@@ -344,12 +344,12 @@ port class inout
 port use power
 box -0.32um 140um 1.32um 158um
 paint metal6
-box 0um 140um 0.5um 158um
+box 0um 140.005um 0.5um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
 port use power
-box 0.5um 140um 1um 158um
+box 0.5um 140.005um 1um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
@@ -392,16 +392,24 @@ port class inout
 port use ground
 box -0.32um 160um 1.32um 178um
 paint metal6
-box 0um 160um 0.5um 178um
+box 0um 160.005um 0.5um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
-box 0.5um 160um 1um 178um
+box 0.5um 160.005um 1um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
+
+# NWell bands
+box 0um 5.38um 1um 61.62um
+paint nwell
+box 0um 147.73um 1um 149.27um
+paint nwell
+box 0um 166.23um 1um 167.77um
+paint nwell
 
 # Write the layout
 select top cell

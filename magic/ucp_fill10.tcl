@@ -32,72 +32,72 @@ port class inout
 port use power
 box 0um 66um 10um 91.5um
 paint metal4
-box 0um 66um 2um 91.5um
+box 0um 66.005um 2um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 8um 66um 10um 91.5um
+box 8um 66.005um 10um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
 box 0um 93.5um 10um 119um
 paint metal4
-box 0um 93.5um 2um 119um
+box 0um 93.505um 2um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 8um 93.5um 10um 119um
+box 8um 93.505um 10um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
 box 0um 66um 10um 91.5um
 paint metal5
-box 0um 66um 2um 91.5um
+box 0um 66.01um 2um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 8um 66um 10um 91.5um
+box 8um 66.01um 10um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
 box 0um 93.5um 10um 119um
 paint metal5
-box 0um 93.5um 2um 119um
+box 0um 93.51um 2um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 8um 93.5um 10um 119um
+box 8um 93.51um 10um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
 box 0um 66um 10um 91.5um
 paint metal6
-box 0um 66um 2um 91.5um
+box 0um 66.015um 2um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 8um 66um 10um 91.5um
+box 8um 66.015um 10um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
 box 0um 93.5um 10um 119um
 paint metal6
-box 0um 93.5um 2um 119um
+box 0um 93.515um 2um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 8um 93.5um 10um 119um
+box 8um 93.515um 10um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
@@ -164,108 +164,108 @@ port class inout
 port use ground
 box 0um 7um 10um 32.5um
 paint metal4
-box 0um 7um 2um 32.5um
+box 0um 7.005um 2um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 8um 7um 10um 32.5um
+box 8um 7.005um 10um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 10um 60um
 paint metal4
-box 0um 34.5um 2um 60um
+box 0um 34.505um 2um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 8um 34.5um 10um 60um
+box 8um 34.505um 10um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 126um 10um 134um
 paint metal4
-box 0um 126um 2um 134um
+box 0um 126.005um 2um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 8um 126um 10um 134um
+box 8um 126.005um 10um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 7um 10um 32.5um
 paint metal5
-box 0um 7um 2um 32.5um
+box 0um 7.01um 2um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 8um 7um 10um 32.5um
+box 8um 7.01um 10um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 10um 60um
 paint metal5
-box 0um 34.5um 2um 60um
+box 0um 34.51um 2um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 8um 34.5um 10um 60um
+box 8um 34.51um 10um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 126um 10um 134um
 paint metal5
-box 0um 126um 2um 134um
+box 0um 126.01um 2um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 8um 126um 10um 134um
+box 8um 126.01um 10um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 7um 10um 32.5um
 paint metal6
-box 0um 7um 2um 32.5um
+box 0um 7.015um 2um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 8um 7um 10um 32.5um
+box 8um 7.015um 10um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 10um 60um
 paint metal6
-box 0um 34.5um 2um 60um
+box 0um 34.515um 2um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 8um 34.5um 10um 60um
+box 8um 34.515um 10um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box 0um 126um 10um 134um
 paint metal6
-box 0um 126um 2um 134um
+box 0um 126.015um 2um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 8um 126um 10um 134um
+box 8um 126.015um 10um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
@@ -344,12 +344,12 @@ port class inout
 port use power
 box 0um 140um 10um 158um
 paint metal6
-box 0um 140um 2um 158um
+box 0um 140.005um 2um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
 port use power
-box 8um 140um 10um 158um
+box 8um 140.005um 10um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
@@ -392,16 +392,32 @@ port class inout
 port use ground
 box 0um 160um 10um 178um
 paint metal6
-box 0um 160um 2um 178um
+box 0um 160.005um 2um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
-box 8um 160um 10um 178um
+box 8um 160.005um 10um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
+
+# NWell bands
+box 0um 5.38um 2um 61.62um
+paint nwell
+box 0um 147.73um 2um 149.27um
+paint nwell
+box 0um 166.23um 2um 167.77um
+paint nwell
+
+# NWell bands
+box 8um 5.38um 10um 61.62um
+paint nwell
+box 8um 147.73um 10um 149.27um
+paint nwell
+box 8um 166.23um 10um 167.77um
+paint nwell
 
 # rail vias
 box 2.5um 66.5um 7.5um 91um
@@ -452,6 +468,14 @@ box 2.5um 162.7um 7.5um 177.5um
 paint via4
 box 2.5um 160.5um 7.5um 177.5um
 paint via5
+
+# NWell bands
+box 0um 5.38um 10um 61.62um
+paint nwell
+box 0um 147.73um 10um 149.27um
+paint nwell
+box 0um 166.23um 10um 167.77um
+paint nwell
 
 # iovss rails joined on Metal2
 box 2.5um 7um 4.5um 134um

@@ -32,72 +32,72 @@ port class inout
 port use power
 box 0um 66um 80um 91.5um
 paint metal4
-box 0um 66um 2um 91.5um
+box 0um 66.005um 2um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 78um 66um 80um 91.5um
+box 78um 66.005um 80um 91.495um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
 box 0um 93.5um 80um 119um
 paint metal4
-box 0um 93.5um 2um 119um
+box 0um 93.505um 2um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
-box 78um 93.5um 80um 119um
+box 78um 93.505um 80um 118.995um
 label iovdd FreeSans 1um 0 0 0 c metal4
 port make 1
 port class inout
 port use power
 box 0um 66um 80um 91.5um
 paint metal5
-box 0um 66um 2um 91.5um
+box 0um 66.01um 2um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 78um 66um 80um 91.5um
+box 78um 66.01um 80um 91.49um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
 box 0um 93.5um 80um 119um
 paint metal5
-box 0um 93.5um 2um 119um
+box 0um 93.51um 2um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
-box 78um 93.5um 80um 119um
+box 78um 93.51um 80um 118.99um
 label iovdd FreeSans 1um 0 0 0 c metal5
 port make 1
 port class inout
 port use power
 box 0um 66um 80um 91.5um
 paint metal6
-box 0um 66um 2um 91.5um
+box 0um 66.015um 2um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 78um 66um 80um 91.5um
+box 78um 66.015um 80um 91.485um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
 box 0um 93.5um 80um 119um
 paint metal6
-box 0um 93.5um 2um 119um
+box 0um 93.515um 2um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
 port use power
-box 78um 93.5um 80um 119um
+box 78um 93.515um 80um 118.985um
 label iovdd FreeSans 1um 0 0 0 c metal6
 port make 1
 port class inout
@@ -164,108 +164,108 @@ port class inout
 port use ground
 box 0um 7um 80um 32.5um
 paint metal4
-box 0um 7um 2um 32.5um
+box 0um 7.005um 2um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 78um 7um 80um 32.5um
+box 78um 7.005um 80um 32.495um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 80um 60um
 paint metal4
-box 0um 34.5um 2um 60um
+box 0um 34.505um 2um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 78um 34.5um 80um 60um
+box 78um 34.505um 80um 59.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 126um 80um 134um
 paint metal4
-box 0um 126um 2um 134um
+box 0um 126.005um 2um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
-box 78um 126um 80um 134um
+box 78um 126.005um 80um 133.995um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 0um 7um 80um 32.5um
 paint metal5
-box 0um 7um 2um 32.5um
+box 0um 7.01um 2um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 78um 7um 80um 32.5um
+box 78um 7.01um 80um 32.49um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 80um 60um
 paint metal5
-box 0um 34.5um 2um 60um
+box 0um 34.51um 2um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 78um 34.5um 80um 60um
+box 78um 34.51um 80um 59.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 126um 80um 134um
 paint metal5
-box 0um 126um 2um 134um
+box 0um 126.01um 2um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
-box 78um 126um 80um 134um
+box 78um 126.01um 80um 133.99um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 0um 7um 80um 32.5um
 paint metal6
-box 0um 7um 2um 32.5um
+box 0um 7.015um 2um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 78um 7um 80um 32.5um
+box 78um 7.015um 80um 32.485um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box 0um 34.5um 80um 60um
 paint metal6
-box 0um 34.5um 2um 60um
+box 0um 34.515um 2um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 78um 34.5um 80um 60um
+box 78um 34.515um 80um 59.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box 0um 126um 80um 134um
 paint metal6
-box 0um 126um 2um 134um
+box 0um 126.015um 2um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
-box 78um 126um 80um 134um
+box 78um 126.015um 80um 133.985um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
@@ -344,12 +344,12 @@ port class inout
 port use power
 box 0um 140um 80um 158um
 paint metal6
-box 0um 140um 2um 158um
+box 0um 140.005um 2um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
 port use power
-box 78um 140um 80um 158um
+box 78um 140.005um 80um 157.995um
 label vdd FreeSans 1um 0 0 0 c metal6
 port make 3
 port class inout
@@ -392,16 +392,32 @@ port class inout
 port use ground
 box 0um 160um 80um 178um
 paint metal6
-box 0um 160um 2um 178um
+box 0um 160.005um 2um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
-box 78um 160um 80um 178um
+box 78um 160.005um 80um 177.995um
 label vss FreeSans 1um 0 0 0 c metal6
 port make 4
 port class inout
 port use ground
+
+# NWell bands
+box 0um 5.38um 2um 61.62um
+paint nwell
+box 0um 147.73um 2um 149.27um
+paint nwell
+box 0um 166.23um 2um 167.77um
+paint nwell
+
+# NWell bands
+box 78um 5.38um 80um 61.62um
+paint nwell
+box 78um 147.73um 80um 149.27um
+paint nwell
+box 78um 166.23um 80um 167.77um
+paint nwell
 
 # rail vias
 box 2.5um 66.5um 77.5um 91um
@@ -491,42 +507,42 @@ port class inout
 port use ground
 box 5um -70um 75um 0um
 paint metal2
-box 5um -70um 75um 0um
+box 5.005um -69.995um 74.995um -0.005um
 label iovss FreeSans 1um 0 0 0 c metal2
 port make 2
 port class inout
 port use ground
 box 5um -70um 75um 0um
 paint metal3
-box 5um -70um 75um 0um
+box 5.01um -69.99um 74.99um -0.01um
 label iovss FreeSans 1um 0 0 0 c metal3
 port make 2
 port class inout
 port use ground
 box 5um -70um 75um 0um
 paint metal4
-box 5um -70um 75um 0um
+box 5.015um -69.985um 74.985um -0.015um
 label iovss FreeSans 1um 0 0 0 c metal4
 port make 2
 port class inout
 port use ground
 box 5um -70um 75um 0um
 paint metal5
-box 5um -70um 75um 0um
+box 5.02um -69.98um 74.98um -0.02um
 label iovss FreeSans 1um 0 0 0 c metal5
 port make 2
 port class inout
 port use ground
 box 5um -70um 75um 0um
 paint metal6
-box 5um -70um 75um 0um
+box 5.025um -69.975um 74.975um -0.025um
 label iovss FreeSans 1um 0 0 0 c metal6
 port make 2
 port class inout
 port use ground
 box 5um -70um 75um 0um
 paint metal7
-box 5um -70um 75um 0um
+box 5.03um -69.97um 74.97um -0.03um
 label iovss FreeSans 1um 0 0 0 c metal7
 port make 2
 port class inout

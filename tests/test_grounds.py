@@ -61,10 +61,17 @@ def test_straps_stay_under_the_slit_width():
     assert all(b[0] - a[1] > 0 for a, b in zip(grounds.STRAPS, grounds.STRAPS[1:]))
 
 
-def test_nothing_but_rails_in_the_edge_band(template):
+def test_nothing_but_rails_and_wells_in_the_edge_band(template):
+    band = 2.0
+    bands = {(0.0, y0, band, y1) for y0, y1 in template.wells} | \
+        {(template.pitch - band, y0, template.pitch, y1) for y0, y1 in template.wells}
     for builder in (grounds.ground_iovss, grounds.ground_vss):
         drawing, _ = builder(template)
+
+        # Set the kit fillers' NWell bands along both edges apart from the cell's own shapes
+        wells = painted(drawing, "nwell")
+        assert bands <= set(wells), drawing.cell
         inner = [box for kind in ("pdiode", "ndiode", "ptap", "ntap", "nwell", "metal2")
-                 for box in painted(drawing, kind)]
+                 for box in painted(drawing, kind) if box not in bands]
         print(f"{drawing.cell}: {len(inner)} boxes, x {min(b[0] for b in inner)} to {max(b[2] for b in inner)} um")
-        assert min(box[0] for box in inner) >= 2.0 and max(box[2] for box in inner) <= template.pitch - 2.0
+        assert min(box[0] for box in inner) >= band and max(box[2] for box in inner) <= template.pitch - band

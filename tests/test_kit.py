@@ -10,6 +10,7 @@ from ucp import kit
 from ucp.kit import TemplateError
 
 IO_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+IO_GDS = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 BOND_LEF = "platforms/ihp-sg13g2/lef/bondpad_70x70.lef"
 PAD_SCRIPT = "platforms/ihp-sg13g2/pad.tcl"
 
@@ -31,13 +32,15 @@ def installed():
 
 @pytest.fixture
 def kit_copy(tmp_path):
-    """The kit's three template files copied under tmp_path: (pdk_root, flow_home)."""
+    """The kit's template files copied under tmp_path, its large layout linked: (pdk_root, flow_home)."""
     pdk_root, flow_home = tmp_path / "pdk", tmp_path / "flow"
     for source, target in ((Path(os.environ["PDK_ROOT"]) / IO_LEF, pdk_root / IO_LEF),
                            (Path(os.environ["FLOW_HOME"]) / BOND_LEF, flow_home / BOND_LEF),
                            (Path(os.environ["FLOW_HOME"]) / PAD_SCRIPT, flow_home / PAD_SCRIPT)):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source, target)
+    (pdk_root / IO_GDS).parent.mkdir(parents=True)
+    (pdk_root / IO_GDS).symlink_to(Path(os.environ["PDK_ROOT"]) / IO_GDS)
     return pdk_root, flow_home
 
 
@@ -87,6 +90,10 @@ def test_top_metal2_rails(installed):
     assert installed.rail_layers()[-1] == "TopMetal2"
 
 
+def test_nwell_bands_of_the_kit_fillers(installed):
+    assert installed.wells == [(5.38, 61.62), (147.73, 149.27), (166.23, 167.77)]
+
+
 def test_copy_reads_as_installed(installed, kit_copy):
     assert kit.read(*map(str, kit_copy)) == installed
 
@@ -99,6 +106,62 @@ def test_missing_lef(kit_copy, name):
     path = (pdk_root if name == IO_LEF else flow_home) / name
     path.unlink()
     fails(pdk_root, flow_home, path)
+
+
+def test_missing_io_layout(kit_copy):
+    pdk_root, flow_home = kit_copy
+    (pdk_root / IO_GDS).unlink()
+    fails(pdk_root, flow_home, pdk_root / IO_GDS)
+
+
+# NWell bands read from a small layout
+
+def well_layout(path, cells):
+    """A layout of cells, each {name: [(x0, y0, x1, y1) of NWell in um]}."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    index = layout.layer(*kit.NWELL)
+    for name, boxes in cells.items():
+        cell = layout.create_cell(name)
+        for box in boxes:
+            cell.shapes(index).insert(db.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def test_bands_shared_by_every_filler(tmp_path):
+    path = well_layout(tmp_path / "fill.gds", {
+        "narrow": [(-0.24, 5.38, 1.24, 61.62), (-0.5, 147.73, 1.5, 149.27), (0.2, 166.0, 0.8, 168.0)],
+        "wide": [(-0.62, 5.38, 2.62, 61.62), (-0.62, 147.73, 2.62, 149.27), (-0.62, 166.0, 2.62, 168.0)],
+    })
+    # The band that the narrow filler stops short of its edges is no band of either order
+    assert kit.read_wells(path, (("narrow", 1.0), ("wide", 2.0))) == [(5.38, 61.62), (147.73, 149.27)]
+    assert kit.read_wells(path, (("wide", 2.0), ("narrow", 1.0))) == [(5.38, 61.62), (147.73, 149.27)]
+    assert kit.read_wells(path, (("wide", 2.0),)) == [(5.38, 61.62), (147.73, 149.27), (166.0, 168.0)]
+
+
+def test_band_just_short_of_an_edge_is_none(tmp_path):
+    path = well_layout(tmp_path / "fill.gds", {"short": [(0.001, 5.0, 2.0, 60.0), (0.0, 70.0, 2.0, 80.0)]})
+    assert kit.read_wells(path, (("short", 2.0),)) == [(70.0, 80.0)]
+
+
+@pytest.mark.parametrize("cells, says", [
+    ({"other": [(0, 0, 2, 10)]}, "no cell fill"),
+    ({"fill": [(0.5, 0, 1.5, 10)]}, "share no NWell band"),
+], ids=["missing cell", "no band"])
+def test_layout_without_bands_fails(tmp_path, cells, says):
+    path = well_layout(tmp_path / "fill.gds", cells)
+    with pytest.raises(TemplateError, match=says):
+        kit.read_wells(path, (("fill", 2.0),))
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout" * 10)
+    with pytest.raises(TemplateError, match="cannot read"):
+        kit.read_wells(path, (("fill", 2.0),))
 
 
 GARBLED = [

@@ -32,7 +32,8 @@ def clip_of(trans=None, box=(0, 0, 10, 180)):
     """A kit filler with a Ucoupe cell against its right edge, the filler placed by trans."""
     kit = piece("u_kit", FILLER, box, trans)
     ucoupe = piece("u_ucp", "ucp_fill10", (box[2], box[1], box[2] + 10, box[3]))
-    return Clip(1, kit, [kit, ucoupe], [("u_ucp", ("x", Fraction(box[2]), Fraction(box[1]), Fraction(box[3])))],
+    edge = ("x", Fraction(box[2]), Fraction(box[1]), Fraction(box[3]))
+    return Clip(1, kit, [kit, ucoupe], [("u_kit", "u_ucp", edge)],
                 {"u_kit": (FILLER, ())}, {"u_kit": []})
 
 
@@ -130,8 +131,8 @@ def test_density_rules_read_from_the_kit_deck():
 @pytest.mark.parametrize("order", [1, -1], ids=["near first", "near last"])
 def test_nearest_of_two_junctions(order):
     clip = clip_of()
-    clip.joints = [("u_left", ("x", Fraction(0), Fraction(0), Fraction(180))),
-                   ("u_top", ("y", Fraction(180), Fraction(0), Fraction(10)))][::order]
+    clip.joints = [("u_kit", "u_left", ("x", Fraction(0), Fraction(0), Fraction(180))),
+                   ("u_kit", "u_top", ("y", Fraction(180), Fraction(0), Fraction(10)))][::order]
     distance, joint = kitdrc.nearest_joint(clip, (4.0, 178.0, 5.0, 179.0))
     assert joint.startswith("u_kit | u_top at y = 180 um") and distance == pytest.approx(1.0)
     distance, joint = kitdrc.nearest_joint(clip, (1.0, 20.0, 2.0, 21.0))
@@ -169,10 +170,34 @@ def test_clip_of_a_kit_pad_holds_its_neighbours_and_bond_pad():
     assert [clip.kit.instance.name for clip in clips] == ["u_pad"]
     clip = clips[0]
     assert [member.instance.name for member in clip.members] == ["u_pad", "u_left", "u_kit1", "u_bond"]
-    assert [name for name, edge in clip.joints] == ["u_left"]
-    assert clip.joints[0][1] == ("x", 10, 0, 180)
+    assert clip.joints == [("u_pad", "u_left", ("x", 10, 0, 180))]
     assert clip.keys == {"u_pad": ("sg13g2_IOPadVdd", (("bondpad_70x70", "r0 *1 5,-70"),)),
                          "u_kit1": (FILLER, ())}
+
+
+def test_kit_cells_on_both_sides_of_a_ucoupe_filler_share_a_clip():
+    pieces = [piece("u_kit1", FILLER, (0, 0, 10, 180)), piece("u_fill", "ucp_fill10", (10, 0, 20, 180)),
+              piece("u_kit2", FILLER, (20, 0, 30, 180)), piece("u_fill2", "ucp_fill10", (30, 0, 40, 180)),
+              piece("u_pad", "sg13g2_IOPadVdd", (40, 0, 120, 180))]
+    clips = kitdrc.cut_clips(pieces, {"sg13g2_IOPadVdd", FILLER}, macros())
+
+    # The two fillers join the three kit cells into one clip
+    assert len(clips) == 1
+    clip = clips[0]
+    assert [member.instance.name for member in clip.members] == ["u_kit1", "u_kit2", "u_pad", "u_fill", "u_fill2"]
+    assert sorted((kit, ucoupe) for kit, ucoupe, edge in clip.joints) == [
+        ("u_kit1", "u_fill"), ("u_kit2", "u_fill"), ("u_kit2", "u_fill2"), ("u_pad", "u_fill2")]
+    assert set(clip.keys) == {"u_kit1", "u_kit2", "u_pad"}
+
+
+def test_kit_cells_on_both_sides_of_a_ucoupe_pad_stay_apart():
+    pieces = [piece("u_kit1", FILLER, (0, 0, 10, 180)), piece("u_ucp", "ucp_in_gg", (10, 0, 90, 180)),
+              piece("u_kit2", FILLER, (90, 0, 100, 180))]
+    found = macros()
+    found["ucp_in_gg"] = found["sg13g2_IOPadVdd"].__class__(80, 180, "PAD INPUT")
+    clips = kitdrc.cut_clips(pieces, {FILLER}, found)
+    assert [[member.instance.name for member in clip.members] for clip in clips] == [["u_kit1", "u_ucp"],
+                                                                                      ["u_kit2", "u_ucp"]]
 
 
 def test_cell_touching_at_a_corner_only_is_no_neighbour():
@@ -315,3 +340,52 @@ def test_planted_junction_fault(tmp_path, capsys, fault):
     failures = [line for line in output.splitlines() if line.startswith("kitdrc: FAIL ")]
     assert failures and all("| ucp_in_gg" in line for line in failures[:-1]), output
     assert any(line.startswith("kitdrc: FAIL Act.b") and "0.00 um away" in line for line in failures), output
+
+
+# ucp_fill2 between two kit cells, through the kit's decks
+
+def filler_row(tmp_path, wells):
+    """ucp_fill2 on both sides of sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut30mA, written by the rows generator.
+
+    Without wells the row takes a copy of the built ucp_fill2 whose NWell bands are taken back.
+    """
+    import klayout.db as db
+
+    from ucp.checks import kitrows
+
+    source = ROOT / "build" / "gds" / "ucp_fill2.gds"
+    require(source.is_file(), f"{source} is not built; run make cells")
+    bond_gds = BONDPAD_LEF.parent.parent / "gds" / "bondpad_70x70.gds"
+    require(bond_gds.is_file(), f"the platform's {bond_gds} is missing; set FLOW_HOME")
+    if not wells:
+        layout = db.Layout()
+        layout.read(str(source))
+        layout.top_cell().shapes(layout.layer(31, 0)).clear()
+        source = tmp_path / "ucp_fill2.gds"
+        layout.write(str(source))
+    lefs = [BONDPAD_LEF, ROOT / "lef" / "ucp_fill2.lef"]
+    path = tmp_path / "rows.gds"
+    status = kitrows.main(["--kit-gds", str(require_kit_io("gds/sg13g2_io.gds")),
+                           "--kit-lef", str(require_kit_io("lef/sg13g2_io.lef")), "--lef", *map(str, lefs),
+                           "--gds", str(bond_gds), str(source), "--groups", str(CASES / "kitrows_groups.txt"),
+                           "--fillers", "ucp_fill2", "--no-corner", "--out", str(path)])
+    assert status == 0
+    return path, lefs
+
+
+@pytest.mark.parametrize("wells", [True, False], ids=["clean", "NWell bands taken back"])
+def test_filler_between_kit_cells(tmp_path, capsys, wells):
+    path, lefs = filler_row(tmp_path, wells)
+    status = kitdrc.main(command(path, tmp_path / "out", lefs=lefs))
+    output = capsys.readouterr().out
+    print(output)
+    if wells:
+        assert status == 0, output
+        assert "kitdrc: all 1 clips pass" in output
+        return
+    assert status == 1, output
+
+    # Expect the marks of the finding, in the gap between the two kit cells' NWell overhangs
+    failures = [line for line in output.splitlines() if line.startswith("kitdrc: FAIL ") and " at (" in line]
+    assert {line.split()[2] for line in failures} == {"NW.b1", "NBL.c", "NBL.d"}, output
+    assert all("| ucp_fill2@" in line and "0.62 um away" in line for line in failures), output

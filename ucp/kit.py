@@ -1,6 +1,7 @@
 """Ring template from the kit's I/O LEF and the platform's bond pad."""
 
 import dataclasses
+import functools
 import os
 import re
 from pathlib import Path
@@ -44,11 +45,13 @@ class Template:
     bondpad_offset: tuple
     rails: dict  # pin: [(layer, y0, y1)]
     macros: dict
+    wells: list = dataclasses.field(default_factory=list)  # NWell bands: [(y0, y1)]
 
     def rail_layers(self):
         return sorted({layer for pieces in self.rails.values() for layer, _, _ in pieces}, key=LAYER_ORDER.index)
 
 
+NWELL = (31, 0)
 LAYER_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
@@ -160,6 +163,48 @@ def read_offset(path, size):
     return tuple(values)
 
 
+@functools.cache
+def read_wells(path, cells):
+    """NWell bands that every cell of a layout draws across its whole width: [(y0, y1)] in um.
+
+    cells: (name, width in um) of each cell, its width that of its LEF boundary.
+    """
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TemplateError(f"{path}: cannot read: {error}") from None
+    index = layout.find_layer(*NWELL)
+    bands = None
+    for name, width in cells:
+        cell = layout.cell(name)
+        if cell is None:
+            raise TemplateError(f"{path}: no cell {name}")
+        box = cell.bbox()
+        if index is None or box.empty():
+            raise TemplateError(f"{path}: {name} draws no NWell")
+
+        # Keep the rectangles of NWell that reach both side edges of the cell's boundary
+        width = round(width / layout.dbu)
+        macro_box = db.Box(0, box.bottom, width, box.top)
+        wells = db.Region(cell.begin_shapes_rec(index)).merged() & db.Region(macro_box)
+        found = set()
+        for polygon in wells.each():
+            spans = polygon.bbox()
+            if polygon.is_box() and spans.left <= 0 and spans.right >= width:
+                found.add((round(spans.bottom * layout.dbu, 3), round(spans.top * layout.dbu, 3)))
+        bands = found if bands is None else bands & found
+    if not bands:
+        names = ", ".join(name for name, _ in cells)
+        raise TemplateError(f"{path}: the cells {names} share no NWell band across their width")
+    return sorted(bands)
+
+
 def read(pdk_root=None, flow_home=None, kit=KIT):
     """The ring template of the installed kit."""
     if kit != KIT:
@@ -169,6 +214,7 @@ def read(pdk_root=None, flow_home=None, kit=KIT):
     if not pdk_root or not flow_home:
         raise TemplateError("PDK_ROOT and FLOW_HOME must be set")
     io_lef = Path(pdk_root) / kit / "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+    io_gds = Path(pdk_root) / kit / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
     platform = Path(flow_home) / "platforms" / kit
     bond_lef, pad_script = platform / "lef/bondpad_70x70.lef", platform / "pad.tcl"
 
@@ -183,6 +229,10 @@ def read(pdk_root=None, flow_home=None, kit=KIT):
     fillers = sorted(macro.width for name, macro in macros.items() if name.startswith(FILLER_PREFIX))
     if not fillers:
         raise TemplateError(f"{io_lef}: no {FILLER_PREFIX} macro")
+
+    # NWell bands that every kit filler draws across its width
+    wells = read_wells(io_gds, tuple(sorted((name, macro.width) for name, macro in macros.items()
+                                            if name.startswith(FILLER_PREFIX))))
 
     # Rails, as y ranges per pin and layer
     rails = {}
@@ -211,7 +261,8 @@ def read(pdk_root=None, flow_home=None, kit=KIT):
 
     return Template(height=signal.height, pitch=signal.width, site=signal.site, site_size=sites[signal.site],
                     corner=(corner.width, corner.height), fillers=fillers, opening=edge.pop(), pad_layers=pad_layers,
-                    bondpad=(bond.width, bond.height), bondpad_offset=offset, rails=rails, macros=macros)
+                    bondpad=(bond.width, bond.height), bondpad_offset=offset, rails=rails, macros=macros,
+                    wells=wells)
 
 
 if __name__ == "__main__":
@@ -222,3 +273,4 @@ if __name__ == "__main__":
     print(f"bond pad {template.bondpad} at {template.bondpad_offset}")
     for pin, pieces in template.rails.items():
         print(pin, pieces)
+    print(f"NWell bands {template.wells}")

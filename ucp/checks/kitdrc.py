@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from ..kit import ROOT
-from .junctions import PREFIX, Instance, JunctionError, placements, read_layout, read_macros
+from .junctions import NARROW, PREFIX, Instance, JunctionError, placements, read_layout, read_macros
 from .layout import Marker, read_markers as read_report
 
 RUNNER = "run_drc.py"
@@ -40,7 +40,7 @@ class Clip:
     number: int
     kit: Piece
     members: list    # the kit instance first, then its neighbours and bond pads
-    joints: list     # (Ucoupe instance name, (axis, position, low, high)) for each abutting Ucoupe cell
+    joints: list     # (kit instance name, Ucoupe instance name, (axis, position, low, high)) of each junction
     keys: dict       # kit member name -> key of its run alone
     pads: dict       # kit member name -> the bond pads that the ring set against it
 
@@ -105,27 +105,46 @@ def attached(a, b):
 
 
 def cut_clips(pieces, kit_masters, macros):
-    """A clip for each kit instance that abuts a Ucoupe cell: it, its abutting neighbours and their bond pads."""
+    """A clip for each set of kit cells that abut Ucoupe cells, kit cells on both sides of a Ucoupe spacer in one set:
+    the kit cells, every cell that abuts one of them, and their bond pads."""
     pads = [piece for piece in pieces if macros[piece.instance.master].kind == COVER]
     cells = [piece for piece in pieces if macros[piece.instance.master].kind != COVER]
-    clips = []
+    touching = {id(piece): [other for other in cells
+                            if other is not piece and shared_edge(piece.instance.box, other.instance.box)]
+                for piece in cells}
+
+    def ucoupe(piece):
+        return piece.instance.master.startswith(PREFIX)
+
+    def kit(piece):
+        return piece.instance.master in kit_masters
+
+    clips, taken = [], set()
     for piece in cells:
-        if piece.instance.master not in kit_masters:
+        if not kit(piece) or id(piece) in taken or not any(ucoupe(other) for other in touching[id(piece)]):
             continue
-        joints = []
-        for other in cells:
-            edge = shared_edge(piece.instance.box, other.instance.box)
-            if edge and other.instance.master.startswith(PREFIX):
-                joints.append((other.instance.name, edge))
-        if not joints:
-            continue
-        members = [piece] + [other for other in cells
-                             if other is not piece and shared_edge(piece.instance.box, other.instance.box)]
+
+        # Gather the kit cells that Ucoupe spacers join to this one, since a narrow spacer sets them within reach
+        group, waiting = [piece], [piece]
+        while waiting:
+            for spacer in touching[id(waiting.pop())]:
+                if not ucoupe(spacer) or macros[spacer.instance.master].kind != NARROW:
+                    continue
+                for other in touching[id(spacer)]:
+                    if kit(other) and other not in group:
+                        group.append(other)
+                        waiting.append(other)
+        taken |= {id(member) for member in group}
+        joints = [(member.instance.name, other.instance.name, shared_edge(member.instance.box, other.instance.box))
+                  for member in group for other in touching[id(member)] if ucoupe(other)]
+        members = list(group)
+        for member in group:
+            members += [other for other in touching[id(member)] if other not in members]
 
         # Give each kit member the bond pads that the ring set against it
         keys, own, bonded = {}, {}, []
         for member in members:
-            if member.instance.master not in kit_masters:
+            if not kit(member):
                 continue
             name = member.instance.name
             own[name] = [pad for pad in pads if attached(member.instance.box, pad.instance.box)]
@@ -269,16 +288,16 @@ def local(box, trans):
 
 def nearest_joint(clip, box):
     best = None
-    for name, (axis, position, low, high) in clip.joints:
+    for kit, name, (axis, position, low, high) in clip.joints:
         position, low, high = float(position), float(low), float(high)
         if axis == "x":
             across = max(0.0, box[0] - position, position - box[2])
             along = max(0.0, box[1] - high, low - box[3])
-            text = f"{clip.kit.instance.name} | {name} at x = {position:g} um, y {low:g} to {high:g}"
+            text = f"{kit} | {name} at x = {position:g} um, y {low:g} to {high:g}"
         else:
             across = max(0.0, box[1] - position, position - box[3])
             along = max(0.0, box[0] - high, low - box[2])
-            text = f"{clip.kit.instance.name} | {name} at y = {position:g} um, x {low:g} to {high:g}"
+            text = f"{kit} | {name} at y = {position:g} um, x {low:g} to {high:g}"
         distance = math.hypot(across, along)
         if best is None or distance < best[0]:
             best = (distance, text)

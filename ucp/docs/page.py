@@ -98,9 +98,9 @@ def narrow_sheet(width, kit, more=""):
              "which its neighbours do.")
     about = (f"``ucp_fill{width}`` carries the four ring rails across a {width} um gap in the I/O row. It holds no device "
              f"and no{joins}{' ' + more if more else ''}")
-    use = (f"You place it where the kit's {width} um ``{kit}`` would go ({{site}}, CLASS {{kind}}). Between two narrow "
-           "fillers the rails run on without a join, so close a gap with one or two of them beside a wider cell. signoff's "
-           "lef check reads no rails that join outside a cell, so ``make rail-pins`` checks these pins instead.")
+    use = (f"You place it where the kit's {width} um ``{kit}`` would go ({{site}}, CLASS {{kind}}), also between two "
+           "kit cells, whose NWell bands it joins across its width as the kit's fillers do. Between two narrow fillers "
+           "the rails run on without a join, so close a gap with one or two of them beside a wider cell.")
     return Sheet(f"ucp_fill{width}", f"{width} um pad ring filler", kit, about, use)
 
 

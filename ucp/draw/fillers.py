@@ -13,6 +13,8 @@ def filler(template, width):
     name = f"ucp_fill{width:g}"
     drawing = Drawing(name, "ucp/draw/fillers.py")
     ring.rails(drawing, template, width)
+    if width > 2 * ring.EDGE_BAND:
+        ring.wells(drawing, template, 0.0, width)
     if width - 2 * ring.EDGE_BAND >= 5.0:
         left, middle, right = ring.EDGE_BAND + 0.5, width / 2, width - ring.EDGE_BAND - 0.5
         ring.join_pieces(drawing, template, "iovss", left, middle - 0.5)
@@ -56,6 +58,12 @@ def corner(template):
                 drawing.paint(VIA_ABOVE[lower], d0, d0, end, d1)
                 if end - d1 >= 1.0:
                     drawing.paint(VIA_ABOVE[lower], d0, d1, d1, end)
+
+    # Draw the NWell bands in the edge band of each arm
+    ring.wells(drawing, template, size - band, size)
+    drawing.comment("NWell bands of the top arm")
+    for y0, y1 in template.wells:
+        drawing.paint("nwell", y0, size - band, y1, size)
 
     # Join each supply's pieces across the right arm, as a pad cell does across its width
     for pin, (x0, x1) in CORNER_JOINS.items():

@@ -37,6 +37,7 @@ class Drawing:
         self.ports = []
         self.pins = []  # (net, LEF layer, x0, y0, x1, y1, direction, use)
         self.rhigh = []  # rhigh bodies, which need nSD in the GDS
+        self.labelled = {}  # (text, box): times labelled
 
     def comment(self, text):
         self.lines += ["", f"# {text}"]
@@ -59,13 +60,21 @@ class Drawing:
 
         pin: the port's shape for the LEF, where it differs from the label's box; () records none.
         """
-        self.box(x0, y0, x1, y1)
+        shape = (x0, y0, x1, y1)
+
+        # Magic keeps one label of a text on one box, whatever its layer, so shorten each repeat along its
+        # longer side by a grid step at each end
+        repeat = self.labelled.get((text, shape), 0)
+        self.labelled[(text, shape)] = repeat + 1
+        along_x, along_y = (x1 - x0 >= y1 - y0), (y1 - y0 >= x1 - x0)
+        inset_x, inset_y = repeat * GRID * along_x, repeat * GRID * along_y
+        self.box(x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y)
         self.lines.append(f"label {text} FreeSans 1um 0 0 0 c {LAYER.get(layer, layer)}")
         if direction:
             if text not in self.ports:
                 self.ports.append(text)
             if pin != ():
-                self.pins.append((text, layer, *(pin or (x0, y0, x1, y1)), direction, use or "signal"))
+                self.pins.append((text, layer, *(pin or shape), direction, use or "signal"))
             self.lines.append(f"port make {self.ports.index(text) + 1}")
             self.lines.append(f"port class {direction}")
             self.lines.append(f"port use {use or 'signal'}")

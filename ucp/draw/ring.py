@@ -36,6 +36,13 @@ def rails(drawing, template, width):
             drawing.label(pin, layer, left, y0, left + band, y1, direction="inout", use=USE[pin], pin=(left, y0, right, y1))
             drawing.label(pin, layer, right - band, y0, right, y1, direction="inout", use=USE[pin], pin=())
 
+    # Draw the NWell bands along both edges
+    if width <= 2 * EDGE_BAND:
+        wells(drawing, template, left, right)
+    else:
+        wells(drawing, template, left, left + EDGE_BAND)
+        wells(drawing, template, right - EDGE_BAND, right)
+
     # Stack the layers of each supply where pieces overlap
     x0, x1 = EDGE_BAND + VIA_INSET, width - EDGE_BAND - VIA_INSET
     if x1 - x0 < 1.0:
@@ -49,6 +56,17 @@ def rails(drawing, template, width):
                 y0, y1 = max(l0, u0) + VIA_INSET, min(l1, u1) - VIA_INSET
                 if y1 - y0 >= 1.0:
                     drawing.paint(VIA_ABOVE[lower], x0, y0, x1, y1)
+
+
+def wells(drawing, template, x0, x1):
+    """The kit fillers' NWell bands from x0 to x1.
+
+    Every cell draws them in its edge bands, and a filler across its width, so that a filler
+    between two kit cells bridges their NWell overhangs as the kit's own fillers do.
+    """
+    drawing.comment("NWell bands")
+    for y0, y1 in template.wells:
+        drawing.paint("nwell", x0, y0, x1, y1)
 
 
 def join_pieces(drawing, template, pin, x0, x1):

@@ -1,0 +1,67 @@
+"""Magic writer tests."""
+
+import re
+
+import pytest
+
+from conftest import require_tool
+from ucp.draw import magic
+from ucp.draw.magic import Drawing
+
+STACK = ("Metal3", "Metal4", "Metal5")
+
+
+def label_boxes(drawing):
+    """The box line before each label line of a drawing's script."""
+    lines = drawing.lines
+    return [lines[index - 1] for index, line in enumerate(lines) if line.startswith("label ")]
+
+
+def stacked(box):
+    drawing = Drawing("stack", "tests/test_magic.py")
+    for layer in STACK:
+        drawing.paint(layer, *box)
+        drawing.label("iovdd", layer, *box, direction="inout", use="power")
+    return drawing
+
+
+def test_labels_of_one_box_on_stacked_layers_differ():
+    drawing = stacked((0.0, 66.0, 2.0, 91.5))
+    assert label_boxes(drawing) == ["box 0um 66um 2um 91.5um", "box 0um 66.005um 2um 91.495um",
+                                    "box 0um 66.01um 2um 91.49um"]
+
+    # Keep the whole piece as each layer's LEF pin
+    assert [pin[1:6] for pin in drawing.pins] == [(layer, 0.0, 66.0, 2.0, 91.5) for layer in STACK]
+
+
+def test_wide_label_is_shortened_along_x():
+    drawing = stacked((5.38, 178.0, 61.62, 180.0))
+    assert label_boxes(drawing)[1] == "box 5.385um 178um 61.615um 180um"
+
+
+def test_labels_of_other_texts_or_boxes_are_kept_whole():
+    drawing = Drawing("pair", "tests/test_magic.py")
+    drawing.label("iovdd", "Metal3", 0.0, 66.0, 2.0, 91.5)
+    drawing.label("iovss", "Metal4", 0.0, 66.0, 2.0, 91.5)
+    drawing.label("iovdd", "Metal4", 0.0, 93.5, 2.0, 119.0)
+    assert label_boxes(drawing) == ["box 0um 66um 2um 91.5um", "box 0um 66um 2um 91.5um", "box 0um 93.5um 2um 119um"]
+
+
+def test_label_shortened_to_nothing_fails():
+    drawing = Drawing("thin", "tests/test_magic.py")
+    drawing.label("iovdd", "Metal3", 0.0, 0.0, 0.02, 0.02)
+    drawing.label("iovdd", "Metal4", 0.0, 0.0, 0.02, 0.02)
+    with pytest.raises(magic.MagicError, match="empty box"):
+        drawing.label("iovdd", "Metal5", 0.0, 0.0, 0.02, 0.02)
+
+
+def test_magic_keeps_a_label_on_every_layer(tmp_path):
+    require_tool("magic")
+    drawing = stacked((0.0, 66.0, 2.0, 91.5))
+    script = tmp_path / "stack.tcl"
+    script.write_text(drawing.script("stack.gds"))
+    magic.run(script, tmp_path)
+    saved = (tmp_path / "stack.mag").read_text()
+    print(saved)
+    found = sorted(re.findall(r"^flabel (\w+) .* iovdd$", saved, re.M))
+    assert found == ["metal3", "metal4", "metal5"]

@@ -205,7 +205,8 @@ band. It brings `ana_pad` to its bond pad and leaves its core side open.
 |---|---|
 | `make segment` | runs the flow afresh into `build/segment`, one stage at a time with its time and log, then the junction check on the final DEF and on the routed GDS |
 | `make segment-signoff` | the above, then the segment's whole sign-off, `signoff run signoff/segment.toml` |
-| `make kit-drc` (`python3 -m ucp.checks.kitdrc GDS --kit-lef LEF --lef LEF ... [--jobs N] [--decks DIR] [--out DIR]`) | `make segment`, then the kit's own DRC decks on every junction of a kit cell with a Ucoupe cell in the routed GDS (below). Exit 1 on a marker that no kit master makes alone, 2 on a missing deck, a missing or garbled file or a report it cannot read. |
+| `make kit-drc` (`python3 -m ucp.checks.kitdrc GDS --kit-lef LEF --lef LEF ... [--jobs N] [--decks DIR] [--out DIR]`) | `make segment`, then the kit's own DRC decks on every junction of a kit cell with a Ucoupe cell in the routed GDS and in rows of the Ucoupe fillers and corner between kit cells (below). Exit 1 on a marker that no kit master makes alone, 2 on a missing deck, a missing or garbled file or a report it cannot read. |
+| `python3 -m ucp.checks.kitrows --kit-gds GDS --kit-lef LEF --lef LEF ... --gds GDS ... [--groups FILE] [--fillers CELL ...] [--no-corner] [--base GDS] [--out GDS]` | writes the rows of Ucoupe fillers and corner between kit cells, below the top cell of the base layout or alone. Exit 2 on a missing or garbled file or a cell that no LEF or layout given holds. |
 | `make kit-groups` (`python3 -m ucp.checks.edgeband --groups --lef LEF [--cell NAME ...] [--width NAME=W] [--out FILE] LIBRARY.gds`) | groups the named cells of one library layout, or every macro of the LEF, and prints a group a line with its members in the LEF's order. Cells whose left and right bands (every layer within 2 um inside and 1 um outside a side edge) are both equal form one group. The kit's 15 pad cells fall into 9 groups, and each filler and the corner stand alone. Exit 2 on a missing or garbled file or a cell that the layout lacks. |
 | `python3 -m ucp.checks.junctions LAYOUT --groups segment/kit_groups.txt --lef LEF ...` | reads the placed components of a DEF, or the instances of LEF masters in the top cell of a GDS when LAYOUT ends in `.gds`, and the sizes of their masters, and checks that some member of each pad group has both side edges (those of the cell height) covered by abutting Ucoupe cells, each kit filler by narrow Ucoupe cells (`CLASS PAD SPACER`), and some `sg13g2_Corner` two of its edges. It prints each requirement with the instances that meet it, or those that came closest. Exit 1 when one is missing, 2 on a missing or garbled file, a DEF line it cannot parse or a master that no LEF given holds. |
 
@@ -233,9 +234,19 @@ Ucoupe cell's. The kit draws Activ strips up to its cell edge and pushes pSD 0.1
 0.62 um past it. `make kit-drc` judges those junctions with the kit's own decks, and
 `brief:segment_kit_junctions` in `signoff/pending` names it as the stand-in.
 
-The target reads the routed GDS, which holds every cell's whole geometry, and cuts one clip for
-each kit instance that abuts a Ucoupe cell. A clip holds the kit instance, every cell that abuts
-it, and the bond pads that the ring placed against its kit cells. Several clips are placed 200 um
+The segment never sets a Ucoupe filler between two kit cells, nor `ucp_corner` beside one, so the
+target first writes rows below the routed die into a copy of its GDS (`python3 -m ucp.checks.kitrows`).
+Each Ucoupe filler stands on both sides of one kit cell of every edge-band group of
+`segment/kit_groups.txt`, three kit cells to a row, and `ucp_corner` has a kit cell of every group
+on each of its arms, upright on the right arm and turned as the west row turns it on the top arm.
+Each kit pad stands on the platform's bond pad where the segment's ring sets it, so that one run of
+its master alone serves the segment and the rows.
+
+The target then reads that GDS, which holds every cell's whole geometry, and cuts one clip for each
+set of kit instances that abut Ucoupe cells. Kit instances on the two sides of a Ucoupe filler or
+corner belong to one set, because a narrow filler sets them within reach of each other. A clip holds
+the set, every cell that abuts one of its kit instances, and the bond pads that the ring placed
+against them. Several clips are placed 200 um
 apart in one layout, and the kit's `run_drc.py` runs its main deck (`ihp-sg13g2.drc`) and its extra
 deck (`sg13g2_maximal.drc`) on each layout, one thread a run and `JOBS` runs in parallel. Each kit
 master of a clip that holds a marker is then run alone, with its bond pad where the ring gave it
@@ -261,15 +272,13 @@ I/O library and with the platform's bond pad. signoff's block drc takes the kit'
 black boxes, so `make kit-drc` runs the kit's own DRC decks on the segment's junctions of kit and
 Ucoupe cells in full geometry, as the section on kit junctions describes. The edge-band and
 junction checks make sure that the cells can abut one another and the kit's cells in a ring,
-which no check of signoff asks. signoff's `lef` check cannot judge the pins of a narrow filler,
-whose rails join only through its neighbours, so `make rail-pins` stands in for it there.
+which no check of signoff asks.
 
 | check | command | what signoff leaves out |
 |---|---|---|
 | likeness to the kit's I/O cells and the bond pad | `make original` (`python3 -m ucp.checks.original`) | its `original` check knows the kit's standard cells only |
 | equal edge bands | `make edgeband` (`python3 -m ucp.checks.edgeband`) | no check compares the bands that abutting pad cells set against each other |
 | ring junctions | `python3 -m ucp.checks.junctions`, run by `make segment` | no check asks that the ring abuts each kind of kit cell to Ucoupe cells |
-| rail pins of the narrow fillers | `make rail-pins` (`python3 -m ucp.checks.railpins [CELL ...]`) | its `lef` check wants each pin on the one net that bears the pin's name, and reads no `joined`, so it cannot judge a filler whose rails join only through its neighbours |
 | kit DRC of the segment's junctions | `make kit-drc` (`python3 -m ucp.checks.kitdrc`) | its block drc keeps only the metal and NWell of a kit I/O cell |
 
 ## Using the cells in your own ring
