@@ -10,9 +10,12 @@ LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
 JOBS ?= 8
 export PDK := ihp-sg13g2
 KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
+# Keep a failure inside a pipe, where CI marks each line with its part
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: all cells extracted liberty models views test unit original edgeband kit-groups signoff pending datasheets pages \
-	reports clean segment segment-signoff kit-drc
+	reports clean segment segment-signoff kit-drc test-parts test-unit test-library test-segment test-segment-signoff test-kit-drc
 
 all: views
 
@@ -44,14 +47,15 @@ views: cells models
 	done
 	mkdir -p lib && cp build/lib/$(LIB_TYP) build/lib/$(LIB_SLOW) lib/
 
-unit: extracted
-	$(PYTHON) -m pytest -v tests
+# The unit tests, one worker a core, each test in a run folder of its own
+unit:
+	$(PYTHON) -m pytest -v -n auto tests
 
-original: cells
+original:
 	$(PYTHON) -m ucp.checks.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Every cell draws the same band along its left and right edges
-edgeband: cells
+edgeband:
 	$(PYTHON) -m ucp.checks.edgeband $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # Groups of the kit's I/O cells that draw the same edge bands, for the segment's junction check
@@ -60,7 +64,7 @@ kit-groups:
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
 # Record the commit that the run starts from beside its report, for the datasheets
-signoff: cells models
+signoff:
 	commit=$$(git rev-parse HEAD); changed=$$(git status --porcelain --untracked-files=no | wc -l); \
 	status=0; signoff run signoff/ucp_io.toml || status=$$?; \
 	printf 'command = signoff run signoff/ucp_io.toml\ncommit = %s\nchanged files = %s\n' "$$commit" "$$changed" \
@@ -79,7 +83,7 @@ SEGMENT_LEFS = $(KIT_IO)/lef/sg13g2_io.lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef
 	$(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 SEGMENT_FLOW = $(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/segment/config.mk \
 	WORK_HOME=$(CURDIR)/build/segment NUM_CORES=$(JOBS)
-segment: cells
+segment:
 	rm -rf build/segment && mkdir -p build/segment
 	@for stage in $(SEGMENT_STAGES); do \
 	  echo "segment: $$stage"; start=$$(date +%s); \
@@ -93,7 +97,7 @@ segment: cells
 	done
 
 # The segment's whole sign-off; OPEN means every failure is pending
-segment-signoff: segment
+segment-signoff:
 	status=0; signoff run signoff/segment.toml || status=$$?; \
 	$(MAKE) -s pending; exit $$status
 
@@ -102,7 +106,7 @@ segment-signoff: segment
 # neighbours, density off; a marker passes only where that kit master alone makes it too
 PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 SPACERS := ucp_fill1 ucp_fill2 ucp_fill5 ucp_fill10 ucp_corner
-kit-drc: segment
+kit-drc:
 	$(PYTHON) -m ucp.checks.kitrows --base $(SEGMENT_RESULTS)/6_final.gds --out build/kitdrc/rows.gds \
 	  --kit-gds $(KIT_IO)/gds/sg13g2_io.gds --kit-lef $(KIT_IO)/lef/sg13g2_io.lef \
 	  --lef $(PLATFORM)/lef/bondpad_70x70.lef $(addprefix lef/,$(addsuffix .lef,$(SPACERS))) \
@@ -119,8 +123,30 @@ datasheets:
 pages: signoff
 	$(PYTHON) -m ucp.docs.datasheet --check
 
-# What CI runs
-test: unit original edgeband signoff pages segment-signoff kit-drc
+# What CI runs: the views, then the unit tests, the library's run and the segment's side by side, each line marked
+# with its part
+test: models original edgeband
+	$(MAKE) --no-print-directory -j4 test-parts
+
+test-parts: test-unit test-library test-segment-signoff test-kit-drc
+test-segment-signoff test-kit-drc: test-segment
+
+test-unit test-library test-segment test-segment-signoff test-kit-drc:
+	$(MAKE) --no-print-directory BUILT=1 $(PART) 2>&1 | sed -u 's/^/$(PART) | /'
+
+test-unit: PART = unit
+test-library: PART = pages
+test-segment: PART = segment
+test-segment-signoff: PART = segment-signoff
+test-kit-drc: PART = kit-drc
+
+# What each step needs built first, unless the caller has built it
+ifeq ($(BUILT),)
+unit: extracted
+original edgeband segment: cells
+signoff: cells models
+segment-signoff kit-drc: segment
+endif
 
 # Regenerate the committed reports from fresh runs (minutes); the sizing report reads the couple bench's netlist,
 # and the vdd clamp's study the extracted netlist of ucp_clamp_vdd

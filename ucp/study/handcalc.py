@@ -44,6 +44,8 @@ STEP_LIMIT = 1e-9
 # The pad's settling under the clamp's own current, in volts and rounds of false position
 DROP_TOLERANCE = 1e-6
 DROP_ROUNDS = 60
+SOLVE_TOLERANCE = 1e-12  # V
+SOLVE_ROUNDS = 100
 
 
 # Gate node
@@ -251,14 +253,29 @@ def pad_drop(gate_, charge, source, floating, vth, high, source_ohm):
 
 
 def solve(gate_, charge, pad, floating, vth, high, line=True):
+    """Gate volts within +-high that hold charge, by false position with the Illinois step."""
     low, top = -high, high
-    for _ in range(60):
-        middle = (low + top) / 2
-        if node_charge(gate_, middle, pad, floating, vth, line) < charge:
-            low = middle
+    f_low = node_charge(gate_, low, pad, floating, vth, line) - charge
+    f_top = node_charge(gate_, top, pad, floating, vth, line) - charge
+    if f_low >= 0:
+        return low
+    if f_top <= 0:
+        return top
+    side = 0
+    for _ in range(SOLVE_ROUNDS):
+        middle = (low * f_top - top * f_low) / (f_top - f_low)
+        value = node_charge(gate_, middle, pad, floating, vth, line) - charge
+        if value < 0:
+            low, f_low = middle, value
+            f_top = f_top / 2 if side == -1 else f_top
+            side = -1
         else:
-            top = middle
-    return (low + top) / 2
+            top, f_top = middle, value
+            f_low = f_low / 2 if side == 1 else f_low
+            side = 1
+        if top - low < SOLVE_TOLERANCE or value == 0:
+            return middle
+    raise NetlistError(f"the gate voltage did not settle in {SOLVE_ROUNDS} rounds")
 
 
 @dataclass

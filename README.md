@@ -331,9 +331,12 @@ On a fresh machine, these two commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | builds every cell (Magic Tcl, GDS, LEF), extracts and characterises it, writes the Verilog models, and copies the committed views into `magic/`, `lef/`, `lib/`, `verilog/` and `cells/` |
-| `make test` | what CI runs: a rebuild and characterisation of every cell, the unit tests, the likeness check against the kit's I/O cells, the edge-band check, `signoff run signoff/ucp_io.toml`, the check of the committed datasheets against that run, and the segment's flow, its whole sign-off and the kit DRC of its kit junctions |
+| `make test` | what CI runs: a rebuild and characterisation of every cell, the likeness check against the kit's I/O cells and the edge-band check, then four parts side by side: the unit tests, `signoff run signoff/ucp_io.toml` with the check of the committed datasheets against that run, and, after the segment's flow, its whole sign-off and the kit DRC of its kit junctions |
 
-`.ci/run` installs what CI needs and calls `make test`.
+`.ci/run` installs what CI needs and calls `make test`. The unit tests run one pytest-xdist worker a
+core, each test in a run folder of its own. While the parts run side by side, each line of their
+output starts with the step that wrote it (`unit`, `pages`, `segment`, `segment-signoff` or
+`kit-drc`), and `make test` fails when any part fails.
 
 ## Tools
 
@@ -346,7 +349,7 @@ On a fresh machine, these two commands do all the set-up and work:
 | Icarus Verilog (`iverilog`, `vvp`) | the unit test that runs a Verilog model with its `specify` delays |
 | the IHP SG13G2 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME` | the ring template and the bond pad, read at build time, and the segment's flow |
 | OpenROAD, Yosys and Verilator | the segment's flow and its testbench |
-| Python 3.10 or newer with numpy, and pytest and docutils for the tests | the generators and tests |
+| Python 3.10 or newer with numpy, and pytest, pytest-xdist and docutils for the tests | the generators and tests |
 
 ## Layout of the repository
 
