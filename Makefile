@@ -49,7 +49,7 @@ views: cells models
 
 # The unit tests, one worker a core, each test in a run folder of its own
 unit:
-	$(PYTHON) -m pytest -v -n auto tests
+	$(PYTHON) -m pytest -v -n auto --durations=15 tests
 
 original:
 	$(PYTHON) -m ucp.checks.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
@@ -81,7 +81,8 @@ SEGMENT_STAGES := synth floorplan place cts route finish
 SEGMENT_RESULTS := build/segment/results/ihp-sg13g2/ucp_segment/base
 SEGMENT_LEFS = $(KIT_IO)/lef/sg13g2_io.lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/bondpad_70x70.lef \
 	$(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
-SEGMENT_FLOW = $(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/segment/config.mk \
+# Run the flow's make without this make's jobs and variables, because the flow's stage targets fail in parallel
+SEGMENT_FLOW = MAKEFLAGS= $(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/segment/config.mk \
 	WORK_HOME=$(CURDIR)/build/segment NUM_CORES=$(JOBS)
 segment:
 	rm -rf build/segment && mkdir -p build/segment

@@ -397,8 +397,10 @@ numbering after finding 18. The figures in the failing case are the review's.
        corners, and the junction check of ``make segment`` finds
        ``u_pad_clk`` and ``u_pad_iovdd`` abutting the south-west corner on
        its two sides. ``make kit-drc`` judges that corner and the other three,
-       each with the cells that abut it. ``ucp_corner`` and its array are not built yet. Pending
-       rows ``brief:corner_array`` and the ``ucp_io:*:ucp_corner`` rows.
+       each with the cells that abut it. ``ucp_corner`` is proven by
+       ``ucp_array_corner`` in the library run, by the edge-band check, and
+       by ``make kit-drc``, which sets it with a kit cell of every edge-band
+       group on each of its arms.
    * - 22
      - Verilog delays taken at the typ table's smallest point (0.083 and
        0.450 ns for the kit's input cell) lie below the slow table's range
@@ -509,8 +511,9 @@ pending row that holds the part open.
        named in each committed view's header, which fails ``rebuilt``.
      - low
      - The split lands with regenerated patches and rebuilt views.
-     - Not built yet: the package is still one folder. No pending row holds
-       it, because the split changes no figure or check.
+     - ``ucp/`` holds one subpackage a stage. The whole library run on a
+       clean clone of 2fe00c7 passed ``faults`` (9 of 9) and ``rebuilt`` (39
+       of 39).
 
 Findings from the segment's sign-off
 ------------------------------------
@@ -686,31 +689,27 @@ through the kit's decks. The figures in the failing case are the review's.
        ``tests/test_kitdrc.py`` runs the kit's decks on
        ``sg13g2_IOPadTriOut4mA`` and ``sg13g2_IOPadInOut30mA`` with a
        ``ucp_fill2`` between them, which must pass, and with a copy of
-       ``ucp_fill2`` whose NWell is taken back, which must fail with NW.b1
-       at the junction.
+       ``ucp_fill2`` whose NWell is taken back, which must fail with NW.b1,
+       NBL.c and NBL.d in the gap between the two kit cells.
 
 Status
 ------
 
-"Not yet built" means that the test or run is named here but does not exist in
-the project yet. The project holds the ring template reader
-``ucp/kit.py``, the likeness check ``ucp/checks/original.py``, the edge-band
-check ``ucp/checks/edgeband.py``, the hand calculation ``ucp/study/handcalc.py``, the
-schematic sweep ``ucp/study/sweep.py``, the characteriser ``ucp/views/characterise.py``,
-the Liberty reader ``ucp/views/liberty.py`` and the Verilog model writer
-``ucp/views/verilog.py``, each with its tests. The cells ``ucp_fill10``,
-``ucp_in_gg``, ``ucp_in_cc`` and ``ucp_clamp_iovdd``, and the row
-``ucp_array_row`` of all four, are signed off by ``signoff/ucp_io.toml`` with
-signoff's drc, lvs, pex, lef (the row has no LEF) and logic at both corners,
-and the four cells also with its liberty and arcs checks on the Liberty files
-in ``lib/``. The ``couple``, ``signal``, ``monitor`` and ``clamp`` benches meet
-every binding row of the specification at both corners, and the specified
-faults are listed and caught. The other cells are not drawn yet, among them
-``ucp_clamp_vdd``, ``ucp_bidir_cc``, the narrow fillers, the corner and the
-ground pad cells. Also not built yet is the second array. The pad-frame segment
-in ``segment/`` is built by ``make segment`` and run whole through
-``signoff/segment.toml``, at the slow and typical corners only. Its kit
-junctions are judged by the kit's own decks in ``make kit-drc``
-(``ucp/checks/kitdrc.py``), because signoff's drc takes the kit's I/O cells as black
-boxes. The datasheets of the four built cells are in ``doc/datasheets/``, written by
+"Not built yet" means that the test or run is named here but does not exist in
+the project yet, and a row of ``signoff/pending`` holds it open. Eleven cells
+are built with every view: ``ucp_in_cc``, ``ucp_in_gg``, ``ucp_clamp_iovdd``,
+``ucp_clamp_vdd``, ``ucp_ground_iovss``, ``ucp_ground_vss``, the four fillers
+and ``ucp_corner``. They and the arrays ``ucp_array_row`` and
+``ucp_array_corner`` are judged by ``signoff/ucp_io.toml`` with signoff's drc,
+lvs, pex, lef (the arrays have no LEF) and logic, and the cells with its
+liberty and arcs checks on the Liberty files in ``lib/``. The ``couple``,
+``signal``, ``monitor``, ``clamp`` and ``clamp_vdd`` benches meet every binding
+row of the specification at both corners, and the specified faults are caught.
+``ucp_bidir_cc`` has a schematic and benches run on it, but no layout yet. The
+pad-frame segment in ``segment/`` is built by ``make segment`` and run whole
+through ``signoff/segment.toml`` at the slow and typical corners, because the
+fast corner is not built yet. Its kit junctions, and rows that set each Ucoupe
+filler and the corner between kit cells, are judged by the kit's own decks in
+``make kit-drc``, because signoff's drc takes the kit's I/O cells as black
+boxes. The datasheets of the built cells are in ``doc/datasheets/``, written by
 ``python3 -m ucp.docs.datasheet`` from the last whole run.

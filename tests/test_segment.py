@@ -22,7 +22,10 @@ def floorplan(work, die, height=None):
                f"WORK_HOME={work}", "NUM_CORES=1", f"DIE_AREA=0 0 {die} {height}", "CORE_AREA=345 345 645 645",
                "floorplan"]
     print(f"floorplan on a die of {die} by {height} um", flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
+
+    # Keep the jobs of a calling make from the flow, whose stage targets fail in parallel
+    settings = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(command, capture_output=True, text=True, env=settings)
     log = work / "logs" / "ihp-sg13g2" / "ucp_segment" / "base" / "2_1_floorplan.log"
     return result.returncode, log.read_text() if log.is_file() else ""
 
