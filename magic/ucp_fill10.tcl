@@ -420,54 +420,35 @@ box 8um 166.23um 10um 167.77um
 paint nwell
 
 # rail vias
-box 2.5um 66.5um 7.5um 91um
-paint via3
-box 2.5um 94um 7.5um 118.5um
-paint via3
-box 2.5um 66.5um 7.5um 91um
-paint via4
-box 2.5um 94um 7.5um 118.5um
-paint via4
-box 2.5um 66.5um 7.5um 91um
-paint via5
-box 2.5um 94um 7.5um 118.5um
-paint via5
+foreach {x0 y0 x1 y1} {2.5 66.5 2.79 91 4.5 66.5 4.79 91 6.5 66.5 6.79 91} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via3}
+foreach {x0 y0 x1 y1} {2.5 94 2.79 118.5 4.5 94 4.79 118.5 6.5 94 6.79 118.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via3}
+foreach {x0 y0 x1 y1} {2.5 66.5 2.79 91 4.5 66.5 4.79 91 6.5 66.5 6.79 91} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 94 2.79 118.5 4.5 94 4.79 118.5 6.5 94 6.79 118.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 66.5 3.12 91 4.5 66.5 5.12 91 6.5 66.5 7.12 91} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
+foreach {x0 y0 x1 y1} {2.5 94 3.12 118.5 4.5 94 5.12 118.5 6.5 94 7.12 118.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
 box 2.5um 68um 7.5um 89.5um
 paint via6
 box 2.5um 95.5um 7.5um 117um
 paint via6
-box 2.5um 7.5um 7.5um 32um
-paint via3
-box 2.5um 35um 7.5um 59.5um
-paint via3
-box 2.5um 126.5um 7.5um 133.5um
-paint via3
-box 2.5um 7.5um 7.5um 32um
-paint via4
-box 2.5um 35um 7.5um 59.5um
-paint via4
-box 2.5um 126.5um 7.5um 133.5um
-paint via4
-box 2.5um 7.5um 7.5um 32um
-paint via5
-box 2.5um 35um 7.5um 59.5um
-paint via5
-box 2.5um 126.5um 7.5um 133.5um
-paint via5
+foreach {x0 y0 x1 y1} {2.5 7.5 2.79 32 4.5 7.5 4.79 32 6.5 7.5 6.79 32} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via3}
+foreach {x0 y0 x1 y1} {2.5 35 2.79 59.5 4.5 35 4.79 59.5 6.5 35 6.79 59.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via3}
+foreach {x0 y0 x1 y1} {2.5 126.5 2.79 133.5 4.5 126.5 4.79 133.5 6.5 126.5 6.79 133.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via3}
+foreach {x0 y0 x1 y1} {2.5 7.5 2.79 32 4.5 7.5 4.79 32 6.5 7.5 6.79 32} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 35 2.79 59.5 4.5 35 4.79 59.5 6.5 35 6.79 59.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 126.5 2.79 133.5 4.5 126.5 4.79 133.5 6.5 126.5 6.79 133.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 7.5 3.12 32 4.5 7.5 5.12 32 6.5 7.5 7.12 32} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
+foreach {x0 y0 x1 y1} {2.5 35 3.12 59.5 4.5 35 5.12 59.5 6.5 35 7.12 59.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
+foreach {x0 y0 x1 y1} {2.5 126.5 3.12 133.5 4.5 126.5 5.12 133.5 6.5 126.5 7.12 133.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
 box 2.5um 9um 7.5um 30.5um
 paint via6
 box 2.5um 36.5um 7.5um 58um
 paint via6
 box 2.5um 128um 7.5um 132um
 paint via6
-box 2.5um 140.5um 7.5um 155.3um
-paint via4
-box 2.5um 140.5um 7.5um 157.5um
-paint via5
-box 2.5um 162.7um 7.5um 177.5um
-paint via4
-box 2.5um 160.5um 7.5um 177.5um
-paint via5
+foreach {x0 y0 x1 y1} {2.5 140.5 2.79 155.3 4.5 140.5 4.79 155.3 6.5 140.5 6.79 155.3} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 140.5 3.12 157.5 4.5 140.5 5.12 157.5 6.5 140.5 7.12 157.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
+foreach {x0 y0 x1 y1} {2.5 162.7 2.79 177.5 4.5 162.7 4.79 177.5 6.5 162.7 6.79 177.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via4}
+foreach {x0 y0 x1 y1} {2.5 160.5 3.12 177.5 4.5 160.5 5.12 177.5 6.5 160.5 7.12 177.5} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint via5}
 
 # NWell bands
 box 0um 5.38um 10um 61.62um

@@ -65,3 +65,40 @@ def test_magic_keeps_a_label_on_every_layer(tmp_path):
     print(saved)
     found = sorted(re.findall(r"^flabel (\w+) .* iovdd$", saved, re.M))
     assert found == ["metal3", "metal4", "metal5"]
+
+
+# Rail vias
+
+def test_boxes_painted_in_one_loop():
+    drawing = Drawing("loop", "tests/test_magic.py")
+    drawing.paint_each("via3", [(2.5, 66.5, 2.79, 91.0), (4.5, 66.5, 4.79, 91.0)])
+    assert drawing.lines == ["foreach {x0 y0 x1 y1} {2.5 66.5 2.79 91 4.5 66.5 4.79 91} "
+                             "{box ${x0}um ${y0}um ${x1}um ${y1}um; paint via3}"]
+    with pytest.raises(magic.MagicError, match="empty box"):
+        drawing.paint_each("via3", [(2.5, 66.5, 2.5, 91.0)])
+
+
+@pytest.mark.parametrize("across_x", [True, False], ids=["rail along x", "rail along y"])
+def test_rail_vias_stand_in_rows(across_x):
+    from ucp.draw import ring
+
+    drawing = Drawing("rows", "tests/test_magic.py")
+    box = (2.5, 66.5, 77.5, 91.0) if across_x else (66.5, 2.5, 91.0, 77.5)
+    ring.via_rows(drawing, "via3", *box, across_x=across_x)
+    values = [float(word) for word in drawing.lines[0].split("{")[2].split("}")[0].split()]
+    boxes = [tuple(values[index:index + 4]) for index in range(0, len(values), 4)]
+
+    # Expect a row one cut wide every 2 um across the rail, the last one inside it
+    assert len(boxes) == 38
+    for number, (x0, y0, x1, y1) in enumerate(boxes):
+        low, high = (x0, x1) if across_x else (y0, y1)
+        assert low == pytest.approx(2.5 + 2 * number) and high - low == pytest.approx(0.29)
+        assert ((y0, y1) if across_x else (x0, x1)) == (66.5, 91.0)
+
+
+def test_topvia2_keeps_its_full_array():
+    from ucp.draw import ring
+
+    drawing = Drawing("full", "tests/test_magic.py")
+    ring.via_rows(drawing, "via6", 2.5, 66.5, 77.5, 91.0)
+    assert drawing.lines == ["box 2.5um 66.5um 77.5um 91um", "paint via6"]

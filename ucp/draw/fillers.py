@@ -55,9 +55,9 @@ def corner(template):
                 d0, d1 = max(l0, u0) + ring.VIA_INSET, min(l1, u1) - ring.VIA_INSET
                 if d1 - d0 < 1.0:
                     continue
-                drawing.paint(VIA_ABOVE[lower], d0, d0, end, d1)
+                ring.via_rows(drawing, VIA_ABOVE[lower], d0, d0, end, d1)
                 if end - d1 >= 1.0:
-                    drawing.paint(VIA_ABOVE[lower], d0, d1, d1, end)
+                    ring.via_rows(drawing, VIA_ABOVE[lower], d0, d1, d1, end, across_x=False)
 
     # Draw the NWell bands in the edge band of each arm
     ring.wells(drawing, template, size - band, size)

@@ -51,6 +51,15 @@ class Drawing:
         self.box(x0, y0, x1, y1)
         self.lines.append(f"paint {LAYER.get(layer, layer)}")
 
+    def paint_each(self, layer, boxes):
+        """Paint one layer in many boxes with a single Tcl loop."""
+        for x0, y0, x1, y1 in boxes:
+            if x1 <= x0 or y1 <= y0:
+                raise MagicError(f"{self.cell}: empty box ({x0}, {y0}) ({x1}, {y1})")
+        values = " ".join(um(value).removesuffix("um") for box in boxes for value in box)
+        self.lines.append(f"foreach {{x0 y0 x1 y1}} {{{values}}} {{box ${{x0}}um ${{y0}}um ${{x1}}um ${{y1}}um; "
+                          f"paint {LAYER.get(layer, layer)}}}")
+
     def erase(self, layer, x0, y0, x1, y1):
         self.box(x0, y0, x1, y1)
         self.lines.append(f"erase {LAYER.get(layer, layer)}")

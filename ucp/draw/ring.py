@@ -7,6 +7,10 @@ from .magic import VIA_ABOVE
 EDGE_BAND = 2.0
 # How far via arrays stay inside the metals they join
 VIA_INSET = 0.5
+# Rail vias stand in rows one cut wide, every 2 um as in the kit's rails, rather than in a full array; a row is
+# one cut and its border wide, and TopVia2, whose cuts are 0.9 um, keeps its full array
+VIA_ROW = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "via5": 0.62}
+VIA_PITCH = 2.0
 # Least TopMetal widths of the kit's deck (TM1.a, TM2.a)
 TOP_WIDTH = {"TopMetal1": 1.64, "TopMetal2": 2.0}
 USE = {"iovdd": "power", "vdd": "power", "iovss": "ground", "vss": "ground"}
@@ -55,7 +59,28 @@ def rails(drawing, template, width):
                     continue
                 y0, y1 = max(l0, u0) + VIA_INSET, min(l1, u1) - VIA_INSET
                 if y1 - y0 >= 1.0:
-                    drawing.paint(VIA_ABOVE[lower], x0, y0, x1, y1)
+                    via_rows(drawing, VIA_ABOVE[lower], x0, y0, x1, y1)
+
+
+def via_rows(drawing, via, x0, y0, x1, y1, across_x=True):
+    """Rows of cuts one cut wide, VIA_PITCH apart, that join two rail layers over a box.
+
+    across_x: each row crosses a rail that runs along x; otherwise the rail runs along y.
+    """
+    if via not in VIA_ROW:
+        drawing.paint(via, x0, y0, x1, y1)
+        return
+    width = VIA_ROW[via]
+    start, stop = (x0, x1) if across_x else (y0, y1)
+    count = int((stop - start - width) // VIA_PITCH) + 1
+    if count < 1:
+        return
+    steps = [start + number * VIA_PITCH for number in range(count)]
+    if across_x:
+        boxes = [(step, y0, step + width, y1) for step in steps]
+    else:
+        boxes = [(x0, step, x1, step + width) for step in steps]
+    drawing.paint_each(via, boxes)
 
 
 def wells(drawing, template, x0, x1):
