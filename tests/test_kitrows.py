@@ -31,17 +31,39 @@ def lefs():
 
 # Rows as lists
 
-def test_each_kit_cell_has_the_filler_on_both_sides():
-    members = ["sg13g2_Corner", "a", "b", "c", "d"]
-    rows = kitrows.filler_rows("f", members)
-    assert rows == [[("sg13g2_Corner", "R0"), ("f", "R0"), ("a", "R0"), ("f", "R0"), ("b", "R0"), ("f", "R0")],
-                    [("f", "R0"), ("c", "R0"), ("f", "R0"), ("d", "R0"), ("f", "R0")]]
+def sides(found):
+    """The masters on the left and on the right of each kit cell in rows of masters."""
+    left, right = {}, {}
+    for row in found:
+        for number, name in enumerate(row):
+            if name.startswith("ucp_"):
+                continue
+            if number > 0:
+                left.setdefault(name, set()).add(row[number - 1])
+            if number < len(row) - 1:
+                right.setdefault(name, set()).add(row[number + 1])
+    return left, right
 
 
-def test_corner_meets_each_kit_cell_once_on_each_arm():
-    pairs = kitrows.corner_pairs(["sg13g2_Corner", "a", "b", "c"])
-    assert pairs == [("a", "b"), ("b", "c"), ("c", "a")]
-    assert sorted(right for right, _ in pairs) == sorted(above for _, above in pairs) == ["a", "b", "c"]
+@pytest.mark.parametrize("cells", [["a", "b", "c", "d", "e", "f", "g"], ["a", "b", "c"]], ids=["seven", "three"])
+def test_each_kit_cell_meets_each_filler_and_the_corner_on_both_sides(cells):
+    found = kitrows.rows(["sg13g2_Corner", *cells], FILLERS)
+    assert len(found) == len(cells)
+    assert all(row[0] == row[-1] == "ucp_corner" for row in found)
+    left, right = sides(found)
+    for cell in cells:
+        assert left[cell] == right[cell] == {*FILLERS, "ucp_corner"}, cell
+
+
+def test_rows_without_the_corner_set_one_filler_each():
+    assert kitrows.rows(["a", "b"], ["ucp_fill2", "ucp_fill5"], corner=False) == [
+        ["ucp_fill2", "a", "ucp_fill2", "b", "ucp_fill2"], ["ucp_fill5", "a", "ucp_fill5", "b", "ucp_fill5"]]
+
+
+def test_kit_corner_meets_each_filler_on_one_of_its_arms():
+    arms = kitrows.kit_corner_arms(["sg13g2_Corner", "a", "b", "c"], FILLERS)
+    assert arms == [(["ucp_fill1", "a"], ["ucp_fill2", "b"]), (["ucp_fill5", "c"], ["ucp_fill10", "a"])]
+    assert kitrows.kit_corner_arms(["a", "b"], FILLERS) == []
 
 
 def test_kit_corner_comes_first():
@@ -58,32 +80,30 @@ def test_rows_abut_and_every_kit_cell_meets_every_filler(tmp_path):
     print(f"{count} rows")
     instances, others, units = read_gds(path, macros)
     assert others == 0
+    assert {instance.orient for instance in instances} == {"N", "FN", "FS", "FW"}
 
-    # Check that every kit cell of a group stands with each filler on its left and on its right
+    # Check that each kit cell abuts every filler and, but for the kit's corner, the Ucoupe corner
     members = kitrows.kit_members(groups)
-    for filler in FILLERS:
-        for member in members:
-            boxes = [instance.box for instance in instances if instance.master == member]
-            fills = [instance.box for instance in instances if instance.master == filler]
-            left = any(fill[2] == box[0] and fill[1] == box[1] for box in boxes for fill in fills)
-            right = any(fill[0] == box[2] and fill[1] == box[1] for box in boxes for fill in fills)
-            assert right and (left or member == "sg13g2_Corner"), f"{member} and {filler}"
+    cells = [instance for instance in instances if macros[instance.master].kind != "COVER"]
+    met = {}
+    for instance in cells:
+        x0, y0, x1, y1 = instance.box
+        for other in cells:
+            a0, b0, a1, b1 = other.box
+            beside = (a1 == x0 or a0 == x1) and min(y1, b1) > max(y0, b0)
+            above = (b1 == y0 or b0 == y1) and min(x1, a1) > max(x0, a0)
+            if beside or above:
+                met.setdefault(instance.master, set()).add(other.master)
+    for member in members:
+        wanted = set(FILLERS) | (set() if member == "sg13g2_Corner" else {"ucp_corner"})
+        assert wanted <= met[member], member
 
     # Check that each kit pad sits on its bond pad, as the segment's ring sets it
     for instance in instances:
-        if macros[instance.master].kind.startswith("PAD") and instance.master.startswith("sg13g2_IOPad"):
+        if instance.master.startswith("sg13g2_IOPad"):
             x0, y0, x1, y1 = instance.box
-            upright = instance.orient == "N"
-            expected = (x0 + 5, y0 - 70, x0 + 75, y0) if upright else (x0 - 70, y0 + 5, x0, y0 + 75)
+            expected = (x0 + 5, y0 - 70, x0 + 75, y0) if instance.orient == "N" else (x0 - 70, y0 + 5, x0, y0 + 75)
             assert any(other.master == "bondpad_70x70" and other.box == expected for other in instances), instance
-
-    # Check that the corner has a kit cell on each arm
-    corners = [instance for instance in instances if instance.master == "ucp_corner"]
-    assert len(corners) == len(members) - 1
-    for corner in corners:
-        x0, y0, x1, y1 = corner.box
-        assert any(instance.box[0] == x1 and instance.box[1] == y0 for instance in instances)
-        assert any(instance.box[1] == y1 and instance.box[0] == x0 and instance.orient == "E" for instance in instances)
 
 
 def test_rows_join_a_base_layout_below_it(tmp_path):

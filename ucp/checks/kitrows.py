@@ -10,9 +10,11 @@ from .junctions import GROUPS, NARROW, JunctionError, read_groups, read_layout, 
 
 FILLERS = ("ucp_fill1", "ucp_fill2", "ucp_fill5", "ucp_fill10")
 CORNER = "ucp_corner"
-CHAIN = 3         # kit cells in one row, each with a Ucoupe filler on both sides
 GAP = 200.0       # um between rows, as between the clips of one kit DRC run
 BELOW = -1000.0   # um, the top of the rows, clear of a die placed at the origin
+
+# Orientations as the segment's ring places its cells, each (angle, mirror) of a KLayout transformation
+ORIENTS = {"N": (0, False), "FN": (180, True), "FS": (0, True), "FW": (90, True)}
 
 
 class RowsError(Exception):
@@ -25,24 +27,33 @@ def kit_members(groups):
     return sorted(members, key=lambda name: name != CORNER_CELL)
 
 
-def filler_rows(filler, members):
-    """Rows of (master, orientation) with the filler on both sides of each kit cell; the kit's corner shows one side."""
-    rows, chain = [], []
-    for member in members:
-        chain.append(member)
-        if len(chain) == CHAIN or member == members[-1]:
-            row = [] if chain[0] == CORNER_CELL else [(filler, "R0")]
-            for name in chain:
-                row += [(name, "R0"), (filler, "R0")]
-            rows.append(row)
-            chain = []
-    return rows
+def rows(members, fillers, corner=True):
+    """Rows as lists of masters along a side, kit cells between Ucoupe spacers.
 
-
-def corner_pairs(members):
-    """The Ucoupe corner with a kit cell on each arm; every kit cell meets it once with each side."""
+    With the corner, each row runs from one Ucoupe corner to the next through a kit cell more than there are
+    fillers, the fillers between them in order, and every kit cell takes each place of a row once, so that each
+    of its sides meets each filler and the corner. Without the corner, a row a filler sets that filler on both
+    sides of every kit cell.
+    """
     cells = [name for name in members if name != CORNER_CELL]
-    return [(cells[i], cells[(i + 1) % len(cells)]) for i in range(len(cells))]
+    if not corner:
+        return [[filler] + [item for cell in cells for item in (cell, filler)] for filler in fillers]
+    found = []
+    for start in range(len(cells)):
+        row = [CORNER]
+        for step in range(len(fillers) + 1):
+            row += [cells[(start + step) % len(cells)], fillers[step] if step < len(fillers) else CORNER]
+        found.append(row)
+    return found
+
+
+def kit_corner_arms(members, fillers):
+    """The kit's corner with a filler on each arm and a kit cell beyond it: [(right arm, top arm)]."""
+    if CORNER_CELL not in members:
+        return []
+    cells = [name for name in members if name != CORNER_CELL]
+    arms = [[filler, cells[number % len(cells)]] for number, filler in enumerate(fillers)]
+    return [(arms[number], arms[number + 1] if number + 1 < len(arms) else []) for number in range(0, len(arms), 2)]
 
 
 def load_cells(layout, sources, names):
@@ -64,27 +75,49 @@ def load_cells(layout, sources, names):
 
 
 def place(layout, top, name, orient, x, y, width, height, bond=None):
-    """Place a master with its boundary's lower left at (x, y), upright or turned as the west row turns it.
+    """Place a master in an orientation of ORIENTS with its boundary's lower left at (x, y); return its box.
 
     bond: the bond pad's offset from the cell's origin, where the ring gives the cell the platform's bond pad.
     """
     import klayout.db as db
 
-    if orient == "R0":
-        trans = db.DCplxTrans(1, 0, False, x, y)
-    else:
-        trans = db.DCplxTrans(1, 270, False, x, y + width)
+    angle, mirror = ORIENTS[orient]
+    trans = db.DCplxTrans(1, angle, mirror, 0, 0)
+    box = db.DBox(0, 0, width, height).transformed(trans)
+    trans = db.DCplxTrans(db.DVector(x - box.left, y - box.bottom)) * trans
     top.insert(db.DCellInstArray(layout.cell(name).cell_index(), trans))
     if bond is not None:
         top.insert(db.DCellInstArray(layout.cell(BONDPAD).cell_index(), trans * db.DCplxTrans(*bond)))
-    return (x, y, x + (width if orient == "R0" else height), y + (height if orient == "R0" else width))
+    return x, y, x + box.width(), y + box.height()
+
+
+def place_row(layout, top, row, macros, y, south, bond):
+    """Place a row with its top at y, along a south side from its west corner or, not south, along a west side
+    from its south corner; return the bottom of what it placed, bond pads included."""
+    sizes = [(float(macros[name].width), float(macros[name].height)) for name in row]
+    height = max(height for _, height in sizes)
+    length = sum(width for width, _ in sizes)
+    bottom = y - height - float(macros[BONDPAD].height) if south else y - length
+    along = 0.0
+    for number, (name, (width, cell_height)) in enumerate(zip(row, sizes)):
+        if name in (CORNER, CORNER_CELL):
+            orient = "N" if number == 0 else ("FN" if south else "FS")
+        else:
+            orient = "N" if south else "FW"
+        if south:
+            place(layout, top, name, orient, along, y - height, width, cell_height, bond(name))
+        else:
+            place(layout, top, name, orient, 0.0, bottom + along, width, cell_height, bond(name))
+        along += width
+    return bottom
 
 
 def write(path, macros, groups, sources, fillers=FILLERS, corner=True, base=None):
     """Write the rows below the base layout's top cell, or alone, into path; return the count of rows.
 
     Each kit pad gets the platform's bond pad where the segment's ring puts it, so that a kit pad stands
-    here as it does in the segment and its run alone serves both.
+    here as it does in the segment and its run alone serves both. Rows alternate between the south side's
+    orientation and the west side's, so that the corner meets kit cells on both of its arms.
     """
     import klayout.db as db
 
@@ -103,46 +136,45 @@ def write(path, macros, groups, sources, fillers=FILLERS, corner=True, base=None
         except JunctionError as error:
             raise RowsError(str(error)) from None
     pads = {name for name in members if macros[name].kind != NARROW and name != CORNER_CELL}
-    names = set(members) | set(fillers) | ({CORNER} if corner else set()) | ({BONDPAD} if pads else set())
+    names = set(members) | set(fillers) | ({CORNER} if corner else set()) | {BONDPAD}
     for name in sorted(names):
         if name not in macros:
             raise RowsError(f"no LEF given holds {name}")
+    load_cells(layout, sources, sorted(names))
 
     def offset(name):
         return bond if name in pads else None
-    load_cells(layout, sources, sorted(names))
 
-    # Rows of each filler between kit cells
-    y, count = BELOW, 0
-    for filler in fillers:
-        for row in filler_rows(filler, members):
-            x = 0.0
-            height = max(float(macros[name].height) for name, _ in row)
-            for name, orient in row:
-                box = place(layout, top, name, orient, x, y - height, float(macros[name].width),
-                            float(macros[name].height), offset(name))
-                x = box[2]
-            y -= height + GAP
-            count += 1
+    # Place the rows one below the other
+    found = rows(members, fillers, corner)
+    y = BELOW
+    for number, row in enumerate(found):
+        y = place_row(layout, top, row, macros, y, number % 2 == 0, offset) - GAP
 
-    # The corner with a kit cell on its right arm, upright, and on its top arm, turned as the west row is
-    if corner:
-        size = float(macros[CORNER].width)
-        for right, above in corner_pairs(members):
-            bottom = y - size - float(macros[above].width)
-            place(layout, top, CORNER, "R0", 0.0, bottom, size, size)
-            place(layout, top, right, "R0", size, bottom, float(macros[right].width), float(macros[right].height),
-                  offset(right))
-            place(layout, top, above, "R270", 0.0, bottom + size, float(macros[above].width),
-                  float(macros[above].height), offset(above))
-            y = bottom - GAP
-            count += 1
+    # Set the kit's corner with its arms below them, the top arm along a west side
+    arms = kit_corner_arms(members, fillers)
+    for right, above in arms:
+        size = float(macros[CORNER_CELL].height)
+        length = sum(float(macros[name].width) for name in above)
+        bottom = y - length - size - float(macros[BONDPAD].height)
+        place(layout, top, CORNER_CELL, "N", 0.0, bottom, size, size)
+        along = size
+        for name in right:
+            width, height = float(macros[name].width), float(macros[name].height)
+            place(layout, top, name, "N", along, bottom, width, height, offset(name))
+            along += width
+        along = bottom + size
+        for name in above:
+            width, height = float(macros[name].width), float(macros[name].height)
+            place(layout, top, name, "FW", 0.0, along, width, height, offset(name))
+            along += width
+        y = bottom - GAP
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.select_cell(top.cell_index())
     layout.write(str(path), options)
-    return count
+    return len(found) + len(arms)
 
 
 def main(arguments=None):
