@@ -236,11 +236,14 @@ Ucoupe cell's. The kit draws Activ strips up to its cell edge and pushes pSD 0.1
 
 The segment never sets a Ucoupe filler between two kit cells, nor `ucp_corner` beside one, so the
 target first writes rows below the routed die into a copy of its GDS (`python3 -m ucp.checks.kitrows`).
-Each Ucoupe filler stands on both sides of one kit cell of every edge-band group of
-`segment/kit_groups.txt`, three kit cells to a row, and `ucp_corner` has a kit cell of every group
-on each of its arms, upright on the right arm and turned as the west row turns it on the top arm.
-Each kit pad stands on the platform's bond pad where the segment's ring sets it, so that one run of
-its master alone serves the segment and the rows.
+Each row runs from one `ucp_corner` to the next through five kit cells, taken in turn from the
+edge-band groups of `segment/kit_groups.txt`, with `ucp_fill1`, `ucp_fill2`, `ucp_fill5` and
+`ucp_fill10` between them in that order. Every kit cell takes each place of a row once, so each of
+its sides meets each filler and the corner. The rows alternate between the orientations of the
+segment's south and west sides, so the corner meets kit cells on both of its arms, and the kit's
+corner gets a filler on each arm with a kit cell beyond it. Each kit pad stands on the platform's
+bond pad where the segment's ring sets it, so that one run of its master alone serves the segment
+and the rows.
 
 The target then reads that GDS, which holds every cell's whole geometry, and cuts one clip for each
 set of kit instances that abut Ucoupe cells. Kit instances on the two sides of a Ucoupe filler or
