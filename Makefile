@@ -132,14 +132,14 @@ test: models original edgeband
 test-parts: test-unit test-library test-segment-signoff test-kit-drc
 test-segment-signoff test-kit-drc: test-segment
 
-# Give the library's run, the longest part, the cores first; the others take what it leaves
+# Let the unit tests take the cores that the other parts leave, since the segment's flow and its kit DRC take longest
 test-unit test-library test-segment test-segment-signoff test-kit-drc:
 	nice -n $(NICENESS) $(MAKE) --no-print-directory BUILT=1 $(PART) 2>&1 | sed -u 's/^/$(PART) | /'
 
-NICENESS = 10
+NICENESS = 0
 test-unit: PART = unit
+test-unit: NICENESS = 10
 test-library: PART = pages
-test-library: NICENESS = 0
 test-segment: PART = segment
 test-segment-signoff: PART = segment-signoff
 test-kit-drc: PART = kit-drc
