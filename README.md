@@ -283,6 +283,7 @@ which no check of signoff asks.
 | equal edge bands | `make edgeband` (`python3 -m ucp.checks.edgeband`) | no check compares the bands that abutting pad cells set against each other |
 | ring junctions | `python3 -m ucp.checks.junctions`, run by `make segment` | no check asks that the ring abuts each kind of kit cell to Ucoupe cells |
 | kit DRC of the segment's junctions | `make kit-drc` (`python3 -m ucp.checks.kitdrc`) | its block drc keeps only the metal and NWell of a kit I/O cell |
+| receive path of `ucp_bidir_cc` | `python3 -m ucp.checks.receive NETLIST [--corners typ slow]` | its logic check takes an inout pin with a function as an output only, so it never drives `pad` |
 
 ## Using the cells in your own ring
 
