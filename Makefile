@@ -1,7 +1,10 @@
 # Ucoupe pad library
 
 PYTHON ?= python3
-CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_fill1 ucp_fill2 ucp_fill5 ucp_corner
+CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_fill1 ucp_fill2 ucp_fill5 ucp_corner \
+	ucp_bidir_cc
+# Cells in the Liberty files and with Verilog models; the bidirectional cell's three-state arcs are not characterised yet
+MODELLED := $(filter-out ucp_bidir_cc,$(CELLS))
 ARRAY := ucp_fill10 ucp_in_gg ucp_fill1 ucp_in_cc ucp_fill2 ucp_clamp_iovdd ucp_fill5 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
 CORNER_ARRAY := ucp_fill1 ucp_fill2 ucp_fill5 ucp_fill10
 LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
@@ -14,7 +17,7 @@ KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all cells extracted liberty models views test unit original edgeband kit-groups signoff pending datasheets pages \
+.PHONY: all cells extracted liberty models views test unit original receive edgeband kit-groups signoff pending datasheets pages \
 	reports clean segment segment-signoff kit-drc test-parts test-unit test-library test-segment test-segment-signoff test-kit-drc
 
 all: views
@@ -31,16 +34,19 @@ extracted: cells
 
 # Liberty files of both corners from the extracted netlists (minutes)
 liberty: extracted
-	$(PYTHON) -m ucp.views.characterise --jobs $(JOBS) --out build/lib $(CELLS)
+	$(PYTHON) -m ucp.views.characterise --jobs $(JOBS) --out build/lib $(MODELLED)
 
 # Verilog models whose specify delays are entries of those Liberty files
 models: liberty
-	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
+	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(MODELLED)
 
 # Copy the generated views that are committed
 views: cells models
 	for cell in $(CELLS); do \
-	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
+	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ || exit 1; \
+	done
+	for cell in $(MODELLED); do \
+	  cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
 	for array in ucp_array_row ucp_array_corner; do \
 	  cp build/cells/$$array.cdl cells/ && cp build/verilog/$$array.v verilog/ || exit 1; \
@@ -53,6 +59,10 @@ unit:
 
 original:
 	$(PYTHON) -m ucp.checks.original $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# The bidirectional cell's receive path with its driver off, at typ and slow: p2c follows pad
+receive:
+	$(PYTHON) -m ucp.checks.receive build/extracted/ucp_bidir_cc.spice
 
 # Every cell draws the same band along its left and right edges
 edgeband:
@@ -126,7 +136,7 @@ pages: signoff
 
 # What CI runs: the views, then the unit tests, the library's run and the segment's side by side, each line marked
 # with its part
-test: models original edgeband
+test: models original edgeband receive
 	$(MAKE) --no-print-directory -j4 test-parts
 
 test-parts: test-unit test-library test-segment-signoff test-kit-drc
@@ -146,7 +156,7 @@ test-kit-drc: PART = kit-drc
 
 # What each step needs built first, unless the caller has built it
 ifeq ($(BUILT),)
-unit: extracted
+unit receive: extracted
 original edgeband segment: cells
 signoff: cells models
 segment-signoff kit-drc: segment

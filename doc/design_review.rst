@@ -483,8 +483,10 @@ pending row that holds the part open.
      - ``ucp_bidir_cc`` has a ``vdd`` detector on ``iovdd`` that holds both
        output gates off while ``vdd`` is absent. The locked row
        ``bidir_powerup_leakage`` bounds the pad current at 20 nA.
-     - Not built yet: ``ucp_io:spec:bidir_*`` and the ``ucp_io`` rows of
-       ``ucp_bidir_cc``.
+     - The ``drive_bidir`` bench in the library run: 0.90 nA at typ and
+       1.75 nA at slow, with ``pg`` at ``iovdd`` and ``ng`` at ``iovss``,
+       on the extracted cell (``signoff sim signoff/ucp_io.toml
+       drive_bidir`` at the cell's landing).
    * - 27
      - signoff counts an inout pin with a function as an output only. It
        skips the disable arcs, measures no capacitance on ``pad``, does not
@@ -493,8 +495,13 @@ pending row that holds the part open.
      - medium
      - Each gap becomes a ``tool:`` row, and a second simulation of the
        project's own stands in at one point each.
-     - Not built yet: the ``ucp_io`` rows of ``ucp_bidir_cc`` and
-       ``brief:bidir_benches``.
+     - ``make receive`` (``ucp/checks/receive.py``) drives ``pad`` of the
+       extracted cell through both levels with ``c2p_en`` low, at typ and
+       slow, and ``tests/test_receive.py`` holds a copy with ``p2c``
+       inverted, which fails. Not built yet: the ``tool:`` rows, which
+       need the cell's Liberty entry and Verilog model before signoff's
+       logic and arcs checks reach it, and the stand-ins for the disable
+       delay and the pad capacitance.
    * - 28
      - At the kit's fast corner (ff, 3.6 V, -40 C) the NMOS coupling window
        narrows to about 70 to 78 fF, inside the plate's 9 % spread, and at
@@ -599,10 +606,9 @@ through the kit's decks. The figures in the failing case are the review's.
      - ``ucp_bidir_cc`` takes the place of the ``ucp_in_gg`` input
        ``u_pad_b``, and ``ucp_in_gg`` is proven by the abutment row and the
        edge-band check alone.
-     - Not built yet: the cell's layout (``ucp_io`` rows of
-       ``ucp_bidir_cc``). The step that covers it is the segment with
-       ``ucp_bidir_cc``, judged by ``make segment`` with its junction check
-       and by the segment's whole ``signoff run``.
+     - Not built yet: the segment with ``ucp_bidir_cc``, which needs the
+       cell's Liberty entry, judged by ``make segment`` with its junction
+       check and by the segment's whole ``signoff run``.
    * - 33
      - A pad capacitance of 0.45 pF is out of reach of the listed changes.
        The extracted ``ucp_in_cc`` holds about 700 fF, of which 57 fF lies in
@@ -705,7 +711,9 @@ lvs, pex, lef (the arrays have no LEF) and logic, and the cells with its
 liberty and arcs checks on the Liberty files in ``lib/``. The ``couple``,
 ``signal``, ``monitor``, ``clamp`` and ``clamp_vdd`` benches meet every binding
 row of the specification at both corners, and the specified faults are caught.
-``ucp_bidir_cc`` has a schematic and benches run on it, but no layout yet. The
+``ucp_bidir_cc`` is drawn and passes drc, lvs, pex, lef and original, and
+its benches run on the extracted cell, but it has no Liberty entry or Verilog
+model yet. The
 pad-frame segment in ``segment/`` is built by ``make segment`` and run whole
 through ``signoff/segment.toml`` at the slow and typical corners, because the
 fast corner is not built yet. Its kit junctions, and rows that set each Ucoupe

@@ -102,3 +102,21 @@ def test_topvia2_keeps_its_full_array():
     drawing = Drawing("full", "tests/test_magic.py")
     ring.via_rows(drawing, "via6", 2.5, 66.5, 77.5, 91.0)
     assert drawing.lines == ["box 2.5um 66.5um 77.5um 91um", "paint via6"]
+
+
+# Transistors with a gate pad each
+
+def test_split_gates_get_pads_of_their_own():
+    from ucp.draw.devices import split_mos
+
+    drawing = Drawing("split", "tests/test_magic.py")
+    device = split_mos(drawing, "p", 10.0, 20.0, 2.0, 0.13, ["top", "bottom", "top"], sd=1.0)
+    assert len(device.gates) == 3 and len(device.columns) == 4
+    tops = [pad for pad in device.pads if pad[1] > 22.0]
+    bottoms = [pad for pad in device.pads if pad[3] < 20.0]
+    assert len(tops) == 2 and len(bottoms) == 1
+
+    # Expect each pad a contact wide round its gate, and apart from its neighbours
+    for (g0, g1), pad in zip(device.gates, device.pads):
+        assert pad[0] < g0 and pad[2] > g1 and pad[2] - pad[0] == pytest.approx(0.26)
+    assert all(b[0] - a[2] > 0.18 for a, b in zip(device.pads, device.pads[1:]))

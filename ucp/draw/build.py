@@ -5,7 +5,7 @@ import shutil
 import sys
 
 from ..kit import ROOT, TemplateError, read
-from . import fillers, finish, grounds, inputs, lef, magic, supplies
+from . import bidir, fillers, finish, grounds, inputs, lef, magic, supplies
 
 PORTS = ["iovdd", "iovss", "vdd", "vss"]
 CELLS = {
@@ -20,6 +20,7 @@ CELLS = {
     "ucp_clamp_vdd": supplies.clamp_vdd,
     "ucp_ground_iovss": grounds.ground_iovss,
     "ucp_ground_vss": grounds.ground_vss,
+    "ucp_bidir_cc": bidir.bidirectional,
 }
 
 

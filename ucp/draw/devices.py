@@ -63,6 +63,44 @@ def mos(drawing, kind, x, y, w, l, fingers, sd=0.8, bar="top", bar_gap=0.4, bar_
     return Mos(columns, gates, y, y + w, (bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12))
 
 
+def split_mos(drawing, kind, x, y, w, l, sides, sd=0.8, bar_gap=0.4):
+    """A transistor of several gates, each with a contacted poly pad of its own above or below.
+
+    sides: "top" or "bottom" for each gate, left to right. The Mos's bar is the first gate's pad, and
+    its pads holds every gate's Metal1 pad.
+    """
+    fingers = len(sides)
+    length = fingers * l + (fingers + 1) * sd
+    drawing.paint(DIFF[kind], x, y, x + length, y + w)
+    columns, gates, pads = [], [], []
+    for i in range(fingers + 1):
+        left = snap(x + i * (sd + l))
+        columns.append((left, left + sd))
+        inner = (left + (CONTACT_TO_GATE if i > 0 else CONTACT_IN_DIFF), left + sd - (CONTACT_TO_GATE if i < fingers else CONTACT_IN_DIFF))
+        drawing.paint(DIFF_CONTACT[kind], inner[0], y + CONTACT_IN_DIFF, inner[1], y + w - CONTACT_IN_DIFF)
+        drawing.paint("metal1", inner[0], y + CONTACT_IN_DIFF - M1_END, inner[1], y + w - CONTACT_IN_DIFF + M1_END)
+    for i, side in enumerate(sides):
+        left = snap(x + sd + i * (sd + l))
+        gates.append((left, left + l))
+
+        # Widen the pad past a short gate so that it holds a contact
+        pad0, pad1 = left + l / 2 - max(l, 0.5) / 2, left + l / 2 + max(l, 0.5) / 2
+        if side == "top":
+            by0, by1 = y + w + bar_gap, y + w + bar_gap + 0.5
+            drawing.paint("poly", left, y - ENDCAP, left + l, by1)
+        else:
+            by0, by1 = y - bar_gap - 0.5, y - bar_gap
+            drawing.paint("poly", left, by0, left + l, y + w + ENDCAP)
+        drawing.paint("poly", snap(pad0), by0, snap(pad1), by1)
+        drawing.paint("pc", snap(pad0) + 0.17, by0 + 0.17, snap(pad1) - 0.17, by1 - 0.17)
+        metal = (snap(pad0) + 0.12, by0 + 0.12, snap(pad1) - 0.12, by1 - 0.12)
+        drawing.paint("metal1", *metal)
+        pads.append(metal)
+    device = Mos(columns, gates, y, y + w, pads[0])
+    device.pads = pads
+    return device
+
+
 def column_metal(device, index):
     """Metal1 strip of one source or drain column: (x0, y0, x1, y1)."""
     x0, x1 = device.columns[index]

@@ -193,9 +193,9 @@ def via_pad(drawing, line, bar):
     via1(drawing, *pad)
 
 
-def frame(drawing, template):
+def frame(drawing, template, direction="input"):
     """Rails, their joins, the bond pad and the receiver, common to both input cells."""
-    dfpad = ring.frame(drawing, template, "pad", "input")
+    dfpad = ring.frame(drawing, template, "pad", direction)
 
     drawing.comment("pad line to the receiver")
     pad_top = ROW1 - 4.0
@@ -282,7 +282,13 @@ def load_from_spine(drawing, box, bridge):
 
 def coupled(template):
     drawing = Drawing("ucp_in_cc", "ucp/draw/inputs.py")
-    dfpad = frame(drawing, template)
+    dfpad = coupled_network(drawing, template)
+    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}
+
+
+def coupled_network(drawing, template, direction="input"):
+    """The frame, receiver, coupled clamps, plates, holds and loads of the coupled cells: the dfpad box."""
+    dfpad = frame(drawing, template, direction)
 
     # Plates and their leads
     head_n = plate(drawing, CN_PLATE, GN_SPINE[0] + 0.5, "Cn")
@@ -331,4 +337,4 @@ def coupled(template):
     drawing.paint("metal5", LOAD_P[0] - 0.6, 118.5, LOAD_P[2] + 0.6, LOAD_P[1])
     band_stack(drawing, GP_LINE[0] - 0.2, GP_LINE[1] + 1.6, LOAD_P[1] + 0.2, LOAD_P[3] - 0.2)
     drawing.paint("metal6", LOAD_P[2] - 1.0, LOAD_P[1] + 0.2, GP_LINE[1] + 1.6, LOAD_P[3] - 0.2)
-    return drawing, {"class": "PAD INPUT", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}
+    return dfpad

@@ -21,6 +21,9 @@ SUPPLIES = ["vio iovdd 0 {vddio}", "vgnd iovss 0 0", "vcoregnd vss 0 0"]
 DRIVE_DROP = 0.4
 RAMP, SETTLED = 1e-6, 11e-6
 TOGGLE_AT, TOGGLE_HELD, TOGGLE_EDGE = 100e-9, 1e-6, 0.1e-9
+# Largest step of the toggle run: the coupled peaks move by under 2 mV against a run stepped ten times finer,
+# which took thirty times as long on the extracted cell
+TOGGLE_STEP = 0.2e-9
 DRIVER_GATES = {"n": "ng", "p": "pg"}
 
 
@@ -41,7 +44,7 @@ def decks():
     fall = TOGGLE_AT + TOGGLE_HELD
     found.append(("toggle", steady + ["ven c2p_en 0 {vdd}",
                                       f"vc c2p 0 pwl(0 0 {TOGGLE_AT} 0 {TOGGLE_AT + TOGGLE_EDGE} {{vdd}} {fall} {{vdd}} "
-                                      f"{fall + TOGGLE_EDGE} 0)", f".tran 0.02n {2 * fall}"],
+                                      f"{fall + TOGGLE_EDGE} 0)", f".tran 0.05n {2 * fall} 0 {TOGGLE_STEP}"],
                   ["v(pad)", "v(xdut.gn)", "v(xdut.gp)", "v(iovdd)"], 2))
     return found
 

@@ -22,7 +22,7 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_ground_iovss` | PAD POWER | built: `iovss` pad, with a p+ diode from `iovss` to `iovdd` | [ucp_ground_iovss](doc/datasheets/ucp_ground_iovss.rst) |
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
 | `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
-| `ucp_bidir_cc` | PAD INOUT | schematic only: 4 mA class driver on `iovdd` with a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); no layout yet | |
+| `ucp_bidir_cc` | PAD INOUT | drawn: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); no Liberty entry or Verilog model yet | |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5` | PAD SPACER | built: 1, 2 and 5 um fillers, rails only | [ucp_fill1](doc/datasheets/ucp_fill1.rst), [ucp_fill2](doc/datasheets/ucp_fill2.rst), [ucp_fill5](doc/datasheets/ucp_fill5.rst) |
 | `ucp_corner` | PAD SPACER | built: 180 um corner on `sg13g2_cornerSite`, the rails turned through it | [ucp_corner](doc/datasheets/ucp_corner.rst) |
 
@@ -41,11 +41,13 @@ typ and slow corners of the specification.
 | `clamp`, `clamp_vdd` | `ucp_clamp_iovdd`, `ucp_clamp_vdd` | the 5.625 V pulse on the cell's supply pad, the 1 us power-up ramp to its supply and the DC leakage of the rail clamp, with the hand calculation beside them (`benches/clamp.py` with the cell's name) |
 | `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
 | `ground_iovss`, `ground_vss` | `ucp_ground_iovss`, `ucp_ground_vss` | each diode's forward drop at 1 and 10 mA and its reverse current at vddio, for the datasheets |
+| `couple_bidir`, `signal_bidir` | `ucp_bidir_cc` | the `couple` and `signal` benches on the bidirectional cell, its driver held off |
+| `drive_bidir` | `ucp_bidir_cc` | what only an output has (`benches/drive.py`): the current at 0.4 V from each rail, the clamp margins while the cell's own driver swings its unloaded pad, and the pad current after `iovdd` has come up with `vdd` at 0 |
 
-`benches/drive.py` measures what only an output has: the current at 0.4 V from each rail, the clamp
-margins while the cell's own driver swings its unloaded pad, and the pad current after `iovdd` has
-come up with `vdd` at 0. No configuration lists it yet, because `ucp_bidir_cc` has no layout, so
-`tests/test_bidir.py` runs it, with `couple` and `signal`, on that cell's schematic.
+`tests/test_bidir.py` runs the three benches of `ucp_bidir_cc` on its schematic too.
+`tests/test_drive_hand.py` compares its drive currents with a hand calculation on the kit's PSP
+cards (`ucp/study/drive.py`), and its clamp peaks at the driver's own edges with a second
+simulation of the coupling network alone, driven by the full run's pad waveform.
 
 `make reports` reruns the schematic sizing sweep (`doc/sizing.rst`), the monitor sweep
 (`doc/monitor_sweep.csv`) and the comparison of
