@@ -290,7 +290,7 @@ def hv_logic(drawing, output_p):
     m2(drawing, x_n - 0.15, ng_n[1], x_n + 0.15, OUTPUT_N["y"] - 0.6)
     m2(drawing, x_p - 0.15, ng_p[3] - 0.29, x_p + 0.15, ng_n[1] + 0.29)
     m2(drawing, x_p - 0.15, ng_n[1], x_n + 0.15, ng_n[1] + 0.29)
-    return d, links, stub_x
+    return d
 
 
 
@@ -484,7 +484,7 @@ def bidirectional(template):
     drawing.comment("vdd detector pull-up")
     detector_pullup(drawing)
     drawing.comment("logic on iovdd")
-    hv, _, _ = hv_logic(drawing, output_p)
+    hv = hv_logic(drawing, output_p)
     drawing.comment("decoding on vdd")
     lv_logic(drawing, hv)
     return drawing, {"class": "PAD INOUT", "dfpad": dfpad, "ports": PORTS, "width": template.pitch}
