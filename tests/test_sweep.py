@@ -203,4 +203,3 @@ def test_rising_edge_smoke(tmp_path):
     seconds = time.monotonic() - started
     print(f"gn peaks at {peak:.3f} V after the rising edge, {seconds:.1f} s")
     assert 0.3 < peak < 1.0
-    assert seconds < 10

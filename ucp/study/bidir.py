@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import ROOT
-from ..sim import CLAMPS, SimulationError, clamp_device, clamp_thresholds, header, read_corners, run
+from ..sim import (CLAMPS, SimulationError, clamp_device, clamp_gate, clamp_thresholds, header, netlist_of, probe,
+                   read_corners, run)
 from .schematic import SchematicError, convert, read_schematic
 from .sizing import heading, list_table, paragraph
 from .sweep import CHOSEN, LOWER, with_plates
@@ -73,15 +74,23 @@ def corner_figures(corner, work, netlist):
 
 def driver_figures(folder, head, netlist, vddio):
     """The driver's figures from a netlist of the cell, with the corner's model header."""
+    # Probe the clamps' gates found by their devices, and the driver's gates only where the netlist has them,
+    # so that a fault which joins or removes a gate still gives the figures it leaves measurable
+    nets = set(netlist_of(netlist).nets())
+    gates = {polarity: probe(netlist, CELL, clamp_gate(netlist, CLAMPS[polarity])) for polarity in ("n", "p")}
     figures, table = {}, {}
     for name, body, signals, rows in decks():
+        signals = [gates["n"] if signal == "v(xdut.gn)" else gates["p"] if signal == "v(xdut.gp)" else signal
+                   for signal in signals]
+        signals = [signal for signal in signals if not signal.startswith("v(xdut.") or signal[7:-1] in nets]
         table[name] = run(folder, name, "\n".join(body), head, netlist, signals, rows)
     figures["low_ma"] = abs(float(table["low"]["i(vpad)"][-1])) * 1e3
     figures["high_ma"] = abs(float(table["high"]["i(vpad)"][-1])) * 1e3
     figures["off_leak_na"] = max(abs(float(table[f"off_{n}"]["i(vpad)"][-1])) for n in ("0", "vddio")) * 1e9
     figures["powerup_leak_na"] = max(abs(float(table[f"powerup_{n}"]["i(vpad)"][-1])) for n in ("0", "vddio")) * 1e9
-    figures["powerup_ng_v"] = float(table["powerup_0"]["v(xdut.ng)"][-1])
-    figures["powerup_pg_v"] = float(table["powerup_0"]["v(xdut.pg)"][-1])
+    for gate in DRIVER_GATES.values():
+        if f"v(xdut.{gate})" in table["powerup_0"]:
+            figures[f"powerup_{gate}_v"] = float(table["powerup_0"][f"v(xdut.{gate})"][-1])
     figures["iovdd_static_ua"] = abs(float(table["off_0"]["i(vio)"][-1])) * 1e6
     figures["p2c_low_v"] = float(table["off_0"]["v(p2c)"][-1])
     figures["p2c_high_v"] = float(table["off_vddio"]["v(p2c)"][-1])
@@ -90,11 +99,12 @@ def driver_figures(folder, head, netlist, vddio):
     toggle = table["toggle"]
     vth, _ = clamp_thresholds(folder, head, netlist)
     for polarity in ("n", "p"):
-        gate = toggle["v(xdut.gn)"] if polarity == "n" else toggle["v(iovdd)"] - toggle["v(xdut.gp)"]
+        gate = toggle[gates["n"]] if polarity == "n" else toggle["v(iovdd)"] - toggle[gates["p"]]
         figures[f"vth_{polarity}_v"] = vth[polarity]
         figures[f"margin_{polarity}_v"] = vth[polarity] - float(np.max(gate))
-        figures[f"hand_{'low' if polarity == 'n' else 'high'}_ma"] = hand_drive(folder, head, netlist, polarity,
-                                                                               vddio) * 1e3
+        if DRIVER_GATES[polarity] in nets:
+            figures[f"hand_{'low' if polarity == 'n' else 'high'}_ma"] = hand_drive(folder, head, netlist, polarity,
+                                                                                   vddio) * 1e3
     pad, time = toggle["v(pad)"], toggle["time"]
     figures["rise_ns"] = (time[np.argmax(pad > 0.9 * vddio)] - time[np.argmax(pad > 0.1 * vddio)]) * 1e9
     falling = time > TOGGLE_AT + TOGGLE_HELD
