@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_fill1 ucp_fill2 ucp_fill5 ucp_corner \
 	ucp_bidir_cc
-# Cells in the Liberty files and with Verilog models; the bidirectional cell's three-state arcs are not characterised yet
+# Cells in the Liberty files; the bidirectional cell's three-state arcs are not characterised yet, and its Verilog model,
+# which has no delays, comes from its function in ucp/views/verilog.py
 MODELLED := $(filter-out ucp_bidir_cc,$(CELLS))
-ARRAY := ucp_fill10 ucp_in_gg ucp_fill1 ucp_in_cc ucp_fill2 ucp_clamp_iovdd ucp_fill5 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd
+ARRAY := ucp_fill10 ucp_in_gg ucp_fill1 ucp_in_cc ucp_fill2 ucp_clamp_iovdd ucp_fill5 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_bidir_cc
 CORNER_ARRAY := ucp_fill1 ucp_fill2 ucp_fill5 ucp_fill10
 LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
 LIB_SLOW := ucp_io_slow_1p08V_3p00V_125C.lib
@@ -38,15 +39,12 @@ liberty: extracted
 
 # Verilog models whose specify delays are entries of those Liberty files
 models: liberty
-	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(MODELLED)
+	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
 
 # Copy the generated views that are committed
 views: cells models
 	for cell in $(CELLS); do \
-	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ || exit 1; \
-	done
-	for cell in $(MODELLED); do \
-	  cp build/verilog/$$cell.v verilog/ || exit 1; \
+	  cp build/magic/$$cell.tcl magic/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
 	for array in ucp_array_row ucp_array_corner; do \
 	  cp build/cells/$$array.cdl cells/ && cp build/verilog/$$array.v verilog/ || exit 1; \

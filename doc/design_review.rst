@@ -711,9 +711,11 @@ lvs, pex, lef (the arrays have no LEF) and logic, and the cells with its
 liberty and arcs checks on the Liberty files in ``lib/``. The ``couple``,
 ``signal``, ``monitor``, ``clamp`` and ``clamp_vdd`` benches meet every binding
 row of the specification at both corners, and the specified faults are caught.
-``ucp_bidir_cc`` is drawn and passes drc, lvs, pex, lef and original, and
-its benches run on the extracted cell, but it has no Liberty entry or Verilog
-model yet. The
+``ucp_bidir_cc`` is drawn and passes drc, lvs, pex, lef, original and logic
+(its steps with ``c2p_en`` high; ``make receive`` drives ``pad`` with the driver
+off), stands upright and mirrored in ``ucp_array_row``, and its benches run on
+the extracted cell, but it has no Liberty entry yet, and its Verilog model,
+from the writer's table of cells not yet characterised, has no delays. The
 pad-frame segment in ``segment/`` is built by ``make segment`` and run whole
 through ``signoff/segment.toml`` at the slow and typical corners, because the
 fast corner is not built yet. Its kit junctions, and rows that set each Ucoupe

@@ -17,6 +17,9 @@ MEMBERS = {
     "ucp_in_gg": {"width": 80.0, "ports": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
                   "signals": {"pad": ("input", 134, 40.0, -35.0), "p2c": ("output", 10, 65.34, 179.7)}},
     "ucp_clamp_iovdd": {"width": 80.0, "ports": ["iovdd", "iovss", "vdd", "vss"], "signals": {}},
+    "ucp_bidir_cc": {"width": 80.0, "ports": ["c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
+                     "signals": {"pad": ("inout", 134, 40.0, -35.0), "p2c": ("output", 10, 65.34, 179.7),
+                                 "c2p": ("input", 10, 27.0, 179.7), "c2p_en": ("input", 10, 9.7, 179.7)}},
 }
 ORDER = ["ucp_fill10", "ucp_in_gg", "ucp_clamp_iovdd"]
 
@@ -223,6 +226,21 @@ def test_signoff_entry(built):
             '"verilog/ucp_clamp_iovdd.v"]') in text
     assert 'levels = {pad_3 = [0, "vddio"], pad_4 = [0, "vddio"]}' in text
     assert 'vectors = ["pad_3=0 pad_4=0", "pad_3=1", "pad_4=1"]' in text
+
+
+def test_signoff_entry_with_a_driven_pad(tmp_path):
+    for name in ("ucp_in_gg", "ucp_bidir_cc"):
+        write_member(tmp_path, name)
+    slots = array.build(["ucp_in_gg", "ucp_bidir_cc"], root=tmp_path)
+    text = array.entry(slots)
+    print(text)
+    assert 'ports = "iovdd iovss vdd vss pad_1 p2c_1 pad_2 p2c_2 pad_3 p2c_3 c2p_3 c2p_en_3 pad_4 p2c_4 c2p_4 c2p_en_4"' in text
+    assert ('levels = {pad_1 = [0, "vddio"], pad_2 = [0, "vddio"], pad_3 = [0.33, "vddio - 0.33"], '
+            'pad_4 = [0.33, "vddio - 0.33"]}') in text
+    assert ('vectors = ["pad_1=0 pad_2=0 c2p_en_3=1 c2p_en_4=1", "pad_1=1", "pad_2=1", "c2p_3=1", "c2p_4=1", '
+            '"c2p_3=0 c2p_4=0", "? c2p_en_3=0 c2p_en_4=0", "? c2p_3=1 c2p_4=1", "? c2p_3=0 c2p_4=0"]') in text
+    model = (tmp_path / "build" / "verilog" / f"{array.NAME}.v").read_text()
+    assert "  inout pad_3;\n" in model and "  input c2p_en_4;\n" in model and "  input pad_1;\n" in model
 
 
 # Corner array

@@ -49,9 +49,9 @@ def link(tmp_path, ucoupe_lib, kit_lib):
 
 
 def listed_without_liberty():
-    """Cells whose Liberty entry signoff/pending lists as missing."""
+    """Cells whose Liberty entry signoff/pending lists as missing, under a brief: row named after the cell."""
     rows = (ROOT / "signoff" / "pending").read_text().splitlines()
-    return {found.group(1) for row in rows if (found := re.match(r"ucp_io:liberty:(\w+)/\*\s", row))}
+    return {found.group(1) for row in rows if (found := re.match(r"brief:liberty_(\w+)\s", row))}
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -120,6 +120,71 @@ def test_function_not_translated(function):
         verilog.expression(function, "ucp_in_cc", "p2c", {"pad": "input", "p2c": "output"})
 
 
+# Three states
+
+def test_uncharacterised_model_is_committed_view(tmp_path):
+    print("verilog: ucp_bidir_cc, which the Liberty cases do not hold, from the writer's table")
+    verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_bidir_cc"])
+    text = (tmp_path / "ucp_bidir_cc.v").read_text()
+    print(text)
+    assert "  bufif1 (pad, c2p, c2p_en);\n" in text and "  assign p2c = pad;\n" in text
+    assert "specify" not in text and "timescale" not in text
+    assert text == (ROOT / "verilog" / "ucp_bidir_cc.v").read_text()
+
+
+def test_three_state_from_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "UNCHARACTERISED", {})
+    print("verilog: a Liberty pad that is high impedance while c2p_en is high")
+    verilog.write(CASES / "verilog_three_state.lib", CASES / "verilog_three_state.lib", tmp_path)
+    text = (tmp_path / "ucp_bidir_cc.v").read_text()
+    print(text)
+    assert "  bufif1 (pad, c2p, ~(c2p_en));\n" in text
+    assert text.startswith("// ucp_bidir_cc: written by ucp/views/verilog.py from verilog_three_state.lib and "
+                           "verilog_three_state.lib; do not edit")
+
+
+def test_liberty_holding_an_uncharacterised_cell_fails(tmp_path):
+    print("verilog: a Liberty file that holds ucp_bidir_cc while the writer's table still gives its function")
+    with pytest.raises(ModelError, match="holds ucp_bidir_cc, whose function"):
+        verilog.write(CASES / "verilog_three_state.lib", CASES / "verilog_three_state.lib", tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("three_state, expected", [("!c2p_en", "c2p_en"), (" ! c2p_en ", "c2p_en"),
+                                                   ("c2p_en", "~(c2p_en)"), ("!(c2p_en & c2p)", "~(~(c2p_en & c2p))")])
+def test_enable(three_state, expected):
+    print(f"verilog: three_state {three_state!r}")
+    assert verilog.enable(three_state, "ucp_bidir_cc", "pad", {"c2p": "input", "c2p_en": "input"}) == expected
+
+
+@pytest.mark.parametrize("three_state", ["!nokit", "c2p_en &", ""])
+def test_enable_not_translated(three_state):
+    print(f"verilog: three_state {three_state!r} is refused")
+    with pytest.raises(ModelError, match="ucp_bidir_cc: the function"):
+        verilog.enable(three_state, "ucp_bidir_cc", "pad", {"c2p": "input", "c2p_en": "input"})
+
+
+def test_three_state_without_function(tmp_path, monkeypatch):
+    monkeypatch.setitem(verilog.UNCHARACTERISED, "ucp_bidir_cc", {"pad": {"three_state": "!c2p_en"}})
+    print("verilog: a three_state pin with no function")
+    with pytest.raises(ModelError, match="ucp_bidir_cc: pad has a three_state and no function"):
+        verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_bidir_cc"])
+
+
+def test_three_state_in_simulation(tmp_path):
+    require_tool("iverilog")
+    require_tool("vvp")
+    print("verilog: Icarus runs the bidirectional model, driving and released")
+    verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_bidir_cc"])
+    compiled = tmp_path / "bench.vvp"
+    sources = [str(CASES / "verilog_bidir_tb.v"), str(tmp_path / "ucp_bidir_cc.v")]
+    subprocess.run(["iverilog", "-o", str(compiled), *sources], check=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, check=True)
+    print(done.stdout)
+    assert re.findall(r"pad (\w) p2c (\w)", done.stdout) == [("z", "z"), ("0", "0"), ("1", "1"), ("z", "z"),
+                                                              ("0", "0"), ("1", "1")]
+
+
 # Failures
 
 def test_missing_liberty_file(tmp_path, capsys):

@@ -14,6 +14,8 @@ CORNER_NAME = "ucp_array_corner"
 GENERATOR = "ucp/draw/array.py"
 SUPPLIES = ["iovdd", "iovss", "vdd", "vss"]
 SIGNAL_ORDER = ["pad", "p2c", "c2p", "c2p_en"]
+# Levels of a pad that a member drives: its highest 0 and lowest 1, 10 % of iovdd at typ from each rail
+DRIVEN_LOW, DRIVEN_HIGH = 0.33, "vddio - 0.33"
 
 # Magic's GDS reader takes a text on datatype 2 as a port and one on 25 as a net name. signoff's lvs
 # reads every top-cell text on a metal and names the nets itself, so either works there; 25 is what
@@ -321,11 +323,24 @@ def entry(slots, name=NAME):
              "verilog = [" + ", ".join(f'"{model}"' for model in models) + "]"]
     pads = [net for net in ports(slots) if net.startswith("pad_")]
     if pads:
-        lines.append("levels = {" + ", ".join(f'{pad} = [0, "vddio"]' for pad in pads) + "}")
+        # A pad that only receives is driven rail to rail; one that a cell drives may stop 10 % of iovdd short
+        received = [pad for pad in pads if direction(slots, pad) == "input"]
+        driven = [pad for pad in pads if pad not in received]
+        lines.append("levels = {" + ", ".join([f'{pad} = [0, "vddio"]' for pad in received]
+                                              + [f'{pad} = [{DRIVEN_LOW}, "{DRIVEN_HIGH}"]' for pad in driven]) + "}")
 
-        # Hold every pad low for a step, then raise one a step, so that each toggles once and a crossed output shows
-        low = " ".join(f"{pad}=0" for pad in pads)
-        lines.append(f'vectors = ["{low}", ' + ", ".join(f'"{pad}=1"' for pad in pads) + "]")
+        # Hold every received pad low and enable every driver for a step, then raise one pad or one driver's
+        # input a step, so that each toggles once and a crossed output shows. Then lower the drivers' inputs,
+        # disable them and toggle their inputs again: steps marked ?, which signoff's logic check cannot judge,
+        # since it does not drive a pad that a model gives as high impedance
+        inputs = [pad.replace("pad_", "c2p_", 1) for pad in driven]
+        enables = [pad.replace("pad_", "c2p_en_", 1) for pad in driven]
+        first = " ".join([f"{pad}=0" for pad in received] + [f"{enable}=1" for enable in enables])
+        vectors = [first] + [f"{net}=1" for net in received + inputs]
+        if driven:
+            vectors += [" ".join(f"{net}=0" for net in inputs), "? " + " ".join(f"{net}=0" for net in enables),
+                        "? " + " ".join(f"{net}=1" for net in inputs), "? " + " ".join(f"{net}=0" for net in inputs)]
+        lines.append("vectors = [" + ", ".join(f'"{vector}"' for vector in vectors) + "]")
     else:
         lines.append('reason = "an array of fillers and a corner has no logic"')
     return "\n".join(lines)

@@ -13,6 +13,12 @@ OUT = ROOT / "build" / "verilog"
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 OPERATORS = {"!": "~", "&": " & ", "|": " | ", "(": "(", ")": ")", "0": "1'b0", "1": "1'b1"}
 
+# Functions, in Liberty's terms, of cells that the Liberty files do not hold yet: their models carry no delays.
+# A cell leaves this table when it is characterised, and from then on its Liberty entry gives its model.
+UNCHARACTERISED = {
+    "ucp_bidir_cc": {"pad": {"function": "c2p", "three_state": "!c2p_en"}, "p2c": {"function": "pad"}},
+}
+
 
 class ModelError(Exception):
     pass
@@ -62,6 +68,23 @@ def expression(function, cell, pin, names):
     return text
 
 
+def enable(three_state, cell, pin, names):
+    """The Verilog enable of an output that Liberty's three_state puts in high impedance."""
+    simple = re.fullmatch(r"\s*!\s*(\w+)\s*", three_state)
+    if simple and simple.group(1) in names:
+        return simple.group(1)
+    return f"~({expression(three_state, cell, pin, names)})"
+
+
+def assignment(pin, group, cell, names):
+    """The model's line for one output: a continuous assignment, or a bufif1 under a three_state."""
+    function = expression(group.get("function"), cell, pin, names)
+    three_state = group.get("three_state")
+    if three_state is None:
+        return f"  assign {pin} = {function};"
+    return f"  bufif1 ({pin}, {function}, {enable(three_state, cell, pin, names)});"
+
+
 # Delays
 
 def delay(cell, pin, related, kind, typ, slow):
@@ -87,29 +110,36 @@ def path_line(cell, pin, related, typ, slow):
 # Model
 
 def model(cell, typ, slow, root=ROOT):
-    """The text of one cell's model."""
+    """The text of one cell's model: from the Liberty files, or from UNCHARACTERISED with no delays."""
     order = ports(cell, root)
     directions = dict(order)
-    pins = typ.cell(cell).pins
+    if typ is None:
+        pins = {pin: dict(group) for pin, group in UNCHARACTERISED[cell].items()}
+        for pin in pins:
+            pins[pin].setdefault("direction", directions.get(pin, "missing"))
+        source = "its function in the table of cells not yet characterised"
+    else:
+        pins = typ.cell(cell).pins
+        source = f"{Path(typ.path).name} and {Path(slow.path).name}"
 
-    # Check the Liberty pins against the LEF
+    # Check the pins against the LEF
     for pin, group in pins.items():
         if directions.get(pin) != group.get("direction", "").lower():
             raise ModelError(f"{cell}: pin {pin} is {group.get('direction', 'without a direction')} in Liberty "
                              f"and {directions.get(pin, 'missing')} in the LEF")
-        if group.get("three_state"):
-            raise ModelError(f"{cell}: {pin} has a three_state, which this writer does not model")
+        if group.get("three_state") is not None and group.get("function") is None:
+            raise ModelError(f"{cell}: {pin} has a three_state and no function")
 
     # Collect the arcs of both corners
     arcs = {}
-    for library in (typ, slow):
+    for library in (typ, slow) if typ is not None else ():
         for pin, related, timing in library.arcs(cell):
             if timing.get("timing_type", "combinational") != "combinational":
                 raise ModelError(f"{cell}: ({related} => {pin}) is a {timing.get('timing_type')} arc, "
                                  "and this writer writes combinational paths only")
             arcs.setdefault((pin, related), None)
 
-    lines = [f"// {cell}: written by {GENERATOR} from {Path(typ.path).name} and {Path(slow.path).name}; do not edit",
+    lines = [f"// {cell}: written by {GENERATOR} from {source}; do not edit",
              f"// {description(cell, root)}"]
     if arcs:
         lines.append("`timescale 1ns / 1ps")
@@ -117,8 +147,7 @@ def model(cell, typ, slow, root=ROOT):
     lines += [f"  {direction} {port};" for port, direction in order]
 
     # Assign each output its function
-    assigns = [f"  assign {pin} = {expression(group.get('function'), cell, pin, directions)};"
-               for pin, group in pins.items() if group.get("function") is not None]
+    assigns = [assignment(pin, group, cell, directions) for pin, group in pins.items() if group.get("function") is not None]
     if assigns:
         lines += [""] + assigns
 
@@ -139,13 +168,17 @@ def write(typ=PROJECT["typ"], slow=PROJECT["slow"], out=OUT, cells=None, root=RO
     if cells is None:
         cells = list(dict.fromkeys([*libraries[0].cells, *libraries[1].cells]))
     for library in libraries:
-        missing = [cell for cell in cells if cell not in library.cells]
+        missing = [cell for cell in cells if cell not in library.cells and cell not in UNCHARACTERISED]
         if missing:
             raise ModelError(f"{library.path}: no cell {', '.join(missing)}")
+        held = [cell for cell in cells if cell in library.cells and cell in UNCHARACTERISED]
+        if held:
+            raise ModelError(f"{library.path}: holds {', '.join(held)}, whose function {GENERATOR} still gives")
 
     # Build every model before writing any
     try:
-        texts = {cell: model(cell, *libraries, root) for cell in cells}
+        texts = {cell: model(cell, *(libraries if cell not in UNCHARACTERISED else (None, None)), root)
+                 for cell in cells}
     except LibertyError as error:
         raise ModelError(str(error)) from None
 
