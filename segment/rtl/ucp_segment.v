@@ -1,7 +1,7 @@
 // Pad-frame segment
 module ucp_segment (
   input  clk_pad,
-  input  b_pad,
+  inout  b_pad,
   output q_pad,
   output x4_pad,
   output x30_pad,
@@ -11,11 +11,12 @@ module ucp_segment (
   wire clk, b;
   reg q, p;
 
-  // Ucoupe inputs
+  // Ucoupe signal pads
   ucp_in_cc u_pad_clk (.pad(clk_pad), .p2c(clk));
-  ucp_in_gg u_pad_b (.pad(b_pad), .p2c(b));
+  ucp_bidir_cc u_pad_b (.pad(b_pad), .p2c(b), .c2p(q), .c2p_en(p));
 
-  // Core
+  // Core. When b differs from q, p rises and the core drives q onto b_pad for one cycle. That loads q again and
+  // clears p, so the core lets go of the pad in the next cycle.
   always @(posedge clk) begin
     q <= b;
     p <= q ^ b;

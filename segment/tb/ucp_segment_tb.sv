@@ -9,8 +9,7 @@ module ucp_segment_tb;
   int cycles = 2000;
 
   logic clk_pad = 1'b0;
-  logic b_pad = 1'b0;
-  wire q_pad, x4_pad, x30_pad, t30_pad, ana_pad;
+  wire b_pad, q_pad, x4_pad, x30_pad, t30_pad, ana_pad;
 
   ucp_segment dut (
     .clk_pad(clk_pad),
@@ -28,12 +27,18 @@ module ucp_segment_tb;
   // Reference model
   logic q_model, p_model;
   int loads = 0;
+  wire core_enable = p_model;
+  wire core_value = q_model;
 
   always @(posedge clk_pad) begin
     q_model <= b_pad;
     p_model <= q_model ^ b_pad;
     if (loads < 2) loads <= loads + 1;
   end
+
+  // Board driver, on b_pad only while the core lets go of it
+  logic board_value = 1'b0;
+  assign b_pad = core_enable ? 1'bz : board_value;
 
   // Input sequence
   logic [31:0] state;
@@ -48,6 +53,8 @@ module ucp_segment_tb;
   // Output checks
   int checks = 0;
   int errors = 0;
+  int core_cycles = 0;
+  int board_cycles = 0;
 
   task automatic expect_pad(string name, logic seen, logic wanted, int cycle);
     checks++;
@@ -58,6 +65,13 @@ module ucp_segment_tb;
   endtask
 
   task automatic check_outputs(int cycle);
+    if (core_enable) begin
+      core_cycles++;
+      expect_pad("b_pad driven by the core", b_pad, core_value, cycle);
+    end else begin
+      board_cycles++;
+      expect_pad("b_pad driven by the board", b_pad, board_value, cycle);
+    end
     expect_pad("q_pad", q_pad, q_model, cycle);
     expect_pad("x4_pad", x4_pad, q_model & p_model, cycle);
     expect_pad("x30_pad", x30_pad, q_model | p_model, cycle);
@@ -95,13 +109,14 @@ module ucp_segment_tb;
 
       // Draw the next inputs
       state = next_state(state);
-      b_pad = state[19];
+      board_value = state[19];
 
       if (cycle % REPORT_EVERY == 0)
         $display("cycle %0d: %0d checks, %0d errors", cycle, checks, errors);
     end
 
-    if (errors == 0 && checks > 0) begin
+    $display("b_pad driven by the core in %0d cycles and by the board in %0d", core_cycles, board_cycles);
+    if (errors == 0 && core_cycles > 0 && board_cycles > 0) begin
       $display("%0d checks passed", checks);
       $display("BENCH PASS");
     end else begin
