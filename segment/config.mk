@@ -13,7 +13,7 @@ export SDC_FILE      = $(SEGMENT_DIR)/ucp_segment.sdc
 export FOOTPRINT_TCL = $(SEGMENT_DIR)/footprint.tcl
 export LOAD_ADDITIONAL_FILES = 0
 KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
-UCOUPE_CELLS = ucp_in_cc ucp_in_gg ucp_clamp_iovdd ucp_fill10 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd \
+UCOUPE_CELLS = ucp_in_cc ucp_bidir_cc ucp_clamp_iovdd ucp_fill10 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd \
   ucp_fill1 ucp_fill2 ucp_fill5
 export ADDITIONAL_LEFS = $(KIT_IO)/lef/sg13g2_io.lef $(PLATFORM_DIR)/lef/bondpad_70x70.lef \
   $(foreach cell,$(UCOUPE_CELLS),$(PROJECT_DIR)/lef/$(cell).lef)

@@ -6,7 +6,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # Board
 set inputs [get_ports {b_pad}]
-set outputs [get_ports {q_pad x4_pad x30_pad t30_pad}]
+set outputs [get_ports {b_pad q_pad x4_pad x30_pad t30_pad}]
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports {clk_pad b_pad}]
 set_load 5.0 $outputs
 
