@@ -156,23 +156,29 @@ that made its figures.
 ## Pad-frame segment
 
 The segment in `segment/` is a small chip corner that proves the cells in a real layout. Its top,
-`ucp_segment`, clocks two flip-flops from a `ucp_in_cc` input and feeds them from a `ucp_in_gg`
-input. Gates after the flip-flops drive four of the kit's output pads.
+`ucp_segment`, clocks two flip-flops `q` and `p` from a `ucp_in_cc` input and feeds them from the
+`ucp_bidir_cc` pad `b_pad`. Gates after the flip-flops drive four of the kit's output pads.
 OpenROAD-flow-scripts places the ring with OpenROAD's pad commands, routes the core and writes
 a GDS on a die of 1 by 1 mm.
+
+The core also drives `b_pad`. Whenever the pad's value differs from `q`, `p` rises, and `ucp_bidir_cc`
+drives `q` onto the pad for one cycle with `p` as its `c2p_en`. The flip-flops read that value back
+through `p2c`, which loads `q` again and clears `p`, so the core lets go of the pad in the next cycle.
+The testbench drives `b_pad` only while its model of `p` is low, checks the pad against the core's
+`q` while it is high, and fails a run in which either side never drives.
 
 | file | holds |
 |---|---|
 | `segment/rtl/ucp_segment.v` | the top, with every pad instance of the ring |
-| `segment/tb/ucp_segment_tb.sv` | the Verilator testbench, which checks every output pad against a model of the core |
-| `segment/ucp_segment.sdc` | a 20 ns clock on `clk_pad`, and budgets of 4 ns at each pad against the clock pin's edge |
+| `segment/tb/ucp_segment_tb.sv` | the Verilator testbench, which checks every output pad and `b_pad` in both directions against a model of the core |
+| `segment/ucp_segment.sdc` | a 20 ns clock on `clk_pad`, and budgets of 4 ns at each pad against the clock pin's edge, both ways at `b_pad` |
 | `segment/config.mk` | the flow's configuration. It reads the kit's I/O cells from `$PDK_ROOT`, because the platform's copy of their Liberty lacks the analog pad, and the Ucoupe cells from `lef/`, `lib/` and `build/gds/` |
 | `segment/footprint.tcl` | the ring, after the platform's `pad.tcl` |
 | `segment/kit_groups.txt` | the kit's I/O cells grouped by their edge bands, written by `make kit-groups` |
 
 The footprint script lists each side's cells in order from its corner, and places them so that
 they abut. It calls `place_bondpad` for the kit's pads by their instance names, and
-`place_io_terminals` for the pads of the Ucoupe inputs, the supply pins of `ucp_clamp_iovdd` and `ucp_clamp_vdd`
+`place_io_terminals` for the pads of the Ucoupe signal cells, the supply pins of `ucp_clamp_iovdd` and `ucp_clamp_vdd`
 and the ground pins of `ucp_ground_iovss` and `ucp_ground_vss`, whose bond pads are their own. It stops with a message such as
 `Pad budget: IO_SOUTH needs 350.0 um, but a side of this die has 349.0 um between its corners.`
 when a side's cells do not fit.
@@ -186,11 +192,13 @@ each kit filler width between two `ucp_fill10`, and the kit's corner with `u_pad
 The ring holds 15 pad cells, the nine kit cells of the edge-band groups and six Ucoupe pads, in the
 four 360 um sides of a die of 1 by 1 mm. They fit only because the kit fillers are spread over three
 sides and the Ucoupe pads stand between kit pads, so that each side needs few `ucp_fill10`. There is
-no room for a second Ucoupe data input, so `ucp_in_cc` serves the clock only.
+no room for a sixteenth pad, so `ucp_bidir_cc` is the only Ucoupe data pad and `ucp_in_cc` serves the
+clock only. `ucp_in_gg` has no place in the ring. It stays in the library, where the abutment row and
+the edge-band check prove it.
 
 | side, from its corner | cells |
 |---|---|
-| south | `ucp_in_cc` (`clk_pad`), `sg13g2_IOPadOut16mA` (`q_pad`), `ucp_in_gg` (`b_pad`), `sg13g2_IOPadOut4mA` (`x4_pad`), then the 20 um kit filler between two `ucp_fill10` |
+| south | `ucp_in_cc` (`clk_pad`), `sg13g2_IOPadOut16mA` (`q_pad`), `ucp_bidir_cc` (`b_pad`), `sg13g2_IOPadOut4mA` (`x4_pad`), then the 20 um kit filler between two `ucp_fill10` |
 | east | `ucp_fill10`, `sg13g2_IOPadOut30mA` (`x30_pad`), `ucp_ground_iovss`, `sg13g2_IOPadTriOut30mA` (`t30_pad`), `ucp_fill10`, `sg13g2_IOPadAnalog` (`ana_pad`), two `ucp_fill10` |
 | north | the 50, 10 and 1 um kit fillers, each between two `ucp_fill10`, then `sg13g2_IOPadIOVss`, `ucp_clamp_vdd`, `sg13g2_IOPadVdd`, `ucp_fill10`, `ucp_fill5` and two `ucp_fill2` |
 | west | `ucp_clamp_iovdd`, `sg13g2_IOPadIOVdd`, `ucp_ground_vss`, `sg13g2_IOPadVss`, then the 5 and 2 um kit fillers, each between two `ucp_fill10`, then `ucp_fill2` and `ucp_fill1` |
