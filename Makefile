@@ -3,9 +3,6 @@
 PYTHON ?= python3
 CELLS := ucp_fill10 ucp_in_gg ucp_in_cc ucp_clamp_iovdd ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_fill1 ucp_fill2 ucp_fill5 ucp_corner \
 	ucp_bidir_cc
-# Cells in the Liberty files; the bidirectional cell's three-state arcs are not characterised yet, and its Verilog model,
-# which has no delays, comes from its function in ucp/views/verilog.py
-MODELLED := $(filter-out ucp_bidir_cc,$(CELLS))
 ARRAY := ucp_fill10 ucp_in_gg ucp_fill1 ucp_in_cc ucp_fill2 ucp_clamp_iovdd ucp_fill5 ucp_ground_iovss ucp_ground_vss ucp_clamp_vdd ucp_bidir_cc
 CORNER_ARRAY := ucp_fill1 ucp_fill2 ucp_fill5 ucp_fill10
 LIB_TYP := ucp_io_typ_1p20V_3p30V_25C.lib
@@ -19,7 +16,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all cells extracted liberty models views test unit original receive edgeband kit-groups signoff pending datasheets pages \
-	reports clean segment segment-signoff kit-drc test-parts test-unit test-library test-segment test-segment-signoff test-kit-drc
+	reports clean segment segment-signoff kit-drc test-parts test-views test-unit test-library test-segment test-segment-signoff test-kit-drc
 
 all: views
 
@@ -30,15 +27,15 @@ cells:
 	$(PYTHON) -m ucp.draw.array --corner ucp_corner $(CORNER_ARRAY)
 
 # The netlists that signoff extracts, which the benches and characterisation simulate
-extracted: cells
+extracted:
 	signoff extract signoff/ucp_io.toml $(CELLS)
 
 # Liberty files of both corners from the extracted netlists (minutes)
-liberty: extracted
-	$(PYTHON) -m ucp.views.characterise --jobs $(JOBS) --out build/lib $(MODELLED)
+liberty:
+	$(PYTHON) -m ucp.views.characterise --jobs $(JOBS) --out build/lib
 
 # Verilog models whose specify delays are entries of those Liberty files
-models: liberty
+models:
 	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
 
 # Copy the generated views that are committed
@@ -134,17 +131,21 @@ pages: signoff
 
 # What CI runs: the views, then the unit tests, the library's run and the segment's side by side, each line marked
 # with its part
-test: models original edgeband receive
-	$(MAKE) --no-print-directory -j4 test-parts
+test: original edgeband receive
+	$(MAKE) --no-print-directory -j5 test-parts
 
+# The Liberty files and models are characterised beside the unit tests and the segment's flow, which read the
+# committed views, and the library's run waits for them
 test-parts: test-unit test-library test-segment-signoff test-kit-drc
+test-library: test-views
 test-segment-signoff test-kit-drc: test-segment
 
 # Let the unit tests take the cores that the other parts leave, since the segment's flow and its kit DRC take longest
-test-unit test-library test-segment test-segment-signoff test-kit-drc:
+test-views test-unit test-library test-segment test-segment-signoff test-kit-drc:
 	nice -n $(NICENESS) $(MAKE) --no-print-directory BUILT=1 $(PART) 2>&1 | sed -u 's/^/$(PART) | /'
 
 NICENESS = 0
+test-views: PART = liberty models
 test-unit: PART = unit
 test-unit: NICENESS = 10
 test-library: PART = pages
@@ -154,6 +155,9 @@ test-kit-drc: PART = kit-drc
 
 # What each step needs built first, unless the caller has built it
 ifeq ($(BUILT),)
+extracted: cells
+liberty: extracted
+models: liberty
 unit receive: extracted
 original edgeband segment: cells
 signoff: cells models

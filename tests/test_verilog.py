@@ -41,15 +41,25 @@ def test_slow_smallest_just_below_typ_largest(tmp_path, typ, slow, rise_at, fall
                      f"fall from slow cell_fall at {fall_at}"]
 
 
-def test_slow_smallest_just_above_typ_largest_fails(tmp_path):
+def test_slow_smallest_just_above_typ_largest_spreads(tmp_path):
     print("verilog: a slow cell_rise whose smallest entry exceeds the typ largest")
+    verilog.write(TYP, CASES / "verilog_slow_above.lib", tmp_path, ["ucp_in_cc"])
+    lines = specify_lines((tmp_path / "ucp_in_cc.v").read_text())
+    print("verilog:", lines)
+    assert lines == [f"(pad => p2c) = (0.1:0.1:0.301, 0.599);  // rise from typ:typ:slow cell_rise at {FIRST}, "
+                     f"fall from slow cell_fall at {LAST}"]
+
+
+def test_slow_faster_than_typ_fails(tmp_path):
+    slow = tmp_path / "slow.lib"
+    slow.write_text((CASES / "verilog_slow_below.lib").read_text().replace('values ("0.299, 0.40"', 'values ("0.05, 0.40"', 1))
+    print("verilog: a slow cell_rise whose smallest entry lies below the typ smallest")
     with pytest.raises(ModelError) as caught:
-        verilog.write(TYP, CASES / "verilog_slow_above.lib", tmp_path)
-    message = str(caught.value)
-    print(f"verilog: {message}")
-    assert message == ("ucp_in_cc: (pad => p2c) cell_rise: no one entry lies in both ranges, "
-                       "typ 0.1 to 0.3 ns and slow 0.301 to 0.5 ns")
-    assert not list(tmp_path.iterdir())
+        verilog.write(TYP, slow, tmp_path / "out", ["ucp_in_cc"])
+    print(f"verilog: {caught.value}")
+    assert str(caught.value) == ("ucp_in_cc: (pad => p2c) cell_rise: no one entry lies in both ranges, typ 0.1 to 0.3 ns "
+                                 "and slow 0.05 to 0.5 ns, and the typ table has no smaller entry at the slow one's point")
+    assert not (tmp_path / "out").exists()
 
 
 def test_every_cell_of_both_files(tmp_path):
@@ -66,8 +76,8 @@ def test_kit_input_cell_delays():
     print("verilog: the delays the rule takes from the kit's sg13g2_IOPadIn")
     typ = liberty.read(KIT_LIB / "sg13g2_io_typ_1p2V_3p3V_25C.lib")
     slow = liberty.read(KIT_LIB / "sg13g2_io_slow_1p08V_3p0V_125C.lib")
-    assert verilog.delay("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", typ, slow) == (0.128437, FIRST)
-    assert verilog.delay("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", typ, slow) == (0.678008, FIRST)
+    assert verilog.delay("sg13g2_IOPadIn", "p2c", "pad", "cell_rise", typ, slow) == ("0.128437", FIRST)
+    assert verilog.delay("sg13g2_IOPadIn", "p2c", "pad", "cell_fall", typ, slow) == ("0.678008", FIRST)
 
 
 # Shape of the models
@@ -122,32 +132,15 @@ def test_function_not_translated(function):
 
 # Three states
 
-def test_uncharacterised_model_is_committed_view(tmp_path):
-    print("verilog: ucp_bidir_cc, which the Liberty cases do not hold, from the writer's table")
-    verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_bidir_cc"])
-    text = (tmp_path / "ucp_bidir_cc.v").read_text()
-    print(text)
-    assert "  bufif1 (pad, c2p, c2p_en);\n" in text and "  assign p2c = pad;\n" in text
-    assert "specify" not in text and "timescale" not in text
-    assert text == (ROOT / "verilog" / "ucp_bidir_cc.v").read_text()
-
-
-def test_three_state_from_liberty(tmp_path, monkeypatch):
-    monkeypatch.setattr(verilog, "UNCHARACTERISED", {})
+def test_three_state_from_liberty(tmp_path):
     print("verilog: a Liberty pad that is high impedance while c2p_en is high")
     verilog.write(CASES / "verilog_three_state.lib", CASES / "verilog_three_state.lib", tmp_path)
     text = (tmp_path / "ucp_bidir_cc.v").read_text()
     print(text)
-    assert "  bufif1 (pad, c2p, ~(c2p_en));\n" in text
+    assert "  bufif1 (pad, c2p, ~(c2p_en));\n" in text and "  assign p2c = pad;\n" in text
+    assert "specify" not in text and "timescale" not in text
     assert text.startswith("// ucp_bidir_cc: written by ucp/views/verilog.py from verilog_three_state.lib and "
                            "verilog_three_state.lib; do not edit")
-
-
-def test_liberty_holding_an_uncharacterised_cell_fails(tmp_path):
-    print("verilog: a Liberty file that holds ucp_bidir_cc while the writer's table still gives its function")
-    with pytest.raises(ModelError, match="holds ucp_bidir_cc, whose function"):
-        verilog.write(CASES / "verilog_three_state.lib", CASES / "verilog_three_state.lib", tmp_path)
-    assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("three_state, expected", [("!c2p_en", "c2p_en"), (" ! c2p_en ", "c2p_en"),
@@ -164,18 +157,63 @@ def test_enable_not_translated(three_state):
         verilog.enable(three_state, "ucp_bidir_cc", "pad", {"c2p": "input", "c2p_en": "input"})
 
 
-def test_three_state_without_function(tmp_path, monkeypatch):
-    monkeypatch.setitem(verilog.UNCHARACTERISED, "ucp_bidir_cc", {"pad": {"three_state": "!c2p_en"}})
+def test_three_state_arcs_just_within_both_ranges(tmp_path):
+    print("verilog: a slow disable cell_rise whose smallest entry lies just below the typ largest")
+    verilog.write(CASES / "verilog_bidir_typ.lib", CASES / "verilog_bidir_slow_below.lib", tmp_path)
+    lines = specify_lines((tmp_path / "ucp_bidir_cc.v").read_text())
+    print("verilog:", lines)
+    at = "input transition 0.02 ns and load 1 pF"
+    assert lines == [f"(c2p => pad) = (2, 1.8);  // slow cell_rise and cell_fall at {at}",
+                     f"(c2p_en => pad) = (2.1, 1.9, 2.999, 2.1, 2, 1.9);  // slow enable and disable tables at {at}",
+                     f"(pad => p2c) = (0.17, 0.14);  // slow cell_rise and cell_fall at {at}"]
+
+
+def test_three_state_arc_just_above_typ_spreads(tmp_path):
+    print("verilog: a slow disable cell_rise whose smallest entry lies just above the typ largest")
+    verilog.write(CASES / "verilog_bidir_typ.lib", CASES / "verilog_bidir_slow_above.lib", tmp_path)
+    lines = specify_lines((tmp_path / "ucp_bidir_cc.v").read_text())
+    print("verilog:", lines)
+    assert lines[1] == ("(c2p_en => pad) = (2.1, 1.9, 2.4:2.4:3.001, 2.1, 2, 1.9);  // slow, or typ:typ:slow where the "
+                        "ranges do not meet, enable and disable tables at input transition 0.02 ns and load 1 pF")
+
+
+def test_three_state_delays_in_simulation(tmp_path):
+    require_tool("iverilog")
+    require_tool("vvp")
+    print("verilog: Icarus runs the three-state model with its enable, disable and data delays")
+    verilog.write(CASES / "verilog_bidir_typ.lib", CASES / "verilog_bidir_slow_below.lib", tmp_path)
+    compiled = tmp_path / "bench.vvp"
+    sources = [str(CASES / "verilog_bidir_delays_tb.v"), str(tmp_path / "ucp_bidir_cc.v")]
+    subprocess.run(["iverilog", "-gspecify", "-o", str(compiled), *sources], check=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, check=True)
+    print(done.stdout)
+
+    # Enable high at 5 ns, release at 10, enable low at 15, release at 20, enable low at 25, c2p high at 30
+    assert re.findall(r"pad (\w) at (\d+) ps", done.stdout)[1:] == [
+        ("1", "7100"), ("z", "12000"), ("0", "16900"), ("z", "22999"), ("0", "26900"), ("1", "32000")]
+
+
+def test_other_arc_types_refused(tmp_path):
+    typ = tmp_path / "typ.lib"
+    typ.write_text((CASES / "verilog_bidir_typ.lib").read_text().replace("three_state_disable", "rising_edge"))
+    print("verilog: an enable beside a rising_edge arc is refused")
+    with pytest.raises(ModelError, match=r"\(c2p_en => pad\) has the arcs three_state_enable, rising_edge"):
+        verilog.write(typ, typ, tmp_path / "out", ["ucp_bidir_cc"])
+
+
+def test_three_state_without_function(tmp_path):
+    library = tmp_path / "no_function.lib"
+    library.write_text((CASES / "verilog_three_state.lib").read_text().replace('      function : "c2p";\n', ""))
     print("verilog: a three_state pin with no function")
     with pytest.raises(ModelError, match="ucp_bidir_cc: pad has a three_state and no function"):
-        verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_bidir_cc"])
+        verilog.write(library, library, tmp_path / "out")
 
 
 def test_three_state_in_simulation(tmp_path):
     require_tool("iverilog")
     require_tool("vvp")
-    print("verilog: Icarus runs the bidirectional model, driving and released")
-    verilog.write(TYP, CASES / "verilog_slow_below.lib", tmp_path, ["ucp_bidir_cc"])
+    print("verilog: Icarus runs the bidirectional model without its delays, driving and released")
+    verilog.write(CASES / "verilog_bidir_typ.lib", CASES / "verilog_bidir_slow_below.lib", tmp_path)
     compiled = tmp_path / "bench.vvp"
     sources = [str(CASES / "verilog_bidir_tb.v"), str(tmp_path / "ucp_bidir_cc.v")]
     subprocess.run(["iverilog", "-o", str(compiled), *sources], check=True)

@@ -12,6 +12,7 @@ from ..sim import SimulationError, read_corners
 from .edges import max_capacitance, refinements, simulate_edges
 from .jobs import BEND_ROUNDS, CELLS, EXTRACTED, JOBS, LEF, OUT, WORK, CharacterisationError, leakage, make_job, write_header
 from .liberty_writer import write_libraries
+from . import outputs
 
 
 # Runs
@@ -45,6 +46,40 @@ def search(job, progress):
     job.max_capacitance = max_capacitance(job, progress)
 
 
+def drive_point(job, slew, load, progress):
+    started = time.time()
+    job.drive[slew, load] = outputs.simulate_drive(job, slew * 1e-9, load * 1e-12)
+    progress(job, f"drive, slew {slew:g} ns, load {load:g} pF", started)
+
+
+def disable_point(job, slew, load, progress):
+    started = time.time()
+    job.disable[slew, load] = outputs.simulate_disable(job, slew * 1e-9, load * 1e-12)
+    progress(job, f"disable, slew {slew:g} ns, load {load:g} pF", started)
+
+
+def loop_point(job, slew, load, progress):
+    started = time.time()
+    job.loop[slew, load] = outputs.simulate_drive(job, slew * 1e-9, 0.0, load * 1e-12, output="p2c", enables=False)
+    progress(job, f"c2p to p2c, slew {slew:g} ns, load {load:g} pF", started)
+
+
+def pad_search(job, progress):
+    job.pad_max_capacitance = outputs.pad_max_capacitance(job, progress)
+
+
+def output_runs(pool, job, progress):
+    """Futures of a three-state cell's driver: its tables on the kit's index points and its pad's limit."""
+    job.drive_slews, job.drive_loads = list(outputs.SLEWS), list(outputs.LOADS)
+    job.loop_slews, job.loop_loads = list(outputs.LOOP_SLEWS), list(outputs.LOOP_LOADS)
+    futures = [pool.submit(pad_search, job, progress)]
+    futures += [pool.submit(loop_point, job, slew, load, progress) for slew in job.loop_slews for load in job.loop_loads]
+    for slew in job.drive_slews:
+        futures += [pool.submit(drive_point, job, slew, load, progress) for load in job.drive_loads]
+        futures += [pool.submit(disable_point, job, slew, load, progress) for load in job.drive_loads]
+    return futures
+
+
 def wait(futures):
     for future in futures:
         future.result()
@@ -56,10 +91,13 @@ def characterise(cells, corners, work=WORK, jobs=JOBS, progress=None, extracted=
     everything = [make_job(cell, corner, work, extracted, lef) for corner in corners for cell in cells]
     for job in everything:
         write_header(job)
-    inputs = [job for job in everything if job.kind == "input"]
+    inputs = [job for job in everything if job.kind in ("input", "bidir")]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         # Start the searches first, since each is a chain of runs
         futures = [pool.submit(search, job, progress) for job in inputs]
+        for job in inputs:
+            if job.kind == "bidir":
+                futures += output_runs(pool, job, progress)
         futures += [pool.submit(leakage_point, job, progress) for job in everything]
         futures += [pool.submit(grid_point, job, slew, load, progress)
                     for job in inputs for slew in job.slews for load in job.loads]

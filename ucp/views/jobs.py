@@ -15,7 +15,7 @@ LEF = ROOT / "build" / "lef"
 WORK = ROOT / "build" / "characterise"
 OUT = ROOT / "build" / "lib"
 CELLS = ("ucp_in_cc", "ucp_in_gg", "ucp_clamp_iovdd", "ucp_fill10", "ucp_ground_iovss", "ucp_ground_vss", "ucp_clamp_vdd",
-         "ucp_fill1", "ucp_fill2", "ucp_fill5", "ucp_corner")
+         "ucp_fill1", "ucp_fill2", "ucp_fill5", "ucp_corner", "ucp_bidir_cc")
 JOBS = 4
 
 # Table indices of the kit's sg13g2_IOPadIn, in ns and pF
@@ -53,11 +53,12 @@ SEARCH_RUNS = 8
 # chgtol low also because with its default, ngspice 45 can stop a run at its last point, time step too small.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-CLASSES = {"PAD INPUT": "input", "PAD POWER": "supply", "PAD SPACER": "filler"}
+CLASSES = {"PAD INPUT": "input", "PAD INOUT": "bidir", "PAD POWER": "supply", "PAD SPACER": "filler"}
 SUPPLY_PADS = {"ucp_clamp_iovdd": "iovdd", "ucp_clamp_vdd": "vdd", "ucp_ground_iovss": "iovss", "ucp_ground_vss": "vss"}
 POWER_PINS = ("iovdd", "vdd")
 GROUND_PINS = ("iovss", "vss")
 EDGES = ("rise", "fall")
+SIGNALS = {"input": {"pad", "p2c"}, "bidir": {"pad", "p2c", "c2p", "c2p_en"}}
 
 
 class CharacterisationError(Exception):
@@ -100,6 +101,14 @@ class Job:
     slews: list = field(default_factory=lambda: list(SLEWS))
     loads: list = field(default_factory=lambda: list(LOADS))
     max_capacitance: float = None
+    drive: dict = field(default_factory=dict)
+    disable: dict = field(default_factory=dict)
+    loop: dict = field(default_factory=dict)
+    drive_slews: list = field(default_factory=list)
+    drive_loads: list = field(default_factory=list)
+    loop_slews: list = field(default_factory=list)
+    loop_loads: list = field(default_factory=list)
+    pad_max_capacitance: float = None
 
 
 def cell_kind(cell, folder=LEF):
@@ -128,7 +137,7 @@ def make_job(cell, corner, work=WORK, extracted=EXTRACTED, lef=LEF):
     kind, area = cell_kind(cell, lef)
 
     # Check the ports and the supply pad's pin
-    needed = set(POWER_PINS + GROUND_PINS) | ({"pad", "p2c"} if kind == "input" else set())
+    needed = set(POWER_PINS + GROUND_PINS) | SIGNALS.get(kind, set())
     if not needed <= set(ports):
         raise CharacterisationError(f"{netlist}: {cell} lacks the ports {' '.join(sorted(needed - set(ports)))}")
     pad_pin = None
@@ -149,10 +158,14 @@ def write_header(job):
     job.header.write_text(header(job.corner, os.environ["PDK_ROOT"]))
 
 
-def fixture(job):
+def fixture(job, held=True):
+    """The cell and its supplies; a three-state cell's driver inputs held low, which turns its driver off."""
     volts = rails(job.corner)
     lines = [f"xdut {' '.join(job.ports)} {job.cell}"]
-    return lines + [f"v{pin} {pin} 0 {volts[pin]:g}" for pin in POWER_PINS + GROUND_PINS]
+    lines += [f"v{pin} {pin} 0 {volts[pin]:g}" for pin in POWER_PINS + GROUND_PINS]
+    if job.kind == "bidir" and held:
+        lines += ["vc2p c2p 0 0", "vc2p_en c2p_en 0 0"]
+    return lines
 
 
 # Leakage
@@ -162,6 +175,16 @@ def leakage(job):
     volts = rails(job.corner)
     signals = [f"i(v{pin})" for pin in POWER_PINS]
     lines = fixture(job)
+    if job.kind == "bidir":
+        found = {}
+        for enable in (0, 1):
+            lines = fixture(job, held=False) + ["vc2p c2p 0 0", f"vc2p_en c2p_en 0 {enable * volts['vdd']:g}",
+                                                f".dc vc2p 0 {volts['vdd']:g} {volts['vdd']:g}"]
+            name = "c2p_en" if enable else "!c2p_en"
+            table = run(job.folder, f"leakage_{'enabled' if enable else 'disabled'}", "\n".join(lines), job.header,
+                        job.netlist, signals, rows=2)
+            found |= leakage_states(table, {f"{name}&!c2p": 0, f"{name}&c2p": 1}, volts)
+        return found
     if job.kind == "input":
         lines += ["vpad pad 0 0", f".dc vpad 0 {volts['iovdd']:g} {volts['iovdd']:g}"]
         signals.append("i(vpad)")

@@ -339,10 +339,11 @@ class Library:
                     found.append((pin, related, timing))
         return found
 
-    def table(self, cell, pin, related, kind):
-        """An arc's table, with its values in ns and its indices in ns and pF."""
+    def table(self, cell, pin, related, kind, timing_type=None):
+        """An arc's table, with its values in ns and its indices in ns and pF; of one timing_type, if given."""
         holders = [timing for out, source, timing in self.arcs(cell)
-                   if (out, source) == (pin, related) and timing.children(kind)]
+                   if (out, source) == (pin, related) and timing.children(kind)
+                   and timing_type in (None, timing.get("timing_type", "combinational"))]
         if not holders:
             raise LibertyError(f"{self.path}: cell {cell} has no {kind} from {related} to {pin}")
         if len(holders) > 1:

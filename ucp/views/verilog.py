@@ -13,13 +13,6 @@ OUT = ROOT / "build" / "verilog"
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 OPERATORS = {"!": "~", "&": " & ", "|": " | ", "(": "(", ")": ")", "0": "1'b0", "1": "1'b1"}
 
-# Functions, in Liberty's terms, of cells that the Liberty files do not hold yet: their models carry no delays.
-# A cell leaves this table when it is characterised, and from then on its Liberty entry gives its model.
-UNCHARACTERISED = {
-    "ucp_bidir_cc": {"pad": {"function": "c2p", "three_state": "!c2p_en"}, "p2c": {"function": "pad"}},
-}
-
-
 class ModelError(Exception):
     pass
 
@@ -87,40 +80,63 @@ def assignment(pin, group, cell, names):
 
 # Delays
 
-def delay(cell, pin, related, kind, typ, slow):
-    """(value in ns, index point) of the one slow entry that lies in the arc's range at both corners."""
-    at_typ, at_slow = typ.table(cell, pin, related, kind), slow.table(cell, pin, related, kind)
+def delay(cell, pin, related, kind, typ, slow, timing_type=None):
+    """(text, index point) of an arc's delay in ns: the one slow entry that lies in the arc's range at both
+    corners, or where the ranges do not meet, min:typ:max with the typ entry at that point as min and typ."""
+    at_typ = typ.table(cell, pin, related, kind, timing_type)
+    at_slow = slow.table(cell, pin, related, kind, timing_type)
     value, i, j = at_slow.smallest()
     low, high = at_typ.smallest()[0], at_typ.largest()[0]
-    if not low <= value <= high:
-        raise ModelError(f"{cell}: ({related} => {pin}) {kind}: no one entry lies in both ranges, typ {low:g} to "
-                         f"{high:g} ns and slow {value:g} to {at_slow.largest()[0]:g} ns")
-    return value, at_slow.point(i, j)
+    if low <= value <= high:
+        return f"{value:.9g}", at_slow.point(i, j)
+    typical = at_typ.values[i][j] if len(at_typ.values) > i and len(at_typ.values[i]) > j else None
+    if typical is None or at_typ.point(i, j) != at_slow.point(i, j) or not typical < value:
+        arc = f"{timing_type} " if timing_type not in (None, "combinational") else ""
+        raise ModelError(f"{cell}: ({related} => {pin}) {arc}{kind}: no one entry lies in both ranges, typ {low:g} to "
+                         f"{high:g} ns and slow {value:g} to {at_slow.largest()[0]:g} ns, and the typ table has no "
+                         "smaller entry at the slow one's point")
+    return f"{typical:.9g}:{typical:.9g}:{value:.9g}", at_slow.point(i, j)
 
 
-def path_line(cell, pin, related, typ, slow):
-    rise, fall = (delay(cell, pin, related, kind, typ, slow) for kind in ("cell_rise", "cell_fall"))
-    if rise[1] == fall[1]:
-        source = f"slow cell_rise and cell_fall at {rise[1]}"
+def path_line(cell, pin, related, typ, slow, types=("combinational",)):
+    """A specify path: rise and fall of a combinational arc, or the six delays of an enable and its disable."""
+    if set(types) == {"three_state_enable", "three_state_disable"}:
+        picked = {(timing_type, kind): delay(cell, pin, related, kind, typ, slow, timing_type)
+                  for timing_type in ("three_state_enable", "three_state_disable") for kind in ("cell_rise", "cell_fall")}
+        high, low = picked["three_state_enable", "cell_rise"], picked["three_state_enable", "cell_fall"]
+        off_low, off_high = picked["three_state_disable", "cell_rise"], picked["three_state_disable", "cell_fall"]
+
+        # Order as Verilog's six: 0-1, 1-0, 0-z, z-1, 1-z, z-0; a level change under the enable takes its z-to-level
+        values = (high, low, off_low, high, off_high, low)
+        places = sorted({value[1] for value in values})
+        corner = "slow" if spread(values) == "slow" else "slow, or typ:typ:slow where the ranges do not meet,"
+        source = f"{corner} enable and disable tables at {places[0]}" if len(places) == 1 else \
+            f"{corner} enable cell_rise and cell_fall and disable cell_rise and cell_fall, each at its own point"
+        return f"    ({related} => {pin}) = ({', '.join(value[0] for value in values)});  // {source}"
+    if tuple(types) != ("combinational",):
+        raise ModelError(f"{cell}: ({related} => {pin}) has the arcs {', '.join(types)}, and this writer writes "
+                         "combinational paths and enables with their disables only")
+    rise, fall = (delay(cell, pin, related, kind, typ, slow, "combinational") for kind in ("cell_rise", "cell_fall"))
+    corners = spread((rise,)), spread((fall,))
+    if rise[1] == fall[1] and corners[0] == corners[1]:
+        source = f"{corners[0]} cell_rise and cell_fall at {rise[1]}"
     else:
-        source = f"rise from slow cell_rise at {rise[1]}, fall from slow cell_fall at {fall[1]}"
-    return f"    ({related} => {pin}) = ({rise[0]:.9g}, {fall[0]:.9g});  // {source}"
+        source = f"rise from {corners[0]} cell_rise at {rise[1]}, fall from {corners[1]} cell_fall at {fall[1]}"
+    return f"    ({related} => {pin}) = ({rise[0]}, {fall[0]});  // {source}"
+
+
+def spread(values):
+    """Which corners the delays come from."""
+    return "typ:typ:slow" if any(":" in value[0] for value in values) else "slow"
 
 
 # Model
 
 def model(cell, typ, slow, root=ROOT):
-    """The text of one cell's model: from the Liberty files, or from UNCHARACTERISED with no delays."""
+    """The text of one cell's model."""
     order = ports(cell, root)
     directions = dict(order)
-    if typ is None:
-        pins = {pin: dict(group) for pin, group in UNCHARACTERISED[cell].items()}
-        for pin in pins:
-            pins[pin].setdefault("direction", directions.get(pin, "missing"))
-        source = "its function in the table of cells not yet characterised"
-    else:
-        pins = typ.cell(cell).pins
-        source = f"{Path(typ.path).name} and {Path(slow.path).name}"
+    pins = typ.cell(cell).pins
 
     # Check the pins against the LEF
     for pin, group in pins.items():
@@ -132,14 +148,14 @@ def model(cell, typ, slow, root=ROOT):
 
     # Collect the arcs of both corners
     arcs = {}
-    for library in (typ, slow) if typ is not None else ():
+    for library in (typ, slow):
         for pin, related, timing in library.arcs(cell):
-            if timing.get("timing_type", "combinational") != "combinational":
-                raise ModelError(f"{cell}: ({related} => {pin}) is a {timing.get('timing_type')} arc, "
-                                 "and this writer writes combinational paths only")
-            arcs.setdefault((pin, related), None)
+            types = arcs.setdefault((pin, related), [])
+            timing_type = timing.get("timing_type", "combinational")
+            if timing_type not in types:
+                types.append(timing_type)
 
-    lines = [f"// {cell}: written by {GENERATOR} from {source}; do not edit",
+    lines = [f"// {cell}: written by {GENERATOR} from {Path(typ.path).name} and {Path(slow.path).name}; do not edit",
              f"// {description(cell, root)}"]
     if arcs:
         lines.append("`timescale 1ns / 1ps")
@@ -153,7 +169,7 @@ def model(cell, typ, slow, root=ROOT):
 
     if arcs:
         lines += ["", "  specify"]
-        lines += [path_line(cell, pin, related, typ, slow) for pin, related in arcs]
+        lines += [path_line(cell, pin, related, typ, slow, types) for (pin, related), types in arcs.items()]
         lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -168,17 +184,13 @@ def write(typ=PROJECT["typ"], slow=PROJECT["slow"], out=OUT, cells=None, root=RO
     if cells is None:
         cells = list(dict.fromkeys([*libraries[0].cells, *libraries[1].cells]))
     for library in libraries:
-        missing = [cell for cell in cells if cell not in library.cells and cell not in UNCHARACTERISED]
+        missing = [cell for cell in cells if cell not in library.cells]
         if missing:
             raise ModelError(f"{library.path}: no cell {', '.join(missing)}")
-        held = [cell for cell in cells if cell in library.cells and cell in UNCHARACTERISED]
-        if held:
-            raise ModelError(f"{library.path}: holds {', '.join(held)}, whose function {GENERATOR} still gives")
 
     # Build every model before writing any
     try:
-        texts = {cell: model(cell, *(libraries if cell not in UNCHARACTERISED else (None, None)), root)
-                 for cell in cells}
+        texts = {cell: model(cell, *libraries, root) for cell in cells}
     except LibertyError as error:
         raise ModelError(str(error)) from None
 

@@ -89,7 +89,7 @@ separate bond pad. `doc/timing.rst` gives more table points at both corners.
 | command | what it writes |
 |---|---|
 | `make liberty` (`python3 -m ucp.views.characterise [--jobs N] [--out DIR] [CELL ...]`) | `build/lib/ucp_io_typ_1p20V_3p30V_25C.lib` and `build/lib/ucp_io_slow_1p08V_3p00V_125C.lib`, from ngspice on the netlists that `signoff extract` writes into `build/extracted`, one run a folder under `build/characterise` and one ngspice thread a run |
-| `make models` (`python3 -m ucp.views.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]`) | `build/verilog/CELL.v`, a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` and a `specify` path for each arc |
+| `make models` (`python3 -m ucp.views.verilog [--typ LIB] [--slow LIB] [--out build/verilog] [CELL ...]`) | `build/verilog/CELL.v`, a model of each cell that both Liberty files hold, with the ports of its LEF, an `assign` from each Liberty `function` (a `bufif1` where the pin has a `three_state`) and a `specify` path for each arc |
 | `python3 -m ucp.docs.report timing [--typ LIB] [--slow LIB]` | `doc/timing.rst`, the pad capacitance and the `pad` to `p2c` tables of `ucp_in_cc` and `ucp_in_gg` beside the kit's `sg13g2_IOPadIn` at three table points |
 
 The Liberty files follow the kit's own I/O library. Every built cell is in them, and the corners
@@ -105,14 +105,36 @@ are those of `signoff/ucp_io.limits.toml`. Characterisation runs eight workers b
 | leakage | every source at DC with the pad low and with it high, the pad's own source counted with `iovdd` |
 | internal power | the energy in pJ that `iovdd` and `vdd` give for each edge, less their leakage and, on the rise, the load's CV² |
 
+`ucp_bidir_cc` has the receive tables above, with `c2p` and `c2p_en` held low so that its driver is
+off, and the driver's arcs of the kit's `sg13g2_IOPadInOut4mA` on that cell's own indices (`c2p` or
+`c2p_en` slew 0.02 to 2.5 ns, `pad` load 1 to 10 pF).
+
+| figure of `ucp_bidir_cc` | how it is found |
+|---|---|
+| `c2p` to `pad` | a straight `c2p` ramp with the driver enabled, rising and then falling, timed from `c2p` at vdd/2 to `pad` at vddio/2, each edge held 20 us |
+| `c2p_en` to `pad`, `three_state_enable` | in the same run, the pad released low by `c2p_en`, `c2p` raised, and the pad enabled high by a `c2p_en` ramp, then the same from high to low, timed from `c2p_en` at vdd/2 |
+| `c2p_en` to `pad`, `three_state_disable` | the driven pad released by a falling `c2p_en` ramp into 1 kohm to the other rail and the load, until the pad has moved 10 % of vddio; `cell_rise` from low, `cell_fall` from high, with no transition tables |
+| `c2p` to `p2c` | the path through the pad with no load on it but its own, on a 3 by 3 grid within the same ranges, under `when : "c2p_en"` |
+| `pad` capacitance and max_capacitance of `p2c` | as an input cell's, with the driver off |
+| `max_capacitance` of `pad` | the load at which the slower `pad` transition reaches 1.2 ns with `c2p` ramping in 2.5 ns |
+| `c2p` and `c2p_en` capacitance | their sources' charge over the swing during their ramps at 0.02 ns and 1 pF |
+| leakage | every supply at DC in each state of `c2p` and `c2p_en`, the pad floating while the driver is off |
+| internal power of `c2p` to `pad` | the energy of each 20 us edge, less the leakage of the state that the edge leaves and, on the rise, the load's CV² on `iovdd`, since the coupled clamps conduct for microseconds after a pad edge |
+
 The pad's capacitive current flows into `iovdd` on one edge and out of it on the other, so the
 `iovdd` internal power of the input cells is negative on the rising edge. Only the sum of both
 edges is meaningful there.
 
-Each `specify` delay is one entry of the slow table, its smallest. signoff's liberty check holds
-each delay within its arc's tables at every corner, so the writer stops when that entry lies
-outside the typical table's range, and it names the cell, the arc and both ranges. The comment
-beside each path names the entry, so that you can quote it in a datasheet.
+Each `specify` delay is one entry of the slow table, its smallest, where that entry also lies within
+the typical table's range, so that one number stands for both corners. The driver's arcs of
+`ucp_bidir_cc` are about twice as slow at slow as at typ, so their ranges do not meet. There the path
+gives `min:typ:max`, the typical table's entry at that point as min and typ and the slow table's as
+max, and a simulator picks the corner with its delay selection (Icarus: `-T min`, `typ` or `max`).
+The writer stops where the slow entry lies below the typical one, and it names the cell, the arc and
+both ranges. An enable and its disable form one path of six delays: 0 to 1 and z to 1 from the
+enable's `cell_rise`, 1 to 0 and z to 0 from its `cell_fall`, 0 to z and 1 to z from the disable's
+`cell_rise` and `cell_fall`. The comment beside each path names the entries, so that you can quote
+them in a datasheet.
 
 ## Antenna figures in the LEF
 
