@@ -50,20 +50,14 @@ def leakage_groups(states):
     return lines
 
 
-def timing_tables(job, points, slews, loads, template, edges=("rise", "fall"), transitions=True, indent=8):
+def timing_tables(job, points, slews, loads, template, edges=("rise", "fall"), indent=8):
     """cell_rise, rise_transition, cell_fall and fall_transition from {(slew, load): found} in ns."""
     lines = []
     for name, kind, edge in (("cell_rise", "delay", edges[0]), ("rise_transition", "transition", edges[0]),
                              ("cell_fall", "delay", edges[1]), ("fall_transition", "transition", edges[1])):
-        if kind == "transition" and not transitions:
-            continue
-        rows = [[value(points[slew, load], kind, edge) * 1e9 for load in loads] for slew in slews]
+        rows = [[getattr(points[slew, load], kind)[edge] * 1e9 for load in loads] for slew in slews]
         lines += table(name, template, slews, loads, rows, indent)
     return lines
-
-
-def value(found, kind, edge):
-    return found[edge] if isinstance(found, dict) else getattr(found, kind)[edge]
 
 
 def receive_pins(job, direction="input"):
@@ -117,7 +111,7 @@ def bidir_pins(job):
     pad += timing_tables(job, job.drive, slews, loads, drive, ("enable_rise", "enable_fall")) + ["      }"]
     pad += ["      timing () {", '        related_pin : "c2p_en";', "        timing_sense : negative_unate;",
             "        timing_type : three_state_disable;"]
-    pad += timing_tables(job, job.disable, slews, loads, drive, transitions=False) + ["      }"]
+    pad += timing_tables(job, job.disable, slews, loads, drive) + ["      }"]
     for pin in POWER_PINS:
         pad += ["      internal_power () {", '        related_pin : "c2p";', f"        related_pg_pin : {pin};"]
         for edge in EDGES:

@@ -27,6 +27,9 @@ INPUT_MAX_TRANSITION = 2.5
 PULL = 1e3
 RELEASE = 0.1
 
+# Hold a released pad this many time constants of the pull and the load, enough to come 90 % of its way
+PULL_TIMES = 3
+
 # The driver holds the pad this near its rail against the pull, as a share of iovdd
 DRIVEN = 0.25
 
@@ -196,26 +199,32 @@ def disable_deck(job, slew, load, hold):
 
 
 def measure_disable(table, volts, times):
-    """From c2p_en's middle until the released pad has moved RELEASE of iovdd: rise from low, fall from high."""
+    """From c2p_en's middle until the released pad has moved RELEASE of iovdd, rise from low and fall from high,
+    and the pad's transition from 10 to 90 % of its way to the pull's rail."""
     time, enable, pad = table["time"], table["v(c2p_en)"], table["v(pad)"]
     vdd, vddio = volts["vdd"], volts["iovdd"]
-    delay = {}
+    delay, transition = {}, {}
+    ends = {"rise": times["drive_high"], "fall": times["stop"]}
     for edge in EDGES:
         rising = edge == "rise"
-        start = times[edge]
+        start, target = times[edge], vddio if rising else 0.0
         before = float(np.interp(start, time, pad))
         if abs(before - (0.0 if rising else vddio)) > DRIVEN * vddio:
             raise Unsettled(f"the driven pad stands at {before:.4g} V against the pull before c2p_en releases "
                             f"its {edge}")
         middle = crossing(time, enable, vdd / 2, start, False, "c2p_en")
         moved = crossing(time, pad, before + (RELEASE if rising else -RELEASE) * vddio, start, rising, "pad")
-        delay[edge] = moved - middle
-    return delay
+        low = crossing(time, pad, before + 0.1 * (target - before), start, rising, "pad")
+        high = crossing(time, pad, before + 0.9 * (target - before), start, rising, "pad")
+        if max(moved, low, high) > ends[edge]:
+            raise Unsettled(f"the released pad has not come 90 % of its way to {target:g} V before the next step")
+        delay[edge], transition[edge] = moved - middle, high - low
+    return Output(delay, transition, {}, {}, {})
 
 
 def simulate_disable(job, slew, load, name=None):
     name = name or f"disable_{slew * 1e9:.4g}ns_{load * 1e12:.4g}pf"
-    hold = HOLD_OUT + HOLD_PER_PF * load * 1e12
+    hold = HOLD_OUT + PULL_TIMES * PULL * load
     for doubling in range(HOLD_DOUBLINGS + 1):
         body, times = disable_deck(job, slew, load, hold)
         table = run(job.folder, name, body, job.header, job.netlist, ["v(c2p_en)", "v(pad)"])

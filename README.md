@@ -113,7 +113,7 @@ off, and the driver's arcs of the kit's `sg13g2_IOPadInOut4mA` on that cell's ow
 |---|---|
 | `c2p` to `pad` | a straight `c2p` ramp with the driver enabled, rising and then falling, timed from `c2p` at vdd/2 to `pad` at vddio/2, each edge held 20 us |
 | `c2p_en` to `pad`, `three_state_enable` | in the same run, the pad released low by `c2p_en`, `c2p` raised, and the pad enabled high by a `c2p_en` ramp, then the same from high to low, timed from `c2p_en` at vdd/2 |
-| `c2p_en` to `pad`, `three_state_disable` | the driven pad released by a falling `c2p_en` ramp into 1 kohm to the other rail and the load, until the pad has moved 10 % of vddio; `cell_rise` from low, `cell_fall` from high, with no transition tables |
+| `c2p_en` to `pad`, `three_state_disable` | the driven pad released by a falling `c2p_en` ramp into 1 kohm to the other rail and the load, until the pad has moved 10 % of vddio; `cell_rise` from low, `cell_fall` from high; the transition is the released pad's, from 10 to 90 % of its way to the pull's rail |
 | `c2p` to `p2c` | the path through the pad with no load on it but its own, on a 3 by 3 grid within the same ranges, under `when : "c2p_en"` |
 | `pad` capacitance and max_capacitance of `p2c` | as an input cell's, with the driver off |
 | `max_capacitance` of `pad` | the load at which the slower `pad` transition reaches 1.2 ns with `c2p` ramping in 2.5 ns |
