@@ -18,7 +18,7 @@ KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all cells extracted liberty models views test unit original receive edgeband kit-groups signoff pending datasheets pages \
+.PHONY: all cells extracted liberty models views test unit original receive bidir-arcs edgeband kit-groups signoff pending datasheets pages \
 	reports clean segment segment-signoff kit-drc test-parts test-unit test-library test-segment test-segment-signoff test-kit-drc
 
 all: views
@@ -61,6 +61,11 @@ original:
 # The bidirectional cell's receive path with its driver off, at typ and slow: p2c follows pad
 receive:
 	$(PYTHON) -m ucp.checks.receive build/extracted/ucp_bidir_cc.spice
+
+# The bidirectional cell's arcs and pad capacitance that signoff does not simulate, against a second simulation
+bidir-arcs:
+	$(PYTHON) -m ucp.checks.bidir_arcs build/extracted/ucp_bidir_cc.spice --typ build/lib/$(LIB_TYP) \
+	  --slow build/lib/$(LIB_SLOW)
 
 # Every cell draws the same band along its left and right edges
 edgeband:
@@ -134,7 +139,7 @@ pages: signoff
 
 # What CI runs: the views, then the unit tests, the library's run and the segment's side by side, each line marked
 # with its part
-test: models original edgeband receive
+test: models original edgeband receive bidir-arcs
 	$(MAKE) --no-print-directory -j4 test-parts
 
 test-parts: test-unit test-library test-segment-signoff test-kit-drc
@@ -155,6 +160,7 @@ test-kit-drc: PART = kit-drc
 # What each step needs built first, unless the caller has built it
 ifeq ($(BUILT),)
 unit receive: extracted
+bidir-arcs: liberty
 original edgeband segment: cells
 signoff: cells models
 segment-signoff kit-drc: segment
