@@ -1,0 +1,138 @@
+/* ucp_bidir_cc at slow for tests/test_bidir_arcs.py: figures of a characterisation of the extracted
+   netlist, with only the pins and arcs that the check reads or must tell apart */
+
+library (bidir_arcs_slow) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  lu_table_template (delay_ucp_bidir_cc) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 3.5");
+    index_2 ("0.024, 0.24");
+  }
+  lu_table_template (delay_ucp_bidir_cc_drive) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 2.5");
+    index_2 ("1, 10");
+  }
+  lu_table_template (delay_ucp_bidir_cc_loop) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 2.5");
+    index_2 ("0.024, 0.24");
+  }
+  cell (ucp_bidir_cc) {
+    area : 14400;
+    pin (pad) {
+      direction : inout;
+      function : "c2p";
+      three_state : "!c2p_en";
+      is_pad : true;
+      capacitance : 0.811777;
+      rise_capacitance : 0.815658;
+      fall_capacitance : 0.807897;
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "4.31433, 5.74163", \
+            "4.7026, 6.12954" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "4.21274, 5.58023", \
+            "4.73401, 6.10229" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "4.42605, 5.38572", \
+            "4.88219, 5.84188" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "3.93241, 4.90977", \
+            "4.57526, 5.53721" \
+          );
+        }
+      }
+    }
+    pin (p2c) {
+      direction : output;
+      function : "pad";
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_ucp_bidir_cc) {
+          values ( \
+            "0.24154, 0.524882", \
+            "0.565124, 0.848213" \
+          );
+        }
+        rise_transition (delay_ucp_bidir_cc) {
+          values ( \
+            "0.115407, 0.606639", \
+            "0.24538, 0.676971" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc) {
+          values ( \
+            "0.200221, 0.339078", \
+            "0.395761, 0.53478" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc) {
+          values ( \
+            "0.313001, 0.577533", \
+            "0.348531, 0.551576" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p";
+        when : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "4.57496, 4.85656", \
+            "5.12458, 5.40569" \
+          );
+        }
+        rise_transition (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "0.124594, 0.611502", \
+            "0.124954, 0.6111" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "4.20168, 4.33164", \
+            "4.72356, 4.85316" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "0.2581, 0.509592", \
+            "0.255417, 0.506707" \
+          );
+        }
+      }
+    }
+  }
+}

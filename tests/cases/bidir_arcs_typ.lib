@@ -1,0 +1,138 @@
+/* ucp_bidir_cc at typ for tests/test_bidir_arcs.py: figures of a characterisation of the extracted
+   netlist, with only the pins and arcs that the check reads or must tell apart */
+
+library (bidir_arcs_typ) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  lu_table_template (delay_ucp_bidir_cc) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 3.5");
+    index_2 ("0.024, 0.24");
+  }
+  lu_table_template (delay_ucp_bidir_cc_drive) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 2.5");
+    index_2 ("1, 10");
+  }
+  lu_table_template (delay_ucp_bidir_cc_loop) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 2.5");
+    index_2 ("0.024, 0.24");
+  }
+  cell (ucp_bidir_cc) {
+    area : 14400;
+    pin (pad) {
+      direction : inout;
+      function : "c2p";
+      three_state : "!c2p_en";
+      is_pad : true;
+      capacitance : 0.795532;
+      rise_capacitance : 0.80318;
+      fall_capacitance : 0.787884;
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "2.2388, 3.1588", \
+            "2.54253, 3.46249" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "1.91232, 2.79272", \
+            "2.31025, 3.19147" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "2.38732, 3.34435", \
+            "2.71131, 3.66835" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "2.02747, 2.96346", \
+            "2.5454, 3.48157" \
+          );
+        }
+      }
+    }
+    pin (p2c) {
+      direction : output;
+      function : "pad";
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_ucp_bidir_cc) {
+          values ( \
+            "0.169179, 0.342143", \
+            "0.360916, 0.50984" \
+          );
+        }
+        rise_transition (delay_ucp_bidir_cc) {
+          values ( \
+            "0.0742473, 0.390232", \
+            "0.274426, 0.50657" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc) {
+          values ( \
+            "0.140414, 0.220544", \
+            "0.348633, 0.445619" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc) {
+          values ( \
+            "0.164225, 0.315509", \
+            "0.277235, 0.407729" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p";
+        when : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "2.39877, 2.56862", \
+            "2.86169, 3.03091" \
+          );
+        }
+        rise_transition (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "0.0825227, 0.393698", \
+            "0.083333, 0.39384" \
+          );
+        }
+        cell_fall (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "1.98656, 2.06556", \
+            "2.38311, 2.46165" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_loop) {
+          values ( \
+            "0.147958, 0.296658", \
+            "0.144312, 0.292019" \
+          );
+        }
+      }
+    }
+  }
+}
