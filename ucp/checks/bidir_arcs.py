@@ -62,6 +62,7 @@ SLOW_RAMP = 1e-9
 CAPACITANCE_HOLD = 4e-9
 CAPACITANCE_STEP = 10e-12
 CONDUCTION_FROM = 0.5e-9
+CONDUCTANCE = 1e-3
 
 # The second simulation came within 0.3 % of the characteriser at typ and slow. rise_capacitance stands 1.9 % above
 # fall_capacitance at typ, so 1 % still tells the edges apart there. The hand calculation need only catch a factor
@@ -201,11 +202,11 @@ def receive_edge(folder, head, netlist, ports, corner, edge):
                               f"not from rail to rail, with the pad from {start:g} V to {end:g} V")
 
     # Time the edge
-    time = table["time"]
-    middle = crossing(time, table["v(pad)"], vddio / 2, rising, LEAD, "pad")
-    half = crossing(time, table["v(p2c)"], vdd / 2, rising, LEAD, "p2c")
-    low = crossing(time, table["v(p2c)"], 0.1 * vdd, rising, LEAD, "p2c")
-    high = crossing(time, table["v(p2c)"], 0.9 * vdd, rising, LEAD, "p2c")
+    time, where = table["time"], f"{corner['name']} receive {edge}"
+    middle = crossing(time, table["v(pad)"], vddio / 2, rising, LEAD, f"{where}: pad")
+    half = crossing(time, table["v(p2c)"], vdd / 2, rising, LEAD, f"{where}: p2c")
+    low = crossing(time, table["v(p2c)"], 0.1 * vdd, rising, LEAD, f"{where}: p2c")
+    high = crossing(time, table["v(p2c)"], 0.9 * vdd, rising, LEAD, f"{where}: p2c")
     return {f"cell_{edge}": half - middle, f"{edge}_transition": abs(high - low)}
 
 
@@ -238,10 +239,10 @@ def disable_edge(folder, head, netlist, ports, corner, edge):
                               f"{before:.3f} V in the last ns before c2p_en falls")
 
     # Time the release
-    time = table["time"]
-    middle = crossing(time, table["v(c2p_en)"], vdd / 2, False, RELEASE_AT, "c2p_en")
+    time, where = table["time"], f"{corner['name']} disable {edge}"
+    middle = crossing(time, table["v(c2p_en)"], vdd / 2, False, RELEASE_AT, f"{where}: c2p_en")
     target = before + (MOVED if rising else -MOVED) * vddio
-    moved = crossing(time, table["v(pad)"], target, rising, RELEASE_AT, "pad")
+    moved = crossing(time, table["v(pad)"], target, rising, RELEASE_AT, f"{where}: pad")
     return {f"cell_{edge}": moved - middle}
 
 
@@ -257,12 +258,18 @@ def small_signal(folder, head, netlist, ports, corner, bias):
     body = "\n".join(fixture(ports, corner) + [
         "vc2p c2p 0 0", "vc2p_en c2p_en 0 0", f"vpad pad 0 dc {bias:.6g} ac 1",
         f"cload p2c 0 {RECEIVE_POINT[1] * 1e-12:g}", f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"])
-    table = run(folder, f"ac_{bias:.4f}V", body, head, netlist, ["imag(i(vpad))"], rows=1)
+    table = run(folder, f"ac_{bias:.4f}V", body, head, netlist, ["real(i(vpad))", "imag(i(vpad))"], rows=1)
+
+    # Refuse an operating point in which the driver conducts, since its level shifters could settle either way
+    conductance = abs(float(table["real(i(vpad))"][0]))
+    if conductance > CONDUCTANCE:
+        raise SimulationError(f"{corner['name']} pad at {bias:.3f} V: the pad conducts {conductance * 1e3:.3g} mS "
+                              f"with c2p_en low, so the driver is not off")
     return -float(table["imag(i(vpad))"][0]) / (2 * math.pi * FREQUENCY)
 
 
 def conduction(folder, head, netlist, ports, corner):
-    """{edge: pad current in A held after a ramp of SLOW_RAMP}, counted as the characteriser counts its charge."""
+    """{edge: pad current in A held after a ramp of SLOW_RAMP}, signed to add to that edge's capacitance."""
     _, vddio = rails(corner)
     rise_end = LEAD + SLOW_RAMP
     fall_start = rise_end + CAPACITANCE_HOLD
@@ -281,7 +288,8 @@ def conduction(folder, head, netlist, ports, corner):
         inside = (time >= end + CONDUCTION_FROM) & (time <= end + WINDOW)
         if np.count_nonzero(inside) < 3:
             raise SimulationError(f"{corner['name']} conduction: too few samples after the pad's {edge}")
-        found[edge] = sign * float(np.mean(current[inside]))
+        held, moments = current[inside], time[inside]
+        found[edge] = sign * float(np.sum((held[1:] + held[:-1]) * np.diff(moments)) / 2 / (moments[-1] - moments[0]))
     return found
 
 
