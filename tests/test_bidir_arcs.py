@@ -322,6 +322,15 @@ def test_failed_simulation_fails(tmp_path):
     assert "ngspice failed" in output
 
 
+def test_driven_pad_fails(tmp_path):
+    require_ngspice()
+    netlist = tmp_path / "ucp_bidir_cc.spice"
+    netlist.write_text(extracted().read_text().replace(".ends", "Rshort pad iovss 100\n.ends", 1))
+    status, output = check(tmp_path / "work", netlist, "--corners", "typ", "--items", "capacitance")
+    assert status == 2
+    assert "the pad conducts 10 mS with c2p_en low, so the driver is not off" in output
+
+
 def test_fixtures_read():
     for corner, path in LIBERTY.items():
         figures = bidir_arcs.liberty_figures(path, bidir_arcs.ITEMS)
