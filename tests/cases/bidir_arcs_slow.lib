@@ -1,5 +1,5 @@
-/* ucp_bidir_cc at slow for tests/test_bidir_arcs.py: figures of a characterisation of the extracted
-   netlist, with only the pins and arcs that the check reads or must tell apart */
+/* ucp_bidir_cc at slow for tests/test_bidir_arcs.py: the corners of each table of the committed
+   characterisation, with only the pins and arcs that the check reads or must tell apart */
 
 library (bidir_arcs_slow) {
   delay_model : table_lookup;
@@ -42,14 +42,14 @@ library (bidir_arcs_slow) {
         timing_type : three_state_enable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.31433, 5.74163", \
-            "4.7026, 6.12954" \
+            "4.31303, 5.74065", \
+            "4.70158, 6.12891" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.21274, 5.58023", \
-            "4.73401, 6.10229" \
+            "4.21138, 5.57845", \
+            "4.73221, 6.10011" \
           );
         }
       }
@@ -59,14 +59,14 @@ library (bidir_arcs_slow) {
         timing_type : three_state_disable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.42605, 5.38572", \
-            "4.88219, 5.84188" \
+            "4.42381, 5.38349", \
+            "4.88001, 5.8397" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "3.93241, 4.90977", \
-            "4.57526, 5.53721" \
+            "3.92665, 4.9034", \
+            "4.57017, 5.53198" \
           );
         }
       }
@@ -110,26 +110,26 @@ library (bidir_arcs_slow) {
         timing_type : combinational;
         cell_rise (delay_ucp_bidir_cc_loop) {
           values ( \
-            "4.57496, 4.85656", \
-            "5.12458, 5.40569" \
+            "4.57388, 4.85548", \
+            "5.12427, 5.40538" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.124594, 0.611502", \
-            "0.124954, 0.6111" \
+            "0.124596, 0.611659", \
+            "0.124954, 0.611356" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_loop) {
           values ( \
-            "4.20168, 4.33164", \
-            "4.72356, 4.85316" \
+            "4.20094, 4.33089", \
+            "4.72249, 4.85209" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.2581, 0.509592", \
-            "0.255417, 0.506707" \
+            "0.258107, 0.509577", \
+            "0.255438, 0.506754" \
           );
         }
       }

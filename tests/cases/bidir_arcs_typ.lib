@@ -1,5 +1,5 @@
-/* ucp_bidir_cc at typ for tests/test_bidir_arcs.py: figures of a characterisation of the extracted
-   netlist, with only the pins and arcs that the check reads or must tell apart */
+/* ucp_bidir_cc at typ for tests/test_bidir_arcs.py: the corners of each table of the committed
+   characterisation, with only the pins and arcs that the check reads or must tell apart */
 
 library (bidir_arcs_typ) {
   delay_model : table_lookup;
@@ -42,14 +42,14 @@ library (bidir_arcs_typ) {
         timing_type : three_state_enable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "2.2388, 3.1588", \
-            "2.54253, 3.46249" \
+            "2.23882, 3.15884", \
+            "2.54261, 3.46256" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "1.91232, 2.79272", \
-            "2.31025, 3.19147" \
+            "1.91163, 2.79154", \
+            "2.30923, 3.18985" \
           );
         }
       }
@@ -59,14 +59,14 @@ library (bidir_arcs_typ) {
         timing_type : three_state_disable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "2.38732, 3.34435", \
-            "2.71131, 3.66835" \
+            "2.38732, 3.34437", \
+            "2.71132, 3.66832" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "2.02747, 2.96346", \
-            "2.5454, 3.48157" \
+            "2.02756, 2.96357", \
+            "2.54552, 3.48171" \
           );
         }
       }
@@ -111,25 +111,25 @@ library (bidir_arcs_typ) {
         cell_rise (delay_ucp_bidir_cc_loop) {
           values ( \
             "2.39877, 2.56862", \
-            "2.86169, 3.03091" \
+            "2.86169, 3.03092" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_loop) {
           values ( \
             "0.0825227, 0.393698", \
-            "0.083333, 0.39384" \
+            "0.0833207, 0.393803" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_loop) {
           values ( \
-            "1.98656, 2.06556", \
-            "2.38311, 2.46165" \
+            "1.98661, 2.06555", \
+            "2.38315, 2.46165" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.147958, 0.296658", \
-            "0.144312, 0.292019" \
+            "0.147951, 0.296659", \
+            "0.144311, 0.292024" \
           );
         }
       }
