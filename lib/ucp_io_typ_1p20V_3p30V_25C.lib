@@ -1004,17 +1004,43 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
             "2.71132, 2.81095, 2.91407, 3.01933, 3.3416, 3.66832" \
           );
         }
+        rise_transition (delay_ucp_bidir_cc_drive) {
+          index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+          index_2 ("1, 2, 3, 4, 7, 10");
+          values ( \
+            "3.93779, 6.13482, 8.32985, 10.5339, 17.1236, 23.7289", \
+            "3.93779, 6.13346, 8.33369, 10.5342, 17.1253, 23.7282", \
+            "3.93777, 6.13483, 8.33361, 10.5318, 17.1297, 23.7261", \
+            "3.93715, 6.13484, 8.33329, 10.5341, 17.1243, 23.7266", \
+            "3.93691, 6.13487, 8.33247, 10.5287, 17.124, 23.7289", \
+            "3.93715, 6.13486, 8.33052, 10.5341, 17.1234, 23.728", \
+            "3.93776, 6.13485, 8.33002, 10.5342, 17.1303, 23.7289" \
+          );
+        }
         cell_fall (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "2.02756, 2.12633, 2.225, 2.32622, 2.641, 2.96357", \
-            "2.05166, 2.15047, 2.24922, 2.35048, 2.66513, 2.98769", \
-            "2.07396, 2.17281, 2.27141, 2.37285, 2.68744, 3.01003", \
-            "2.12463, 2.2234, 2.32204, 2.42348, 2.73808, 3.06065", \
-            "2.21072, 2.30954, 2.40825, 2.50957, 2.82438, 3.14693", \
-            "2.34754, 2.44634, 2.54498, 2.64642, 2.96112, 3.28371", \
-            "2.54552, 2.64433, 2.74293, 2.84441, 3.159, 3.48171" \
+            "2.02756, 2.12637, 2.22507, 2.32648, 2.64123, 2.96387", \
+            "2.05171, 2.15075, 2.24916, 2.35069, 2.66549, 2.98804", \
+            "2.07399, 2.17278, 2.27146, 2.3729, 2.68766, 3.01029", \
+            "2.12467, 2.22351, 2.32203, 2.42352, 2.73829, 3.06094", \
+            "2.21059, 2.30958, 2.40833, 2.50982, 2.82455, 3.14705", \
+            "2.3476, 2.44639, 2.54502, 2.64652, 2.96139, 3.28398", \
+            "2.54545, 2.64436, 2.74298, 2.84449, 3.1593, 3.48194" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_drive) {
+          index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+          index_2 ("1, 2, 3, 4, 7, 10");
+          values ( \
+            "3.94116, 6.1255, 8.31991, 10.5131, 17.1034, 23.6906", \
+            "3.94003, 6.12646, 8.31868, 10.5158, 17.1025, 23.692", \
+            "3.94113, 6.12522, 8.31872, 10.5131, 17.1025, 23.6922", \
+            "3.94003, 6.12605, 8.32166, 10.5133, 17.1038, 23.6919", \
+            "3.93997, 6.12749, 8.3187, 10.5166, 17.1033, 23.6894", \
+            "3.94145, 6.12629, 8.31825, 10.5132, 17.1039, 23.6926", \
+            "3.94085, 6.12655, 8.32082, 10.5142, 17.104, 23.6935" \
           );
         }
       }

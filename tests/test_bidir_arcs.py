@@ -23,6 +23,8 @@ NETLIST = ROOT / "build" / "extracted" / "ucp_bidir_cc.spice"
 LIBERTY = {"typ": CASES / "bidir_arcs_typ.lib", "slow": CASES / "bidir_arcs_slow.lib"}
 RECEIVE = ("p2c", "pad", "combinational")
 DISABLE = ("pad", "c2p_en", "three_state_disable")
+ENABLE = ("pad", "c2p_en", "three_state_enable")
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 VALUE = re.compile(r'values\s*\(\s*\\?\s*"\s*([-+\d.e]+)')
 
 
@@ -121,8 +123,8 @@ def test_fixtures_agree(tmp_path):
     require_ngspice()
     status, output = check(tmp_path / "work", extracted())
     assert status == 0
-    assert len(rows(output, "agrees")) == 18 and not rows(output, "DISAGREES")
-    assert "PASS, all 18 figures agree" in output
+    assert len(rows(output, "agrees")) == 30 and not rows(output, "DISAGREES")
+    assert "PASS, all 30 figures agree" in output
 
 
 # Planted factors of 2
@@ -136,13 +138,14 @@ def test_receive_doubled_fails(tmp_path, kind):
     assert rows(output, "DISAGREES") == [f"typ receive {kind}"]
 
 
-@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
-def test_disable_doubled_fails(tmp_path, kind):
+@pytest.mark.parametrize("item, arc", [("enable", ENABLE), ("disable", DISABLE)])
+@pytest.mark.parametrize("kind", TABLES)
+def test_enable_and_disable_doubled_fail(tmp_path, item, arc, kind):
     require_ngspice()
-    path = planted(tmp_path, lambda text: doubled_entry(text, arc_span(text, *DISABLE), kind))
-    status, output = check(tmp_path / "work", extracted(), "--corners", "typ", "--items", "disable", typ=path)
+    path = planted(tmp_path, lambda text: doubled_entry(text, arc_span(text, *arc), kind))
+    status, output = check(tmp_path / "work", extracted(), "--corners", "typ", "--items", item, typ=path)
     assert status == 1
-    assert rows(output, "DISAGREES") == [f"typ disable {kind}"]
+    assert rows(output, "DISAGREES") == [f"typ {item} {kind}"]
 
 
 @pytest.mark.parametrize("name", ["capacitance", "rise_capacitance", "fall_capacitance"])
@@ -189,17 +192,18 @@ def test_receive_exchanged_fails(tmp_path, first, second):
     assert rows(output, "DISAGREES") == [f"typ receive {first}", f"typ receive {second}"]
 
 
-def test_disable_exchanged_fails(tmp_path):
+@pytest.mark.parametrize("item, arc", [("enable", ENABLE), ("disable", DISABLE)])
+def test_enable_and_disable_exchanged_fail(tmp_path, item, arc):
     require_ngspice()
     text = LIBERTY["typ"].read_text()
-    span = arc_span(text, *DISABLE)
+    span = arc_span(text, *arc)
     apart = spread(first_value(text, span, "cell_rise"), first_value(text, span, "cell_fall"))
-    print(f"typ disable cell_rise and cell_fall lie {apart:.1%} apart at the first point")
+    print(f"typ {item} cell_rise and cell_fall lie {apart:.1%} apart at the first point")
     assert apart > 2 * bidir_arcs.RELATIVE
-    path = planted(tmp_path, lambda text: exchanged_tables(text, arc_span(text, *DISABLE), "cell_rise", "cell_fall"))
-    status, output = check(tmp_path / "work", extracted(), "--corners", "typ", "--items", "disable", typ=path)
+    path = planted(tmp_path, lambda text: exchanged_tables(text, arc_span(text, *arc), "cell_rise", "cell_fall"))
+    status, output = check(tmp_path / "work", extracted(), "--corners", "typ", "--items", item, typ=path)
     assert status == 1
-    assert rows(output, "DISAGREES") == ["typ disable cell_rise", "typ disable cell_fall"]
+    assert rows(output, "DISAGREES") == [f"typ {item} cell_rise", f"typ {item} cell_fall"]
 
 
 def test_capacitance_exchanged_fails(tmp_path):
@@ -335,5 +339,5 @@ def test_fixtures_read():
     for corner, path in LIBERTY.items():
         figures = bidir_arcs.liberty_figures(path, bidir_arcs.ITEMS)
         print(corner, {" ".join(key): round(value, 6) for key, value in figures.items()})
-        assert len(figures) == 9
+        assert len(figures) == 17
         assert read(path).cell(bidir_arcs.CELL).pins["pad"].get("direction") == "inout"

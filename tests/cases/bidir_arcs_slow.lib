@@ -46,10 +46,22 @@ library (bidir_arcs_slow) {
             "4.70158, 6.12891" \
           );
         }
+        rise_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "0.952809, 3.1996", \
+            "0.953177, 3.19942" \
+          );
+        }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
             "4.21138, 5.57845", \
             "4.73221, 6.10011" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "0.77168, 3.14886", \
+            "0.775768, 3.14874" \
           );
         }
       }
@@ -63,10 +75,22 @@ library (bidir_arcs_slow) {
             "4.88001, 5.8397" \
           );
         }
+        rise_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "3.99306, 23.7744", \
+            "3.99346, 23.7744" \
+          );
+        }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
             "3.92665, 4.9034", \
             "4.57017, 5.53198" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "4.02737, 23.7336", \
+            "4.02769, 23.7291" \
           );
         }
       }

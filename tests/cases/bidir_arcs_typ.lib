@@ -46,10 +46,22 @@ library (bidir_arcs_typ) {
             "2.54261, 3.46256" \
           );
         }
+        rise_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "0.60521, 2.05684", \
+            "0.605596, 2.05659" \
+          );
+        }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
             "1.91163, 2.79154", \
             "2.30923, 3.18985" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "0.474291, 1.9948", \
+            "0.478028, 1.99506" \
           );
         }
       }
@@ -63,10 +75,22 @@ library (bidir_arcs_typ) {
             "2.71132, 3.66832" \
           );
         }
+        rise_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "3.93779, 23.7289", \
+            "3.93776, 23.7289" \
+          );
+        }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
             "2.02756, 2.96357", \
             "2.54552, 3.48171" \
+          );
+        }
+        fall_transition (delay_ucp_bidir_cc_drive) {
+          values ( \
+            "3.94116, 23.6906", \
+            "3.94085, 23.6935" \
           );
         }
       }

@@ -20,7 +20,7 @@ CELL = "ucp_bidir_cc"
 PORTS = {"c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss"}
 LIBERTY = {"typ": ROOT / "build" / "lib" / "ucp_io_typ_1p20V_3p30V_25C.lib",
            "slow": ROOT / "build" / "lib" / "ucp_io_slow_1p08V_3p00V_125C.lib"}
-ITEMS = ("receive", "disable", "capacitance")
+ITEMS = ("receive", "enable", "disable", "capacitance")
 JOBS = 2
 EDGES = ("rise", "fall")
 
@@ -47,7 +47,11 @@ MOVED = 0.1
 ENABLE_AT = 0.2e-9
 ENABLE_RAMP = 0.1e-9
 RELEASE_AT = 7e-9
-RELEASE_HOLD = 8e-9
+RELEASE_HOLD = 14e-9
+
+# A pad held at one rail by its initial condition with the driver off, then enabled towards the other
+ENABLE_FROM = 2e-9
+ENABLE_HOLD = 10e-9
 DISABLE_STEP = 10e-12
 HELD = 0.25
 STILL = 0.01
@@ -129,10 +133,11 @@ def liberty_figures(path, items):
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             found["receive", kind] = table_point(timing_table(library, "p2c", "pad", kind, "combinational"),
                                                  RECEIVE_POINT)
-    if "disable" in items:
-        for kind in ("cell_rise", "cell_fall"):
-            found["disable", kind] = table_point(timing_table(library, "pad", "c2p_en", kind, "three_state_disable"),
-                                                 DISABLE_POINT)
+    for item, timing_type in (("enable", "three_state_enable"), ("disable", "three_state_disable")):
+        if item in items:
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                found[item, kind] = table_point(timing_table(library, "pad", "c2p_en", kind, timing_type),
+                                                DISABLE_POINT)
     if "capacitance" in items:
         pad = library.cell(CELL).pins.get("pad")
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -238,12 +243,46 @@ def disable_edge(folder, head, netlist, ports, corner, edge):
         raise SimulationError(f"{corner['name']} disable {edge}: pad still moves from {earlier:.3f} V to "
                               f"{before:.3f} V in the last ns before c2p_en falls")
 
-    # Time the release
+    # Time the release, and the pad's way to the pull's rail from 10 to 90 %
     time, where = table["time"], f"{corner['name']} disable {edge}"
     middle = crossing(time, table["v(c2p_en)"], vdd / 2, False, RELEASE_AT, f"{where}: c2p_en")
     target = before + (MOVED if rising else -MOVED) * vddio
     moved = crossing(time, table["v(pad)"], target, rising, RELEASE_AT, f"{where}: pad")
-    return {f"cell_{edge}": moved - middle}
+    low = crossing(time, table["v(pad)"], before + 0.1 * (pulled - before), rising, RELEASE_AT, f"{where}: pad")
+    high = crossing(time, table["v(pad)"], before + 0.9 * (pulled - before), rising, RELEASE_AT, f"{where}: pad")
+    return {f"cell_{edge}": moved - middle, f"{edge}_transition": high - low}
+
+
+# Enable delay from the other rail
+
+def enable_edge(folder, head, netlist, ports, corner, edge):
+    """From c2p_en's middle until the pad, set at the other rail while the driver is off, crosses vddio/2."""
+    vdd, vddio = rails(corner)
+    slew, load = DISABLE_POINT[0] * 1e-9, DISABLE_POINT[1] * 1e-12
+    rising = edge == "rise"
+    ramp = slew / SLEW_SHARE
+    start, end = (0.0, vddio) if rising else (vddio, 0.0)
+    stop = ENABLE_FROM + ramp + ENABLE_HOLD
+    enable = pwl([(0, 0), (ENABLE_FROM, 0), (ENABLE_FROM + ramp, vdd)])
+    body = "\n".join(fixture(ports, corner) + [
+        f"vc2p c2p 0 {vdd if rising else 0:g}", f"vc2p_en c2p_en 0 {enable}", f"cpad pad 0 {load:g}",
+        f".ic v(pad)={start:g}", ".option method=gear reltol=1e-4 chgtol=1e-16",
+        f".tran {DISABLE_STEP:g} {stop:g} 0 {DISABLE_STEP:g}"])
+    table = run(folder, f"enable_{edge}", body, head, netlist, ["v(c2p_en)", "v(pad)"])
+
+    # Check that the pad stays at its rail until enabled and ends at the other
+    before, last = level_at(table, "v(pad)", ENABLE_FROM), level_at(table, "v(pad)", stop)
+    if abs(before - start) > STILL * vddio or abs(last - end) > SETTLED * vddio:
+        raise SimulationError(f"{corner['name']} enable {edge}: pad goes from {before:.3f} V to {last:.3f} V, not "
+                              f"from {start:g} V to {end:g} V")
+
+    # Time the edge
+    time, where = table["time"], f"{corner['name']} enable {edge}"
+    middle = crossing(time, table["v(c2p_en)"], vdd / 2, True, ENABLE_FROM, f"{where}: c2p_en")
+    half = crossing(time, table["v(pad)"], vddio / 2, rising, ENABLE_FROM, f"{where}: pad")
+    low = crossing(time, table["v(pad)"], 0.1 * vddio, rising, ENABLE_FROM, f"{where}: pad")
+    high = crossing(time, table["v(pad)"], 0.9 * vddio, rising, ENABLE_FROM, f"{where}: pad")
+    return {f"cell_{edge}": half - middle, f"{edge}_transition": abs(high - low)}
 
 
 # Pad capacitance with the driver off
@@ -408,6 +447,9 @@ def corner_tasks(corner, work, netlist, ports, items):
     if "receive" in items:
         tasks += [(("receive", edge), lambda edge=edge: receive_edge(folder, head, netlist, ports, corner, edge))
                   for edge in EDGES]
+    if "enable" in items:
+        tasks += [(("enable", edge), lambda edge=edge: enable_edge(folder, head, netlist, ports, corner, edge))
+                  for edge in EDGES]
     if "disable" in items:
         tasks += [(("disable", edge), lambda edge=edge: disable_edge(folder, head, netlist, ports, corner, edge))
                   for edge in EDGES]
@@ -422,7 +464,7 @@ def compare(corner, liberty, results, hand, items):
     """Rows of one corner from its Liberty figures and its runs."""
     name = corner["name"]
     rows = []
-    for item in ("receive", "disable"):
+    for item in ("receive", "enable", "disable"):
         if item in items:
             second = {}
             for edge in EDGES:

@@ -308,7 +308,7 @@ which no check of signoff asks.
 | ring junctions | `python3 -m ucp.checks.junctions`, run by `make segment` | no check asks that the ring abuts each kind of kit cell to Ucoupe cells |
 | kit DRC of the segment's junctions | `make kit-drc` (`python3 -m ucp.checks.kitdrc`) | its block drc keeps only the metal and NWell of a kit I/O cell |
 | receive path of `ucp_bidir_cc` | `python3 -m ucp.checks.receive NETLIST [--corners typ slow]` | its logic check takes an inout pin with a function as an output only, so it never drives `pad` |
-| Liberty arcs of `ucp_bidir_cc` | `make bidir-arcs` (`python3 -m ucp.checks.bidir_arcs NETLIST --typ LIB --slow LIB [--corners typ slow]`) | its arcs check takes `pad` as an output only, so it skips the `three_state_disable` arcs, measures no capacitance on `pad` and does not simulate the `pad` to `p2c` arc |
+| Liberty arcs of `ucp_bidir_cc` | `make bidir-arcs` (`python3 -m ucp.checks.bidir_arcs NETLIST --typ LIB --slow LIB [--corners typ slow]`) | its arcs check takes `pad` as an output only, so it skips the `three_state_disable` arcs, finds no input sequence for the `three_state_enable` arcs, measures no capacitance on `pad` and does not simulate the `pad` to `p2c` arc |
 
 `make bidir-arcs` simulates the extracted `ucp_bidir_cc` again at typ and slow, with decks of its own, and
 compares each figure below with the Liberty file at one table point. It exits 1 when a figure disagrees, and 2 when
@@ -317,7 +317,8 @@ a file is missing or cannot be read or a simulation fails.
 | figure | table point | second simulation | agreement |
 |---|---|---|---|
 | `pad` to `p2c` `cell_rise`, `cell_fall` and both transitions | 0.12 ns, 0.024 pF | each pad ramp on its own from the DC state, `c2p` and `c2p_en` at 0 V | 5 % or 2 ps |
-| `c2p_en` to `pad` `three_state_disable` `cell_rise` and `cell_fall` | 0.02 ns, 1 pF | the driver enabled against 1 kohm to the other rail until `c2p_en` falls, timed until the pad has moved 0.1 of vddio | 5 % or 2 ps |
+| `c2p_en` to `pad` `three_state_enable` `cell_rise`, `cell_fall` and both transitions | 0.02 ns, 1 pF | the pad set at the other rail by an initial condition with the driver off, then enabled by a `c2p_en` ramp | 5 % or 2 ps |
+| `c2p_en` to `pad` `three_state_disable` `cell_rise`, `cell_fall` and both transitions | 0.02 ns, 1 pF | the driver enabled against 1 kohm to the other rail until `c2p_en` falls, timed until the pad has moved 0.1 of vddio, and the pad's way to the pull's rail from 10 to 90 % | 5 % or 2 ps |
 | `pad` `capacitance`, `rise_capacitance` and `fall_capacitance` | | the small-signal capacitance at 100 MHz, averaged over 16 bias points across the swing, plus the coupled NMOS clamp's conduction over the characteriser's 2 ns window, from the pad current held after a 1 ns ramp | 1 % |
 | `pad` `capacitance` | | a hand calculation: the wiring on `pad`, and the junctions and gate overlaps of the transistors on `pad` from their AD, PD and W and the kit's PSP cards | 25 % |
 
