@@ -498,10 +498,17 @@ pending row that holds the part open.
      - ``make receive`` (``ucp/checks/receive.py``) drives ``pad`` of the
        extracted cell through both levels with ``c2p_en`` low, at typ and
        slow, and ``tests/test_receive.py`` holds a copy with ``p2c``
-       inverted, which fails. Not built yet: the ``tool:`` rows, which
-       need the cell's Liberty entry and Verilog model before signoff's
-       logic and arcs checks reach it, and the stand-ins for the disable
-       delay and the pad capacitance.
+       inverted, which fails. ``make bidir-arcs``
+       (``ucp/checks/bidir_arcs.py``) simulates the receive delay and slew,
+       the enable and disable arcs and the pad capacitance again with decks
+       of its own at one table point, and ``tests/test_bidir_arcs.py``
+       plants a factor of 2 in each figure and exchanges each pair of edges
+       that lie further apart than the tolerance. The enable arc, which this
+       finding took as re-simulated, is also reported as not simulated, since
+       signoff finds no input sequence that shows it. The ``tool:`` rows
+       ``brief:bidir_receive_logic``, ``brief:bidir_receive_arcs``,
+       ``brief:bidir_enable_arcs``, ``brief:bidir_disable_arcs`` and
+       ``brief:bidir_pad_capacitance`` hold each gap with its figures.
    * - 28
      - At the kit's fast corner (ff, 3.6 V, -40 C) the NMOS coupling window
        narrows to about 70 to 78 fF, inside the plate's 9 % spread, and at
@@ -714,8 +721,9 @@ row of the specification at both corners, and the specified faults are caught.
 ``ucp_bidir_cc`` is drawn and passes drc, lvs, pex, lef, original and logic
 (its steps with ``c2p_en`` high; ``make receive`` drives ``pad`` with the driver
 off), stands upright and mirrored in ``ucp_array_row``, and its benches run on
-the extracted cell, but it has no Liberty entry yet, and its Verilog model,
-from the writer's table of cells not yet characterised, has no delays. The
+the extracted cell. Its Liberty entry holds the driver's arcs on the indices of
+the kit's ``sg13g2_IOPadInOut4mA`` and passes signoff's liberty and arcs checks,
+and ``make bidir-arcs`` simulates the arcs that signoff leaves out again. The
 pad-frame segment in ``segment/`` is built by ``make segment`` and run whole
 through ``signoff/segment.toml`` at the slow and typical corners, because the
 fast corner is not built yet. Its kit junctions, and rows that set each Ucoupe

@@ -339,5 +339,5 @@ def test_fixtures_read():
     for corner, path in LIBERTY.items():
         figures = bidir_arcs.liberty_figures(path, bidir_arcs.ITEMS)
         print(corner, {" ".join(key): round(value, 6) for key, value in figures.items()})
-        assert len(figures) == 17
+        assert len(figures) == 15
         assert read(path).cell(bidir_arcs.CELL).pins["pad"].get("direction") == "inout"
