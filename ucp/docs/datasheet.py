@@ -19,8 +19,9 @@ from .readers import (COMMAND, CONFIG, CORNERS, GROUND_BENCHES, KIT_LEF, KIT_LIB
                       read_toml, tree_commit)
 
 OUT = Path("doc/datasheets")
-# The bench of each coupled supply pad, whose threshold the coupling plot draws
-RAIL_BENCHES = {"ucp_clamp_iovdd": "clamp", "ucp_clamp_vdd": "clamp_vdd"}
+# The bench and threshold figure that the coupling plot draws beside the hand calculation
+COUPLE_BENCHES = {"ucp_clamp_iovdd": ("clamp", "vth_v"), "ucp_clamp_vdd": ("clamp_vdd", "vth_v"),
+                  "ucp_bidir_cc": ("couple_bidir", "vth_n_v")}
 
 # One printed page: A4 with 10 mm margins at 8 pt holds about 80 lines of 125 characters, 3.4 mm each
 PAGE_LINES = 80
@@ -130,20 +131,25 @@ def context_for(root, run_folder, out, cells):
             netlists[cell] = read_netlist(root / run_folder / "netlists" / f"{cell}.spice", cell)
         return netlists[cell]
 
+    def figure(bench, corner, name):
+        log = root / run_folder / "spec" / bench / corner / "command.log"
+        found = bench_figures(log)
+        if name not in found:
+            raise DatasheetError(f"{log}: no {name}")
+        return float(found[name])
+
     def coupling_plot(sheet):
         if sheet.cell == "ucp_in_cc":
-            logs = {corner: bench_figures(root / run_folder / "spec" / "couple" / corner / "command.log")
-                    for corner in CORNERS}
-            thresholds = {corner: float(logs[corner]["vth_n_v"]) for corner in CORNERS}
+            thresholds = {corner: figure("couple", corner, "vth_n_v") for corner in CORNERS}
             return (thresholds, monitor_sweep(root / run_folder),
                     "NMOS gate peak (monitor bench) and threshold.")
-        mode, net, _ = sheet.clamps[0]
-        logs = {corner: bench_figures(root / run_folder / "spec" / RAIL_BENCHES[sheet.cell] / corner / "command.log")
-                for corner in CORNERS}
-        thresholds = {corner: float(logs[corner]["vth_v"]) for corner in CORNERS}
+        mode, net, name = sheet.clamps[0]
+        bench, threshold = COUPLE_BENCHES[sheet.cell]
+        thresholds = {corner: figure(bench, corner, threshold) for corner in CORNERS}
         series = {corner: [(volts, handcalc.peak(netlist(sheet.cell), mode, volts, 10e-9, corner, thresholds[corner],
                                                  net=net)) for volts in range(1, 9)] for corner in CORNERS}
-        return thresholds, series, "Gate peak (hand calculation) and threshold."
+        gate = f"{name} gate" if len(sheet.clamps) > 1 else "Gate"
+        return thresholds, series, f"{gate} peak (hand calculation) and threshold."
 
     try:
         template = read_template()
@@ -152,7 +158,7 @@ def context_for(root, run_folder, out, cells):
     kit_rails = {pin: sorted(pieces) for pin, pieces in template.rails.items()}
     return {"root": root, "run": run, "rows": read_rows(root / LIMITS, root / CONFIG), "liberty_paths": paths,
             "libraries": libs, "kit_rails": kit_rails, "kit_libraries": kit_libs, "kit_macros": kit_macros, "pdk_root": pdk_root, "corners": corners,
-            "config": root / CONFIG, "out": out, "netlist": netlist, "plot": coupling_plot,
+            "config": root / CONFIG, "out": out, "netlist": netlist, "plot": coupling_plot, "figure": figure,
             "pads": pads, "grounds": grounds, "tree": tree_commit(root)}
 
 

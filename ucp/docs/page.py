@@ -13,11 +13,11 @@ from .diodes import DIODES_FORWARD, diode_rows
 from .plot import PLOT_SHARE, plot
 from .readers import (COMMAND, CORNERS, GENERATOR, KIT_LEF, PAD_BENCH, POINTS, DatasheetError, as_printed,
                       checks_sentence, clamp_width, faults_of, kit_clamp_width, leakage_nw, limit_text, met, plain,
-                      shown)
+                      shown, words)
 
 # The drawn GatPoly box of each coupled gate's plate
 PLATES = {("ucp_in_cc", "gn"): CN_PLATE, ("ucp_in_cc", "gp"): CP_PLATE, ("ucp_clamp_iovdd", "gc"): RAIL_PLATE,
-          ("ucp_clamp_vdd", "gc"): RAIL_PLATE}
+          ("ucp_clamp_vdd", "gc"): RAIL_PLATE, ("ucp_bidir_cc", "gn"): CN_PLATE, ("ucp_bidir_cc", "gp"): CP_PLATE}
 
 # Short names of the specification's rows for the figure table
 SHORT = {
@@ -48,6 +48,24 @@ SHORT = {
     "clamp_vdd_hand_hold": "hold, simulation against hand calculation",
     "clamp_vdd_powerup_margin": "gate below threshold, 1 us vdd ramp",
     "clamp_vdd_leakage": "DC vdd current at vdd",
+    "bidir_couple_overdrive_n": "NMOS gate above threshold, 5.625 V PS pulse",
+    "bidir_couple_overdrive_p": "PMOS gate beyond threshold, 5.625 V ND pulse",
+    "bidir_couple_hold_n": "NMOS gate time above threshold",
+    "bidir_couple_hold_p": "PMOS gate time beyond threshold",
+    "bidir_couple_hand_peak_n": "NMOS peak, simulation against hand calculation",
+    "bidir_couple_hand_hold_n": "NMOS hold, simulation against hand calculation",
+    "bidir_couple_hand_peak_p": "PMOS peak, simulation against hand calculation",
+    "bidir_couple_hand_hold_p": "PMOS hold, simulation against hand calculation",
+    "bidir_signal_margin_n": "NMOS gate below threshold, 0.1 ns rising edge",
+    "bidir_signal_margin_p": "PMOS gate below threshold, 0.1 ns falling edge",
+    "bidir_signal_residual_n": "NMOS gate offset 20 us after the edge",
+    "bidir_signal_residual_p": "PMOS gate offset 20 us after the edge",
+    "bidir_signal_leakage": "DC pad current, larger of pad low and high",
+    "bidir_drive_low": "current sunk, c2p low, pad at 0.4 V",
+    "bidir_drive_high": "current sourced, c2p high, pad 0.4 V below vddio",
+    "bidir_drive_margin_n": "NMOS gate below threshold, own driver's edges",
+    "bidir_drive_margin_p": "PMOS gate below threshold, own driver's edges",
+    "bidir_powerup_leakage": "pad current after iovdd powers up, vdd at 0",
 }
 
 
@@ -56,6 +74,8 @@ SHORT = {
 INPUT_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {kind}). Its bond pad (x 5 to 75 um, "
              "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
              "``place_bondpad``.")
+BIDIR_USE = ("You place it like the kit's 80 um pads ({site}, CLASS {kind}), and call ``place_io_terminals`` for its "
+             "bond pad, which is part of PIN {pin}, and not ``place_bondpad``.")
 GROUND_USE = ("Place it in the I/O row like the kit's 80 um pads ({site}, CLASS {kind}). Its bond pad (x 5 to 75 um, "
               "y -70 to 0 um) is part of PIN {pin}, so you call ``place_io_terminals`` for it and not "
               "``place_bondpad``.")
@@ -75,6 +95,23 @@ PLATE_CHOICE = (
     "rule and need the pad's own levels (section 6.11, MIM), so the linear loads are cap_cmim between the rails, "
     "outside the opening.")
 
+# The bidirectional cell's arcs beside the kit's, each at the first point of its table (ns, pF)
+DRIVE_POINT = (0.02, 1.0)
+RECEIVE_POINT = (0.12, 0.024)
+DRIVER = "the driver's arcs"
+BIDIR_ARCS = (("pad", "c2p", "combinational", "``c2p`` to ``pad``", DRIVER, DRIVE_POINT, True),
+              ("pad", "c2p_en", "three_state_enable", "``c2p_en`` to ``pad`` enable", DRIVER, DRIVE_POINT, False),
+              ("pad", "c2p_en", "three_state_disable", "``c2p_en`` to ``pad`` disable", DRIVER, DRIVE_POINT, False),
+              ("p2c", "pad", "combinational", "``pad`` to ``p2c``", "``pad`` to ``p2c``", RECEIVE_POINT, False))
+# The drive bench's figures beside the kit's drive_current
+DRIVE_KEYS = ("low_ma", "high_ma")
+DRIVE_LABEL = "drive at 0.4 V from ``iovss`` and from ``iovdd``"
+BIDIR_NOT_SIMULATED = (
+    "signoff takes ``pad``, an inout pin with a function, as an output only, so its arcs check skips the disable "
+    "arcs, reports the enable arc and the ``c2p_en`` capacitance as not simulated, measures no ``pad`` capacitance "
+    "and leaves out ``pad`` to ``p2c``. Its logic check never drives ``pad``. ``make receive`` stands in for the "
+    "receive path at typ and slow, and no second simulation yet for the other items.")
+
 
 @dataclass
 class Sheet:
@@ -86,6 +123,7 @@ class Sheet:
     clamps: tuple = ()
     compare_with: str = ""
     diodes: bool = False
+    drive: str = ""
 
 
 OVERHANG = ("Its TopMetal1 and TopMetal2 rails reach 0.32 and 0.5 um past each edge onto the neighbour's rails, as the "
@@ -119,6 +157,12 @@ SHEETS = {
         "``iovdd``, with no plates, loads or hold resistors. It gives the input to the core as ``p2c`` on "
         "``vdd``. Use it where you want plain grounded-gate clamps.",
         INPUT_USE),
+    "ucp_bidir_cc": Sheet(
+        "ucp_bidir_cc", "capacitor-coupled 3.3 V bidirectional pad, 4 mA class", "sg13g2_IOPadInOut4mA",
+        "``ucp_bidir_cc`` drives ``pad`` from ``c2p`` on ``iovdd`` while ``c2p_en`` is high, and leaves it high "
+        "impedance while ``c2p_en`` is low or ``vdd`` is absent. It gives ``pad`` to the core as ``p2c`` behind the "
+        "input cells' coupled clamps.",
+        BIDIR_USE, clamps=(("ps", "gn", "NMOS"), ("nd", "gp", "PMOS")), drive="drive_bidir"),
     "ucp_clamp_iovdd": Sheet(
         "ucp_clamp_iovdd", "iovdd supply pad with a coupled rail clamp", "sg13g2_IOPadIOVdd",
         "``ucp_clamp_iovdd`` brings ``iovdd`` in on its own bond pad and clamps it to ``iovss`` with a wide hv "
@@ -277,6 +321,79 @@ def timing_rows(cells, ours, kit, kit_cell):
     return [cell for cell, _ in columns], rows
 
 
+def bidir_rows(cell, kit_cell, ours, kit, drive):
+    """The driver's and receiver's arcs at one point each, pad capacitance, leakage and drive, beside the kit's.
+
+    A rise and a fall share an entry. drive: {corner: {figure: mA}} of the drive bench.
+    """
+    columns = ((ours, cell), (kit, kit_cell))
+    rows = []
+
+    def add(label, unit, measure):
+        rows.append([label, unit, *(", ".join(shown(value) for value in measure(library[corner], name, corner))
+                                    for corner in CORNERS for library, name in columns)])
+
+    for pin, related, timing_type, arc, _, (transition, load), slewed in BIDIR_ARCS:
+        pairs = [(("cell_rise", "cell_fall"), "delay")]
+        if slewed:
+            pairs.append((("rise_transition", "fall_transition"), "transition"))
+        for kinds, what in pairs:
+            add(f"{arc} rise, fall {what} at {plain(transition)} ns, {plain(load)} pF", "ns",
+                lambda library, name, _, pin=pin, related=related, kinds=kinds, timing_type=timing_type,
+                t=transition, c=load: [library.table(name, pin, related, kind, timing_type).at(t, c)[0]
+                                       for kind in kinds])
+    add("``pad`` capacitance", "pF", lambda library, name, _: [library.capacitance(name, "pad")])
+    add("leakage, mean of the states", "nW", lambda library, name, _: [leakage_nw(library, name)])
+
+    # Set the drive bench's currents beside the kit's drive_current
+    add(DRIVE_LABEL, "mA", lambda library, name, corner: [drive[corner][key] if name == cell
+                                                          else drive_current(library, name) for key in DRIVE_KEYS])
+    return [name for _, name in columns], rows
+
+
+def drive_current(library, cell):
+    """The drive_current attribute of a cell's pad pin, in mA."""
+    found = library.cell(cell).pins.get("pad")
+    value = found.get("drive_current") if found is not None else None
+    if value is None:
+        raise DatasheetError(f"{library.path}: cell {cell} has no drive_current on pin pad")
+    try:
+        return float(value)
+    except ValueError:
+        raise DatasheetError(f"{library.path}: the drive_current {value!r} of {cell} is not a number") from None
+
+
+def model_delays(cell, arcs, libs):
+    """Sentences that name the Liberty entries of the Verilog model's specify paths.
+
+    arcs: (pin, related, timing_type, name, shown) of each path in the page's order, with the words that name it
+    where there are several, and the (transition, load) at which the page's table gives its entries, or None.
+    """
+    groups = {}
+    for pin, related, timing_type, name, shown_at in arcs:
+        above = shown_at and f"input transition {plain(shown_at[0])} ns and load {plain(shown_at[1])} pF"
+        for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            text, point = delay(cell, pin, related, kind, libs["typ"], libs["slow"], timing_type)
+            entries = groups.setdefault((":" in text, point, point == above), {}).setdefault(name, [])
+            entries.append(f"{shown(float(text))} ns {edge}" if ":" not in text else edge)
+    sentences = []
+    for number, ((spread, point, above), found) in enumerate(groups.items()):
+        subject = f"``verilog/{cell}.v``" if number == 0 else "It"
+        named = words([name for name in found if name]) if any(found) else ""
+        if spread:
+            where = "the typ entries above" if above else f"the typ entries at {point}"
+            sentences.append(f"{subject} gives {named or 'its delays'} as min:typ:max, {where} as min and typ and the "
+                             "slow ones as max.")
+        elif above:
+            sentences.append(f"{subject} takes the slow entries above{' for ' + named if named else ''}, the smallest "
+                             "of their tables.")
+        else:
+            values = words([value for entries in found.values() for value in entries])
+            sentences.append(f"{subject} takes the slow table's smallest entries{' for ' + named if named else ''}, "
+                             f"{values}, at {point}.")
+    return " ".join(sentences)
+
+
 def coupling_rows(netlist, sheet):
     """Clamp, plate, load and hold of each coupled clamp at both corners, and the hand calculation's extremes."""
     columns, holds = {}, {}
@@ -367,10 +484,18 @@ def page(sheet, context):
                 timing.append([label, unit, *entries])
         header = ["figure", "unit"] + [f"``{name}`` {corner}" for corner in CORNERS for name in names]
         lines += list_table(header, timing)
-        (rise, point), (fall, _) = [delay(cell, "p2c", "pad", kind, libs["typ"], libs["slow"])
-                                    for kind in ("cell_rise", "cell_fall")]
-        lines += [f"{text} ``verilog/{cell}.v`` takes the slow table's smallest entries, {shown(rise)} ns rise and "
-                  f"{shown(fall)} ns fall, at {point}.", ""]
+        lines += [f"{text} {model_delays(cell, [('p2c', 'pad', None, '', None)], libs)}", ""]
+    elif macro.kind.startswith("PAD INOUT"):
+        drive = {corner: {key: context["figure"](sheet.drive, corner, key) for key in DRIVE_KEYS}
+                 for corner in CORNERS}
+        names, rows = bidir_rows(cell, sheet.kit, libs, kit_libs, drive)
+        lines += list_table(["figure", "unit"] + [f"``{name}`` {corner}" for corner in CORNERS for name in names], rows)
+        arcs = [(pin, related, timing_type, name, point)
+                for pin, related, timing_type, _, name, point, _ in BIDIR_ARCS]
+        lines += [f"The ``{sheet.drive}`` bench and the kit's ``drive_current`` give the last row, and the Liberty "
+                  "files the others. Our ``pad`` capacitance, measured with the driver off, holds the bond pad, which "
+                  "the kit's excludes. Our disable ends as the released pad moves 10 % of vddio into 1 kohm to the "
+                  f"other rail. {model_delays(cell, arcs, libs)}", ""]
     elif sheet.diodes:
         header, rows, shorted = diode_rows(cell, sheet.kit, context)
         lines += list_table(header, rows)
@@ -412,5 +537,6 @@ def page(sheet, context):
         lines += [HAND_HOLD_LIMIT.format(**HAND_HOLD_FLOOR), "", PLATE_CHOICE, ""]
     if sheet.clamps or sheet.cell == "ucp_in_gg":
         lines += heading("Not simulated", "-")
-        lines += [NOT_SIMULATED, ""]
+        more = f" {BIDIR_NOT_SIMULATED}" if macro.kind.startswith("PAD INOUT") else ""
+        lines += [NOT_SIMULATED + more, ""]
     return "\n".join(lines).rstrip() + "\n"
