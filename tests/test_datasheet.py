@@ -351,3 +351,216 @@ def test_array_members_from_the_committed_schematics(tmp_path, monkeypatch):
     assert readers.array_members("ucp_array_x") == {"ucp_fill5"}
     with pytest.raises(DatasheetError, match="ucp_array_none.cdl: no such file"):
         readers.array_members("ucp_array_none")
+
+
+# The bidirectional cell
+
+BIDIR = "ucp_bidir_cc"
+TYP_LIB = ROOT / "lib" / "ucp_io_typ_1p20V_3p30V_25C.lib"
+SLOW_LIB = ROOT / "lib" / "ucp_io_slow_1p08V_3p00V_125C.lib"
+DRIVE_LOG = "low_ma = 9.1234\nhigh_ma = 7.5678\nmargin_n_v = 0.3012\nmargin_p_v = 0.2987\npowerup_leak_na = 1.4720\n"
+COUPLE_LOG = "vth_n_v = 0.7286\nvth_p_v = 0.6645\npeak_n_v = 0.8839\n"
+
+
+def specification():
+    return readers.read_rows(ROOT / readers.LIMITS, ROOT / readers.CONFIG)
+
+
+def bidir_run(tmp_path):
+    """A whole run of the cell alone: its netlist, every row at both corners, and its couple and drive logs."""
+    run = copy_run(tmp_path)
+    lines = ["row,where,value,unit,netlist"]
+    for row in specification():
+        places = ["the bounding box"] if row.name.startswith("area_") else list(readers.CORNERS)
+        lines += [f"{row.name},{where},{20000.0 if row.name.startswith('area_') else 0.25},{row.unit},layout"
+                  for where in places]
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    report = run / "report.json"
+    report.write_text(report.read_text().replace('"ucp_in_cc.area_um2"', f'"{BIDIR}.area_um2"'))
+    netlist = need(ROOT / "build" / "extracted" / f"{BIDIR}.spice", "run make extracted")
+    (run / "netlists").mkdir()
+    shutil.copy(netlist, run / "netlists" / f"{BIDIR}.spice")
+    for bench, text in (("couple_bidir", COUPLE_LOG), ("drive_bidir", DRIVE_LOG)):
+        for corner in readers.CORNERS:
+            (run / "spec" / bench / corner).mkdir(parents=True)
+            (run / "spec" / bench / corner / "command.log").write_text(text)
+    return run
+
+
+def kit_libraries():
+    root = os.environ.get("PDK_ROOT")
+    require(root, "PDK_ROOT is not set")
+    return {corner: read_liberty(Path(root) / path) for corner, path in readers.KIT_LIBERTY.items()}
+
+
+def test_every_bidir_row_has_a_short_name():
+    rows = [row for row in specification() if row.name.startswith("bidir_")]
+    print(f"{len(rows)} bidir_ rows")
+    assert rows
+    assert [row.name for row in rows if row.name not in page_writer.SHORT] == []
+    assert {row.cell for row in rows} == {BIDIR}
+
+
+def test_every_bidir_row_lands_on_its_page(tmp_path):
+    run = readers.read_run(bidir_run(tmp_path))
+    table = page_writer.figure_table(specification(), run, BIDIR)
+    shown_rows = [entry[0].strip("`") for entry in table]
+    wanted = [row.name for row in specification() if row.name.startswith("bidir_")] + ["area_bidir_cc"]
+    print(shown_rows)
+    assert sorted(shown_rows) == sorted(wanted)
+
+    # Fail on a row of the cell without a value
+    del run.values["bidir_drive_low"]
+    with pytest.raises(DatasheetError, match="no value of bidir_drive_low"):
+        page_writer.figure_table(specification(), run, BIDIR)
+
+
+def test_bidir_beside_the_kit_against_the_first_table_entries():
+    ours = {"typ": read_liberty(TYP_LIB), "slow": read_liberty(SLOW_LIB)}
+    kit = kit_libraries()
+    drive = {"typ": {"low_ma": 9.1, "high_ma": 7.5}, "slow": {"low_ma": 6.2, "high_ma": 5.1}}
+    names, rows = page_writer.bidir_rows(BIDIR, "sg13g2_IOPadInOut4mA", ours, kit, drive)
+    assert names == [BIDIR, "sg13g2_IOPadInOut4mA"]
+    found = {row[0]: row[2:] for row in rows}
+    print("\n".join(f"{label}: {entries}" for label, entries in found.items()))
+
+    # Each arc's point is its tables' first, so its entry is the first value of each table
+    for pin, related, timing_type, arc, _, point, slewed in page_writer.BIDIR_ARCS:
+        kinds = [("cell_rise", "cell_fall", "delay")] + ([("rise_transition", "fall_transition", "transition")]
+                                                         if slewed else [])
+        for rise, fall, what in kinds:
+            label = f"{arc} rise, fall {what} at {readers.plain(point[0])} ns, {readers.plain(point[1])} pF"
+            expected = []
+            for corner in readers.CORNERS:
+                for library, cell in ((ours, BIDIR), (kit, "sg13g2_IOPadInOut4mA")):
+                    tables = [library[corner].table(cell, pin, related, kind, timing_type) for kind in (rise, fall)]
+                    assert all((table.index_1[0], table.index_2[0]) == point for table in tables)
+                    expected.append(", ".join(readers.shown(table.values[0][0]) for table in tables))
+            assert found[label] == expected
+
+    assert found["``pad`` capacitance"][0] == readers.shown(ours["typ"].capacitance(BIDIR, "pad"))
+    assert found[page_writer.DRIVE_LABEL] == ["9.100, 7.500", "4.000, 4.000", "6.200, 5.100", "4.000, 4.000"]
+
+
+def test_kit_without_drive_current_fails(tmp_path):
+    kit = kit_libraries()
+    source = Path(kit["typ"].path).read_text()
+    assert source.count("drive_current") > 0
+    bare = tmp_path / "kit.lib"
+    bare.write_text(re.sub(r"\n\s*drive_current\s*:[^;]*;", "", source))
+    kit["typ"] = read_liberty(bare)
+    ours = {"typ": read_liberty(TYP_LIB), "slow": read_liberty(SLOW_LIB)}
+    drive = {corner: {"low_ma": 9.1, "high_ma": 7.5} for corner in readers.CORNERS}
+    with pytest.raises(DatasheetError, match="sg13g2_IOPadInOut4mA has no drive_current on pin pad"):
+        page_writer.bidir_rows(BIDIR, "sg13g2_IOPadInOut4mA", ours, kit, drive)
+
+
+def specify_paths(model):
+    """{(related, pin): [delay text]} of a Verilog model's specify block."""
+    return {(related, pin): [entry.strip() for entry in delays.split(",")]
+            for related, pin, delays in re.findall(r"\((\w+) => (\w+)\) = \(([^)]*)\);", model)}
+
+
+def test_model_delays_against_the_committed_model():
+    libs = {"typ": read_liberty(TYP_LIB), "slow": read_liberty(SLOW_LIB)}
+    arcs = [(pin, related, timing_type, words, point)
+            for pin, related, timing_type, _, words, point, _ in page_writer.BIDIR_ARCS]
+    text = page_writer.model_delays(BIDIR, arcs, libs)
+    print(text)
+    paths = specify_paths(need(ROOT / "verilog" / f"{BIDIR}.v", "run make views").read_text())
+
+    # The driver's delays are typ:typ:slow of the entries that the table shows
+    assert ("gives the driver's arcs as min:typ:max, the typ entries above as min and typ and the slow ones as max"
+            in text)
+    for related, timing_types, positions in (("c2p", ("combinational",) * 2, (0, 1)),
+                                             ("c2p_en", ("three_state_enable",) * 2 + ("three_state_disable",) * 2,
+                                              (0, 1, 2, 4))):
+        kinds = ("cell_rise", "cell_fall") * (len(timing_types) // 2)
+        for timing_type, kind, position in zip(timing_types, kinds, positions):
+            low, typical, high = map(float, paths[(related, "pad")][position].split(":"))
+            first = [libs[corner].table(BIDIR, "pad", related, kind, timing_type).values[0][0]
+                     for corner in ("typ", "slow")]
+            assert (low, typical, high) == pytest.approx((first[0], first[0], first[1]), rel=1e-6)
+
+    # The receive delays are the slow entries that the table shows
+    assert "It takes the slow entries above for ``pad`` to ``p2c``, the smallest of their tables." in text
+    rise, fall = map(float, paths[("pad", "p2c")])
+    assert (rise, fall) == pytest.approx([libs["slow"].table(BIDIR, "p2c", "pad", kind).values[0][0]
+                                          for kind in ("cell_rise", "cell_fall")], rel=1e-6)
+
+
+def test_model_delays_not_in_the_table_name_their_values():
+    libs = {"typ": read_liberty(TYP_LIB), "slow": read_liberty(SLOW_LIB)}
+    text = page_writer.model_delays("ucp_in_cc", [("p2c", "pad", None, "", None)], libs)
+    print(text)
+    rise, fall = map(float, specify_paths((ROOT / "verilog" / "ucp_in_cc.v").read_text())[("pad", "p2c")])
+    assert text == (f"``verilog/ucp_in_cc.v`` takes the slow table's smallest entries, {readers.shown(rise)} ns rise "
+                    f"and {readers.shown(fall)} ns fall, at input transition 0.12 ns and load 0.024 pF.")
+    spread = page_writer.model_delays(BIDIR, [("pad", "c2p", "combinational", "", None)], libs)
+    assert spread == ("``verilog/ucp_bidir_cc.v`` gives its delays as min:typ:max, the typ entries at input transition "
+                      "0.02 ns and load 1 pF as min and typ and the slow ones as max.")
+
+
+def test_bidir_plates_are_the_input_cells():
+    import klayout.db as db
+
+    from ucp.draw.inputs import CN_PLATE, CP_PLATE
+
+    layout = db.Layout()
+    layout.read(str(need(ROOT / "build" / "gds" / f"{BIDIR}.gds", "run make cells")))
+    poly = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(5, 0))).merged()
+
+    # Cut the leads off each plate: below y = -12.4 only the plates lie under the pad
+    microns = 1 / layout.dbu
+    below = db.Region(db.Box(-100 * microns, -100 * microns, 100 * microns, -12.4 * microns))
+    plates = db.Region()
+    for box in (CN_PLATE, CP_PLATE):
+        plates.insert(db.Box(*(round(value * microns) for value in box)))
+    print(f"GatPoly under the pad: {[str(polygon) for polygon in (poly & below).each()]}")
+    assert ((poly & below) ^ (plates & below)).is_empty()
+    assert page_writer.PLATES[(BIDIR, "gn")] == CN_PLATE and page_writer.PLATES[(BIDIR, "gp")] == CP_PLATE
+
+
+def test_bidir_page_from_a_run(tmp_path, capsys):
+    run = bidir_run(tmp_path)
+    out = tmp_path / "pages"
+    assert datasheet.main([BIDIR, "--run", str(run), "--out", str(out)]) == 0
+    text = (out / f"{BIDIR}.rst").read_text()
+    print(capsys.readouterr().out)
+    print(text)
+    warnings = io.StringIO()
+    docutils.core.publish_doctree(text, settings_overrides={"warning_stream": warnings, "report_level": 2,
+                                                            "halt_level": 5})
+    assert warnings.getvalue() == ""
+    assert datasheet.fits(text)
+    for row in [row.name for row in specification() if row.cell == BIDIR]:
+        assert f"``{row}``" in text
+    assert "Beside the kit's sg13g2_IOPadInOut4mA" in text and "9.123, 7.568" in text
+    svg = out / f"{BIDIR}_coupling.svg"
+    assert svg.is_file() and "threshold 0.729 V" in svg.read_text()
+
+    # Each stand-in that the page names is a target of the Makefile
+    targets = set(re.findall(r"(?m)^([\w-]+):", (ROOT / "Makefile").read_text()))
+    named = set(re.findall(r"``make ([\w-]+)``", text))
+    print(f"targets named: {sorted(named)}")
+    assert named and named <= targets
+
+
+@pytest.mark.parametrize("bench, text, message", [
+    ("drive_bidir", None, "drive_bidir/typ/command.log: no such file"),
+    ("drive_bidir", "low_ma = no convergence\n", "'low_ma = no convergence' is not a figure"),
+    ("drive_bidir", "high_ma = 7.5\n", "drive_bidir/typ/command.log: no low_ma"),
+    ("couple_bidir", "vth_p_v = 0.6645\n", "couple_bidir/typ/command.log: no vth_n_v")])
+def test_bidir_page_fails_on_a_missing_or_garbled_bench_log(tmp_path, capsys, bench, text, message):
+    run = bidir_run(tmp_path)
+    log = run / "spec" / bench / "typ" / "command.log"
+    if text is None:
+        log.unlink()
+    else:
+        log.write_text(text)
+    out = tmp_path / "pages"
+    assert datasheet.main([BIDIR, "--run", str(run), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+    assert not (out / f"{BIDIR}.rst").exists()
