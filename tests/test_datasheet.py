@@ -1,6 +1,8 @@
 """Datasheet tests."""
 
+import copy
 import io
+import json
 import os
 import re
 import shutil
@@ -362,6 +364,16 @@ DRIVE_LOG = "low_ma = 9.1234\nhigh_ma = 7.5678\nmargin_n_v = 0.3012\nmargin_p_v 
 COUPLE_LOG = "vth_n_v = 0.7286\nvth_p_v = 0.6645\npeak_n_v = 0.8839\n"
 
 
+# The arcs check as a run of the present signoff reports the bidirectional cell
+ARCS_CHECK = {"status": "pass", "items": [{"name": f"{BIDIR}/{corner}/capacitance/{pin}", "status": "pass"}
+                                          for corner in ("typ", "slow") for pin in ("c2p", "c2p_en")],
+              "notes": ["no Liberty arc to simulate: ucp_clamp_iovdd, ucp_fill10 and 3 more",
+                        "entry types that are not simulated: three_state_disable",
+                        f"not simulated, since no allowed input sequence shows them: {BIDIR} energy/p2c, "
+                        f"{BIDIR} c2p_en-pad~pos/fall, {BIDIR} c2p_en-pad~pos/rise, {BIDIR} pad-p2c/fall, "
+                        f"{BIDIR} pad-p2c/rise"]}
+
+
 def specification():
     return readers.read_rows(ROOT / readers.LIMITS, ROOT / readers.CONFIG)
 
@@ -376,7 +388,10 @@ def bidir_run(tmp_path):
                   for where in places]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     report = run / "report.json"
-    report.write_text(report.read_text().replace('"ucp_in_cc.area_um2"', f'"{BIDIR}.area_um2"'))
+    data = json.loads(report.read_text())
+    data["figures"] = {f"{BIDIR}.area_um2": 20000.0}
+    data["checks"]["arcs"] = ARCS_CHECK
+    report.write_text(json.dumps(data))
     netlist = need(ROOT / "build" / "extracted" / f"{BIDIR}.spice", "run make extracted")
     (run / "netlists").mkdir()
     shutil.copy(netlist, run / "netlists" / f"{BIDIR}.spice")
@@ -564,3 +579,48 @@ def test_bidir_page_fails_on_a_missing_or_garbled_bench_log(tmp_path, capsys, be
     print(error)
     assert message in error
     assert not (out / f"{BIDIR}.rst").exists()
+
+
+def test_arcs_gaps_from_the_report(tmp_path):
+    run = readers.read_run(copy_run(tmp_path))
+    run.checks["arcs"] = copy.deepcopy(ARCS_CHECK)
+    skipped, unshown, measured = readers.arcs_gaps(run, BIDIR)
+    assert skipped == {"three_state_disable"}
+    assert unshown == {"energy/p2c", "c2p_en-pad~pos/fall", "c2p_en-pad~pos/rise", "pad-p2c/fall", "pad-p2c/rise"}
+    assert measured == {"c2p", "c2p_en"}
+    assert readers.arcs_gaps(run, "ucp_in_cc") == ({"three_state_disable"}, set(), set())
+
+    # Fail on a note cut short, an entry without its item, and a run without the check
+    note = run.checks["arcs"]["notes"][2]
+    run.checks["arcs"]["notes"][2] = note + " and 2 more"
+    with pytest.raises(DatasheetError, match="note is cut short"):
+        readers.arcs_gaps(run, BIDIR)
+    run.checks["arcs"]["notes"][2] = note + ", ucp_bidir_cc"
+    with pytest.raises(DatasheetError, match="names no cell and item"):
+        readers.arcs_gaps(run, BIDIR)
+    del run.checks["arcs"]
+    with pytest.raises(DatasheetError, match="no arcs check"):
+        readers.arcs_gaps(run, BIDIR)
+
+
+def without_c2p_en(arcs):
+    arcs["items"] = [item for item in arcs["items"] if not item["name"].endswith("/c2p_en")]
+
+
+@pytest.mark.parametrize("change, found", [
+    (lambda arcs: arcs["notes"].pop(1), f"of {BIDIR} none; c2p_en-pad"),
+    (lambda arcs: arcs["items"].append({"name": f"{BIDIR}/typ/capacitance/pad", "status": "pass"}),
+     "pad-p2c/rise; none ("),
+    (without_c2p_en, "pad-p2c/rise; c2p_en, pad ("),
+    (lambda arcs: arcs["notes"].__setitem__(2, arcs["notes"][2].replace(f", {BIDIR} pad-p2c/rise", "")),
+     "pad-p2c/fall; pad (")])
+def test_page_words_must_match_what_the_run_leaves_out(tmp_path, change, found):
+    run = readers.read_run(copy_run(tmp_path))
+    libs = {"typ": read_liberty(TYP_LIB), "slow": read_liberty(SLOW_LIB)}
+    run.checks["arcs"] = copy.deepcopy(ARCS_CHECK)
+    assert page_writer.bidir_not_simulated(run, BIDIR, libs) == page_writer.BIDIR_NOT_SIMULATED
+    change(run.checks["arcs"])
+    with pytest.raises(DatasheetError, match="where the page states three_state_disable") as error:
+        page_writer.bidir_not_simulated(run, BIDIR, libs)
+    print(error.value)
+    assert found in str(error.value)

@@ -12,8 +12,8 @@ from ..views.verilog import delay
 from .diodes import DIODES_FORWARD, diode_rows
 from .plot import PLOT_SHARE, plot
 from .readers import (COMMAND, CORNERS, GENERATOR, KIT_LEF, PAD_BENCH, POINTS, DatasheetError, as_printed,
-                      checks_sentence, clamp_width, faults_of, kit_clamp_width, leakage_nw, limit_text, met, plain,
-                      shown, words)
+                      arcs_gaps, checks_sentence, clamp_width, faults_of, kit_clamp_width, leakage_nw, limit_text, met,
+                      plain, shown, words)
 
 # The drawn GatPoly box of each coupled gate's plate
 PLATES = {("ucp_in_cc", "gn"): CN_PLATE, ("ucp_in_cc", "gp"): CP_PLATE, ("ucp_clamp_iovdd", "gc"): RAIL_PLATE,
@@ -106,11 +106,16 @@ BIDIR_ARCS = (("pad", "c2p", "combinational", "``c2p`` to ``pad``", DRIVER, DRIV
 # The drive bench's figures beside the kit's drive_current
 DRIVE_KEYS = ("low_ma", "high_ma")
 DRIVE_LABEL = "drive at 0.4 V from ``iovss`` and from ``iovdd``"
+# What signoff's arcs check leaves out of the bidirectional cell, as the words below state it: the entry types that
+# it skips, the items that no allowed input sequence shows, and the pins whose capacitance it does not measure
+BIDIR_GAPS = ({"three_state_disable"},
+              {"c2p_en-pad~pos/rise", "c2p_en-pad~pos/fall", "pad-p2c/rise", "pad-p2c/fall", "energy/p2c"},
+              {"pad"})
 BIDIR_NOT_SIMULATED = (
-    "signoff takes ``pad``, an inout pin with a function, as an output only, so its arcs check skips the disable "
-    "arcs, reports the enable arc and the ``c2p_en`` capacitance as not simulated, measures no ``pad`` capacitance "
-    "and leaves out ``pad`` to ``p2c``. Its logic check never drives ``pad``. ``make receive`` stands in for the "
-    "receive path at typ and slow, and no second simulation yet for the other items.")
+    "signoff takes ``pad``, an inout pin with a function, as an output only. Its arcs check skips the "
+    "three_state_disable arcs, finds no input sequence for the enable arc, ``pad`` to ``p2c`` and the internal power "
+    "of ``p2c``, and measures no ``pad`` capacitance. Its logic check never drives ``pad``. ``make receive`` stands "
+    "in for the receive path at typ and slow, and no second simulation yet for the other items.")
 
 
 @dataclass
@@ -394,6 +399,24 @@ def model_delays(cell, arcs, libs):
     return " ".join(sentences)
 
 
+def bidir_not_simulated(run, cell, libs):
+    """The words on what signoff leaves out of the cell, once the run's arcs check is found to leave out just that."""
+    skipped, unshown, measured = arcs_gaps(run, cell)
+    types = {timing.get("timing_type", "combinational") for _, _, timing in libs["typ"].arcs(cell)}
+    pins = {pin for pin, group in libs["typ"].cell(cell).pins.items() if group.get("capacitance") is not None}
+    found = (skipped & types, unshown, pins - measured)
+    if found != BIDIR_GAPS:
+        raise DatasheetError(f"{run.folder / 'report.json'}: the arcs check leaves out of {cell} {listed(found)} "
+                             "(skipped entry types; items without an input sequence; pins without a measured "
+                             f"capacitance), where the page states {listed(BIDIR_GAPS)}; change BIDIR_GAPS and "
+                             "BIDIR_NOT_SIMULATED in ucp/docs/page.py")
+    return BIDIR_NOT_SIMULATED
+
+
+def listed(parts):
+    return "; ".join(", ".join(sorted(part)) or "none" for part in parts)
+
+
 def coupling_rows(netlist, sheet):
     """Clamp, plate, load and hold of each coupled clamp at both corners, and the hand calculation's extremes."""
     columns, holds = {}, {}
@@ -537,6 +560,6 @@ def page(sheet, context):
         lines += [HAND_HOLD_LIMIT.format(**HAND_HOLD_FLOOR), "", PLATE_CHOICE, ""]
     if sheet.clamps or sheet.cell == "ucp_in_gg":
         lines += heading("Not simulated", "-")
-        more = f" {BIDIR_NOT_SIMULATED}" if macro.kind.startswith("PAD INOUT") else ""
+        more = f" {bidir_not_simulated(run, cell, libs)}" if macro.kind.startswith("PAD INOUT") else ""
         lines += [NOT_SIMULATED + more, ""]
     return "\n".join(lines).rstrip() + "\n"

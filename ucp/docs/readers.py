@@ -309,6 +309,45 @@ def checks_sentence(run, cell, caught, planted):
     return text
 
 
+# The arcs check's notes of what it leaves out
+SKIPPED_NOTE = "entry types that are not simulated"
+UNSHOWN_NOTE = "not simulated, since no allowed input sequence shows them"
+
+
+def arcs_gaps(run, cell):
+    """What signoff's arcs check left out of one cell in the run, from its notes and items.
+
+    Returns the entry types that it skips, the cell's items that no allowed input sequence shows, and the pins whose
+    capacitance it measured.
+    """
+    report = run.folder / "report.json"
+    arcs = run.checks.get("arcs")
+    if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
+        raise DatasheetError(f"{report}: no arcs check with items")
+    skipped, unshown = set(), set()
+    for note in arcs.get("notes", []):
+        head, _, tail = note.partition(": ")
+        if head not in (SKIPPED_NOTE, UNSHOWN_NOTE):
+            continue
+        if re.search(r"\band \d+ more$", tail.strip()):
+            raise DatasheetError(f"{report}: the arcs check's note is cut short: {note}")
+        if head == SKIPPED_NOTE:
+            skipped |= set(re.split(r", | and ", tail.strip()))
+        else:
+            for entry in tail.split(", "):
+                owner, _, item = entry.strip().partition(" ")
+                if not item:
+                    raise DatasheetError(f"{report}: '{entry}' in the arcs check's note names no cell and item")
+                if owner == cell:
+                    unshown.add(item)
+    measured = set()
+    for item in arcs["items"]:
+        found = re.fullmatch(rf"{re.escape(cell)}/\w+/capacitance/(\w+)", str(item.get("name", "")))
+        if found:
+            measured.add(found.group(1))
+    return skipped, unshown, measured
+
+
 def array_members(array):
     """The cells that an abutment array places, from its committed schematic."""
     path = ROOT / "cells" / f"{array}.cdl"
