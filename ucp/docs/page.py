@@ -112,10 +112,10 @@ BIDIR_GAPS = ({"three_state_disable"},
               {"c2p_en-pad~pos/rise", "c2p_en-pad~pos/fall", "pad-p2c/rise", "pad-p2c/fall", "energy/p2c"},
               {"pad"})
 BIDIR_NOT_SIMULATED = (
-    "signoff takes ``pad``, an inout pin with a function, as an output only. Its arcs check skips the "
-    "three_state_disable arcs, finds no input sequence for the enable arc, ``pad`` to ``p2c`` and the internal power "
-    "of ``p2c``, and measures no ``pad`` capacitance. Its logic check never drives ``pad``. ``make receive`` stands "
-    "in for the receive path at typ and slow, and no second simulation yet for the other items.")
+    "signoff takes ``pad``, an inout with a function, as an output only. Its logic check never drives ``pad``, and "
+    "its arcs check skips the three_state_disable arcs, has no input sequence for the enable arc, ``pad`` to ``p2c`` "
+    "and the internal power of ``p2c``, and measures no ``pad`` capacitance. ``make receive`` and ``make bidir-arcs`` "
+    "simulate all but the internal power again, at typ and slow.")
 
 
 @dataclass
