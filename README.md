@@ -22,7 +22,7 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_ground_iovss` | PAD POWER | built: `iovss` pad, with a p+ diode from `iovss` to `iovdd` | [ucp_ground_iovss](doc/datasheets/ucp_ground_iovss.rst) |
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
 | `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
-| `ucp_bidir_cc` | PAD INOUT | built: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); three-state arcs in the Liberty files, a Verilog model whose `pad` is a `bufif1` of `c2p` under `c2p_en` with their delays; in `ucp_array_row` and the segment | |
+| `ucp_bidir_cc` | PAD INOUT | built: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); three-state arcs in the Liberty files, a Verilog model whose `pad` is a `bufif1` of `c2p` under `c2p_en` with their delays; in `ucp_array_row` and the segment | [ucp_bidir_cc](doc/datasheets/ucp_bidir_cc.rst) |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5` | PAD SPACER | built: 1, 2 and 5 um fillers, rails only | [ucp_fill1](doc/datasheets/ucp_fill1.rst), [ucp_fill2](doc/datasheets/ucp_fill2.rst), [ucp_fill5](doc/datasheets/ucp_fill5.rst) |
 | `ucp_corner` | PAD SPACER | built: 180 um corner on `sg13g2_cornerSite`, the rails turned through it | [ucp_corner](doc/datasheets/ucp_corner.rst) |
 
@@ -162,7 +162,11 @@ Each built cell has a one-page datasheet in `doc/datasheets/`, written by `ucp/d
 gives the cell's function and use in a ring, its pins, every row of the specification at typ and
 slow beside its limit, its area and the checks it passed, and its Liberty figures beside the
 kit's equivalent cell. The coupled cells add their coupling network, the hand calculation's
-extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.svg`).
+extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.svg`). The page of
+`ucp_bidir_cc` sets its driver's and receiver's arcs at one table point each, its pad capacitance,
+leakage and drive beside those of the kit's `sg13g2_IOPadInOut4mA`. It also says what signoff does
+not simulate for the cell and what stands in, and the generator stops where the run's arcs check
+leaves out something other than what the page says.
 
 | command | what it does |
 |---|---|
