@@ -515,10 +515,10 @@ def page(sheet, context):
         lines += list_table(["figure", "unit"] + [f"``{name}`` {corner}" for corner in CORNERS for name in names], rows)
         arcs = [(pin, related, timing_type, name, point)
                 for pin, related, timing_type, _, name, point, _ in BIDIR_ARCS]
-        lines += [f"The ``{sheet.drive}`` bench and the kit's ``drive_current`` give the last row, and the Liberty "
-                  "files the others. Our ``pad`` capacitance, measured with the driver off, holds the bond pad, which "
-                  "the kit's excludes. Our disable ends as the released pad moves 10 % of vddio into 1 kohm to the "
-                  f"other rail. {model_delays(cell, arcs, libs)}", ""]
+        lines += [f"The ``{sheet.drive}`` bench and the kit's ``drive_current`` give the last row and the Liberty "
+                  "files the rest. This cell's ``pad`` capacitance, measured with the driver off, holds the bond pad, "
+                  "which the kit's excludes, and its disable ends as the released pad moves 10 % of vddio into 1 kohm "
+                  f"to the other rail. {model_delays(cell, arcs, libs)}", ""]
     elif sheet.diodes:
         header, rows, shorted = diode_rows(cell, sheet.kit, context)
         lines += list_table(header, rows)
