@@ -15,8 +15,9 @@ KIT_IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all cells extracted liberty models views test unit original receive edgeband kit-groups signoff pending datasheets pages \
-	reports clean segment segment-signoff kit-drc test-parts test-views test-unit test-library test-segment test-segment-signoff test-kit-drc
+.PHONY: all cells extracted liberty models views test unit original receive bidir-arcs edgeband kit-groups signoff pending \
+	datasheets pages reports clean segment segment-signoff kit-drc test-parts test-views test-unit test-library test-segment \
+	test-segment-signoff test-kit-drc
 
 all: views
 
@@ -58,6 +59,11 @@ original:
 # The bidirectional cell's receive path with its driver off, at typ and slow: p2c follows pad
 receive:
 	$(PYTHON) -m ucp.checks.receive build/extracted/ucp_bidir_cc.spice
+
+# The bidirectional cell's arcs and pad capacitance that signoff does not simulate, against a second simulation
+bidir-arcs:
+	$(PYTHON) -m ucp.checks.bidir_arcs build/extracted/ucp_bidir_cc.spice --typ build/lib/$(LIB_TYP) \
+	  --slow build/lib/$(LIB_SLOW)
 
 # Every cell draws the same band along its left and right edges
 edgeband:
@@ -135,7 +141,8 @@ test: original edgeband receive
 	$(MAKE) --no-print-directory -j5 test-parts
 
 # The Liberty files and models are characterised beside the unit tests and the segment's flow, which read the
-# committed views, and the library's run waits for them
+# committed views, and the library's run waits for them; the bidirectional cell's arcs are checked as soon as the
+# Liberty files are written
 test-parts: test-unit test-library test-segment-signoff test-kit-drc
 test-library: test-views
 test-segment-signoff test-kit-drc: test-segment
@@ -145,7 +152,7 @@ test-views test-unit test-library test-segment test-segment-signoff test-kit-drc
 	nice -n $(NICENESS) $(MAKE) --no-print-directory BUILT=1 $(PART) 2>&1 | sed -u 's/^/$(PART) | /'
 
 NICENESS = 0
-test-views: PART = liberty models
+test-views: PART = liberty models bidir-arcs
 test-unit: PART = unit
 test-unit: NICENESS = 10
 test-library: PART = pages
@@ -159,6 +166,7 @@ extracted: cells
 liberty: extracted
 models: liberty
 unit receive: extracted
+bidir-arcs: liberty
 original edgeband segment: cells
 signoff: cells models
 segment-signoff kit-drc: segment

@@ -22,7 +22,7 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_ground_iovss` | PAD POWER | built: `iovss` pad, with a p+ diode from `iovss` to `iovdd` | [ucp_ground_iovss](doc/datasheets/ucp_ground_iovss.rst) |
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
 | `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
-| `ucp_bidir_cc` | PAD INOUT | drawn: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); a Verilog model whose `pad` is a `bufif1` of `c2p` under `c2p_en`, without delays; in `ucp_array_row`; no Liberty entry yet | |
+| `ucp_bidir_cc` | PAD INOUT | built: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); three-state arcs in the Liberty files, a Verilog model whose `pad` is a `bufif1` of `c2p` under `c2p_en` with their delays; in `ucp_array_row` and the segment | [ucp_bidir_cc](doc/datasheets/ucp_bidir_cc.rst) |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5` | PAD SPACER | built: 1, 2 and 5 um fillers, rails only | [ucp_fill1](doc/datasheets/ucp_fill1.rst), [ucp_fill2](doc/datasheets/ucp_fill2.rst), [ucp_fill5](doc/datasheets/ucp_fill5.rst) |
 | `ucp_corner` | PAD SPACER | built: 180 um corner on `sg13g2_cornerSite`, the rails turned through it | [ucp_corner](doc/datasheets/ucp_corner.rst) |
 
@@ -113,7 +113,7 @@ off, and the driver's arcs of the kit's `sg13g2_IOPadInOut4mA` on that cell's ow
 |---|---|
 | `c2p` to `pad` | a straight `c2p` ramp with the driver enabled, rising and then falling, timed from `c2p` at vdd/2 to `pad` at vddio/2, each edge held 20 us |
 | `c2p_en` to `pad`, `three_state_enable` | in the same run, the pad released low by `c2p_en`, `c2p` raised, and the pad enabled high by a `c2p_en` ramp, then the same from high to low, timed from `c2p_en` at vdd/2 |
-| `c2p_en` to `pad`, `three_state_disable` | the driven pad released by a falling `c2p_en` ramp into 1 kohm to the other rail and the load, until the pad has moved 10 % of vddio; `cell_rise` from low, `cell_fall` from high, with no transition tables |
+| `c2p_en` to `pad`, `three_state_disable` | the driven pad released by a falling `c2p_en` ramp into 1 kohm to the other rail and the load, until the pad has moved 10 % of vddio; `cell_rise` from low, `cell_fall` from high; the transition is the released pad's, from 10 to 90 % of its way to the pull's rail |
 | `c2p` to `p2c` | the path through the pad with no load on it but its own, on a 3 by 3 grid within the same ranges, under `when : "c2p_en"` |
 | `pad` capacitance and max_capacitance of `p2c` | as an input cell's, with the driver off |
 | `max_capacitance` of `pad` | the load at which the slower `pad` transition reaches 1.2 ns with `c2p` ramping in 2.5 ns |
@@ -162,7 +162,11 @@ Each built cell has a one-page datasheet in `doc/datasheets/`, written by `ucp/d
 gives the cell's function and use in a ring, its pins, every row of the specification at typ and
 slow beside its limit, its area and the checks it passed, and its Liberty figures beside the
 kit's equivalent cell. The coupled cells add their coupling network, the hand calculation's
-extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.svg`).
+extremes and a plot of the clamp gate's peak against the pulse (`CELL_coupling.svg`). The page of
+`ucp_bidir_cc` sets its driver's and receiver's arcs at one table point each, its pad capacitance,
+leakage and drive beside those of the kit's `sg13g2_IOPadInOut4mA`. It also says what signoff does
+not simulate for the cell and what stands in, and the generator stops where the run's arcs check
+leaves out something other than what the page says.
 
 | command | what it does |
 |---|---|
@@ -316,6 +320,22 @@ which no check of signoff asks.
 | ring junctions | `python3 -m ucp.checks.junctions`, run by `make segment` | no check asks that the ring abuts each kind of kit cell to Ucoupe cells |
 | kit DRC of the segment's junctions | `make kit-drc` (`python3 -m ucp.checks.kitdrc`) | its block drc keeps only the metal and NWell of a kit I/O cell |
 | receive path of `ucp_bidir_cc` | `python3 -m ucp.checks.receive NETLIST [--corners typ slow]` | its logic check takes an inout pin with a function as an output only, so it never drives `pad` |
+| Liberty arcs of `ucp_bidir_cc` | `make bidir-arcs` (`python3 -m ucp.checks.bidir_arcs NETLIST --typ LIB --slow LIB [--corners typ slow]`) | its arcs check takes `pad` as an output only, so it skips the `three_state_disable` arcs, finds no input sequence for the `three_state_enable` arcs, measures no capacitance on `pad` and does not simulate the `pad` to `p2c` arc |
+
+`make bidir-arcs` simulates the extracted `ucp_bidir_cc` again at typ and slow, with decks of its own, and
+compares each figure below with the Liberty file at one table point. It exits 1 when a figure disagrees, and 2 when
+a file is missing or cannot be read or a simulation fails.
+
+| figure | table point | second simulation | agreement |
+|---|---|---|---|
+| `pad` to `p2c` `cell_rise`, `cell_fall` and both transitions | 0.12 ns, 0.024 pF | each pad ramp on its own from the DC state, `c2p` and `c2p_en` at 0 V | 5 % or 2 ps |
+| `c2p_en` to `pad` `three_state_enable` `cell_rise`, `cell_fall` and both transitions | 0.02 ns, 1 pF | the pad set at the other rail by an initial condition with the driver off, then enabled by a `c2p_en` ramp | 5 % or 2 ps |
+| `c2p_en` to `pad` `three_state_disable` `cell_rise`, `cell_fall` and both transitions | 0.02 ns, 1 pF | the driver enabled against 1 kohm to the other rail until `c2p_en` falls, timed until the pad has moved 0.1 of vddio, and the pad's way to the pull's rail from 10 to 90 % | 5 % or 2 ps |
+| `pad` `capacitance`, `rise_capacitance` and `fall_capacitance` | | the small-signal capacitance at 100 MHz, averaged over 16 bias points across the swing, plus the coupled NMOS clamp's conduction over the characteriser's 2 ns window, from the pad current held after a 1 ns ramp | 1 % |
+| `pad` `capacitance` | | a hand calculation: the wiring on `pad`, and the junctions and gate overlaps of the transistors on `pad` from their AD, PD and W and the kit's PSP cards | 25 % |
+
+The hand calculation leaves out the receiver behind the rppd resistor, the clamp gates that follow the pad through
+their plates, the bias of the gate overlaps and the junctions' temperature. It only has to catch a factor of 2.
 
 ## Using the cells in your own ring
 
