@@ -613,9 +613,11 @@ through the kit's decks. The figures in the failing case are the review's.
      - ``ucp_bidir_cc`` takes the place of the ``ucp_in_gg`` input
        ``u_pad_b``, and ``ucp_in_gg`` is proven by the abutment row and the
        edge-band check alone.
-     - Not built yet: the segment with ``ucp_bidir_cc``, which needs the
-       cell's Liberty entry, judged by ``make segment`` with its junction
-       check and by the segment's whole ``signoff run``.
+     - ``make segment``, whose junction check finds ``sg13g2_IOPadOut16mA``
+       and ``sg13g2_IOPadOut4mA`` each between two Ucoupe cells with
+       ``u_pad_b`` (``ucp_bidir_cc``) beside them, ``make kit-drc`` on those
+       junctions, and the segment's whole ``signoff run``. ``ucp_in_gg``
+       stands in ``ucp_array_row`` and in ``make edgeband``.
    * - 33
      - A pad capacitance of 0.45 pF is out of reach of the listed changes.
        The extracted ``ucp_in_cc`` holds about 700 fF, of which 57 fF lies in
@@ -726,7 +728,8 @@ the kit's ``sg13g2_IOPadInOut4mA`` and passes signoff's liberty and arcs checks,
 and ``make bidir-arcs`` simulates the arcs that signoff leaves out again. The
 pad-frame segment in ``segment/`` is built by ``make segment`` and run whole
 through ``signoff/segment.toml`` at the slow and typical corners, because the
-fast corner is not built yet. Its kit junctions, and rows that set each Ucoupe
+fast corner is not built yet. Its ``u_pad_b`` is ``ucp_bidir_cc``, which the
+core drives and reads back. Its kit junctions, and rows that set each Ucoupe
 filler and the corner between kit cells, are judged by the kit's own decks in
 ``make kit-drc``, because signoff's drc takes the kit's I/O cells as black
 boxes. The datasheets of the built cells are in ``doc/datasheets/``, written by
