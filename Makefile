@@ -36,7 +36,7 @@ liberty:
 	$(PYTHON) -m ucp.views.characterise --jobs $(JOBS) --out build/lib
 
 # Verilog models whose specify delays are entries of those Liberty files
-models:
+models: liberty
 	$(PYTHON) -m ucp.views.verilog --typ build/lib/$(LIB_TYP) --slow build/lib/$(LIB_SLOW) --out build/verilog $(CELLS)
 
 # Copy the generated views that are committed
@@ -61,7 +61,7 @@ receive:
 	$(PYTHON) -m ucp.checks.receive build/extracted/ucp_bidir_cc.spice
 
 # The bidirectional cell's arcs and pad capacitance that signoff does not simulate, against a second simulation
-bidir-arcs:
+bidir-arcs: liberty
 	$(PYTHON) -m ucp.checks.bidir_arcs build/extracted/ucp_bidir_cc.spice --typ build/lib/$(LIB_TYP) \
 	  --slow build/lib/$(LIB_SLOW)
 
@@ -152,7 +152,7 @@ test-views test-unit test-library test-segment test-segment-signoff test-kit-drc
 	nice -n $(NICENESS) $(MAKE) --no-print-directory BUILT=1 $(PART) 2>&1 | sed -u 's/^/$(PART) | /'
 
 NICENESS = 0
-test-views: PART = liberty models bidir-arcs
+test-views: PART = models bidir-arcs
 test-unit: PART = unit
 test-unit: NICENESS = 10
 test-library: PART = pages
@@ -164,9 +164,7 @@ test-kit-drc: PART = kit-drc
 ifeq ($(BUILT),)
 extracted: cells
 liberty: extracted
-models: liberty
 unit receive: extracted
-bidir-arcs: liberty
 original edgeband segment: cells
 signoff: cells models
 segment-signoff kit-drc: segment

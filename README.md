@@ -379,7 +379,7 @@ On a fresh machine, these two commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | builds every cell (Magic Tcl, GDS, LEF), extracts and characterises it, writes the Verilog models, and copies the committed views into `magic/`, `lef/`, `lib/`, `verilog/` and `cells/` |
-| `make test` | what CI runs: a rebuild and characterisation of every cell, the likeness check against the kit's I/O cells and the edge-band check, then four parts side by side: the unit tests, `signoff run signoff/ucp_io.toml` with the check of the committed datasheets against that run, and, after the segment's flow, its whole sign-off and the kit DRC of its kit junctions |
+| `make test` | what CI runs: a rebuild and extraction of every cell, the likeness check against the kit's I/O cells, the edge-band check and `make receive`, then five parts side by side: the characterisation of the Liberty files and models followed by `make bidir-arcs`, the unit tests and the segment's flow, which read the committed views, then `signoff run signoff/ucp_io.toml` with the check of the committed datasheets against that run once the views are built, and, after the segment's flow, its whole sign-off and the kit DRC of its kit junctions |
 
 `.ci/run` installs what CI needs and calls `make test`. The unit tests run one pytest-xdist worker a
 core, each test in a run folder of its own. While the parts run side by side, each line of their
