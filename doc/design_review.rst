@@ -729,7 +729,10 @@ and ``make bidir-arcs`` simulates the arcs that signoff leaves out again. The
 pad-frame segment in ``segment/`` is built by ``make segment`` and run whole
 through ``signoff/segment.toml`` at the slow and typical corners, because the
 fast corner is not built yet. Its ``u_pad_b`` is ``ucp_bidir_cc``, which the
-core drives and reads back. Its kit junctions, and rows that set each Ucoupe
+core drives and reads back. signoff's electrical check holds the port
+``b_pad`` to the locked board driver's ``max_capacitance`` while the locked
+5 pF board load sits on it, which no pad can meet, so that item stands as a
+``tool:`` row. Its kit junctions, and rows that set each Ucoupe
 filler and the corner between kit cells, are judged by the kit's own decks in
 ``make kit-drc``, because signoff's drc takes the kit's I/O cells as black
 boxes. The datasheets of the built cells are in ``doc/datasheets/``, written by

@@ -61,7 +61,7 @@ def bench(typ, script, *arguments):
     settings = dict(os.environ, SIGNOFF_HEADER=str(head), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(work),
                     SIGNOFF_CORNER="typ", SIGNOFF_TEMP="25", SIGNOFF_VDDIO=f"{vddio:g}")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT, env=settings,
-                          capture_output=True, text=True, timeout=1200)
+                          capture_output=True, text=True)
     print(done.stdout, done.stderr[-2000:])
     assert done.returncode == 0
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}

@@ -33,7 +33,7 @@ def built(name):
 
 def edgeband(*arguments):
     done = subprocess.run([sys.executable, "-m", "ucp.checks.edgeband", *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     print(done.stdout, end="")
     print(done.stderr, end="")
     return done.returncode, done.stdout

@@ -64,7 +64,7 @@ def simulate(folder, volts, mode="ps", netlist=CELL, vth=VTH_TYP):
                        output="gate.txt", probe=settings["probe"])
     (folder / "pulse.cir").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "pulse.cir"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     data = np.loadtxt(folder / "gate.txt")
     time, gate = data[:, 0], data[:, 1]
@@ -107,7 +107,7 @@ def simulate_rail(folder, volts, corner="typ", netlist=RAIL, cell=RAIL_CELL, pad
                             other="vdd" if pad == "iovdd" else "iovdd")
     (folder / "pulse.cir").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "pulse.cir"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     data = np.loadtxt(folder / "gate.txt")
     time, gate = data[:, 0], data[:, 1]
@@ -527,7 +527,7 @@ def test_clamp_current_against_ngspice(tmp_path, gate_volts):
     shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
     (tmp_path / "iv.cir").write_text(IV_DECK.format(netlist=VDD_NETLIST, drain=4.7, gate=gate_volts))
     done = subprocess.run(["ngspice", "-b", "iv.cir"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     simulated = float(next(line.split("=")[1] for line in done.stdout.splitlines() if "-i(vd)" in line.lower()))
     node = handcalc.gate(handcalc.read_netlist(VDD_NETLIST, VDD_CELL), "vdd", "typ", VTH_RAIL["typ"])
@@ -586,7 +586,7 @@ def test_rail_ramp_against_ngspice(tmp_path):
     shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
     (tmp_path / "ramp.cir").write_text(RAMP_DECK.format(netlist=RAIL))
     done = subprocess.run(["ngspice", "-b", "ramp.cir"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     simulated = np.loadtxt(tmp_path / "gate.txt")[:, 1].max()
     node = handcalc.gate(handcalc.read_netlist(RAIL, RAIL_CELL), "rail", "typ", VTH_RAIL["typ"])

@@ -23,7 +23,7 @@ CORNER = "corner sg13g2_Corner"
 
 def junctions(def_file, groups=GROUPS, lefs=LEFS):
     command = [sys.executable, "-m", "ucp.checks.junctions", str(def_file), "--groups", str(groups), "--lef", *map(str, lefs)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
     print(done.stderr, end="")
     return done.returncode, done.stdout

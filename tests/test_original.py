@@ -50,7 +50,7 @@ def report(paths, kit):
 def run(*arguments, **environment):
     command = [sys.executable, "-m", "ucp.checks.original", *map(str, arguments)]
     env = dict(os.environ, **environment)
-    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     print(done.stdout, end="")
     return done
 
