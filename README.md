@@ -249,17 +249,19 @@ band. It brings `ana_pad` to its bond pad and leaves its core side open.
 Abutment means equal edge coordinates, so a 1 nm gap or overlap is no junction. Give the LEF of
 every master in the DEF, including the standard cells' LEF when the DEF holds the core.
 
-`signoff/segment.toml` is a block configuration. It includes `signoff/segment.limits.toml`,
-which holds only what the specification fixes: the kind, the kit, the die bound (1 mm2 as a goal on
+`signoff/segment.toml` is a block configuration. It includes `signoff/segment.limits.toml`, which
+holds only what the specification fixes: the kind, the kit, the die bound (1 mm2 as a goal on
 `die_area_um2`), the clock, the pad budgets and the corners. The Ucoupe cells are `[[macro]]`
-entries with their LEF, GDS, Liberty, schematic and Verilog model, and the kit's I/O cells are
-the kit's own black boxes. The board's 5 pF load lies within the delay tables of the kit output pads
-and of `ucp_bidir_cc` (1 to 10 pF) but above their `max_capacitance`, so their `pad` pins are listed
+entries with their LEF, GDS, Liberty, schematic and Verilog model, and the kit's I/O cells are the
+kit's own black boxes. The board's 5 pF load lies within the delay tables of the kit output pads and
+of `ucp_bidir_cc` (1 to 10 pF) but above their `max_capacitance`, so their `pad` pins are listed
 under `[[timing.macro_pin]]`. The Ucoupe cells have no fast Liberty yet, so the segment is timed at
-the slow and typical corners only, and that item is open in `signoff/pending`. The main figures of
-the segment's last recorded run are in `runs/signoff.csv`, and each whole run must lie within 2 % of
-them. After a change that moves them, run `signoff run signoff/segment.toml --record` and commit the
-file.
+the slow and typical corners only, and that item is open in `signoff/pending`. Its electrical check
+holds the inout port `b_pad` to the `max_capacitance` of the board's driver while the board's own 5
+pF sits on the same port, which no pad can meet, so that item stands in `signoff/pending` as a
+`tool:` row. The main figures of the segment's last recorded run are in `runs/signoff.csv`, and each
+whole run must lie within 2 % of them. After a change that moves them, run `signoff run
+signoff/segment.toml --record` and commit the file.
 
 ### Kit junctions in full geometry
 
