@@ -314,7 +314,7 @@ def test_liberty_without_disable_arc_fails(tmp_path):
                                                        "timing_type : three_state_enable;"))
     status, output = check(tmp_path / "work", extracted(), "--items", "disable", typ=path)
     assert status == 2
-    assert "has 0 three_state_disable timing groups with a cell_rise from c2p_en to pad" in output
+    assert "has no three_state_disable cell_rise from c2p_en to pad" in output
 
 
 def test_failed_simulation_fails(tmp_path):

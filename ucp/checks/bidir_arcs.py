@@ -14,7 +14,7 @@ from ..kit import ROOT
 from ..netlist import NetlistError, read_netlist
 from ..sim import SimulationError, header, read_corners, run
 from ..study.kitmodels import kit
-from ..views.liberty import LOAD, TRANSITION, LibertyError, Table, read, shape
+from ..views.liberty import LibertyError, read
 
 CELL = "ucp_bidir_cc"
 PORTS = {"c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss"}
@@ -99,24 +99,6 @@ class Comparison:
 
 # Liberty figures
 
-def timing_table(library, pin, related, kind, timing_type):
-    """One table of the arc of this timing type, its values in ns and its indices in ns and pF."""
-    holders = [timing for out, source, timing in library.arcs(CELL)
-               if (out, source) == (pin, related) and timing.get("timing_type", "combinational") == timing_type
-               and timing.children(kind)]
-    if len(holders) != 1:
-        raise LibertyError(f"{library.path}: cell {CELL} has {len(holders)} {timing_type} timing groups with a "
-                           f"{kind} from {related} to {pin}, where one is needed")
-    group = holders[0].children(kind)[0]
-    indices, rows = shape(group, library.templates)
-    template = library.templates.get(group.name)
-    variables = [template.get(f"variable_{n + 1}") if template else None for n in range(len(indices))]
-    scales = {TRANSITION: library.time_unit, LOAD: library.capacitance_unit}
-    indices = [[x * scales.get(variable, 1.0) for x in index] for variable, index in zip(variables, indices)]
-    values = [[value * library.time_unit for value in row] for row in rows]
-    return Table(kind, indices, values, variables, group.where())
-
-
 def table_point(table, point):
     value, how = table.at(*point)
     if how != "read":
@@ -131,12 +113,12 @@ def liberty_figures(path, items):
     found = {}
     if "receive" in items:
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            found["receive", kind] = table_point(timing_table(library, "p2c", "pad", kind, "combinational"),
+            found["receive", kind] = table_point(library.table(CELL, "p2c", "pad", kind, "combinational"),
                                                  RECEIVE_POINT)
     for item, timing_type in (("enable", "three_state_enable"), ("disable", "three_state_disable")):
         if item in items:
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                found[item, kind] = table_point(timing_table(library, "pad", "c2p_en", kind, timing_type),
+                found[item, kind] = table_point(library.table(CELL, "pad", "c2p_en", kind, timing_type),
                                                 DISABLE_POINT)
     if "capacitance" in items:
         pad = library.cell(CELL).pins.get("pad")

@@ -344,10 +344,11 @@ class Library:
         holders = [timing for out, source, timing in self.arcs(cell)
                    if (out, source) == (pin, related) and timing.children(kind)
                    and timing_type in (None, timing.get("timing_type", "combinational"))]
+        arc = f"{timing_type} " if timing_type else ""
         if not holders:
-            raise LibertyError(f"{self.path}: cell {cell} has no {kind} from {related} to {pin}")
+            raise LibertyError(f"{self.path}: cell {cell} has no {arc}{kind} from {related} to {pin}")
         if len(holders) > 1:
-            raise LibertyError(f"{self.path}: cell {cell} has {len(holders)} timing groups with a {kind} "
+            raise LibertyError(f"{self.path}: cell {cell} has {len(holders)} {arc}timing groups with a {kind} "
                                f"from {related} to {pin}")
         group = holders[0].children(kind)[0]
         indices, rows = shape(group, self.templates)
