@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""What only an output has: drive at 0.4 V from each rail, clamp margins at the cell's own edges, power-up leakage."""
+"""What only an output has: drive at 0.4 V from each rail, clamp margins at the cell's own edges, power-up leakage,
+and the charge through the output transistors while the supplies come up."""
 
 import sys
 from pathlib import Path

@@ -248,31 +248,33 @@ def clamp_thresholds(folder, header, netlist):
     return found, gates
 
 
-def with_sense(netlist, cell, target, gate, model, rail, drain=None):
-    """A copy of the netlist whose clamp returns its current to the rail through a 0 V source.
+def with_sense(netlist, cell, target, gate, model, rail, drain=None, sense="clampsense"):
+    """A copy of the netlist whose clamp returns its current to the rail through a 0 V source, v<sense>.
 
-    The clamp's transistors are those of this model on the given gate net, or, with no gate,
-    those with a terminal on the given drain net.
+    The clamp's transistors are those of this model on the given gate net (or on any of a set of gate
+    nets), or, with no gate, those with a terminal on the given drain net.
     """
+    gates = {gate} if isinstance(gate, str) else gate
     lines, inside, moved = [], False, 0
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             inside = True
         if inside and words and words[0].lower() == ".ends":
-            lines.append(f"vclampsense clampsense {rail} 0")
+            lines.append(f"v{sense} {sense} {rail} 0")
             inside = False
         chosen = inside and len(words) > 5 and words[0][0] in "xX" and words[5] == model
-        chosen = chosen and (gate is None or words[2] == gate) and (drain is None or drain in (words[1], words[3]))
+        chosen = chosen and (gates is None or words[2] in gates) and (drain is None or drain in (words[1], words[3]))
         if chosen:
             for position in (1, 3):
                 if words[position] == rail:
-                    words[position] = "clampsense"
+                    words[position] = sense
                     moved += 1
                     break
             line = " ".join(words)
         lines.append(line)
     if not moved:
-        raise SimulationError(f"{netlist}: no {model} on {gate} has a terminal on {rail}")
+        named = "any gate" if gates is None else " or ".join(sorted(gates))
+        raise SimulationError(f"{netlist}: no {model} on {named} has a terminal on {rail}")
     Path(target).write_text("\n".join(lines) + "\n")
     return target

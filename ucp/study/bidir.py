@@ -10,7 +10,7 @@ import numpy as np
 
 from ..kit import ROOT
 from ..sim import (CLAMPS, SimulationError, clamp_device, clamp_gate, clamp_thresholds, header, netlist_of, probe,
-                   read_corners, run)
+                   read_corners, run, transistors, with_sense)
 from .schematic import SchematicError, convert, read_schematic
 from .sizing import heading, list_table, paragraph
 from .sweep import CHOSEN, LOWER, with_plates
@@ -26,6 +26,20 @@ TOGGLE_AT, TOGGLE_HELD, TOGGLE_EDGE = 100e-9, 1e-6, 0.1e-9
 # which took thirty times as long on the extracted cell
 TOGGLE_STEP = 0.2e-9
 DRIVER_GATES = {"n": "ng", "p": "pg"}
+
+# Power-up with the core holding c2p and c2p_en at 0 V through 100 ohm: iovdd ramps over RAMP with vdd at 0, then
+# vdd ramps from VDD_AT over VDD_RAMP, and the runs end POWERUP_SETTLE after it
+VDD_AT, VDD_RAMP, POWERUP_SETTLE = 20e-6, 100e-6, 5e-6
+POWERUP_END = VDD_AT + VDD_RAMP + POWERUP_SETTLE
+CORE_HOLD = 100
+# The output transistors return their current to their rails through 0 V sources, read with gear integration,
+# under which a source's current does not swing from step to step as it does under the trapezoidal rule
+POWERUP_STEP = 20e-9
+SENSES = {"n": ("outsense_n", "iovss"), "p": ("outsense_p", "iovdd")}
+# (figure, pad held at, start, end): the iovdd ramp with the pad at 0, then the vdd ramp with the pad at 0 and at
+# vddio; a pad at vddio before iovdd is up would feed iovdd through the PMOS's drain, so that run's pad follows iovdd
+POWERUP_WINDOWS = [("iovdd", "0", 0.0, VDD_AT), ("vdd_low", "0", VDD_AT, POWERUP_END),
+                   ("vdd_high", "vddio", VDD_AT, POWERUP_END)]
 
 
 def decks():
@@ -48,6 +62,56 @@ def decks():
                                       f"{fall + TOGGLE_EDGE} 0)", f".tran 0.05n {2 * fall} 0 {TOGGLE_STEP}"],
                   ["v(pad)", "v(xdut.gn)", "v(xdut.gp)", "v(iovdd)"], 2))
     return found
+
+
+def powerup_decks():
+    """The two power-up runs: (pad, body), the pad held at 0 and following iovdd up to vddio."""
+    found = []
+    for pad, source in (("0", "vpad pad 0 0"), ("vddio", f"vpad pad 0 pwl(0 0 {RAMP} {{vddio}})")):
+        found.append((pad, [INSTANCE, f"vio iovdd 0 pwl(0 0 {RAMP} {{vddio}})", "vgnd iovss 0 0", "vcoregnd vss 0 0",
+                            f"vcore vdd 0 pwl(0 0 {VDD_AT} 0 {VDD_AT + VDD_RAMP} {{vdd}})",
+                            f"ren c2p_en 0 {CORE_HOLD}", f"rc c2p 0 {CORE_HOLD}", source, "cp p2c 0 10f",
+                            f".tran 2n {POWERUP_END} 0 {POWERUP_STEP}", ".option method=gear"]))
+    return found
+
+
+def sensed_outputs(netlist, target):
+    """A copy of the netlist whose output transistors return their current through a 0 V source each.
+
+    The output transistors are those on the pad whose gate is not the coupled clamp's. Where none is
+    apart from the clamp (a fault that joins the two gates), every transistor of that polarity on the
+    pad is taken, the clamp's too, which can only add to the charge read.
+    """
+    source = netlist
+    for polarity, (sense, rail) in SENSES.items():
+        model = CLAMPS[polarity]
+        clamp = clamp_gate(netlist, model)
+        gates = {device.nets[1] for device in transistors(netlist, model, "pad")} - {clamp} or None
+        source = with_sense(source, CELL, target.with_name(f"{target.stem}_{polarity}.spice"), gates, model, rail,
+                            drain="pad", sense=sense)
+    target.write_text(Path(source).read_text())
+    return target
+
+
+def powerup_figures(tables):
+    """{figure: value} of the power-up runs, {pad: table}: charge (pC) and peak current (mA) through the output
+    transistors in each window, and the largest of each."""
+    vectors = [f"i(v.xdut.v{sense})" for sense, _ in SENSES.values()]
+    figures = {}
+    for name, pad, start, end in POWERUP_WINDOWS:
+        table = tables.get(pad)
+        if table is None or any(vector not in table for vector in ["time", *vectors]):
+            raise SimulationError(f"the power-up run with the pad at {pad} has no {', '.join(vectors)}")
+        time = table["time"]
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 2 or time[inside][-1] < end * (1 - 1e-6):
+            raise SimulationError(f"the power-up run with the pad at {pad} does not reach {end * 1e6:g} us")
+        current = sum(np.abs(table[vector][inside]) for vector in vectors)
+        figures[f"powerup_{name}_pc"] = float(np.trapezoid(current, time[inside])) * 1e12
+        figures[f"powerup_{name}_ma"] = float(np.max(current)) * 1e3
+    figures["powerup_drive_pc"] = max(figures[f"powerup_{name}_pc"] for name, *_ in POWERUP_WINDOWS)
+    figures["powerup_drive_ma"] = max(figures[f"powerup_{name}_ma"] for name, *_ in POWERUP_WINDOWS)
+    return figures
 
 
 def hand_drive(folder, head, netlist, polarity, vddio):
@@ -95,6 +159,12 @@ def driver_figures(folder, head, netlist, vddio):
     figures["p2c_low_v"] = float(table["off_0"]["v(p2c)"][-1])
     figures["p2c_high_v"] = float(table["off_vddio"]["v(p2c)"][-1])
 
+    # Charge through the output transistors while the supplies come up, the driver held off by the core
+    sensed = sensed_outputs(netlist, folder / "sensed_outputs.spice")
+    vectors = [f"i(v.xdut.v{sense})" for sense, _ in SENSES.values()]
+    figures.update(powerup_figures({pad: run(folder, f"powerup_ramp_{pad}", "\n".join(body), head, sensed, vectors)
+                                    for pad, body in powerup_decks()}))
+
     # Clamp margins while the driver toggles the unloaded pad, against each clamp's own threshold
     toggle = table["toggle"]
     vth, _ = clamp_thresholds(folder, head, netlist)
@@ -125,6 +195,13 @@ ROWS = [("low_ma", "sink current, pad at 0.4 V", "mA", "at least 4"),
         ("powerup_leak_na", "pad current, vdd at 0 after the iovdd ramp", "nA", "at most 20"),
         ("powerup_pg_v", "PMOS gate then", "V", "none"),
         ("powerup_ng_v", "NMOS gate then", "V", "none"),
+        ("powerup_iovdd_pc", "charge through the outputs, iovdd ramp in 1 us, vdd at 0, pad at 0", "pC", "none"),
+        ("powerup_iovdd_ma", "peak current then", "mA", "none"),
+        ("powerup_vdd_low_pc", "charge through the outputs, vdd ramp in 100 us, pad at 0", "pC", "none"),
+        ("powerup_vdd_low_ma", "peak current then", "mA", "none"),
+        ("powerup_vdd_high_pc", "charge through the outputs, vdd ramp in 100 us, pad at vddio", "pC", "none"),
+        ("powerup_vdd_high_ma", "peak current then", "mA", "none"),
+        ("powerup_drive_pc", "largest of the three charges", "pC", "at most 1"),
         ("iovdd_static_ua", "iovdd current, driver off, vdd up", "uA", "none"),
         ("p2c_low_v", "p2c, pad driven to 0", "V", "none"),
         ("p2c_high_v", "p2c, pad driven to vddio", "V", "none")]

@@ -42,7 +42,7 @@ typ and slow corners of the specification.
 | `pad_cc`, `pad_gg` | `ucp_in_cc`, `ucp_in_gg` | pad capacitance, DC leakage and the NMOS clamp's current under the PS pulse, for the comparison in `doc/cc_vs_gg.rst` |
 | `ground_iovss`, `ground_vss` | `ucp_ground_iovss`, `ucp_ground_vss` | each diode's forward drop at 1 and 10 mA and its reverse current at vddio, for the datasheets |
 | `couple_bidir`, `signal_bidir` | `ucp_bidir_cc` | the `couple` and `signal` benches on the bidirectional cell, its driver held off |
-| `drive_bidir` | `ucp_bidir_cc` | what only an output has (`benches/drive.py`): the current at 0.4 V from each rail, the clamp margins while the cell's own driver swings its unloaded pad, and the pad current after `iovdd` has come up with `vdd` at 0 |
+| `drive_bidir` | `ucp_bidir_cc` | what only an output has (`benches/drive.py`): the current at 0.4 V from each rail, the clamp margins while the cell's own driver swings its unloaded pad, and the pad current after `iovdd` has come up with `vdd` at 0, and the charge through the output transistors while `iovdd` and then `vdd` ramp up with `c2p_en` held low |
 
 `tests/test_bidir.py` runs the three benches of `ucp_bidir_cc` on its schematic too.
 `tests/test_drive_hand.py` compares its drive currents with a hand calculation on the kit's PSP
