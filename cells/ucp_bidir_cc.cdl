@@ -44,11 +44,17 @@ MN22 y_up b_n iovss iovss sg13_hv_nmos w=4u l=0.6u
 MN23 y_n b iovss iovss sg13_hv_nmos w=4u l=0.6u
 MP22 y_up y_n iovdd iovdd sg13_hv_pmos w=0.5u l=0.5u
 MP23 y_n y_up iovdd iovdd sg13_hv_pmos w=0.5u l=0.5u
-* vdd detector on iovdd: det is high while vdd is absent, ok is its complement
+* vdd detector on iovdd: det is high while vdd is absent, ok is its complement; CD lifts det with a fast
+* iovdd ramp, which the long pull-up alone lags
 MD1 det vdd iovss iovss sg13_hv_nmos w=2u l=0.6u
 MD2 det iovss iovdd iovdd sg13_hv_pmos w=0.3u l=40u
 MD3 ok det iovss iovss sg13_hv_nmos w=1u l=0.6u
 MD4 ok det iovdd iovdd sg13_hv_pmos w=2u l=0.5u
+CD det iovdd cap_cmim w=40u l=3.12u
+* while det is high, both shifters are held in the released state (x and y_up low), which the decoding
+* keeps once vdd is up with c2p_en low
+MR1 x det iovss iovss sg13_hv_nmos w=4u l=0.6u
+MR2 y_up det iovss iovss sg13_hv_nmos w=4u l=0.6u
 * gate drivers: pg = nand(x, ok) and ng = nor(y_n, det), so an absent vdd leaves both output devices off
 MN30 pg x n3 iovss sg13_hv_nmos w=2u l=0.6u
 MN31 n3 ok iovss iovss sg13_hv_nmos w=2u l=0.6u

@@ -478,15 +478,21 @@ pending row that holds the part open.
      - The kit's level shifters power up low, so with ``iovdd`` up and
        ``vdd`` down its decoder turns the output PMOS on (4.0 mA into a
        grounded pad at typ). An off-leakage row taken with ``vdd`` up never
-       sees it.
+       sees it. A detector that releases the gates before ``vdd`` writes the
+       shifters, or lags a 1 us ``iovdd`` ramp, drives the pad as well: the
+       first ``ucp_bidir_cc`` did, with 21.7 mA at typ.
      - medium
      - ``ucp_bidir_cc`` has a ``vdd`` detector on ``iovdd`` that holds both
-       output gates off while ``vdd`` is absent. The locked row
-       ``bidir_powerup_leakage`` bounds the pad current at 20 nA.
-     - The ``drive_bidir`` bench in the library run: 0.90 nA at typ and
-       1.75 nA at slow, with ``pg`` at ``iovdd`` and ``ng`` at ``iovss``,
-       on the extracted cell (``signoff sim signoff/ucp_io.toml
-       drive_bidir`` at the cell's landing).
+       output gates off while ``vdd`` is absent. While it reads ``vdd``
+       absent, reset fingers hold both shifters released, which the decoding
+       keeps once ``vdd`` is up with ``c2p_en`` low. A cap_cmim from its
+       output to ``iovdd`` makes it follow a fast ``iovdd`` ramp.
+     - The ``drive_bidir`` bench in the library run: the row
+       ``bidir_powerup_drive`` (at most 1 pC through the output transistors
+       over a 1 us ``iovdd`` ramp and a 100 us ``vdd`` ramp) and the locked
+       ``bidir_powerup_leakage``. The faults
+       ``detector_load_removed_powerup`` and ``shift_reset_grounded_powerup``
+       must fail the first.
    * - 27
      - signoff counts an inout pin with a function as an output only. It
        skips the disable arcs, measures no capacitance on ``pad``, does not

@@ -846,7 +846,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : iovdd;
     }
     leakage_power () {
-      value : 659.424;
+      value : 659.429;
       when : "c2p_en&c2p";
       related_pg_pin : vdd;
     }
@@ -855,7 +855,7 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_pg_pin : iovdd;
     }
     leakage_power () {
-      value : 704.947;
+      value : 704.948;
       related_pg_pin : vdd;
     }
     pin (pad) {
@@ -864,15 +864,15 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       three_state : "!c2p_en";
       drive_current : 4;
       output_voltage : "pad";
-      max_capacitance : 4.7506;
+      max_capacitance : 4.5784;
       is_pad : true;
       input_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       max_transition : 3.5;
-      capacitance : 0.795532;
-      rise_capacitance : 0.80318;
-      fall_capacitance : 0.787884;
+      capacitance : 0.795939;
+      rise_capacitance : 0.803558;
+      fall_capacitance : 0.78832;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -881,52 +881,52 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "2.32933, 2.44013, 2.54346, 2.6414, 2.91538, 3.17318", \
-            "2.35142, 2.46173, 2.56477, 2.66251, 2.93616, 3.19378", \
-            "2.3702, 2.47997, 2.5827, 2.68023, 2.95351, 3.21097", \
-            "2.41388, 2.5225, 2.62448, 2.7215, 2.99393, 3.25093", \
-            "2.48891, 2.5941, 2.69389, 2.78941, 3.05925, 3.31492", \
-            "2.60317, 2.70201, 2.7976, 2.89014, 3.15474, 3.40764", \
-            "2.77043, 2.8599, 2.94823, 3.03549, 3.29032, 3.53783" \
+            "2.42736, 2.52491, 2.61959, 2.71149, 2.97491, 3.22718", \
+            "2.45003, 2.54708, 2.64142, 2.73308, 2.99606, 3.2481", \
+            "2.4693, 2.56589, 2.65989, 2.75131, 3.01384, 3.26562", \
+            "2.51418, 2.60965, 2.70284, 2.79368, 3.05515, 3.30637", \
+            "2.59261, 2.68495, 2.77578, 2.86488, 3.12319, 3.37265", \
+            "2.71243, 2.79975, 2.88617, 2.97198, 3.22409, 3.47005", \
+            "2.88585, 2.96768, 3.04729, 3.12761, 3.3689, 3.60848" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.55855, 0.733739, 0.902117, 1.06734, 1.55664, 2.04264", \
-            "0.558807, 0.733744, 0.901998, 1.06713, 1.55603, 2.0423", \
-            "0.559463, 0.733897, 0.901886, 1.06676, 1.5557, 2.04185", \
-            "0.5608, 0.734515, 0.901774, 1.06625, 1.55446, 2.04106", \
-            "0.565295, 0.736779, 0.90242, 1.06563, 1.55168, 2.03849", \
-            "0.578917, 0.744891, 0.907266, 1.06804, 1.54867, 2.03376", \
-            "0.613964, 0.770623, 0.926464, 1.08198, 1.55236, 2.03019" \
+            "0.582865, 0.747686, 0.909329, 1.06917, 1.54863, 2.03319", \
+            "0.58434, 0.748558, 0.910038, 1.06968, 1.54857, 2.03253", \
+            "0.585643, 0.74972, 0.910763, 1.07013, 1.54883, 2.03222", \
+            "0.589058, 0.752184, 0.9122, 1.07138, 1.5488, 2.03193", \
+            "0.600422, 0.760677, 0.918712, 1.07586, 1.54984, 2.03081", \
+            "0.625862, 0.779813, 0.933887, 1.088, 1.55565, 2.03159", \
+            "0.677843, 0.822447, 0.969679, 1.11859, 1.5741, 2.04161" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "1.94417, 2.04245, 2.13544, 2.22671, 2.49928, 2.77292", \
-            "1.9655, 2.06365, 2.15661, 2.24772, 2.5202, 2.79367", \
-            "1.98339, 2.08141, 2.17422, 2.26526, 2.53738, 2.81074", \
-            "2.02318, 2.12077, 2.21318, 2.30378, 2.57504, 2.84797", \
-            "2.08927, 2.1863, 2.27805, 2.36797, 2.63773, 2.90965", \
-            "2.1906, 2.28663, 2.37748, 2.46621, 2.73289, 3.00296", \
-            "2.33037, 2.42504, 2.51389, 2.60039, 2.86118, 3.12738" \
+            "1.94485, 2.04203, 2.13389, 2.2239, 2.49378, 2.76568", \
+            "1.96625, 2.06337, 2.15511, 2.2451, 2.51474, 2.78659", \
+            "1.98446, 2.08142, 2.17303, 2.26286, 2.53218, 2.8038", \
+            "2.02451, 2.12121, 2.2124, 2.30184, 2.57024, 2.84135", \
+            "2.09138, 2.18755, 2.27797, 2.36693, 2.63351, 2.90355", \
+            "2.19377, 2.28911, 2.37864, 2.46619, 2.72963, 2.99773", \
+            "2.33601, 2.42981, 2.51776, 2.60317, 2.86037, 3.1245" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.489044, 0.642327, 0.801947, 0.965983, 1.47358, 1.99459", \
-            "0.489863, 0.642921, 0.802322, 0.966342, 1.47387, 1.99495", \
-            "0.491382, 0.644126, 0.803431, 0.967218, 1.47446, 1.99513", \
-            "0.495427, 0.647356, 0.806022, 0.969477, 1.47553, 1.99624", \
-            "0.503529, 0.653661, 0.811409, 0.973997, 1.47892, 1.99823", \
-            "0.520508, 0.66737, 0.822885, 0.983943, 1.48564, 2.00254", \
-            "0.556798, 0.69741, 0.848451, 1.00646, 1.50175, 2.01434" \
+            "0.508361, 0.658006, 0.815242, 0.977202, 1.4808, 1.99919", \
+            "0.509306, 0.658789, 0.815797, 0.977758, 1.48123, 1.99949", \
+            "0.51109, 0.660139, 0.817048, 0.978753, 1.48165, 2.0001", \
+            "0.51572, 0.663922, 0.820112, 0.98144, 1.48376, 2.00125", \
+            "0.524775, 0.671245, 0.826354, 0.986778, 1.48725, 2.00378", \
+            "0.543903, 0.686733, 0.839504, 0.99823, 1.49535, 2.00941", \
+            "0.583624, 0.720217, 0.868146, 1.02364, 1.51388, 2.0231" \
           );
         }
       }
@@ -938,52 +938,52 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "2.23882, 2.37813, 2.49696, 2.60467, 2.89395, 3.15884", \
-            "2.25891, 2.39813, 2.51702, 2.6248, 2.91398, 3.17898", \
-            "2.27428, 2.41358, 2.53245, 2.64011, 2.92941, 3.19431", \
-            "2.30836, 2.44766, 2.56651, 2.6742, 2.96345, 3.22837", \
-            "2.36211, 2.50133, 2.62028, 2.72802, 3.01726, 3.2822", \
-            "2.43937, 2.57858, 2.6975, 2.80514, 3.09445, 3.35939", \
-            "2.54261, 2.68178, 2.80069, 2.90838, 3.19759, 3.46256" \
+            "2.27299, 2.4124, 2.53139, 2.63913, 2.92838, 3.19331", \
+            "2.29308, 2.43254, 2.55144, 2.65918, 2.94844, 3.2135", \
+            "2.30854, 2.44795, 2.56682, 2.67461, 2.96396, 3.22897", \
+            "2.34265, 2.48202, 2.601, 2.7087, 2.99808, 3.26303", \
+            "2.39651, 2.53578, 2.65478, 2.76256, 3.0519, 3.31689", \
+            "2.47374, 2.61305, 2.73207, 2.83982, 3.12906, 3.39406", \
+            "2.57684, 2.71621, 2.83513, 2.94294, 3.23223, 3.49718" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.60521, 0.778706, 0.942413, 1.10324, 1.57932, 2.05684", \
-            "0.60564, 0.77869, 0.942407, 1.10322, 1.5794, 2.05649", \
-            "0.605774, 0.778739, 0.942444, 1.10318, 1.57918, 2.05671", \
-            "0.605298, 0.778705, 0.942499, 1.103, 1.57943, 2.05627", \
-            "0.605314, 0.778725, 0.942482, 1.10323, 1.5793, 2.05629", \
-            "0.605366, 0.778242, 0.942844, 1.10324, 1.57943, 2.05641", \
-            "0.605596, 0.778641, 0.94246, 1.10321, 1.57936, 2.05659" \
+            "0.606723, 0.779343, 0.943576, 1.10358, 1.57986, 2.05715", \
+            "0.606706, 0.779288, 0.943616, 1.1036, 1.57981, 2.05716", \
+            "0.606616, 0.779408, 0.943577, 1.10367, 1.57982, 2.05672", \
+            "0.606379, 0.779599, 0.943043, 1.10369, 1.57987, 2.05723", \
+            "0.606501, 0.779033, 0.943293, 1.10351, 1.57996, 2.05677", \
+            "0.606383, 0.779024, 0.943528, 1.1038, 1.57987, 2.05683", \
+            "0.606856, 0.779284, 0.943488, 1.10395, 1.57968, 2.05688" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "1.91163, 2.02549, 2.12878, 2.22733, 2.51192, 2.79154", \
-            "1.93614, 2.04998, 2.15331, 2.25187, 2.5364, 2.81611", \
-            "1.95879, 2.07262, 2.17583, 2.27446, 2.55905, 2.83868", \
-            "2.0057, 2.11952, 2.22289, 2.32145, 2.60619, 2.88571", \
-            "2.07417, 2.18804, 2.2914, 2.38995, 2.67463, 2.95424", \
-            "2.17159, 2.28551, 2.38888, 2.48741, 2.77227, 3.0519", \
-            "2.30923, 2.42328, 2.52658, 2.62533, 2.91016, 3.18985" \
+            "1.88811, 2.00384, 2.10794, 2.20679, 2.49192, 2.7715", \
+            "1.91253, 2.02827, 2.13236, 2.23132, 2.51646, 2.79611", \
+            "1.93514, 2.0509, 2.15497, 2.25391, 2.53899, 2.81869", \
+            "1.98216, 2.09786, 2.20202, 2.30096, 2.58613, 2.86574", \
+            "2.05045, 2.16622, 2.27044, 2.36938, 2.65456, 2.93427", \
+            "2.14788, 2.26374, 2.36794, 2.46686, 2.75213, 3.03184", \
+            "2.28555, 2.40145, 2.50572, 2.60472, 2.8901, 3.16979" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.474291, 0.631973, 0.793962, 0.959766, 1.47122, 1.9948", \
-            "0.474277, 0.632097, 0.794001, 0.959879, 1.47119, 1.99479", \
-            "0.474484, 0.632155, 0.794153, 0.959885, 1.47122, 1.99425", \
-            "0.474442, 0.632396, 0.794243, 0.959966, 1.47128, 1.99448", \
-            "0.475145, 0.632813, 0.794468, 0.960123, 1.47123, 1.99483", \
-            "0.476015, 0.633398, 0.794862, 0.96047, 1.47162, 1.99441", \
-            "0.478028, 0.634488, 0.795754, 0.961048, 1.47155, 1.99506" \
+            "0.484511, 0.641199, 0.802144, 0.966727, 1.47613, 1.99758", \
+            "0.484635, 0.641578, 0.802089, 0.966894, 1.47617, 1.99762", \
+            "0.484604, 0.64168, 0.802237, 0.966811, 1.47621, 1.99764", \
+            "0.484906, 0.641679, 0.802432, 0.967004, 1.47628, 1.99794", \
+            "0.485321, 0.641854, 0.802635, 0.967174, 1.47636, 1.99798", \
+            "0.486459, 0.642823, 0.802855, 0.96748, 1.47647, 1.99803", \
+            "0.488233, 0.643941, 0.80383, 0.968065, 1.47686, 1.99815" \
           );
         }
       }
@@ -995,52 +995,52 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "2.38732, 2.48698, 2.59007, 2.69536, 3.01762, 3.34437", \
-            "2.41086, 2.51051, 2.61362, 2.71888, 3.04115, 3.36788", \
-            "2.43229, 2.53194, 2.63507, 2.74032, 3.06259, 3.38931", \
-            "2.47592, 2.57555, 2.67865, 2.78389, 3.10615, 3.4329", \
-            "2.53596, 2.6356, 2.73873, 2.84399, 3.16626, 3.49301", \
-            "2.61373, 2.71336, 2.81649, 2.92179, 3.24401, 3.57074", \
-            "2.71132, 2.81095, 2.91407, 3.01933, 3.3416, 3.66832" \
+            "2.56718, 2.66694, 2.77006, 2.87537, 3.19772, 3.52449", \
+            "2.59072, 2.69048, 2.7936, 2.89892, 3.22127, 3.54803", \
+            "2.61217, 2.71189, 2.81504, 2.92036, 3.24275, 3.56949", \
+            "2.65565, 2.75537, 2.85854, 2.96383, 3.28619, 3.61296", \
+            "2.71561, 2.81532, 2.91849, 3.02379, 3.34617, 3.67291", \
+            "2.79338, 2.89308, 2.99626, 3.10158, 3.42397, 3.75071", \
+            "2.89045, 2.99016, 3.09335, 3.19865, 3.52102, 3.84778" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "3.93779, 6.13482, 8.32985, 10.5339, 17.1236, 23.7289", \
-            "3.93779, 6.13346, 8.33369, 10.5342, 17.1253, 23.7282", \
-            "3.93777, 6.13483, 8.33361, 10.5318, 17.1297, 23.7261", \
-            "3.93715, 6.13484, 8.33329, 10.5341, 17.1243, 23.7266", \
-            "3.93691, 6.13487, 8.33247, 10.5287, 17.124, 23.7289", \
-            "3.93715, 6.13486, 8.33052, 10.5341, 17.1234, 23.728", \
-            "3.93776, 6.13485, 8.33002, 10.5342, 17.1303, 23.7289" \
+            "3.93848, 6.13541, 8.33094, 10.5316, 17.1262, 23.7292", \
+            "3.93848, 6.13547, 8.33071, 10.5347, 17.1268, 23.7293", \
+            "3.93848, 6.13546, 8.33072, 10.533, 17.13, 23.7292", \
+            "3.93848, 6.13391, 8.33072, 10.5348, 17.126, 23.7292", \
+            "3.93791, 6.13524, 8.3308, 10.5331, 17.1261, 23.7215", \
+            "3.93849, 6.13542, 8.3308, 10.5338, 17.1266, 23.7293", \
+            "3.93848, 6.1339, 8.33079, 10.533, 17.1262, 23.7196" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "2.02756, 2.12637, 2.22507, 2.32648, 2.64123, 2.96387", \
-            "2.05171, 2.15075, 2.24916, 2.35069, 2.66549, 2.98804", \
-            "2.07399, 2.17278, 2.27146, 2.3729, 2.68766, 3.01029", \
-            "2.12467, 2.22351, 2.32203, 2.42352, 2.73829, 3.06094", \
-            "2.21059, 2.30958, 2.40833, 2.50982, 2.82455, 3.14705", \
-            "2.3476, 2.44639, 2.54502, 2.64652, 2.96139, 3.28398", \
-            "2.54545, 2.64436, 2.74298, 2.84449, 3.1593, 3.48194" \
+            "2.05416, 2.1529, 2.25149, 2.35278, 2.66741, 2.98988", \
+            "2.07842, 2.17717, 2.27563, 2.37707, 2.69164, 3.01398", \
+            "2.10063, 2.19935, 2.29785, 2.39921, 2.7137, 3.03625", \
+            "2.15121, 2.24996, 2.34852, 2.44984, 2.76438, 3.08689", \
+            "2.23724, 2.33589, 2.43453, 2.53592, 2.85051, 3.17292", \
+            "2.37361, 2.47244, 2.57097, 2.67237, 2.98696, 3.30941", \
+            "2.5712, 2.66997, 2.76863, 2.86992, 3.18457, 3.50707" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "3.94116, 6.1255, 8.31991, 10.5131, 17.1034, 23.6906", \
-            "3.94003, 6.12646, 8.31868, 10.5158, 17.1025, 23.692", \
-            "3.94113, 6.12522, 8.31872, 10.5131, 17.1025, 23.6922", \
-            "3.94003, 6.12605, 8.32166, 10.5133, 17.1038, 23.6919", \
-            "3.93997, 6.12749, 8.3187, 10.5166, 17.1033, 23.6894", \
-            "3.94145, 6.12629, 8.31825, 10.5132, 17.1039, 23.6926", \
-            "3.94085, 6.12655, 8.32082, 10.5142, 17.104, 23.6935" \
+            "3.94243, 6.1273, 8.31904, 10.5164, 17.1047, 23.6929", \
+            "3.94238, 6.12763, 8.31912, 10.5167, 17.1048, 23.6941", \
+            "3.94135, 6.12736, 8.31901, 10.515, 17.1049, 23.6939", \
+            "3.94232, 6.12733, 8.31912, 10.5155, 17.1049, 23.6945", \
+            "3.94169, 6.12622, 8.32227, 10.515, 17.1047, 23.6917", \
+            "3.94249, 6.12758, 8.31953, 10.5151, 17.1052, 23.6947", \
+            "3.94189, 6.12664, 8.31974, 10.5167, 17.1048, 23.6918" \
           );
         }
       }
@@ -1051,26 +1051,26 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "19.1229, 18.5413, 18.1463, 17.864, 17.3674, 17.1374", \
-            "19.2098, 18.6171, 18.2125, 17.9235, 17.4151, 17.1736", \
-            "19.3004, 18.6959, 18.2819, 17.9866, 17.4628, 17.2152", \
-            "19.5159, 18.8836, 18.4487, 18.1363, 17.5771, 17.3032", \
-            "20.1829, 19.4695, 18.9744, 18.609, 17.9419, 17.5991", \
-            "21.5743, 20.7046, 20.0847, 19.62, 18.7377, 18.253", \
-            "24.3106, 23.1786, 22.3422, 21.697, 20.4093, 19.656" \
+            "21.7339, 20.8322, 20.1855, 19.6946, 18.7624, 18.2463", \
+            "21.8533, 20.9387, 20.282, 19.7838, 18.8331, 18.3084", \
+            "21.9715, 21.0447, 20.3782, 19.8735, 18.9026, 18.3657", \
+            "22.2576, 21.2998, 20.6095, 20.0854, 19.0721, 18.5048", \
+            "23.1427, 22.0992, 21.338, 20.7559, 19.61, 18.9521", \
+            "24.9295, 23.7284, 22.8324, 22.1365, 20.7327, 19.8988", \
+            "28.2677, 26.8092, 25.6942, 24.8058, 22.9543, 21.8018" \
           );
         }
         fall_power (power_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "12.8527, 12.2357, 11.8483, 11.5868, 11.1687, 11.0088", \
-            "12.9104, 12.286, 11.8926, 11.6269, 11.2003, 11.0348", \
-            "13.0259, 12.3858, 11.9811, 11.7069, 11.2632, 11.0871", \
-            "13.3234, 12.6455, 12.2119, 11.9152, 11.4262, 11.2223", \
-            "13.8883, 13.1353, 12.6476, 12.3084, 11.7356, 11.4788", \
-            "15.0459, 14.1493, 13.5459, 13.1228, 12.3793, 12.0157", \
-            "17.3956, 16.2306, 15.4241, 14.8368, 13.7463, 13.1653" \
+            "14.0005, 13.2485, 12.7609, 12.4211, 11.8469, 11.5904", \
+            "14.0638, 13.304, 12.8107, 12.4659, 11.8823, 11.6197", \
+            "14.1911, 13.4153, 12.9102, 12.5563, 11.9532, 11.6789", \
+            "14.5221, 13.7033, 13.1685, 12.7908, 12.1385, 11.8334", \
+            "15.1428, 14.2449, 13.6553, 13.228, 12.4876, 12.1243", \
+            "16.4103, 15.3594, 14.6517, 14.1392, 13.2096, 12.7287", \
+            "18.937, 17.6241, 16.6995, 16.0115, 14.7156, 13.9955" \
           );
         }
       }
@@ -1081,26 +1081,26 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.22153, 0.242659, 0.261415, 0.278797, 0.326863, 0.372293", \
-            "0.219674, 0.240803, 0.25958, 0.276976, 0.325087, 0.370526", \
-            "0.218728, 0.239861, 0.258656, 0.276089, 0.324227, 0.369674", \
-            "0.217763, 0.238894, 0.257757, 0.275212, 0.323445, 0.36894", \
-            "0.218115, 0.239203, 0.258175, 0.275755, 0.324238, 0.369847", \
-            "0.222248, 0.242952, 0.262057, 0.27985, 0.328793, 0.374614", \
-            "0.235754, 0.254963, 0.273845, 0.291801, 0.341471, 0.387714" \
+            "0.219216, 0.239841, 0.258971, 0.276799, 0.325851, 0.371742", \
+            "0.217425, 0.237999, 0.257127, 0.274982, 0.324065, 0.369974", \
+            "0.216559, 0.237081, 0.256201, 0.274074, 0.323194, 0.369119", \
+            "0.215784, 0.236169, 0.255275, 0.273175, 0.322367, 0.368352", \
+            "0.216748, 0.236648, 0.2557, 0.273642, 0.323073, 0.369176", \
+            "0.22222, 0.240989, 0.259716, 0.277672, 0.327507, 0.373859", \
+            "0.238271, 0.25467, 0.272266, 0.289891, 0.340021, 0.386847" \
           );
         }
         fall_power (power_ucp_bidir_cc_drive) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
-            "0.299337, 0.293847, 0.297319, 0.304649, 0.333827, 0.366101", \
-            "0.297203, 0.291647, 0.295101, 0.302412, 0.331612, 0.363893", \
-            "0.296334, 0.290929, 0.29437, 0.301666, 0.330875, 0.363174", \
-            "0.295591, 0.290029, 0.293479, 0.300787, 0.329978, 0.362277", \
-            "0.295593, 0.29058, 0.293976, 0.301267, 0.330492, 0.36277", \
-            "0.299112, 0.294724, 0.298098, 0.305466, 0.334753, 0.367199", \
-            "0.310582, 0.307314, 0.310865, 0.317818, 0.347211, 0.379258" \
+            "0.298924, 0.293905, 0.297351, 0.304646, 0.333816, 0.366142", \
+            "0.296715, 0.291716, 0.29516, 0.302417, 0.33162, 0.363919", \
+            "0.295893, 0.290975, 0.29442, 0.301712, 0.330905, 0.363211", \
+            "0.294874, 0.290522, 0.29352, 0.300787, 0.329978, 0.362298", \
+            "0.295169, 0.290899, 0.2941, 0.301422, 0.330487, 0.362799", \
+            "0.298698, 0.294996, 0.298426, 0.305486, 0.334602, 0.3672", \
+            "0.310126, 0.307629, 0.311167, 0.317919, 0.346962, 0.37951" \
           );
         }
       }
@@ -1120,13 +1120,13 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.169179, 0.189041, 0.228009, 0.266362, 0.304368, 0.342143", \
-            "0.19143, 0.210326, 0.247744, 0.285069, 0.322395, 0.359717", \
-            "0.218793, 0.237105, 0.274201, 0.31172, 0.348975, 0.385914", \
-            "0.229637, 0.247515, 0.283868, 0.32095, 0.358402, 0.395992", \
-            "0.252608, 0.269767, 0.304806, 0.340849, 0.377583, 0.414765", \
-            "0.271357, 0.288332, 0.322427, 0.35767, 0.393805, 0.430547", \
-            "0.32591, 0.342979, 0.375383, 0.408475, 0.442663, 0.477824", \
+            "0.169179, 0.189041, 0.22801, 0.266372, 0.304368, 0.342143", \
+            "0.19143, 0.210326, 0.247746, 0.285072, 0.322394, 0.359716", \
+            "0.218793, 0.237097, 0.274201, 0.31172, 0.348975, 0.385914", \
+            "0.229637, 0.247515, 0.283868, 0.32095, 0.358402, 0.396003", \
+            "0.252611, 0.269767, 0.304806, 0.34085, 0.377583, 0.414736", \
+            "0.271335, 0.288332, 0.322427, 0.35767, 0.393805, 0.430547", \
+            "0.325911, 0.342979, 0.375383, 0.408475, 0.442555, 0.477823", \
             "0.360916, 0.378603, 0.411069, 0.442946, 0.47583, 0.50984" \
           );
         }
@@ -1134,42 +1134,42 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0742473, 0.108796, 0.179, 0.249111, 0.319599, 0.390232", \
-            "0.0790689, 0.111897, 0.180762, 0.25063, 0.320936, 0.391005", \
-            "0.0985961, 0.129661, 0.193899, 0.260214, 0.329112, 0.398817", \
-            "0.107429, 0.137435, 0.200588, 0.266013, 0.333357, 0.402358", \
-            "0.128437, 0.156681, 0.216277, 0.279439, 0.345037, 0.412401", \
-            "0.1482, 0.175184, 0.232385, 0.293078, 0.356847, 0.42266", \
-            "0.217804, 0.241191, 0.292207, 0.347129, 0.405331, 0.465978", \
-            "0.274426, 0.295437, 0.34275, 0.394649, 0.449157, 0.50657" \
+            "0.0742438, 0.108796, 0.178917, 0.249404, 0.3196, 0.390239", \
+            "0.0790704, 0.111876, 0.180845, 0.250727, 0.320926, 0.390993", \
+            "0.0985954, 0.129627, 0.193897, 0.260213, 0.3291, 0.399204", \
+            "0.107425, 0.137435, 0.200582, 0.266014, 0.33336, 0.402845", \
+            "0.128554, 0.156681, 0.21629, 0.279437, 0.345037, 0.412452", \
+            "0.148156, 0.175184, 0.232381, 0.293078, 0.356867, 0.422658", \
+            "0.217805, 0.241193, 0.292206, 0.347128, 0.405289, 0.465992", \
+            "0.274425, 0.295437, 0.342744, 0.394648, 0.44915, 0.506596" \
           );
         }
         cell_fall (delay_ucp_bidir_cc) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.140414, 0.149939, 0.16825, 0.185888, 0.203262, 0.220544", \
-            "0.16081, 0.170776, 0.189099, 0.20633, 0.223144, 0.239794", \
-            "0.187267, 0.197526, 0.215871, 0.232863, 0.249361, 0.265746", \
-            "0.198752, 0.209216, 0.227791, 0.244689, 0.260793, 0.276652", \
-            "0.223354, 0.23445, 0.253752, 0.271066, 0.287267, 0.30285", \
-            "0.243942, 0.255563, 0.275733, 0.293541, 0.310147, 0.325978", \
-            "0.306008, 0.319109, 0.3418, 0.361637, 0.379811, 0.396863", \
-            "0.348633, 0.362643, 0.386971, 0.408222, 0.427548, 0.445619" \
+            "0.140413, 0.149992, 0.168262, 0.185898, 0.203268, 0.22056", \
+            "0.160808, 0.170771, 0.18908, 0.206306, 0.223144, 0.2398", \
+            "0.187268, 0.197542, 0.215871, 0.232864, 0.249376, 0.265754", \
+            "0.198748, 0.209217, 0.227791, 0.244697, 0.26077, 0.276669", \
+            "0.223357, 0.234451, 0.253786, 0.271064, 0.287267, 0.302887", \
+            "0.243943, 0.255563, 0.275733, 0.293547, 0.310157, 0.325966", \
+            "0.306012, 0.31911, 0.3418, 0.361636, 0.379765, 0.39687", \
+            "0.348632, 0.362644, 0.386972, 0.408231, 0.427538, 0.445643" \
           );
         }
         fall_transition (delay_ucp_bidir_cc) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.164225, 0.180512, 0.213966, 0.247663, 0.281541, 0.315509", \
-            "0.155259, 0.171256, 0.203725, 0.236333, 0.269053, 0.301996", \
-            "0.142968, 0.157882, 0.189512, 0.221856, 0.254419, 0.28747", \
-            "0.145398, 0.158631, 0.187552, 0.218112, 0.249729, 0.281918", \
-            "0.16006, 0.172159, 0.197933, 0.224723, 0.252586, 0.281488", \
-            "0.176535, 0.188685, 0.213876, 0.239934, 0.26658, 0.293859", \
-            "0.233768, 0.246723, 0.273988, 0.301605, 0.32916, 0.356399", \
-            "0.277235, 0.290615, 0.31934, 0.348944, 0.378419, 0.407729" \
+            "0.164224, 0.180474, 0.213962, 0.247676, 0.281559, 0.315511", \
+            "0.155265, 0.171246, 0.203757, 0.23631, 0.269053, 0.301979", \
+            "0.142965, 0.157798, 0.189602, 0.221849, 0.254438, 0.287471", \
+            "0.145202, 0.15863, 0.187545, 0.218106, 0.249711, 0.281953", \
+            "0.16006, 0.172155, 0.197877, 0.224734, 0.252587, 0.281582", \
+            "0.176577, 0.188685, 0.213875, 0.239937, 0.26654, 0.293911", \
+            "0.233839, 0.246741, 0.273988, 0.301595, 0.329092, 0.356593", \
+            "0.277276, 0.290621, 0.319432, 0.348938, 0.378436, 0.407678" \
           );
         }
       }
@@ -1183,36 +1183,36 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("0.024, 0.096, 0.24");
           values ( \
-            "2.39877, 2.45575, 2.56862", \
-            "2.48623, 2.54322, 2.65607", \
-            "2.86169, 2.91842, 3.03092" \
+            "2.512, 2.56891, 2.68161", \
+            "2.60067, 2.65754, 2.77019", \
+            "2.98421, 3.04062, 3.1528" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_loop) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("0.024, 0.096, 0.24");
           values ( \
-            "0.0825227, 0.183177, 0.393698", \
-            "0.0823716, 0.182977, 0.393501", \
-            "0.0833207, 0.183435, 0.393803" \
+            "0.0823792, 0.183072, 0.393595", \
+            "0.0825669, 0.183118, 0.393548", \
+            "0.0855848, 0.184568, 0.394543" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_loop) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("0.024, 0.096, 0.24");
           values ( \
-            "1.98661, 2.01475, 2.06555", \
-            "2.06643, 2.09455, 2.14535", \
-            "2.38315, 2.41122, 2.46165" \
+            "1.98955, 2.01772, 2.06846", \
+            "2.07015, 2.09836, 2.14907", \
+            "2.39149, 2.41959, 2.46991" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_loop) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("0.024, 0.096, 0.24");
           values ( \
-            "0.147951, 0.197114, 0.296659", \
-            "0.14754, 0.196634, 0.296145", \
-            "0.144311, 0.192669, 0.292024" \
+            "0.147179, 0.196198, 0.295709", \
+            "0.146772, 0.195679, 0.295241", \
+            "0.143623, 0.191818, 0.290933" \
           );
         }
       }
@@ -1223,28 +1223,28 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "-3.38145, -3.38152, -3.3816, -3.38164, -3.38168, -3.38168", \
-            "-3.35288, -3.35292, -3.353, -3.35304, -3.35308, -3.3531", \
-            "-3.27487, -3.27485, -3.27486, -3.27486, -3.27488, -3.27488", \
-            "-3.23179, -3.23177, -3.23176, -3.23176, -3.23178, -3.23177", \
-            "-3.11987, -3.11986, -3.11984, -3.11983, -3.11983, -3.11984", \
-            "-3.00524, -3.00524, -3.0052, -3.00519, -3.00517, -3.00515", \
-            "-2.53674, -2.53664, -2.53653, -2.53642, -2.53631, -2.53623", \
-            "-2.10098, -2.10084, -2.10063, -2.10048, -2.10038, -2.10025" \
+            "-3.38752, -3.38759, -3.38767, -3.38771, -3.38774, -3.38774", \
+            "-3.35893, -3.35897, -3.35905, -3.35909, -3.35913, -3.35916", \
+            "-3.28092, -3.2809, -3.28091, -3.28092, -3.28094, -3.28093", \
+            "-3.23784, -3.23782, -3.23781, -3.23781, -3.23783, -3.23783", \
+            "-3.1259, -3.12591, -3.12589, -3.12587, -3.12587, -3.12588", \
+            "-3.01129, -3.01128, -3.01124, -3.01123, -3.01121, -3.01119", \
+            "-2.54277, -2.54267, -2.54256, -2.54245, -2.54234, -2.54226", \
+            "-2.107, -2.10686, -2.10666, -2.10651, -2.10641, -2.10628" \
           );
         }
         fall_power (power_ucp_bidir_cc) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "3.85893, 3.859, 3.85896, 3.85889, 3.85888, 3.85887", \
-            "3.89418, 3.89416, 3.89417, 3.89417, 3.89416, 3.89414", \
-            "3.97954, 3.97962, 3.97979, 3.97993, 3.98002, 3.98004", \
-            "4.02503, 4.02504, 4.02517, 4.02526, 4.02533, 4.0254", \
-            "4.14113, 4.1411, 4.1411, 4.14116, 4.14125, 4.14126", \
-            "4.25858, 4.25857, 4.25853, 4.2585, 4.25854, 4.25856", \
-            "4.73304, 4.73305, 4.73305, 4.73304, 4.73304, 4.73305", \
-            "5.17139, 5.1714, 5.17146, 5.17145, 5.17143, 5.17141" \
+            "3.86504, 3.8651, 3.86503, 3.86504, 3.86499, 3.865", \
+            "3.90027, 3.90026, 3.90023, 3.90028, 3.90028, 3.90024", \
+            "3.98563, 3.98571, 3.98589, 3.98602, 3.98614, 3.98614", \
+            "4.03111, 4.03112, 4.03124, 4.03134, 4.03141, 4.03147", \
+            "4.14718, 4.14718, 4.14716, 4.14723, 4.14732, 4.14738", \
+            "4.26464, 4.26463, 4.26459, 4.26456, 4.26463, 4.26462", \
+            "4.73908, 4.73909, 4.73909, 4.73907, 4.73906, 4.73908", \
+            "5.17741, 5.17743, 5.17748, 5.17747, 5.17744, 5.17745" \
           );
         }
       }
@@ -1255,28 +1255,28 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0924642, 0.0957235, 0.102534, 0.109205, 0.115677, 0.121975", \
-            "0.108751, 0.110599, 0.115342, 0.120738, 0.126395, 0.132159", \
-            "0.140221, 0.14022, 0.142043, 0.145362, 0.149549, 0.154218", \
-            "0.15545, 0.154758, 0.155482, 0.157929, 0.161363, 0.165474", \
-            "0.192377, 0.190349, 0.188781, 0.189323, 0.191298, 0.194188", \
-            "0.227926, 0.224893, 0.221494, 0.220539, 0.221209, 0.222909", \
-            "0.361287, 0.355529, 0.347366, 0.342095, 0.338797, 0.337049", \
-            "0.476006, 0.468652, 0.457736, 0.44983, 0.444035, 0.439989" \
+            "0.092465, 0.0957243, 0.102534, 0.109209, 0.115678, 0.121976", \
+            "0.108752, 0.1106, 0.115341, 0.120738, 0.126396, 0.13216", \
+            "0.140221, 0.140214, 0.142044, 0.145362, 0.14955, 0.154207", \
+            "0.155451, 0.154759, 0.155482, 0.15793, 0.161364, 0.165457", \
+            "0.192388, 0.19035, 0.188781, 0.189324, 0.191299, 0.194164", \
+            "0.227911, 0.224894, 0.221495, 0.22054, 0.221208, 0.222909", \
+            "0.361289, 0.35553, 0.347367, 0.342096, 0.33872, 0.337049", \
+            "0.476007, 0.468653, 0.457736, 0.449831, 0.444036, 0.439989" \
           );
         }
         fall_power (power_ucp_bidir_cc) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5");
           index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.235943, 0.248724, 0.27464, 0.29978, 0.323827, 0.346788", \
-            "0.206683, 0.219486, 0.244074, 0.267151, 0.288991, 0.309799", \
-            "0.163115, 0.173433, 0.195397, 0.21769, 0.239546, 0.260679", \
-            "0.159557, 0.167467, 0.184844, 0.203258, 0.222115, 0.241224", \
-            "0.169359, 0.174893, 0.186929, 0.199453, 0.212182, 0.225066", \
-            "0.186443, 0.191266, 0.201728, 0.212525, 0.223393, 0.234132", \
-            "0.264967, 0.269012, 0.278289, 0.288176, 0.29826, 0.308389", \
-            "0.339497, 0.343303, 0.352251, 0.362076, 0.372303, 0.382766" \
+            "0.235943, 0.24871, 0.27465, 0.299783, 0.323832, 0.346795", \
+            "0.206681, 0.219488, 0.244076, 0.267145, 0.28899, 0.3098", \
+            "0.163115, 0.173436, 0.195421, 0.217689, 0.239564, 0.260685", \
+            "0.159545, 0.167466, 0.184836, 0.203255, 0.222113, 0.241222", \
+            "0.169357, 0.174893, 0.186928, 0.199458, 0.212181, 0.225087", \
+            "0.186438, 0.191265, 0.201728, 0.212526, 0.223411, 0.234134", \
+            "0.26496, 0.269011, 0.278288, 0.288173, 0.298266, 0.308393", \
+            "0.3395, 0.343302, 0.352252, 0.362081, 0.372297, 0.382738" \
           );
         }
       }
@@ -1287,9 +1287,9 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       max_transition : 2.5;
-      capacitance : 0.0272672;
-      rise_capacitance : 0.0274089;
-      fall_capacitance : 0.0271255;
+      capacitance : 0.0272664;
+      rise_capacitance : 0.0274078;
+      fall_capacitance : 0.0271251;
     }
     pin (c2p_en) {
       direction : input;
@@ -1297,9 +1297,9 @@ library (ucp_io_typ_1p20V_3p30V_25C) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       max_transition : 2.5;
-      capacitance : 0.0230968;
-      rise_capacitance : 0.0241947;
-      fall_capacitance : 0.0219989;
+      capacitance : 0.0230956;
+      rise_capacitance : 0.0241924;
+      fall_capacitance : 0.0219988;
     }
   }
 }

@@ -2678,12 +2678,50 @@ paint via1
 box 9.75um 64.8um 10.05um 100.525um
 paint metal2
 
+# vdd detector load
+box 13um 60.84um 54.2um 65.16um
+paint metal5
+box 13.6um 61.44um 53.6um 64.56um
+paint mimcap
+box 14.2um 62.04um 53um 63.96um
+paint mimcc
+box 13.8um 61.64um 53.4um 64.36um
+paint metal6
+box 13um 64.56um 54.2um 66.5um
+paint metal5
+box 9.3um 61.64um 12.2um 64.36um
+paint metal3
+box 9.3um 61.64um 12.2um 64.36um
+paint metal4
+box 9.3um 61.64um 12.2um 64.36um
+paint metal5
+box 9.6um 61.94um 11.9um 64.06um
+paint via2
+box 9.6um 61.94um 11.9um 64.06um
+paint via3
+box 9.6um 61.94um 11.9um 64.06um
+paint via4
+box 9.8um 62.14um 11.7um 63.86um
+paint via5
+box 9.3um 61.64um 14.6um 64.36um
+paint metal6
+box 9.75um 63.86um 10.05um 64.9um
+paint metal2
+
 # logic on iovdd
-box 11um 102.1um 14.6um 106.1um
+box 8.2um 102.1um 14.6um 106.1um
 paint hvndiff
-box 11.07um 102.17um 11.69um 106.03um
+box 8.27um 102.17um 8.89um 106.03um
 paint hvndc
-box 11.07um 102.12um 11.69um 106.08um
+box 8.27um 102.12um 8.89um 106.08um
+paint metal1
+box 9.71um 102.17um 10.29um 106.03um
+paint hvndc
+box 9.71um 102.12um 10.29um 106.08um
+paint metal1
+box 11.11um 102.17um 11.69um 106.03um
+paint hvndc
+box 11.11um 102.12um 11.69um 106.08um
 paint metal1
 box 12.51um 102.17um 13.09um 106.03um
 paint hvndc
@@ -2692,6 +2730,22 @@ paint metal1
 box 13.91um 102.17um 14.53um 106.03um
 paint hvndc
 box 13.91um 102.12um 14.53um 106.08um
+paint metal1
+box 9um 101.2um 9.6um 106.28um
+paint poly
+box 9um 101.2um 9.6um 101.7um
+paint poly
+box 9.17um 101.37um 9.43um 101.53um
+paint pc
+box 9.12um 101.32um 9.48um 101.58um
+paint metal1
+box 10.4um 101.2um 11um 106.28um
+paint poly
+box 10.4um 101.2um 11um 101.7um
+paint poly
+box 10.57um 101.37um 10.83um 101.53um
+paint pc
+box 10.52um 101.32um 10.88um 101.58um
 paint metal1
 box 11.8um 101.92um 12.4um 107um
 paint poly
@@ -3005,11 +3059,11 @@ box 10.97um 88.87um 37.53um 89.33um
 paint hvntapc
 box 10.92um 88.82um 37.58um 89.38um
 paint metal1
-box 10.5um 108um 38um 108.6um
+box 9.4um 108um 38um 108.6um
 paint hvptap
-box 10.57um 108.07um 37.93um 108.53um
+box 9.47um 108.07um 37.93um 108.53um
 paint hvptapc
-box 10.52um 108.02um 37.98um 108.58um
+box 9.42um 108.02um 37.98um 108.58um
 paint metal1
 
 # hv sources to the taps
@@ -3026,6 +3080,8 @@ paint metal1
 box 31.67um 88.9um 32.29um 90.12um
 paint metal1
 box 36.91um 88.9um 37.53um 90.12um
+paint metal1
+box 9.71um 105.98um 10.29um 108.5um
 paint metal1
 box 12.51um 105.98um 13.09um 108.5um
 paint metal1
@@ -3049,19 +3105,19 @@ box 24.66um 88.88um 25.4um 89.32um
 paint via1
 box 25.6um 88.88um 26.34um 89.32um
 paint via2
-box 4.2um 108.02um 11um 108.58um
+box 4.2um 108.02um 9.9um 108.58um
 paint metal1
 box 4.355um 108.155um 4.645um 108.445um
 paint via1
 
 # hv column links
-box 11.235um 90.19um 11.525um 90.48um
+box 11.255um 90.19um 11.545um 90.48um
 paint via1
-box 11.235um 102.12um 11.525um 102.41um
+box 11.255um 102.12um 11.545um 102.41um
 paint via1
-box 11.23um 90.19um 11.53um 102.41um
+box 11.25um 90.19um 11.55um 102.41um
 paint metal2
-box 11.235um 97.435um 11.525um 97.725um
+box 11.255um 97.435um 11.545um 97.725um
 paint via1
 box 13.975um 90.19um 14.265um 90.48um
 paint via1
@@ -3121,7 +3177,7 @@ box 27.955um 97.435um 28.245um 97.725um
 paint via1
 box 27.95um 97.435um 28.25um 101.16um
 paint metal2
-box 11.235um 97.45um 28.245um 97.71um
+box 11.255um 97.45um 28.245um 97.71um
 paint metal1
 box 11.9um 91.02um 12.2um 91.73um
 paint metal1
@@ -3141,7 +3197,13 @@ box 18.205um 98.555um 18.495um 98.845um
 paint via1
 box 18.2um 91.44um 18.5um 98.845um
 paint metal2
-box 16.235um 98.57um 18.495um 98.83um
+box 8.435um 102.12um 8.725um 102.41um
+paint via1
+box 8.435um 98.555um 8.725um 98.845um
+paint via1
+box 8.43um 98.555um 8.73um 102.41um
+paint metal2
+box 8.435um 98.57um 18.495um 98.83um
 paint metal1
 box 16.9um 91.02um 17.2um 91.73um
 paint metal1
@@ -3239,6 +3301,12 @@ box 9.755um 100.25um 34.245um 100.51um
 paint metal1
 box 9.755um 100.235um 10.045um 100.525um
 paint via1
+box 9.12um 101.32um 10.88um 101.58um
+paint metal1
+box 9.755um 101.305um 10.045um 101.595um
+paint via1
+box 9.75um 100.38um 10.05um 101.595um
+paint metal2
 box 33.155um 90.175um 33.445um 90.465um
 paint via1
 box 35.755um 90.175um 36.045um 90.465um

@@ -15,9 +15,9 @@ module ucp_bidir_cc (c2p, c2p_en, iovdd, iovss, p2c, pad, vdd, vss);
   assign p2c = pad;
 
   specify
-    (c2p => pad) = (2.32933:2.32933:4.46219, 1.94417:1.94417:4.18434);  // typ:typ:slow cell_rise and cell_fall at input transition 0.02 ns and load 1 pF
-    (c2p_en => pad) = (2.23882:2.23882:4.31303, 1.91163:1.91163:4.21138, 2.38732:2.38732:4.42381, 2.23882:2.23882:4.31303, 2.02756:2.02756:3.93885, 1.91163:1.91163:4.21138);  // slow, or typ:typ:slow where the ranges do not meet, enable and disable tables at input transition 0.02 ns and load 1 pF
-    (pad => p2c) = (0.24154, 0.200221);  // slow cell_rise and cell_fall at input transition 0.12 ns and load 0.024 pF
-    (c2p => p2c) = (2.39877:2.39877:4.57388, 1.98661:1.98661:4.20094);  // typ:typ:slow cell_rise and cell_fall at input transition 0.02 ns and load 0.024 pF
+    (c2p => pad) = (2.42736:2.42736:4.73133, 1.94485:1.94485:4.24266);  // typ:typ:slow cell_rise and cell_fall at input transition 0.02 ns and load 1 pF
+    (c2p_en => pad) = (2.27299:2.27299:4.38079, 1.88811:1.88811:4.23774, 2.56718:2.56718:4.91422, 2.27299:2.27299:4.38079, 2.05416:2.05416:4.00625, 1.88811:1.88811:4.23774);  // slow, or typ:typ:slow where the ranges do not meet, enable and disable tables at input transition 0.02 ns and load 1 pF
+    (pad => p2c) = (0.24154, 0.200239);  // slow cell_rise and cell_fall at input transition 0.12 ns and load 0.024 pF
+    (c2p => p2c) = (2.512:2.512:4.87922, 1.98955:1.98955:4.23855);  // typ:typ:slow cell_rise and cell_fall at input transition 0.02 ns and load 0.024 pF
   endspecify
 endmodule

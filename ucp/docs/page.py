@@ -66,6 +66,7 @@ SHORT = {
     "bidir_drive_margin_n": "NMOS gate below threshold, own driver's edges",
     "bidir_drive_margin_p": "PMOS gate below threshold, own driver's edges",
     "bidir_powerup_leakage": "pad current after iovdd powers up, vdd at 0",
+    "bidir_powerup_drive": "charge through the outputs while iovdd, then vdd, ramp up",
 }
 
 

@@ -1,7 +1,7 @@
 """Bidirectional pad cell."""
 
 from . import inputs
-from .devices import column_metal, mos, ring as guard_ring, snap, split_mos, stack, tap, via1
+from .devices import column_metal, mim, mos, ring as guard_ring, snap, split_mos, stack, tap, via1
 from .magic import Drawing
 
 PORTS = ["c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss"]
@@ -74,6 +74,10 @@ def output_nmos(drawing):
 # the spacing of a well on another net from the frame's NWell bands, its source and tie at the right end
 DETECTOR_PULLUP = dict(x=3.0, y=64.5, w=0.3, l=40.0)
 DETECTOR_TIE_X = 11.0
+# CD, the detector's cap_cmim from det to iovdd, over the pull-up in the same band: its Metal5 plate joins the iovdd
+# rail above, and its TopMetal1 plate is reached from the det line by a stack at the left end
+DETECTOR_LOAD = (13.6, 61.44, 53.6, 64.56)
+IOVDD_RAIL_FOOT = 66.5
 
 
 def detector_pullup(drawing):
@@ -106,11 +110,23 @@ def detector_pullup(drawing):
     return device
 
 
+def detector_load(drawing):
+    """CD: a cap_cmim from det to iovdd, so that det follows a fast iovdd ramp that the long pull-up lags."""
+    box = DETECTOR_LOAD
+    mim(drawing, *box)
+    drawing.paint("metal5", box[0] - 0.6, box[3], box[2] + 0.6, IOVDD_RAIL_FOOT)
+    stack_box = (DET_LINE - 0.6, box[1] + 0.2, DET_LINE + 2.3, box[3] - 0.2)
+    inputs.band_stack(drawing, stack_box[0], stack_box[2], stack_box[1], stack_box[3])
+    drawing.paint("metal6", stack_box[0], stack_box[1], box[0] + 1.0, stack_box[3])
+    # The det line down into the stack's Via2
+    m2(drawing, DET_LINE - 0.15, stack_box[3] - 0.5, DET_LINE + 0.15, DETECTOR_PULLUP["y"] + 0.4)
+
+
 # Logic on iovdd between the output PMOS and the loads: a PMOS row in an NWell on iovdd over the output
 # PMOS's, an NMOS row above it, tied by a p+ strip to the iovss join of the frame
 HV_P_Y, HV_N_Y = 90.0, 102.1
 HV_NTAP = (10.9, 88.8, 37.6, 89.4)
-HV_PTAP = (10.5, 108.0, 38.0, 108.6)
+HV_PTAP = (9.4, 108.0, 38.0, 108.6)
 HV_WELL = (10.2, 88.0, 38.3, 96.8)
 IOVSS_JOIN_X = 4.5
 # Channel tracks of Metal1 between the rows, bottom edges
@@ -122,10 +138,13 @@ NG_X = 33.4
 
 
 def hv_devices(drawing):
-    """The level shifters, the vdd detector's inverter and pull-down, and the gate drivers."""
+    """The level shifters, the vdd detector's inverter and pull-down, and the gate drivers.
+
+    The first shifter's NMOS carries the two reset fingers on its left, gated by det: y_up, iovss, x, then the
+    shifter's own a_n and a fingers."""
     top, bottom = "top", "bottom"
     found = {
-        "shift_a_n": split_mos(drawing, "hvn", 11.0, HV_N_Y, 4.0, 0.6, [top, top]),
+        "shift_a_n": split_mos(drawing, "hvn", 8.2, HV_N_Y, 4.0, 0.6, [bottom, bottom, top, top]),
         "shift_a_p": split_mos(drawing, "hvp", 11.0, HV_P_Y, 0.5, 0.5, [top, top]),
         "shift_b_n": split_mos(drawing, "hvn", 16.0, HV_N_Y, 4.0, 0.6, [top, top]),
         "shift_b_p": split_mos(drawing, "hvp", 16.0, HV_P_Y, 0.5, 0.5, [top, top]),
@@ -200,7 +219,7 @@ def hv_logic(drawing, output_p):
         for index in columns:
             x0, y0, x1, y1 = col(d[name], index)
             m1(drawing, x0, HV_NTAP[1] + 0.1, x1, y0 + 0.1)
-    for name, columns in (("shift_a_n", [1]), ("shift_b_n", [1]), ("ok_n", [0]), ("det_n", [0]), ("pg_n", [2]),
+    for name, columns in (("shift_a_n", [1, 3]), ("shift_b_n", [1]), ("ok_n", [0]), ("det_n", [0]), ("pg_n", [2]),
                           ("ng_n", [0, 2])):
         for index in columns:
             x0, y0, x1, y1 = col(d[name], index)
@@ -215,7 +234,7 @@ def hv_logic(drawing, output_p):
     # Column links between the rows, on Metal2
     drawing.comment("hv column links")
     links = {}
-    for net, lower, upper in (("x", ("shift_a_p", 0), ("shift_a_n", 0)), ("x_n", ("shift_a_p", 2), ("shift_a_n", 2)),
+    for net, lower, upper in (("x", ("shift_a_p", 0), ("shift_a_n", 2)), ("x_n", ("shift_a_p", 2), ("shift_a_n", 4)),
                               ("y_up", ("shift_b_p", 0), ("shift_b_n", 0)), ("y_n", ("shift_b_p", 2), ("shift_b_n", 2)),
                               ("ok", ("ok_p", 1), ("ok_n", 1))):
         low, high = col(d[lower[0]], lower[1]), col(d[upper[0]], upper[1])
@@ -238,9 +257,10 @@ def hv_logic(drawing, output_p):
     # x_n: shift_a_p gate 1
     stub_x["xn_p"] = up_to_track(drawing, "x_n", pad_up(drawing, pads["shift_a_p"][0]))
     track(drawing, "x_n", stub_x["xn_p"], links["x_n"])
-    # y_up: shift_b_p gate 2
+    # y_up: shift_b_p gate 2, and the reset finger's drain at the left end of the first shifter's NMOS
     stub_x["yup_p"] = up_to_track(drawing, "y_up", pad_up(drawing, pads["shift_b_p"][1]))
-    track(drawing, "y_up", links["y_up"], stub_x["yup_p"])
+    stub_x["yup_reset"] = down_to_track(drawing, "y_up", col(d["shift_a_n"], 0))
+    track(drawing, "y_up", stub_x["yup_reset"], stub_x["yup_p"])
     # y_n: shift_b_p gate 1, the NOR gates
     stub_x["yn_p"] = up_to_track(drawing, "y_n", pad_up(drawing, pads["shift_b_p"][0]))
     stub_x["yn_ng_n"] = down_to_track(drawing, "y_n", pad_down(drawing, pads["ng_n"][0]))
@@ -261,6 +281,11 @@ def hv_logic(drawing, output_p):
     stub_x["det_ng_p"] = up_to_track(drawing, "det", pad_up(drawing, (det_p[0], det_p[1], det_p[0] + 0.26, det_p[3])))
     track(drawing, "det", DET_LINE, stub_x["det_ng_n"])
     v1(drawing, DET_LINE, track_y("det"))
+    # det: the two reset gates, their pads joined across the source between them and dropped onto the det line
+    first, second = pads["shift_a_n"][0], pads["shift_a_n"][1]
+    m1(drawing, first[0], first[1], second[2], first[3])
+    v1(drawing, DET_LINE, centre(first)[1])
+    m2(drawing, DET_LINE - 0.15, track_y("det"), DET_LINE + 0.15, centre(first)[1] + 0.145)
 
     # Join the NOR's two series nodes, so that its PMOS pairs stand in parallel
     first, last = col(d["ng_p"], 1), col(d["ng_p"], 3)
@@ -438,7 +463,7 @@ def lv_logic(drawing, hv):
 
     # The four outputs down to the shifter inputs, each turning at its own height
     drawing.comment("decoded signals down to the shifters")
-    inputs_ = {"a_n": hv["shift_a_n"].pads[0], "a": hv["shift_a_n"].pads[1], "b_n": hv["shift_b_n"].pads[0],
+    inputs_ = {"a_n": hv["shift_a_n"].pads[2], "a": hv["shift_a_n"].pads[3], "b_n": hv["shift_b_n"].pads[0],
                "b": hv["shift_b_n"].pads[1]}
     for net, turn in DOWN.items():
         x_low = outputs[net][0]
@@ -483,6 +508,8 @@ def bidirectional(template):
     output_nmos(drawing)
     drawing.comment("vdd detector pull-up")
     detector_pullup(drawing)
+    drawing.comment("vdd detector load")
+    detector_load(drawing)
     drawing.comment("logic on iovdd")
     hv = hv_logic(drawing, output_p)
     drawing.comment("decoding on vdd")

@@ -215,7 +215,9 @@ def write(path, results, names):
         "of 10 um, apart from the coupled clamp fingers of the input cell, which it keeps. ``c2p`` and ``c2p_en`` are "
         "decoded on ``vdd`` and shifted up to ``iovdd`` by two latches. A detector on ``iovdd`` holds the PMOS gate at "
         "``iovdd`` and the NMOS gate at ``iovss`` while ``vdd`` is absent, through the NAND and NOR that drive the two "
-        "gates. The figures below come from ngspice on the schematic, ``cells/ucp_bidir_cc.cdl``, before the layout, "
+        "gates. While it reads ``vdd`` absent, two reset fingers hold both latches released, which the decoding keeps "
+        "once ``vdd`` is up with ``c2p_en`` low, and a cap_cmim from its output to ``iovdd`` lifts that output with a "
+        "fast ``iovdd`` ramp, which its long pull-up alone lags. The figures below come from ngspice on the schematic, ``cells/ucp_bidir_cc.cdl``, before the layout, "
         "with the benches' conditions, and with the input cell's plates as ideal capacitors (Cn {n:g} fF and Cp {p:g} fF "
         "from ``pad`` to each coupled gate, and {lower:.2f} times each from the gate to its clamp's source rail). The "
         "limits are those of the specification's ``bidir_*`` rows.".format(n=CHOSEN["n"], p=CHOSEN["p"], lower=LOWER))
@@ -226,7 +228,9 @@ def write(path, results, names):
         "The hand calculation takes one finger of each output transistor in ngspice at the row's bias, with its "
         "gate at the full rail, and multiplies its current by the fingers. It leaves out the gate drivers and the "
         "wiring. The margins are each clamp's threshold less its gate's peak while the cell's own driver swings the "
-        "unloaded pad. The detector's weak pull-up draws the static ``iovdd`` current.")
+        "unloaded pad. The detector's weak pull-up draws the static ``iovdd`` current. The power-up charges are read "
+        "in 0 V sources at the output transistors' rail terminals, the core holding ``c2p`` and ``c2p_en`` at 0 V "
+        "through 100 ohm, so the clamps' current and the pad's own displacement current are not counted.")
     lines += heading("Reading the margins")
     lines += paragraph(
         "The coupled gate's hold is microseconds long, so an edge of a nanosecond or less couples the whole plate "

@@ -22,7 +22,7 @@ comes from ngspice on the netlist that `signoff extract` writes.
 | `ucp_ground_iovss` | PAD POWER | built: `iovss` pad, with a p+ diode from `iovss` to `iovdd` | [ucp_ground_iovss](doc/datasheets/ucp_ground_iovss.rst) |
 | `ucp_ground_vss` | PAD POWER | built: `vss` pad, with an n+ diode from `iovss` to `vss` and a p+ diode from `vss` to `iovdd` | [ucp_ground_vss](doc/datasheets/ucp_ground_vss.rst) |
 | `ucp_clamp_vdd` | PAD POWER | built: `vdd` pad with a 480 um coupled rail clamp to `iovss`, without a load | [ucp_clamp_vdd](doc/datasheets/ucp_clamp_vdd.rst) |
-| `ucp_bidir_cc` | PAD INOUT | built: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); three-state arcs in the Liberty files, a Verilog model whose `pad` is a `bufif1` of `c2p` under `c2p_en` with their delays; in `ucp_array_row` and the segment | [ucp_bidir_cc](doc/datasheets/ucp_bidir_cc.rst) |
+| `ucp_bidir_cc` | PAD INOUT | built: 4 mA class driver on `iovdd` with its decoding on `vdd`, level shifters and a `vdd` detector that holds the shifters released and both output gates off while the supplies come up, beside the input cell's coupled clamps and receiver ([sizing on the schematic](doc/bidir_sizing.rst)); three-state arcs in the Liberty files, a Verilog model whose `pad` is a `bufif1` of `c2p` under `c2p_en` with their delays; in `ucp_array_row` and the segment | [ucp_bidir_cc](doc/datasheets/ucp_bidir_cc.rst) |
 | `ucp_fill1`, `ucp_fill2`, `ucp_fill5` | PAD SPACER | built: 1, 2 and 5 um fillers, rails only | [ucp_fill1](doc/datasheets/ucp_fill1.rst), [ucp_fill2](doc/datasheets/ucp_fill2.rst), [ucp_fill5](doc/datasheets/ucp_fill5.rst) |
 | `ucp_corner` | PAD SPACER | built: 180 um corner on `sg13g2_cornerSite`, the rails turned through it | [ucp_corner](doc/datasheets/ucp_corner.rst) |
 
