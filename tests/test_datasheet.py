@@ -408,6 +408,19 @@ def kit_libraries():
     return {corner: read_liberty(Path(root) / path) for corner, path in readers.KIT_LIBERTY.items()}
 
 
+def test_rows_of_the_configuration_follow_the_specification(tmp_path):
+    limits, config = tmp_path / "limits.toml", tmp_path / "config.toml"
+    limits.write_text('[[spec]]\nname = "locked"\nfigure = "drive.a"\nmin = 1\n')
+    config.write_text('[[bench]]\nname = "drive"\ncell = "ucp_bidir_cc"\n\n'
+                      '[[spec]]\nname = "own"\nfigure = "drive.b"\nmax = 2\nunit = "pC"\n')
+    rows = readers.read_rows(limits, config)
+    assert [(row.name, row.cell, row.low, row.high) for row in rows] == [("locked", "ucp_bidir_cc", 1, None),
+                                                                         ("own", "ucp_bidir_cc", None, 2)]
+    config.write_text('[[spec]\nname = "garbled"\n')
+    with pytest.raises(readers.DatasheetError, match="config.toml"):
+        readers.read_rows(limits, config)
+
+
 def test_every_bidir_row_has_a_short_name():
     rows = [row for row in specification() if row.name.startswith("bidir_")]
     print(f"{len(rows)} bidir_ rows")

@@ -131,10 +131,12 @@ class Row:
 
 
 def read_rows(limits, config):
-    """The specification's rows, each with the cell that its bench or area figure names."""
-    benches = {bench["name"]: bench.get("cell", "") for bench in read_toml(config).get("bench", [])}
+    """The rows of the specification and then the configuration's own, each with the cell that its bench or area
+    figure names."""
+    settings = read_toml(config)
+    benches = {bench["name"]: bench.get("cell", "") for bench in settings.get("bench", [])}
     rows = []
-    for spec in read_toml(limits).get("spec", []):
+    for spec in read_toml(limits).get("spec", []) + settings.get("spec", []):
         bench, _, _ = spec.get("figure", "").partition(".")
         cell = benches.get(bench, bench)
         rows.append(Row(spec["name"], cell, spec.get("unit", ""), spec.get("about", ""), spec.get("min"),
