@@ -1,5 +1,6 @@
 /* ucp_bidir_cc at slow for tests/test_bidir_arcs.py: the corners of each table of the committed
-   characterisation, with only the pins and arcs that the check reads or must tell apart */
+   characterisation, with only the pins and arcs that the check reads or must tell apart; the values
+   are cut from lib/ by tests/cases/bidir_arcs_cut.py */
 
 library (bidir_arcs_slow) {
   delay_model : table_lookup;
@@ -33,35 +34,35 @@ library (bidir_arcs_slow) {
       function : "c2p";
       three_state : "!c2p_en";
       is_pad : true;
-      capacitance : 0.811777;
-      rise_capacitance : 0.815658;
-      fall_capacitance : 0.807897;
+      capacitance : 0.812201;
+      rise_capacitance : 0.816072;
+      fall_capacitance : 0.80833;
       timing () {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.31303, 5.74065", \
-            "4.70158, 6.12891" \
+            "4.38079, 5.81236", \
+            "4.77324, 6.20148" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "0.952809, 3.1996", \
-            "0.953177, 3.19942" \
+            "0.954802, 3.20035", \
+            "0.954901, 3.20027" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.21138, 5.57845", \
-            "4.73221, 6.10011" \
+            "4.23774, 5.62025", \
+            "4.75848, 6.14186" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "0.77168, 3.14886", \
-            "0.775768, 3.14874" \
+            "0.815984, 3.16349", \
+            "0.820669, 3.16406" \
           );
         }
       }
@@ -71,26 +72,26 @@ library (bidir_arcs_slow) {
         timing_type : three_state_disable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.42381, 5.38349", \
-            "4.88001, 5.8397" \
+            "4.91422, 5.87359", \
+            "5.36965, 6.32895" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "3.99306, 23.7744", \
-            "3.99346, 23.7744" \
+            "3.99377, 23.7747", \
+            "3.99302, 23.7747" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "3.92665, 4.9034", \
-            "4.57017, 5.53198" \
+            "4.00625, 4.96935", \
+            "4.63509, 5.59897" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "4.02737, 23.7336", \
-            "4.02769, 23.7291" \
+            "4.02846, 23.7349", \
+            "4.02863, 23.7301" \
           );
         }
       }
@@ -110,20 +111,20 @@ library (bidir_arcs_slow) {
         }
         rise_transition (delay_ucp_bidir_cc) {
           values ( \
-            "0.115407, 0.606639", \
-            "0.24538, 0.676971" \
+            "0.115407, 0.606645", \
+            "0.245383, 0.676967" \
           );
         }
         cell_fall (delay_ucp_bidir_cc) {
           values ( \
-            "0.200221, 0.339078", \
-            "0.395761, 0.53478" \
+            "0.200239, 0.339079", \
+            "0.395749, 0.534781" \
           );
         }
         fall_transition (delay_ucp_bidir_cc) {
           values ( \
-            "0.313001, 0.577533", \
-            "0.348531, 0.551576" \
+            "0.312993, 0.577531", \
+            "0.348476, 0.551576" \
           );
         }
       }
@@ -134,26 +135,26 @@ library (bidir_arcs_slow) {
         timing_type : combinational;
         cell_rise (delay_ucp_bidir_cc_loop) {
           values ( \
-            "4.57388, 4.85548", \
-            "5.12427, 5.40538" \
+            "4.87922, 5.16017", \
+            "5.44356, 5.7246" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.124596, 0.611659", \
-            "0.124954, 0.611356" \
+            "0.125726, 0.612046", \
+            "0.129392, 0.613564" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_loop) {
           values ( \
-            "4.20094, 4.33089", \
-            "4.72249, 4.85209" \
+            "4.23855, 4.36828", \
+            "4.78587, 4.91539" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.258107, 0.509577", \
-            "0.255438, 0.506754" \
+            "0.256737, 0.508146", \
+            "0.254543, 0.505698" \
           );
         }
       }

@@ -1,5 +1,6 @@
 /* ucp_bidir_cc at typ for tests/test_bidir_arcs.py: the corners of each table of the committed
-   characterisation, with only the pins and arcs that the check reads or must tell apart */
+   characterisation, with only the pins and arcs that the check reads or must tell apart; the values
+   are cut from lib/ by tests/cases/bidir_arcs_cut.py */
 
 library (bidir_arcs_typ) {
   delay_model : table_lookup;
@@ -33,35 +34,35 @@ library (bidir_arcs_typ) {
       function : "c2p";
       three_state : "!c2p_en";
       is_pad : true;
-      capacitance : 0.795532;
-      rise_capacitance : 0.80318;
-      fall_capacitance : 0.787884;
+      capacitance : 0.795939;
+      rise_capacitance : 0.803558;
+      fall_capacitance : 0.78832;
       timing () {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "2.23882, 3.15884", \
-            "2.54261, 3.46256" \
+            "2.27299, 3.19331", \
+            "2.57684, 3.49718" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "0.60521, 2.05684", \
-            "0.605596, 2.05659" \
+            "0.606723, 2.05715", \
+            "0.606856, 2.05688" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "1.91163, 2.79154", \
-            "2.30923, 3.18985" \
+            "1.88811, 2.7715", \
+            "2.28555, 3.16979" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "0.474291, 1.9948", \
-            "0.478028, 1.99506" \
+            "0.484511, 1.99758", \
+            "0.488233, 1.99815" \
           );
         }
       }
@@ -71,26 +72,26 @@ library (bidir_arcs_typ) {
         timing_type : three_state_disable;
         cell_rise (delay_ucp_bidir_cc_drive) {
           values ( \
-            "2.38732, 3.34437", \
-            "2.71132, 3.66832" \
+            "2.56718, 3.52449", \
+            "2.89045, 3.84778" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "3.93779, 23.7289", \
-            "3.93776, 23.7289" \
+            "3.93848, 23.7292", \
+            "3.93848, 23.7196" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_drive) {
           values ( \
-            "2.02756, 2.96357", \
-            "2.54552, 3.48171" \
+            "2.05416, 2.98988", \
+            "2.5712, 3.50707" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_drive) {
           values ( \
-            "3.94116, 23.6906", \
-            "3.94085, 23.6935" \
+            "3.94243, 23.6929", \
+            "3.94189, 23.6918" \
           );
         }
       }
@@ -110,20 +111,20 @@ library (bidir_arcs_typ) {
         }
         rise_transition (delay_ucp_bidir_cc) {
           values ( \
-            "0.0742473, 0.390232", \
-            "0.274426, 0.50657" \
+            "0.0742438, 0.390239", \
+            "0.274425, 0.506596" \
           );
         }
         cell_fall (delay_ucp_bidir_cc) {
           values ( \
-            "0.140414, 0.220544", \
-            "0.348633, 0.445619" \
+            "0.140413, 0.22056", \
+            "0.348632, 0.445643" \
           );
         }
         fall_transition (delay_ucp_bidir_cc) {
           values ( \
-            "0.164225, 0.315509", \
-            "0.277235, 0.407729" \
+            "0.164224, 0.315511", \
+            "0.277276, 0.407678" \
           );
         }
       }
@@ -134,26 +135,26 @@ library (bidir_arcs_typ) {
         timing_type : combinational;
         cell_rise (delay_ucp_bidir_cc_loop) {
           values ( \
-            "2.39877, 2.56862", \
-            "2.86169, 3.03092" \
+            "2.512, 2.68161", \
+            "2.98421, 3.1528" \
           );
         }
         rise_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.0825227, 0.393698", \
-            "0.0833207, 0.393803" \
+            "0.0823792, 0.393595", \
+            "0.0855848, 0.394543" \
           );
         }
         cell_fall (delay_ucp_bidir_cc_loop) {
           values ( \
-            "1.98661, 2.06555", \
-            "2.38315, 2.46165" \
+            "1.98955, 2.06846", \
+            "2.39149, 2.46991" \
           );
         }
         fall_transition (delay_ucp_bidir_cc_loop) {
           values ( \
-            "0.147951, 0.296659", \
-            "0.144311, 0.292024" \
+            "0.147179, 0.295709", \
+            "0.143623, 0.290933" \
           );
         }
       }
