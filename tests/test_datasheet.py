@@ -443,6 +443,22 @@ def test_every_bidir_row_lands_on_its_page(tmp_path):
         page_writer.figure_table(specification(), run, BIDIR)
 
 
+def test_own_falling_edge_cites_its_row_at_typ_then_slow(tmp_path):
+    run = readers.read_run(bidir_run(tmp_path))
+    row = page_writer.OWN_EDGE_AFTER_LONG_HIGH
+    for typ, slow in (("0.1694", "0.1723"), ("0.1723", "0.1694")):
+        run.values[row] = {"typ": (float(typ), "V", typ), "slow": (float(slow), "V", slow)}
+        assert f"(typ {typ}, slow {slow} V)" in page_writer.own_edges(run)
+
+    # Fail without the row, or without one of its corners
+    del run.values[row]["slow"]
+    with pytest.raises(DatasheetError, match=f"no value of {row}"):
+        page_writer.own_edges(run)
+    del run.values[row]
+    with pytest.raises(DatasheetError, match=f"no value of {row}"):
+        page_writer.own_edges(run)
+
+
 def test_bidir_beside_the_kit_against_the_first_table_entries():
     ours = {"typ": read_liberty(TYP_LIB), "slow": read_liberty(SLOW_LIB)}
     kit = kit_libraries()

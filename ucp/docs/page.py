@@ -64,7 +64,8 @@ SHORT = {
     "bidir_drive_low": "current sunk, c2p low, pad at 0.4 V",
     "bidir_drive_high": "current sourced, c2p high, pad 0.4 V below vddio",
     "bidir_drive_margin_n": "NMOS gate below threshold, own driver's edges",
-    "bidir_drive_margin_p": "PMOS gate below threshold, own driver's edges",
+    "bidir_drive_margin_p": "PMOS gate below threshold, own falling edge 1 us after the rising edge, the gate still "
+                            "recovering",
     "bidir_powerup_leakage": "pad current after iovdd powers up, vdd at 0",
     "bidir_powerup_drive": "charge through the outputs while iovdd, then vdd, ramp up",
 }
@@ -104,6 +105,8 @@ BIDIR_ARCS = (("pad", "c2p", "combinational", "``c2p`` to ``pad``", DRIVER, DRIV
               ("pad", "c2p_en", "three_state_enable", "``c2p_en`` to ``pad`` enable", DRIVER, DRIVE_POINT, False),
               ("pad", "c2p_en", "three_state_disable", "``c2p_en`` to ``pad`` disable", DRIVER, DRIVE_POINT, False),
               ("p2c", "pad", "combinational", "``pad`` to ``p2c``", "``pad`` to ``p2c``", RECEIVE_POINT, False))
+# The row whose 0.1 ns falling edge couples about as much as the driver's own falling edge after a long high
+OWN_EDGE_AFTER_LONG_HIGH = "bidir_signal_margin_p"
 # The drive bench's figures beside the kit's drive_current
 DRIVE_KEYS = ("low_ma", "high_ma")
 DRIVE_LABEL = "drive at 0.4 V from ``iovss`` and from ``iovdd``"
@@ -113,10 +116,9 @@ BIDIR_GAPS = ({"three_state_disable"},
               {"c2p_en-pad~pos/rise", "c2p_en-pad~pos/fall", "pad-p2c/rise", "pad-p2c/fall", "energy/p2c"},
               {"pad"})
 BIDIR_NOT_SIMULATED = (
-    "signoff takes ``pad``, an inout with a function, as an output only. Its logic check never drives ``pad``, and "
-    "its arcs check skips the three_state_disable arcs, has no input sequence for the enable arc, ``pad`` to ``p2c`` "
-    "and the internal power of ``p2c``, and measures no ``pad`` capacitance. ``make receive`` and ``make bidir-arcs`` "
-    "simulate all but the internal power again, at typ and slow.")
+    "signoff takes ``pad`` as an output only: it never drives it, skips the disable arcs, has no input sequence for "
+    "the enable arc, ``pad`` to ``p2c`` or ``p2c``'s internal power, and measures no ``pad`` capacitance. "
+    "``make receive`` and ``make bidir-arcs`` simulate all but that power.")
 
 
 @dataclass
@@ -153,8 +155,8 @@ SHEETS = {
         "ucp_in_cc", "capacitor-coupled 3.3 V input pad", "sg13g2_IOPadIn",
         "``ucp_in_cc`` takes a 3.3 V input from its bond pad to the core as ``p2c`` on ``vdd``. An hv NMOS clamp to ``iovss`` and an hv PMOS clamp to ``iovdd`` protect the pad. "
         "As Ker et al. propose, a GatPoly plate under the pad couples a fast transient onto each clamp gate, a "
-        "cap_cmim load sets the divider and an rhigh resistor holds the gate, so 3.3 V edges leave the clamps "
-        "off. An rppd resistor and small clamps guard the receiver.",
+        "cap_cmim load sets the divider and an rhigh resistor holds the gate, so 3.3 V edges keep the clamp "
+        "gates below threshold. An rppd resistor and small clamps guard the receiver.",
         INPUT_USE, clamps=(("ps", "gn", "NMOS"), ("nd", "gp", "PMOS")), compare_with="ucp_in_gg"),
     "ucp_in_gg": Sheet(
         "ucp_in_gg", "grounded-gate 3.3 V input pad", "sg13g2_IOPadIn",
@@ -305,6 +307,18 @@ def figure_table(rows, run, cell):
         table.append([f"``{row.name}``", label or row.name, unit, *(as_printed(entry[2]) for entry in entries),
                       limit_text(row), "yes" if met(row, values) else "no"])
     return table
+
+
+def own_edges(run):
+    """The sentence on the margin that the driver's own falling edge leaves after a long high, with the figures of
+    the row whose 0.1 ns falling edge couples about as much."""
+    found = run.values.get(OWN_EDGE_AFTER_LONG_HIGH)
+    if found is None or any(corner not in found for corner in CORNERS):
+        raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: no value of {OWN_EDGE_AFTER_LONG_HIGH} at "
+                             f"{' and '.join(CORNERS)}")
+    typ, slow = (as_printed(found[corner][2]) for corner in CORNERS)
+    return (f"After a long high its own falling edge has about the margin of ``{OWN_EDGE_AFTER_LONG_HIGH}`` (typ {typ}, "
+            f"slow {slow} V).")
 
 
 def timing_rows(cells, ours, kit, kit_cell):
@@ -490,7 +504,7 @@ def page(sheet, context):
         raise DatasheetError(f"{run.folder / 'report.json'}: no figure {cell}.area_um2")
     drawn = drawn["value"] if isinstance(drawn, dict) else drawn
     lines += [f"The cell is {plain(macro.width)} by {plain(macro.height)} um, {shown(drawn)} um2"
-              f"{' with the bond pad' if hanging else ' drawn'}. "
+              f"{' with the bond pad' if hanging else ' drawn'}. " + (f"{own_edges(run)} " if sheet.drive else "")
               + checks_sentence(run, cell, *faults_of(run, context["config"], cell)), ""]
 
     # Beside the kit's cell

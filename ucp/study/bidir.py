@@ -188,7 +188,8 @@ ROWS = [("low_ma", "sink current, pad at 0.4 V", "mA", "at least 4"),
         ("high_ma", "source current, pad at vddio less 0.4 V", "mA", "at least 4"),
         ("hand_high_ma", "source current, hand calculation", "mA", "none"),
         ("margin_n_v", "NMOS clamp margin, own driver edge", "V", "at least 0.1"),
-        ("margin_p_v", "PMOS clamp margin, own driver edge", "V", "at least 0.1"),
+        ("margin_p_v", "PMOS clamp margin, own falling edge 1 us after the rising edge, the gate still recovering", "V",
+         "at least 0.1"),
         ("rise_ns", "pad rise, 10 to 90 %, no load", "ns", "none"),
         ("fall_ns", "pad fall, 90 to 10 %, no load", "ns", "none"),
         ("off_leak_na", "pad current, driver off", "nA", "at most 20"),
@@ -239,7 +240,9 @@ def write(path, results, names):
         "(``doc/sizing.rst``, Cn 70.8 fF), close to the NMOS margins above, and its extracted netlist meets the "
         "specification's 0.1 V with 0.142 and 0.181 V (``signal_margin_n`` on its datasheet). The schematic holds "
         "neither the wiring nor the substrate capacitance of the gate line, so the ``bidir_drive_margin_n`` row is "
-        "judged on the extracted netlist, once the cell is drawn.")
+        "judged on the extracted netlist, once the cell is drawn. After a long high, the driver's own falling edge "
+        "leaves about the margin of ``bidir_signal_margin_p``, 0.1694 V at typ and 0.1723 V at slow on the extracted "
+        "cell (its datasheet, from the whole library run at f5948a1).")
     path.write_text("\n".join(lines))
 
 
