@@ -91,7 +91,7 @@ def test_signal_bench_on_the_cell(typ):
 
 # Charge through the output transistors while the supplies come up
 
-SENSED = [f"i(v.xdut.v{sense})" for sense, _ in bidir.SENSES.values()]
+SENSED = bidir.SENSED
 
 
 def ramp_tables(pulses, end=bidir.POWERUP_END):

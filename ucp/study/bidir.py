@@ -36,6 +36,7 @@ CORE_HOLD = 100
 # under which a source's current does not swing from step to step as it does under the trapezoidal rule
 POWERUP_STEP = 20e-9
 SENSES = {"n": ("outsense_n", "iovss"), "p": ("outsense_p", "iovdd")}
+SENSED = [f"i(v.xdut.v{sense})" for sense, _ in SENSES.values()]
 # (figure, pad held at, start, end): the iovdd ramp with the pad at 0, then the vdd ramp with the pad at 0 and at
 # vddio; a pad at vddio before iovdd is up would feed iovdd through the PMOS's drain, so that run's pad follows iovdd
 POWERUP_WINDOWS = [("iovdd", "0", 0.0, VDD_AT), ("vdd_low", "0", VDD_AT, POWERUP_END),
@@ -82,31 +83,28 @@ def sensed_outputs(netlist, target):
     apart from the clamp (a fault that joins the two gates), every transistor of that polarity on the
     pad is taken, the clamp's too, which can only add to the charge read.
     """
-    source = netlist
-    for polarity, (sense, rail) in SENSES.items():
+    # The first source goes into a copy beside the target, the last into the target itself
+    source, copies = netlist, [target.with_name(f"{target.stem}_{polarity}.spice") for polarity in SENSES][:-1]
+    for (polarity, (sense, rail)), copy in zip(SENSES.items(), copies + [target]):
         model = CLAMPS[polarity]
-        clamp = clamp_gate(netlist, model)
-        gates = {device.nets[1] for device in transistors(netlist, model, "pad")} - {clamp} or None
-        source = with_sense(source, CELL, target.with_name(f"{target.stem}_{polarity}.spice"), gates, model, rail,
-                            drain="pad", sense=sense)
-    target.write_text(Path(source).read_text())
+        gates = {device.nets[1] for device in transistors(netlist, model, "pad")} - {clamp_gate(netlist, model)} or None
+        source = with_sense(source, CELL, copy, gates, model, rail, drain="pad", sense=sense)
     return target
 
 
 def powerup_figures(tables):
     """{figure: value} of the power-up runs, {pad: table}: charge (pC) and peak current (mA) through the output
     transistors in each window, and the largest of each."""
-    vectors = [f"i(v.xdut.v{sense})" for sense, _ in SENSES.values()]
     figures = {}
     for name, pad, start, end in POWERUP_WINDOWS:
         table = tables.get(pad)
-        if table is None or any(vector not in table for vector in ["time", *vectors]):
-            raise SimulationError(f"the power-up run with the pad at {pad} has no {', '.join(vectors)}")
+        if table is None or any(vector not in table for vector in ["time", *SENSED]):
+            raise SimulationError(f"the power-up run with the pad at {pad} has no {', '.join(SENSED)}")
         time = table["time"]
         inside = (time >= start) & (time <= end)
         if np.count_nonzero(inside) < 2 or time[inside][-1] < end * (1 - 1e-6):
             raise SimulationError(f"the power-up run with the pad at {pad} does not reach {end * 1e6:g} us")
-        current = sum(np.abs(table[vector][inside]) for vector in vectors)
+        current = sum(np.abs(table[vector][inside]) for vector in SENSED)
         figures[f"powerup_{name}_pc"] = float(np.trapezoid(current, time[inside])) * 1e12
         figures[f"powerup_{name}_ma"] = float(np.max(current)) * 1e3
     figures["powerup_drive_pc"] = max(figures[f"powerup_{name}_pc"] for name, *_ in POWERUP_WINDOWS)
@@ -161,8 +159,7 @@ def driver_figures(folder, head, netlist, vddio):
 
     # Charge through the output transistors while the supplies come up, the driver held off by the core
     sensed = sensed_outputs(netlist, folder / "sensed_outputs.spice")
-    vectors = [f"i(v.xdut.v{sense})" for sense, _ in SENSES.values()]
-    figures.update(powerup_figures({pad: run(folder, f"powerup_ramp_{pad}", "\n".join(body), head, sensed, vectors)
+    figures.update(powerup_figures({pad: run(folder, f"powerup_ramp_{pad}", "\n".join(body), head, sensed, SENSED)
                                     for pad, body in powerup_decks()}))
 
     # Clamp margins while the driver toggles the unloaded pad, against each clamp's own threshold
